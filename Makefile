@@ -1,0 +1,54 @@
+# dunrake entry points. `make run` and `make test` set up the virtual environment they need first.
+CHIPS    ?= tilt wrist
+CFG      ?= wrist
+PYTHON   ?= python3
+VENV     := .venv
+STAMP    := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup run test pytest size layout designs signoff pending clean
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# The main job for one chip: size, lay out and sign off the OTA (dunrake run comes later).
+run: $(STAMP)
+	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
+
+size: $(STAMP)
+	python3 -m dunrake size ota --cfg cfg/$(CFG).toml
+
+layout: $(STAMP)
+	python3 -m dunrake layout ota --cfg cfg/$(CFG).toml
+
+# Copy the small views of every chip from build/NAME/ to designs/NAME/ for committing.
+designs: $(STAMP)
+	for chip in $(CHIPS); do \
+	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
+	  python3 -m dunrake layout ota --cfg cfg/$$chip.toml && \
+	  python3 -m dunrake designs --cfg cfg/$$chip.toml || exit 1; done
+
+signoff: $(STAMP)
+	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
+
+pytest: $(STAMP)
+	python3 -m pytest -q
+
+# The README's test command: unit tests, then build and sign off the OTA of every chip (wrist last).
+test: $(STAMP)
+	python3 -m pytest -q
+	for chip in $(CHIPS); do \
+	  python3 -m dunrake signoff ota --cfg cfg/$$chip.toml || exit 1; done
+	$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "---- signoff/pending: the open items"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

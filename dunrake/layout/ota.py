@@ -1,0 +1,673 @@
+"""Steps 2 and 3: place the OTA's devices in rows and route every net in channels; then Magic.
+
+Floorplan: one row of pfets for each body net and the nfets in one or two rows (the input pair's
+row and the rest), stacked so that the fewest nets must cross a row (stack_rows); inside each row
+the devices are ordered by a local search on weighted wire length (order_rows), signal nets
+weighing more than bias and supply nets. Below every row runs its channel, one horizontal m2 track
+per net that uses it, spanning only that net's stubs there. Each device brings four vertical m3
+stubs to a channel:
+
+    gate    m1 straps over the top and bottom gate contacts, joined left of the guard ring, m1-m3 via stack
+    body    li-m3 via stack on the guard ring's bottom side (the substrate or well tie)
+    drain   m2 strap over the drain strips (via1 on each), via2 to the stub anywhere along the strap
+    source  m2 strap over the source strips, likewise
+            (fingers too narrow for two straps: one via1 row mid-finger, m2 up to a drain strap over the top
+            gate contacts and down to a source strap over the bottom ones)
+
+A net's pins in its lowest row go up to the channel above that row, the others down to their own
+row's channel (stub_channels), so a net on two neighbouring rows takes one channel. A net still on
+more than one channel gets one vertical m3 join on a free column near its pins. Ports are labelled
+on m2 stubs that extend their track, in the first channel that has one, to the left.
+The floorplan is plain data (Floorplan), so a later patch can add one short between two tracks.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import os
+import random
+import shutil
+import tempfile
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.database import Design as LayDesign
+from laygo2.object.database import Library
+from laygo2.object.physical import Rect
+
+from dunrake.design import Design, Device
+from dunrake.layout import LayoutError
+from dunrake.layout import tech as T
+from dunrake.layout.magic import export_tcl, run_magic
+from dunrake.layout.primitives import Box, Primitive, PrimitiveKey, make_primitives, primitive_key
+
+ROW_SPLIT = 1.3   # nfets go into two rows when their row would be this many times the widest pfet row
+
+
+@dataclass(frozen=True)
+class Stub:
+    device: str
+    terminal: str      # g, d, s or b
+    net: str
+    x: int             # absolute, in internal units
+    y: int             # centre of the via stack at the terminal
+    channel: int       # the channel its stub runs to: its row's (below) or the one above
+
+
+@dataclass(frozen=True)
+class PlacedDevice:
+    device: Device
+    prim: Primitive
+    origin: tuple[int, int]   # where the primitive's (0, 0) goes
+    stubs: tuple[Stub, ...]
+
+
+@dataclass(frozen=True)
+class Track:
+    channel: int
+    net: str
+    n: int             # index on the m2_m3 grid's horizontal (TRACK_PITCH) grid
+    x0: int
+    x1: int
+
+
+@dataclass(frozen=True)
+class Trunk:
+    net: str
+    x: int
+    n0: int
+    n1: int
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    rows: tuple[tuple[PlacedDevice, ...], ...]   # top to bottom; row i's channel is channel i
+    tracks: tuple[Track, ...]
+    trunks: tuple[Trunk, ...]
+    nwells: tuple[Box, ...]
+    ports: tuple[tuple[str, Track], ...]         # in the Design's port order
+    bbox: Box
+
+
+# ---- one device: local columns and the geometry it needs ------------------------------------------
+
+@dataclass(frozen=True)
+class Columns:
+    g: int
+    b: int
+    d: int
+    s: int
+    y_d: int           # centre of the drain strap
+    y_s: int           # centre of the source strap
+    y_v1: int | None   # narrow fingers: centre of the via1 row on the strips (straps above and below)
+    y_g: int           # centre of the gate strap
+    y_b: int           # centre of the guard ring's bottom stripe
+    keep: tuple[int, int]   # x range no neighbour may enter
+
+
+def columns(dev: Device, p: Primitive) -> Columns:
+    col = T.u(T.COLUMN_PITCH)
+    rb = p.ring_bottom
+    if rb[2] - rb[0] < T.u(T.M1_PAD_V1X_W):
+        raise LayoutError(f"device {dev.name}: guard ring of {p.cell} too short for a body contact")
+    x_b = rb[0] + T.u(T.M1_PAD_V1X_W) // 2
+    x_g, x_d, x_s = x_b - col, x_b + col, x_b + 2 * col
+    sy0 = max(s[1] for s in p.strips)
+    sy1 = min(s[3] for s in p.strips)
+    half_pad = T.u(T.M1_PAD_V1_H) // 2
+    y_d, y_s, y_v1 = sy1 - half_pad, sy0 + half_pad, None
+    g = p.gates_top
+    y_g = (g[0][1] + g[0][3]) // 2
+    hstrap, m2_space = T.u(T.M2_STRAP_H) // 2, T.u(T.M2_SPACE)
+    if y_d - y_s < 2 * hstrap + m2_space:
+        # fingers too narrow for two straps over them: one via1 row mid-finger, drains taken up to
+        # a strap over the top gate contacts, sources down to one over the bottom gate contacts
+        if not p.gates_bottom:
+            raise LayoutError(f"device {dev.name}: w = {dev.w} um is too narrow for straps over its fingers, "
+                              f"and {p.cell} has no bottom gate contacts to run a source strap over")
+        y_v1 = (sy0 + sy1) // 2
+        y_d = y_g
+        y_s = (p.gates_bottom[0][1] + p.gates_bottom[0][3]) // 2
+        if y_d - hstrap - (y_v1 + half_pad) < m2_space or (y_v1 - half_pad) - (y_s + hstrap) < m2_space:
+            raise LayoutError(f"device {dev.name}: w = {dev.w} um leaves no room between the via1 row "
+                              f"and the drain and source straps of {p.cell}")
+    y_b = (rb[1] + rb[3]) // 2
+    half_m2 = T.u(T.M2_PAD_W) // 2
+    keep = (min(x_g - half_m2, p.bbox[0]), max(x_s + half_m2, p.bbox[2]))
+    return Columns(g=x_g, b=x_b, d=x_d, s=x_s, y_d=y_d, y_s=y_s, y_v1=y_v1, y_g=y_g, y_b=y_b, keep=keep)
+
+
+def device_rects(p: Primitive, c: Columns, ox: int, oy: int) -> list:
+    """Straps and via stacks of one device, at absolute positions (origin ox, oy)."""
+    out: list = []
+
+    def rect(x0, y0, x1, y1, layer):
+        out.append(Rect(xy=np.array([[ox + x0, oy + y0], [ox + x1, oy + y1]]), layer=layer))
+
+    def via(template, x, y):
+        v = template.generate()
+        v.xy = np.array([ox + x, oy + y])
+        out.append(v)
+
+    hv1 = T.u(T.VIA1) // 2
+    hpad = T.u(T.M1_PAD_V1_H) // 2
+    hstrap = T.u(T.M2_STRAP_H) // 2
+    reach = T.u(T.VIA2) // 2 + T.u(T.VIA2_M2_ENC_DIR)
+    for strips, x_col, y in ((p.strips[0::2], c.d, c.y_d), (p.strips[1::2], c.s, c.y_s)):
+        xs = [(s[0] + s[2]) // 2 for s in strips]
+        yv = y if c.y_v1 is None else c.y_v1
+        for x in xs:
+            rect(x - hv1, yv - hpad, x + hv1, yv + hpad, T.L_M1)     # m1 pad on the 0.23 um strip
+            rect(x - hv1, yv - hv1, x + hv1, yv + hv1, T.L_VIA1)
+            if c.y_v1 is not None:                                  # m2 from the via1 to the strap
+                rect(x - hv1, min(yv - hpad, y - hstrap), x + hv1, max(yv + hpad, y + hstrap), T.L_M2)
+        rect(min(min(xs) - hv1, x_col - reach), y - hstrap, max(max(xs) + hv1, x_col + reach), y + hstrap, T.L_M2)
+        via(T.VIA_M2_M3, x_col, y)
+    # gate straps over the top and bottom gate contacts (short gates alternate them), out to the
+    # left of the guard ring where an m1 joiner ties them and the via stack takes the gate up
+    top, bot = p.gates_top, p.gates_bottom
+    hw1 = T.u(T.M1_PAD_V1X_W) // 2
+    rect(c.g - hw1, top[0][1], top[-1][2], top[0][3], T.L_M1)
+    if bot:
+        rect(c.g - hw1, bot[0][1], bot[-1][2], bot[0][3], T.L_M1)
+        rect(c.g - hw1, bot[0][1], c.g + hw1, top[0][3], T.L_M1)
+    via(T.VIA_M1_M3, c.g, c.y_g)
+    via(T.VIA_LI_M3, c.b, c.y_b)                                    # body: guard ring to m3
+    return out
+
+
+# ---- floorplan ----------------------------------------------------------------------------------
+
+# the nfet row next to the pfets holds these roles (the ones whose drains meet the pfets' folding
+# nodes), in this order of preference; the other nfets go to the row below
+NEAR_ROLES = ("input_pair", "tail_source")
+# weights of a net's wire length while ordering devices: supplies (a body net) and bias nodes (a
+# diode-connected gate) carry no signal, so the signal nets get the short tracks
+W_SUPPLY, W_BIAS, W_SIGNAL = 0.05, 0.3, 1.0
+ORDER_STARTS, ORDER_SEED = 24, 1
+
+
+def _rows(design: Design, prims: dict[PrimitiveKey, Primitive]) -> list[list[Device]]:
+    pfets: dict[str, list[Device]] = {}
+    nfets: list[Device] = []
+    for dev in design.devices:
+        p = prims[primitive_key(dev)]
+        if p.polarity == "p":
+            pfets.setdefault(dev.b, []).append(dev)
+        else:
+            nfets.append(dev)
+    bodies = sorted({d.b for d in nfets})
+    if len(bodies) > 1:
+        raise LayoutError(f"nfet bodies {bodies}: all nfets share the substrate, so they need one body net")
+    rows = list(pfets.values())
+    if nfets:
+        width = {d.name: _slot_width(d, prims[primitive_key(d)]) for d in design.devices}
+        widest_p = max((sum(width[d.name] for d in r) for r in rows), default=0)
+        total_n = sum(width[d.name] for d in nfets)
+        if widest_p and total_n > ROW_SPLIT * widest_p:
+            # two nfet rows of about equal width: the NEAR_ROLES first, so they sit under the pfets
+            rank = {r: k for k, r in enumerate(NEAR_ROLES)}
+            nfets = sorted(nfets, key=lambda d: rank.get(d.role, len(NEAR_ROLES)))
+            half, acc, split = total_n / 2, 0, len(nfets)
+            for i, d in enumerate(nfets):
+                if acc + width[d.name] / 2 > half:
+                    split = max(i, 1)
+                    break
+                acc += width[d.name]
+            rows += [nfets[:split], nfets[split:]]
+        else:
+            rows.append(nfets)
+    return [r for r in rows if r]
+
+
+def _slot_width(dev: Device, p: Primitive) -> int:
+    c = columns(dev, p)
+    return c.keep[1] - c.keep[0] + T.u(T.DEVICE_GAP)
+
+
+def net_weights(design: Design) -> dict[str, float]:
+    bodies = {d.b for d in design.devices}
+    bias = {d.g for d in design.devices if d.g == d.d}
+    return {net: W_SUPPLY if net in bodies else W_BIAS if net in bias else W_SIGNAL
+            for net in _net_order(design)}
+
+
+@dataclass(frozen=True)
+class PinRange:
+    terminal: str
+    net: str
+    lo: int            # where the stub may stand, relative to the device origin
+    hi: int
+
+
+def pin_ranges(dev: Device, p: Primitive, c: Columns) -> tuple[PinRange, ...]:
+    """Gate and body stubs stand in their columns left of the device; a drain or source stub may
+    stand anywhere along its m2 strap right of the body column, so it can face the net's other pins."""
+    col, half_m2 = T.u(T.COLUMN_PITCH), T.u(T.M2_PAD_W) // 2
+    first, last = c.b + col, c.keep[1] - half_m2
+    out = [PinRange("g", dev.g, c.g, c.g), PinRange("b", dev.b, c.b, c.b)]
+    for t, net, strips, x in (("d", dev.d, p.strips[0::2], c.d), ("s", dev.s, p.strips[1::2], c.s)):
+        hi = min(max(x, max((s[0] + s[2]) // 2 for s in strips)), last)
+        out.append(PinRange(t, net, first, max(first, hi)))
+    return tuple(out)
+
+
+def _place_x(row: list[Device], info) -> list[int]:
+    """Origins of a row's devices packed left to right from x = 0."""
+    x, oxs = 0, []
+    for dev in row:
+        width, keep0, _ = info[dev.name]
+        oxs.append(x - keep0)
+        x += width
+    return oxs
+
+
+def stub_channels(rows: list[list[Device]]) -> dict[tuple[int, str], int]:
+    """(row, net) -> channel of its stubs. A net's pins in its lowest row go up to the channel
+    above that row, the others down to their own row's channel: a net on two neighbouring rows
+    then needs one channel and no join. Channel i runs below row i."""
+    where: dict[str, set[int]] = {}
+    for i, row in enumerate(rows):
+        for dev in row:
+            for net in (dev.g, dev.d, dev.s, dev.b):
+                where.setdefault(net, set()).add(i)
+    return {(r, net): r - 1 if r == max(rs) and r > min(rs) else r for net, rs in where.items() for r in rs}
+
+
+def _order_cost(rows: list[list[Device]], info, weights: dict[str, float],
+                chans: dict[tuple[int, str], int]) -> float:
+    """Weighted wire length of a row order: per channel the shortest span that meets every pin's
+    range, plus the span over all channels (where the joining wire goes)."""
+    per: dict[str, dict[int, list[tuple[int, int]]]] = {}
+    for i, row in enumerate(rows):
+        for dev, ox in zip(row, _place_x(row, info)):
+            for pr in info[dev.name][2]:
+                per.setdefault(pr.net, {}).setdefault(chans[(i, pr.net)], []).append((ox + pr.lo, ox + pr.hi))
+    cost = 0.0
+    for net, chans in per.items():
+        span = lambda rs: max(0, max(r[0] for r in rs) - min(r[1] for r in rs))
+        cost += weights[net] * (sum(span(rs) for rs in chans.values())
+                                + span([r for rs in chans.values() for r in rs]))
+    return cost
+
+
+def _improve(rows: list[list[Device]], info, weights: dict[str, float]) -> tuple[float, list[list[Device]]]:
+    """Swaps and moves inside each row while one lowers _order_cost."""
+    rows = [list(r) for r in rows]
+    chans = stub_channels(rows)
+    best = _order_cost(rows, info, weights, chans)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(len(rows)):
+            n = len(rows[i])
+            for a in range(n):
+                for b in range(n):
+                    if a == b:
+                        continue
+                    for kind in ("swap", "move"):
+                        r = list(rows[i])
+                        if kind == "swap":
+                            r[a], r[b] = r[b], r[a]
+                        else:
+                            r.insert(b, r.pop(a))
+                        trial = rows[:i] + [r] + rows[i + 1:]
+                        c = _order_cost(trial, info, weights, chans)
+                        if c < best - 1e-9:
+                            rows, best, improved = trial, c, True
+    return best, rows
+
+
+def stack_rows(rows: list[list[Device]], weights: dict[str, float]) -> list[list[Device]]:
+    """Stack the rows (top to bottom) so that the weighted count of channels that nets must cross
+    is least: a net on two neighbouring rows needs one channel and no vertical join. The first
+    order found wins a tie, so the pfet-rows-first order is kept when nothing is gained."""
+    def crossings(order):
+        chans = stub_channels(order)
+        span: dict[str, list[int]] = {}
+        for (r, net), k in chans.items():
+            span.setdefault(net, []).append(k)
+        return sum(weights[net] * (max(ks) - min(ks)) for net, ks in span.items())
+    return list(min(itertools.permutations(rows), key=crossings))
+
+
+def order_rows(rows: list[list[Device]], info, weights: dict[str, float]) -> list[list[Device]]:
+    """Order the devices inside each row: local search on _order_cost from the design's order and
+    from ORDER_STARTS seeded shuffles (one row's swap alone can't trade, say, two fold sources and
+    their input pair at once), the best kept. Deterministic; it sees devices only through their pins."""
+    rng = random.Random(ORDER_SEED)
+    starts = [rows] + [[rng.sample(r, len(r)) for r in rows] for _ in range(ORDER_STARTS)]
+    return min((_improve(s, info, weights) for s in starts), key=lambda t: t[0])[1]
+
+
+def track_slots(nets: list[str], downs: list[tuple[str, int]], ups: list[tuple[str, int]],
+                channel: int) -> dict[str, int]:
+    """Tracks of one channel, slot 0 at the top, in the order of `nets` where the stubs allow.
+
+    downs come from the row above, ups from the row below, as (net, x). Where an up and a down
+    stub of two nets stand closer than an m3 width plus space, the down's track must lie at least
+    TRACK_SKIP slots above the up's, or the two stubs would overlap; a slot is left empty when
+    only that distance is missing."""
+    clear = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE)
+    skip = math.ceil((T.u(T.M3_PAD) + T.u(T.M3_SPACE)) / T.u(T.TRACK_PITCH))
+    above: dict[str, set[str]] = {net: set() for net in nets}
+    for un, ux in ups:
+        for dn, dx in downs:
+            if un != dn and abs(ux - dx) < clear:
+                above[un].add(dn)
+    slot_of: dict[str, int] = {}
+    left, slot = list(nets), 0
+    while left:
+        ready = [n for n in left if all(a in slot_of and slot - slot_of[a] >= skip for a in above[n])]
+        if ready:
+            slot_of[ready[0]] = slot
+            left.remove(ready[0])
+        elif not any(all(a in slot_of for a in above[n]) for n in left):
+            raise LayoutError(f"channel {channel}: the stubs of nets {sorted(left)} cross each other "
+                              f"both ways, so no order of their tracks keeps them apart")
+        slot += 1
+    return slot_of
+
+
+def _target(ranges: list[tuple[int, int]]) -> int:
+    """The x that the pins of a net gather at: the middle of the span that meets all their ranges."""
+    a, b = max(r[0] for r in ranges), min(r[1] for r in ranges)
+    return (a + b) // 2
+
+
+def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorplan:
+    pitch = T.u(T.TRACK_PITCH)
+    hstrap = T.u(T.M2_STRAP_H) // 2
+    hpad3 = T.u(T.M3_PAD) // 2
+    col = T.u(T.COLUMN_PITCH)
+    reach = T.u(T.VIA2) // 2 + T.u(T.VIA2_M2_ENC_DIR)
+    weights = net_weights(design)
+    info = {}
+    for dev in design.devices:
+        p = prims[primitive_key(dev)]
+        c = columns(dev, p)
+        info[dev.name] = (_slot_width(dev, p), c.keep[0], pin_ranges(dev, p, c))
+    rows_dev = order_rows(stack_rows(_rows(design, prims), weights), info, weights)
+
+    # x placement: packed rows; each drain and source stub as near its net's target as its strap allows
+    ranges: dict[str, list[tuple[int, int]]] = {}
+    row_ox = [_place_x(row, info) for row in rows_dev]
+    for row, oxs in zip(rows_dev, row_ox):
+        for dev, ox in zip(row, oxs):
+            for pr in info[dev.name][2]:
+                ranges.setdefault(pr.net, []).append((ox + pr.lo, ox + pr.hi))
+    target = {net: _target(rs) for net, rs in ranges.items()}
+    stub_x: dict[tuple[str, str], int] = {}
+    for row, oxs in zip(rows_dev, row_ox):
+        for dev, ox in zip(row, oxs):
+            prs = {pr.terminal: pr for pr in info[dev.name][2]}
+            taken = [ox + prs["g"].lo, ox + prs["b"].lo]
+            # the heavier net picks first; the other keeps a column pitch from it
+            for t in sorted("ds", key=lambda t: -weights[prs[t].net]):
+                lo, hi = ox + prs[t].lo, ox + prs[t].hi
+                want = min(max(target[prs[t].net], lo), hi)
+                free = [x for x in range(lo, hi + 1) if all(abs(x - o) >= col for o in taken)]
+                if not free:
+                    raise LayoutError(f"device {dev.name}: no column for its {t} stub between x = {lo} and {hi}")
+                x = min(free, key=lambda x: (abs(x - want), x))
+                stub_x[(dev.name, t)] = x
+                taken.append(x)
+
+    # each row's extent about its baseline (ring bottoms at 0). The drain strap goes on the side
+    # its stub leaves by (the bottom when its channel is below), so the drain's stub, usually the
+    # high-impedance node, doesn't run the device's height over its source and gate.
+    chans = stub_channels(rows_dev)
+    rows_x = []
+    for r, (row, oxs) in enumerate(zip(rows_dev, row_ox)):
+        placed, lo, hi = [], 0, 0
+        for dev, ox in zip(row, oxs):
+            p = prims[primitive_key(dev)]
+            c = columns(dev, p)
+            c = replace(c, d=stub_x[(dev.name, "d")] - ox, s=stub_x[(dev.name, "s")] - ox)
+            if chans[(r, dev.d)] == r and c.y_d > c.y_s:
+                c = replace(c, y_d=c.y_s, y_s=c.y_d)
+            placed.append((dev, p, c, ox))
+            base = -p.ring[1]
+            lo = min(lo, base + p.bbox[1])
+            hi = max(hi, base + p.bbox[3], base + c.y_g + T.u(T.M2_PAD_H) // 2)
+        rows_x.append((placed, lo, hi))
+
+    chan_nets: list[set[str]] = [set() for _ in rows_x]
+    for (r, net), k in chans.items():
+        chan_nets[k].add(net)
+
+    # y placement bottom up: a channel, then its row above it. In a channel, nets that go on to a
+    # channel above take the top tracks, nets that go on below the bottom ones, so joins stay short;
+    baselines: list[int] = [0] * len(rows_x)
+    chan_n: list[dict[str, int]] = [{}] * len(rows_x)
+    floor, prev_top = 0, None
+    for i in reversed(range(len(rows_x))):
+        placed, lo, hi = rows_x[i]
+        first_x: dict[str, int] = {}
+        ends: dict[int, list[tuple[str, int]]] = {i: [], i + 1: []}   # stubs into this channel by row
+        for r in (i, i + 1):
+            for dev, p, c, ox in (rows_x[r][0] if r < len(rows_x) else []):
+                for net, x in ((dev.g, c.g), (dev.d, c.d), (dev.s, c.s), (dev.b, c.b)):
+                    if chans[(r, net)] == i:
+                        first_x[net] = min(first_x.get(net, x + ox), x + ox)
+                        ends[r].append((net, x + ox))
+        up = lambda net: any(net in ch for ch in chan_nets[:i])
+        down = lambda net: any(net in ch for ch in chan_nets[i + 1:])
+        # then the nets with more stubs from the row above higher, so stubs stay short
+        frac_up = {net: sum(n == net for n, _ in ends[i + 1]) / sum(n == net for r in ends for n, _ in ends[r])
+                   for net in first_x}
+        slots = track_slots(sorted(first_x, key=lambda net: (int(down(net)) - int(up(net)), frac_up[net],
+                                                             first_x[net])), ends[i], ends[i + 1], i)
+        n0 = math.ceil((floor + hstrap) / pitch)
+        nslots = max(slots.values(), default=-1) + 1
+        chan_n[i] = {net: n0 + nslots - 1 - k for net, k in slots.items()}
+        top = (n0 + nslots - 1) * pitch + hstrap if slots else floor
+        base = top + T.u(T.CHANNEL_MARGIN) - lo
+        if prev_top is not None:
+            base = max(base, prev_top + T.u(T.CHANNEL_MIN) - lo)
+        baselines[i] = base
+        prev_top = base + hi
+        floor = prev_top + T.u(T.CHANNEL_MARGIN)
+
+    rows: list[tuple[PlacedDevice, ...]] = []
+    nwells: list[Box] = []
+    for i, (placed, lo, hi) in enumerate(rows_x):
+        out = []
+        for dev, p, c, ox in placed:
+            oy = baselines[i] - p.ring[1]
+            stubs = tuple(Stub(dev.name, t, net, ox + x, oy + y, chans[(i, net)]) for t, net, x, y in (
+                ("g", dev.g, c.g, c.y_g), ("b", dev.b, c.b, c.y_b),
+                ("d", dev.d, c.d, c.y_d), ("s", dev.s, c.s, c.y_s)))
+            out.append(PlacedDevice(dev, p, (ox, oy), stubs))
+        rows.append(tuple(out))
+        wells = [(d.origin[0] + d.prim.nwell[0], d.origin[1] + d.prim.nwell[1],
+                  d.origin[0] + d.prim.nwell[2], d.origin[1] + d.prim.nwell[3]) for d in out if d.prim.nwell]
+        if wells:
+            nwells.append((min(w[0] for w in wells), min(w[1] for w in wells),
+                           max(w[2] for w in wells), max(w[3] for w in wells)))
+
+    # a net on more than one channel: one vertical m3 join on a free column nearest its target,
+    # clear of every other net's stub and join (signal nets choose first)
+    m3: list[tuple[str, int, int, int]] = []      # net, x, y0, y1 of every vertical m3 wire
+    for i, row in enumerate(rows):
+        for d in row:
+            for s in d.stubs:
+                y = chan_n[s.channel][s.net] * pitch
+                m3.append((s.net, s.x, min(y, s.y) - hpad3, max(y, s.y) + hpad3))
+    clear, space = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE), T.u(T.M3_SPACE)
+    trunks: list[Trunk] = []
+    multi = [net for net in _net_order(design) if sum(net in ch for ch in chan_n) > 1]
+    for net in sorted(multi, key=lambda net: -weights[net]):
+        ns = [ch[net] for ch in chan_n if net in ch]
+        n0, n1 = min(ns), max(ns)
+        y0, y1 = n0 * pitch - hpad3, n1 * pitch + hpad3
+        near = [(w, x) for w, x, a, b in m3 if a < y1 + space and b > y0 - space]
+        cands = {target[net]} | {x + k for w, x, *_ in near for k in (-clear, clear)}
+        cands |= {x for w, x in near if w == net}
+
+        def free(x):
+            return all(abs(x - ox) >= clear or (w == net and x == ox) for w, ox in near)
+
+        ok = sorted((x for x in cands if free(x)), key=lambda x: (abs(x - target[net]), x))
+        trunks.append(Trunk(net, ok[0], n0, n1))
+        m3.append((net, ok[0], y0, y1))
+    trunk_x = {tr.net: tr.x for tr in trunks}
+
+    tracks: list[Track] = []
+    for i, row in enumerate(rows):
+        for net, n in chan_n[i].items():
+            xs = [s.x for r in rows for d in r for s in d.stubs if s.net == net and s.channel == i]
+            if net in trunk_x:
+                xs.append(trunk_x[net])
+            tracks.append(Track(i, net, n, min(xs) - reach, max(xs) + reach))
+
+    ports = []
+    for port in design.ports:
+        t = next((t for t in tracks if t.net == port), None)
+        if t is None:
+            raise LayoutError(f"port {port}: no device of cell {design.cell} connects to it")
+        ports.append((port, t))
+
+    xs = [t.x0 for t in tracks] + [t.x1 for t in tracks] + [tr.x + hpad3 for tr in trunks]
+    xs += [t.x0 - T.u(T.PORT_STUB) for _, t in ports]
+    ys = [t.n * pitch - hstrap for t in tracks]
+    for row in rows:
+        for d in row:
+            xs += [d.origin[0] + d.prim.bbox[0], d.origin[0] + d.prim.bbox[2]]
+            ys += [d.origin[1] + d.prim.bbox[3], d.origin[1] + d.prim.bbox[1]]
+    for w in nwells:
+        xs += [w[0], w[2]]
+        ys += [w[1], w[3]]
+    return Floorplan(rows=tuple(rows), tracks=tuple(tracks), trunks=trunks, nwells=tuple(nwells),
+                     ports=tuple(ports), bbox=(min(xs), min(ys), max(xs), max(ys)))
+
+
+def _net_order(design: Design) -> list[str]:
+    nets = list(design.ports)
+    for d in design.devices:
+        for net in (d.d, d.g, d.s, d.b):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+# ---- drawing into a laygo2 library ----------------------------------------------------------------
+
+def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
+    grids = T.routing_grids()
+    ch = grids["m2_m3"]
+    place = T.placement_grid()
+    pitch = T.u(T.TRACK_PITCH)
+    hpad3 = T.u(T.M3_PAD) // 2
+    hstub = T.u(T.M3_STUB_W) // 2
+    dsn = LayDesign(name=design.cell, libname=lib_name)
+    count = 0
+
+    def add(obj):
+        nonlocal count
+        obj.name = f"o{count}"
+        count += 1
+        dsn.append(obj)
+
+    track_of = {(t.channel, t.net): t for t in plan.tracks}
+    for i, row in enumerate(plan.rows):
+        for d in row:
+            p = d.prim
+            bbox = [[p.bbox[0], p.bbox[1]], [p.bbox[2], p.bbox[3]]]
+            tmpl = T.primitive_template(lib_name, p.cell.removeprefix(lib_name + "_"), bbox, {
+                "G": (T.L_M1, [list(p.gates_top[0][:2]), list(p.gates_top[0][2:])]),
+                "D": (T.L_M1, [list(p.strips[0][:2]), list(p.strips[0][2:])]),
+                "S": (T.L_M1, [list(p.strips[1][:2]), list(p.strips[1][2:])]),
+                "B": (T.L_LI, [list(p.ring_bottom[:2]), list(p.ring_bottom[2:])]),
+            })
+            inst = tmpl.generate(name=f"X{d.device.name}")
+            place.place(inst, list(d.origin))
+            dsn.append(inst)
+            at = {s.terminal: (s.x - d.origin[0], s.y - d.origin[1]) for s in d.stubs}
+            c = replace(columns(d.device, p), d=at["d"][0], s=at["s"][0], y_d=at["d"][1], y_s=at["s"][1])
+            for obj in device_rects(p, c, *d.origin):
+                add(obj)
+            for s in d.stubs:
+                t = track_of[(s.channel, s.net)]
+                y0, y1 = sorted((t.n * pitch, s.y))
+                add(Rect(xy=np.array([[s.x - hstub, y0 - hpad3], [s.x + hstub, y1 + hpad3]]), layer=T.L_M3))
+                add(ch.via(mn=[s.x, t.n]))
+    clear = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE)
+    for t in plan.tracks:
+        add(ch.route(mn=[[t.x0, t.n], [t.x1, t.n]]))
+        # an up and a down stub of the net closer than m3 spacing: an m3 bridge at the track joins
+        # their pads into one shape
+        xs = sorted({s.x for row in plan.rows for d in row for s in d.stubs
+                     if s.net == t.net and s.channel == t.channel})
+        for a, b in zip(xs, xs[1:]):
+            if b - a < clear:
+                add(Rect(xy=np.array([[a - hpad3, t.n * pitch - hpad3], [b + hpad3, t.n * pitch + hpad3]]),
+                         layer=T.L_M3))
+    for tr in plan.trunks:
+        wire = ch.route(mn=[[tr.x, tr.n0], [tr.x, tr.n1]], direction="vertical")
+        wire.vextension = hpad3
+        add(wire)
+        for t in plan.tracks:
+            if t.net == tr.net:
+                add(ch.via(mn=[tr.x, t.n]))
+    for w in plan.nwells:
+        add(Rect(xy=np.array([[w[0], w[1]], [w[2], w[3]]]), layer=T.L_NWELL))
+    lib = Library(name=lib_name)
+    lib.append(dsn)
+    return lib
+
+
+def port_boxes(plan: Floorplan) -> list[tuple[str, int, list[list[int]]]]:
+    """Each port's label sits on a stub that extends its track to the left, clear of the vias."""
+    pitch, hstrap, stub = T.u(T.TRACK_PITCH), T.u(T.M2_STRAP_H) // 2, T.u(T.PORT_STUB)
+    return [(name, i + 1, [[t.x0 - stub, t.n * pitch - hstrap], [t.x0, t.n * pitch + hstrap]])
+            for i, (name, t) in enumerate(plan.ports)]
+
+
+# ---- the entry point -------------------------------------------------------------------------------
+
+def build_layout(design: Design, out_dir: Path) -> Path:
+    """Write out_dir/ota.gds and out_dir/ota.mag (top cell design.cell) and return the GDS path.
+
+    Primitives go to out_dir/prim, Magic's scripts and logs to out_dir/log. Everything is built in a
+    scratch folder first and moved into place only when Magic has written it all, so a failure
+    (LayoutError, naming the log) leaves the previous layout as it was."""
+    out_dir = Path(out_dir).resolve()
+    log_dir = out_dir / "log"
+    log_dir.mkdir(parents=True, exist_ok=True)
+    lib_name = design.cell
+    work = Path(tempfile.mkdtemp(prefix=".build-", dir=out_dir))
+    try:
+        prim_dir = work / "prim"
+        prims = make_primitives(design, lib_name, prim_dir, log_dir / "primitives.log")
+        plan = plan_layout(design, prims)
+        lib = draw(design, plan, lib_name)
+        (work / lib_name).mkdir()
+        gds = work / f"{design.cell}.gds"
+        tcl = export_tcl(lib, design.cell, lib_name, design.cell, prim_dir, work, port_boxes(plan), gds, work)
+        log = log_dir / f"{design.cell}.log"
+        run_magic(tcl, log_dir / f"{design.cell}.tcl", log, cwd=work)
+        mag = work / f"{design.cell}.mag"
+        for f in (gds, mag):
+            if not f.is_file() or f.stat().st_size == 0:
+                raise LayoutError(f"{f}: Magic did not write it; log {log}")
+        # install: prim first (ota.mag refers to it), then the .mag, the GDS last
+        old = out_dir / "prim"
+        trash = None
+        if old.exists():
+            trash = Path(tempfile.mkdtemp(prefix=".old-", dir=out_dir))
+            os.replace(old, trash / "prim")
+        os.replace(prim_dir, old)
+        os.replace(mag, out_dir / mag.name)
+        os.replace(gds, out_dir / gds.name)
+        if trash:
+            shutil.rmtree(trash, ignore_errors=True)
+        return out_dir / gds.name
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def layout_size_um(plan: Floorplan) -> tuple[float, float]:
+    b = plan.bbox
+    return ((b[2] - b[0]) * T.UNIT_UM, (b[3] - b[1]) * T.UNIT_UM)

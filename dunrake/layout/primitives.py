@@ -1,0 +1,188 @@
+"""Step 1: one Magic-generated device cell for each distinct (model, w, l, m) of a Design.
+
+Magic's sky130 device generator (magic::gencell) draws each cell with nf = m fingers of width w,
+a guard ring (the substrate or well tie) and full li/m1 on every contact. The cell is renamed to
+LIB_CELL and saved as LIB_CELL.mag in the prim folder, where laygo2's Magic export finds it.
+The terminals are then read back from the .mag text: the m1 strip over each source/drain contact
+(left to right drain, source, drain, ...; the generator puts the first drain on the left), the m1
+pads of the gate contacts, the guard ring's contact stripes, and the n-well of a pfet.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from dunrake.design import Design, Device, write_whole
+from dunrake.layout import LayoutError
+from dunrake.layout.magic import run_magic
+
+Box = tuple[int, int, int, int]   # x0, y0, x1, y1 in internal units
+
+
+@dataclass(frozen=True)
+class PrimitiveKey:
+    model: str
+    w: float
+    l: float
+    nf: int
+
+
+@dataclass(frozen=True)
+class Primitive:
+    key: PrimitiveKey
+    cell: str                 # Magic cell name, LIB_CELL
+    polarity: str             # "n" or "p", read from the gate layer drawn
+    bbox: Box                 # all drawn geometry
+    strips: tuple[Box, ...]   # m1 over each source/drain contact, left to right: d, s, d, s, ...
+    gates_top: tuple[Box, ...]     # m1 pads of the top gate contacts, left to right
+    gates_bottom: tuple[Box, ...]
+    ring_bottom: Box          # contact stripe of the guard ring's bottom side (li on top)
+    ring: Box                 # outer box of the guard ring's tap diffusion
+    nwell: Box | None         # n-well of a pfet
+
+
+def _num(x: float) -> str:
+    return f"{x:g}".replace(".", "p").replace("-", "m")
+
+
+def primitive_key(dev: Device) -> PrimitiveKey:
+    return PrimitiveKey(dev.model, float(dev.w), float(dev.l), int(dev.m))
+
+
+def cell_name(key: PrimitiveKey) -> str:
+    """Cell name without the library prefix: e.g. nfet_01v8_w2_l0p5_nf4."""
+    short = key.model.removeprefix("sky130_fd_pr__")
+    return f"{short}_w{_num(key.w)}_l{_num(key.l)}_nf{key.nf}"
+
+
+def primitive_keys(design: Design) -> list[PrimitiveKey]:
+    keys: list[PrimitiveKey] = []
+    for dev in design.devices:
+        if dev.m < 1:
+            raise LayoutError(f"device {dev.name}: m = {dev.m}; need at least one finger")
+        k = primitive_key(dev)
+        if k not in keys:
+            keys.append(k)
+    return keys
+
+
+def gencell_tcl(lib: str, keys: list[PrimitiveKey], prim_dir: Path) -> str:
+    """Magic Tcl that draws every primitive and saves it as prim_dir/LIB_CELL.mag."""
+    lines = [
+        "# dunrake primitives: one magic::gencell per distinct (model, w, l, m)",
+        "units internal",
+        "snap internal",
+        "cellname create dunrake_scratch",
+        "load dunrake_scratch",
+    ]
+    for i, k in enumerate(keys):
+        name = f"{lib}_{cell_name(k)}"
+        # m is Magic's row count; our m parallel copies are drawn as nf fingers
+        lines += [
+            "box values 0 0 0 0",
+            f"magic::gencell sky130::{k.model} P{i} w {k.w} l {k.l} nf {k.nf} m 1 guard 1 full_metal 1",
+            f"set gc [instance list celldef P{i}]",
+            f'if {{$gc eq ""}} {{ error "gencell drew nothing for {k.model}" }}',
+            f"cellname rename $gc {name}",
+            f"cellname filepath {name} {{{prim_dir}}}",
+        ]
+    for k in keys:
+        name = f"{lib}_{cell_name(k)}"
+        lines += [f"load {name}", "save"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- reading a .mag back -------------------------------------------------------------------------
+
+def read_mag_rects(path: Path) -> dict[str, list[Box]]:
+    rects: dict[str, list[Box]] = {}
+    layer = None
+    for line in path.read_text().splitlines():
+        if line.startswith("<< "):
+            layer = line[3:-3].strip()
+            if layer in ("properties", "end", "labels"):
+                layer = None
+        elif line.startswith("use "):
+            layer = None
+        elif layer and line.startswith("rect "):
+            x0, y0, x1, y1 = (int(v) for v in line.split()[1:5])
+            rects.setdefault(layer, []).append((x0, y0, x1, y1))
+    return rects
+
+
+def _touch(a: Box, b: Box) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def _union(boxes: list[Box]) -> Box:
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def components(boxes: list[Box]) -> list[Box]:
+    """Bounding boxes of the connected groups of rects (touching counts)."""
+    parent = list(range(len(boxes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    order = sorted(range(len(boxes)), key=lambda i: boxes[i][0])
+    for a_i, a in enumerate(order):
+        for b in order[a_i + 1:]:
+            if boxes[b][0] > boxes[a][2]:
+                break
+            if _touch(boxes[a], boxes[b]):
+                parent[find(a)] = find(b)
+    groups: dict[int, list[Box]] = {}
+    for i, b in enumerate(boxes):
+        groups.setdefault(find(i), []).append(b)
+    return [_union(g) for g in groups.values()]
+
+
+def read_primitive(key: PrimitiveKey, cell: str, mag: Path) -> Primitive:
+    if not mag.is_file():
+        raise LayoutError(f"{mag}: Magic did not write the primitive {cell}")
+    r = read_mag_rects(mag)
+    gate_layer = "nmos" if "nmos" in r else "pmos" if "pmos" in r else None
+    if gate_layer is None:
+        raise LayoutError(f"{mag}: no nmos or pmos gate drawn for {key.model}")
+    polarity = gate_layer[0]
+    tap, tapc = ("psubdiff", "psubdiffcont") if polarity == "n" else ("nsubdiff", "nsubdiffcont")
+    if tapc not in r:
+        raise LayoutError(f"{mag}: no guard ring ({tapc}) in {cell}")
+    gates = r[gate_layer]
+    gy0, gy1 = min(b[1] for b in gates), max(b[3] for b in gates)
+    m1 = components(r.get("metal1", []) + r.get("viali", []))
+    strips = sorted((b for b in m1 if b[1] < gy1 and b[3] > gy0), key=lambda b: b[0])
+    top = sorted((b for b in m1 if b[1] >= gy1), key=lambda b: b[0])
+    bottom = sorted((b for b in m1 if b[3] <= gy0), key=lambda b: b[0])
+    # short gates get their contacts alternately on top and bottom, so count both
+    if len(strips) != key.nf + 1 or not top or len(top) + len(bottom) < key.nf:
+        raise LayoutError(f"{mag}: expected {key.nf + 1} source/drain strips and {key.nf} gates contacted, "
+                          f"read {len(strips)} strips, {len(top)} top and {len(bottom)} bottom gate pads")
+    ring_bottom = min(r[tapc], key=lambda b: (b[1], -(b[2] - b[0])))
+    everything = [b for layer, boxes in r.items() if layer != "checkpaint" for b in boxes]
+    nwell = _union(r["nwell"]) if r.get("nwell") else None
+    return Primitive(key=key, cell=cell, polarity=polarity, bbox=_union(everything), strips=tuple(strips),
+                     gates_top=tuple(top), gates_bottom=tuple(bottom), ring_bottom=ring_bottom,
+                     ring=_union(r.get(tap, []) + r[tapc]), nwell=nwell)
+
+
+def make_primitives(design: Design, lib: str, prim_dir: Path, log: Path) -> dict[PrimitiveKey, Primitive]:
+    """Draw every primitive of the design with Magic into prim_dir, and read their terminals back.
+
+    Writes prim_dir/LIB_CELL.mag and prim_dir/LIB_CELL.json (bbox and terminal rectangles); Magic's
+    script and output go next to `log`."""
+    keys = primitive_keys(design)
+    prim_dir.mkdir(parents=True, exist_ok=True)
+    run_magic(gencell_tcl(lib, keys, prim_dir.resolve()), log.with_suffix(".tcl"), log, cwd=prim_dir.parent)
+    prims: dict[PrimitiveKey, Primitive] = {}
+    for k in keys:
+        cell = f"{lib}_{cell_name(k)}"
+        p = read_primitive(k, cell, prim_dir / f"{cell}.mag")
+        write_whole(prim_dir / f"{cell}.json", json.dumps(asdict(p), indent=1) + "\n")
+        prims[k] = p
+    return prims

@@ -1,0 +1,1 @@
+"""Sizing of the blocks: a Design (devices and sizes) and its Prediction."""

@@ -1,0 +1,1 @@
+"""Views of a signed-off block: LEF (now); symbol, Verilog-A model and datasheet come later."""

@@ -1,0 +1,194 @@
+"""The limits reader, the LUT corners, and the model lines of each corner, checked in ngspice."""
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dunrake.spec import SpecError, load_spec, lut_corner, model_lines
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OTA = ROOT / "signoff" / "ota.limits.toml"
+PUMP = ROOT / "signoff" / "pump.limits.toml"
+
+
+@pytest.mark.parametrize("path", [OTA, PUMP], ids=["ota", "pump"])
+def test_corners(path):
+    spec = load_spec(path)
+    assert [corner.name for corner in spec.corners] == ["tt", "ss_1v62_85", "ff_1v98_m40"]
+    tt, ss, ff = spec.corners
+    assert (tt.process, tt.vdd, tt.temp, tt.res, tt.cap) == ("tt", 1.8, 27, "typical", "typical")
+    assert (ss.process, ss.vdd, ss.temp, ss.res, ss.cap) == ("ss", 1.62, 85, "high", "low")
+    assert (ff.process, ff.vdd, ff.temp, ff.res, ff.cap) == ("ff", 1.98, -40, "low", "high")
+    assert (spec.kind, spec.kit) == ("analog", "sky130")
+
+
+def test_ota_rows_and_faults():
+    spec = load_spec(OTA)
+    assert spec.block == "ota"
+    assert [row.name for row in spec.rows] == ["dc_gain", "ugb", "phase_margin", "supply_current", "dcv_gain_error",
+                                               "dcv_swing", "dcv_sample_rate", "dcv_nonlinearity", "offset"]
+    ugb = spec.row("ugb")
+    assert (ugb.figure, ugb.bench, ugb.measure, ugb.min, ugb.max, ugb.unit) == ("ac.ugb_mhz", "ac", "ugb_mhz", 20, None, "MHz")
+    assert ugb.corners == ("tt", "ss_1v62_85", "ff_1v98_m40") and not ugb.stretch
+    assert ugb.samples is None and ugb.statistic is None
+    offset = spec.row("offset")
+    assert (offset.min, offset.max, offset.unit, offset.samples, offset.statistic, offset.stretch) == (-10, 10, "mV", 30, "3sigma", True)
+    assert spec.row("supply_current").max == 25 and spec.row("supply_current").min is None
+    assert [fault.name for fault in spec.faults] == ["input_pair_quarter_width", "cascode_gate_short", "transfer_drops_one_plus_a0"]
+    quarter, short, transfer = spec.faults
+    assert quarter.fails == "spec:ugb" and quarter.patch == "tests/faults/input_pair_quarter_width.patch"
+    assert quarter.build.startswith("python3 -m dunrake size ota") and quarter.command is None
+    assert short.fails == "lvs"
+    assert transfer.command == "python3 -m dunrake study dcv --cfg cfg/$cfg.toml"
+    assert transfer.says == "TRANSFER FUNCTION MISMATCH" and transfer.fails is None and transfer.build is None
+
+
+def test_pump_rows_and_faults():
+    spec = load_spec(PUMP)
+    assert spec.block == "pump"
+    assert len(spec.rows) == 7
+    assert spec.row("vexe_typical").corners == ("tt",) and spec.row("vexe_typical").min == 4.3
+    assert spec.row("vexe_slow").corners == ("ss_1v62_85",) and spec.row("vexe_slow").min == 3.9
+    assert spec.row("vexe_slow").bench == "load" and spec.row("vexe_slow").measure == "vexe_v"
+    assert spec.row("mos_stress").max == 5.5 and spec.row("mos_stress").corners == ("tt", "ss_1v62_85", "ff_1v98_m40")
+    assert (spec.row("nmos_isolated").bench, spec.row("nmos_isolated").max) == ("wells", 0)
+    assert spec.row("pump_current").stretch
+    assert [fault.fails or fault.says for fault in spec.faults] == ["spec:vexe_typical", "PUMP PREDICTION OFF", "spec:nmos_isolated"]
+
+
+@pytest.mark.parametrize("path", [OTA, PUMP], ids=["ota", "pump"])
+def test_lut_corners(path):
+    spec = load_spec(path)
+    found = {process: lut_corner(spec, process) for process in ("tt", "ss", "ff")}
+    assert {process: corner.temp for process, corner in found.items()} == {"tt": 27, "ss": 85, "ff": -40}
+    assert {process: corner.name for process, corner in found.items()} == {"tt": "tt", "ss": "ss_1v62_85", "ff": "ff_1v98_m40"}
+
+
+def test_lut_corner_refuses_other_process():
+    spec = load_spec(OTA)
+    with pytest.raises(SpecError) as refused:
+        lut_corner(spec, "sf")
+    assert str(refused.value).startswith(f'{OTA}: corner.process = "sf": ')
+
+
+# case file, dotted key, value as the message shows it
+BAD = [
+    ("limits_garbled.toml", "spec.ugb.min", ">= 20"),
+    ("limits_missing_key.toml", "corner.ss_1v62_85.temp", "<missing>"),
+    ("limits_row_without_limit.toml", "spec.ugb.mni", "20"),
+    ("limits_unknown_corner.toml", "spec.offset.corners", '["ss_1v60_125"]'),
+]
+
+
+@pytest.mark.parametrize("case, key, value", BAD, ids=[case for case, _, _ in BAD])
+def test_bad_limits_refused(case, key, value):
+    path = CASES / case
+    with pytest.raises(SpecError) as refused:
+        load_spec(path)
+    message = str(refused.value)
+    assert "\n" not in message
+    assert message.startswith(f"{path}: {key} = {value}: "), message
+
+
+def test_missing_limits_file_refused(tmp_path):
+    path = tmp_path / "signoff" / "none.limits.toml"
+    with pytest.raises(SpecError) as refused:
+        load_spec(path)
+    assert str(refused.value) == f"{path}: no such file"
+
+
+def _includes(lines):
+    return [Path(line.split(None, 1)[1]) for line in lines.splitlines() if line.startswith(".include ")]
+
+
+def test_model_lines_slow_corner_names_high_res_low_cap():
+    lines = model_lines(load_spec(OTA).corner("ss_1v62_85"))
+    names = [path.name for path in _includes(lines)]
+    assert "parameters_fet_ss.spice" in names
+    assert "parameters_res_high.spice" in names and "parameters_cap_low.spice" in names
+    assert "res_high__cap_low.spice" in names and "res_high__cap_low__lin.spice" in names
+    assert not re.search(r"_nom|typical", "\n".join(names))
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert all(path.is_file() for path in _includes(lines))
+
+
+def test_model_lines_fast_and_typical_and_mismatch():
+    spec = load_spec(OTA)
+    fast = [path.name for path in _includes(model_lines(spec.corner("ff_1v98_m40")))]
+    assert "parameters_fet_ff.spice" in fast and "parameters_res_low.spice" in fast and "parameters_cap_high.spice" in fast
+    assert "res_low__cap_high.spice" in fast
+    typical = [path.name for path in _includes(model_lines(spec.corner("tt")))]
+    assert "parameters_res_nom.spice" in typical and "parameters_cap_nom.spice" in typical
+    assert "res_typical__cap_typical.spice" in typical
+    mismatch = model_lines(spec.corner("ss_1v62_85"), mismatch=True)
+    assert "section ss_mm" in mismatch and ".param MC_MM_SWITCH=1" in mismatch
+    assert "parameters_cap_low.spice" in mismatch
+
+
+# --- ngspice: the lines load, and the MIM density moves with the corner's cap ---
+
+def _ngspice(tmp_path, name, deck):
+    """Runs a deck as signoff does (num_threads 1, hsa); a missing ngspice fails the test."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this check can't run"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?mi)^\s*error|unable to open|undefined parameter", log), log[-2000:]
+    return log
+
+
+def _value(log, name):
+    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    assert found, f"{name} not printed"
+    return float(found[1])
+
+
+@pytest.mark.parametrize("corner, density", [("tt", 2.0), ("ss_1v62_85", 1.78), ("ff_1v98_m40", 2.23)])
+def test_mim_density_in_ngspice(tmp_path, corner, density):
+    found = load_spec(OTA).corner(corner)
+    deck = f"""* cap_mim_m3_1 density at {found.name}
+{model_lines(found)}.temp {found.temp}
+* 100 um by 100 um, so the edge term shifts the density by 0.2 % at most
+xc_mim top 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+v_top top 0 dc 0 ac 1
+.control
+ac lin 1 1meg 1meg
+let c_mim = -imag(i(v_top)) / (2 * pi * 1e6)
+let mim_density = c_mim * 1e15 / 1e4
+print mim_density
+.endc
+.end
+"""
+    assert _value(_ngspice(tmp_path, "mim", deck), "mim_density") == pytest.approx(density, rel=0.01)
+
+
+def test_written_out_section_equals_library_section(tmp_path):
+    """The written-out ss cards give the same nfet current as the library's own `.lib ... ss` line."""
+    ss = load_spec(OTA).corner("ss_1v62_85")
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    currents = []
+    for name, lines in (("written", model_lines(dataclasses.replace(ss, res="typical", cap="typical"))),
+                        ("library", f".lib {library} ss\n")):
+        deck = f"""* nfet_01v8 drain current at ss, models by {name}
+{lines}.temp 85
+xm_n d g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5
+v_d d 0 0.9
+v_g g 0 0.5
+.control
+op
+let id_ua = -i(v_d) * 1e6
+print id_ua
+.endc
+.end
+"""
+        currents.append(_value(_ngspice(tmp_path, name, deck), "id_ua"))
+    assert currents[0] > 0
+    assert currents[0] == pytest.approx(currents[1], rel=1e-9)

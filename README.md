@@ -1,0 +1,59 @@
+# dunrake
+
+dunrake sizes, lays out and signs off the analog front end of a voltage-control ratiometric (VCR)
+capacitive accelerometer readout on sky130A: the folded-cascode OTA of the OSA-CLS charge-to-voltage
+converter (DCV) and the 5 V excitation charge pump of "Voltage Control Ratiometric Readout Technique
+with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer"
+(Sections III-A and III-C). A chip is one configuration file (`cfg/wrist.toml`, `cfg/tilt.toml`);
+its limits are the locked specification in `signoff/ota.limits.toml` and `signoff/pump.limits.toml`.
+
+What is built so far: the OTA of each chip, sized by a closed-form first cut (`dunrake size ota`),
+drawn from Magic's device generators through laygo2 (`dunrake layout ota`), and judged by `signoff`
+(`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
+
+## The two commands
+
+    make run     # the main job for one chip (CFG=wrist by default): size, lay out and sign off the OTA
+    make test    # unit tests, then size, lay out and sign off the OTA of wrist and tilt; prints signoff/pending
+
+Each sets up what it needs first: a virtual environment in `.venv` with the package installed in
+editable mode (`pip install -e .`). `.ci/run` is what CI runs: it installs the Debian packages it
+calls, builds the virtual environment, puts it first on PATH, sets HOME to an empty folder and runs
+`make test`.
+
+Other entry points: `make size`, `make layout`, `make signoff` (each for `CFG=NAME`), `make designs`
+(copies the small views of every chip from `build/NAME/` to `designs/NAME/` for committing; run it
+and commit after a change that moves a netlist or bench, or `signoff run` fails its rebuilt check),
+`python3 -m dunrake --help`.
+
+## Tools it needs
+
+Used where they lie on the machine, none copied into the repository:
+
+- Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, Jinja2, sympy, laygo2 with the
+  PyYAML and matplotlib it imports, rich, pytest);
+- ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and its Python module;
+- the sky130A process kit under `$PDK_ROOT` (models from `libs.tech/combined/sky130.lib.spice`);
+- `signoff`, the project's sign-off command (`signoff help`). It runs DRC (KLayout and Magic), LVS
+  (Magic and netgen), extraction, the specification's benches after extraction at every corner, the
+  rebuilt views and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is
+  signed off: `SIGNOFF OPEN` means everything that failed is listed in `signoff/pending` (exit 0),
+  `SIGNOFF FAIL` (exit 1) that something failed that is not listed, `SIGNOFF ERROR` (exit 2) a
+  configuration it could not read.
+
+## Layout of the repository
+
+    cfg/              chip configurations (locked copies)
+    dunrake/          the package: config, spec, size/, netlist, templates/, layout/, cli
+    designs/NAME/     generated and committed small views: netlist, AC bench, prediction table
+    signoff/          ota.toml (what signoff judges), *.limits.toml (locked), pending (open items)
+    tests/            pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
+    docs/review.md    the design review's findings and what covers each
+
+## Budget
+
+Wall time of `.ci/run` on a clean clone (design review R10): see the table below; each line names
+the commit it was measured on.
+
+| run | cores | wall time | commit |
+|---|---|---|---|
