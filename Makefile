@@ -6,7 +6,7 @@ VENV     := .venv
 STAMP    := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest size layout designs signoff pending clean
+.PHONY: setup run test pytest lut size layout designs signoff pending clean
 
 setup: $(STAMP)
 
@@ -19,6 +19,11 @@ $(STAMP): pyproject.toml
 # The main job for one chip: size, lay out and sign off the OTA (dunrake run comes later).
 run: $(STAMP)
 	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
+
+# gm/ID tables of the four kit devices at tt, ss and ff (build/lut/); up-to-date tables are kept.
+LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5
+lut: $(STAMP)
+	python3 -m dunrake lut --devices $(LUT_DEVICES) --corners tt,ss,ff
 
 size: $(STAMP)
 	python3 -m dunrake size ota --cfg cfg/$(CFG).toml
@@ -38,10 +43,13 @@ signoff: $(STAMP)
 
 pytest: $(STAMP)
 	python3 -m pytest -q
+	$(MAKE) --no-print-directory lut
 
-# The README's test command: unit tests, then build and sign off the OTA of every chip (wrist last).
+# The README's test command: unit tests, the gm/ID tables, then build and sign off the OTA of every
+# chip (wrist last).
 test: $(STAMP)
 	python3 -m pytest -q
+	$(MAKE) --no-print-directory lut
 	for chip in $(CHIPS); do \
 	  python3 -m dunrake signoff ota --cfg cfg/$$chip.toml || exit 1; done
 	$(MAKE) --no-print-directory pending

@@ -1,0 +1,1 @@
+"""gm/ID tables: sweep.py builds them from batch ngspice sweeps, table.py reads and looks them up."""

@@ -7,7 +7,8 @@ with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive A
 (Sections III-A and III-C). A chip is one configuration file (`cfg/wrist.toml`, `cfg/tilt.toml`);
 its limits are the locked specification in `signoff/ota.limits.toml` and `signoff/pump.limits.toml`.
 
-What is built so far: the OTA of each chip, sized by a closed-form first cut (`dunrake size ota`),
+What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`),
+the OTA of each chip, sized by a closed-form first cut (`dunrake size ota`),
 drawn from Magic's device generators through laygo2 (`dunrake layout ota`), and judged by `signoff`
 (`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
 
@@ -21,7 +22,9 @@ editable mode (`pip install -e .`). `.ci/run` is what CI runs: it installs the D
 calls, builds the virtual environment, puts it first on PATH, sets HOME to an empty folder and runs
 `make test`.
 
-Other entry points: `make size`, `make layout`, `make signoff` (each for `CFG=NAME`), `make designs`
+Other entry points: `make lut` (the gm/ID tables, `dunrake lut --devices
+nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff`; tables whose key is unchanged
+are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`), `make designs`
 (copies the small views of every chip from `build/NAME/` to `designs/NAME/` for committing; run it
 and commit after a change that moves a netlist or bench, or `signoff run` fails its rebuilt check),
 `python3 -m dunrake --help`.
@@ -52,8 +55,12 @@ Used where they lie on the machine, none copied into the repository:
 
 ## Budget
 
-Wall time of `.ci/run` on a clean clone (design review R10): see the table below; each line names
-the commit it was measured on.
+Wall time of `.ci/run` on a clean clone (design review R10), run as `bash .ci/run` with `CI=true` and
+the machine's tool variables (PATH, PDK_ROOT) in a clone with no `../shared` beside it, so signoff's
+lock check was N/A there; each line names the commit it was measured on. The two-core line ran
+under `taskset -c 0,1` while other jobs of the session ran on the remaining cores.
 
-| run | cores | wall time | commit |
-|---|---|---|---|
+| run | cores | wall time | CPU (user + sys) | commit |
+|---|---|---|---|---|
+| `.ci/run` (pytest, size, layout and `signoff run` of the OTA for tilt and wrist) | 8 | 2 min 53 s | 169 s + 44 s | 3b32982 |
+| the same | 2 (`taskset -c 0,1`) | 2 min 48 s | 158 s + 28 s | 3b32982 |
