@@ -64,3 +64,13 @@ under `taskset -c 0,1` while other jobs of the session ran on the remaining core
 |---|---|---|---|---|
 | `.ci/run` (pytest, size, layout and `signoff run` of the OTA for tilt and wrist) | 8 | 2 min 53 s | 169 s + 44 s | 3b32982 |
 | the same | 2 (`taskset -c 0,1`) | 2 min 48 s | 158 s + 28 s | 3b32982 |
+
+`dunrake lut --devices nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff --force`
+(36 ngspice jobs: four devices, three corners, three finger widths), measured on commit 2f228cd with
+`/usr/bin/time`; the CPU column is the process tree's user + sys time. Budget: 5 min on 8 cores, 2 GB
+for build/.
+
+| run | workers | wall time | CPU (user + sys) | tables on disk |
+|---|---|---|---|---|
+| all cores | 8 | 46 s | 289 s + 23 s | 473 MB (14.3 MB a 1.8 V table, 68.2 MB a 5 V table) |
+| `taskset -c 0,1` | 2 | 146 s | 264 s + 21 s | the same |
