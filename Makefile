@@ -45,12 +45,15 @@ pytest: $(STAMP)
 	python3 -m pytest -q
 	$(MAKE) --no-print-directory lut
 
-# The README's test command: unit tests, the gm/ID tables, then build and sign off the OTA of every
-# chip (wrist last).
+# The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
+# every chip (wrist last) print the sized schematic's simulated figures against the prediction,
+# then size, lay out and sign off the OTA.
 test: $(STAMP)
-	python3 -m pytest -q
 	$(MAKE) --no-print-directory lut
+	python3 -m pytest -q
 	for chip in $(CHIPS); do \
+	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
+	  python3 -m dunrake bench ota --cfg cfg/$$chip.toml && \
 	  python3 -m dunrake signoff ota --cfg cfg/$$chip.toml || exit 1; done
 	$(MAKE) --no-print-directory pending
 

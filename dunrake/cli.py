@@ -22,53 +22,107 @@ def _build_dir(chip_name: str) -> Path:
     return Path("build") / chip_name
 
 
-def _ota_targets(chip) -> size_ota_mod.OtaTargets:
-    o = chip.ota
-    return size_ota_mod.OtaTargets(vdd=o.vdd, c_load=o.c_load, ugb_min=o.ugb_min,
-                                   dc_gain_min_db=o.dc_gain_min_db,
-                                   phase_margin_min_deg=o.phase_margin_min_deg,
-                                   supply_current_max=o.supply_current_max)
-
-
-def prediction_table(pred: size_ota_mod.Prediction, head: str) -> str:
-    lines = [f"# OTA prediction table, {head}", "",
-             "Closed-form estimates of the first-cut sizing (not a simulation).", "",
-             "| corner | temp C | gm/ID input 1/V | gm input uS | dc_gain_db | ugb_mhz | phase_margin_deg | supply_current_ua |",
-             "|---|---|---|---|---|---|---|---|"]
-    for c in pred.corners:
-        lines.append(f"| {c.corner} | {c.temp:g} | {c.gm_over_id_input:.2f} | {c.gm_input * 1e6:.1f} | "
-                     f"{c.dc_gain_db:.1f} | {c.ugb_mhz:.2f} | {c.phase_margin_deg:.1f} | "
-                     f"{c.supply_current_ua:.2f} |")
-    lines += ["", f"Load with output parasitic estimate: {pred.c_total * 1e12:.3f} pF; "
-              f"each input device {pred.i_input * 1e6:.2f} uA.", "",
-              "| supply current split | uA |", "|---|---|"]
-    lines += [f"| {name} | {i:.2f} |" for name, i in pred.split_ua]
-    lines.append(f"| total | {sum(i for _, i in pred.split_ua):.2f} |")
-    return "\n".join(lines) + "\n"
+def _corner_tables(spec, lut_dir: Path) -> tuple[size_ota_mod.CornerTables, ...]:
+    """The nfet_01v8 and pfet_01v8 tables of each specification corner's process, checked to be
+    at that corner's temperature."""
+    from .lut.table import TableError, load_table
+    from .spec import lut_corner
+    out = []
+    for corner in spec.corners:
+        tables = {}
+        for device in ("nfet_01v8", "pfet_01v8"):
+            path = lut_dir / f"{device}_{corner.process}.npz"
+            table = load_table(path, corner=lut_corner(spec, corner.process))
+            if abs(table.header["temp_c"] - corner.temp) > 1e-9:
+                raise TableError(f"{path}: built at {table.header['temp_c']} C, corner {corner.name} is at "
+                                 f"{corner.temp:g} C; rebuild with `dunrake lut --devices {device} "
+                                 f"--corners {corner.process}`")
+            tables[device] = table
+        out.append(size_ota_mod.CornerTables(corner.name, corner.vdd, corner.temp,
+                                             tables["nfet_01v8"], tables["pfet_01v8"]))
+    return tuple(out)
 
 
 def cmd_size(args) -> int:
     if args.block != "ota":
         print(f"dunrake size {args.block}: not built yet (listed in signoff/pending)", file=sys.stderr)
         return 2
+    from .lut.table import TableError
+    from .size.parasitics import ParasiticsError, ota_wiring
+    from .size.report import prediction_table
+    from .theory import dcv as theory
     chip = load_chip(args.cfg)
     spec = load_spec(OTA_LIMITS)
-    corners = tuple((c.name, c.temp) for c in spec.corners)
-    slow = next(c for c in spec.corners if c.process == "ss")
+    out = _build_dir(chip.name)
+    inputs = {str(args.cfg): file_sha(args.cfg)}
+    wiring, source = None, "estimate of the first layout's extraction"
     try:
-        design, pred = size_ota_mod.size_ota(_ota_targets(chip), corners, slow.temp)
+        if getattr(args, "extracted", False):
+            extracted = out / "extracted" / "ota.spice"
+            wiring = ota_wiring(extracted)
+            source = f"extracted netlist {extracted}"
+            inputs[str(extracted)] = file_sha(extracted)
+        corners = _corner_tables(spec, Path(args.lut))
+    except (TableError, ParasiticsError) as exc:
+        print(f"dunrake size ota: {exc}", file=sys.stderr)
+        return 2
+    targets = size_ota_mod.OtaTargets(
+        vdd=chip.ota.vdd, c_load=chip.ota.c_load, ugb_min=chip.ota.ugb_min,
+        dc_gain_min_db=chip.ota.dc_gain_min_db, phase_margin_min_deg=chip.ota.phase_margin_min_deg,
+        supply_current_max=chip.ota.supply_current_max, a0_needed=theory.a0_needed(chip.dcv))
+    try:
+        design, pred = size_ota_mod.size_ota(targets, corners, wiring, source, theory.beta(chip.dcv))
     except size_ota_mod.SizingError as exc:
         print(f"dunrake size ota: {exc}", file=sys.stderr)
         return 1
-    out = _build_dir(chip.name)
-    command = f"dunrake size ota --cfg {args.cfg}"
-    head = netlist.header(command, {str(args.cfg): file_sha(args.cfg)}, sources_sha())
+    command = f"dunrake size ota --cfg {args.cfg}" + (" --extracted" if getattr(args, "extracted", False) else "")
+    head = netlist.header(command, inputs, sources_sha())
     i_ref_ua = size_ota_mod.I_REF * 1e6
+    table = prediction_table(pred, design, head)
     write_whole(out / "ota" / "design.json", design_to_json(design))
     netlist.write(out / "ota" / "ota.spice", netlist.render_ota(design, head, i_ref_ua))
-    netlist.write(out / "ota" / "prediction.md", prediction_table(pred, head))
+    netlist.write(out / "ota" / "prediction.md", table)
     netlist.write(out / "benches" / "ota_ac.sp", netlist.render_ota_ac(head, chip.ota.c_load, i_ref_ua))
-    print(prediction_table(pred, head))
+    netlist.write(out / "benches" / "ota_op.sp", netlist.render_ota_op(head, chip.ota.c_load, i_ref_ua))
+    from .bench import write_prediction_json
+    write_prediction_json(out / "ota" / "prediction.json", {
+        p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz, "phase_margin_deg": p.phase_margin_deg,
+                   "supply_current_ua": p.supply_current_ua, "vgs_input_v": p.vgs_input,
+                   "gm_input_us": p.gm_input_us} for p in pred.corners}, head)
+    print(table)
+    return 0
+
+
+def cmd_bench(args) -> int:
+    """The OTA's decks on the sized schematic at the named corners, against the prediction."""
+    from .bench import BenchError, bench_ota, compare_table, read_prediction
+    if args.block != "ota" or args.mc != 0 or args.netlist != "schematic":
+        print(f"dunrake bench {args.block} --mc {args.mc} --netlist {args.netlist}: not built yet "
+              f"(listed in signoff/pending as cli:bench); built: bench ota --mc 0 --netlist schematic",
+              file=sys.stderr)
+        return 2
+    chip = load_chip(args.cfg)
+    spec = load_spec(OTA_LIMITS)
+    names = [name.strip() for name in args.corners.split(",") if name.strip()]
+    unknown = [name for name in names if name not in {c.name for c in spec.corners}]
+    if unknown or not names:
+        print(f"dunrake bench: --corners {args.corners}: not corners of {OTA_LIMITS} "
+              f"({', '.join(c.name for c in spec.corners)})", file=sys.stderr)
+        return 2
+    corners = tuple(spec.corner(name) for name in names)
+    out = _build_dir(chip.name)
+    try:
+        predicted = read_prediction(out / "ota" / "prediction.json")
+        simulated = bench_ota(out / "ota" / "ota.spice", out / "benches" / "ota_ac.sp",
+                              out / "benches" / "ota_op.sp", corners, Path("build/runs") / chip.name / "bench_ota")
+    except BenchError as exc:
+        print(f"dunrake bench ota: {exc}", file=sys.stderr)
+        return 1
+    head = netlist.header(f"dunrake bench ota --cfg {args.cfg} --corners {args.corners} --mc 0",
+                          {str(out / "ota" / "ota.spice"): file_sha(out / "ota" / "ota.spice")}, sources_sha())
+    table = compare_table(predicted, simulated, head)
+    write_whole(out / "ota" / "compare.md", table)
+    print(table)
     return 0
 
 
@@ -135,7 +189,20 @@ def main(argv: list[str] | None = None) -> int:
         p = sub.add_parser(name)
         p.add_argument("block", choices=blocks)
         p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
+        if name in ("size", "signoff"):
+            p.add_argument("--lut", default="build/lut", help="folder of the gm/ID tables (default %(default)s)")
+        if name == "size":
+            p.add_argument("--extracted", action="store_true",
+                           help="take the wiring of build/NAME/extracted/ota.spice (signoff extract "
+                                "signoff/ota.toml -D cfg=NAME --to build/NAME/extracted)")
         p.set_defaults(func=func)
+    p = sub.add_parser("bench", help="the block's decks at corners, against the prediction (not a sign-off)")
+    p.add_argument("block", choices=("ota", "pump", "dcv"))
+    p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
+    p.add_argument("--corners", default="tt,ss_1v62_85,ff_1v98_m40")
+    p.add_argument("--mc", type=int, default=0, help="mismatch samples (only 0 is built yet)")
+    p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
+    p.set_defaults(func=cmd_bench)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
     p.set_defaults(func=cmd_designs)

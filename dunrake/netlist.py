@@ -51,3 +51,9 @@ def render_ota_ac(head: str, c_load: float, i_ref_ua: float) -> str:
 def write(path: Path, text: str) -> Path:
     write_whole(path, text)
     return Path(path)
+
+
+def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
+    return _env().get_template("benches/ota_op.sp.j2").render(
+        title="OTA operating-point bench: vgs_input_v, gm_input_us, id_input_ua",
+        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")

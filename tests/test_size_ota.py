@@ -1,5 +1,7 @@
-"""First-cut OTA sizing: one predicted figure against a hand calculation, the netlist it renders,
-and the target it cannot reach."""
+"""OTA sizing from the gm/ID tables: one predicted figure against a hand calculation, the margins'
+edges, the targets it cannot reach, the prediction against a simulation of the sized schematic, and
+the commands' files. The tables are build/lut's, made by `make lut` before pytest; a missing table
+fails these tests."""
 from __future__ import annotations
 
 import math
@@ -7,64 +9,128 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from dunrake.config import load_chip
-from dunrake.size.ota import OtaTargets, SizingError, size_ota
+from dunrake.lut.table import load_table
+from dunrake.size import ota as sizing
+from dunrake.spec import load_spec, lut_corner
+from dunrake.theory import dcv as theory
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = (("tt", 27.0), ("ss_1v62_85", 85.0), ("ff_1v98_m40", -40.0))
+LUT = ROOT / "build" / "lut"
 
 
-def wrist_targets() -> OtaTargets:
-    o = load_chip(ROOT / "cfg" / "wrist.toml").ota
-    return OtaTargets(o.vdd, o.c_load, o.ugb_min, o.dc_gain_min_db, o.phase_margin_min_deg,
-                      o.supply_current_max)
+@pytest.fixture(scope="module")
+def corners():
+    spec = load_spec(ROOT / "signoff" / "ota.limits.toml")
+    out = []
+    for c in spec.corners:
+        tables = [load_table(LUT / f"{d}_{c.process}.npz", corner=lut_corner(spec, c.process))
+                  for d in ("nfet_01v8", "pfet_01v8")]
+        out.append(sizing.CornerTables(c.name, c.vdd, c.temp, *tables))
+    return tuple(out)
 
 
-def test_ugb_prediction_against_hand_calculation():
-    design, pred = size_ota(wrist_targets(), CORNERS, 85.0)
-    pair = [d for d in design.devices if d.role == "input_pair"]
-    tail = [d for d in design.devices if d.role == "tail_source"][0]
-    # Hand calculation at ss_1v62_85 (85 C) for the sizes the sizing chose:
-    # tail 17 fingers of 1 uA at 0.94 -> 7.99 uA each side; pair 7 x 5 um over 0.5 um -> W/L 70
-    assert (tail.m, pair[0].m, pair[0].w, pair[0].l) == (17, 7, 5.0, 0.5)
-    i_in = 17 * 1e-6 * 0.94 / 2                      # 7.99 uA
-    ic = i_in / (0.30e-6 * 70)                       # 0.3805
-    u_t = 8.617333e-5 * (85 + 273.15)                # 30.86 mV
-    gm = 2 / (1.3 * u_t * (1 + math.sqrt(1 + 4 * ic))) * i_in   # 19.26 1/V x 7.99 uA = 153.9 uS
-    ugb_mhz = gm / (2 * math.pi * 1.1e-12) / 1e6     # 1 pF load + 0.1 pF output estimate: 22.27 MHz
-    assert ugb_mhz == pytest.approx(22.27, rel=2e-3)
-    ss = [c for c in pred.corners if c.corner == "ss_1v62_85"][0]
-    assert ss.ugb_mhz == pytest.approx(ugb_mhz, rel=1e-3)
+def wrist_targets() -> sizing.OtaTargets:
+    chip = load_chip(ROOT / "cfg" / "wrist.toml")
+    o = chip.ota
+    return sizing.OtaTargets(o.vdd, o.c_load, o.ugb_min, o.dc_gain_min_db, o.phase_margin_min_deg,
+                             o.supply_current_max, theory.a0_needed(chip.dcv))
 
 
-def test_supply_split_adds_up_and_stays_inside_the_row():
-    _, pred = size_ota(wrist_targets(), CORNERS, 85.0)
-    total = sum(i for _, i in pred.split_ua)
-    assert total == pytest.approx(pred.corners[0].supply_current_ua)
-    assert total <= 25.0
-    assert any("reference" in name for name, _ in pred.split_ua)
+@pytest.fixture(scope="module")
+def sized(corners):
+    return sizing.size_ota(wrist_targets(), corners)
 
 
-def test_supply_current_just_past_the_limit_is_refused():
+def test_ugb_prediction_against_hand_calculation(sized):
+    """UGB = gm / (2 pi C): the sizing's UGB at ss against the input pair's gm over the load."""
+    _, pred = sized
+    ss = [p for p in pred.corners if p.corner == "ss_1v62_85"][0]
+    gm = ss.gm_input_us * 1e-6
+    # 1 pF load, 10 fF wiring estimate, about 15 fF of cascode drains: 1.025 pF
+    hand_mhz = gm / (2 * math.pi * 1.025e-12) / 1e6
+    # the folding and mirror poles take a few percent off at the crossing; a factor 2 is far outside
+    assert ss.ugb_mhz == pytest.approx(hand_mhz, rel=0.06)
+    assert ss.ugb_mhz <= hand_mhz
+
+
+def test_every_target_met_with_margin_at_every_corner(sized):
+    _, pred = sized
+    for p in pred.corners:
+        assert p.ugb_mhz >= 20 * 1.05
+        assert p.phase_margin_deg >= 63
+        assert p.dc_gain_db >= 63
+        assert p.supply_current_ua <= 25
+        assert all(margin >= sizing.SAT_MARGIN for _, margin in p.sat_margin), p.sat_margin
+
+
+def test_sizes_are_whole_fingers_of_tabulated_widths(sized):
+    """Design review R7: W = nf x a tabulated finger width, never rescaled."""
+    design, _ = sized
+    for d in design.devices:
+        assert d.w in (1.0, 2.0, 5.0), d
+        assert isinstance(d.m, int) and d.m >= 1
+
+
+def test_power_optimal_one_unit_less_misses(sized, corners):
+    """The chosen folding-source count is the least that works: one unit less misses a target."""
+    _, pred = sized
+    c = pred.choice
+    fewer = replace(c, m_fold=c.m_fold - 1, m_tail=c.m_tail - 2)
+    _, misses = sizing.evaluate(fewer, corners, wrist_targets(), sizing.WIRE_ESTIMATE)
+    assert misses
+
+
+def test_quarter_width_pair_is_predicted_below_the_ugb_row(sized):
+    """Design review R2: the planted fault's reach, predicted at the slow corner."""
+    _, pred = sized
+    assert pred.ugb_quarter_ss_mhz < 20.0
+
+
+def _corner_prediction(**changes) -> sizing.CornerPrediction:
+    base = sizing.CornerPrediction(
+        corner="tt", dc_gain_db=70.0, ugb_mhz=25.0, phase_margin_deg=70.0, supply_current_ua=20.0,
+        split_ua=(), gm_input_us=150.0, gm_over_id_input=20.0, vgs_input=0.6, f_fold_mhz=90,
+        f_mirror_mhz=70, out_low=0.2, out_high=1.4, offset_sigma_mv=2.0,
+        sat_margin=(("tail_source", 0.2), ("mirror", 0.2)), nodes=())
+    return replace(base, **changes)
+
+
+@pytest.mark.parametrize("field, inside, past", [
+    ("ugb_mhz", 21.0 + 1e-6, 21.0 - 1e-6),
+    ("phase_margin_deg", 63.0 + 1e-6, 63.0 - 1e-6),
+    ("dc_gain_db", 63.0 + 1e-6, 63.0 - 1e-6),
+    ("supply_current_ua", 25.0 - 1e-6, 25.0 + 1e-6),
+])
+def test_each_margin_just_inside_and_just_past(field, inside, past):
     t = wrist_targets()
-    _, pred = size_ota(t, CORNERS, 85.0)
-    need = pred.corners[0].supply_current_ua * 1e-6
-    tight = OtaTargets(t.vdd, t.c_load, t.ugb_min, t.dc_gain_min_db, t.phase_margin_min_deg,
-                       need * (1 - 1e-6))
-    with pytest.raises(SizingError, match="supply_current"):
-        size_ota(tight, CORNERS, 85.0)
-    loose = OtaTargets(t.vdd, t.c_load, t.ugb_min, t.dc_gain_min_db, t.phase_margin_min_deg,
-                       need * (1 + 1e-6))
-    size_ota(loose, CORNERS, 85.0)
+    assert sizing.shortfalls(_corner_prediction(**{field: inside}), t) == []
+    assert [m[0] for m in sizing.shortfalls(_corner_prediction(**{field: past}), t)] == [field]
+
+
+def test_saturation_margin_just_inside_and_just_past_in_both_orders():
+    t = wrist_targets()
+    ok = sizing.SAT_MARGIN + 1e-6
+    bad = sizing.SAT_MARGIN - 1e-6
+    for sat in ((("tail_source", ok), ("mirror", bad)), (("tail_source", bad), ("mirror", ok))):
+        misses = sizing.shortfalls(_corner_prediction(sat_margin=sat), t)
+        worst = [role for role, m in sat if m < sizing.SAT_MARGIN][0]
+        assert [m[0] for m in misses] == [f"saturation of {worst}"]
+
+
+def test_gain_target_follows_a0_needed_when_it_is_the_larger():
+    t = replace(wrist_targets(), a0_needed=10 ** (70 / 20))     # 70 dB needed by the DCV
+    assert [m[0] for m in sizing.shortfalls(_corner_prediction(dc_gain_db=72.0), t)] == ["dc_gain_db"]
+    assert sizing.shortfalls(_corner_prediction(dc_gain_db=73.1), t) == []
 
 
 def _dunrake(args, cwd):
-    env = dict(os.environ)
-    return subprocess.run([sys.executable, "-m", "dunrake", *args], cwd=cwd, env=env,
+    return subprocess.run([sys.executable, "-m", "dunrake", *args], cwd=cwd, env=dict(os.environ),
                           capture_output=True, text=True)
 
 
@@ -73,10 +139,15 @@ def project_copy(tmp_path):
     for name in ("cfg", "signoff"):
         shutil.copytree(ROOT / name, tmp_path / name)
     shutil.copytree(ROOT / "tests" / "cases", tmp_path / "tests" / "cases")
+    (tmp_path / "build").mkdir()
+    os.symlink(LUT, tmp_path / "build" / "lut")
     return tmp_path
 
 
-def test_size_writes_netlist_bench_and_prediction(project_copy):
+def test_size_then_bench_prediction_against_simulation(project_copy):
+    """Architecture 5.4 and R7: the sized schematic simulated at the three corners; at tt the UGB
+    within 10 % and the DC gain within 3 dB of the prediction, at ss the input pair's VGS within
+    10 mV and its gm within 5 %."""
     run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 0, run.stderr
     netlist = (project_copy / "build/wrist/ota/ota.spice").read_text()
@@ -85,15 +156,34 @@ def test_size_writes_netlist_bench_and_prediction(project_copy):
     bench = (project_copy / "build/wrist/benches/ota_ac.sp").read_text()
     for name in ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua"):
         assert name in bench
-    assert "Cload out 0 1p" in bench
-    assert (project_copy / "build/wrist/ota/prediction.md").is_file()
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
+    assert run.returncode == 0, run.stderr
+    from dunrake.bench import read_prediction
+    pred = read_prediction(project_copy / "build/wrist/ota/prediction.json")
+    rows = {}
+    for line in (project_copy / "build/wrist/ota/compare.md").read_text().splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if len(cells) == 5 and cells[0] in pred:
+            rows[(cells[0], cells[1])] = float(cells[3])
+    assert rows[("tt", "ugb_mhz")] == pytest.approx(pred["tt"]["ugb_mhz"], rel=0.10)
+    assert abs(rows[("tt", "dc_gain_db")] - pred["tt"]["dc_gain_db"]) <= 3.0
+    assert abs(rows[("ss_1v62_85", "vgs_input_v")] - pred["ss_1v62_85"]["vgs_input_v"]) <= 0.010
+    assert rows[("ss_1v62_85", "gm_input_us")] == pytest.approx(pred["ss_1v62_85"]["gm_input_us"], rel=0.05)
 
 
 def test_unreachable_target_exits_1_naming_it(project_copy):
     run = _dunrake(["size", "ota", "--cfg", "tests/cases/ota_unreachable.toml"], project_copy)
-    assert run.returncode == 1
-    assert "supply_current" in run.stderr and "400 MHz" in run.stderr
+    assert run.returncode == 1, run.stderr
+    assert "ugb" in run.stderr and "400 MHz" in run.stderr and "25 uA" in run.stderr
     assert not (project_copy / "build/unreachable").exists()
+
+
+def test_missing_table_exits_2_naming_the_command(project_copy):
+    os.unlink(project_copy / "build" / "lut")
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
+    assert run.returncode == 2
+    assert "nfet_01v8_tt.npz" in run.stderr and "dunrake lut" in run.stderr
+    assert not (project_copy / "build/wrist").exists()
 
 
 def test_bad_configuration_exits_2_and_writes_nothing(project_copy):
@@ -101,7 +191,7 @@ def test_bad_configuration_exits_2_and_writes_nothing(project_copy):
     assert run.returncode == 2
     assert "cfg/absent.toml" in run.stderr
     assert len(run.stderr.strip().splitlines()) == 1
-    assert not (project_copy / "build").exists()
+    assert not (project_copy / "build/absent").exists()
 
 
 def test_generators_write_only_under_build(project_copy):

@@ -24,7 +24,7 @@ def test_sources_hash_follows_a_change_of_code(tmp_path):
     before = _sha_of(tmp_path)
     assert before == _sha_of(tmp_path)          # deterministic
     target = tmp_path / "dunrake" / "size" / "ota.py"
-    target.write_text(target.read_text().replace("UGB_MARGIN = 0.10", "UGB_MARGIN = 0.11"))
+    target.write_text(target.read_text() + "\n# one more line\n")
     assert _sha_of(tmp_path) != before
 
 

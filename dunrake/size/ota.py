@@ -1,55 +1,62 @@
-"""First-cut sizing of the folded-cascode OTA by hand calculation (architecture 5.6, design review R1).
+"""Sizing of the folded-cascode OTA from the gm/ID tables (architecture 5.6; design review R1, R2, R7).
 
 Topology: NMOS input pair (input_pair) on a tail source (tail_source), PMOS folding current sources
 (fold_source), PMOS cascodes (cascode_p), an NMOS wide-swing cascoded mirror (cascode_n over mirror),
 single-ended output. One reference current into the ibias pin sets every current through mirrors of
 unit devices; the bias branches make vbp, vbpc and vbnc inside the block.
 
-The input pair is sized from the UGB target by a closed-form gm/ID estimate (the EKV interpolation
-gm/ID = 2 / (n U_T (1 + sqrt(1 + 4 IC)))) at the slow corner's temperature, where it binds. The other
-roles take unit sizes chosen for headroom; the gm/ID tables of the next issue replace both.
+For each candidate the operating point is solved at every specification corner from the tables of
+that corner's process (nested fixed-point passes, a count), then the small-signal figures follow:
+DC gain from gm and gds, UGB and phase margin from the output pole, the folding-node pole and the
+mirror's pole-zero doublet, all capacitances from the tables plus the wiring estimates (or, with
+--extracted, the wiring of the last extracted netlist). The sizing is power-optimal: it walks the
+candidates in order of supply current and keeps the first that meets every binding AC row at every
+corner with the stated margins, every device saturated. W is always nf x a tabulated finger width.
 """
 from __future__ import annotations
 
+import cmath
 import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from ..design import Design, Device
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-K_OVER_Q = 8.617333e-5          # V/K
 
-# ---- closed-form device estimates (fitted once to ngspice op points of nfet_01v8 L 0.5 um and
-# pfet_01v8 L 1 um in this first cut; the gm/ID tables replace them)
-SLOPE_N = 1.3                   # subthreshold slope factor, both devices
-I_SPEC_N = 0.30e-6              # A per square: 2 n mu Cox U_T^2, nfet_01v8
-I_SPEC_P = 0.15e-6              # A per square, pfet_01v8
-EARLY_N = 6.0                   # V per um of L
-EARLY_P = 12.0                  # V per um of L
-COX = 8.4e-3                    # F/m2 (8.4 fF/um2), 1.8 V gate oxide
-C_JUNCTION_PER_W = 1.0e-9       # F/m (1 fF per um of width), drain junction and overlap
+# ---- margins over the specification rows (R2: small, so the W/4 fault is caught)
+UGB_MARGIN = 0.05               # UGB at least 1.05 x the row at every corner
+PM_MARGIN_DEG = 3.0             # 5 % of the 60 deg row
+GAIN_MARGIN_DB = 3.0            # 5 % of the 60 dB row
+SAT_MARGIN = 0.05               # V: every device's VDS at least its Vdsat plus this, every corner
+SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
 
-# ---- design choices of the first cut
-I_REF = 1.0e-6                  # reference current into the ibias pin, one unit of every mirror
-IC_INPUT = 0.4                  # input pair inversion coefficient: moderate inversion
-L_INPUT = 0.5                   # um
-FINGER_INPUT = 5.0              # um, one finger of the input pair
-UGB_MARGIN = 0.10               # over the ugb row, for the layout's parasitics and mismatch
-C_OUT_PARASITIC = 0.10e-12      # output node: cascode drains and wiring, before extraction
-I_CASCODE_MIN = 1.5e-6          # least current in each cascode branch, for the folding pole
-K_TAIL = 0.94                   # tail at its low VDS carries 6 % less than its diode (ngspice, tt)
-K_FOLD = 0.973                  # a folding source carries 2.7 % less than its diode (ngspice, tt)
-N_BIAS_BRANCHES = 3             # branches making vbp, vbpc and vbnc, one unit current each
+# ---- wiring estimates before extraction (F), from the first-cut layout's extraction
+WIRE_ESTIMATE = {"out": 10e-15, "fold": 15e-15, "casc_l": 12e-15}
 
-# role: (model, finger width um, length um) of the devices sized by headroom in this cut
-UNIT_N = (NFET, 2.0, 1.0)       # NMOS mirror unit: reference diode, tail, bias sinks
-UNIT_P = (PFET, 2.0, 1.0)       # PMOS mirror unit: vbp diode, folding sources, vbnc source
-CASCODE_P = (PFET, 4.0, 0.5)
-CASCODE_N = (NFET, 4.0, 0.5)
-MIRROR = (NFET, 2.0, 1.0, 2)    # with its finger count
-BIAS_PC_DIODE = (PFET, 1.0, 4.0)   # long: drops vbpc a saturation voltage below the cascode's need
-BIAS_NC_DIODE = (NFET, 1.0, 8.0)   # long: lifts vbnc so the mirror keeps its VDS
+# ---- the reference and the unit devices of the mirrors: (finger width um, length um)
+I_REF = 1.0e-6                  # A into the ibias pin; one unit of every mirror
+UNIT_N = (2.0, 1.0)             # reference diode, tail, bias sinks
+UNIT_P = (2.0, 1.0)             # vbp diode, folding sources, vbnc source
+CASCODE_P = (2.0, 0.5, 2)       # with its finger count
+MIRROR = (2.0, 1.0, 2)
+BIAS_PC_DIODE = (1.0, 4.0)      # long: vbpc a saturation voltage below the cascode's need
+BIAS_NC_DIODE = (1.0, 4.0)      # long: lifts vbnc so the mirror keeps its VDS
+
+# ---- the search space
+INPUT_L = (0.5,)
+INPUT_WIDTHS = (1.0, 2.0, 5.0)
+INPUT_NF = tuple(range(2, 25, 2))           # even, for a common-centroid pair later
+CASCODE_N_CHOICES = ((2.0, 0.5, 2), (5.0, 0.5, 2), (5.0, 0.35, 2), (5.0, 0.35, 4))
+CASC_UNITS = (1, 2, 3, 4)                   # fold-source fingers above the input's half tail
+M_FOLD_MAX = 14
+
+# ---- kit mismatch (combined library, models_global.spice): sigma(VT) = A / sqrt(W L m), um
+A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
+
+PASSES = 12                     # fixed-point passes of the operating point (a count)
 
 
 class SizingError(Exception):
@@ -64,116 +71,438 @@ class OtaTargets:
     dc_gain_min_db: float
     phase_margin_min_deg: float
     supply_current_max: float
+    a0_needed: float = 0.0      # the DCV's gain need (theory.dcv), as a ratio
+
+
+@dataclass(frozen=True)
+class CornerTables:
+    """The name, supply and tables of one specification corner."""
+    name: str
+    vdd: float
+    temp: float
+    nfet: object                # dunrake.lut.table.Table
+    pfet: object
+
+
+@dataclass(frozen=True)
+class Choice:
+    """What the search chooses; the rest of the Design follows from it."""
+    input_w: float
+    input_l: float
+    input_nf: int
+    m_tail: int
+    m_fold: int
+    cascode_n: tuple[float, float, int]
+
+
+@dataclass(frozen=True)
+class Op:
+    """One device at its operating point: currents in A, voltages in V (magnitudes), S and F."""
+    i: float
+    vgs: float
+    vds: float
+    vsb: float
+    vdsat: float
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdb: float
 
 
 @dataclass(frozen=True)
 class CornerPrediction:
     corner: str
-    temp: float
-    gm_over_id_input: float
-    gm_input: float             # S
     dc_gain_db: float
     ugb_mhz: float
     phase_margin_deg: float
     supply_current_ua: float
+    split_ua: tuple[tuple[str, float], ...]
+    gm_input_us: float
+    gm_over_id_input: float
+    vgs_input: float
+    f_fold_mhz: float
+    f_mirror_mhz: float
+    out_low: float              # output range with every device saturated, V
+    out_high: float
+    offset_sigma_mv: float
+    sat_margin: tuple[tuple[str, float], ...]   # role -> VDS - Vdsat, V
+    nodes: tuple[tuple[str, float], ...]        # node voltages, V
 
 
 @dataclass(frozen=True)
 class Prediction:
     corners: tuple[CornerPrediction, ...]
-    split_ua: tuple[tuple[str, float], ...]   # (branch, current in uA), reference current included
-    c_total: float                            # F, load plus output parasitic estimate
-    i_input: float                            # A, each input device
+    choice: Choice
+    wiring: tuple[tuple[str, float], ...]      # node -> wiring capacitance used, F
+    wiring_source: str
+    ugb_quarter_ss_mhz: float                  # predicted UGB at the slow corner, input pair at W/4
+    a0_needed: float
+    beta: float
 
 
-def thermal_voltage(temp_c: float) -> float:
-    return K_OVER_Q * (temp_c + 273.15)
+# ------------------------------------------------------------------------------------------------
+# table helpers
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cdb")
+_STACKS: dict[int, np.ndarray] = {}
 
 
-def gm_over_id(ic: float, temp_c: float, slope: float = SLOPE_N) -> float:
-    """EKV interpolation of gm/ID (1/V) at inversion coefficient ic."""
-    return 2.0 / (slope * thermal_voltage(temp_c) * (1.0 + math.sqrt(1.0 + 4.0 * ic)))
+def _stack(table) -> np.ndarray:
+    """The table's quantities side by side, (W, L, VSB, VDS, VGS, quantity): one interpolation
+    gives them all."""
+    key = id(table)
+    if key not in _STACKS:
+        _STACKS[key] = np.stack([np.asarray(table.data[q], float) for q in QUANTITIES], axis=-1)
+    return _STACKS[key]
 
 
-def ugb_hz(gm: float, c_total: float) -> float:
-    return gm / (2.0 * math.pi * c_total)
+def _point(table, w: float, l: float, vgs: float, vds: float, vsb: float) -> dict[str, float]:
+    """Every quantity at one point, multilinear as the table's own lookups (off the grid refused)."""
+    block = _stack(table)[table._width(w)]
+    places = [table._locate(name, x) for name, x in (("l", l), ("vsb", vsb), ("vds", vds), ("vgs", vgs))]
+    total = np.zeros(len(QUANTITIES))
+    for corner in ((a, b, c, d) for a in (0, 1) for b in (0, 1) for c in (0, 1) for d in (0, 1)):
+        weight = 1.0
+        for (i, t), c in zip(places, corner):
+            weight *= t if c else 1.0 - t
+        if weight:
+            total += weight * block[tuple(i + c for (i, _), c in zip(places, corner))]
+    return dict(zip(QUANTITIES, total))
 
 
-def _dev(name, role, spec, m, d, g, s, b) -> Device:
-    model, w, l = spec[:3]
+def _op(table, w: float, l: float, vgs: float, vds: float, vsb: float, m: float) -> Op:
+    v = _point(table, w, l, vgs, vds, vsb)
+    return Op(i=m * v["id"], vgs=vgs, vds=vds, vsb=vsb, vdsat=v["vdsat"], gm=m * v["gm"],
+              gds=m * v["gds"], gmb=m * v["gmb"], cgg=m * v["cgg"], cgs=m * v["cgs"],
+              cgd=m * v["cgd"], cdb=m * v["cdb"])
+
+
+def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | None, vsb: float) -> float:
+    """The VGS (magnitude) at which one finger carries i_finger; vds None: diode (VDS = VGS).
+    The current rises with VGS, so this interpolates the tabulated curve; off the table: SizingError."""
+    vgs_axis = table.axes["vgs"]
+    vds_max = table.axes["vds"][-1]
+    if vds is None:
+        ids = np.array([table.value("id", w=w, l=l, vgs=v, vds=min(v, vds_max), vsb=vsb) for v in vgs_axis])
+    else:
+        ids = np.asarray(table._interpolate(table.data["id"], w, {"l": l, "vsb": vsb, "vds": vds}), float)
+    if not ids[0] < i_finger < ids[-1]:
+        raise SizingError(f"{table.device}: {i_finger:.3g} A a finger is off the table at w {w} l {l} "
+                          f"vds {vds} vsb {vsb:.3f}")
+    k = int(np.searchsorted(ids, i_finger))
+    t = (i_finger - ids[k - 1]) / (ids[k] - ids[k - 1])
+    return float(vgs_axis[k - 1] + t * (vgs_axis[k] - vgs_axis[k - 1]))
+
+
+def _clip(x: float, low: float, high: float) -> float:
+    return min(max(x, low), high)
+
+
+# ------------------------------------------------------------------------------------------------
+# operating point and figures of one candidate at one corner
+
+@dataclass(frozen=True)
+class Bias:
+    """The bias branches at one corner: they depend on the corner alone, not on the choice."""
+    vgs_b: float        # reference diode MB1, the gate of the tail and the sinks
+    vsg_b3: float       # PMOS diode MB3, the gate of the folding sources
+    vbpc: float
+    vbnc: float
+    i_b2: float
+    i_b4: float
+    i_b6: float
+
+
+_BIAS: dict[int, Bias] = {}
+
+
+def bias_point(ct: CornerTables) -> Bias:
+    """Solved once a corner (kept by the identity of its tables)."""
+    key = id(ct.nfet) ^ (id(ct.pfet) << 1) ^ hash((ct.name, ct.vdd))
+    if key not in _BIAS:
+        _BIAS[key] = _solve_bias(ct)
+    return _BIAS[key]
+
+
+def _solve_bias(ct: CornerTables) -> Bias:
+    n, p, vdd = ct.nfet, ct.pfet, ct.vdd
+    vmax_n, vmax_p = n.axes["vds"][-1], p.axes["vds"][-1]
+    vgs_b = vgs_for_current(n, I_REF / 1, *UNIT_N, None, 0.0)
+    # vbp: MB2 sinks from the PMOS diode MB3
+    vsg_b3 = vgs_for_current(p, I_REF, *UNIT_P, None, 0.0)
+    for _ in range(PASSES):
+        i_b2 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=_clip(vdd - vsg_b3, 0, vmax_n), vsb=0)
+        vsg_b3 = vgs_for_current(p, i_b2, *UNIT_P, None, 0.0)
+    # vbpc: MB4 sinks from the long PMOS diode MB5
+    vsg_b5 = vgs_for_current(p, I_REF, *BIAS_PC_DIODE, None, 0.0)
+    for _ in range(PASSES):
+        i_b4 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=_clip(vdd - vsg_b5, 0, vmax_n), vsb=0)
+        vsg_b5 = vgs_for_current(p, i_b4, *BIAS_PC_DIODE, None, 0.0)
+    vbpc = vdd - vsg_b5
+    # vbnc: MB6 sources into the long NMOS diode MB7
+    vgs_b7 = vgs_for_current(n, I_REF, *BIAS_NC_DIODE, None, 0.0)
+    for _ in range(PASSES):
+        i_b6 = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_b3, vds=_clip(vdd - vgs_b7, 0, vmax_p), vsb=0)
+        vgs_b7 = vgs_for_current(n, i_b6, *BIAS_NC_DIODE, None, 0.0)
+    vbnc = vgs_b7
+
+    return Bias(vgs_b, vsg_b3, vbpc, vbnc, i_b2, i_b4, i_b6)
+
+
+def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
+          input_scale: float = 1.0) -> CornerPrediction:
+    """Operating point and figures at one corner. input_scale shrinks the input pair's width (the
+    planted fault's reach: 0.25)."""
+    n, p, vdd = ct.nfet, ct.pfet, ct.vdd
+    vcm = vdd / 2.0
+    vmax_n, vmax_p = n.axes["vds"][-1], p.axes["vds"][-1]
+    in_w, in_l, in_nf = choice.input_w, choice.input_l, choice.input_nf
+    cn_w, cn_l, cn_nf = choice.cascode_n
+
+    bias = bias_point(ct)
+    vgs_b, vsg_b3, vbpc, vbnc = bias.vgs_b, bias.vsg_b3, bias.vbpc, bias.vbnc
+    i_b2, i_b4, i_b6 = bias.i_b2, bias.i_b4, bias.i_b6
+
+    # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo)
+    v_tail, v_fold, v_mir, v_casc = 0.25, vdd - 0.3, 0.15, 0.6
+    in_nf_eff = in_nf * input_scale
+    for _ in range(PASSES):
+        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_b, _clip(v_tail, 0, vmax_n), 0.0)["id"]
+        i_in = i_tail / 2.0
+        vgs_in = vgs_for_current(n, i_in / in_nf_eff, in_w, in_l, _clip(v_fold - v_tail, 0, vmax_n),
+                                 _clip(v_tail, 0, 0.6))
+        v_tail = vcm - vgs_in
+        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_b3, _clip(vdd - v_fold, 0, vmax_p), 0.0)["id"]
+        i_c = i_fold - i_in
+        if i_c <= 0:
+            raise SizingError(f"cascode branch: no current left ({i_c * 1e6:.2f} uA) at {ct.name}")
+        vsg_5 = vgs_for_current(p, i_c / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
+                                _clip(v_fold - vcm, 0, vmax_p), _clip(vdd - v_fold, 0, 0.6))
+        v_fold = vbpc + vsg_5
+        vgs_9 = vgs_for_current(n, i_c / MIRROR[2], MIRROR[0], MIRROR[1], _clip(v_mir, 0, vmax_n), 0.0)
+        v_casc = vgs_9
+        vgs_7 = vgs_for_current(n, i_c / cn_nf, cn_w, cn_l, _clip(vcm - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6))
+        v_mir = vbnc - vgs_7
+        if v_mir <= 0 or v_tail <= 0 or v_fold >= vdd:
+            raise SizingError(f"no operating point at {ct.name}: tail {v_tail:.3f} V, fold {v_fold:.3f} V, "
+                              f"mirror {v_mir:.3f} V")
+
+    # devices at the operating point (right side carries the output; left side mirrors it)
+    m_in = _op(n, in_w, in_l, vgs_in, _clip(v_fold - v_tail, 0, vmax_n), _clip(v_tail, 0, 0.6), in_nf_eff)
+    m_tail = _op(n, *UNIT_N, vgs_b, _clip(v_tail, 0, vmax_n), 0.0, choice.m_tail)
+    m_fold = _op(p, *UNIT_P, vsg_b3, _clip(vdd - v_fold, 0, vmax_p), 0.0, choice.m_fold)
+    m_cp_r = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, _clip(v_fold - vcm, 0, vmax_p),
+                 _clip(vdd - v_fold, 0, 0.6), CASCODE_P[2])
+    m_cp_l = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, _clip(v_fold - v_casc, 0, vmax_p),
+                 _clip(vdd - v_fold, 0, 0.6), CASCODE_P[2])
+    m_cn = _op(n, cn_w, cn_l, vgs_7, _clip(vcm - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6), cn_nf)
+    m_cn_l = _op(n, cn_w, cn_l, vgs_7, _clip(v_casc - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6), cn_nf)
+    m_mir = _op(n, MIRROR[0], MIRROR[1], vgs_9, _clip(v_mir, 0, vmax_n), 0.0, MIRROR[2])
+
+    # DC gain: cascoded up and down impedances at the output
+    r_fold = 1.0 / (m_in.gds + m_fold.gds)
+    r_up = r_fold + (1.0 + (m_cp_r.gm + m_cp_r.gmb) * r_fold) / m_cp_r.gds
+    r_mir = 1.0 / m_mir.gds
+    r_down = r_mir + (1.0 + (m_cn.gm + m_cn.gmb) * r_mir) / m_cn.gds
+    r_out = r_up * r_down / (r_up + r_down)
+    gain = m_in.gm * r_out
+
+    # poles: output (dominant), folding nodes, mirror node (its doublet on the left path)
+    c_out = c_load + m_cp_r.cdb + m_cp_r.cgd + m_cn.cdb + m_cn.cgd + wiring["out"]
+    c_fold = (m_cp_r.cgg - m_cp_r.cgd) + m_in.cdb + m_in.cgd + m_fold.cdb + m_fold.cgd + wiring["fold"]
+    c_mirror = 2 * m_mir.cgg + m_cn_l.cdb + m_cn_l.cgd + m_cp_l.cdb + m_cp_l.cgd + wiring["casc_l"]
+    w_fold = (m_cp_r.gm + m_cp_r.gmb + m_cp_r.gds) / c_fold
+    w_mir = m_mir.gm / c_mirror
+
+    def response(f: float) -> complex:
+        s = 2j * math.pi * f
+        z_out = r_out / (1 + s * r_out * c_out)
+        fold = 1.0 / (1 + s / w_fold)
+        return m_in.gm * z_out * fold * 0.5 * (1.0 + 1.0 / (1 + s / w_mir))
+
+    lo, hi = 1e3, 1e10
+    if abs(response(lo)) < 1.0:
+        ugb, pm = 0.0, 0.0
+    else:
+        for _ in range(80):         # bisection on log f, a count
+            mid = math.sqrt(lo * hi)
+            lo, hi = (mid, hi) if abs(response(mid)) > 1.0 else (lo, mid)
+        ugb = math.sqrt(lo * hi)
+        # phase unwrapped from the output pole plus the non-dominant terms
+        s = 2j * math.pi * ugb
+        phase = (-math.degrees(math.atan(2 * math.pi * ugb * r_out * c_out))
+                 - math.degrees(math.atan(2 * math.pi * ugb / w_fold))
+                 + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mir)))))
+        pm = 180.0 + phase
+
+    # supply: the reference, the three bias branches, the two folding sources
+    split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", i_b2 * 1e6),
+             ("bias branch vbpc (MB4, MB5)", i_b4 * 1e6), ("bias branch vbnc (MB6, MB7)", i_b6 * 1e6),
+             ("folding sources (tail and cascode branches)", 2 * i_fold * 1e6))
+    supply = sum(i for _, i in split)
+
+    sat = (("tail_source", m_tail.vds - m_tail.vdsat), ("input_pair", m_in.vds - m_in.vdsat),
+           ("fold_source", m_fold.vds - m_fold.vdsat), ("cascode_p", min(m_cp_r.vds - m_cp_r.vdsat,
+                                                                         m_cp_l.vds - m_cp_l.vdsat)),
+           ("cascode_n", min(m_cn.vds - m_cn.vdsat, m_cn_l.vds - m_cn_l.vdsat)),
+           ("mirror", m_mir.vds - m_mir.vdsat))
+    out_low = v_mir + m_cn.vdsat
+    out_high = v_fold - m_cp_r.vdsat
+
+    # input-referred offset: pair, folding sources and mirror, each a pair of devices
+    s_in = A_VT[NFET] / math.sqrt(in_w * in_l * in_nf_eff)
+    s_fold = A_VT[PFET] / math.sqrt(UNIT_P[0] * UNIT_P[1] * choice.m_fold) * m_fold.gm / m_in.gm
+    s_mir = A_VT[NFET] / math.sqrt(MIRROR[0] * MIRROR[1] * MIRROR[2]) * m_mir.gm / m_in.gm
+    offset = math.sqrt(2.0) * math.sqrt(s_in ** 2 + s_fold ** 2 + s_mir ** 2)
+
+    nodes = (("tail", v_tail), ("fold", v_fold), ("casc_l", v_casc), ("mir", v_mir), ("vbpc", vbpc),
+             ("vbnc", vbnc), ("vbp", vdd - vsg_b3), ("ibias", vgs_b))
+    return CornerPrediction(
+        corner=ct.name, dc_gain_db=20 * math.log10(gain), ugb_mhz=ugb / 1e6, phase_margin_deg=pm,
+        supply_current_ua=supply, split_ua=split, gm_input_us=m_in.gm * 1e6,
+        gm_over_id_input=m_in.gm / m_in.i, vgs_input=vgs_in, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
+        f_mirror_mhz=w_mir / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
+        offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes)
+
+
+def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, float, float]]:
+    """(row, figure, bound) of each target this corner misses, margins included."""
+    gain_min = max(targets.dc_gain_min_db, 20 * math.log10(max(targets.a0_needed, 1.0))) + GAIN_MARGIN_DB
+    misses = []
+    if pred.ugb_mhz < targets.ugb_min * (1 + UGB_MARGIN) / 1e6:
+        misses.append(("ugb_mhz", pred.ugb_mhz, targets.ugb_min * (1 + UGB_MARGIN) / 1e6))
+    if pred.phase_margin_deg < targets.phase_margin_min_deg + PM_MARGIN_DEG:
+        misses.append(("phase_margin_deg", pred.phase_margin_deg, targets.phase_margin_min_deg + PM_MARGIN_DEG))
+    if pred.dc_gain_db < gain_min:
+        misses.append(("dc_gain_db", pred.dc_gain_db, gain_min))
+    if pred.supply_current_ua > targets.supply_current_max * (1 - SUPPLY_MARGIN) * 1e6:
+        misses.append(("supply_current_ua", pred.supply_current_ua, targets.supply_current_max * 1e6))
+    for role, margin in pred.sat_margin:
+        if margin < SAT_MARGIN:
+            misses.append((f"saturation of {role}", margin, SAT_MARGIN))
+    return misses
+
+
+# ------------------------------------------------------------------------------------------------
+# the search and the Design
+
+def evaluate(choice: Choice, corners: tuple[CornerTables, ...], targets: OtaTargets,
+             wiring: dict[str, float]) -> tuple[tuple[CornerPrediction, ...], list]:
+    """Predictions corner by corner, stopping at the first corner with a shortfall."""
+    preds, misses = [], []
+    for ct in corners:
+        try:
+            pred = solve(choice, ct, wiring, targets.c_load)
+        except SizingError as exc:
+            return tuple(preds), [(str(exc), 0.0, 0.0)]
+        preds.append(pred)
+        misses += [(f"{row} at {ct.name}", fig, bound) for row, fig, bound in shortfalls(pred, targets)]
+        if misses:
+            break
+    return tuple(preds), misses
+
+
+def gm_over_id_ceiling(ct: CornerTables, w: float, l: float) -> float:
+    """The greatest gm/ID of the input device along VGS (its weak-inversion peak), at a typical
+    VDS and VSB of the pair, plus 5 %: no operating point of the pair does better."""
+    vgs = ct.nfet.axes["vgs"]
+    at = {"l": l, "vsb": 0.2, "vds": 0.9}
+    gm = np.asarray(ct.nfet._interpolate(ct.nfet.data["gm"], w, at), float)
+    current = np.asarray(ct.nfet._interpolate(ct.nfet.data["id"], w, at), float)
+    ok = current > 1e-12
+    return 1.05 * float(np.max(gm[ok] / current[ok]))
+
+
+def _only_mirror(misses: list) -> bool:
+    """Shortfalls that another cascode_n choice may mend: the mirror's and cascode_n's headroom."""
+    return all(row.startswith(("saturation of cascode_n", "saturation of mirror")) for row, _, _ in misses)
+
+
+def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dict[str, float]
+                ) -> tuple[Choice, tuple[CornerPrediction, ...]]:
+    """The choice of least supply current that meets every target at every corner; among the
+    choices of that current, the one of least input-pair area. Choices are walked in order of
+    folding-source fingers (the supply current); a tail that cannot reach the UGB even at the
+    pair's gm/ID ceiling is skipped without solving. SizingError names the target that the last
+    choice tried at the greatest current missed, its figure and the limiting constraint."""
+    order = tuple(sorted(corners, key=lambda ct: ct.vdd))      # slow corner first: it binds
+    slow = order[0]
+    ugb_need = targets.ugb_min * (1 + UGB_MARGIN)
+    last_miss = None
+    for m_fold in range(2, M_FOLD_MAX + 1):
+        found = []
+        for casc in CASC_UNITS:
+            m_tail = 2 * (m_fold - casc)
+            if m_tail < 2:
+                continue
+            for l in INPUT_L:
+                for w in INPUT_WIDTHS:
+                    ceiling = gm_over_id_ceiling(slow, w, l) * m_tail * I_REF / 2
+                    if ceiling / (2 * math.pi * targets.c_load) < ugb_need:
+                        last_miss = (f"ugb_mhz at {slow.name} (bound at gm/ID ceiling)",
+                                     ceiling / (2 * math.pi * targets.c_load) / 1e6, ugb_need / 1e6)
+                        continue
+                    for nf in INPUT_NF:
+                        for cascode_n in CASCODE_N_CHOICES:
+                            choice = Choice(w, l, nf, m_tail, m_fold, cascode_n)
+                            preds, misses = evaluate(choice, order, targets, wiring)
+                            if not misses:
+                                found.append((w * l * nf, choice, preds))
+                                break
+                            last_miss = misses[0]
+                            if not _only_mirror(misses):
+                                break
+        if found:
+            _, choice, preds = min(found, key=lambda item: item[0])
+            by_name = {p.corner: p for p in preds}
+            return choice, tuple(by_name[ct.name] for ct in corners)
+    row, figure, bound = last_miss
+    raise SizingError(f"no sizing up to {M_FOLD_MAX} folding-source fingers meets every target: "
+                      f"{row} is {figure:.4g} against {bound:.4g}; limiting constraint: the supply "
+                      f"current budget of {targets.supply_current_max * 1e6:g} uA "
+                      f"(ugb target {targets.ugb_min / 1e6:g} MHz)")
+
+
+def _dev(name, role, model, w, l, m, d, g, s, b) -> Device:
     return Device(name=name, role=role, model=model, w=w, l=l, m=m, d=d, g=g, s=s, b=b)
 
 
-def size_ota(targets: OtaTargets, corners: tuple[tuple[str, float], ...], slow_temp: float
-             ) -> tuple[Design, Prediction]:
-    """Size the OTA for the targets. corners: (name, temp C) of the specification corners;
-    slow_temp: temperature of the slow corner, where the UGB binds."""
-    c_total = targets.c_load + C_OUT_PARASITIC
-    gm_target = 2.0 * math.pi * targets.ugb_min * (1.0 + UGB_MARGIN) * c_total
-    i_input_needed = gm_target / gm_over_id(IC_INPUT, slow_temp)
-
-    m_tail = math.ceil(2.0 * i_input_needed / (I_REF * K_TAIL))
-    i_input = m_tail * I_REF * K_TAIL / 2.0
-    m_fold = math.ceil((i_input + I_CASCODE_MIN) / (I_REF * K_FOLD))
-    i_fold = m_fold * I_REF * K_FOLD
-    w_input = i_input / (I_SPEC_N * IC_INPUT) * L_INPUT
-    m_input = math.ceil(w_input / FINGER_INPUT)
-
-    split = (("reference (ibias pin)", I_REF * 1e6),
-             ("bias branches vbp, vbpc, vbnc", N_BIAS_BRANCHES * I_REF * 1e6),
-             ("folding sources (tail and cascode branches)", 2.0 * i_fold * 1e6))
-    supply = sum(i for _, i in split) * 1e-6
-    if supply > targets.supply_current_max:
-        raise SizingError(
-            f"supply_current: {supply * 1e6:.2f} uA needed for ugb {targets.ugb_min / 1e6:g} MHz "
-            f"exceeds {targets.supply_current_max * 1e6:g} uA; limiting constraint: input pair gm at "
-            f"IC {IC_INPUT} at {slow_temp:g} C")
-
-    input_pair = (NFET, FINGER_INPUT, L_INPUT)
+def design_of(choice: Choice) -> Design:
+    cn_w, cn_l, cn_nf = choice.cascode_n
+    pair = (choice.input_w, choice.input_l)
     devices = (
-        _dev("M1", "input_pair", input_pair, m_input, "fold_l", "inp", "tail", "vss"),
-        _dev("M2", "input_pair", input_pair, m_input, "fold_r", "inn", "tail", "vss"),
-        _dev("M0", "tail_source", UNIT_N, m_tail, "tail", "ibias", "vss", "vss"),
-        _dev("M3", "fold_source", UNIT_P, m_fold, "fold_l", "vbp", "vdd", "vdd"),
-        _dev("M4", "fold_source", UNIT_P, m_fold, "fold_r", "vbp", "vdd", "vdd"),
-        _dev("M5", "cascode_p", CASCODE_P, 1, "casc_l", "vbpc", "fold_l", "vdd"),
-        _dev("M6", "cascode_p", CASCODE_P, 1, "out", "vbpc", "fold_r", "vdd"),
-        _dev("M7", "cascode_n", CASCODE_N, 1, "casc_l", "vbnc", "mir_l", "vss"),
-        _dev("M8", "cascode_n", CASCODE_N, 1, "out", "vbnc", "mir_r", "vss"),
-        _dev("M9", "mirror", MIRROR, MIRROR[3], "mir_l", "casc_l", "vss", "vss"),
-        _dev("M10", "mirror", MIRROR, MIRROR[3], "mir_r", "casc_l", "vss", "vss"),
-        _dev("MB1", "bias_n_diode", UNIT_N, 1, "ibias", "ibias", "vss", "vss"),
-        _dev("MB2", "bias_p_sink", UNIT_N, 1, "vbp", "ibias", "vss", "vss"),
-        _dev("MB3", "bias_p_diode", UNIT_P, 1, "vbp", "vbp", "vdd", "vdd"),
-        _dev("MB4", "bias_pc_sink", UNIT_N, 1, "vbpc", "ibias", "vss", "vss"),
-        _dev("MB5", "bias_pc_diode", BIAS_PC_DIODE, 1, "vbpc", "vbpc", "vdd", "vdd"),
-        _dev("MB6", "bias_nc_source", UNIT_P, 1, "vbnc", "vbp", "vdd", "vdd"),
-        _dev("MB7", "bias_nc_diode", BIAS_NC_DIODE, 1, "vbnc", "vbnc", "vss", "vss"),
+        _dev("M1", "input_pair", NFET, *pair, choice.input_nf, "fold_l", "inp", "tail", "vss"),
+        _dev("M2", "input_pair", NFET, *pair, choice.input_nf, "fold_r", "inn", "tail", "vss"),
+        _dev("M0", "tail_source", NFET, *UNIT_N, choice.m_tail, "tail", "ibias", "vss", "vss"),
+        _dev("M3", "fold_source", PFET, *UNIT_P, choice.m_fold, "fold_l", "vbp", "vdd", "vdd"),
+        _dev("M4", "fold_source", PFET, *UNIT_P, choice.m_fold, "fold_r", "vbp", "vdd", "vdd"),
+        _dev("M5", "cascode_p", PFET, *CASCODE_P, "casc_l", "vbpc", "fold_l", "vdd"),
+        _dev("M6", "cascode_p", PFET, *CASCODE_P, "out", "vbpc", "fold_r", "vdd"),
+        _dev("M7", "cascode_n", NFET, cn_w, cn_l, cn_nf, "casc_l", "vbnc", "mir_l", "vss"),
+        _dev("M8", "cascode_n", NFET, cn_w, cn_l, cn_nf, "out", "vbnc", "mir_r", "vss"),
+        _dev("M9", "mirror", NFET, *MIRROR, "mir_l", "casc_l", "vss", "vss"),
+        _dev("M10", "mirror", NFET, *MIRROR, "mir_r", "casc_l", "vss", "vss"),
+        _dev("MB1", "bias_n_diode", NFET, *UNIT_N, 1, "ibias", "ibias", "vss", "vss"),
+        _dev("MB2", "bias_p_sink", NFET, *UNIT_N, 1, "vbp", "ibias", "vss", "vss"),
+        _dev("MB3", "bias_p_diode", PFET, *UNIT_P, 1, "vbp", "vbp", "vdd", "vdd"),
+        _dev("MB4", "bias_pc_sink", NFET, *UNIT_N, 1, "vbpc", "ibias", "vss", "vss"),
+        _dev("MB5", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "vbpc", "vbpc", "vdd", "vdd"),
+        _dev("MB6", "bias_nc_source", PFET, *UNIT_P, 1, "vbnc", "vbp", "vdd", "vdd"),
+        _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "vss", "vss"),
     )
-    design = Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
+    return Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
 
-    w_total_input = m_input * FINGER_INPUT
-    ic_input = i_input / (I_SPEC_N * w_total_input / L_INPUT)
-    i_casc = i_fold - i_input
-    out = []
-    for name, temp in corners:
-        goi = gm_over_id(ic_input, temp)
-        gm_in = goi * i_input
-        gm_casc = gm_over_id(1.0, temp) * i_casc          # cascodes near IC 1
-        # output resistance: PMOS cascode over (fold source || input drain), NMOS cascode over mirror
-        ro = lambda i, early, l: early * l / i
-        r_fold = 1.0 / (1.0 / ro(i_fold, EARLY_P, UNIT_P[2]) + 1.0 / ro(i_input, EARLY_N, L_INPUT))
-        r_up = gm_casc * ro(i_casc, EARLY_P, CASCODE_P[2]) * r_fold
-        r_down = gm_casc * ro(i_casc, EARLY_N, CASCODE_N[2]) * ro(i_casc, EARLY_N, MIRROR[2])
-        r_out = r_up * r_down / (r_up + r_down)
-        gain = gm_in * r_out
-        ugb = ugb_hz(gm_in, c_total)
-        # folding node: cascode gate-source plus the junctions of the input and folding devices
-        c_fold = (2.0 / 3.0 * COX * CASCODE_P[1] * CASCODE_P[2] * 1e-12
-                  + C_JUNCTION_PER_W * (w_total_input + m_fold * UNIT_P[1]) * 1e-6)
-        f_fold = gm_casc / (2.0 * math.pi * c_fold)
-        pm = 90.0 - math.degrees(math.atan(ugb / f_fold))
-        out.append(CornerPrediction(corner=name, temp=temp, gm_over_id_input=goi, gm_input=gm_in,
-                                    dc_gain_db=20.0 * math.log10(gain), ugb_mhz=ugb / 1e6,
-                                    phase_margin_deg=pm, supply_current_ua=supply * 1e6))
-    return design, Prediction(corners=tuple(out), split_ua=split, c_total=c_total, i_input=i_input)
+
+def size_ota(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dict[str, float] | None = None,
+             wiring_source: str = "estimate", beta: float = 0.0) -> tuple[Design, Prediction]:
+    wiring = dict(WIRE_ESTIMATE if wiring is None else wiring)
+    choice, preds = size_choice(targets, corners, wiring)
+    slow = min(corners, key=lambda ct: ct.vdd)
+    quarter = solve(choice, slow, wiring, targets.c_load, input_scale=0.25)
+    pred = Prediction(corners=preds, choice=choice, wiring=tuple(sorted(wiring.items())),
+                      wiring_source=wiring_source, ugb_quarter_ss_mhz=quarter.ugb_mhz,
+                      a0_needed=targets.a0_needed, beta=beta)
+    return design_of(choice), pred

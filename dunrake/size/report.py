@@ -1,0 +1,48 @@
+"""The OTA's prediction table (markdown): what the sizing expects at each corner, before simulation."""
+from __future__ import annotations
+
+from ..design import Design
+from .ota import Prediction
+
+
+def prediction_table(pred: Prediction, design: Design, head: str) -> str:
+    c = pred.choice
+    lines = [f"<!-- {head} -->", "# OTA prediction table", "",
+             "Figures predicted by `dunrake size ota` from the gm/ID tables (not a simulation): DC gain "
+             "from gm and gds, UGB and phase margin from the output pole, the folding-node pole and the "
+             f"mirror's doublet; wiring capacitance from the {pred.wiring_source} "
+             "(" + ", ".join(f"{node} {cap * 1e15:.1f} fF" for node, cap in pred.wiring) + ").", "",
+             f"Chosen: input pair {c.input_nf} x {c.input_w:g} um / {c.input_l:g} um each side, tail "
+             f"{c.m_tail} units, folding sources {c.m_fold} units, cascode_n {c.cascode_n[2]} x "
+             f"{c.cascode_n[0]:g} um / {c.cascode_n[1]:g} um. beta = {pred.beta:.5f}, "
+             f"A0 needed for the DCV's gain error = {pred.a0_needed:g} "
+             f"({'%.1f' % (20 * __import__('math').log10(pred.a0_needed)) if pred.a0_needed > 0 else '-'} dB).",
+             "",
+             "| corner | dc_gain_db | ugb_mhz | phase_margin_deg | supply_current_ua | gm input uS | gm/ID input | "
+             "VGS input V | fold pole MHz | mirror pole MHz | output range V | offset sigma mV |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pred.corners:
+        lines.append(f"| {p.corner} | {p.dc_gain_db:.1f} | {p.ugb_mhz:.2f} | {p.phase_margin_deg:.1f} | "
+                     f"{p.supply_current_ua:.2f} | {p.gm_input_us:.1f} | {p.gm_over_id_input:.2f} | "
+                     f"{p.vgs_input:.3f} | {p.f_fold_mhz:.0f} | {p.f_mirror_mhz:.0f} | "
+                     f"{p.out_low:.2f} to {p.out_high:.2f} | {p.offset_sigma_mv:.2f} |")
+    slow = min(pred.corners, key=lambda p: p.supply_current_ua)
+    lines += ["", f"Predicted UGB at the slow corner with the input pair at W/4 (the planted fault's reach): "
+              f"{pred.ugb_quarter_ss_mhz:.2f} MHz.", "",
+              "| supply current split, uA | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (name, _) in enumerate(pred.corners[0].split_ua):
+        lines.append(f"| {name} | " + " | ".join(f"{p.split_ua[k][1]:.2f}" for p in pred.corners) + " |")
+    lines.append("| total | " + " | ".join(f"{p.supply_current_ua:.2f}" for p in pred.corners) + " |")
+    lines += ["", "| saturation margin VDS - Vdsat, V | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (role, _) in enumerate(pred.corners[0].sat_margin):
+        lines.append(f"| {role} | " + " | ".join(f"{p.sat_margin[k][1]:.3f}" for p in pred.corners) + " |")
+    lines += ["", "| node at rest, V | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (node, _) in enumerate(pred.corners[0].nodes):
+        lines.append(f"| {node} | " + " | ".join(f"{p.nodes[k][1]:.3f}" for p in pred.corners) + " |")
+    lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
+    lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
+    del slow
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,1 @@
+"""Closed-form theory: the DCV transfer functions of VCR paper Table I (dcv.py)."""

@@ -1,0 +1,57 @@
+"""The planted faults' builds (design review R3): each fault's patch applied to a copy of the project
+with `patch -p1`, then its build line run from the copy's root, must exit 0 and change the netlist
+and the layout, so that signoff judges a rebuilt design and not the one it copied."""
+from __future__ import annotations
+
+import hashlib
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dunrake.spec import load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = load_spec(ROOT / "signoff" / "ota.limits.toml")
+
+
+def _copy(tmp_path: Path) -> Path:
+    for name in ("dunrake", "cfg", "signoff", "tests"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "build").mkdir()
+    os.symlink(ROOT / "build" / "lut", tmp_path / "build" / "lut")
+    return tmp_path
+
+
+def _build(line: str, cfg: str, cwd: Path) -> subprocess.CompletedProcess:
+    # the fault's build line as signoff runs it, with this interpreter as python3
+    command = line.replace("$cfg", cfg).replace("python3 -m", f"{sys.executable} -m")
+    return subprocess.run(command, shell=True, cwd=cwd, capture_output=True, text=True)
+
+
+def _sha(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
+    fault = next(f for f in SPEC.faults if f.name == "input_pair_quarter_width")
+    project = _copy(tmp_path)
+    clean = _build(fault.build, "wrist", project)
+    assert clean.returncode == 0, clean.stderr
+    netlist, gds = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.gds"
+    before = (_sha(netlist), _sha(gds))
+    clean_pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
+    patch = (ROOT / fault.patch).read_text()
+    assert "deliberate test bug" in patch.splitlines()[0].lower()
+    applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    faulty = _build(fault.build, "wrist", project)
+    assert faulty.returncode == 0, faulty.stderr
+    assert _sha(netlist) != before[0]
+    assert _sha(gds) != before[1]
+    pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
+    width = lambda line: float(line.split("W=")[1].split()[0])
+    assert [width(l) for l in pair] == pytest.approx([width(l) / 4 for l in clean_pair])

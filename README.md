@@ -7,15 +7,19 @@ with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive A
 (Sections III-A and III-C). A chip is one configuration file (`cfg/wrist.toml`, `cfg/tilt.toml`);
 its limits are the locked specification in `signoff/ota.limits.toml` and `signoff/pump.limits.toml`.
 
-What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`),
-the OTA of each chip, sized by a closed-form first cut (`dunrake size ota`),
-drawn from Magic's device generators through laygo2 (`dunrake layout ota`), and judged by `signoff`
-(`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
+What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`);
+the OTA of each chip, sized from those tables for the least supply current that meets every AC row
+at every corner with a stated margin (`dunrake size ota`, which also derives beta and the A0 the
+DCV needs from the transfer functions of the paper's Table I), simulated on its schematic against
+the prediction (`dunrake bench ota`), drawn from Magic's device generators through laygo2
+(`dunrake layout ota`) and judged by `signoff` (`dunrake signoff ota`). Everything not built yet is
+listed, a row each, in `signoff/pending`.
 
 ## The two commands
 
     make run     # the main job for one chip (CFG=wrist by default): size, lay out and sign off the OTA
-    make test    # unit tests, then size, lay out and sign off the OTA of wrist and tilt; prints signoff/pending
+    make test    # gm/ID tables, unit tests, then for tilt and wrist: size the OTA, simulate it against
+                 # the prediction, lay it out and sign it off; prints signoff/pending
 
 Each sets up what it needs first: a virtual environment in `.venv` with the package installed in
 editable mode (`pip install -e .`). `.ci/run` is what CI runs: it installs the Debian packages it
