@@ -6,7 +6,7 @@ VENV     := .venv
 STAMP    := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest lut size layout designs signoff pending clean
+.PHONY: setup run test pytest lut study size layout designs signoff pending clean
 
 setup: $(STAMP)
 
@@ -24,6 +24,10 @@ run: $(STAMP)
 LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5
 lut: $(STAMP)
 	python3 -m dunrake lut --devices $(LUT_DEVICES) --corners tt,ss,ff
+
+# The transfer-function study: behavioural DCVs in ngspice against Table I of the VCR paper.
+study: $(STAMP)
+	python3 -m dunrake study dcv --cfg cfg/$(CFG).toml
 
 size: $(STAMP)
 	python3 -m dunrake size ota --cfg cfg/$(CFG).toml
@@ -46,12 +50,13 @@ pytest: $(STAMP)
 	$(MAKE) --no-print-directory lut
 
 # The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
-# every chip (wrist last) print the sized schematic's simulated figures against the prediction,
-# then size, lay out and sign off the OTA.
+# every chip (wrist last) the transfer-function study, the sized schematic's simulated figures
+# against the prediction, and the OTA sized, laid out and signed off.
 test: $(STAMP)
 	$(MAKE) --no-print-directory lut
 	python3 -m pytest -q
 	for chip in $(CHIPS); do \
+	  python3 -m dunrake study dcv --cfg cfg/$$chip.toml && \
 	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
 	  python3 -m dunrake bench ota --cfg cfg/$$chip.toml && \
 	  python3 -m dunrake signoff ota --cfg cfg/$$chip.toml || exit 1; done

@@ -11,6 +11,7 @@ from . import netlist
 from .config import ConfigError, load_chip
 from .design import DesignError, design_to_json, read_design, write_whole
 from .lut.cli import add_lut_parser
+from .study.cli import add_study_parser
 from .sources import file_sha, sources_sha
 from .spec import SpecError, load_spec
 from .size import ota as size_ota_mod
@@ -183,6 +184,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="dunrake", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
     add_lut_parser(sub)
+    add_study_parser(sub)
     for name, func, blocks in (("size", cmd_size, ("ota", "pump")),
                                ("layout", cmd_layout, ("ota", "pump")),
                                ("signoff", cmd_signoff, ("ota",))):

@@ -1,0 +1,1 @@
+"""The specification's studies: behavioural DCVs in ngspice against Table I (dcv.py, cli.py)."""

@@ -1,0 +1,240 @@
+"""`dunrake study dcv`: the four behavioural DCVs in ngspice against VCR paper Table I.
+
+Each scheme (traditional, OSA, CLS, OSA-CLS, after the paper's Figs. 6 to 8) is one deck rendered
+from dunrake/templates/study/, with the chip's capacitors, a VCVS of gain A0 as the amplifier and the
+project's one switch model; one ngspice process a scheme runs the self-test point A0 = 1e9 and then
+each A0 of the sweep, CYCLES conversions each, and prints the gain error of the last conversion and
+of the one before it. The judging is a pure function of those values (judge): a point agrees when
+|e_ngspice - e_sympy| <= max(2 % of e_sympy, 1e-7) (1e-7 at the self-test), its last two
+conversions agree to a hundredth of that, and the value is there and finite. A swept point listed
+in signoff/pending as `misses:study-dcv:SCHEME:A0` is printed as a listed miss and does not set the
+exit status; nothing else is excused.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from dunrake import pool, spice
+from dunrake.config import Chip
+from dunrake.theory import dcv as theory
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+SELF_TEST_A0 = 1e9
+SWEEP_A0 = (100, 300, 1000, 3000, 10000)
+SELF_TEST_TOLERANCE = 1e-7      # the simulation's floor (architecture 5.13)
+RELATIVE_TOLERANCE = 0.02       # 2 % of e
+ABSOLUTE_TOLERANCE = 1e-7
+SETTLE_FRACTION = 0.01          # last two conversions agree to a hundredth of the tolerance
+# conversions a point: the traditional and CLS decks reset every capacitor each conversion, so
+# the second equals the first; OSA's error at A0 = 100 (wrist) shrinks by k/(k + A0) = 0.73 a
+# conversion (k = 1 + 1/beta), so 80 conversions leave 1e-11 of it. The judging checks the last two.
+CYCLES = {"traditional": 3, "osa": 80, "cls": 3, "osa_cls": 80}
+# largest time step: edges are breakpoints, plateaus need few points; at 50 us ngspice stepped over
+# switch edges and the OSA-CLS deck printed errors of 60, which the judging fails
+MAX_STEP_US = 10
+EDGE = "10n"                    # rise and fall of every clock and excitation edge
+MISS_PREFIX = "misses:study-dcv:"
+MISMATCH = "TRANSFER FUNCTION MISMATCH"
+LABELS = {"traditional": "traditional", "osa": "OSA", "cls": "CLS", "osa_cls": "OSA-CLS"}
+
+
+class StudyError(Exception):
+    """Input the study cannot use (names the file, key and value)."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One scheme at one A0: the sympy figure and what ngspice printed (None: not printed)."""
+    scheme: str
+    a0: float
+    e_sympy: float
+    e_ngspice: float | None
+    e_previous: float | None        # the conversion before the last one
+    failure: str | None = None      # the run's failure, one line; None when it ran
+
+
+@dataclass(frozen=True)
+class Verdict:
+    point: Point
+    tolerance: float
+    difference: float | None
+    verdict: str        # agrees, listed miss, MISMATCH, NOT SETTLED, NO VALUE, NOT FINITE, RUN FAILED
+    counts: bool        # True: this row fails the study
+
+
+def tolerance(e_sympy: float, self_test: bool) -> float:
+    if self_test:
+        return SELF_TEST_TOLERANCE
+    return max(RELATIVE_TOLERANCE * abs(e_sympy), ABSOLUTE_TOLERANCE)
+
+
+def miss_key(scheme: str, a0: float) -> str:
+    return f"{MISS_PREFIX}{scheme}:{a0:g}"
+
+
+def judge(points: list[Point], misses: frozenset[str] = frozenset()) -> list[Verdict]:
+    """A verdict a point; only a MISMATCH of a swept point listed in misses is excused."""
+    out = []
+    for p in points:
+        self_test = p.a0 == SELF_TEST_A0
+        tol = tolerance(p.e_sympy, self_test)
+        if p.failure is not None:
+            out.append(Verdict(p, tol, None, f"RUN FAILED: {p.failure}", True))
+            continue
+        if p.e_ngspice is None or p.e_previous is None:
+            out.append(Verdict(p, tol, None, "NO VALUE from ngspice", True))
+            continue
+        if not (math.isfinite(p.e_ngspice) and math.isfinite(p.e_previous) and math.isfinite(p.e_sympy)):
+            out.append(Verdict(p, tol, None, "NOT FINITE", True))
+            continue
+        difference = p.e_ngspice - p.e_sympy
+        if abs(p.e_ngspice - p.e_previous) > SETTLE_FRACTION * tol:
+            out.append(Verdict(p, tol, difference, f"NOT SETTLED in {CYCLES[p.scheme]} conversions "
+                               f"(last two differ by {abs(p.e_ngspice - p.e_previous):.2e})", True))
+        elif abs(difference) <= tol:
+            listed = not self_test and miss_key(p.scheme, p.a0) in misses
+            out.append(Verdict(p, tol, difference, "agrees" + (" (listed as a miss)"
+                                                               if listed else ""), False))
+        elif not self_test and miss_key(p.scheme, p.a0) in misses:
+            out.append(Verdict(p, tol, difference, "listed miss", False))
+        else:
+            out.append(Verdict(p, tol, difference, "MISMATCH", True))
+    return out
+
+
+def read_misses(path: Path) -> frozenset[str]:
+    """The keys of signoff/pending's `misses:study-dcv:` rows; a missing file fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise StudyError(f"{path}: can't be read ({exc.strerror}); the study needs its listed misses") from None
+    keys = set()
+    for line in text.splitlines():
+        key = line.split("#")[0].strip().split(" ")[0] if line.strip() else ""
+        if key.startswith(MISS_PREFIX):
+            parts = key[len(MISS_PREFIX):].split(":")
+            if len(parts) != 2 or parts[0] not in theory.SCHEMES:
+                raise StudyError(f"{path}: {key}: not misses:study-dcv:SCHEME:A0 with SCHEME one of "
+                                 f"{', '.join(theory.SCHEMES)}")
+            try:
+                a0 = float(parts[1])
+            except ValueError:
+                raise StudyError(f"{path}: {key}: A0 = {parts[1]!r} is not a number") from None
+            keys.add(miss_key(parts[0], a0))
+    return frozenset(keys)
+
+
+# ---- decks
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def switch_model() -> str:
+    """The project's one switch model, as deck text (templates/switch.spice.j2)."""
+    return _env().get_template("switch.spice.j2").render().rstrip("\n")
+
+
+def _value_name(kind: str, a0: float) -> str:
+    return f"{kind}_{int(a0)}"
+
+
+def _a0_values() -> tuple[float, ...]:
+    return (SELF_TEST_A0, *SWEEP_A0)
+
+
+def control_lines(period_us: float, vo_ideal: float, cycles: int) -> list[str]:
+    """One transient a gain, each `cycles` conversions long. The gain error is read from the last
+    point (the end of the last output phase) and from the last point at or before the end of the
+    conversion before it, both settled plateaus; meas is not used, as it keeps 7 digits."""
+    stop = cycles * period_us
+    lines = ["set numdgt=15"]
+    for a0 in _a0_values():
+        last, previous = _value_name("gain_error", a0), _value_name("gain_error_prev", a0)
+        lines += [f"* A0 = {a0:g}" + (": self-test" if a0 == SELF_TEST_A0 else ""),
+                  f"alterparam a0 = {a0:g}", "reset",
+                  f"tran 1u {stop:g}u 0 {MAX_STEP_US:g}u uic",
+                  "let n_last = length(time) - 1",
+                  f"let before = time le {stop - period_us:g}u",
+                  "let n_prev = floor(mean(before)*length(before) + 0.5) - 1",
+                  f"let {last} = 1 - v(out)[n_last]/{vo_ideal!r}",
+                  f"let {previous} = 1 - v(out)[n_prev]/{vo_ideal!r}",
+                  f"print {last} {previous}"]
+    return lines
+
+
+def _whole(x: float) -> float | int:
+    """x as an int when it is one, so that the deck reads 100 us, not 100.0 us."""
+    return int(x) if float(x).is_integer() else x
+
+
+def render_deck(scheme: str, chip: Chip, command: str, cycles: int | None = None) -> str:
+    """The deck of one scheme for one chip, title line first (it says how it was generated)."""
+    if scheme not in theory.SCHEMES:
+        raise ValueError(f"scheme = {scheme!r}: one of {', '.join(theory.SCHEMES)}")
+    cycles = CYCLES[scheme] if cycles is None else cycles
+    if not (isinstance(cycles, int) and 2 <= cycles <= 1000):
+        raise ValueError(f"cycles = {cycles!r}: a whole number from 2 to 1000")
+    d = chip.dcv
+    period_us = 1e6 / d.sample_rate
+    vo_ideal = d.swing / 2                       # the outer output level of the DCV bench
+    d_c = vo_ideal * d.c_d / d.v_r               # so that V_R (C_S1 - C_S2) / C_D = swing / 2
+    title = (f"* {LABELS[scheme]} DCV, behavioural, chip {chip.name}: generated by `{command}`, "
+             f"not edited by hand")
+    return _env().get_template(f"study/dcv_{scheme}.sp.j2").render(
+        title=title, cfg=chip.source or chip.name, switch_model=switch_model(),
+        c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s1=repr((d.c_s + d_c) / 2), c_s2=repr((d.c_s - d_c) / 2),
+        c_d=repr(d.c_d), v_r=repr(d.v_r), c_osa=repr(d.c_osa), c_h=repr(d.c_h), c_ls=repr(d.c_ls),
+        vo_ideal=f"{vo_ideal:g}", period_us=_whole(period_us), half=_whole(period_us / 2),
+        quarter=_whole(period_us / 4),
+        edge=EDGE, control=spice.control(control_lines(period_us, vo_ideal, cycles)).rstrip("\n"))
+
+
+def job(scheme: str, chip: Chip, command: str, runs: Path) -> spice.Job:
+    return spice.Job(name=f"dcv_{scheme}", deck=render_deck(scheme, chip, command),
+                     folder=Path(runs) / scheme, expected_s=10.0)
+
+
+def run_job(item: spice.Job) -> dict[str, float]:
+    """One scheme's ngspice process; every `name = number` line of its log."""
+    return spice.run(item).values
+
+
+def points_of(scheme: str, beta: float, values: dict[str, float] | None, failure: str | None) -> list[Point]:
+    out = []
+    for a0 in _a0_values():
+        get = (lambda kind: None if values is None else values.get(_value_name(kind, a0)))
+        out.append(Point(scheme, a0, theory.gain_error(scheme, a0, beta), get("gain_error"),
+                         get("gain_error_prev"), failure))
+    return out
+
+
+def run_study(chip: Chip, command: str, runs: Path, workers: int | None = None,
+              progress: bool = True) -> tuple[list[Point], float]:
+    """Run the four schemes (one process each); the points and the CPU seconds they took."""
+    jobs = [job(scheme, chip, command, runs) for scheme in theory.SCHEMES]
+    done = pool.run_jobs(run_job, jobs, workers=workers, label="study dcv", progress=progress)
+    beta = theory.beta(chip.dcv)
+    points = []
+    for scheme, result in zip(theory.SCHEMES, done):
+        points += points_of(scheme, beta, result.value, result.error)
+    return points, sum(result.cpu_s for result in done)
+
+
+# ---- report
+
+def table(verdicts: list[Verdict]) -> str:
+    head = f"{'scheme':<12} {'A0':>6} {'e sympy':>12} {'e ngspice':>12} {'difference':>11} {'tolerance':>10}  verdict"
+    lines = [head, "-" * len(head)]
+    for v in verdicts:
+        p = v.point
+        shown = "-" if p.e_ngspice is None else f"{p.e_ngspice:.5e}"
+        diff = "-" if v.difference is None else f"{v.difference:+.3e}"
+        lines.append(f"{LABELS[p.scheme]:<12} {p.a0:>6g} {p.e_sympy:>12.5e} {shown:>12} {diff:>11} "
+                     f"{v.tolerance:>10.2e}  {v.verdict}")
+    return "\n".join(lines)
