@@ -36,13 +36,20 @@ def _sha(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+def _layout_sha(mag: Path) -> str:
+    """The top cell's drawing without Magic's timestamps (a GDS carries dates, so its bytes change
+    on every write; this does not)."""
+    text = "\n".join(line for line in mag.read_text().splitlines() if not line.startswith("timestamp"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
     fault = next(f for f in SPEC.faults if f.name == "input_pair_quarter_width")
     project = _copy(tmp_path)
     clean = _build(fault.build, "wrist", project)
     assert clean.returncode == 0, clean.stderr
-    netlist, gds = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.gds"
-    before = (_sha(netlist), _sha(gds))
+    netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
+    before = (_sha(netlist), _layout_sha(mag))
     clean_pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
     patch = (ROOT / fault.patch).read_text()
     assert "deliberate test bug" in patch.splitlines()[0].lower()
@@ -51,7 +58,26 @@ def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
     faulty = _build(fault.build, "wrist", project)
     assert faulty.returncode == 0, faulty.stderr
     assert _sha(netlist) != before[0]
-    assert _sha(gds) != before[1]
+    assert _layout_sha(mag) != before[1]
     pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
     width = lambda line: float(line.split("W=")[1].split()[0])
     assert [width(l) for l in pair] == pytest.approx([width(l) / 4 for l in clean_pair])
+
+
+def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path):
+    fault = next(f for f in SPEC.faults if f.name == "cascode_gate_short")
+    project = _copy(tmp_path)
+    size = _build("python3 -m dunrake size ota --cfg cfg/$cfg.toml", "wrist", project)
+    assert size.returncode == 0, size.stderr
+    clean = _build(fault.build, "wrist", project)
+    assert clean.returncode == 0, clean.stderr
+    netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
+    before = (_sha(netlist), _layout_sha(mag))
+    patch = (ROOT / fault.patch).read_text()
+    assert "deliberate test bug" in patch.splitlines()[0].lower()
+    applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    faulty = _build(fault.build, "wrist", project)
+    assert faulty.returncode == 0, faulty.stderr
+    assert _sha(netlist) == before[0]          # the schematic stays as sized
+    assert _layout_sha(mag) != before[1]       # the layout gains the strap

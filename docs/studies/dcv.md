@@ -4,11 +4,9 @@ Reference: "Voltage Control Ratiometric Readout Technique with Improved Dynamic 
 Power-efficiency for Open-loop MEMS Capacitive Accelerometer" (the VCR paper), Section III-C,
 Figs. 6 to 8, Table I and Appendix.
 
-Command: `dunrake study dcv --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml` (run through a
-wrapper that adds `dunrake.study.cli.add_study_parser` to an argparse parser, before the subcommand
-was wired into `dunrake/cli.py`). Commit: uncommitted working tree on top of 0504ff6. ngspice-45.
-Each run also writes its tables to `build/NAME/study_dcv.txt` and its decks and logs to
-`build/runs/study_dcv/NAME/SCHEME/`.
+Command: `dunrake study dcv --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml`, run on a clean clone of
+commit 5382404 (ngspice-45); every figure below is from those two runs. Each run also writes its
+tables to `build/NAME/study_dcv.txt` and its decks and logs to `build/runs/study_dcv/NAME/SCHEME/`.
 
 ## What is compared
 
@@ -76,11 +74,13 @@ Agrees except: CLS at 1000 (+2.47 %), 3000 (+2.65 %), 10000 (+2.73 %), and OSA-C
 tolerance of 1.536e-3). The largest difference of an agreeing point is the traditional scheme's
 +2.153e-3 at A0 = 100 (0.40 % of e = 0.535).
 
-## Why the misses are the paper's, not the decks'
+## Why the decks miss Table I: the analysis
 
 Every ngspice point, both chips, lies within 5e-9 of the settled error solved from its own deck's
-charge equations (`theory.dcv.as_drawn_error`; tests/test_study_dcv.py), so the decks do what
-they are drawn to do. Against Table I they differ in two ways.
+charge equations (`theory.dcv.as_drawn_error`; tests/test_study_dcv.py), so the simulator does what
+the decks are drawn to do. The decks follow the paper's text, not its drawings (which the project's
+copy lacks), so a difference of drawing is not ruled out; the analysis below finds approximations in
+the Appendix that account for each miss.
 
 1. The Appendix writes the charge on C_D as C_D V_O; it is C_D (V_O - V_G). That puts
    k = 1 + 1/beta where Table I has 1/beta: e is (1 + beta) times the printed form at large A0,
@@ -106,8 +106,9 @@ is 1.04 %. The specification's 60 dB (A0 = 1000) row binds above both.
 tests/faults/transfer_drops_one_plus_a0.patch drops (1 + A0) from the OSA-CLS form. On a patched copy
 the study exits 1 with TRANSFER FUNCTION MISMATCH: the Table I check reports that the OSA-CLS form
 no longer equals its Appendix derivation, and every OSA-CLS point of the sweep mismatches, including
-3000 and 10000, which are not listed misses (tilt, run through the wrapper; tests/test_study_dcv.py
-runs it for wrist).
+3000 and 10000, which are not listed misses. tests/test_study_dcv.py applies the patch to a copy and
+runs the study for wrist; `signoff run signoff/ota.toml -D cfg=wrist` (and `cfg=tilt`) shows it
+caught.
 
 ## Simulator settings found necessary
 
