@@ -43,6 +43,16 @@ def _layout_sha(mag: Path) -> str:
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def _plant(fault, project: Path) -> None:
+    """The fault's patch applied with `patch -p1`, then its build line run; both must succeed."""
+    patch = (ROOT / fault.patch).read_text()
+    assert "deliberate test bug" in patch.splitlines()[0].lower()
+    applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    faulty = _build(fault.build, "wrist", project)
+    assert faulty.returncode == 0, faulty.stderr
+
+
 def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
     fault = next(f for f in SPEC.faults if f.name == "input_pair_quarter_width")
     project = _copy(tmp_path)
@@ -51,12 +61,7 @@ def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
     netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
     before = (_sha(netlist), _layout_sha(mag))
     clean_pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
-    patch = (ROOT / fault.patch).read_text()
-    assert "deliberate test bug" in patch.splitlines()[0].lower()
-    applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    faulty = _build(fault.build, "wrist", project)
-    assert faulty.returncode == 0, faulty.stderr
+    _plant(fault, project)
     assert _sha(netlist) != before[0]
     assert _layout_sha(mag) != before[1]
     pair = [line for line in netlist.read_text().splitlines() if line.startswith(("XM1 ", "XM2 "))]
@@ -73,11 +78,6 @@ def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path):
     assert clean.returncode == 0, clean.stderr
     netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
     before = (_sha(netlist), _layout_sha(mag))
-    patch = (ROOT / fault.patch).read_text()
-    assert "deliberate test bug" in patch.splitlines()[0].lower()
-    applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    faulty = _build(fault.build, "wrist", project)
-    assert faulty.returncode == 0, faulty.stderr
+    _plant(fault, project)
     assert _sha(netlist) == before[0]          # the schematic stays as sized
     assert _layout_sha(mag) != before[1]       # the layout gains the strap
