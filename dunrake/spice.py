@@ -26,6 +26,10 @@ from dunrake.spec import Corner, model_lines
 
 HANG_FACTOR = 10          # the hang guard sits at ten times the expected time
 ONE_THREAD = "set num_threads=1"
+# The start-up file of every run, in its own folder: the kit's models are read in ngspice's HSPICE
+# compatibility mode (ngbehavior=hsa), as signoff reads them, so a figure of dunrake's equals
+# signoff's on the same deck (without it, the OTA's DC gain at ss_1v62_85 came out 0.5 dB higher).
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 _FAILURE = re.compile(r"\berror\b|timestep too small", re.I)
 _VALUE = re.compile(r"^\s*([\w.@\[\]()#:-]+)\s*=\s*(\S+)\s*$")
 
@@ -100,7 +104,8 @@ def run(job: Job) -> Result:
     deck = folder / f"{job.name}.sp"
     log = folder / f"{job.name}.log"
     deck.write_text(job.deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     guard = HANG_FACTOR * job.expected_s
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
