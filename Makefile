@@ -16,8 +16,9 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-# The main job for one chip: size, lay out and sign off the OTA (dunrake run comes later).
-run: $(STAMP)
+# The main job for one chip: the gm/ID tables, then size, lay out and sign off the OTA
+# (dunrake run comes later).
+run: $(STAMP) lut
 	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
 
 # gm/ID tables of the four kit devices at tt, ss and ff (build/lut/); up-to-date tables are kept.
@@ -29,25 +30,25 @@ lut: $(STAMP)
 study: $(STAMP)
 	python3 -m dunrake study dcv --cfg cfg/$(CFG).toml
 
-size: $(STAMP)
+size: $(STAMP) lut
 	python3 -m dunrake size ota --cfg cfg/$(CFG).toml
 
 layout: $(STAMP)
 	python3 -m dunrake layout ota --cfg cfg/$(CFG).toml
 
 # Copy the small views of every chip from build/NAME/ to designs/NAME/ for committing.
-designs: $(STAMP)
+designs: $(STAMP) lut
 	for chip in $(CHIPS); do \
 	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
 	  python3 -m dunrake layout ota --cfg cfg/$$chip.toml && \
 	  python3 -m dunrake designs --cfg cfg/$$chip.toml || exit 1; done
 
-signoff: $(STAMP)
+signoff: $(STAMP) lut
 	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
 
-pytest: $(STAMP)
+# The unit tests alone; the sizing's tests read the gm/ID tables.
+pytest: $(STAMP) lut
 	python3 -m pytest -q
-	$(MAKE) --no-print-directory lut
 
 # The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
 # every chip (wrist last) the transfer-function study, the sized schematic's simulated figures

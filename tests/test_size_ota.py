@@ -211,3 +211,22 @@ def test_designs_refuses_when_nothing_is_built(project_copy):
     run = _dunrake(["designs", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 1
     assert "not built yet" in run.stderr
+
+
+def test_size_extracted_takes_the_wiring_of_the_extracted_netlist(project_copy):
+    """Architecture 5.6 step 6: `--extracted` reads build/NAME/extracted/ota.spice; without it the
+    command refuses and writes nothing."""
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml", "--extracted"], project_copy)
+    assert run.returncode == 2
+    assert "build/wrist/extracted/ota.spice" in run.stderr and "signoff extract" in run.stderr
+    assert not (project_copy / "build/wrist/ota").exists()
+    extracted = project_copy / "build/wrist/extracted/ota.spice"
+    extracted.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "tests/cases/extracted_ota.spice", extracted)
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml", "--extracted"], project_copy)
+    assert run.returncode == 0, run.stderr
+    table = (project_copy / "build/wrist/ota/prediction.md").read_text()
+    # the case's wiring by hand: out 4 + 1 fF, the greater folding node 9 + 3 fF, casc_l 8 + 2.5 fF
+    assert "extracted netlist build/wrist/extracted/ota.spice" in table
+    assert "casc_l 10.5 fF, fold 12.0 fF, out 5.0 fF" in table
+    assert "--extracted" in (project_copy / "build/wrist/ota/ota.spice").read_text().splitlines()[0]
