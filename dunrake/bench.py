@@ -89,5 +89,9 @@ def read_prediction(path: Path) -> dict[str, dict[str, float]]:
         raise BenchError(f"{path}: prediction not read: {exc}") from None
 
 
-def write_prediction_json(path: Path, corners: dict[str, dict[str, float]], head: str) -> None:
+def write_prediction_json(path: Path, pred, head: str) -> None:
+    """The sizing's Prediction, by corner, under the names the benches print."""
+    corners = {p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz,
+                          "phase_margin_deg": p.phase_margin_deg, "supply_current_ua": p.supply_current_ua,
+                          "vgs_input_v": p.vgs_input, "gm_input_us": p.gm_input_us} for p in pred.corners}
     write_whole(path, json.dumps({"generated": head, "corners": corners}, indent=1) + "\n")

@@ -23,27 +23,6 @@ def _build_dir(chip_name: str) -> Path:
     return Path("build") / chip_name
 
 
-def _corner_tables(spec, lut_dir: Path) -> tuple[size_ota_mod.CornerTables, ...]:
-    """The nfet_01v8 and pfet_01v8 tables of each specification corner's process, checked to be
-    at that corner's temperature."""
-    from .lut.table import TableError, load_table
-    from .spec import lut_corner
-    out = []
-    for corner in spec.corners:
-        tables = {}
-        for device in ("nfet_01v8", "pfet_01v8"):
-            path = lut_dir / f"{device}_{corner.process}.npz"
-            table = load_table(path, corner=lut_corner(spec, corner.process))
-            if abs(table.header["temp_c"] - corner.temp) > 1e-9:
-                raise TableError(f"{path}: built at {table.header['temp_c']} C, corner {corner.name} is at "
-                                 f"{corner.temp:g} C; rebuild with `dunrake lut --devices {device} "
-                                 f"--corners {corner.process}`")
-            tables[device] = table
-        out.append(size_ota_mod.CornerTables(corner.name, corner.vdd, corner.temp,
-                                             tables["nfet_01v8"], tables["pfet_01v8"]))
-    return tuple(out)
-
-
 def cmd_size(args) -> int:
     if args.block != "ota":
         print(f"dunrake size {args.block}: not built yet (listed in signoff/pending)", file=sys.stderr)
@@ -63,7 +42,7 @@ def cmd_size(args) -> int:
             wiring = ota_wiring(extracted)
             source = f"extracted netlist {extracted}"
             inputs[str(extracted)] = file_sha(extracted)
-        corners = _corner_tables(spec, Path(args.lut))
+        corners = size_ota_mod.corner_tables(spec, Path(args.lut))
     except (TableError, ParasiticsError) as exc:
         print(f"dunrake size ota: {exc}", file=sys.stderr)
         return 2
@@ -86,10 +65,7 @@ def cmd_size(args) -> int:
     netlist.write(out / "benches" / "ota_ac.sp", netlist.render_ota_ac(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_op.sp", netlist.render_ota_op(head, chip.ota.c_load, i_ref_ua))
     from .bench import write_prediction_json
-    write_prediction_json(out / "ota" / "prediction.json", {
-        p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz, "phase_margin_deg": p.phase_margin_deg,
-                   "supply_current_ua": p.supply_current_ua, "vgs_input_v": p.vgs_input,
-                   "gm_input_us": p.gm_input_us} for p in pred.corners}, head)
+    write_prediction_json(out / "ota" / "prediction.json", pred, head)
     print(table)
     return 0
 

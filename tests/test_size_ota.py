@@ -15,9 +15,8 @@ from pathlib import Path
 import pytest
 
 from dunrake.config import load_chip
-from dunrake.lut.table import load_table
 from dunrake.size import ota as sizing
-from dunrake.spec import load_spec, lut_corner
+from dunrake.spec import load_spec
 from dunrake.theory import dcv as theory
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,13 +25,7 @@ LUT = ROOT / "build" / "lut"
 
 @pytest.fixture(scope="module")
 def corners():
-    spec = load_spec(ROOT / "signoff" / "ota.limits.toml")
-    out = []
-    for c in spec.corners:
-        tables = [load_table(LUT / f"{d}_{c.process}.npz", corner=lut_corner(spec, c.process))
-                  for d in ("nfet_01v8", "pfet_01v8")]
-        out.append(sizing.CornerTables(c.name, c.vdd, c.temp, *tables))
-    return tuple(out)
+    return sizing.corner_tables(load_spec(ROOT / "signoff" / "ota.limits.toml"), LUT)
 
 
 def wrist_targets() -> sizing.OtaTargets:

@@ -18,6 +18,7 @@ from __future__ import annotations
 import cmath
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -216,12 +217,12 @@ class Bias:
     i_b6: float
 
 
-_BIAS: dict[int, Bias] = {}
+_BIAS: dict[tuple, Bias] = {}
 
 
 def bias_point(ct: CornerTables) -> Bias:
     """Solved once a corner (kept by the identity of its tables)."""
-    key = id(ct.nfet) ^ (id(ct.pfet) << 1) ^ hash((ct.name, ct.vdd))
+    key = (id(ct.nfet), id(ct.pfet), ct.name, ct.vdd)
     if key not in _BIAS:
         _BIAS[key] = _solve_bias(ct)
     return _BIAS[key]
@@ -494,6 +495,26 @@ def design_of(choice: Choice) -> Design:
         _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "vss", "vss"),
     )
     return Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
+
+
+def corner_tables(spec, lut_dir) -> tuple[CornerTables, ...]:
+    """The nfet_01v8 and pfet_01v8 tables of each specification corner's process, checked to be at
+    that corner's temperature; TableError names the table and the command that rebuilds it."""
+    from ..lut.table import TableError, load_table
+    from ..spec import lut_corner
+    out = []
+    for corner in spec.corners:
+        tables = {}
+        for device in ("nfet_01v8", "pfet_01v8"):
+            path = Path(lut_dir) / f"{device}_{corner.process}.npz"
+            table = load_table(path, corner=lut_corner(spec, corner.process))
+            if abs(table.header["temp_c"] - corner.temp) > 1e-9:
+                raise TableError(f"{path}: built at {table.header['temp_c']} C, corner {corner.name} is at "
+                                 f"{corner.temp:g} C; rebuild with `dunrake lut --devices {device} "
+                                 f"--corners {corner.process}`")
+            tables[device] = table
+        out.append(CornerTables(corner.name, corner.vdd, corner.temp, tables["nfet_01v8"], tables["pfet_01v8"]))
+    return tuple(out)
 
 
 def size_ota(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dict[str, float] | None = None,

@@ -1,8 +1,14 @@
 """The OTA's prediction table (markdown): what the sizing expects at each corner, before simulation."""
 from __future__ import annotations
 
+import math
+
 from ..design import Design
 from .ota import Prediction
+
+
+def _db(ratio: float) -> str:
+    return f"{20 * math.log10(ratio):.1f}" if ratio > 0 else "-"
 
 
 def prediction_table(pred: Prediction, design: Design, head: str) -> str:
@@ -16,7 +22,7 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
              f"{c.m_tail} units, folding sources {c.m_fold} units, cascode_n {c.cascode_n[2]} x "
              f"{c.cascode_n[0]:g} um / {c.cascode_n[1]:g} um. beta = {pred.beta:.5f}, "
              f"A0 needed for the DCV's gain error = {pred.a0_needed:g} "
-             f"({'%.1f' % (20 * __import__('math').log10(pred.a0_needed)) if pred.a0_needed > 0 else '-'} dB).",
+             f"({_db(pred.a0_needed)} dB).",
              "",
              "| corner | dc_gain_db | ugb_mhz | phase_margin_deg | supply_current_ua | gm input uS | gm/ID input | "
              "VGS input V | fold pole MHz | mirror pole MHz | output range V | offset sigma mV |",
@@ -26,7 +32,6 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
                      f"{p.supply_current_ua:.2f} | {p.gm_input_us:.1f} | {p.gm_over_id_input:.2f} | "
                      f"{p.vgs_input:.3f} | {p.f_fold_mhz:.0f} | {p.f_mirror_mhz:.0f} | "
                      f"{p.out_low:.2f} to {p.out_high:.2f} | {p.offset_sigma_mv:.2f} |")
-    slow = min(pred.corners, key=lambda p: p.supply_current_ua)
     lines += ["", f"Predicted UGB at the slow corner with the input pair at W/4 (the planted fault's reach): "
               f"{pred.ugb_quarter_ss_mhz:.2f} MHz.", "",
               "| supply current split, uA | " + " | ".join(p.corner for p in pred.corners) + " |",
@@ -44,5 +49,4 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
         lines.append(f"| {node} | " + " | ".join(f"{p.nodes[k][1]:.3f}" for p in pred.corners) + " |")
     lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
     lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
-    del slow
     return "\n".join(lines) + "\n"
