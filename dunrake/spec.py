@@ -1,4 +1,4 @@
-"""Corners, limits and planted faults, read from signoff/*.limits.toml and nowhere else.
+"""Corners and limits, read from signoff/*.limits.toml and nowhere else.
 
 dunrake's benches judge what `signoff run` judges: the same corners, the same rows, and the same
 model lines, with a corner's res and cap swapped into its process section as signoff swaps them.
@@ -15,12 +15,9 @@ from dunrake.config import MISSING, read_toml, refuse
 
 
 class SpecError(Exception):
-    """A limits file dunrake refuses; the message is one line naming file, key and value."""
+    """A limits file dunrake cannot read; the message is one line naming file, key and value."""
 
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typical", "low", "high")
-STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
 LUT_PROCESSES = ("tt", "ss", "ff")
 
 
@@ -48,197 +45,99 @@ class Row:
     corners: tuple[str, ...]
     samples: int | None         # mismatch samples, or None for a nominal run
     statistic: str | None       # over the samples; None: every sample must hold
-    about: str = ""
-    reason: str = ""
-
-
-@dataclass(frozen=True)
-class Fault:
-    name: str
-    patch: str
-    build: str | None       # rebuild after the patch, then judge `fails`
-    command: str | None     # run after the patch; must exit non-zero and print `says`
-    fails: str | None       # lvs, or spec:ROW
-    says: str | None
 
 
 @dataclass(frozen=True)
 class Spec:
     block: str              # ota, pump: from the file name BLOCK.limits.toml
-    kind: str
-    kit: str
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
-    faults: tuple[Fault, ...]
     source: str = ""
 
     def corner(self, name: str) -> Corner:
-        return next(corner for corner in self.corners if corner.name == name)
+        found = [corner for corner in self.corners if corner.name == name]
+        if not found:
+            raise refuse(SpecError, self.source, "corner", name,
+                         f"no such corner ({', '.join(c.name for c in self.corners)})")
+        return found[0]
 
     def row(self, name: str) -> Row:
-        return next(row for row in self.rows if row.name == name)
+        found = [row for row in self.rows if row.name == name]
+        if not found:
+            raise refuse(SpecError, self.source, "spec", name, "no such row")
+        return found[0]
 
 
-_TOP = ("kind", "kit", "corner", "spec", "fault")
-_CORNER = ("name", "process", "vdd", "temp", "res", "cap")
-_ROW = ("name", "figure", "min", "max", "unit", "stretch", "corners", "samples", "statistic", "about", "reason")
-_FAULT = ("name", "patch", "build", "command", "fails", "says")
+# signoff validates the limits files (signoff validate); dunrake reads the keys it uses and no
+# others, so a key that signoff allows and dunrake does not use never stops a command.
 
-
-def _keys(path, table, where: str, wanted: tuple[str, ...], needed: tuple[str, ...]) -> None:
-    prefix = f"{where}." if where else ""
-    for key, value in table.items():
-        if key not in wanted:
-            raise refuse(SpecError, path, prefix + key, value, f"unknown key (allowed: {', '.join(wanted)})")
-    for key in needed:
-        if key not in table:
-            raise refuse(SpecError, path, prefix + key, MISSING, "missing key")
-
-
-def _text(path, key, value) -> str:
-    if not isinstance(value, str) or not value.strip():
-        raise refuse(SpecError, path, key, value, "not a non-empty string")
+def _get(path, table: dict, where: str, key: str, kind, default=MISSING):
+    """table[key] of the given kind (float: a finite number); a missing key takes default, or fails."""
+    value = table.get(key, default)
+    if value is MISSING:
+        raise refuse(SpecError, path, f"{where}.{key}", MISSING, "missing key")
+    if value is default and default is not MISSING:
+        return value
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise refuse(SpecError, path, f"{where}.{key}", value, "not a finite number")
+        return float(value)
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise refuse(SpecError, path, f"{where}.{key}", value, "not a whole number")
+        return value
+    if not isinstance(value, kind):
+        raise refuse(SpecError, path, f"{where}.{key}", value, f"not a {kind.__name__}")
     return value
 
 
-def _name(path, key, value) -> str:
-    if not isinstance(value, str) or not re.fullmatch(r"\w[\w.+-]*", value):
-        raise refuse(SpecError, path, key, value, "not a name of letters, digits and _ . + -")
-    return value
-
-
-def _number(path, key, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise refuse(SpecError, path, key, value, "not a finite number")
-    return float(value)
-
-
-def _array(path, data, key) -> list[dict]:
+def _tables(path, data: dict, key: str) -> list[dict]:
     entries = data.get(key, MISSING)
     if entries is MISSING:
         raise refuse(SpecError, path, key, entries, f"missing: no [[{key}]] entries")
-    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise refuse(SpecError, path, key, entries, f"not a list of [[{key}]] tables")
     return entries
 
 
 def _where(kind: str, index: int, entry: dict) -> str:
-    """corner.tt when the entry has a usable name, else corner[2] (1-based)."""
+    """corner.tt when the entry has a name, else corner[2] (1-based)."""
     name = entry.get("name")
-    return f"{kind}.{name}" if isinstance(name, str) and re.fullmatch(r"\w[\w.+-]*", name) else f"{kind}[{index}]"
+    return f"{kind}.{name}" if isinstance(name, str) and name else f"{kind}[{index}]"
 
 
 def _corner(path, where: str, entry: dict) -> Corner:
-    _keys(path, entry, where, _CORNER, ("name", "process", "vdd", "temp"))
-    name = _name(path, f"{where}.name", entry["name"])
-    process = entry["process"]
-    if process not in PROCESSES:
-        raise refuse(SpecError, path, f"{where}.process", process, f"not a process ({' '.join(PROCESSES)})")
-    vdd = _number(path, f"{where}.vdd", entry["vdd"])
-    if vdd <= 0:
-        raise refuse(SpecError, path, f"{where}.vdd", entry["vdd"], "not a positive supply")
-    temp = _number(path, f"{where}.temp", entry["temp"])
-    passives = {}
-    for part in ("res", "cap"):
-        value = entry.get(part, "typical")
-        if value not in PASSIVES:
-            raise refuse(SpecError, path, f"{where}.{part}", value, f"not a passive corner ({' '.join(PASSIVES)})")
-        passives[part] = value
-    if (passives["res"] == "typical") != (passives["cap"] == "typical"):
-        # sky130 gives res and cap files only in pairs: typical-typical or low/high each.
-        part = "res" if passives["res"] == "typical" else "cap"
-        raise refuse(SpecError, path, f"{where}.{part}", passives[part],
-                     "the kit moves res and cap together: give both as low or high, or neither")
-    return Corner(name, process, vdd, temp, passives["res"], passives["cap"])
+    return Corner(_get(path, entry, where, "name", str), _get(path, entry, where, "process", str),
+                  _get(path, entry, where, "vdd", float), _get(path, entry, where, "temp", float),
+                  _get(path, entry, where, "res", str, "typical"), _get(path, entry, where, "cap", str, "typical"))
 
 
 def _row(path, where: str, entry: dict, corner_names: tuple[str, ...]) -> Row:
-    _keys(path, entry, where, _ROW, ("name", "figure", "unit"))
-    name = _name(path, f"{where}.name", entry["name"])
-    figure = _text(path, f"{where}.figure", entry["figure"])
-    split = re.fullmatch(r"(\w+)\.(\w+)", figure)
-    if not split:
+    name = _get(path, entry, where, "name", str)
+    figure = _get(path, entry, where, "figure", str)
+    bench, dot, measure = figure.partition(".")
+    if not (bench and dot and measure):
         raise refuse(SpecError, path, f"{where}.figure", figure, "not BENCH.MEASURE")
-    if "min" not in entry and "max" not in entry:
-        raise refuse(SpecError, path, f"{where}.min", MISSING, "missing key: a row needs a min, a max or both")
-    low = _number(path, f"{where}.min", entry["min"]) if "min" in entry else None
-    high = _number(path, f"{where}.max", entry["max"]) if "max" in entry else None
-    if low is not None and high is not None and low > high:
-        raise refuse(SpecError, path, f"{where}.max", entry["max"], f"below min {entry['min']!r}")
-    unit = _text(path, f"{where}.unit", entry["unit"])
-    stretch = entry.get("stretch", False)
-    if not isinstance(stretch, bool):
-        raise refuse(SpecError, path, f"{where}.stretch", stretch, "not true or false")
-    corners = entry.get("corners", MISSING)
-    if corners is MISSING:
-        corners = corner_names
-    else:
-        if not isinstance(corners, list) or not corners:
-            raise refuse(SpecError, path, f"{where}.corners", corners, "not a list of corner names")
-        for corner in corners:
-            if corner not in corner_names:
-                raise refuse(SpecError, path, f"{where}.corners", corners,
-                             f"{corner!r} is not a [[corner]] ({', '.join(corner_names)})")
-        if "reason" not in entry:
-            raise refuse(SpecError, path, f"{where}.reason", MISSING,
-                         "missing key: a row with fewer corners says why")
-        corners = tuple(corners)
-    samples = entry.get("samples")
-    if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 1):
-        raise refuse(SpecError, path, f"{where}.samples", samples, "not a whole number of samples, 1 or more")
-    statistic = entry.get("statistic")
-    if statistic is not None:
-        if statistic not in STATISTICS:
-            raise refuse(SpecError, path, f"{where}.statistic", statistic, f"not one of {', '.join(STATISTICS)}")
-        if samples is None:
-            raise refuse(SpecError, path, f"{where}.samples", MISSING, "missing key: a statistic needs samples")
-    about = _text(path, f"{where}.about", entry["about"]) if "about" in entry else ""
-    reason = _text(path, f"{where}.reason", entry["reason"]) if "reason" in entry else ""
-    return Row(name, figure, split[1], split[2], low, high, unit, stretch, corners, samples, statistic, about, reason)
-
-
-def _fault(path, where: str, entry: dict, row_names: tuple[str, ...]) -> Fault:
-    _keys(path, entry, where, _FAULT, ("name", "patch"))
-    name = _name(path, f"{where}.name", entry["name"])
-    patch = _text(path, f"{where}.patch", entry["patch"])
-    found = {key: _text(path, f"{where}.{key}", entry[key]) if key in entry else None
-             for key in ("build", "command", "fails", "says")}
-    if found["fails"] is None and found["says"] is None:
-        raise refuse(SpecError, path, f"{where}.fails", MISSING, "missing key: a fault needs fails or says")
-    if found["says"] is not None and found["command"] is None:
-        raise refuse(SpecError, path, f"{where}.command", MISSING, "missing key: says needs a command")
-    fails = found["fails"]
-    if fails is not None and fails.startswith("spec:") and fails[5:] not in row_names:
-        raise refuse(SpecError, path, f"{where}.fails", fails, "names no [[spec]] row of this file")
-    return Fault(name, patch, found["build"], found["command"], fails, found["says"])
-
-
-def _unique(path, kind: str, names: list[str]) -> None:
-    for index, name in enumerate(names):
-        if name in names[:index]:
-            raise refuse(SpecError, path, f"{kind}.{name}.name", name, f"a second [[{kind}]] of this name")
+    corners = _get(path, entry, where, "corners", list, list(corner_names))
+    if not all(isinstance(corner, str) for corner in corners):
+        raise refuse(SpecError, path, f"{where}.corners", corners, "not a list of corner names")
+    return Row(name, figure, bench, measure, _get(path, entry, where, "min", float, None),
+               _get(path, entry, where, "max", float, None), _get(path, entry, where, "unit", str, ""),
+               _get(path, entry, where, "stretch", bool, False), tuple(corners),
+               _get(path, entry, where, "samples", int, None), _get(path, entry, where, "statistic", str, None))
 
 
 def load_spec(path) -> Spec:
-    """signoff/BLOCK.limits.toml as a Spec; refuses with SpecError naming file, key and value."""
+    """signoff/BLOCK.limits.toml as a Spec: its corners and rows; SpecError naming file, key and
+    value for a file that can't be read or a used key that is missing or of the wrong type."""
     path = Path(path)
     data = read_toml(path, SpecError)
-    _keys(path, data, "", _TOP, ("kind", "kit", "corner", "spec"))
-    kind = _text(path, "kind", data["kind"])
-    kit = _text(path, "kit", data["kit"])
-    corners = [_corner(path, _where("corner", index, entry), entry)
-               for index, entry in enumerate(_array(path, data, "corner"), 1)]
-    _unique(path, "corner", [corner.name for corner in corners])
-    corner_names = tuple(corner.name for corner in corners)
-    rows = [_row(path, _where("spec", index, entry), entry, corner_names)
-            for index, entry in enumerate(_array(path, data, "spec"), 1)]
-    _unique(path, "spec", [row.name for row in rows])
-    row_names = tuple(row.name for row in rows)
-    faults = [_fault(path, _where("fault", index, entry), entry, row_names)
-              for index, entry in enumerate(_array(path, data, "fault") if "fault" in data else [], 1)]
-    _unique(path, "fault", [fault.name for fault in faults])
-    block = path.name.split(".")[0]
-    return Spec(block, kind, kit, tuple(corners), tuple(rows), tuple(faults), str(path))
+    corners = tuple(_corner(path, _where("corner", index, entry), entry)
+                    for index, entry in enumerate(_tables(path, data, "corner"), 1))
+    names = tuple(corner.name for corner in corners)
+    rows = tuple(_row(path, _where("spec", index, entry), entry, names)
+                 for index, entry in enumerate(_tables(path, data, "spec"), 1))
+    return Spec(path.name.split(".")[0], corners, rows, str(path))
 
 
 def lut_corner(spec: Spec, process: str) -> Corner:

@@ -8,14 +8,15 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from dunrake.spec import load_spec
-
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = load_spec(ROOT / "signoff" / "ota.limits.toml")
+# the locked faults of the OTA: name -> its [[fault]] table (signoff judges what they catch)
+FAULTS = {fault["name"]: fault for fault in
+          tomllib.loads((ROOT / "signoff" / "ota.limits.toml").read_text())["fault"]}
 
 
 def _copy(tmp_path: Path) -> Path:
@@ -45,18 +46,17 @@ def _layout_sha(mag: Path) -> str:
 
 def _plant(fault, project: Path) -> None:
     """The fault's patch applied with `patch -p1`, then its build line run; both must succeed."""
-    patch = (ROOT / fault.patch).read_text()
-    assert "deliberate test bug" in patch.splitlines()[0].lower()
+    patch = (ROOT / fault["patch"]).read_text()
     applied = subprocess.run(["patch", "-p1"], input=patch, cwd=project, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    faulty = _build(fault.build, "wrist", project)
+    faulty = _build(fault["build"], "wrist", project)
     assert faulty.returncode == 0, faulty.stderr
 
 
 def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
-    fault = next(f for f in SPEC.faults if f.name == "input_pair_quarter_width")
+    fault = FAULTS["input_pair_quarter_width"]
     project = _copy(tmp_path)
-    clean = _build(fault.build, "wrist", project)
+    clean = _build(fault["build"], "wrist", project)
     assert clean.returncode == 0, clean.stderr
     netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
     before = (_sha(netlist), _layout_sha(mag))
@@ -70,11 +70,11 @@ def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
 
 
 def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path):
-    fault = next(f for f in SPEC.faults if f.name == "cascode_gate_short")
+    fault = FAULTS["cascode_gate_short"]
     project = _copy(tmp_path)
     size = _build("python3 -m dunrake size ota --cfg cfg/$cfg.toml", "wrist", project)
     assert size.returncode == 0, size.stderr
-    clean = _build(fault.build, "wrist", project)
+    clean = _build(fault["build"], "wrist", project)
     assert clean.returncode == 0, clean.stderr
     netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
     before = (_sha(netlist), _layout_sha(mag))

@@ -167,8 +167,51 @@ def test_size_then_bench_prediction_against_simulation(project_copy):
 def test_unreachable_target_exits_1_naming_it(project_copy):
     run = _dunrake(["size", "ota", "--cfg", "tests/cases/ota_unreachable.toml"], project_copy)
     assert run.returncode == 1, run.stderr
-    assert "ugb" in run.stderr and "400 MHz" in run.stderr and "25 uA" in run.stderr
+    assert "every candidate misses ugb_mhz" in run.stderr and "against 420 at ss_1v62_85" in run.stderr
+    assert "binding constraint: the supply current budget of 25 uA" in run.stderr and "400 MHz" in run.stderr
     assert not (project_copy / "build/unreachable").exists()
+
+
+def test_phase_margin_target_exits_1_naming_it(project_copy):
+    """89 deg (92 with the margin) lies past what one dominant pole leaves: the message names the
+    phase margin row and the non-dominant poles, not the supply budget."""
+    run = _dunrake(["size", "ota", "--cfg", "tests/cases/ota_pm89.toml"], project_copy)
+    assert run.returncode == 1, run.stderr
+    assert "every candidate misses phase_margin_deg" in run.stderr and "against 92 at" in run.stderr
+    assert "binding constraint: the non-dominant poles" in run.stderr
+    assert "supply current budget" not in run.stderr
+    assert not (project_copy / "build/pm89").exists()
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_the_search_ends_on_the_row_every_candidate_misses_in_either_order(order):
+    pm_far = sizing.Miss("phase_margin_deg", "tt", 70.0, 92.0, _corner_prediction())
+    pm_near = sizing.Miss("phase_margin_deg", "ss_1v62_85", 85.0, 92.0, _corner_prediction())
+    ugb = sizing.Miss("ugb_mhz", "ss_1v62_85", 20.9, 21.0, _corner_prediction())
+    no_point = sizing.Miss("operating point", "tt", math.nan, math.nan, None, "no operating point at tt")
+    record = sizing.MissRecord()
+    for misses in [[pm_far, ugb], [pm_near], [no_point]][::order]:
+        record.add(misses)
+    assert record.ending() == (pm_near, True)
+    # no row shared: the closest candidate's worst miss, in either order
+    record = sizing.MissRecord()
+    for misses in [[ugb], [pm_near]][::order]:
+        record.add(misses)
+    assert record.ending() == (ugb, False)
+
+
+def test_an_operating_point_off_the_tables_fails_with_their_error(corners):
+    """At a supply of 2.5 V the vbp bias sink would sit at 1.95 V, past the 1.8 V of the tables'
+    VDS axis: the lookup refuses it, and the search records the tables' own message; the point is
+    never read at the edge of the grid."""
+    from dunrake.lut.table import OffGrid
+    tt = next(ct for ct in corners if ct.name == "tt")
+    high = replace(tt, name="tt_2v5", vdd=2.5)
+    choice = sizing.Choice(2.0, 0.5, 6, 18, 10, (5.0, 0.5, 2))
+    with pytest.raises(OffGrid, match=r"vds = 1\.95\d* V is off the grid \(0 to 1\.8 V\); not extrapolated"):
+        sizing.solve(choice, high, sizing.WIRE_ESTIMATE, 1e-12)
+    _, misses = sizing.evaluate(choice, (high,), wrist_targets(), sizing.WIRE_ESTIMATE)
+    assert [m.row for m in misses] == ["operating point"] and "off the grid" in misses[0].why
 
 
 def test_missing_table_exits_2_naming_the_command(project_copy):

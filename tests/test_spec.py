@@ -1,4 +1,5 @@
-"""The limits reader, the LUT corners, and the model lines of each corner, checked in ngspice."""
+"""The limits reader (it reads what dunrake uses; signoff validates), the LUT corners, and the model
+lines of each corner, checked in ngspice."""
 import dataclasses
 import os
 import re
@@ -24,41 +25,71 @@ def test_corners(path):
     assert (tt.process, tt.vdd, tt.temp, tt.res, tt.cap) == ("tt", 1.8, 27, "typical", "typical")
     assert (ss.process, ss.vdd, ss.temp, ss.res, ss.cap) == ("ss", 1.62, 85, "high", "low")
     assert (ff.process, ff.vdd, ff.temp, ff.res, ff.cap) == ("ff", 1.98, -40, "low", "high")
-    assert (spec.kind, spec.kit) == ("analog", "sky130")
 
 
-def test_ota_rows_and_faults():
+def test_ota_rows():
     spec = load_spec(OTA)
     assert spec.block == "ota"
-    assert [row.name for row in spec.rows] == ["dc_gain", "ugb", "phase_margin", "supply_current", "dcv_gain_error",
-                                               "dcv_swing", "dcv_sample_rate", "dcv_nonlinearity", "offset"]
+    assert [row.name for row in spec.rows] == [
+        "dc_gain", "ugb", "phase_margin", "supply_current", "dc_gain_mismatch", "ugb_mismatch",
+        "phase_margin_mismatch", "supply_current_mismatch", "dcv_gain_error", "dcv_swing", "dcv_sample_rate",
+        "dcv_nonlinearity", "offset"]
     ugb = spec.row("ugb")
     assert (ugb.figure, ugb.bench, ugb.measure, ugb.min, ugb.max, ugb.unit) == ("ac.ugb_mhz", "ac", "ugb_mhz", 20, None, "MHz")
     assert ugb.corners == ("tt", "ss_1v62_85", "ff_1v98_m40") and not ugb.stretch
     assert ugb.samples is None and ugb.statistic is None
+    assert spec.row("ugb_mismatch").samples == 30 and spec.row("ugb_mismatch").statistic is None
     offset = spec.row("offset")
     assert (offset.min, offset.max, offset.unit, offset.samples, offset.statistic, offset.stretch) == (-10, 10, "mV", 30, "3sigma", True)
     assert spec.row("supply_current").max == 25 and spec.row("supply_current").min is None
-    assert [fault.name for fault in spec.faults] == ["input_pair_quarter_width", "cascode_gate_short", "transfer_drops_one_plus_a0"]
-    quarter, short, transfer = spec.faults
-    assert quarter.fails == "spec:ugb" and quarter.patch == "tests/faults/input_pair_quarter_width.patch"
-    assert quarter.build.startswith("python3 -m dunrake size ota") and quarter.command is None
-    assert short.fails == "lvs"
-    assert transfer.command == "python3 -m dunrake study dcv --cfg cfg/$cfg.toml"
-    assert transfer.says == "TRANSFER FUNCTION MISMATCH" and transfer.fails is None and transfer.build is None
 
 
-def test_pump_rows_and_faults():
+def test_pump_rows():
     spec = load_spec(PUMP)
     assert spec.block == "pump"
-    assert len(spec.rows) == 7
+    assert len(spec.rows) == 9
     assert spec.row("vexe_typical").corners == ("tt",) and spec.row("vexe_typical").min == 4.3
     assert spec.row("vexe_slow").corners == ("ss_1v62_85",) and spec.row("vexe_slow").min == 3.9
     assert spec.row("vexe_slow").bench == "load" and spec.row("vexe_slow").measure == "vexe_v"
     assert spec.row("mos_stress").max == 5.5 and spec.row("mos_stress").corners == ("tt", "ss_1v62_85", "ff_1v98_m40")
+    assert spec.row("junction_forward").max == 0.5 and not spec.row("junction_forward").stretch
+    assert spec.row("junction_forward_startup").stretch
     assert (spec.row("nmos_isolated").bench, spec.row("nmos_isolated").max) == ("wells", 0)
     assert spec.row("pump_current").stretch
-    assert [fault.fails or fault.says for fault in spec.faults] == ["spec:vexe_typical", "PUMP PREDICTION OFF", "spec:nmos_isolated"]
+
+
+def test_keys_signoff_allows_and_dunrake_does_not_use_are_read_past(tmp_path):
+    """A fault that runs only at a release and a row with out_of_reach records are valid for signoff;
+    dunrake reads the rows and corners and leaves the rest to `signoff validate`."""
+    path = tmp_path / "ota.limits.toml"
+    path.write_text(OTA.read_text() + '''
+[[spec]]
+name = "offset_tt"
+figure = "offset.offset_mv"
+max = 5
+unit = "mV"
+corners = ["tt"]
+reason = "the bench runs at the typical corner"
+out_of_reach = ["first attempt", "second attempt", "third attempt"]
+
+[[fault]]
+name = "late_fault"
+patch = "tests/faults/late.patch"
+command = "true"
+says = "caught"
+release = false
+''')
+    spec = load_spec(path)
+    assert spec.row("offset_tt").corners == ("tt",) and spec.row("offset_tt").max == 5
+    assert [row.name for row in spec.rows][:4] == ["dc_gain", "ugb", "phase_margin", "supply_current"]
+
+
+def test_unknown_corner_or_row_is_refused_by_name():
+    spec = load_spec(OTA)
+    with pytest.raises(SpecError, match=r'corner = "ss_1v60_125": no such corner'):
+        spec.corner("ss_1v60_125")
+    with pytest.raises(SpecError, match=r'spec = "gain": no such row'):
+        spec.row("gain")
 
 
 @pytest.mark.parametrize("path", [OTA, PUMP], ids=["ota", "pump"])
@@ -76,12 +107,13 @@ def test_lut_corner_refuses_other_process():
     assert str(refused.value).startswith(f'{OTA}: corner.process = "sf": ')
 
 
-# case file, dotted key, value as the message shows it
+# case file, dotted key, value as the message shows it: a file that is not TOML, a used key missing,
+# a used key of the wrong type
 BAD = [
     ("limits_garbled.toml", "spec.ugb.min", ">= 20"),
     ("limits_missing_key.toml", "corner.ss_1v62_85.temp", "<missing>"),
-    ("limits_row_without_limit.toml", "spec.ugb.mni", "20"),
-    ("limits_unknown_corner.toml", "spec.offset.corners", '["ss_1v60_125"]'),
+    ("limits_wrong_type.toml", "corner.tt.vdd", '"1.8"'),
+    ("limits_figure_without_bench.toml", "spec.ugb.figure", '"ugb_mhz"'),
 ]
 
 

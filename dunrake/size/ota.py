@@ -185,9 +185,8 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
     """The VGS (magnitude) at which one finger carries i_finger; vds None: diode (VDS = VGS).
     The current rises with VGS, so this interpolates the tabulated curve; off the table: SizingError."""
     vgs_axis = table.axes["vgs"]
-    vds_max = table.axes["vds"][-1]
     if vds is None:
-        ids = np.array([table.value("id", w=w, l=l, vgs=v, vds=min(v, vds_max), vsb=vsb) for v in vgs_axis])
+        ids = np.array([table.value("id", w=w, l=l, vgs=v, vds=v, vsb=vsb) for v in vgs_axis])
     else:
         ids = np.asarray(table._interpolate(table.data["id"], w, {"l": l, "vsb": vsb, "vds": vds}), float)
     if not ids[0] < i_finger < ids[-1]:
@@ -196,10 +195,6 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
     k = int(np.searchsorted(ids, i_finger))
     t = (i_finger - ids[k - 1]) / (ids[k] - ids[k - 1])
     return float(vgs_axis[k - 1] + t * (vgs_axis[k] - vgs_axis[k - 1]))
-
-
-def _clip(x: float, low: float, high: float) -> float:
-    return min(max(x, low), high)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -230,23 +225,22 @@ def bias_point(ct: CornerTables) -> Bias:
 
 def _solve_bias(ct: CornerTables) -> Bias:
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
-    vmax_n, vmax_p = n.axes["vds"][-1], p.axes["vds"][-1]
     vgs_b = vgs_for_current(n, I_REF / 1, *UNIT_N, None, 0.0)
     # vbp: MB2 sinks from the PMOS diode MB3
     vsg_b3 = vgs_for_current(p, I_REF, *UNIT_P, None, 0.0)
     for _ in range(PASSES):
-        i_b2 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=_clip(vdd - vsg_b3, 0, vmax_n), vsb=0)
+        i_b2 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=vdd - vsg_b3, vsb=0)
         vsg_b3 = vgs_for_current(p, i_b2, *UNIT_P, None, 0.0)
     # vbpc: MB4 sinks from the long PMOS diode MB5
     vsg_b5 = vgs_for_current(p, I_REF, *BIAS_PC_DIODE, None, 0.0)
     for _ in range(PASSES):
-        i_b4 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=_clip(vdd - vsg_b5, 0, vmax_n), vsb=0)
+        i_b4 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=vdd - vsg_b5, vsb=0)
         vsg_b5 = vgs_for_current(p, i_b4, *BIAS_PC_DIODE, None, 0.0)
     vbpc = vdd - vsg_b5
     # vbnc: MB6 sources into the long NMOS diode MB7
     vgs_b7 = vgs_for_current(n, I_REF, *BIAS_NC_DIODE, None, 0.0)
     for _ in range(PASSES):
-        i_b6 = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_b3, vds=_clip(vdd - vgs_b7, 0, vmax_p), vsb=0)
+        i_b6 = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_b3, vds=vdd - vgs_b7, vsb=0)
         vgs_b7 = vgs_for_current(n, i_b6, *BIAS_NC_DIODE, None, 0.0)
     vbnc = vgs_b7
 
@@ -259,7 +253,6 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     planted fault's reach: 0.25)."""
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
     vcm = vdd / 2.0
-    vmax_n, vmax_p = n.axes["vds"][-1], p.axes["vds"][-1]
     in_w, in_l, in_nf = choice.input_w, choice.input_l, choice.input_nf
     cn_w, cn_l, cn_nf = choice.cascode_n
 
@@ -271,37 +264,37 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     v_tail, v_fold, v_mir, v_casc = 0.25, vdd - 0.3, 0.15, 0.6
     in_nf_eff = in_nf * input_scale
     for _ in range(PASSES):
-        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_b, _clip(v_tail, 0, vmax_n), 0.0)["id"]
+        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_b, v_tail, 0.0)["id"]
         i_in = i_tail / 2.0
-        vgs_in = vgs_for_current(n, i_in / in_nf_eff, in_w, in_l, _clip(v_fold - v_tail, 0, vmax_n),
-                                 _clip(v_tail, 0, 0.6))
+        vgs_in = vgs_for_current(n, i_in / in_nf_eff, in_w, in_l, v_fold - v_tail,
+                                 v_tail)
         v_tail = vcm - vgs_in
-        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_b3, _clip(vdd - v_fold, 0, vmax_p), 0.0)["id"]
+        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_b3, vdd - v_fold, 0.0)["id"]
         i_c = i_fold - i_in
         if i_c <= 0:
             raise SizingError(f"cascode branch: no current left ({i_c * 1e6:.2f} uA) at {ct.name}")
         vsg_5 = vgs_for_current(p, i_c / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
-                                _clip(v_fold - vcm, 0, vmax_p), _clip(vdd - v_fold, 0, 0.6))
+                                v_fold - vcm, vdd - v_fold)
         v_fold = vbpc + vsg_5
-        vgs_9 = vgs_for_current(n, i_c / MIRROR[2], MIRROR[0], MIRROR[1], _clip(v_mir, 0, vmax_n), 0.0)
+        vgs_9 = vgs_for_current(n, i_c / MIRROR[2], MIRROR[0], MIRROR[1], v_mir, 0.0)
         v_casc = vgs_9
-        vgs_7 = vgs_for_current(n, i_c / cn_nf, cn_w, cn_l, _clip(vcm - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6))
+        vgs_7 = vgs_for_current(n, i_c / cn_nf, cn_w, cn_l, vcm - v_mir, v_mir)
         v_mir = vbnc - vgs_7
         if v_mir <= 0 or v_tail <= 0 or v_fold >= vdd:
             raise SizingError(f"no operating point at {ct.name}: tail {v_tail:.3f} V, fold {v_fold:.3f} V, "
                               f"mirror {v_mir:.3f} V")
 
     # devices at the operating point (right side carries the output; left side mirrors it)
-    m_in = _op(n, in_w, in_l, vgs_in, _clip(v_fold - v_tail, 0, vmax_n), _clip(v_tail, 0, 0.6), in_nf_eff)
-    m_tail = _op(n, *UNIT_N, vgs_b, _clip(v_tail, 0, vmax_n), 0.0, choice.m_tail)
-    m_fold = _op(p, *UNIT_P, vsg_b3, _clip(vdd - v_fold, 0, vmax_p), 0.0, choice.m_fold)
-    m_cp_r = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, _clip(v_fold - vcm, 0, vmax_p),
-                 _clip(vdd - v_fold, 0, 0.6), CASCODE_P[2])
-    m_cp_l = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, _clip(v_fold - v_casc, 0, vmax_p),
-                 _clip(vdd - v_fold, 0, 0.6), CASCODE_P[2])
-    m_cn = _op(n, cn_w, cn_l, vgs_7, _clip(vcm - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6), cn_nf)
-    m_cn_l = _op(n, cn_w, cn_l, vgs_7, _clip(v_casc - v_mir, 0, vmax_n), _clip(v_mir, 0, 0.6), cn_nf)
-    m_mir = _op(n, MIRROR[0], MIRROR[1], vgs_9, _clip(v_mir, 0, vmax_n), 0.0, MIRROR[2])
+    m_in = _op(n, in_w, in_l, vgs_in, v_fold - v_tail, v_tail, in_nf_eff)
+    m_tail = _op(n, *UNIT_N, vgs_b, v_tail, 0.0, choice.m_tail)
+    m_fold = _op(p, *UNIT_P, vsg_b3, vdd - v_fold, 0.0, choice.m_fold)
+    m_cp_r = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, v_fold - vcm,
+                 vdd - v_fold, CASCODE_P[2])
+    m_cp_l = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, v_fold - v_casc,
+                 vdd - v_fold, CASCODE_P[2])
+    m_cn = _op(n, cn_w, cn_l, vgs_7, vcm - v_mir, v_mir, cn_nf)
+    m_cn_l = _op(n, cn_w, cn_l, vgs_7, v_casc - v_mir, v_mir, cn_nf)
+    m_mir = _op(n, MIRROR[0], MIRROR[1], vgs_9, v_mir, 0.0, MIRROR[2])
 
     # DC gain: cascoded up and down impedances at the output
     r_fold = 1.0 / (m_in.gds + m_fold.gds)
@@ -390,26 +383,45 @@ def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, f
 # ------------------------------------------------------------------------------------------------
 # the search and the Design
 
+@dataclass(frozen=True)
+class Miss:
+    """One target a candidate misses: the row's figure at a corner, its predicted value and the bound
+    with its margin; pred is that corner's prediction (None when no operating point was found)."""
+    row: str
+    corner: str
+    figure: float
+    bound: float
+    pred: CornerPrediction | None = None
+    why: str = ""               # the solver's or the tables' message, when there is no figure
+
+    def shortfall(self) -> float:
+        """How far past its bound, as a share of the bound: candidates are compared by it."""
+        if math.isnan(self.figure):
+            return math.inf
+        return abs(self.figure - self.bound) / max(abs(self.bound), 1e-12)
+
+
 def evaluate(choice: Choice, corners: tuple[CornerTables, ...], targets: OtaTargets,
-             wiring: dict[str, float]) -> tuple[tuple[CornerPrediction, ...], list]:
-    """Predictions corner by corner, stopping at the first corner with a shortfall."""
-    preds, misses = [], []
+             wiring: dict[str, float]) -> tuple[tuple[CornerPrediction, ...], list[Miss]]:
+    """Predictions corner by corner, stopping at the first corner with a shortfall. A point off
+    the tables' grid is a miss with the tables' own message; it is never read at another bias."""
+    from ..lut.table import OffGrid
+    preds: list[CornerPrediction] = []
     for ct in corners:
         try:
             pred = solve(choice, ct, wiring, targets.c_load)
-        except SizingError as exc:
-            return tuple(preds), [(str(exc), 0.0, 0.0)]
+        except (SizingError, OffGrid) as exc:
+            return tuple(preds), [Miss("operating point", ct.name, math.nan, math.nan, None, str(exc))]
         preds.append(pred)
-        misses += [(f"{row} at {ct.name}", fig, bound) for row, fig, bound in shortfalls(pred, targets)]
+        misses = [Miss(row, ct.name, fig, bound, pred) for row, fig, bound in shortfalls(pred, targets)]
         if misses:
-            break
-    return tuple(preds), misses
+            return tuple(preds), misses
+    return tuple(preds), []
 
 
 def gm_over_id_ceiling(ct: CornerTables, w: float, l: float) -> float:
     """The greatest gm/ID of the input device along VGS (its weak-inversion peak), at a typical
     VDS and VSB of the pair, plus 5 %: no operating point of the pair does better."""
-    vgs = ct.nfet.axes["vgs"]
     at = {"l": l, "vsb": 0.2, "vds": 0.9}
     gm = np.asarray(ct.nfet._interpolate(ct.nfet.data["gm"], w, at), float)
     current = np.asarray(ct.nfet._interpolate(ct.nfet.data["id"], w, at), float)
@@ -417,9 +429,28 @@ def gm_over_id_ceiling(ct: CornerTables, w: float, l: float) -> float:
     return 1.05 * float(np.max(gm[ok] / current[ok]))
 
 
-def _only_mirror(misses: list) -> bool:
+def _only_mirror(misses: list[Miss]) -> bool:
     """Shortfalls that another cascode_n choice may mend: the mirror's and cascode_n's headroom."""
-    return all(row.startswith(("saturation of cascode_n", "saturation of mirror")) for row, _, _ in misses)
+    return all(m.row.startswith(("saturation of cascode_n", "saturation of mirror")) for m in misses)
+
+
+def binding_constraint(miss: Miss, targets: OtaTargets) -> str:
+    """What stands in the way of the row a search ends on, in the circuit's terms."""
+    budget = f"the supply current budget of {targets.supply_current_max * 1e6:g} uA"
+    p = miss.pred
+    if miss.row == "ugb_mhz":
+        return (f"{budget}, which bounds the input pair's gm (ugb target {targets.ugb_min / 1e6:g} MHz "
+                f"into {targets.c_load * 1e12:g} pF)")
+    if miss.row == "phase_margin_deg" and p is not None:
+        return (f"the non-dominant poles, folding node {p.f_fold_mhz:.0f} MHz and mirror {p.f_mirror_mhz:.0f} MHz, "
+                f"against a UGB of {p.ugb_mhz:.1f} MHz (one pole alone gives at most 90 deg)")
+    if miss.row == "dc_gain_db":
+        return "the output resistance of the cascoded branches at the lengths the search holds"
+    if miss.row == "supply_current_ua":
+        return f"{budget} against the current the other rows need"
+    if miss.row.startswith("saturation of "):
+        return f"the headroom of {miss.row[len('saturation of '):]} inside the supply of {miss.corner}"
+    return f"no operating point: {miss.why}"
 
 
 def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dict[str, float]
@@ -427,12 +458,13 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
     """The choice of least supply current that meets every target at every corner; among the
     choices of that current, the one of least input-pair area. Choices are walked in order of
     folding-source fingers (the supply current); a tail that cannot reach the UGB even at the
-    pair's gm/ID ceiling is skipped without solving. SizingError names the target that the last
-    choice tried at the greatest current missed, its figure and the limiting constraint."""
+    pair's gm/ID ceiling is skipped without solving. When none meets every target, SizingError
+    names the row the search ends on (MissRecord.ending), its corner, best figure and bound, and
+    the constraint that binds it."""
     order = tuple(sorted(corners, key=lambda ct: ct.vdd))      # slow corner first: it binds
     slow = order[0]
     ugb_need = targets.ugb_min * (1 + UGB_MARGIN)
-    last_miss = None
+    record = MissRecord()
     for m_fold in range(2, M_FOLD_MAX + 1):
         found = []
         for casc in CASC_UNITS:
@@ -443,8 +475,9 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                 for w in INPUT_WIDTHS:
                     ceiling = gm_over_id_ceiling(slow, w, l) * m_tail * I_REF / 2
                     if ceiling / (2 * math.pi * targets.c_load) < ugb_need:
-                        last_miss = (f"ugb_mhz at {slow.name} (bound at gm/ID ceiling)",
-                                     ceiling / (2 * math.pi * targets.c_load) / 1e6, ugb_need / 1e6)
+                        # no solve: the UGB into the bare load at the pair's gm/ID ceiling
+                        record.bounded(Miss("ugb_mhz", slow.name, ceiling / (2 * math.pi * targets.c_load) / 1e6,
+                                            ugb_need / 1e6))
                         continue
                     for nf in INPUT_NF:
                         for cascode_n in CASCODE_N_CHOICES:
@@ -453,18 +486,54 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                             if not misses:
                                 found.append((w * l * nf, choice, preds))
                                 break
-                            last_miss = misses[0]
+                            record.add(misses)
                             if not _only_mirror(misses):
                                 break
         if found:
             _, choice, preds = min(found, key=lambda item: item[0])
             by_name = {p.corner: p for p in preds}
             return choice, tuple(by_name[ct.name] for ct in corners)
-    row, figure, bound = last_miss
-    raise SizingError(f"no sizing up to {M_FOLD_MAX} folding-source fingers meets every target: "
-                      f"{row} is {figure:.4g} against {bound:.4g}; limiting constraint: the supply "
-                      f"current budget of {targets.supply_current_max * 1e6:g} uA "
-                      f"(ugb target {targets.ugb_min / 1e6:g} MHz)")
+    miss, every = record.ending()
+    which = "every candidate misses" if every else "the closest candidate misses"
+    raise SizingError(f"no sizing up to {M_FOLD_MAX} folding-source fingers meets every target; {which} "
+                      f"{miss.row}, at best {miss.figure:.4g} against {miss.bound:.4g} at {miss.corner} "
+                      f"(the row with its margin); binding constraint: {binding_constraint(miss, targets)}")
+
+
+class MissRecord:
+    """The misses of a search: the rows that every solved candidate missed, each with its least
+    shortfall, and the closest candidate's worst miss."""
+
+    def __init__(self) -> None:
+        self.common: set[str] | None = None       # rows missed by every solved candidate
+        self.least: dict[str, Miss] = {}          # row -> its miss of least shortfall
+        self.closest: Miss | None = None          # the worst miss of the closest candidate
+        self.ceiling: Miss | None = None          # the best UGB bound of the candidates not solved
+
+    def add(self, misses: list[Miss]) -> None:
+        rows = {m.row for m in misses}
+        if rows != {"operating point"}:        # a candidate with no operating point has no figures
+            self.common = rows if self.common is None else self.common & rows
+        for m in misses:
+            if m.row not in self.least or m.shortfall() < self.least[m.row].shortfall():
+                self.least[m.row] = m
+        worst = max(misses, key=Miss.shortfall)
+        if self.closest is None or worst.shortfall() < self.closest.shortfall():
+            self.closest = worst
+
+    def bounded(self, miss: Miss) -> None:
+        if self.ceiling is None or miss.shortfall() < self.ceiling.shortfall():
+            self.ceiling = miss
+
+    def ending(self) -> tuple[Miss, bool]:
+        """The miss a failed search ends on, and whether every candidate shares it: a row every
+        solved candidate missed (the hardest of them), else the closest candidate's worst row."""
+        if self.common is None:
+            return (self.ceiling, True) if self.ceiling is not None else (self.closest, False)
+        shared = [self.least[row] for row in self.common]
+        if shared:
+            return max(shared, key=Miss.shortfall), True
+        return self.closest, False
 
 
 def _dev(name, role, model, w, l, m, d, g, s, b) -> Device:

@@ -31,7 +31,7 @@ def add_study_parser(subparsers) -> argparse.ArgumentParser:
 def run_study_command(args) -> int:
     try:
         chip = load_chip(args.cfg)
-        misses = study.read_misses(PENDING)
+        misses = study.read_misses(PENDING, chip.name)
     except (ConfigError, study.StudyError) as exc:
         print(f"dunrake study dcv: {exc}", file=sys.stderr)
         return 2
@@ -65,16 +65,18 @@ def report(chip_name: str, command: str, verdicts: list[study.Verdict], checks: 
     lines = ["", f"self-test, A0 = {study.SELF_TEST_A0:g}: every scheme within "
              f"{study.SELF_TEST_TOLERANCE:g} of its sympy form", study.table(self_test), "",
              f"sweep: agreement within max({100 * study.RELATIVE_TOLERANCE:g} % of e, "
-             f"{study.ABSOLUTE_TOLERANCE:g})", study.table(sweep), ""]
-    listed = [v for v in sweep if v.verdict == "listed miss"]
+             f"{study.ABSOLUTE_TOLERANCE:g}); a point whose tolerance exceeds "
+             f"{100 * study.UNDECIDED_SHARE:g} % of e is undecided", study.table(sweep), ""]
+    listed = [v for v in sweep if v.listed is not None]
     if listed:
-        lines.append("listed misses (signoff/pending), not counted; e of the deck's own charge equations "
-                     "(theory.dcv.as_drawn_error) beside ngspice's:")
+        lines.append("listed in signoff/pending, each held to the e its row gives; e of the deck's own charge "
+                     "equations (theory.dcv.as_drawn_error) beside ngspice's:")
         for v in listed:
             p = v.point
             drawn = "" if dcv is None else f", as drawn {theory.as_drawn_error(p.scheme, p.a0, dcv):.5e}"
-            lines.append(f"  {study.miss_key(p.scheme, p.a0)}: sympy {p.e_sympy:.5e}, ngspice "
-                         f"{p.e_ngspice:.5e}{drawn}")
+            shown = "-" if p.e_ngspice is None else f"{p.e_ngspice:.5e}"
+            lines.append(f"  {study.miss_key(chip_name, p.scheme, p.a0)}: held e = {v.listed.e:.5e}, Table I "
+                         f"{v.listed.e_table:.5e}; now ngspice {shown}, Table I {p.e_sympy:.5e}{drawn}: {v.verdict}")
     bad = [v for v in verdicts if v.counts]
     wrong_forms = [study.LABELS[s] for s, ok in checks.items() if not ok]
     if bad or wrong_forms:
@@ -83,6 +85,7 @@ def report(chip_name: str, command: str, verdicts: list[study.Verdict], checks: 
             why.insert(0, f"Table I form differs from its Appendix derivation: {', '.join(wrong_forms)}")
         lines.append(f"{study.MISMATCH} (chip {chip_name}): " + "; ".join(why))
     else:
-        lines.append(f"study dcv, chip {chip_name}: every point agrees"
-                     + (f" except the {len(listed)} listed misses" if listed else ""))
+        agree = sum(v.verdict == "agrees" for v in sweep)
+        lines.append(f"study dcv, chip {chip_name}: {agree} of {len(sweep)} swept points agree with Table I; "
+                     f"{len(listed)} are listed misses or undecided points, each at the e its row holds")
     return "\n".join(lines) + "\n"

@@ -4,15 +4,13 @@ Each scheme (traditional, OSA, CLS, OSA-CLS, after the paper's Figs. 6 to 8) is 
 from dunrake/templates/study/, with the chip's capacitors, a VCVS of gain A0 as the amplifier and the
 project's one switch model; one ngspice process a scheme runs the self-test point A0 = 1e9 and then
 each A0 of the sweep, CYCLES conversions each, and prints the gain error of the last conversion and
-of the one before it. The judging is a pure function of those values (judge): a point agrees when
-|e_ngspice - e_sympy| <= max(2 % of e_sympy, 1e-7) (1e-7 at the self-test), its last two
-conversions agree to a hundredth of that, and the value is there and finite. A swept point listed
-in signoff/pending as `misses:study-dcv:SCHEME:A0` is printed as a listed miss and does not set the
-exit status; nothing else is excused.
+of the one before it. The judging (judge) is a pure function of those values and of the chip's listed
+misses in signoff/pending.
 """
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,9 +23,13 @@ from dunrake.theory import dcv as theory
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SELF_TEST_A0 = 1e9
 SWEEP_A0 = (100, 300, 1000, 3000, 10000)
-SELF_TEST_TOLERANCE = 1e-7      # the simulation's floor (architecture 5.13)
+# the simulation's floor: the self-test's worst difference is 5.9e-9 (the traditional deck's reset
+# switch leaks 4.9e-9 of C_D's charge through roff in a phase), so 1e-8 holds it
+SELF_TEST_TOLERANCE = 1e-8
 RELATIVE_TOLERANCE = 0.02       # 2 % of e
-ABSOLUTE_TOLERANCE = 1e-7
+ABSOLUTE_TOLERANCE = 1e-8
+# a point whose tolerance exceeds this share of its e can't tell a factor of 2 from agreement
+UNDECIDED_SHARE = 0.10
 SETTLE_FRACTION = 0.01          # last two conversions agree to a hundredth of the tolerance
 # conversions a point: the traditional and CLS decks reset every capacitor each conversion, so
 # the second equals the first; OSA's error at A0 = 100 (wrist) shrinks by k/(k + A0) = 0.73 a
@@ -37,7 +39,7 @@ CYCLES = {"traditional": 3, "osa": 80, "cls": 3, "osa_cls": 80}
 # switch edges and the OSA-CLS deck printed errors of 60, which the judging fails
 MAX_STEP_US = 10
 EDGE = "10n"                    # rise and fall of every clock and excitation edge
-MISS_PREFIX = "misses:study-dcv:"
+MISS_PREFIX = "misses:study-dcv:"  # misses:study-dcv:CHIP:SCHEME:A0   e = NUMBER, Table I NUMBER ...
 MISMATCH = "TRANSFER FUNCTION MISMATCH"
 LABELS = {"traditional": "traditional", "osa": "OSA", "cls": "CLS", "osa_cls": "OSA-CLS"}
 
@@ -62,70 +64,110 @@ class Verdict:
     point: Point
     tolerance: float
     difference: float | None
-    verdict: str        # agrees, listed miss, MISMATCH, NOT SETTLED, NO VALUE, NOT FINITE, RUN FAILED
+    verdict: str        # agrees, listed miss, undecided (listed), MISMATCH, UNDECIDED, LISTED MISS MOVED,
+                        # NOT SETTLED, NO VALUE, NOT FINITE, RUN FAILED
     counts: bool        # True: this row fails the study
+    listed: "Listed | None" = None  # what its misses row holds, if it has one
 
 
-def tolerance(e_sympy: float, self_test: bool) -> float:
+@dataclass(frozen=True)
+class Listed:
+    """A listed miss of one chip: the e ngspice gave and the e of Table I when it was listed."""
+    e: float
+    e_table: float
+
+
+def tolerance(e: float, self_test: bool) -> float:
     if self_test:
         return SELF_TEST_TOLERANCE
-    return max(RELATIVE_TOLERANCE * abs(e_sympy), ABSOLUTE_TOLERANCE)
+    return max(RELATIVE_TOLERANCE * abs(e), ABSOLUTE_TOLERANCE)
 
 
-def miss_key(scheme: str, a0: float) -> str:
-    return f"{MISS_PREFIX}{scheme}:{a0:g}"
+def undecided(e_sympy: float) -> bool:
+    """The floor is more than UNDECIDED_SHARE of e: agreement there would prove nothing."""
+    return tolerance(e_sympy, False) > UNDECIDED_SHARE * abs(e_sympy)
 
 
-def judge(points: list[Point], misses: frozenset[str] = frozenset()) -> list[Verdict]:
-    """A verdict a point; only a MISMATCH of a swept point listed in misses is excused."""
+def miss_key(chip: str, scheme: str, a0: float) -> str:
+    return f"{MISS_PREFIX}{chip}:{scheme}:{a0:g}"
+
+
+def judge(points: list[Point], misses: dict[tuple[str, float], Listed] | None = None) -> list[Verdict]:
+    """A verdict a point. misses maps (scheme, A0) of this chip's listed points to what each row
+    holds: a listed point passes while ngspice and Table I both stay within the tolerance of the e
+    its row gives, and fails when either moves. An unlisted point passes only when it agrees with
+    its sympy form and is decided."""
+    misses = misses or {}
     out = []
     for p in points:
         self_test = p.a0 == SELF_TEST_A0
         tol = tolerance(p.e_sympy, self_test)
+        listed = None if self_test else misses.get((p.scheme, float(p.a0)))
         if p.failure is not None:
-            out.append(Verdict(p, tol, None, f"RUN FAILED: {p.failure}", True))
+            out.append(Verdict(p, tol, None, f"RUN FAILED: {p.failure}", True, listed))
             continue
         if p.e_ngspice is None or p.e_previous is None:
-            out.append(Verdict(p, tol, None, "NO VALUE from ngspice", True))
+            out.append(Verdict(p, tol, None, "NO VALUE from ngspice", True, listed))
             continue
         if not (math.isfinite(p.e_ngspice) and math.isfinite(p.e_previous) and math.isfinite(p.e_sympy)):
-            out.append(Verdict(p, tol, None, "NOT FINITE", True))
+            out.append(Verdict(p, tol, None, "NOT FINITE", True, listed))
             continue
         difference = p.e_ngspice - p.e_sympy
         if abs(p.e_ngspice - p.e_previous) > SETTLE_FRACTION * tol:
             out.append(Verdict(p, tol, difference, f"NOT SETTLED in {CYCLES[p.scheme]} conversions "
-                               f"(last two differ by {abs(p.e_ngspice - p.e_previous):.2e})", True))
+                               f"(last two differ by {abs(p.e_ngspice - p.e_previous):.2e})", True, listed))
+        elif listed is not None:
+            moved = [f"{name} moved from {held:.4e} by {now - held:+.2e} (tolerance {tolerance(held, False):.2e})"
+                     for name, now, held in (("ngspice", p.e_ngspice, listed.e), ("Table I", p.e_sympy, listed.e_table))
+                     if abs(now - held) > tolerance(held, False)]
+            if moved:
+                out.append(Verdict(p, tol, difference, "LISTED MISS MOVED: " + "; ".join(moved), True, listed))
+            else:
+                kind = "undecided (listed)" if undecided(p.e_sympy) else "listed miss"
+                out.append(Verdict(p, tol, difference, kind, False, listed))
+        elif not self_test and undecided(p.e_sympy):
+            out.append(Verdict(p, tol, difference, f"UNDECIDED: tolerance {100 * tol / abs(p.e_sympy):.0f} % "
+                               f"of e, not listed", True))
         elif abs(difference) <= tol:
-            listed = not self_test and miss_key(p.scheme, p.a0) in misses
-            out.append(Verdict(p, tol, difference, "agrees" + (" (listed as a miss)"
-                                                               if listed else ""), False))
-        elif not self_test and miss_key(p.scheme, p.a0) in misses:
-            out.append(Verdict(p, tol, difference, "listed miss", False))
+            out.append(Verdict(p, tol, difference, "agrees", False))
         else:
             out.append(Verdict(p, tol, difference, "MISMATCH", True))
     return out
 
 
-def read_misses(path: Path) -> frozenset[str]:
-    """The keys of signoff/pending's `misses:study-dcv:` rows; a missing file fails."""
+_NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
+_HELD = re.compile(rf"(?:^|\s)e = {_NUMBER}, Table I {_NUMBER}(?:[\s:;,)]|$)")
+
+
+def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
+    """The listed points of one chip, (scheme, A0) -> Listed, from signoff/pending's rows
+    `misses:study-dcv:CHIP:SCHEME:A0   e = NUMBER, Table I NUMBER: why`; a missing file or a garbled
+    row (of any chip) fails."""
     try:
         text = Path(path).read_text()
     except OSError as exc:
         raise StudyError(f"{path}: can't be read ({exc.strerror}); the study needs its listed misses") from None
-    keys = set()
-    for line in text.splitlines():
-        key = line.split("#")[0].strip().split(" ")[0] if line.strip() else ""
-        if key.startswith(MISS_PREFIX):
-            parts = key[len(MISS_PREFIX):].split(":")
-            if len(parts) != 2 or parts[0] not in theory.SCHEMES:
-                raise StudyError(f"{path}: {key}: not misses:study-dcv:SCHEME:A0 with SCHEME one of "
-                                 f"{', '.join(theory.SCHEMES)}")
-            try:
-                a0 = float(parts[1])
-            except ValueError:
-                raise StudyError(f"{path}: {key}: A0 = {parts[1]!r} is not a number") from None
-            keys.add(miss_key(parts[0], a0))
-    return frozenset(keys)
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        key, _, reason = line.split("#")[0].strip().partition(" ") if line.strip() else ("", "", "")
+        if not key.startswith(MISS_PREFIX):
+            continue
+        parts = key[len(MISS_PREFIX):].split(":")
+        if len(parts) != 3 or parts[1] not in theory.SCHEMES:
+            raise StudyError(f"{path}:{number}: {key}: not {MISS_PREFIX}CHIP:SCHEME:A0 with SCHEME one of "
+                             f"{', '.join(theory.SCHEMES)}")
+        try:
+            a0 = float(parts[2])
+        except ValueError:
+            raise StudyError(f"{path}:{number}: {key}: A0 = {parts[2]!r} is not a number") from None
+        held = _HELD.search(reason)
+        values = (float(held[1]), float(held[2])) if held else ()
+        if not values or not all(math.isfinite(v) for v in values):
+            raise StudyError(f"{path}:{number}: {key}: the reason does not start its figures with "
+                             f"'e = NUMBER, Table I NUMBER'")
+        if parts[0] == chip:
+            found[(parts[1], a0)] = Listed(*values)
+    return found
 
 
 # ---- decks
@@ -149,9 +191,11 @@ def _a0_values() -> tuple[float, ...]:
 
 
 def control_lines(period_us: float, vo_ideal: float, cycles: int) -> list[str]:
-    """One transient a gain, each `cycles` conversions long. The gain error is read from the last
-    point (the end of the last output phase) and from the last point at or before the end of the
-    conversion before it, both settled plateaus; meas is not used, as it keeps 7 digits."""
+    """One transient a gain, each `cycles` conversions long. The gain error is read at the last
+    point (the end of the last output phase) and at the same instant of the conversion before,
+    interpolated between the two points around it: the output drifts within its phase by what the
+    open switches leak, so the nearest point before that instant would read a slightly earlier
+    moment (3e-10 of difference at the self-test). meas is not used, as it keeps 7 digits."""
     stop = cycles * period_us
     lines = ["set numdgt=15"]
     for a0 in _a0_values():
@@ -160,10 +204,14 @@ def control_lines(period_us: float, vo_ideal: float, cycles: int) -> list[str]:
                   f"alterparam a0 = {a0:g}", "reset",
                   f"tran 1u {stop:g}u 0 {MAX_STEP_US:g}u uic",
                   "let n_last = length(time) - 1",
-                  f"let before = time le {stop - period_us:g}u",
+                  f"let t_prev = {stop - period_us:g}u",
+                  "let before = time le t_prev",
                   "let n_prev = floor(mean(before)*length(before) + 0.5) - 1",
+                  "let t_a = time[n_prev]",
+                  "let t_b = time[n_prev + 1]",
+                  "let v_prev = v(out)[n_prev] + (v(out)[n_prev + 1] - v(out)[n_prev])*(t_prev - t_a)/(t_b - t_a)",
                   f"let {last} = 1 - v(out)[n_last]/{vo_ideal!r}",
-                  f"let {previous} = 1 - v(out)[n_prev]/{vo_ideal!r}",
+                  f"let {previous} = 1 - v_prev/{vo_ideal!r}",
                   f"print {last} {previous}"]
     return lines
 
@@ -229,12 +277,15 @@ def run_study(chip: Chip, command: str, runs: Path, workers: int | None = None,
 # ---- report
 
 def table(verdicts: list[Verdict]) -> str:
-    head = f"{'scheme':<12} {'A0':>6} {'e sympy':>12} {'e ngspice':>12} {'difference':>11} {'tolerance':>10}  verdict"
+    """One line a point; the tolerance also as a share of e, so that a loose point shows."""
+    head = (f"{'scheme':<12} {'A0':>6} {'e sympy':>12} {'e ngspice':>12} {'difference':>11} {'tolerance':>10} "
+            f"{'of e':>8}  verdict")
     lines = [head, "-" * len(head)]
     for v in verdicts:
         p = v.point
         shown = "-" if p.e_ngspice is None else f"{p.e_ngspice:.5e}"
         diff = "-" if v.difference is None else f"{v.difference:+.3e}"
+        share = f"{100 * v.tolerance / abs(p.e_sympy):.3g} %" if p.e_sympy else "-"
         lines.append(f"{LABELS[p.scheme]:<12} {p.a0:>6g} {p.e_sympy:>12.5e} {shown:>12} {diff:>11} "
-                     f"{v.tolerance:>10.2e}  {v.verdict}")
+                     f"{v.tolerance:>10.2e} {share:>8}  {v.verdict}")
     return "\n".join(lines)

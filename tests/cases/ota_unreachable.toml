@@ -1,4 +1,4 @@
-# A chip that asks the OTA for 400 MHz inside 25 uA: no sizing reaches it (architecture 8).
+# A chip that asks the OTA for 400 MHz inside 25 uA: no sizing reaches it.
 [chip]
 name = "unreachable"
 pdk = "sky130A"

@@ -1,4 +1,4 @@
-# Test input for tests/test_spec.py: the OTA limits with the offset row named at a corner that is not defined.
+# Test input for tests/test_spec.py: the OTA limits with the UGB row's figure missing its bench.
 kind = "analog"
 kit = "sky130"
 
@@ -33,7 +33,7 @@ about = "open-loop DC gain, 1 pF load, input common mode at vdd/2"
 
 [[spec]]
 name = "ugb"
-figure = "ac.ugb_mhz"
+figure = "ugb_mhz"
 min = 20
 unit = "MHz"
 about = "unity-gain bandwidth, 1 pF load"
@@ -51,6 +51,38 @@ figure = "ac.supply_current_ua"
 max = 25
 unit = "uA"
 about = "current from the supply pin plus the reference current fed to the bias pin"
+
+[[spec]]
+name = "dc_gain_mismatch"
+figure = "ac.dc_gain_db"
+min = 60
+unit = "dB"
+samples = 30
+about = "open-loop DC gain in every one of 30 mismatch samples at the typical corner"
+
+[[spec]]
+name = "ugb_mismatch"
+figure = "ac.ugb_mhz"
+min = 20
+unit = "MHz"
+samples = 30
+about = "unity-gain bandwidth in every one of 30 mismatch samples at the typical corner"
+
+[[spec]]
+name = "phase_margin_mismatch"
+figure = "ac.phase_margin_deg"
+min = 60
+unit = "deg"
+samples = 30
+about = "phase margin in every one of 30 mismatch samples at the typical corner"
+
+[[spec]]
+name = "supply_current_mismatch"
+figure = "ac.supply_current_ua"
+max = 25
+unit = "uA"
+samples = 30
+about = "supply current in every one of 30 mismatch samples at the typical corner"
 
 [[spec]]
 name = "dcv_gain_error"
@@ -88,8 +120,6 @@ min = -10
 max = 10
 unit = "mV"
 samples = 30
-corners = ["ss_1v60_125"]
-reason = "a corner the file does not define"
 statistic = "3sigma"
 stretch = true
 about = "input-referred offset, mean and 3 sigma over 30 mismatch samples"

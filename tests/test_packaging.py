@@ -1,0 +1,69 @@
+"""The package as a wheel holds every template the code loads, so an installed dunrake renders its
+netlists, benches and study decks (not only an editable install in the project's tree)."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+import zipfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PACKAGE = ROOT / "dunrake"
+
+
+def templates_loaded() -> set[str]:
+    """Every template name the code asks Jinja2 for: the literal names, the study decks of each
+    scheme, and the templates those import."""
+    from dunrake.theory.dcv import SCHEMES
+    names = set()
+    for source in PACKAGE.rglob("*.py"):
+        names |= set(re.findall(r'get_template\("([^"{}]+)"\)', source.read_text()))
+    names |= {f"study/dcv_{scheme}.sp.j2" for scheme in SCHEMES}
+    for template in PACKAGE.joinpath("templates").rglob("*.j2"):
+        names |= set(re.findall(r'{%\s*(?:import|include|extends|from)\s+"([^"]+)"', template.read_text()))
+    return names
+
+
+def build_wheel(tmp_path: Path) -> Path:
+    """A wheel built from a copy of the package's sources (setuptools writes its build folders
+    beside the sources, and the project's build/ is its own)."""
+    source = tmp_path / "source"
+    source.mkdir()
+    for name in ("pyproject.toml", "README.md"):
+        shutil.copy(ROOT / name, source / name)
+    shutil.copytree(PACKAGE, source / "dunrake", ignore=shutil.ignore_patterns("__pycache__"))
+    built = subprocess.run([sys.executable, "-m", "pip", "wheel", "--no-deps", "--no-build-isolation", "-q",
+                            "-w", str(tmp_path / "wheel"), str(source)], capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    (wheel,) = (tmp_path / "wheel").glob("dunrake-*.whl")
+    return wheel
+
+
+def test_the_wheel_holds_every_template_the_code_loads(tmp_path):
+    wanted = templates_loaded()
+    assert {"ota.spice.j2", "switch.spice.j2", "study/dcv_common.sp.j2", "study/dcv_osa_cls.sp.j2"} <= wanted
+    with zipfile.ZipFile(build_wheel(tmp_path)) as wheel:
+        held = {name[len("dunrake/templates/"):] for name in wheel.namelist()
+                if name.startswith("dunrake/templates/")}
+    assert wanted <= held, f"missing from the wheel: {sorted(wanted - held)}"
+
+
+def test_an_installed_wheel_renders_a_study_deck(tmp_path):
+    """Installed from the wheel into a folder of its own, outside the project, the study renders
+    its OSA-CLS deck from the packaged templates."""
+    target = tmp_path / "site"
+    installed = subprocess.run([sys.executable, "-m", "pip", "install", "--no-deps", "-q", "--target",
+                                str(target), str(build_wheel(tmp_path))], capture_output=True, text=True)
+    assert installed.returncode == 0, installed.stdout + installed.stderr
+    script = ("import dunrake.study.dcv as s, dunrake.config as c; "
+              f"chip = c.load_chip({str(ROOT / 'cfg' / 'wrist.toml')!r}); "
+              "print(s.__file__); print(s.render_deck('osa_cls', chip, 'test').splitlines()[0])")
+    run = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                         env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(target),
+                              **{k: v for k, v in __import__("os").environ.items() if k == "PDK_ROOT"}})
+    assert run.returncode == 0, run.stderr
+    where, title = run.stdout.splitlines()
+    assert where.startswith(str(target))
+    assert title.startswith("* OSA-CLS DCV, behavioural, chip wrist")
