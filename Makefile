@@ -1,4 +1,6 @@
 # dunrake entry points. `make run` and `make test` set up the virtual environment they need first.
+# BLOCKS are the blocks built so far, CHIPS the chip configurations under cfg/.
+BLOCKS   ?= ota
 CHIPS    ?= tilt wrist
 CFG      ?= wrist
 PYTHON   ?= python3
@@ -16,10 +18,10 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-# The main job for one chip: the gm/ID tables, then size, lay out and sign off the OTA
+# The main job for one chip: the gm/ID tables, then size, lay out and sign off every block built
 # (dunrake run comes later).
 run: $(STAMP) lut
-	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
+	for block in $(BLOCKS); do python3 -m dunrake signoff $$block --cfg cfg/$(CFG).toml || exit 1; done
 
 # gm/ID tables of the four kit devices at tt, ss and ff (build/lut/); up-to-date tables are kept.
 LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5
@@ -31,36 +33,37 @@ study: $(STAMP)
 	python3 -m dunrake study dcv --cfg cfg/$(CFG).toml
 
 size: $(STAMP) lut
-	python3 -m dunrake size ota --cfg cfg/$(CFG).toml
+	for block in $(BLOCKS); do python3 -m dunrake size $$block --cfg cfg/$(CFG).toml || exit 1; done
 
 layout: $(STAMP)
-	python3 -m dunrake layout ota --cfg cfg/$(CFG).toml
+	for block in $(BLOCKS); do python3 -m dunrake layout $$block --cfg cfg/$(CFG).toml || exit 1; done
 
-# Copy the small views of every chip from build/NAME/ to designs/NAME/ for committing.
+# Copy the small views of every chip and block from build/NAME/ to designs/NAME/ for committing.
 designs: $(STAMP) lut
-	for chip in $(CHIPS); do \
-	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
-	  python3 -m dunrake layout ota --cfg cfg/$$chip.toml && \
-	  python3 -m dunrake designs --cfg cfg/$$chip.toml || exit 1; done
+	for chip in $(CHIPS); do for block in $(BLOCKS); do \
+	  python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null && \
+	  python3 -m dunrake layout $$block --cfg cfg/$$chip.toml && \
+	  python3 -m dunrake designs $$block --cfg cfg/$$chip.toml || exit 1; done; done
 
 signoff: $(STAMP) lut
-	python3 -m dunrake signoff ota --cfg cfg/$(CFG).toml
+	for block in $(BLOCKS); do python3 -m dunrake signoff $$block --cfg cfg/$(CFG).toml || exit 1; done
 
 # The unit tests alone; the sizing's tests read the gm/ID tables.
 pytest: $(STAMP) lut
 	python3 -m pytest -q
 
 # The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
-# every chip (wrist last) the transfer-function study, the sized schematic's simulated figures
-# against the prediction, and the OTA sized, laid out and signed off.
+# every chip (wrist last) the transfer-function study and, for every block, the sized schematic's
+# simulated figures against the prediction and the block sized, laid out and signed off.
 test: $(STAMP)
 	$(MAKE) --no-print-directory lut
 	python3 -m pytest -q
 	for chip in $(CHIPS); do \
-	  python3 -m dunrake study dcv --cfg cfg/$$chip.toml && \
-	  python3 -m dunrake size ota --cfg cfg/$$chip.toml >/dev/null && \
-	  python3 -m dunrake bench ota --cfg cfg/$$chip.toml && \
-	  python3 -m dunrake signoff ota --cfg cfg/$$chip.toml || exit 1; done
+	  python3 -m dunrake study dcv --cfg cfg/$$chip.toml || exit 1; \
+	  for block in $(BLOCKS); do \
+	    python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null && \
+	    python3 -m dunrake bench $$block --cfg cfg/$$chip.toml && \
+	    python3 -m dunrake signoff $$block --cfg cfg/$$chip.toml || exit 1; done; done
 	$(MAKE) --no-print-directory pending
 
 pending:

@@ -1,6 +1,6 @@
 """`dunrake bench ota`: the OTA's own decks at the specification corners on the sized schematic,
-printed against the sizing's prediction (architecture 5.9; mismatch samples and the extracted
-netlist come later). Not a sign-off: signoff runs the same AC deck after extraction."""
+printed against the sizing's prediction. Not a sign-off: signoff runs the same AC deck after
+extraction."""
 from __future__ import annotations
 
 import json
@@ -89,9 +89,40 @@ def read_prediction(path: Path) -> dict[str, dict[str, float]]:
         raise BenchError(f"{path}: prediction not read: {exc}") from None
 
 
-def write_prediction_json(path: Path, pred, head: str) -> None:
-    """The sizing's Prediction, by corner, under the names the benches print."""
-    corners = {p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz,
-                          "phase_margin_deg": p.phase_margin_deg, "supply_current_ua": p.supply_current_ua,
-                          "vgs_input_v": p.vgs_input, "gm_input_us": p.gm_input_us} for p in pred.corners}
-    write_whole(path, json.dumps({"generated": head, "corners": corners}, indent=1) + "\n")
+def bench_command(block, request) -> int:
+    """`dunrake bench ota`: the AC and operating-point decks on the sized schematic at the named
+    corners, against the prediction; writes build/NAME/ota/compare.md. Mismatch samples and the
+    extracted netlist are not built yet."""
+    import sys
+
+    from . import netlist
+    from .sources import file_sha, sources_sha
+    from .spec import load_spec
+
+    if request.mc != 0 or request.netlist != "schematic":
+        print(f"dunrake bench ota --mc {request.mc} --netlist {request.netlist}: not built yet (listed in "
+              f"signoff/pending as cli:bench); built: bench ota --mc 0 --netlist schematic", file=sys.stderr)
+        return 2
+    spec = load_spec(block.limits)
+    names = [name.strip() for name in request.corners.split(",") if name.strip()]
+    unknown = [name for name in names if name not in {c.name for c in spec.corners}]
+    if unknown or not names:
+        print(f"dunrake bench: --corners {request.corners}: not corners of {block.limits} "
+              f"({', '.join(c.name for c in spec.corners)})", file=sys.stderr)
+        return 2
+    corners = tuple(spec.corner(name) for name in names)
+    out = Path("build") / request.chip.name
+    try:
+        predicted = read_prediction(out / "ota" / "prediction.json")
+        simulated = bench_ota(out / "ota" / "ota.spice", out / "benches" / "ota_ac.sp",
+                              out / "benches" / "ota_op.sp", corners,
+                              Path("build/runs") / request.chip.name / "bench_ota")
+    except BenchError as exc:
+        print(f"dunrake bench ota: {exc}", file=sys.stderr)
+        return 1
+    head = netlist.header(f"dunrake bench ota --cfg {request.cfg} --corners {request.corners} --mc 0",
+                          {str(out / "ota" / "ota.spice"): file_sha(out / "ota" / "ota.spice")}, sources_sha())
+    table = compare_table(predicted, simulated, head)
+    write_whole(out / "ota" / "compare.md", table)
+    print(table)
+    return 0

@@ -19,7 +19,7 @@ class Device:
     model: str     # kit device, e.g. "sky130_fd_pr__nfet_01v8"
     w: float       # width of one device in um (one finger)
     l: float       # length in um
-    m: int         # parallel copies (netlist m=, drawn as m devices)
+    m: int         # parallel copies (netlist m=, drawn as m fingers)
     d: str         # drain net
     g: str         # gate net
     s: str         # source net

@@ -9,7 +9,7 @@ from .design import Design, write_whole
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-# Sections of the OTA netlist, in the order a designer reads it
+# SECTIONS of the OTA netlist, in the order a designer reads it
 OTA_SECTIONS = (
     ("input pair and tail", ("input_pair", "tail_source")),
     ("folding sources and cascodes", ("fold_source", "cascode_p")),
@@ -44,16 +44,16 @@ def render_ota(design: Design, head: str, i_ref_ua: float) -> str:
 
 def render_ota_ac(head: str, c_load: float, i_ref_ua: float) -> str:
     return _env().get_template("benches/ota_ac.sp.j2").render(
-        title="OTA open-loop AC bench: dc_gain_db, ugb_mhz, phase_margin_deg, supply_current_ua",
+        title="OTA open-loop AC bench (dc_gain_db, ugb_mhz, phase_margin_deg, supply_current_ua)",
+        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
+
+
+def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
+    return _env().get_template("benches/ota_op.sp.j2").render(
+        title="OTA operating-point bench (vgs_input_v, gm_input_us, id_input_ua)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
 
 def write(path: Path, text: str) -> Path:
     write_whole(path, text)
     return Path(path)
-
-
-def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
-    return _env().get_template("benches/ota_op.sp.j2").render(
-        title="OTA operating-point bench: vgs_input_v, gm_input_us, id_input_ua",
-        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")

@@ -1,9 +1,4 @@
-"""Jobs on a concurrent.futures executor: a process pool sized to the cores, or --workers N.
-
-Each job runs a module-level function on one item and reports its value or its failure, with the
-CPU time it took (the worker's own and its child processes', ngspice included), so that a command
-can print the sum. A progress bar counts finished jobs.
-"""
+"""Jobs on a concurrent.futures executor: a process pool sized to the cores, or --workers N."""
 from __future__ import annotations
 
 import multiprocessing
@@ -49,7 +44,12 @@ def _timed(func, item) -> Done:
 
 def run_jobs(func, items: list, *, workers: int | None = None, label: str = "jobs",
              progress: bool = True) -> list[Done]:
-    """func(item) for every item on a process pool; results in the order of items."""
+    """func(item) for every item on a process pool; results in the order of items, with a progress
+    bar of finished jobs.
+
+    func is a module-level function (the pool pickles it by name). Each result holds its value or
+    its failure and the CPU time the job took (the worker's own and its child processes', ngspice
+    included), so that a command can print the sum."""
     if workers is not None and workers < 1:
         raise ValueError(f"workers = {workers}: at least 1")
     workers = min(workers or cores(), max(len(items), 1))

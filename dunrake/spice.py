@@ -1,11 +1,4 @@
-"""One ngspice run: header (models, .temp, .param, seed), deck, one thread, its own run folder.
-
-A run fails, naming the deck and the log's line, on a non-zero exit, an `Error` or `Timestep too
-small` in the log, a value asked for and not printed, or a value that is not a finite number.
-Values come from log lines `name = number` or from the raw file the deck writes (binary or ascii).
-The only wall-clock limit is the hang guard: ten times the run's expected time, reported as a
-failure; everything else is bounded by counts in the deck.
-"""
+"""One ngspice run: header (models, .temp, .param, seed), deck, one thread, its own run folder."""
 from __future__ import annotations
 
 import functools
@@ -24,7 +17,9 @@ import numpy as np
 
 from dunrake.spec import Corner, model_lines
 
-HANG_FACTOR = 10          # the hang guard sits at ten times the expected time
+# a run is killed as hung at this many times its expected time: the only wall-clock limit, as
+# everything else is bounded by counts in the deck
+HANG_FACTOR = 10
 ONE_THREAD = "set num_threads=1"
 # The start-up file of every run, in its own folder: the kit's models are read in ngspice's HSPICE
 # compatibility mode (ngbehavior=hsa), as signoff reads them, so a figure of dunrake's equals
@@ -92,7 +87,9 @@ def ngspice_version() -> str:
 
 
 def run(job: Job) -> Result:
-    """Run one job; SpiceError naming deck and log line on any failure."""
+    """Run one job; SpiceError naming the deck and the log's line on a non-zero exit, an `Error` or
+    `Timestep too small` in the log, a value asked for and not printed or not finite, or a hang.
+    Values come from the log's `name = number` lines and from the raw file the deck writes."""
     if ONE_THREAD not in job.deck:
         raise ValueError(f"{job.name}: the deck has no '{ONE_THREAD}' in its .control block")
     if shutil.which("ngspice") is None:

@@ -1,4 +1,4 @@
-"""The planted faults' builds (design review R3): each fault's patch applied to a copy of the project
+"""The planted faults' builds: each fault's patch applied to a copy of the project
 with `patch -p1`, then its build line run from the copy's root, must exit 0 and change the netlist
 and the layout, so that signoff judges a rebuilt design and not the one it copied."""
 from __future__ import annotations

@@ -1,6 +1,7 @@
-"""gm/ID tables: `dunrake lut`, the table reader and its lookups (architecture 5.4, design review R7).
+"""gm/ID tables: `dunrake lut`, the table reader and its lookups (sky130's models are binned in W,
+so every finger width is its own table).
 
-One real table (nfet_01v8 at tt, the grid of 5.4, built by the command into a tmp folder) is held
+One real table (nfet_01v8 at tt, the standard grid, built by the command into a tmp folder) is held
 to a second ngspice simulation of the device and to a hand calculation of gm/ID. The machinery
 (edges, signs, headers, failures, determinism) runs on tables over small grids. ngspice must be on
 PATH: a missing tool fails these tests.
@@ -141,7 +142,7 @@ def test_vgs_for_gm_id_round_trip(real, gm_id):
 
 
 def test_each_width_is_its_own_simulation(real):
-    """R7: per-um current differs between finger widths; a table never rescales one from another."""
+    """Per-um current differs between finger widths; a table never rescales one from another."""
     _, table = real
     at = dict(l=0.5, vgs=0.6, vds=0.9, vsb=0.0)
     per_um = [table.id_w(w=w, **at) for w in (1.0, 2.0, 5.0)]

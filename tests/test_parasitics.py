@@ -1,4 +1,4 @@
-"""The extracted wiring that `dunrake size ota --extracted` reads (architecture 5.6 step 6)."""
+"""The extracted wiring that `dunrake size ota --extracted` reads."""
 from __future__ import annotations
 
 from pathlib import Path

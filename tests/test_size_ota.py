@@ -63,7 +63,7 @@ def test_every_target_met_with_margin_at_every_corner(sized):
 
 
 def test_sizes_are_whole_fingers_of_tabulated_widths(sized):
-    """Design review R7: W = nf x a tabulated finger width, never rescaled."""
+    """W = nf x a tabulated finger width, never rescaled."""
     design, _ = sized
     for d in design.devices:
         assert d.w in (1.0, 2.0, 5.0), d
@@ -80,7 +80,7 @@ def test_power_optimal_one_unit_less_misses(sized, corners):
 
 
 def test_quarter_width_pair_is_predicted_below_the_ugb_row(sized):
-    """Design review R2: the planted fault's reach, predicted at the slow corner."""
+    """The planted fault's reach, predicted at the slow corner."""
     _, pred = sized
     assert pred.ugb_quarter_ss_mhz < 20.0
 
@@ -138,7 +138,7 @@ def project_copy(tmp_path):
 
 
 def test_size_then_bench_prediction_against_simulation(project_copy):
-    """Architecture 5.4 and R7: the sized schematic simulated at the three corners; at tt the UGB
+    """The sized schematic simulated at the three corners; at tt the UGB
     within 10 % and the DC gain within 3 dB of the prediction, at ss the input pair's VGS within
     10 mV and its gm within 5 %."""
     run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
@@ -231,7 +231,7 @@ def test_bad_configuration_exits_2_and_writes_nothing(project_copy):
 
 
 def test_generators_write_only_under_build(project_copy):
-    """Design review R6: designs/ is written by `dunrake designs` alone, never by a generator."""
+    """designs/ is written by `dunrake designs` alone, never by a generator."""
     for step in ("size", "layout"):
         run = _dunrake([step, "ota", "--cfg", "cfg/tilt.toml"], project_copy)
         assert run.returncode == 0, run.stderr
@@ -250,7 +250,7 @@ def test_designs_refuses_when_nothing_is_built(project_copy):
 
 
 def test_size_extracted_takes_the_wiring_of_the_extracted_netlist(project_copy):
-    """Architecture 5.6 step 6: `--extracted` reads build/NAME/extracted/ota.spice; without it the
+    """`--extracted` reads build/NAME/extracted/ota.spice; without it the
     command refuses and writes nothing."""
     run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml", "--extracted"], project_copy)
     assert run.returncode == 2

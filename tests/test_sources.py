@@ -1,4 +1,4 @@
-"""Design review R3: the key in every generated header holds the hash of the dunrake sources, so a
+"""The key in every generated header holds the hash of the dunrake sources, so a
 changed source (a planted patch included) changes every output and nothing stale survives."""
 from __future__ import annotations
 

@@ -76,7 +76,7 @@ def test_small_errors_keep_their_digits():
     """At A0 = 1e9 the OSA-CLS error is 7e-23 (wrist); 1 - T in floats would say 0."""
     beta = theory.beta(WRIST)
     assert theory.gain_error("osa_cls", 1e9, beta) == pytest.approx(osa_cls_by_hand(1e9, beta), rel=1e-9)
-    assert theory.gain_error("traditional", 1e9, beta) == pytest.approx(2.65e-7, rel=1e-3)  # architecture 5.13
+    assert theory.gain_error("traditional", 1e9, beta) == pytest.approx(2.65e-7, rel=1e-3)
 
 
 @pytest.mark.parametrize("a0, beta", [(0, 0.01), (-1, 0.01), (math.nan, 0.01), (math.inf, 0.01),

@@ -1,8 +1,5 @@
-"""Layout of the OTA: Magic-generated devices, placed in rows and routed in channels with laygo2.
-
-primitives.py draws the devices, tech.py holds the sky130 numbers, grids and templates, ota.py
-places and routes, magic.py runs Magic. The entry point is dunrake.layout.ota.build_layout.
-"""
+"""Layout of the OTA: Magic-generated devices (primitives.py) placed in rows and routed in channels
+with laygo2 (ota.py, entry point build_layout), sky130 numbers in tech.py, Magic run by magic.py."""
 
 
 class LayoutError(Exception):

@@ -1,10 +1,4 @@
-"""Step 4: Magic in batch, and the Tcl that turns a laygo2 library into ota.mag and ota.gds.
-
-laygo2's `laygo2.interface.magic.export` writes the Tcl that creates LIB_CELL, places the
-primitives (getcell LIB_PRIM.mag, found through `addpath`) and paints every Rect (M1..M5 become
-metal1..metal5; other layer names, such as via1 or nwell, are painted as given). dunrake adds the
-port labels in the Design's port order, renames LIB_CELL to CELL, saves CELL.mag and writes the GDS.
-"""
+"""Magic in batch, and the Tcl that turns a laygo2 library into ota.mag and ota.gds."""
 from __future__ import annotations
 
 import os
@@ -71,7 +65,10 @@ def export_tcl(lib, cell: str, libname: str, top: str, prim_dir: Path, work_dir:
                ports: list[tuple[str, int, list[list[int]]]], gds: Path, mag_dir: Path) -> str:
     """Tcl for the top cell: laygo2's export, then ports, the rename to `top`, ota.mag and the GDS.
 
-    ports: (name, port index from 1, [[x0, y0], [x1, y1]]) of a metal2 rect in the top cell."""
+    laygo2's export creates LIB_CELL, places the primitives (getcell LIB_PRIM.mag, found through
+    `addpath`) and paints every Rect (M1..M5 become metal1..metal5, other layer names are painted as
+    given). ports: (name, port index from 1, [[x0, y0], [x1, y1]]) of a metal2 rect in the top cell,
+    in the Design's port order."""
     body = laygo2.interface.magic.export(lib, cellname=cell, libpath=str(work_dir), scale=1,
                                          tech_library=TECH)
     # laygo2 ends each cell with a save into libpath; keep that (a scratch copy in work_dir)

@@ -1,25 +1,5 @@
-"""Steps 2 and 3: place the OTA's devices in rows and route every net in channels; then Magic.
-
-Floorplan: one row of pfets for each body net and the nfets in one or two rows (the input pair's
-row and the rest), stacked so that the fewest nets must cross a row (stack_rows); inside each row
-the devices are ordered by a local search on weighted wire length (order_rows), signal nets
-weighing more than bias and supply nets. Below every row runs its channel, one horizontal m2 track
-per net that uses it, spanning only that net's stubs there. Each device brings four vertical m3
-stubs to a channel:
-
-    gate    m1 straps over the top and bottom gate contacts, joined left of the guard ring, m1-m3 via stack
-    body    li-m3 via stack on the guard ring's bottom side (the substrate or well tie)
-    drain   m2 strap over the drain strips (via1 on each), via2 to the stub anywhere along the strap
-    source  m2 strap over the source strips, likewise
-            (fingers too narrow for two straps: one via1 row mid-finger, m2 up to a drain strap over the top
-            gate contacts and down to a source strap over the bottom ones)
-
-A net's pins in its lowest row go up to the channel above that row, the others down to their own
-row's channel (stub_channels), so a net on two neighbouring rows takes one channel. A net still on
-more than one channel gets one vertical m3 join on a free column near its pins. Ports are labelled
-on m2 stubs that extend their track, in the first channel that has one, to the left.
-The floorplan is plain data (Floorplan), so a later patch can add one short between two tracks.
-"""
+"""Placement and routing of the OTA: its devices in rows, every net in m2 channels between them
+joined by m3 stubs, drawn with laygo2 and written out by Magic."""
 from __future__ import annotations
 
 import itertools
@@ -90,7 +70,7 @@ class Floorplan:
     bbox: Box
 
 
-# ---- one device: local columns and the geometry it needs ------------------------------------------
+# ONE DEVICE: local columns and the geometry it needs
 
 @dataclass(frozen=True)
 class Columns:
@@ -139,7 +119,16 @@ def columns(dev: Device, p: Primitive) -> Columns:
 
 
 def device_rects(p: Primitive, c: Columns, ox: int, oy: int) -> list:
-    """Straps and via stacks of one device, at absolute positions (origin ox, oy)."""
+    """Straps and via stacks of one device, at absolute positions (origin ox, oy), that take each
+    terminal to the foot of its vertical m3 stub:
+
+        gate    m1 straps over the top and bottom gate contacts, joined left of the guard ring, m1-m3 via stack
+        body    li-m3 via stack on the guard ring's bottom side (the substrate or well tie)
+        drain   m2 strap over the drain strips (via1 on each), via2 to the stub anywhere along the strap
+        source  m2 strap over the source strips, likewise
+
+    Fingers too narrow for two straps over them get one via1 row mid-finger and m2 from it to the
+    two straps, which then run over the top and bottom gate contacts."""
     out: list = []
 
     def rect(x0, y0, x1, y1, layer):
@@ -164,8 +153,7 @@ def device_rects(p: Primitive, c: Columns, ox: int, oy: int) -> list:
                 rect(x - hv1, min(yv - hpad, y - hstrap), x + hv1, max(yv + hpad, y + hstrap), T.L_M2)
         rect(min(min(xs) - hv1, x_col - reach), y - hstrap, max(max(xs) + hv1, x_col + reach), y + hstrap, T.L_M2)
         via(T.VIA_M2_M3, x_col, y)
-    # gate straps over the top and bottom gate contacts (short gates alternate them), out to the
-    # left of the guard ring where an m1 joiner ties them and the via stack takes the gate up
+    # short gates alternate their contacts top and bottom, so both rows get a strap
     top, bot = p.gates_top, p.gates_bottom
     hw1 = T.u(T.M1_PAD_V1X_W) // 2
     rect(c.g - hw1, top[0][1], top[-1][2], top[0][3], T.L_M1)
@@ -173,11 +161,11 @@ def device_rects(p: Primitive, c: Columns, ox: int, oy: int) -> list:
         rect(c.g - hw1, bot[0][1], bot[-1][2], bot[0][3], T.L_M1)
         rect(c.g - hw1, bot[0][1], c.g + hw1, top[0][3], T.L_M1)
     via(T.VIA_M1_M3, c.g, c.y_g)
-    via(T.VIA_LI_M3, c.b, c.y_b)                                    # body: guard ring to m3
+    via(T.VIA_LI_M3, c.b, c.y_b)
     return out
 
 
-# ---- floorplan ----------------------------------------------------------------------------------
+# FLOORPLAN
 
 # the nfet row next to the pfets holds these roles (the ones whose drains meet the pfets' folding
 # nodes), in this order of preference; the other nfets go to the row below
@@ -189,6 +177,8 @@ ORDER_STARTS, ORDER_SEED = 24, 1
 
 
 def _rows(design: Design, prims: dict[PrimitiveKey, Primitive]) -> list[list[Device]]:
+    """One row of pfets for each body net, and the nfets in one row, or in two of about equal width
+    (the NEAR_ROLES first) when one would be more than ROW_SPLIT times the widest pfet row."""
     pfets: dict[str, list[Device]] = {}
     nfets: list[Device] = []
     for dev in design.devices:
@@ -377,6 +367,16 @@ def _target(ranges: list[tuple[int, int]]) -> int:
 
 
 def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorplan:
+    """Place the devices and route every net, as a Floorplan that draw() paints.
+
+    The rows of _rows are stacked so that the fewest nets must cross a row (stack_rows), and the
+    devices inside each row ordered by weighted wire length (order_rows). Below every row runs its
+    channel: one horizontal m2 track per net that uses it, spanning only that net's stubs there.
+    Each device brings its four m3 stubs (device_rects) to the channel stub_channels gives them; a
+    net still on more than one channel gets one vertical m3 join on a free column near its pins.
+    Ports are labelled on m2 stubs that extend their track to the left, in the first channel that
+    has one (port_boxes). The Floorplan is plain data, so a later patch can add one short between
+    two tracks."""
     pitch = T.u(T.TRACK_PITCH)
     hstrap = T.u(T.M2_STRAP_H) // 2
     hpad3 = T.u(T.M3_PAD) // 2
@@ -552,7 +552,7 @@ def _net_order(design: Design) -> list[str]:
     return nets
 
 
-# ---- drawing into a laygo2 library ----------------------------------------------------------------
+# DRAWING INTO A LAYGO2 LIBRARY
 
 def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
     grids = T.routing_grids()
@@ -625,7 +625,7 @@ def port_boxes(plan: Floorplan) -> list[tuple[str, int, list[list[int]]]]:
             for i, (name, t) in enumerate(plan.ports)]
 
 
-# ---- the entry point -------------------------------------------------------------------------------
+# THE ENTRY POINT
 
 def build_layout(design: Design, out_dir: Path) -> Path:
     """Write out_dir/ota.gds and out_dir/ota.mag (top cell design.cell) and return the GDS path.
@@ -671,3 +671,27 @@ def build_layout(design: Design, out_dir: Path) -> Path:
 def layout_size_um(plan: Floorplan) -> tuple[float, float]:
     b = plan.bbox
     return ((b[2] - b[0]) * T.UNIT_UM, (b[3] - b[1]) * T.UNIT_UM)
+
+
+def layout_command(block, request) -> int:
+    """`dunrake layout ota`: draws build/NAME/ota/ota.gds and .mag from the sized design, and the
+    LEF from them. 0 done, 1 Magic failed (the previous layout stays), 2 no design yet."""
+    import sys
+
+    from .. import netlist
+    from ..design import read_design
+    from ..sources import file_sha, sources_sha
+    from ..views.lef import LefError, write_lef
+
+    out = Path("build") / request.chip.name / "ota"
+    design = read_design(out / "design.json")
+    head = netlist.header(f"dunrake layout ota --cfg {request.cfg}",
+                          {str(out / "design.json"): file_sha(out / "design.json")}, sources_sha())
+    try:
+        gds = build_layout(design, out)
+        lef = write_lef(out / "ota.mag", design.cell, out / "prim", out / "ota.lef", head)
+    except (LayoutError, LefError) as exc:
+        print(f"dunrake layout ota: {exc}", file=sys.stderr)
+        return 1
+    print(f"layout written: {gds}, {lef}")
+    return 0

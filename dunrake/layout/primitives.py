@@ -1,12 +1,5 @@
-"""Step 1: one Magic-generated device cell for each distinct (model, w, l, m) of a Design.
-
-Magic's sky130 device generator (magic::gencell) draws each cell with nf = m fingers of width w,
-a guard ring (the substrate or well tie) and full li/m1 on every contact. The cell is renamed to
-LIB_CELL and saved as LIB_CELL.mag in the prim folder, where laygo2's Magic export finds it.
-The terminals are then read back from the .mag text: the m1 strip over each source/drain contact
-(left to right drain, source, drain, ...; the generator puts the first drain on the left), the m1
-pads of the gate contacts, the guard ring's contact stripes, and the n-well of a pfet.
-"""
+"""One Magic-generated device cell for each distinct (model, w, l, m) of a Design, and its terminals
+read back from the cell's .mag."""
 from __future__ import annotations
 
 import json
@@ -68,7 +61,11 @@ def primitive_keys(design: Design) -> list[PrimitiveKey]:
 
 
 def gencell_tcl(lib: str, keys: list[PrimitiveKey], prim_dir: Path) -> str:
-    """Magic Tcl that draws every primitive and saves it as prim_dir/LIB_CELL.mag."""
+    """Magic Tcl that draws every primitive and saves it as prim_dir/LIB_CELL.mag, where laygo2's
+    Magic export finds it.
+
+    Magic's sky130 device generator (magic::gencell) draws each cell with nf = m fingers of width w,
+    a guard ring (the substrate or well tie) and full li/m1 on every contact."""
     lines = [
         "# dunrake primitives: one magic::gencell per distinct (model, w, l, m)",
         "units internal",
@@ -93,7 +90,7 @@ def gencell_tcl(lib: str, keys: list[PrimitiveKey], prim_dir: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-# ---- reading a .mag back -------------------------------------------------------------------------
+# READING A .MAG BACK
 
 def read_mag_rects(path: Path) -> dict[str, list[Box]]:
     rects: dict[str, list[Box]] = {}
@@ -143,6 +140,9 @@ def components(boxes: list[Box]) -> list[Box]:
 
 
 def read_primitive(key: PrimitiveKey, cell: str, mag: Path) -> Primitive:
+    """The terminals of one cell, read from its .mag text: the m1 strip over each source/drain
+    contact (left to right drain, source, drain, ...; the generator puts the first drain on the
+    left), the m1 pads of the gate contacts, the guard ring's contact stripes, and a pfet's n-well."""
     if not mag.is_file():
         raise LayoutError(f"{mag}: Magic did not write the primitive {cell}")
     r = read_mag_rects(mag)

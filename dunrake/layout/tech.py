@@ -1,10 +1,4 @@
-"""sky130A numbers for the layout, in one place, and the laygo2 templates and grids built from them.
-
-Coordinates everywhere in dunrake.layout are integers in Magic's internal unit: 5 nm, as Magic
-reads sky130A with `magscale 1 2` after `snap internal`. Rules are written in um with their
-rule names and turned into units by `u()`. The contact sizes are Magic's contact areas (cut plus
-the surround that Magic's sky130A.tech folds into the contact type), not the cut sizes.
-"""
+"""sky130A numbers for the layout, in one place, and the laygo2 templates and grids built from them."""
 from __future__ import annotations
 
 import numpy as np
@@ -12,7 +6,8 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
-# ---- units -------------------------------------------------------------------------------------
+# UNITS
+# every coordinate in dunrake.layout is an integer in Magic's internal unit (after `snap internal`)
 UNIT_UM = 0.005          # Magic internal unit with magscale 1 2 (lambda 0.01 um)
 TECH = "sky130A"         # Magic technology name
 
@@ -25,7 +20,9 @@ def u(um: float) -> int:
     return n
 
 
-# ---- rules (sky130 periphery rules, as Magic's sky130A.tech checks them) ----------------------
+# RULES: sky130 periphery rules in um, as Magic's sky130A.tech checks them
+# contact sizes are Magic's contact areas (cut plus the surround its sky130A.tech folds into the
+# contact type), not the cut sizes
 LI_W = 0.17              # li.1
 LI_SPACE = 0.17          # li.3
 MCON = 0.17              # mcon.1 (Magic area = cut)
@@ -46,7 +43,7 @@ M3_SPACE = 0.30          # met3.2
 NWELL_SPACE = 1.27       # nwell.2a
 NWELL_NDIFF_SPACE = 0.34  # diff/tap.9 (n-diffusion to n-well)
 
-# ---- pads and wires derived from the rules --------------------------------------------------------
+# PADS AND WIRES: derived from the rules
 # via1 on a 0.23 um m1 source/drain strip: m1 surround taken along the strip (y)
 M1_PAD_V1_W = VIA1                               # 0.26
 M1_PAD_V1_H = round(VIA1 + 2 * VIA1_M1_ENC_DIR, 3)   # 0.32
@@ -60,7 +57,7 @@ M3_PAD = round(VIA2 + 2 * VIA2_M3_ENC, 3)            # 0.33
 M2_STRAP_H = 0.32        # m2 drain/source straps over a device and channel tracks (holds via1 and via2)
 M3_STUB_W = M3_PAD       # vertical m3 stubs and trunks
 
-# ---- routing pitches -------------------------------------------------------------------------------
+# ROUTING PITCHES
 COLUMN_PITCH = 0.70      # m3 stubs: 0.33 pad + 0.30 met3.2, rounded up
 TRACK_PITCH = 0.50       # m2 channel tracks: 0.32 track + 0.14 met2.2, rounded up
 DEVICE_GAP = 0.40        # between the keep-outs of two devices in a row
@@ -68,7 +65,7 @@ CHANNEL_MARGIN = 0.40    # from a row's lowest geometry to the first track, and 
 CHANNEL_MIN = round(NWELL_SPACE + 0.2, 3)   # a channel between two rows is at least this high (n-wells)
 PORT_STUB = 0.60         # m2 stub left of a port's track that carries its label, clear of vias
 
-# ---- Magic layer names that laygo2's export paints ------------------------------------------------
+# MAGIC LAYER NAMES: the ones laygo2's export paints
 # laygo2 maps M1..M5 to metal1..metal5; any other name is painted as given.
 L_LI = ["locali", "drawing"]
 L_MCON = ["viali", "drawing"]

@@ -1,9 +1,4 @@
-"""`dunrake lut`: gm/ID tables of the kit's devices at the LUT corners (architecture 5.4).
-
-Exit 0 when every table is built or up to date, 1 when a job failed (its table is not written;
-the failure names the deck and the log's line), 2 for bad input (a device the kit does not have,
-a corner that is not tt, ss or ff, an unreadable limits file).
-"""
+"""`dunrake lut`: the command that builds the gm/ID tables of the kit's devices at the LUT corners."""
 from __future__ import annotations
 
 import argparse
@@ -67,6 +62,9 @@ def _corners(processes: list[str], limits: list[Path]):
 
 
 def run_lut(args) -> int:
+    """Exit 0 when every table is built or up to date, 1 when a job failed (its table is not
+    written; the failure names the deck and the log's line), 2 for bad input (a device the kit does
+    not have, a corner that is not tt, ss or ff, an unreadable limits file)."""
     command = f"dunrake lut --devices {args.devices} --corners {args.corners}"
     try:
         if args.workers is not None and args.workers < 1:

@@ -1,10 +1,6 @@
-"""gm/ID sweeps (architecture 5.4): decks, runs, parse, and the tables they make.
-
-One ngspice process a device, corner and finger width. Its deck holds one instance a (L, VSB) pair,
-all on the same gate and drain, and a nested DC sweep (VGS inner, VDS outer) saves the BSIM4
-operating point of each instance; the deck writes them to a binary raw file. sky130's models are
-binned in W, so each finger width is simulated as itself, never rescaled (design review R7).
-"""
+"""gm/ID sweeps: one ngspice process a device, corner and finger width, parsed into the tables of
+`dunrake lut`. sky130's models are binned in W, so each finger width is simulated as itself, never
+rescaled."""
 from __future__ import annotations
 
 import hashlib
@@ -91,8 +87,8 @@ def grid_from_dict(data: dict) -> Grid:
     return Grid(**{key: tuple(float(x) for x in value) for key, value in data.items()})
 
 
-# Architecture 5.4: L 0.15 (1.8 V) or 0.5 (5 V) to 4 um in steps of about sqrt(2), on the kit's bin
-# edges (0.15, 0.18, 0.25, 0.5, 1, 2, 4); VGS and VDS to the rating in 25 and 50 mV steps.
+# L 0.15 (1.8 V) or 0.5 (5 V) to 4 um in steps of about sqrt(2), on the kit's bin edges (0.15, 0.18,
+# 0.25, 0.5, 1, 2, 4); VGS and VDS to the rating in 25 and 50 mV steps.
 WIDTHS = (1.0, 2.0, 5.0)
 GRID_1V8 = Grid(WIDTHS, (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0),
                 (0.0, 1.8, 0.025), (0.0, 1.8, 0.05), (0.0, 0.2, 0.4, 0.6))
@@ -147,7 +143,9 @@ def inner(dev: Device, l: float, vsb: float) -> str:
 
 
 def sweep_deck(dev: Device, corner: Corner, width: float, grid: Grid, command: str) -> str:
-    """The deck of one job: every (L, VSB) of the grid at one finger width, swept in VGS and VDS."""
+    """The deck of one job: one instance a (L, VSB) of the grid at one finger width, all on the same
+    gate and drain, and a nested DC sweep (VGS inner, VDS outer) that saves the BSIM4 operating
+    point of each instance to a binary raw file."""
     n = dev.polarity == "n"
     gate, drain = ("vgs", "vds") if n else ("vsg", "vsd")
     title = (f"gm/ID sweep of {dev.model}, W {width:g} um, corner {corner.name} at {corner.temp:g} C "

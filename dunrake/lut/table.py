@@ -1,11 +1,5 @@
-"""gm/ID tables read back, checked against this machine, and looked up (architecture 5.4).
-
-A table holds one device at one corner: arrays over (W, L, VSB, VDS, VGS) and a JSON header. A table
-built for another kit, grid or model library is refused with the command that rebuilds it. Lookups
-take a tabulated finger width as it is (sky130 is binned in W: never rescaled, design review R7),
-interpolate linearly in VGS, VDS and VSB and in log L, and refuse a point off the grid rather than
-extrapolate. PMOS values are magnitudes (the header's `sign`): vgs, vds, vsb and id positive.
-"""
+"""gm/ID tables read back, checked against this machine, and looked up. A table holds one device at
+one corner: arrays over (W, L, VSB, VDS, VGS) and a JSON header."""
 from __future__ import annotations
 
 import itertools
@@ -34,6 +28,12 @@ class OffGrid(ValueError):
 
 @dataclass(frozen=True, eq=False)
 class Table:
+    """One device at one corner, as load_table checked it.
+
+    Lookups take a tabulated finger width as it is (sky130's models are binned in W, so a width is
+    never rescaled), interpolate linearly in VGS, VDS and VSB and in log L, and refuse a point off
+    the grid rather than extrapolate. PMOS values are magnitudes (the header's `sign`): vgs, vds,
+    vsb and id positive."""
     path: Path
     header: dict
     axes: dict              # name -> 1-D array, in AXES order
@@ -143,7 +143,8 @@ class Table:
 
 def load_table(path, *, grid: Grid | None = None, corner: Corner | None = None) -> Table:
     """A table checked against this machine: format, kit, grid (the device's standard grid unless
-    given), model library hash (of the corner's files as they are now), arrays and their shapes."""
+    given), model library hash (of the corner's files as they are now), arrays and their shapes.
+    A table that fails a check is refused with the command that rebuilds it."""
     path = Path(path)
     stem = path.stem.rsplit("_", 1)
     rebuild = rebuild_command(*stem) if len(stem) == 2 else "dunrake lut"

@@ -1,18 +1,5 @@
-"""Sizing of the folded-cascode OTA from the gm/ID tables (architecture 5.6; design review R1, R2, R7).
-
-Topology: NMOS input pair (input_pair) on a tail source (tail_source), PMOS folding current sources
-(fold_source), PMOS cascodes (cascode_p), an NMOS wide-swing cascoded mirror (cascode_n over mirror),
-single-ended output. One reference current into the ibias pin sets every current through mirrors of
-unit devices; the bias branches make vbp, vbpc and vbnc inside the block.
-
-For each candidate the operating point is solved at every specification corner from the tables of
-that corner's process (nested fixed-point passes, a count), then the small-signal figures follow:
-DC gain from gm and gds, UGB and phase margin from the output pole, the folding-node pole and the
-mirror's pole-zero doublet, all capacitances from the tables plus the wiring estimates (or, with
---extracted, the wiring of the last extracted netlist). The sizing is power-optimal: it walks the
-candidates in order of supply current and keeps the first that meets every binding AC row at every
-corner with the stated margins, every device saturated. W is always nf x a tabulated finger width.
-"""
+"""Sizing of the folded-cascode OTA from the gm/ID tables: the least supply current that meets every
+binding AC row at every corner with small stated margins, every device saturated."""
 from __future__ import annotations
 
 import cmath
@@ -27,17 +14,17 @@ from ..design import Design, Device
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
-# ---- margins over the specification rows (R2: small, so the W/4 fault is caught)
+# MARGINS over the specification rows: small, so that a pair at a quarter of its width misses the UGB
 UGB_MARGIN = 0.05               # UGB at least 1.05 x the row at every corner
 PM_MARGIN_DEG = 3.0             # 5 % of the 60 deg row
 GAIN_MARGIN_DB = 3.0            # 5 % of the 60 dB row
 SAT_MARGIN = 0.05               # V: every device's VDS at least its Vdsat plus this, every corner
 SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
 
-# ---- wiring estimates before extraction (F), from the first-cut layout's extraction
+# WIRING before extraction (F), from the first layout's extraction
 WIRE_ESTIMATE = {"out": 10e-15, "fold": 15e-15, "casc_l": 12e-15}
 
-# ---- the reference and the unit devices of the mirrors: (finger width um, length um)
+# REFERENCE and the unit devices of the mirrors: (finger width um, length um)
 I_REF = 1.0e-6                  # A into the ibias pin; one unit of every mirror
 UNIT_N = (2.0, 1.0)             # reference diode, tail, bias sinks
 UNIT_P = (2.0, 1.0)             # vbp diode, folding sources, vbnc source
@@ -46,7 +33,7 @@ MIRROR = (2.0, 1.0, 2)
 BIAS_PC_DIODE = (1.0, 4.0)      # long: vbpc a saturation voltage below the cascode's need
 BIAS_NC_DIODE = (1.0, 4.0)      # long: lifts vbnc so the mirror keeps its VDS
 
-# ---- the search space
+# SEARCH SPACE
 INPUT_L = (0.5,)
 INPUT_WIDTHS = (1.0, 2.0, 5.0)
 INPUT_NF = tuple(range(2, 25, 2))           # even, for a common-centroid pair later
@@ -54,7 +41,7 @@ CASCODE_N_CHOICES = ((2.0, 0.5, 2), (5.0, 0.5, 2), (5.0, 0.35, 2), (5.0, 0.35, 4
 CASC_UNITS = (1, 2, 3, 4)                   # fold-source fingers above the input's half tail
 M_FOLD_MAX = 14
 
-# ---- kit mismatch (combined library, models_global.spice): sigma(VT) = A / sqrt(W L m), um
+# KIT MISMATCH (combined library, models_global.spice): sigma(VT) = A / sqrt(W L m), um
 A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
 
 PASSES = 12                     # fixed-point passes of the operating point (a count)
@@ -144,8 +131,7 @@ class Prediction:
     beta: float
 
 
-# ------------------------------------------------------------------------------------------------
-# table helpers
+# TABLE LOOKUPS
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cdb")
 _STACKS: dict[int, np.ndarray] = {}
@@ -197,19 +183,18 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
     return float(vgs_axis[k - 1] + t * (vgs_axis[k] - vgs_axis[k - 1]))
 
 
-# ------------------------------------------------------------------------------------------------
-# operating point and figures of one candidate at one corner
+# OPERATING POINT AND FIGURES of one candidate at one corner
 
 @dataclass(frozen=True)
 class Bias:
     """The bias branches at one corner: they depend on the corner alone, not on the choice."""
-    vgs_b: float        # reference diode MB1, the gate of the tail and the sinks
-    vsg_b3: float       # PMOS diode MB3, the gate of the folding sources
+    vgs_reference: float        # reference diode MB1, the gate of the tail and the sinks
+    vsg_bias_p: float       # PMOS diode MB3, the gate of the folding sources
     vbpc: float
     vbnc: float
-    i_b2: float
-    i_b4: float
-    i_b6: float
+    i_bias_p: float
+    i_bias_pc: float
+    i_bias_nc: float
 
 
 _BIAS: dict[tuple, Bias] = {}
@@ -225,26 +210,26 @@ def bias_point(ct: CornerTables) -> Bias:
 
 def _solve_bias(ct: CornerTables) -> Bias:
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
-    vgs_b = vgs_for_current(n, I_REF / 1, *UNIT_N, None, 0.0)
+    vgs_reference = vgs_for_current(n, I_REF / 1, *UNIT_N, None, 0.0)
     # vbp: MB2 sinks from the PMOS diode MB3
-    vsg_b3 = vgs_for_current(p, I_REF, *UNIT_P, None, 0.0)
+    vsg_bias_p = vgs_for_current(p, I_REF, *UNIT_P, None, 0.0)
     for _ in range(PASSES):
-        i_b2 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=vdd - vsg_b3, vsb=0)
-        vsg_b3 = vgs_for_current(p, i_b2, *UNIT_P, None, 0.0)
+        i_bias_p = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_reference, vds=vdd - vsg_bias_p, vsb=0)
+        vsg_bias_p = vgs_for_current(p, i_bias_p, *UNIT_P, None, 0.0)
     # vbpc: MB4 sinks from the long PMOS diode MB5
-    vsg_b5 = vgs_for_current(p, I_REF, *BIAS_PC_DIODE, None, 0.0)
+    vsg_bias_pc = vgs_for_current(p, I_REF, *BIAS_PC_DIODE, None, 0.0)
     for _ in range(PASSES):
-        i_b4 = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_b, vds=vdd - vsg_b5, vsb=0)
-        vsg_b5 = vgs_for_current(p, i_b4, *BIAS_PC_DIODE, None, 0.0)
-    vbpc = vdd - vsg_b5
+        i_bias_pc = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_reference, vds=vdd - vsg_bias_pc, vsb=0)
+        vsg_bias_pc = vgs_for_current(p, i_bias_pc, *BIAS_PC_DIODE, None, 0.0)
+    vbpc = vdd - vsg_bias_pc
     # vbnc: MB6 sources into the long NMOS diode MB7
-    vgs_b7 = vgs_for_current(n, I_REF, *BIAS_NC_DIODE, None, 0.0)
+    vgs_bias_nc = vgs_for_current(n, I_REF, *BIAS_NC_DIODE, None, 0.0)
     for _ in range(PASSES):
-        i_b6 = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_b3, vds=vdd - vgs_b7, vsb=0)
-        vgs_b7 = vgs_for_current(n, i_b6, *BIAS_NC_DIODE, None, 0.0)
-    vbnc = vgs_b7
+        i_bias_nc = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_bias_p, vds=vdd - vgs_bias_nc, vsb=0)
+        vgs_bias_nc = vgs_for_current(n, i_bias_nc, *BIAS_NC_DIODE, None, 0.0)
+    vbnc = vgs_bias_nc
 
-    return Bias(vgs_b, vsg_b3, vbpc, vbnc, i_b2, i_b4, i_b6)
+    return Bias(vgs_reference, vsg_bias_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc)
 
 
 def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
@@ -253,69 +238,71 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     planted fault's reach: 0.25)."""
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
     vcm = vdd / 2.0
-    in_w, in_l, in_nf = choice.input_w, choice.input_l, choice.input_nf
-    cn_w, cn_l, cn_nf = choice.cascode_n
+    input_w, input_l, input_nf = choice.input_w, choice.input_l, choice.input_nf
+    cascode_n_w, cascode_n_l, cascode_n_nf = choice.cascode_n
 
     bias = bias_point(ct)
-    vgs_b, vsg_b3, vbpc, vbnc = bias.vgs_b, bias.vsg_b3, bias.vbpc, bias.vbnc
-    i_b2, i_b4, i_b6 = bias.i_b2, bias.i_b4, bias.i_b6
+    vgs_reference, vsg_bias_p, vbpc, vbnc = bias.vgs_reference, bias.vsg_bias_p, bias.vbpc, bias.vbnc
+    i_bias_p, i_bias_pc, i_bias_nc = bias.i_bias_p, bias.i_bias_pc, bias.i_bias_nc
 
     # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo)
-    v_tail, v_fold, v_mir, v_casc = 0.25, vdd - 0.3, 0.15, 0.6
-    in_nf_eff = in_nf * input_scale
+    v_tail, v_fold, v_mirror, v_casc_l = 0.25, vdd - 0.3, 0.15, 0.6
+    input_fingers = input_nf * input_scale
     for _ in range(PASSES):
-        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_b, v_tail, 0.0)["id"]
-        i_in = i_tail / 2.0
-        vgs_in = vgs_for_current(n, i_in / in_nf_eff, in_w, in_l, v_fold - v_tail,
+        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_reference, v_tail, 0.0)["id"]
+        i_input = i_tail / 2.0
+        vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail,
                                  v_tail)
-        v_tail = vcm - vgs_in
-        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_b3, vdd - v_fold, 0.0)["id"]
-        i_c = i_fold - i_in
-        if i_c <= 0:
-            raise SizingError(f"cascode branch: no current left ({i_c * 1e6:.2f} uA) at {ct.name}")
-        vsg_5 = vgs_for_current(p, i_c / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
+        v_tail = vcm - vgs_input
+        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0)["id"]
+        i_cascode = i_fold - i_input
+        if i_cascode <= 0:
+            raise SizingError(f"cascode branch: no current left ({i_cascode * 1e6:.2f} uA) at {ct.name}")
+        vsg_cascode_p = vgs_for_current(p, i_cascode / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
                                 v_fold - vcm, vdd - v_fold)
-        v_fold = vbpc + vsg_5
-        vgs_9 = vgs_for_current(n, i_c / MIRROR[2], MIRROR[0], MIRROR[1], v_mir, 0.0)
-        v_casc = vgs_9
-        vgs_7 = vgs_for_current(n, i_c / cn_nf, cn_w, cn_l, vcm - v_mir, v_mir)
-        v_mir = vbnc - vgs_7
-        if v_mir <= 0 or v_tail <= 0 or v_fold >= vdd:
+        v_fold = vbpc + vsg_cascode_p
+        vgs_mirror = vgs_for_current(n, i_cascode / MIRROR[2], MIRROR[0], MIRROR[1], v_mirror, 0.0)
+        v_casc_l = vgs_mirror
+        vgs_cascode_n = vgs_for_current(n, i_cascode / cascode_n_nf, cascode_n_w, cascode_n_l, vcm - v_mirror,
+                                        v_mirror)
+        v_mirror = vbnc - vgs_cascode_n
+        if v_mirror <= 0 or v_tail <= 0 or v_fold >= vdd:
             raise SizingError(f"no operating point at {ct.name}: tail {v_tail:.3f} V, fold {v_fold:.3f} V, "
-                              f"mirror {v_mir:.3f} V")
+                              f"mirror {v_mirror:.3f} V")
 
     # devices at the operating point (right side carries the output; left side mirrors it)
-    m_in = _op(n, in_w, in_l, vgs_in, v_fold - v_tail, v_tail, in_nf_eff)
-    m_tail = _op(n, *UNIT_N, vgs_b, v_tail, 0.0, choice.m_tail)
-    m_fold = _op(p, *UNIT_P, vsg_b3, vdd - v_fold, 0.0, choice.m_fold)
-    m_cp_r = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, v_fold - vcm,
-                 vdd - v_fold, CASCODE_P[2])
-    m_cp_l = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_5, v_fold - v_casc,
-                 vdd - v_fold, CASCODE_P[2])
-    m_cn = _op(n, cn_w, cn_l, vgs_7, vcm - v_mir, v_mir, cn_nf)
-    m_cn_l = _op(n, cn_w, cn_l, vgs_7, v_casc - v_mir, v_mir, cn_nf)
-    m_mir = _op(n, MIRROR[0], MIRROR[1], vgs_9, v_mir, 0.0, MIRROR[2])
+    input_pair = _op(n, input_w, input_l, vgs_input, v_fold - v_tail, v_tail, input_fingers)
+    tail_source = _op(n, *UNIT_N, vgs_reference, v_tail, 0.0, choice.m_tail)
+    fold_source = _op(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0, choice.m_fold)
+    cascode_p_out = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_cascode_p, v_fold - vcm, vdd - v_fold, CASCODE_P[2])
+    cascode_p_left = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_cascode_p, v_fold - v_casc_l, vdd - v_fold,
+                         CASCODE_P[2])
+    cascode_n_out = _op(n, cascode_n_w, cascode_n_l, vgs_cascode_n, vcm - v_mirror, v_mirror, cascode_n_nf)
+    cascode_n_left = _op(n, cascode_n_w, cascode_n_l, vgs_cascode_n, v_casc_l - v_mirror, v_mirror, cascode_n_nf)
+    mirror = _op(n, MIRROR[0], MIRROR[1], vgs_mirror, v_mirror, 0.0, MIRROR[2])
 
     # DC gain: cascoded up and down impedances at the output
-    r_fold = 1.0 / (m_in.gds + m_fold.gds)
-    r_up = r_fold + (1.0 + (m_cp_r.gm + m_cp_r.gmb) * r_fold) / m_cp_r.gds
-    r_mir = 1.0 / m_mir.gds
-    r_down = r_mir + (1.0 + (m_cn.gm + m_cn.gmb) * r_mir) / m_cn.gds
+    r_fold = 1.0 / (input_pair.gds + fold_source.gds)
+    r_up = r_fold + (1.0 + (cascode_p_out.gm + cascode_p_out.gmb) * r_fold) / cascode_p_out.gds
+    r_mirror = 1.0 / mirror.gds
+    r_down = r_mirror + (1.0 + (cascode_n_out.gm + cascode_n_out.gmb) * r_mirror) / cascode_n_out.gds
     r_out = r_up * r_down / (r_up + r_down)
-    gain = m_in.gm * r_out
+    gain = input_pair.gm * r_out
 
     # poles: output (dominant), folding nodes, mirror node (its doublet on the left path)
-    c_out = c_load + m_cp_r.cdb + m_cp_r.cgd + m_cn.cdb + m_cn.cgd + wiring["out"]
-    c_fold = (m_cp_r.cgg - m_cp_r.cgd) + m_in.cdb + m_in.cgd + m_fold.cdb + m_fold.cgd + wiring["fold"]
-    c_mirror = 2 * m_mir.cgg + m_cn_l.cdb + m_cn_l.cgd + m_cp_l.cdb + m_cp_l.cgd + wiring["casc_l"]
-    w_fold = (m_cp_r.gm + m_cp_r.gmb + m_cp_r.gds) / c_fold
-    w_mir = m_mir.gm / c_mirror
+    c_out = c_load + cascode_p_out.cdb + cascode_p_out.cgd + cascode_n_out.cdb + cascode_n_out.cgd + wiring["out"]
+    c_fold = ((cascode_p_out.cgg - cascode_p_out.cgd) + input_pair.cdb + input_pair.cgd + fold_source.cdb
+              + fold_source.cgd + wiring["fold"])
+    c_mirror = (2 * mirror.cgg + cascode_n_left.cdb + cascode_n_left.cgd + cascode_p_left.cdb
+                + cascode_p_left.cgd + wiring["casc_l"])
+    w_fold = (cascode_p_out.gm + cascode_p_out.gmb + cascode_p_out.gds) / c_fold
+    w_mirror = mirror.gm / c_mirror
 
     def response(f: float) -> complex:
         s = 2j * math.pi * f
         z_out = r_out / (1 + s * r_out * c_out)
         fold = 1.0 / (1 + s / w_fold)
-        return m_in.gm * z_out * fold * 0.5 * (1.0 + 1.0 / (1 + s / w_mir))
+        return input_pair.gm * z_out * fold * 0.5 * (1.0 + 1.0 / (1 + s / w_mirror))
 
     lo, hi = 1e3, 1e10
     if abs(response(lo)) < 1.0:
@@ -329,36 +316,36 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
         s = 2j * math.pi * ugb
         phase = (-math.degrees(math.atan(2 * math.pi * ugb * r_out * c_out))
                  - math.degrees(math.atan(2 * math.pi * ugb / w_fold))
-                 + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mir)))))
+                 + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mirror)))))
         pm = 180.0 + phase
 
     # supply: the reference, the three bias branches, the two folding sources
-    split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", i_b2 * 1e6),
-             ("bias branch vbpc (MB4, MB5)", i_b4 * 1e6), ("bias branch vbnc (MB6, MB7)", i_b6 * 1e6),
+    split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", i_bias_p * 1e6),
+             ("bias branch vbpc (MB4, MB5)", i_bias_pc * 1e6), ("bias branch vbnc (MB6, MB7)", i_bias_nc * 1e6),
              ("folding sources (tail and cascode branches)", 2 * i_fold * 1e6))
     supply = sum(i for _, i in split)
 
-    sat = (("tail_source", m_tail.vds - m_tail.vdsat), ("input_pair", m_in.vds - m_in.vdsat),
-           ("fold_source", m_fold.vds - m_fold.vdsat), ("cascode_p", min(m_cp_r.vds - m_cp_r.vdsat,
-                                                                         m_cp_l.vds - m_cp_l.vdsat)),
-           ("cascode_n", min(m_cn.vds - m_cn.vdsat, m_cn_l.vds - m_cn_l.vdsat)),
-           ("mirror", m_mir.vds - m_mir.vdsat))
-    out_low = v_mir + m_cn.vdsat
-    out_high = v_fold - m_cp_r.vdsat
+    sat = (("tail_source", tail_source.vds - tail_source.vdsat), ("input_pair", input_pair.vds - input_pair.vdsat),
+           ("fold_source", fold_source.vds - fold_source.vdsat),
+           ("cascode_p", min(cascode_p_out.vds - cascode_p_out.vdsat, cascode_p_left.vds - cascode_p_left.vdsat)),
+           ("cascode_n", min(cascode_n_out.vds - cascode_n_out.vdsat, cascode_n_left.vds - cascode_n_left.vdsat)),
+           ("mirror", mirror.vds - mirror.vdsat))
+    out_low = v_mirror + cascode_n_out.vdsat
+    out_high = v_fold - cascode_p_out.vdsat
 
     # input-referred offset: pair, folding sources and mirror, each a pair of devices
-    s_in = A_VT[NFET] / math.sqrt(in_w * in_l * in_nf_eff)
-    s_fold = A_VT[PFET] / math.sqrt(UNIT_P[0] * UNIT_P[1] * choice.m_fold) * m_fold.gm / m_in.gm
-    s_mir = A_VT[NFET] / math.sqrt(MIRROR[0] * MIRROR[1] * MIRROR[2]) * m_mir.gm / m_in.gm
-    offset = math.sqrt(2.0) * math.sqrt(s_in ** 2 + s_fold ** 2 + s_mir ** 2)
+    sigma_input = A_VT[NFET] / math.sqrt(input_w * input_l * input_fingers)
+    sigma_fold = A_VT[PFET] / math.sqrt(UNIT_P[0] * UNIT_P[1] * choice.m_fold) * fold_source.gm / input_pair.gm
+    sigma_mirror = A_VT[NFET] / math.sqrt(MIRROR[0] * MIRROR[1] * MIRROR[2]) * mirror.gm / input_pair.gm
+    offset = math.sqrt(2.0) * math.sqrt(sigma_input ** 2 + sigma_fold ** 2 + sigma_mirror ** 2)
 
-    nodes = (("tail", v_tail), ("fold", v_fold), ("casc_l", v_casc), ("mir", v_mir), ("vbpc", vbpc),
-             ("vbnc", vbnc), ("vbp", vdd - vsg_b3), ("ibias", vgs_b))
+    nodes = (("tail", v_tail), ("fold", v_fold), ("casc_l", v_casc_l), ("mir", v_mirror), ("vbpc", vbpc),
+             ("vbnc", vbnc), ("vbp", vdd - vsg_bias_p), ("ibias", vgs_reference))
     return CornerPrediction(
         corner=ct.name, dc_gain_db=20 * math.log10(gain), ugb_mhz=ugb / 1e6, phase_margin_deg=pm,
-        supply_current_ua=supply, split_ua=split, gm_input_us=m_in.gm * 1e6,
-        gm_over_id_input=m_in.gm / m_in.i, vgs_input=vgs_in, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
-        f_mirror_mhz=w_mir / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
+        supply_current_ua=supply, split_ua=split, gm_input_us=input_pair.gm * 1e6,
+        gm_over_id_input=input_pair.gm / input_pair.i, vgs_input=vgs_input, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
+        f_mirror_mhz=w_mirror / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
         offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes)
 
 
@@ -380,8 +367,7 @@ def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, f
     return misses
 
 
-# ------------------------------------------------------------------------------------------------
-# the search and the Design
+# THE SEARCH AND THE DESIGN
 
 @dataclass(frozen=True)
 class Miss:
@@ -442,8 +428,9 @@ def binding_constraint(miss: Miss, targets: OtaTargets) -> str:
         return (f"{budget}, which bounds the input pair's gm (ugb target {targets.ugb_min / 1e6:g} MHz "
                 f"into {targets.c_load * 1e12:g} pF)")
     if miss.row == "phase_margin_deg" and p is not None:
-        return (f"the non-dominant poles, folding node {p.f_fold_mhz:.0f} MHz and mirror {p.f_mirror_mhz:.0f} MHz, "
-                f"against a UGB of {p.ugb_mhz:.1f} MHz (one pole alone gives at most 90 deg)")
+        return (f"the non-dominant poles, folding node {p.f_fold_mhz:.0f} MHz and mirror "
+                f"{p.f_mirror_mhz:.0f} MHz, against a UGB of {p.ugb_mhz:.1f} MHz "
+                f"(one pole alone gives at most 90 deg)")
     if miss.row == "dc_gain_db":
         return "the output resistance of the cascoded branches at the lengths the search holds"
     if miss.row == "supply_current_ua":
@@ -541,7 +528,7 @@ def _dev(name, role, model, w, l, m, d, g, s, b) -> Device:
 
 
 def design_of(choice: Choice) -> Design:
-    cn_w, cn_l, cn_nf = choice.cascode_n
+    cascode_n_w, cascode_n_l, cascode_n_nf = choice.cascode_n
     pair = (choice.input_w, choice.input_l)
     devices = (
         _dev("M1", "input_pair", NFET, *pair, choice.input_nf, "fold_l", "inp", "tail", "vss"),
@@ -551,8 +538,8 @@ def design_of(choice: Choice) -> Design:
         _dev("M4", "fold_source", PFET, *UNIT_P, choice.m_fold, "fold_r", "vbp", "vdd", "vdd"),
         _dev("M5", "cascode_p", PFET, *CASCODE_P, "casc_l", "vbpc", "fold_l", "vdd"),
         _dev("M6", "cascode_p", PFET, *CASCODE_P, "out", "vbpc", "fold_r", "vdd"),
-        _dev("M7", "cascode_n", NFET, cn_w, cn_l, cn_nf, "casc_l", "vbnc", "mir_l", "vss"),
-        _dev("M8", "cascode_n", NFET, cn_w, cn_l, cn_nf, "out", "vbnc", "mir_r", "vss"),
+        _dev("M7", "cascode_n", NFET, cascode_n_w, cascode_n_l, cascode_n_nf, "casc_l", "vbnc", "mir_l", "vss"),
+        _dev("M8", "cascode_n", NFET, cascode_n_w, cascode_n_l, cascode_n_nf, "out", "vbnc", "mir_r", "vss"),
         _dev("M9", "mirror", NFET, *MIRROR, "mir_l", "casc_l", "vss", "vss"),
         _dev("M10", "mirror", NFET, *MIRROR, "mir_r", "casc_l", "vss", "vss"),
         _dev("MB1", "bias_n_diode", NFET, *UNIT_N, 1, "ibias", "ibias", "vss", "vss"),
@@ -596,3 +583,56 @@ def size_ota(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dic
                       wiring_source=wiring_source, ugb_quarter_ss_mhz=quarter.ugb_mhz,
                       a0_needed=targets.a0_needed, beta=beta)
     return design_of(choice), pred
+
+
+def size_command(block, request) -> int:
+    """`dunrake size ota`: sizes the OTA of request.chip and writes, under build/NAME/, its design,
+    netlist, prediction (markdown and JSON) and benches. 0 done, 1 a target no sizing reaches,
+    2 input it can't use (a table or an extracted netlist)."""
+    import sys
+
+    from .. import netlist
+    from ..design import design_to_json, write_whole
+    from ..lut.table import TableError
+    from ..sources import file_sha, sources_sha
+    from ..spec import load_spec
+    from ..theory import dcv as theory
+    from .parasitics import ParasiticsError, ota_wiring
+    from .report import prediction_table, write_prediction_json
+
+    chip = request.chip
+    spec = load_spec(block.limits)
+    out = Path("build") / chip.name
+    inputs = {str(request.cfg): file_sha(request.cfg)}
+    wiring, source = None, "estimate of the first layout's extraction"
+    try:
+        if request.extracted:
+            extracted = out / "extracted" / "ota.spice"
+            wiring = ota_wiring(extracted)
+            source = f"extracted netlist {extracted}"
+            inputs[str(extracted)] = file_sha(extracted)
+        corners = corner_tables(spec, request.lut)
+    except (TableError, ParasiticsError) as exc:
+        print(f"dunrake size ota: {exc}", file=sys.stderr)
+        return 2
+    targets = OtaTargets(
+        vdd=chip.ota.vdd, c_load=chip.ota.c_load, ugb_min=chip.ota.ugb_min,
+        dc_gain_min_db=chip.ota.dc_gain_min_db, phase_margin_min_deg=chip.ota.phase_margin_min_deg,
+        supply_current_max=chip.ota.supply_current_max, a0_needed=theory.a0_needed(chip.dcv))
+    try:
+        design, pred = size_ota(targets, corners, wiring, source, theory.beta(chip.dcv))
+    except SizingError as exc:
+        print(f"dunrake size ota: {exc}", file=sys.stderr)
+        return 1
+    command = f"dunrake size ota --cfg {request.cfg}" + (" --extracted" if request.extracted else "")
+    head = netlist.header(command, inputs, sources_sha())
+    i_ref_ua = I_REF * 1e6
+    table = prediction_table(pred, design, head)
+    write_whole(out / "ota" / "design.json", design_to_json(design))
+    netlist.write(out / "ota" / "ota.spice", netlist.render_ota(design, head, i_ref_ua))
+    netlist.write(out / "ota" / "prediction.md", table)
+    netlist.write(out / "benches" / "ota_ac.sp", netlist.render_ota_ac(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_op.sp", netlist.render_ota_op(head, chip.ota.c_load, i_ref_ua))
+    write_prediction_json(out / "ota" / "prediction.json", pred, head)
+    print(table)
+    return 0

@@ -1,5 +1,5 @@
 """Wiring capacitance of the OTA's signal nodes from an extracted netlist (`signoff extract`), for
-the sizing's second pass (`dunrake size ota --extracted`, architecture 5.6 step 6)."""
+the sizing's second pass (`dunrake size ota --extracted`)."""
 from __future__ import annotations
 
 from pathlib import Path

@@ -1,9 +1,12 @@
-"""The OTA's prediction table (markdown): what the sizing expects at each corner, before simulation."""
+"""The OTA's prediction, written twice: a markdown table for the designer and a JSON file of the
+figures under the names the benches print, which `dunrake bench` reads back."""
 from __future__ import annotations
 
+import json
 import math
+from pathlib import Path
 
-from ..design import Design
+from ..design import Design, write_whole
 from .ota import Prediction
 
 
@@ -50,3 +53,11 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
     lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
     lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
     return "\n".join(lines) + "\n"
+
+
+def write_prediction_json(path: Path, pred: Prediction, head: str) -> None:
+    """The figures of each corner under the names the benches print."""
+    corners = {p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz,
+                          "phase_margin_deg": p.phase_margin_deg, "supply_current_ua": p.supply_current_ua,
+                          "vgs_input_v": p.vgs_input, "gm_input_us": p.gm_input_us} for p in pred.corners}
+    write_whole(path, json.dumps({"generated": head, "corners": corners}, indent=1) + "\n")

@@ -170,7 +170,7 @@ def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
     return found
 
 
-# ---- decks
+# DECKS
 
 def _env() -> jinja2.Environment:
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
@@ -274,7 +274,7 @@ def run_study(chip: Chip, command: str, runs: Path, workers: int | None = None,
     return points, sum(result.cpu_s for result in done)
 
 
-# ---- report
+# REPORT
 
 def table(verdicts: list[Verdict]) -> str:
     """One line a point; the tolerance also as a share of e, so that a loose point shows."""

@@ -5,7 +5,7 @@
 * Sizes in um; W is one finger, m the number of fingers.
 .subckt ota vdd vss inp inn out ibias
 {% for section, devices in sections %}
-*---- {{ section }}
+* ---- {{ section|upper }}
 {% for d in devices %}
 X{{ d.name }} {{ d.d }} {{ d.g }} {{ d.s }} {{ d.b }} {{ d.model }} W={{ "%g"|format(d.w) }} L={{ "%g"|format(d.l) }} m={{ d.m }}
 {% endfor %}

@@ -1,4 +1,4 @@
-* ---- the project's one switch model (architecture 5.8; design review R4)
+* ---- SWITCH MODEL: the project's one, for every bench and study deck
 * on above 0.5 V at its control pins, off below; no hysteresis. ron 1 kohm settles the largest
 * capacitor of a study (C_P + C_OSA, 8 pF) in 8 ns, thousands of time constants inside a phase.
 * roff 1e18 ohm: ngspice's default roff (1/gmin = 1e12 ohm) drains 20 fF by 0.5 % in a 100 us

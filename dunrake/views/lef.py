@@ -1,7 +1,4 @@
-"""LEF abstract of a block, written by Magic from the layout that `dunrake layout` drew.
-
-`lef write -hide` keeps each port's own metal as its PIN and covers the rest with obstructions, the
-abstract a level above places and routes against (architecture 5.12)."""
+"""LEF abstract of a block, written by Magic from the layout that `dunrake layout` drew."""
 from __future__ import annotations
 
 import os
@@ -25,7 +22,10 @@ def magicrc() -> Path:
 
 
 def write_lef(mag: Path, cell: str, prim_dir: Path, out: Path, first_line: str) -> Path:
-    """Write out (a LEF of cell from mag) whole; first_line is its generated header (a LEF comment)."""
+    """Write out (a LEF of cell from mag) whole; first_line is its generated header (a LEF comment).
+
+    `lef write -hide` keeps each port's own metal as its PIN and covers the rest with obstructions:
+    the abstract a level above places and routes against."""
     mag, prim_dir, out = Path(mag).resolve(), Path(prim_dir).resolve(), Path(out)
     if not mag.is_file():
         raise LefError(f"{mag}: no layout; run `dunrake layout` first")

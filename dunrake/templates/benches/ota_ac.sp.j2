@@ -1,23 +1,23 @@
-* {{ title }}
-* {{ header }}
+* {{ title }}: {{ header }}
 * Open loop through a DC servo: Lfb closes the loop at DC, so the output rests at the input common
 * mode vdd/2; Cfb grounds inn above a few microhertz. Load {{ c_load_pf }} pF. Figures in the units of
 * the specification rows: dB, MHz, deg, uA (supply pin plus the reference current into ibias).
 
-*---- sources
+* ---- SOURCES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd ibias {{ i_ref_ua }}u
 Vin inp 0 dc {vdd/2} ac 1
 
-*---- servo and load
+* ---- SERVO AND LOAD
 Lfb out inn 1e9
 Cfb inn 0 1
 Cload out 0 {{ c_load_pf }}p
 
-*---- device under test
+* ---- DEVICE UNDER TEST
 Xdut vdd vss inp inn out ibias ota
 
+* ---- MEASUREMENTS
 .control
 set num_threads=1
 op

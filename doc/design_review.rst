@@ -1,0 +1,276 @@
+Design review
+=============
+
+This table holds every finding of the design review: the first round (R1 to R10) was held by reading
+the architecture, the locked specification and the VCR paper, with small ngspice runs to check
+numbers; the second round (R11 to R22) was held after the OTA's first sign-off runs, by reading the
+built netlists and the pump plan and by small ngspice runs on the schematics. Each row names the
+test or run that covers the finding now, and says "not built yet", with the issue part that builds
+it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
+with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
+below as the VCR paper with its section.
+
+Severity, one word a row:
+
+- **blocking**: a locked row or a sign-off check cannot pass, or its verdict cannot be trusted;
+- **major**: a row passes for the wrong reason, a planted fault escapes, a prediction misleads the
+  sizing, or CI overruns its time;
+- **minor**: budget, style or clarity; no verdict changes.
+
+The sign-off runs named below are ``signoff run signoff/ota.toml -D cfg=wrist`` and
+``-D cfg=tilt`` as ``.ci/run`` calls them through ``make test``. On commit 44a0418 both passed lock,
+drc, lvs, pex, lef, rebuilt and faults, with spec open only on the three DCV rows. The rows
+``*_mismatch`` joined the locked limits with commit e2b7ac5; in that commit's ``.ci/run`` on a clean
+clone both runs ended SIGNOFF OPEN, with lock, drc, lvs, pex, lef, rebuilt and faults passing and
+spec open on the three DCV rows and on ugb_mismatch, phase_margin_mismatch and
+supply_current_mismatch, each listed in ``signoff/pending`` with its worst sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 9 29 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covering test or run
+   * - R1
+     - A PMOS input pair with its gates at vdd/2 = 0.81 V at ss_1v62_85 leaves its tail 0.13 V at
+       best (0.01 uA/um, gm/ID 18). The widths that give 140 uS put about 0.4 pF on each folding
+       node, so the folding pole (about 16 MHz) falls below the UGB.
+     - blocking
+     - ``dunrake/size/ota.py`` sizes an NMOS input pair (nfet_01v8) with PMOS folding sources and
+       cascodes and an NMOS cascoded mirror. It refuses a candidate whose tail, or any other device,
+       keeps less than 50 mV of VDS over its Vdsat at any corner.
+     - ``tests/test_size_ota.py::test_every_target_met_with_margin_at_every_corner``,
+       ``::test_saturation_margin_just_inside_and_just_past_in_both_orders`` and
+       ``::test_size_then_bench_prediction_against_simulation``; the sign-off runs on 44a0418 pass
+       the AC rows after extraction at the three corners (UGB 20.63 MHz at ss_1v62_85).
+   * - R2
+     - In weak or moderate inversion the planted fault input_pair_quarter_width (the pair at W/4)
+       cuts gm by only 6 to 16 % at ss. A design with more UGB margin than that still meets
+       spec:ugb with the fault in, and signoff's faults check fails.
+     - blocking
+     - ``dunrake/size/ota.py`` keeps the least supply current that meets every AC row with a 5 %
+       UGB margin at every corner, and prints the predicted UGB at ss with the pair at W/4
+       (15.48 MHz for wrist). ``dunrake size ota --extracted`` takes the wiring of the last
+       extracted netlist for a second pass.
+     - ``tests/test_size_ota.py::test_quarter_width_pair_is_predicted_below_the_ugb_row``,
+       ``::test_power_optimal_one_unit_less_misses`` and
+       ``::test_size_extracted_takes_the_wiring_of_the_extracted_netlist``; the sign-off runs on
+       44a0418 catch input_pair_quarter_width by spec:ugb on wrist and tilt.
+   * - R3
+     - signoff copies build/ and designs/, so a stage skipped by an input-file hash leaves netlist
+       and GDS as they were and no item goes from pass to fail. A sizing patch applied before the
+       sizing's own check makes ``size`` exit 1, which signoff counts as no catch.
+     - blocking
+     - Every generated header holds the hash of the dunrake sources (``dunrake/sources.py``), so a
+       planted patch rebuilds. The input_pair_quarter_width patch acts on the Design after the
+       sizing's target check.
+     - ``tests/test_faults.py::test_input_pair_quarter_width_rebuilds_netlist_and_layout``,
+       ``::test_cascode_gate_short_rebuilds_the_layout_alone``,
+       ``tests/test_sources.py::test_sources_hash_follows_a_change_of_code`` and
+       ``::test_sources_hash_follows_a_template``. The pump's faults: not built yet, issue 14,
+       part 3.
+   * - R4
+     - ngspice's S switch defaults to roff = 1/GMIN = 1e12 ohm, which drains C_D = 20 fF by 0.48 to
+       0.50 % in one 100 us half period. That fills the 0.5 % gain-error limit, and the clean
+       ``study dcv`` misses its floor, so signoff refuses the transfer-function fault.
+     - blocking
+     - One switch model for every deck and study, ``dunrake/templates/switch.spice.j2`` (ron
+       1 kohm, roff 1e18 ohm). ``dunrake/study/dcv.py`` judges its self-test at A0 = 1e9 within
+       1e-8 and every other point within max(2 % of e, 1e-8).
+     - ``tests/test_study_dcv.py::test_the_switch_model_holds_20ff_for_100us`` (loss under 1e-7;
+       ngspice's default loses 0.5 %) and ``::test_self_test_holds_1e_8_whatever_e_is``; the
+       sign-off runs on 44a0418 catch transfer_drops_one_plus_a0 on both chips.
+   * - R5
+     - Nine levels over vdd/2 +- 0.5 V put one at dC = 0, where the ideal output is 0 and the
+       error 0/0. A measured span is (1 - e) x 1.0 V, always under the 1.0 V row of dcv_swing.
+     - blocking
+     - The dcv bench steps levels k = -4..4 and judges each k != 0 against the rest output V_0
+       (printed as rest_v), with the outer ideal levels at 1.05 x swing/2. It measures swing_v and
+       takes nonlinearity from the signed errors.
+     - Not built yet: issue 11, part 1 (the dcv bench). The rows dcv_gain_error, dcv_swing and
+       dcv_sample_rate are listed in ``signoff/pending``.
+   * - R6
+     - ``[[rebuilt]]`` compares a file with itself when generators write into designs/ on CI's
+       clone. Views made after sign-off are missing when it starts, and a datasheet that names its
+       commit never equals a rebuild.
+     - blocking
+     - Generators write only under ``build/NAME/`` and ``make designs`` copies the small views to
+       ``designs/NAME/``. The LEF is written by ``dunrake layout`` before ``signoff run``.
+     - ``tests/test_size_ota.py::test_generators_write_only_under_build``; the rebuilt check passes
+       on 44a0418 for netlist, AC bench, prediction table and LEF of both chips. Symbol, Verilog-A
+       and datasheet: not built yet, issue 16, parts 1, 3 and 4.
+   * - R7
+     - sky130's models are binned in W: at ss, 5 um pfet fingers need 55 to 65 mV more VGS than a
+       1 um table says, and current density differs by x0.18 to x2.4.
+     - major
+     - ``dunrake lut`` tabulates each device at finger widths 1, 2 and 5 um, each its own
+       simulation, and ``dunrake/lut/table.py`` refuses any other width. The sizing picks
+       W = nf x a tabulated width and never rescales.
+     - ``tests/test_lut.py::test_each_width_is_its_own_simulation``,
+       ``::test_only_a_tabulated_width``,
+       ``tests/test_size_ota.py::test_sizes_are_whole_fingers_of_tabulated_widths`` and
+       ``::test_size_then_bench_prediction_against_simulation`` (pair VGS within 10 mV and gm
+       within 5 % at ss_1v62_85).
+   * - R8
+     - With the switched load the pump's output is unloaded half of each period and rises towards
+       3 VDD = 5.94 V at ff whatever C_CP is, while a row on C_L's end-of-charge voltage passed.
+       dunrake's corners used nominal res and cap where signoff uses high and low (MIM 1.78 or
+       2.23 fF/um2).
+     - major
+     - The locked row mos_stress (<= 5.5 V between any two terminals of any pump MOS device over
+       the whole run) replaces vexe_max. ``dunrake/spec.py`` ``model_lines`` swaps the res and cap
+       files of each corner as signoff does.
+     - ``tests/test_spec.py::test_model_lines_slow_corner_names_high_res_low_cap``,
+       ``::test_model_lines_fast_and_typical_and_mismatch``, ``::test_mim_density_in_ngspice`` and
+       ``::test_pump_rows``. The load bench's mos_stress_v and ``dunrake bench`` against
+       ``signoff sim`` on the pump at ss: not built yet, issue 12 (the load bench).
+   * - R9
+     - When tilt (beta 0.0087) meets a row that wrist (beta 0.0038) misses, a pending row
+       ``ota:spec:...`` covers nothing on ota-tilt, and signoff fails that run.
+     - blocking
+     - ``signoff/pending`` narrows such a row to the chip that still fails it
+       (``ota-wrist:spec:...``); the study's listed misses are narrowed per chip the same way.
+     - signoff checks this itself: a pending row under which nothing fails fails the run. Both
+       sign-off runs on e2b7ac5 end open on rows that fail on both chips alike, so no OTA row is
+       narrowed yet; the study's rows are covered by
+       ``tests/test_study_dcv.py::test_a_miss_listed_for_one_chip_does_not_excuse_the_other``.
+   * - R10
+     - As first written, ``dunrake run`` in CI ran ``bench --mc 30`` at three corners for four
+       decks and two chips: 720 ngspice processes at about 6 s of model loading each, 126 to
+       285 CPU-minutes before the four sign-off runs, past CI's 120 min on 2 cores.
+     - major
+     - ``make test`` runs the tables, pytest, and for each chip ``study dcv``, ``size ota``,
+       ``bench ota`` (no mismatch samples) and ``signoff ota``. Mismatch samples run only in
+       signoff's 30-sample rows.
+     - The README's budget table: ``.ci/run`` 9 min 6 s on 8 cores (commit dd4efc4) and
+       10 min 59 s under ``taskset -c 0,1`` (commit c5da19f). The CPU-minute total that
+       ``make test`` should print at its end is not built yet.
+   * - R11
+     - Tail 18 units and folding sources 10 units, each mirrored from one 2 x 1 um reference
+       finger: over 30 mismatch samples the cascode current spans 0.30 to 3.08 uA, and the
+       0.30 uA sample reads 18.55 MHz and 53.0 deg at tt. signoff judged AC at nominal only.
+     - blocking
+     - The rows ``*_mismatch`` (every one of 30 samples at tt) are locked. ``dunrake/size/ota.py``
+       is to give each cascode branch a quarter or more of its folding current and draw each
+       reference from as many fingers as its mirrored devices allow.
+     - ``tests/test_spec.py::test_ota_rows`` reads the rows; the sign-off runs read ugb_mismatch
+       18.789 MHz and phase_margin_mismatch 44.38 deg (sample 15), both chips, listed in
+       ``signoff/pending``. The fix: not built yet, issue 10, part 1 (sizing over mismatch).
+   * - R12
+     - The 20 uA of folding current is mirrored 1:10 from one finger: supply current sigma 1.87 uA
+       at tt, 7 of 30 samples over 25 uA (worst 28.19 uA), 4 of 30 at ss.
+     - blocking
+     - As R11 and R21: ``dunrake/size/ota.py`` gives the references enough gate area that the
+       mirrored spread fits the budget; the row supply_current_mismatch judges it.
+     - The sign-off runs read supply_current_mismatch 28.458 uA (sample 6, 8 of 30 over 25 uA),
+       both chips, listed in ``signoff/pending``. The fix: not built yet, issue 10, part 1
+       (sizing over mismatch).
+   * - R13
+     - The kit scales mismatch by 1/sqrt(W L mult), and ngspice's ``m`` leaves it at one finger's:
+       offset sigma 10.6 mV without ``mult`` (mean + 3 sigma 34 mV), 2.8 mV with ``mult = m``
+       (8.8 mV), against 2.43 mV predicted.
+     - blocking
+     - ``dunrake/templates/ota.spice.j2`` is to write ``mult`` equal to ``m`` on every multi-finger
+       line; today it writes ``m`` alone. The predicted offset sigma is compared with the
+       30-sample offset bench.
+     - Not built yet: issue 10, part 1 (``mult`` and a test that it moves no nominal figure) and
+       issue 10 (the offset bench). The stretch row offset is listed in ``signoff/pending``.
+   * - R14
+     - The tail sits at VDS 0.16 to 0.27 V against about 0.6 V on its reference: 16.3 to 16.8 uA
+       instead of 18, the cascodes at 1.4 to 1.5 uA instead of 1. At ss the tail margin is 66 mV,
+       and an input common mode 90 mV low puts it at the triode edge.
+     - major
+     - ``dunrake/size/ota.py`` is to draw the tail's reference matched or cascoded to the tail's
+       VDS and predict the tail current at its actual VDS.
+     - Not built yet: issue 10, part 1 (sizing over mismatch). Today the sizing holds the tail
+       50 mV over Vdsat at every corner
+       (``tests/test_size_ota.py::test_every_target_met_with_margin_at_every_corner``).
+   * - R15
+     - The OTA's estimate reaches 1.266 V at ss against the 1.335 V that k = +4 needs. The level
+       shift of phase 3 corrects it (under 0.001 % gain error at all corners with ideal switches),
+       and a start from zero settles on the third conversion.
+     - minor
+     - No change to the OTA, since phase 3 corrects the clipped estimate. The dcv bench runs three
+       or more conversions a level, and its title says that ngspice switches hide charge injection
+       and the floating output's excursion.
+     - Not built yet: issue 11, part 1 (the dcv bench).
+   * - R16
+     - At ratio 5, tt, the transistor pump reads against eq. 8 (VCR paper, Section III-A):
+       +5.44 % with 2/4 um switches, +4.10 % with 8/16 um, +2.15 % with 16/32 um and -3.18 %
+       with 32/64 um.
+     - major
+     - ``dunrake/size/pump.py`` states its switch widths and why. ``dunrake study pump`` uses them
+       and sweeps the width at ratio 5 to print the window where eq. 8 holds.
+     - Not built yet: issue 12, part 2 (the widths) and issue 13, part 1 (the study and its
+       sweep).
+   * - R17
+     - With the wells on vexe, the discharged C_L pulls vexe to 1.6 to 2.8 V and forward-biases the
+       stage-2 PMOS junctions by 0.75 to 1.18 V, carrying 2.03 of 2.66 pC a cycle (2.55 mA peaks).
+       An output capacitor cures it but moves eq. 8 by +13.5 % at ratio 5 and hides the factor-2
+       fault (-2.7 %).
+     - blocking
+     - No output capacitor on vexe; the deep n-well and the PMOS n-wells sit on a well node held
+       at the highest stage-2 node by bulk-switching PMOS. The locked row junction_forward
+       (<= 0.5 V in steady state) judges it.
+     - ``tests/test_spec.py::test_pump_rows`` reads junction_forward. The wells and the load bench
+       that prints junction_forward_v: not built yet, issue 12, part 2 and issue 12 (the load
+       bench).
+   * - R18
+     - With grounded p-wells, ff_1v98_m40 puts 5.81 V from the boost node to the bulk of a stage-2
+       NMOS, past the 5.5 V of mos_stress.
+     - blocking
+     - Each stage's NMOS sit in their own isolated p-well tied to the stage input, each with its
+       own closed p+ ring. ``dunrake/check/wells.py`` handles two such p-wells.
+     - Not built yet: issue 12, part 2 (the schematic), issue 14, part 1 (the layout) and issue 14,
+       part 2 (the wells check).
+   * - R19
+     - On the schematic C_CP = 5.3 pF gives 3.904 V at ss against the 3.9 V row (eq. 8 alone asks
+       5.48 pF), before MIM bottom-plate and routing losses. Narrow switches read 3 to 5 % high
+       through junction conduction, so a margin "for losses" can have the wrong sign.
+     - blocking
+     - ``dunrake/size/pump.py`` chooses C_CP with the switches fixed, and
+       ``dunrake size pump --extracted`` sets it again from the extracted netlist.
+     - Not built yet: issue 12 (``dunrake size pump``) and issue 14 (the pump's layout and
+       sign-off, which give the extracted netlist).
+   * - R20
+     - A listed point of ``study dcv`` passed at any error, ``cls:1000`` listed for tilt alone also
+       excused wrist, and OSA-CLS at A0 10000 (e = 6.7e-8, under the 1e-7 floor of the time)
+       passed a factor of 2.
+     - major
+     - ``dunrake/study/dcv.py`` reads misses per chip (``misses:study-dcv:CHIP:SCHEME:A0``), each
+       holding its measured e and Table I's e, and fails a listed point that moves past the
+       tolerance. The floor is now 1e-8; a point whose floor exceeds 10 % of e is undecided and
+       fails unless listed.
+     - ``tests/test_study_dcv.py::test_a_listed_point_that_drifts_fails``,
+       ``::test_a_miss_listed_for_one_chip_does_not_excuse_the_other``,
+       ``::test_a_point_whose_floor_exceeds_a_tenth_of_e_is_undecided_not_a_pass`` and
+       ``::test_study_points_match_the_decks_charge_equations``.
+   * - R21
+     - 142 uS at ss (21 MHz into 1.08 pF) with cascodes at a quarter of the folding current and
+       2.5 uA of bias totals 23.6 / 22.4 / 21.4 uA at input gm/ID 18 / 19 / 20, leaving 1.4 to
+       3.6 uA. One-finger references spread the worst of 30 samples 4.1 to 4.6 uA above nominal.
+     - blocking
+     - ``dunrake/size/ota.py`` is to draw each reference device with a large gate area (long L,
+       several fingers) so that its mismatch times its mirror ratio fits that room; the rule of
+       equal fingers is dropped.
+     - Not built yet: issue 10, part 1 (sizing over mismatch). The row supply_current_mismatch is
+       listed in ``signoff/pending`` (R12).
+   * - R22
+     - The plan's self-timed 8 um bulk switches hold 0.40 V (tt), 0.43 V (ss) and 0.53 V at ratio 5
+       in steady state, and 0.71 to 0.87 V at start-up at every corner; 32 um gets 0.27 V but eq. 8
+       misses by -8.6 % at ratio 5. No scheme tried holds start-up under 0.55 V.
+     - blocking
+     - junction_forward is judged in steady state at 0.5 V (binding) and the whole run as the
+       stretch row junction_forward_startup. ``dunrake/size/pump.py`` sets C_CP with the well
+       switches in place.
+     - ``tests/test_spec.py::test_pump_rows`` reads both rows (the start-up row as stretch). The
+       well switches and C_CP: not built yet, issue 12, part 2.
+
+Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
+declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell
+LIB_CELL, so ``dunrake/layout/magic.py`` renames it (``tests/test_layout.py::test_first_cut_layout_has_top_cell_and_ports``).
+The comparison of the two layout writers by XOR on conductor and well layers and by count elsewhere
+is not built yet: issue 15, part 3 (the klayout.db writer).

@@ -28,10 +28,12 @@ calls, builds the virtual environment, puts it first on PATH, sets HOME to an em
 
 Other entry points: `make lut` (the gm/ID tables, `dunrake lut --devices
 nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff`; tables whose key is unchanged
-are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`), `make designs`
-(copies the small views of every chip from `build/NAME/` to `designs/NAME/` for committing; run it
-and commit after a change that moves a netlist or bench, or `signoff run` fails its rebuilt check),
-`python3 -m dunrake --help`.
+are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`, over every block built),
+`make designs` (copies the small views of every chip and block from `build/NAME/` to `designs/NAME/`
+for committing; run it and commit after a change that moves a netlist or bench, or `signoff run`
+fails its rebuilt check), `python3 -m dunrake --help`. The Makefile's `BLOCKS` and `CHIPS` are the
+one list of each; a block not built yet answers every command with "not built yet" and the
+signoff/pending row that lists it (`dunrake size pump` exits 2 naming `cli:size-pump`).
 
 ## Tools it needs
 
@@ -50,12 +52,14 @@ Used where they lie on the machine, none copied into the repository:
 
 ## Layout of the repository
 
-    cfg/              chip configurations (locked copies)
-    dunrake/          the package: config, spec, size/, netlist, templates/, layout/, cli
-    designs/NAME/     generated and committed small views: netlist, AC bench, prediction table
-    signoff/          ota.toml (what signoff judges), *.limits.toml (locked), pending (open items)
-    tests/            pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
-    docs/review.md    the design review's findings and what covers each
+    cfg/                  chip configurations (locked copies)
+    dunrake/              the package: blocks (the table of blocks every command goes through),
+                          config, spec, size/, netlist, templates/, layout/, study/, cli
+    designs/NAME/         generated and committed small views: netlist, AC bench, prediction table, LEF
+    signoff/              ota.toml (what signoff judges), *.limits.toml (locked), pending (open items)
+    tests/                pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
+    doc/design_review.rst the design review's findings: failing case, severity, fix, and what covers each
+    doc/studies/          the specification's studies: each report names the command and commit behind it
 
 ## Budget
 
