@@ -1,65 +1,373 @@
-"""`dunrake bench ota`: the OTA's own decks at the specification corners on the sized schematic,
-printed against the sizing's prediction. Not a sign-off: signoff runs the same AC deck after
-extraction."""
+"""`dunrake bench ota`: the OTA's own decks on the sized schematic or on the extracted netlist, at the
+named corners and over mismatch samples at the typical corner, held to the specification's rows and
+to the sizing's prediction. Not a sign-off: signoff judges the extracted netlist in its own runs."""
 from __future__ import annotations
 
+import csv
+import io
 import json
+import math
+import shutil
+import statistics
+import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import pool, spice
 from .design import write_whole
-from .spec import Corner
+from .spec import Corner, Row, Spec, SpecError
 
 AC_FIGURES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
 OP_FIGURES = ("vgs_input_v", "gm_input_us", "id_input_ua")
+OFFSET_FIGURES = ("offset_mv",)
+FIGURES = {"ac": AC_FIGURES, "op": OP_FIGURES, "offset": OFFSET_FIGURES}   # deck ota_BENCH.sp prints these
+NOMINAL_BENCHES = ("ac", "op")          # at each named corner
+SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the typical corner
+OFFSET_SIGMA = "offset_sigma_mv"        # sigma of offset_mv over the samples
+EXPECTED_S = 10.0                       # one run's expected wall time; ngspice is killed at ten times it
+EXTRACT_HANG_S = 600.0                  # `signoff extract` takes seconds; a hung one fails at this
+PNG_MAX_BYTES = 100_000
+
+# BODE DATA: lines added at the end of a nominal AC run's .control block, so that the plot reads the
+# response the deck measured; the deck file itself stays as built
+BODE_FILE = "bode.txt"
+BODE_LINES = ("let bode_db = vdb(out)", "let bode_deg = 180/pi*cph(v(out))", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata {BODE_FILE} bode_db bode_deg")
 
 
 class BenchError(Exception):
     pass
 
 
+# TOLERANCES of the extracted netlist's figures against the sizing's prediction
+@dataclass(frozen=True)
+class Tolerance:
+    figure: str
+    amount: float
+    relative: bool      # amount is a fraction of the prediction; else it is in the figure's unit
+    unit: str
+
+
+TOLERANCES = (
+    Tolerance("ugb_mhz", 0.10, True, "MHz"),
+    Tolerance("dc_gain_db", 3.0, False, "dB"),
+    Tolerance("phase_margin_deg", 5.0, False, "deg"),
+    Tolerance("supply_current_ua", 0.05, True, "uA"),
+    Tolerance(OFFSET_SIGMA, 0.30, True, "mV"),      # the samples' sigma at tt against the predicted sigma
+)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    corner: str
+    figure: str
+    predicted: float
+    measured: float
+    tolerance: Tolerance
+    difference: float   # measured - predicted; a fraction of predicted where the tolerance is relative
+    within: bool
+
+
+def compare(predicted: dict[str, dict[str, float]], measured: dict[str, dict[str, float]]) -> list[Verdict]:
+    """Each measured figure that has a tolerance, against the prediction at its corner, in the order
+    of measured's corners and of TOLERANCES. A figure measured and not predicted, or a relative
+    tolerance's prediction that is not a positive number, raises BenchError: the prediction is garbled."""
+    verdicts = []
+    for corner, figures in measured.items():
+        for tol in TOLERANCES:
+            if tol.figure not in figures:
+                continue
+            if tol.figure not in predicted.get(corner, {}):
+                raise BenchError(f"corners.{corner}.{tol.figure}: missing from the prediction")
+            p, m = predicted[corner][tol.figure], figures[tol.figure]
+            if not math.isfinite(p) or (tol.relative and p <= 0):
+                raise BenchError(f"corners.{corner}.{tol.figure} = {p}: not a "
+                                 f"{'positive' if tol.relative else 'finite'} number")
+            diff = m / p - 1 if tol.relative else m - p
+            verdicts.append(Verdict(corner, tol.figure, p, m, tol, diff, abs(diff) <= tol.amount))
+    return verdicts
+
+
+# STATISTICS over mismatch samples, as signoff takes them: about the mean, sigma with n - 1
+STATISTICS = {
+    "mean": lambda mean, sigma: ((mean, "mean"),),
+    "sigma": lambda mean, sigma: ((sigma, "sigma"),),
+    "sigma/mean": lambda mean, sigma: ((sigma / abs(mean) if mean else math.inf, "sigma/mean"),),
+    "3sigma": lambda mean, sigma: ((mean - 3 * sigma, "mean - 3 sigma"), (mean + 3 * sigma, "mean + 3 sigma")),
+}
+
+
+@dataclass(frozen=True)
+class Spread:
+    count: int
+    least: float
+    mean: float
+    greatest: float
+    sigma: float | None     # sample standard deviation (n - 1); None for a single value
+
+
+def spread(values) -> Spread:
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("spread of no values")
+    sigma = statistics.stdev(values) if len(values) > 1 else None
+    return Spread(len(values), min(values), statistics.fmean(values), max(values), sigma)
+
+
+def margin(row: Row, value: float) -> float:
+    """How far value lies inside the row's limits (negative: outside); 0 for a row with none."""
+    inside = ([value - row.min] if row.min is not None else []) + ([row.max - value] if row.max is not None else [])
+    return min(inside, default=0.0)
+
+
+@dataclass(frozen=True)
+class Judged:
+    row: Row
+    where: str                              # "tt", or "tt, 30 samples"
+    values: tuple[tuple[str, float], ...]   # (run, value): "tt", or "sample 3"
+    spread: Spread
+    judged: tuple[tuple[float, str], ...]   # what the limits hold: each run's value, or the statistic's
+    worst: tuple[float, str]
+    met: bool
+
+
+def judge(row: Row, where: str, values) -> Judged:
+    """A row held to its limits as signoff holds it: every value within min and max, or with a
+    statistic, the statistic's values (mean -+ 3 sigma for 3sigma). Limits are inclusive."""
+    values = tuple((label, float(value)) for label, value in values)
+    found = spread(value for _, value in values)
+    if row.statistic is None:
+        judged = tuple((value, label) for label, value in values)
+    elif row.statistic not in STATISTICS:
+        raise BenchError(f"spec.{row.name}.statistic = {row.statistic!r}: not one of {', '.join(STATISTICS)}")
+    elif found.sigma is None:
+        raise BenchError(f"spec.{row.name}: statistic {row.statistic} over {found.count} sample; it needs two or more")
+    else:
+        judged = STATISTICS[row.statistic](found.mean, found.sigma)
+    worst = min(judged, key=lambda pair: margin(row, pair[0]))
+    met = all(margin(row, value) >= 0 for value, _ in judged)
+    return Judged(row, where, values, found, tuple(judged), worst, met)
+
+
+# RUNS
+
 @dataclass(frozen=True)
 class Run:
+    bench: str          # ac, op or offset: the deck build/NAME/benches/ota_BENCH.sp
     corner: Corner
     deck: Path          # bench deck in the signoff form (title line, {vdd}, the cell by name)
     netlist: Path
     folder: Path
-    names: tuple[str, ...]
+    sample: int | None = None   # mismatch sample k: seed k on the corner's mismatch models
+    bode: bool = False          # also write the Bode data for the plot
+
+    @property
+    def names(self) -> tuple[str, ...]:
+        return FIGURES[self.bench]
+
+
+@dataclass(frozen=True)
+class Measured:
+    values: dict[str, float]
+    bode: tuple[np.ndarray, np.ndarray, np.ndarray] | None = None   # Hz, dB, deg
 
 
 def deck_text(run: Run) -> str:
-    """signoff's form made whole: the corner's models, .temp, vdd, the netlist, the bench body."""
+    """signoff's form made whole: the corner's models (its mismatch section and the seed for a
+    sample), .temp, vdd, the netlist, the bench body; for a Bode run, BODE_LINES before .endc."""
     body = run.deck.read_text().splitlines()
     title = body[0].lstrip("* ").strip() or run.deck.name
-    head = spice.header(f"* {title} ({run.corner.name})", run.corner, {"vdd": run.corner.vdd})
-    return head + f".include {run.netlist.resolve()}\n" + "\n".join(body[1:]) + "\n"
+    what = run.corner.name + (f", mismatch sample {run.sample}" if run.sample is not None else "")
+    head = spice.header(f"* {title} ({what})", run.corner, {"vdd": run.corner.vdd}, seed=run.sample,
+                        mismatch=run.sample is not None)
+    lines = body[1:]
+    if run.bode:
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+        if len(ends) != 1:
+            raise BenchError(f"{run.deck}: {len(ends)} .endc lines; the Bode data goes into its one .control block")
+        lines[ends[0]:ends[0]] = list(BODE_LINES)
+    return head + f".include {run.netlist.resolve()}\n" + "\n".join(lines) + "\n"
 
 
-def simulate(run: Run) -> dict[str, float]:
-    job = spice.Job(f"{run.deck.stem}_{run.corner.name}", deck_text(run), run.folder, 10.0, run.names)
-    return spice.run(job).values
+def read_bode(path: Path, deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """frequency, bode_db, bode_deg as wrdata writes them; a missing or garbled file fails naming it."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{deck}: the Bode file {path} was not written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["frequency", "bode_db", "bode_deg"]:
+        raise BenchError(f"{path}: first line {lines[0] if lines else ''!r}, expected frequency bode_db bode_deg")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as exc:
+        raise BenchError(f"{path}: a value is not a number: {exc}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3 or not np.isfinite(table).all():
+        raise BenchError(f"{path}: not two or more rows of three finite numbers")
+    return table[:, 0], table[:, 1], table[:, 2]
 
 
-def bench_ota(netlist: Path, ac_deck: Path, op_deck: Path, corners: tuple[Corner, ...], runs: Path,
-              workers: int | None = None) -> dict[str, dict[str, float]]:
-    """Figures of the AC and the operating-point decks at each corner: {corner: {name: value}}."""
-    for path in (netlist, ac_deck, op_deck):
-        if not Path(path).is_file():
-            raise BenchError(f"{path}: not built yet; run `dunrake size ota` first")
+def simulate(run: Run) -> Measured:
+    job = spice.Job(run.folder.name, deck_text(run), run.folder, EXPECTED_S, run.names)
+    result = spice.run(job)
+    bode = read_bode(run.folder / BODE_FILE, result.deck) if run.bode else None
+    return Measured({name: result.values[name] for name in run.names}, bode)
+
+
+def plan_runs(netlist: Path, decks: dict[str, Path], corners: tuple[Corner, ...], typical: Corner,
+              samples: int, runs: Path, op: bool = True) -> list[Run]:
+    """Nominal runs of the ac (with its Bode data) and op decks at each corner, then the ac and
+    offset decks of samples 1..samples at the typical corner."""
     items = []
     for corner in corners:
-        items.append(Run(corner, Path(ac_deck), Path(netlist), runs / f"ac_{corner.name}", AC_FIGURES))
-        items.append(Run(corner, Path(op_deck), Path(netlist), runs / f"op_{corner.name}", OP_FIGURES))
-    done = pool.run_jobs(simulate, items, workers=workers, label="OTA benches", progress=False)
-    failed = [f"{item.deck.name} at {item.corner.name}: {result.error}" for item, result in zip(items, done)
-              if result.error]
+        items.append(Run("ac", corner, decks["ac"], netlist, runs / f"ac_{corner.name}", bode=True))
+        if op:
+            items.append(Run("op", corner, decks["op"], netlist, runs / f"op_{corner.name}"))
+    for k in range(1, samples + 1):
+        for bench in SAMPLE_BENCHES:
+            items.append(Run(bench, typical, decks[bench], netlist, runs / f"{bench}_{typical.name}_sample_{k}", k))
+    return items
+
+
+def run_benches(items: list[Run], workers: int | None = None) -> list[Measured]:
+    """Every run on the process pool, one ngspice process a run; BenchError naming each run that
+    failed and why, or a deck or netlist that is missing."""
+    for path in sorted({p for item in items for p in (item.deck, item.netlist)}):
+        if not Path(path).is_file():
+            raise BenchError(f"{path}: not built yet; run `dunrake size ota` first")
+    done = pool.run_jobs(simulate, items, workers=workers, label="OTA benches", progress=True)
+    failed = [f"{item.folder}: {result.error}" for item, result in zip(items, done) if result.error]
     if failed:
-        raise BenchError("; ".join(failed))
-    out: dict[str, dict[str, float]] = {c.name: {} for c in corners}
-    for item, result in zip(items, done):
-        out[item.corner.name].update(result.value)
-    return out
+        shown = "; ".join(failed[:4]) + (f"; and {len(failed) - 4} more" if len(failed) > 4 else "")
+        raise BenchError(f"{len(failed)} of {len(items)} runs failed: {shown}")
+    return [result.value for result in done]
+
+
+@dataclass(frozen=True)
+class Outcome:
+    nominal: dict[str, dict[str, float]]            # corner -> figure -> value
+    samples: dict[str, tuple[float, ...]]           # figure -> values of samples 1..N, typical corner
+    bode: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]]
+    typical: str
+
+
+def outcome_of(items: list[Run], measured: list[Measured], typical: Corner) -> Outcome:
+    nominal: dict[str, dict[str, float]] = {}
+    samples: dict[str, list[float]] = {}
+    bode = {}
+    for item, result in sorted(zip(items, measured), key=lambda pair: pair[0].sample or 0):
+        if item.sample is None:
+            nominal.setdefault(item.corner.name, {}).update(result.values)
+            if result.bode is not None:
+                bode[item.corner.name] = result.bode
+        else:
+            for name, value in result.values.items():
+                samples.setdefault(name, []).append(value)
+    return Outcome(nominal, {name: tuple(values) for name, values in samples.items()}, bode, typical.name)
+
+
+def measured_figures(outcome: Outcome) -> dict[str, dict[str, float]]:
+    """The figures held to the prediction: the nominal ones at each corner, and the offset's sigma
+    over the samples at the typical corner."""
+    measured = {corner: dict(figures) for corner, figures in outcome.nominal.items()}
+    offsets = outcome.samples.get("offset_mv", ())
+    if len(offsets) > 1:
+        measured.setdefault(outcome.typical, {})[OFFSET_SIGMA] = statistics.stdev(offsets)
+    return measured
+
+
+def judge_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
+    """Every row this bench can judge, and a line for each row it leaves out, saying why."""
+    judged, left = [], []
+    count = len(next(iter(outcome.samples.values()), ()))
+    for row in spec.rows:
+        if row.samples is None:
+            if row.bench not in NOMINAL_BENCHES:
+                left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`")
+                continue
+            corners = [corner for corner in outcome.nominal if corner in row.corners]
+            if not corners:
+                left.append(f"{row.name} ({row.figure}): none of its corners was run")
+            for corner in corners:
+                judged.append(judge(row, corner, [(corner, outcome.nominal[corner][row.measure])]))
+        else:
+            if row.bench not in SAMPLE_BENCHES:
+                left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`")
+            elif count == 0:
+                left.append(f"{row.name} ({row.figure}): no mismatch samples run (--mc 0)")
+            else:
+                where = f"{outcome.typical}, {count} samples" + (f" (the row asks {row.samples})"
+                                                                 if count != row.samples else "")
+                values = [(f"sample {k}", value) for k, value in enumerate(outcome.samples[row.measure], 1)]
+                judged.append(judge(row, where, values))
+    return judged, left
+
+
+# TABLES
+
+def _num(value: float | None) -> str:
+    return "-" if value is None else f"{value:.5g}"
+
+
+def _limit(row: Row) -> str:
+    if row.min is not None and row.max is not None:
+        return f"{row.min:g} to {row.max:g}"
+    if row.min is not None:
+        return f"at least {row.min:g}"
+    return f"at most {row.max:g}" if row.max is not None else "none"
+
+
+def figure_tables(judged: list[Judged]) -> str:
+    """A table per figure: each row of the specification at each corner or over the samples, with
+    least, mean, greatest, sigma, what the limit holds, the limit, met or missed."""
+    figures: dict[str, list[Judged]] = {}
+    for item in judged:
+        figures.setdefault(item.row.measure, []).append(item)
+    lines = []
+    for figure, items in figures.items():
+        lines += [f"## {figure} ({items[0].row.unit})", "",
+                  "| row | where | least | mean | greatest | sigma | judged | limit | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for item in items:
+            s = item.spread
+            if item.row.statistic is not None:
+                held = " to ".join(_num(value) for value, _ in item.judged)
+                three = f", 3 sigma {_num(3 * s.sigma)}" if item.row.statistic == "3sigma" else ""
+                held += f" ({item.row.statistic}{three})"
+            elif s.count > 1:
+                held = f"{_num(item.worst[0])} ({item.worst[1]}, the worst)"
+            else:
+                held = _num(item.worst[0])
+            verdict = ("met" if item.met else "missed") + (", stretch: gates nothing" if item.row.stretch else "")
+            lines.append(f"| {item.row.name} | {item.where} | {_num(s.least)} | {_num(s.mean)} | "
+                         f"{_num(s.greatest)} | {_num(s.sigma)} | {held} | {_limit(item.row)} | {verdict} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def comparison_table(verdicts: list[Verdict]) -> str:
+    lines = ["| corner | figure | predicted | measured | difference | tolerance | verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for v in verdicts:
+        t = v.tolerance
+        diff = f"{100 * v.difference:+.2f} %" if t.relative else f"{v.difference:+.3g} {t.unit}"
+        tol = f"{100 * t.amount:g} %" if t.relative else f"{t.amount:g} {t.unit}"
+        lines.append(f"| {v.corner} | {v.figure} | {_num(v.predicted)} | {_num(v.measured)} | {diff} | "
+                     f"{tol} | {'inside' if v.within else 'outside'} |")
+    return "\n".join(lines) + "\n"
+
+
+def csv_text(items: list[Run], measured: list[Measured]) -> str:
+    """One line a figure of each run: corner, sample (empty for a nominal run), figure, value."""
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(("corner", "sample", "figure", "value"))
+    for item, result in zip(items, measured):
+        for name, value in result.values.items():
+            writer.writerow((item.corner.name, "" if item.sample is None else item.sample, name, f"{value:.9g}"))
+    return buffer.getvalue()
 
 
 def compare_table(predicted: dict[str, dict[str, float]], simulated: dict[str, dict[str, float]],
@@ -78,31 +386,140 @@ def compare_table(predicted: dict[str, dict[str, float]], simulated: dict[str, d
     return "\n".join(lines) + "\n"
 
 
+# PLOTS, small PNGs drawn without a display
+
+def _png(figure) -> bytes:
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    data = buffer.getvalue()
+    if len(data) > PNG_MAX_BYTES:
+        raise BenchError(f"a plot of {len(data)} bytes, past the {PNG_MAX_BYTES} a small PNG may take")
+    return data
+
+
+def bode_png(bode: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]], title: str) -> bytes:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6.0, 4.5), dpi=80, layout="constrained")
+    magnitude, phase = figure.subplots(2, 1, sharex=True)
+    for corner, (hz, db, deg) in bode.items():
+        magnitude.semilogx(hz, db, label=corner, linewidth=1)
+        phase.semilogx(hz, deg, label=corner, linewidth=1)
+    magnitude.axhline(0, color="grey", linewidth=0.5)
+    phase.axhline(-120, color="grey", linewidth=0.5, linestyle="--")   # 60 deg of phase margin
+    magnitude.set_ylabel("|v(out)| dB")
+    phase.set_ylabel("phase deg")
+    phase.set_xlabel("frequency Hz")
+    magnitude.set_title(title, fontsize=9)
+    magnitude.legend(fontsize=7)
+    for axes in (magnitude, phase):
+        axes.grid(True, which="major", linewidth=0.3)
+    return _png(figure)
+
+
+def offset_png(offsets: tuple[float, ...], row: Row | None, title: str) -> bytes:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    s = spread(offsets)
+    figure = Figure(figsize=(5.0, 3.2), dpi=80, layout="constrained")
+    axes = figure.subplots()
+    axes.hist(offsets, bins=max(5, min(20, len(offsets) // 2)), color="tab:blue", alpha=0.7)
+    axes.axvline(s.mean, color="black", linewidth=1, label=f"mean {s.mean:.3g} mV")
+    if s.sigma is not None:
+        for sign in (-1, 1):
+            axes.axvline(s.mean + sign * 3 * s.sigma, color="black", linestyle="--", linewidth=1,
+                         label=f"mean -+ 3 sigma ({3 * s.sigma:.3g} mV)" if sign < 0 else None)
+    bars = [bar for bar in ((row.min, row.max) if row is not None else ()) if bar is not None]
+    for k, bar in enumerate(bars):
+        axes.axvline(bar, color="tab:red", linewidth=1, label=f"limit ({_limit(row)})" if k == 0 else None)
+    axes.set_xlabel("offset_mv")
+    axes.set_ylabel("samples")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    return _png(figure)
+
+
+# PREDICTION AND NETLIST
+
 def read_prediction(path: Path) -> dict[str, dict[str, float]]:
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no prediction; run `dunrake size ota` first")
     try:
         data = json.loads(path.read_text())
-        return {c: {k: float(v) for k, v in figs.items()} for c, figs in data["corners"].items()}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
-        raise BenchError(f"{path}: prediction not read: {exc}") from None
+        found = {c: {k: float(v) for k, v in figs.items()} for c, figs in data["corners"].items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as exc:
+        raise BenchError(f"{path}: prediction not read: {type(exc).__name__}: {exc}") from None
+    for corner, figures in found.items():
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: corners.{corner}.{name} = {value}: not a finite number")
+    return found
+
+
+def check_prediction(predicted: dict[str, dict[str, float]], path: Path, corners: list[str],
+                     typical: str, samples: int) -> None:
+    """What the extracted netlist's comparison needs: each AC figure at each corner run, and with
+    samples, the offset's sigma at the typical corner. Missing: BenchError naming file and key."""
+    wanted = [(corner, name) for corner in corners for name in AC_FIGURES]
+    wanted += [(typical, OFFSET_SIGMA)] * (samples > 0)
+    missing = [f"corners.{corner}.{name}" for corner, name in wanted if name not in predicted.get(corner, {})]
+    if missing:
+        raise BenchError(f"{path}: garbled prediction: {', '.join(missing)} missing")
+
+
+def typical_corner(spec: Spec) -> Corner:
+    """The corner of the mismatch samples: process tt with typical resistors and capacitors."""
+    found = [c for c in spec.corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
+    if not found:
+        raise SpecError(f"{spec.source}: corner: no corner of process tt with typical res and cap, where "
+                        f"the mismatch samples run")
+    return found[0]
+
+
+def extract(config: str, name: str, out: Path, runs: Path, cfg) -> Path:
+    """build/NAME/extracted/ota.spice from `signoff extract` of the layout under build/NAME/ota/."""
+    layout = out / "ota" / "ota.gds"
+    if not layout.is_file():
+        raise BenchError(f"{layout}: no layout to extract; run `dunrake layout ota --cfg {cfg}` first")
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff: not on PATH; --netlist extracted needs `signoff extract`")
+    netlist = out / "extracted" / "ota.spice"
+    netlist.unlink(missing_ok=True)     # a netlist left by an earlier extraction never stands in
+    command = ["signoff", "extract", config, "-D", f"cfg={name}", "--to", str(out / "extracted"),
+               "--out", str(runs / "extract")]
+    print("$ " + " ".join(command), flush=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=EXTRACT_HANG_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"`{' '.join(command)}`: hung, stopped after {EXTRACT_HANG_S:.0f} s") from None
+    if done.returncode != 0:
+        lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+        raise BenchError(f"`{' '.join(command)}` exit {done.returncode}: {lines[-1] if lines else '(no output)'}")
+    if not netlist.is_file():
+        raise BenchError(f"`{' '.join(command)}` wrote no {netlist}")
+    return netlist
+
+
+# THE COMMAND
+
+OUTPUTS = ("bench.md", "bench.csv", "bode.png", "offset_hist.png")
 
 
 def bench_command(block, request) -> int:
-    """`dunrake bench ota`: the AC and operating-point decks on the sized schematic at the named
-    corners, against the prediction; writes build/NAME/ota/compare.md. Mismatch samples and the
-    extracted netlist are not built yet."""
-    import sys
-
-    from . import netlist
+    """`dunrake bench ota`: the ac and op decks at the named corners and the ac and offset decks over
+    --mc samples at the typical corner, on the schematic or the extracted netlist; tables against
+    the specification's rows and the prediction in build/NAME/ota/bench.md, every figure in
+    bench.csv, bode.png and offset_hist.png. Exit 0 done, 1 a run failed or (extracted) a figure
+    outside its tolerance, 2 bad input."""
+    from . import netlist as netlists
     from .sources import file_sha, sources_sha
     from .spec import load_spec
 
-    if request.mc != 0 or request.netlist != "schematic":
-        print(f"dunrake bench ota --mc {request.mc} --netlist {request.netlist}: not built yet (listed in "
-              f"signoff/pending as cli:bench); built: bench ota --mc 0 --netlist schematic", file=sys.stderr)
-        return 2
     spec = load_spec(block.limits)
     names = [name.strip() for name in request.corners.split(",") if name.strip()]
     unknown = [name for name in names if name not in {c.name for c in spec.corners}]
@@ -110,19 +527,106 @@ def bench_command(block, request) -> int:
         print(f"dunrake bench: --corners {request.corners}: not corners of {block.limits} "
               f"({', '.join(c.name for c in spec.corners)})", file=sys.stderr)
         return 2
+    if request.mc < 0 or request.mc == 1:
+        print(f"dunrake bench: --mc {request.mc}: 0, or 2 or more (a sigma needs two samples)", file=sys.stderr)
+        return 2
+    if request.netlist not in ("schematic", "extracted"):
+        print(f"dunrake bench: --netlist {request.netlist}: schematic or extracted", file=sys.stderr)
+        return 2
     corners = tuple(spec.corner(name) for name in names)
-    out = Path("build") / request.chip.name
+    typical = typical_corner(spec)
+    extracted = request.netlist == "extracted"
+    chip = request.chip.name
+    out = Path("build") / chip
+    runs = Path("build/runs") / chip / "bench_ota"
+    decks = {bench: out / "benches" / f"ota_{bench}.sp" for bench in FIGURES}
+    for name in OUTPUTS:    # a table of an earlier run is never read as this one's
+        (out / "ota" / name).unlink(missing_ok=True)
+    prediction_path = out / "ota" / "prediction.json"
     try:
-        predicted = read_prediction(out / "ota" / "prediction.json")
-        simulated = bench_ota(out / "ota" / "ota.spice", out / "benches" / "ota_ac.sp",
-                              out / "benches" / "ota_op.sp", corners,
-                              Path("build/runs") / request.chip.name / "bench_ota")
+        predicted = read_prediction(prediction_path)
+        if extracted:
+            check_prediction(predicted, prediction_path, names, typical.name, request.mc)
+        for path in decks.values():
+            if not path.is_file():
+                raise BenchError(f"{path}: not built yet; run `dunrake size ota --cfg {request.cfg}` first")
+        if extracted:
+            netlist = extract(block.config, chip, out, runs, request.cfg)
+        else:
+            netlist = out / "ota" / "ota.spice"
+        # the op deck probes XM1 by its schematic name, which the extracted netlist renumbers
+        items = plan_runs(netlist, decks, corners, typical, request.mc, runs, op=not extracted)
+        measured = run_benches(items)
     except BenchError as exc:
         print(f"dunrake bench ota: {exc}", file=sys.stderr)
         return 1
-    head = netlist.header(f"dunrake bench ota --cfg {request.cfg} --corners {request.corners} --mc 0",
-                          {str(out / "ota" / "ota.spice"): file_sha(out / "ota" / "ota.spice")}, sources_sha())
-    table = compare_table(predicted, simulated, head)
-    write_whole(out / "ota" / "compare.md", table)
+    outcome = outcome_of(items, measured, typical)
+    judged, left = judge_rows(spec, outcome)
+    figures = measured_figures(outcome)
+    held = {tol.figure for tol in TOLERANCES}
+    unpredicted = sorted({f"{name} at {corner}" for corner, figs in figures.items() for name in figs
+                          if name in held and name not in predicted.get(corner, {})})
+    if not extracted:   # the schematic's comparison gates nothing: what the sizing does not predict is named
+        figures = {corner: {name: value for name, value in figs.items()
+                            if name in held and name in predicted.get(corner, {})}
+                   for corner, figs in figures.items()}
+    try:
+        verdicts = compare(predicted, figures)
+    except BenchError as exc:
+        print(f"dunrake bench ota: {prediction_path}: garbled prediction: {exc}", file=sys.stderr)
+        return 1
+
+    command = (f"dunrake bench ota --cfg {request.cfg} --corners {request.corners} --mc {request.mc} "
+               f"--netlist {request.netlist}")
+    inputs = {str(path): file_sha(path) for path in (netlist, decks["ac"], decks["offset"], prediction_path)}
+    if not extracted:
+        inputs[str(decks["op"])] = file_sha(decks["op"])
+    head = netlists.header(command, inputs, sources_sha())
+    outside = [v for v in verdicts if not v.within]
+    lines = [f"<!-- {head} -->",
+             f"# OTA benches on the {request.netlist} netlist: {', '.join(names)}; "
+             f"{request.mc} mismatch samples at {typical.name}", "",
+             "Not a sign-off: " + ("the extracted netlist of `signoff extract`, run by dunrake's own decks; "
+                                   if extracted else "the schematic has no wiring or junction geometry; ")
+             + "signoff judges the extracted netlist in its own runs (`signoff run signoff/ota.toml -D cfg="
+             + f"{chip}`).", "",
+             f"Run: netlist {netlist}; the ac deck" + (" and the op deck" if not extracted else "")
+             + f" at each corner ({', '.join(names)})"
+             + (f"; the ac and offset decks over samples 1 to {request.mc} at {typical.name}, sample k with "
+                f".option seed = k on the {typical.process}_mm models" if request.mc else "")
+             + f"; one ngspice process a run, folders under {runs}/. Every figure of every run is in "
+             f"{out / 'ota' / 'bench.csv'}.", ""]
+    if extracted:
+        lines += ["Not run: the op deck, which probes the input device by its schematic name; the "
+                  "extracted netlist renumbers the devices.", ""]
+    if left:
+        lines += ["Rows not judged here:", ""] + [f"- {line}" for line in left] + [""]
+    lines.append(figure_tables(judged))
+    lines += [f"## Against the prediction ({prediction_path})", "",
+              ("Each figure of the extracted netlist must lie within its tolerance of the prediction; "
+               f"{len(outside)} of {len(verdicts)} lie outside." if extracted else
+               "On the schematic the tolerances gate nothing (they hold the extracted netlist); "
+               f"{len(outside)} of {len(verdicts)} figures lie outside."), ""]
+    lines.append(comparison_table(verdicts))
+    if unpredicted and not extracted:
+        lines += [f"Not in the prediction, so not compared: {', '.join(unpredicted)}.", ""]
+    table = "\n".join(lines).rstrip("\n") + "\n"
+
+    write_whole(out / "ota" / "bench.csv", csv_text(items, measured))
+    write_whole(out / "ota" / "bode.png",
+                bode_png(outcome.bode, f"OTA open loop, {request.netlist}, {chip}"))
+    if outcome.samples:
+        offset_rows = [row for row in spec.rows if row.figure == "offset.offset_mv"]
+        write_whole(out / "ota" / "offset_hist.png",
+                    offset_png(outcome.samples["offset_mv"], offset_rows[0] if offset_rows else None,
+                               f"OTA offset, {len(outcome.samples['offset_mv'])} samples at {typical.name}, "
+                               f"{request.netlist}, {chip}"))
+    if not extracted:
+        write_whole(out / "ota" / "compare.md", compare_table(predicted, outcome.nominal, head))
+    write_whole(out / "ota" / "bench.md", table)
     print(table)
+    if extracted and outside:
+        print(f"dunrake bench ota: {len(outside)} figures of the extracted netlist outside their tolerance of "
+              f"the prediction: " + ", ".join(f"{v.figure} at {v.corner}" for v in outside), file=sys.stderr)
+        return 1
     return 0

@@ -51,9 +51,11 @@ def _ota() -> Block:
     from .size.ota import size_command
     return Block(
         name="ota", limits="signoff/ota.limits.toml", config="signoff/ota.toml",
-        size=size_command, layout=layout_command, bench=bench_command, benches=("ota_ac.sp", "ota_op.sp"),
+        size=size_command, layout=layout_command, bench=bench_command,
+        benches=("ota_ac.sp", "ota_op.sp", "ota_offset.sp"),
         views=(("ota/ota.spice", "ota.spice"), ("ota/prediction.md", "prediction.md"),
-               ("benches/ota_ac.sp", "benches/ota_ac.sp"), ("ota/ota.lef", "views/ota.lef")),
+               ("benches/ota_ac.sp", "benches/ota_ac.sp"), ("benches/ota_offset.sp", "benches/ota_offset.sp"),
+               ("ota/ota.lef", "views/ota.lef")),
         pending={})
 
 

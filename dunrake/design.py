@@ -55,13 +55,14 @@ def design_from_json(text: str, source: str = "<string>") -> Design:
         raise DesignError(f"{source}: bad design record: {exc}") from None
 
 
-def write_whole(path: Path, text: str) -> None:
-    """Write a file whole or not at all: a temporary name in the same folder, then a rename."""
+def write_whole(path: Path, text: str | bytes) -> None:
+    """Write a file whole or not at all: a temporary name in the same folder, then a rename.
+    Text is written as text, bytes (a PNG) as they are."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(prefix="." + path.name + ".", dir=path.parent)
     try:
-        with os.fdopen(fd, "w") as f:
+        with os.fdopen(fd, "wb" if isinstance(text, bytes) else "w") as f:
             f.write(text)
         os.replace(tmp, path)
     except BaseException:

@@ -54,6 +54,12 @@ def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
 
+def render_ota_offset(head: str, c_load: float, i_ref_ua: float) -> str:
+    return _env().get_template("benches/ota_offset.sp.j2").render(
+        title="OTA offset bench, unity-gain follower at vdd/2 (offset_mv)",
+        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
+
+
 def write(path: Path, text: str) -> Path:
     write_whole(path, text)
     return Path(path)

@@ -1,0 +1,298 @@
+"""`dunrake bench ota`: the comparison with the prediction at the edges of each tolerance, the
+statistics of the mismatch table, bad input, runs that fail, and one point against `signoff sim`.
+
+ngspice and signoff must be on PATH and build/lut must hold the gm/ID tables: a missing tool or
+table fails these tests, it does not skip them."""
+from __future__ import annotations
+
+import csv
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dunrake import bench, netlist
+from dunrake.spec import load_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+LUT = ROOT / "build" / "lut"
+SPEC = load_spec(ROOT / "signoff" / "ota.limits.toml")
+TT = SPEC.corner("tt")
+EPS = 1e-6
+
+
+# TOLERANCES AGAINST THE PREDICTION
+
+@pytest.mark.parametrize("tol", bench.TOLERANCES, ids=lambda tol: tol.figure)
+@pytest.mark.parametrize("sign", [+1, -1], ids=["above", "below"])
+def test_each_tolerance_just_inside_and_just_past(tol, sign):
+    predicted = 50.0
+    edge = tol.amount * (predicted if tol.relative else 1.0)
+    for delta, within in ((edge - EPS, True), (edge + EPS, False)):
+        [verdict] = bench.compare({"tt": {tol.figure: predicted}}, {"tt": {tol.figure: predicted + sign * delta}})
+        assert (verdict.corner, verdict.figure, verdict.within) == ("tt", tol.figure, within), delta
+
+
+def test_the_tolerances_are_the_stated_ones():
+    found = {tol.figure: (tol.amount, tol.relative) for tol in bench.TOLERANCES}
+    assert found == {"ugb_mhz": (0.10, True), "dc_gain_db": (3.0, False), "phase_margin_deg": (5.0, False),
+                     "supply_current_ua": (0.05, True), "offset_sigma_mv": (0.30, True)}
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_the_corner_outside_is_the_one_named_in_either_order(order):
+    predicted = {"tt": {"ugb_mhz": 24.0}, "ss_1v62_85": {"ugb_mhz": 21.0}}
+    measured = dict(list({"tt": {"ugb_mhz": 24.0}, "ss_1v62_85": {"ugb_mhz": 18.0}}.items())[::order])
+    verdicts = bench.compare(predicted, measured)
+    assert [(v.corner, v.within) for v in verdicts if not v.within] == [("ss_1v62_85", False)]
+    assert len(verdicts) == 2
+
+
+def test_a_figure_measured_and_not_predicted_is_a_garbled_prediction():
+    with pytest.raises(bench.BenchError, match=r"corners\.tt\.offset_sigma_mv: missing from the prediction"):
+        bench.compare({"tt": {"ugb_mhz": 24.0}}, {"tt": {"ugb_mhz": 24.0, "offset_sigma_mv": 2.0}})
+    with pytest.raises(bench.BenchError, match=r"corners\.tt\.ugb_mhz = 0\.0: not a positive number"):
+        bench.compare({"tt": {"ugb_mhz": 0.0}}, {"tt": {"ugb_mhz": 24.0}})
+
+
+def test_a_missing_prediction_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match=r"prediction\.json: no prediction; run `dunrake size ota` first"):
+        bench.read_prediction(tmp_path / "prediction.json")
+
+
+@pytest.mark.parametrize("text", ['{"corners": {"tt": {"ugb_mhz": "fast"}}}', '{"corners": [1, 2]}',
+                                  '{"generated": "x"}', '{"corners": {"tt": {"ugb_mhz": 24.0',
+                                  '{"corners": {"tt": {"ugb_mhz": NaN}}}'])
+def test_a_garbled_prediction_fails(tmp_path, text):
+    path = tmp_path / "prediction.json"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=r"prediction\.json: "):
+        bench.read_prediction(path)
+
+
+def test_a_prediction_without_the_offset_sigma_fails_when_samples_are_run():
+    predicted = {"tt": {name: 1.0 for name in bench.AC_FIGURES}}
+    bench.check_prediction(predicted, Path("p.json"), ["tt"], "tt", 0)
+    with pytest.raises(bench.BenchError, match=r"p\.json: garbled prediction: corners\.tt\.offset_sigma_mv missing"):
+        bench.check_prediction(predicted, Path("p.json"), ["tt"], "tt", 30)
+
+
+# STATISTICS OF THE MISMATCH TABLE
+
+def test_spread_of_given_values():
+    s = bench.spread([1.0, 2.0, 3.0, 4.0])
+    assert (s.count, s.least, s.mean, s.greatest) == (4, 1.0, 2.5, 4.0)
+    assert s.sigma == pytest.approx(math.sqrt(5 / 3), rel=1e-12)       # n - 1, as signoff takes it
+    assert bench.spread([7.0]).sigma is None
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_every_sample_must_hold_and_the_worst_is_named_in_either_order(order):
+    ugb = SPEC.row("ugb_mismatch")          # at least 20 MHz
+    values = [("sample 1", 25.0), ("sample 2", 20.0 - EPS), ("sample 3", 22.0)][::order]
+    judged = bench.judge(ugb, "tt, 3 samples", values)
+    assert not judged.met and judged.worst == (20.0 - EPS, "sample 2")
+    assert bench.judge(ugb, "tt", [("sample 1", 25.0), ("sample 2", 20.0)][::order]).met   # the limit holds
+    supply = SPEC.row("supply_current_mismatch")    # at most 25 uA
+    values = [("sample 1", 20.0), ("sample 2", 25.0 + EPS)][::order]
+    judged = bench.judge(supply, "tt", values)
+    assert not judged.met and judged.worst == (25.0 + EPS, "sample 2")
+    assert bench.judge(supply, "tt", [("sample 1", 20.0), ("sample 2", 25.0 - EPS)][::order]).met
+
+
+@pytest.mark.parametrize("mean", [+2.0, -2.0], ids=["above", "below"])
+def test_offset_three_sigma_just_inside_and_just_past(mean):
+    """offset: -10 to 10 mV on mean -+ 3 sigma; two samples mean -+ a have sigma a sqrt(2)."""
+    row = SPEC.row("offset")
+    assert (row.statistic, row.min, row.max) == ("3sigma", -10.0, 10.0)
+    for reach, met in ((8.0 - EPS, True), (8.0 + EPS, False)):     # |mean| + 3 sigma against 10
+        a = reach / (3 * math.sqrt(2))
+        judged = bench.judge(row, "tt, 2 samples", [("sample 1", mean - a), ("sample 2", mean + a)])
+        assert judged.met is met
+        assert judged.spread.mean == pytest.approx(mean, abs=1e-12)
+        assert [v for v, _ in judged.judged] == pytest.approx([mean - reach, mean + reach], abs=1e-9)
+        assert judged.worst[1] == ("mean + 3 sigma" if mean > 0 else "mean - 3 sigma")
+
+
+def test_the_tables_name_each_row_its_statistics_and_verdict():
+    outcome = bench.Outcome(
+        nominal={"tt": {"dc_gain_db": 78.0, "ugb_mhz": 24.0, "phase_margin_deg": 70.0, "supply_current_ua": 23.0}},
+        samples={"dc_gain_db": (75.0, 77.0, 79.0), "ugb_mhz": (19.0, 22.0, 25.0),
+                 "phase_margin_deg": (65.0, 70.0, 75.0), "supply_current_ua": (22.0, 23.0, 24.0),
+                 "offset_mv": (-3.0, 0.0, 3.0)},
+        bode={}, typical="tt")
+    judged, left = bench.judge_rows(SPEC, outcome)
+    verdicts = {(j.row.name, j.where): j.met for j in judged}
+    assert verdicts[("ugb", "tt")] and not verdicts[("ugb_mismatch", "tt, 3 samples (the row asks 30)")]
+    assert verdicts[("offset", "tt, 3 samples (the row asks 30)")] is True       # 0 -+ 9 mV
+    assert any(line.startswith("dcv_gain_error ") for line in left)
+    table = bench.figure_tables(judged)
+    where = "tt, 3 samples (the row asks 30)"
+    assert f"| ugb_mismatch | {where} | 19 | 22 | 25 | 3 | 19 (sample 1, the worst) | at least 20 | missed |" in table
+    assert (f"| offset | {where} | -3 | 0 | 3 | 3 | -9 to 9 (3sigma, 3 sigma 9) | -10 to 10 | "
+            "met, stretch: gates nothing |") in table
+    assert bench.measured_figures(outcome)["tt"]["offset_sigma_mv"] == pytest.approx(3.0)
+
+
+# RUNS THAT FAIL
+
+def _decks(folder: Path) -> dict[str, Path]:
+    decks = {}
+    for name, render in (("ac", netlist.render_ota_ac), ("op", netlist.render_ota_op),
+                         ("offset", netlist.render_ota_offset)):
+        decks[name] = netlist.write(folder / f"ota_{name}.sp", render("generated by test_bench", 1e-12, 1.0))
+    return decks
+
+
+def test_a_run_of_a_broken_netlist_fails_naming_the_run(tmp_path):
+    decks = _decks(tmp_path)
+    broken = tmp_path / "ota.spice"
+    broken.write_text("* an OTA that ngspice can't read\n.subckt ota vdd vss inp inn out ibias\n"
+                      "R1 out vss not_a_value\n.ends\n")
+    items = bench.plan_runs(broken, decks, (TT,), TT, 0, tmp_path / "runs", op=False)
+    failed = r"1 of 1 runs failed: .*ac_tt: dunrake\.spice\.SpiceError: .*ac_tt\.log:\d+: Error"
+    with pytest.raises(bench.BenchError, match=failed):
+        bench.run_benches(items, workers=1)
+
+
+def test_a_run_whose_netlist_is_missing_fails(tmp_path):
+    items = bench.plan_runs(tmp_path / "absent.spice", _decks(tmp_path), (TT,), TT, 2, tmp_path / "runs")
+    with pytest.raises(bench.BenchError, match=r"absent\.spice: not built yet"):
+        bench.run_benches(items, workers=1)
+
+
+def test_the_bode_lines_go_into_the_one_control_block_of_the_run_alone(tmp_path):
+    decks = _decks(tmp_path)
+    [run] = bench.plan_runs(tmp_path / "ota.spice", decks, (TT,), TT, 0, tmp_path / "runs", op=False)
+    text = bench.deck_text(run)
+    assert text.count(".control") == 1 and text.index("wrdata bode.txt") < text.index(".endc")
+    assert "wrdata" not in decks["ac"].read_text()
+    sample = bench.plan_runs(tmp_path / "ota.spice", decks, (), TT, 3, tmp_path / "runs")[-1]
+    text = bench.deck_text(sample)
+    assert (sample.bench, sample.sample) == ("offset", 3)
+    assert ".option seed = 3" in text and "section tt_mm" in text and "wrdata" not in text
+
+
+# THE COMMAND
+
+def _dunrake(args, cwd):
+    env = dict(os.environ, PYTHONPATH=str(cwd))
+    return subprocess.run([sys.executable, "-m", "dunrake", *args], cwd=cwd, env=env, capture_output=True, text=True)
+
+
+def _project(folder: Path) -> Path:
+    for name in ("dunrake", "cfg", "signoff"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tests" / "faults", folder / "tests" / "faults")
+    (folder / "build").mkdir()
+    os.symlink(LUT, folder / "build" / "lut")
+    return folder
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--corners", "tt,ss_1v80_27"], "--corners tt,ss_1v80_27: not corners of signoff/ota.limits.toml"),
+    (["--mc", "-1"], "--mc -1: 0, or 2 or more"),
+    (["--mc", "1"], "--mc 1: 0, or 2 or more"),
+])
+def test_bad_input_exits_2(tmp_path, args, says):
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", *args], _project(tmp_path))
+    assert run.returncode == 2, run.stderr
+    assert says in run.stderr
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_a_missing_and_a_garbled_prediction_exit_1(tmp_path):
+    project = _project(tmp_path)
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--mc", "0"], project)
+    assert run.returncode == 1 and "build/wrist/ota/prediction.json: no prediction" in run.stderr
+    figures = {name: 1.0 for name in bench.AC_FIGURES}
+    netlist.write(project / "build/wrist/ota/prediction.json", json.dumps({"corners": {"tt": figures}}))
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "2",
+                    "--netlist", "extracted"], project)
+    assert run.returncode == 1
+    assert "prediction.json: garbled prediction: corners.tt.offset_sigma_mv missing" in run.stderr
+    assert not (project / "build/runs").exists()
+
+
+def test_a_failed_run_exits_1_and_writes_no_table(tmp_path):
+    project = _project(tmp_path)
+    _decks(project / "build/wrist/benches")
+    netlist.write(project / "build/wrist/ota/ota.spice",
+                  ".subckt ota vdd vss inp inn out ibias\nR1 out vss not_a_value\n.ends\n")
+    netlist.write(project / "build/wrist/ota/prediction.json",
+                  json.dumps({"corners": {"tt": {name: 1.0 for name in bench.AC_FIGURES}}}))
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "0"], project)
+    assert run.returncode == 1
+    assert "2 of 2 runs failed" in run.stderr and "ac_tt" in run.stderr
+    assert not (project / "build/wrist/ota/bench.md").exists()
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    """A copy of the project with wrist's OTA sized, run from the copy."""
+    project = _project(tmp_path_factory.mktemp("sized"))
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project)
+    assert run.returncode == 0, run.stderr
+    return project
+
+
+def _csv(path: Path) -> list[dict[str, str]]:
+    with open(path) as f:
+        return list(csv.DictReader(f))
+
+
+def test_bench_with_samples_writes_its_tables_csv_and_plots(sized):
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "2"], sized)
+    assert run.returncode == 0, run.stderr
+    out = sized / "build/wrist/ota"
+    text = (out / "bench.md").read_text()
+    assert text.startswith("<!-- generated by `dunrake bench ota --cfg cfg/wrist.toml --corners tt --mc 2")
+    assert "Not a sign-off" in text and "## offset_mv (mV)" in text and "| offset | tt, 2 samples" in text
+    rows = _csv(out / "bench.csv")
+    assert len(rows) == 7 + 2 * 5       # ac and op at tt, then ac and offset of two samples
+    assert {(r["corner"], r["sample"]) for r in rows} == {("tt", ""), ("tt", "1"), ("tt", "2")}
+    offsets = [float(r["value"]) for r in rows if r["figure"] == "offset_mv"]
+    assert len(offsets) == 2 and offsets[0] != offsets[1]      # mismatch acts, and each seed differs
+    for name in ("bode.png", "offset_hist.png"):
+        data = (out / name).read_bytes()
+        assert data.startswith(b"\x89PNG") and len(data) < 100_000
+    deck = next((sized / "build/runs/wrist/bench_ota/ac_tt_sample_2").glob("*.sp")).read_text()
+    assert ".option seed = 2" in deck and "section tt_mm" in deck
+
+
+def test_extracted_without_a_layout_and_with_a_broken_one_exits_1(sized):
+    args = ["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "0", "--netlist", "extracted"]
+    run = _dunrake(args, sized)
+    assert run.returncode == 1 and "build/wrist/ota/ota.gds: no layout to extract" in run.stderr
+    layout = sized / "build/wrist/ota/ota.gds"
+    layout.write_text("not a GDS file\n")
+    try:
+        run = _dunrake(args, sized)
+    finally:
+        layout.unlink()
+    assert run.returncode == 1 and "`signoff extract signoff/ota.toml -D cfg=wrist" in run.stderr
+    assert not (sized / "build/wrist/extracted/ota.spice").exists()
+
+
+def test_ugb_at_the_slow_corner_equals_signoff_sim(sized):
+    """The same schematic and deck through dunrake's runs and through `signoff sim`: the UGB at
+    ss_1v62_85 within 0.1 %."""
+    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "ss_1v62_85", "--mc", "0"], sized)
+    assert run.returncode == 0, run.stderr
+    ours = [float(r["value"]) for r in _csv(sized / "build/wrist/ota/bench.csv")
+            if (r["corner"], r["sample"], r["figure"]) == ("ss_1v62_85", "", "ugb_mhz")]
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    sim = subprocess.run(["signoff", "sim", "signoff/ota.toml", "ac", "--corner", "ss_1v62_85", "--schematic",
+                          "--samples", "0", "-D", "cfg=wrist", "--out", "build/signoff_sim"],
+                         cwd=sized, capture_output=True, text=True)
+    # exit 1 would be a row missed, which this comparison does not judge; the figure must be there
+    assert sim.returncode in (0, 1), sim.stdout + sim.stderr
+    theirs = [float(r["value"]) for r in _csv(sized / "build/signoff_sim/spec/values.csv")
+              if (r["row"], r["where"]) == ("ugb", "ss_1v62_85")]
+    assert len(ours) == 1 and len(theirs) == 1, (ours, theirs, sim.stdout)
+    assert ours[0] == pytest.approx(theirs[0], rel=1e-3)

@@ -10,10 +10,11 @@ its limits are the locked specification in `signoff/ota.limits.toml` and `signof
 What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`);
 the OTA of each chip, sized from those tables for the least supply current that meets every AC row
 at every corner with a stated margin (`dunrake size ota`, which also derives beta and the A0 the
-DCV needs from the transfer functions of the paper's Table I), simulated on its schematic against
-the prediction (`dunrake bench ota`), drawn from Magic's device generators through laygo2
-(`dunrake layout ota`) and judged by `signoff` (`dunrake signoff ota`). Everything not built yet is
-listed, a row each, in `signoff/pending`.
+DCV needs from the transfer functions of the paper's Table I), simulated on its schematic or its
+extracted netlist at the corners and over mismatch samples, against the specification's rows and
+the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`; not a sign-off), drawn
+from Magic's device generators through laygo2 (`dunrake layout ota`) and judged by `signoff`
+(`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
 
 ## The two commands
 
@@ -55,7 +56,7 @@ Used where they lie on the machine, none copied into the repository:
     cfg/                  chip configurations (locked copies)
     dunrake/              the package: blocks (the table of blocks every command goes through),
                           config, spec, size/, netlist, templates/, layout/, study/, cli
-    designs/NAME/         generated and committed small views: netlist, AC bench, prediction table, LEF
+    designs/NAME/         generated and committed small views: netlist, AC and offset benches, prediction, LEF
     signoff/              ota.toml (what signoff judges), *.limits.toml (locked), pending (open items)
     tests/                pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
     doc/design_review.rst the design review's findings: failing case, severity, fix, and what covers each
