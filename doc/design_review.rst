@@ -154,40 +154,43 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        0.30 uA sample reads 18.55 MHz and 53.0 deg at tt. signoff judged AC at nominal only.
      - blocking
      - The rows ``*_mismatch`` (every one of 30 samples at tt) are locked. ``dunrake/size/ota.py``
-       is to give each cascode branch a quarter or more of its folding current and draw each
-       reference from as many fingers as its mirrored devices allow.
-     - ``tests/test_spec.py::test_ota_rows`` reads the rows; the sign-off runs read ugb_mismatch
-       18.789 MHz and phase_margin_mismatch 44.38 deg (sample 15), both chips, listed in
-       ``signoff/pending``. The fix: not built yet, issue 10, part 1 (sizing over mismatch).
+       now predicts each mirrored current's spread (gm/ID times sigma(VT) of each device), gives
+       the cascode branches 2 to 3 uA (a fifth or more of the folding current) and requires the
+       UGB and phase margin rows with the cascode current 3 sigma low.
+     - ``tests/test_size_ota.py::test_mismatch_figures_against_hand_calculations``; on the working
+       tree that became the issue 10 commit, ``signoff run signoff/ota.toml -D cfg=wrist`` read
+       ugb_mismatch 23.68 to 25.32 MHz and phase_margin_mismatch 67.91 to 73.57 deg, both met.
    * - R12
      - The 20 uA of folding current is mirrored 1:10 from one finger: supply current sigma 1.87 uA
        at tt, 7 of 30 samples over 25 uA (worst 28.19 uA), 4 of 30 at ss.
      - blocking
-     - As R11 and R21: ``dunrake/size/ota.py`` gives the references enough gate area that the
-       mirrored spread fits the budget; the row supply_current_mismatch judges it.
-     - The sign-off runs read supply_current_mismatch 28.458 uA (sample 6, 8 of 30 over 25 uA),
-       both chips, listed in ``signoff/pending``. The fix: not built yet, issue 10, part 1
-       (sizing over mismatch).
+     - As R11 and R21: the references are 4 fingers of 2 x 4 um (nfet) and a 2 x 4 um pfet, and
+       the sizing requires the supply current 3 sigma high within 25 uA.
+     - The same run read supply_current_mismatch 22.30 to 24.26 uA (sample 5), met; the
+       prediction puts the 3-sigma high at 24.81 uA (``designs/wrist/prediction.md``).
    * - R13
      - The kit scales mismatch by 1/sqrt(W L mult), and ngspice's ``m`` leaves it at one finger's:
        offset sigma 10.6 mV without ``mult`` (mean + 3 sigma 34 mV), 2.8 mV with ``mult = m``
        (8.8 mV), against 2.43 mV predicted.
      - blocking
-     - ``dunrake/templates/ota.spice.j2`` is to write ``mult`` equal to ``m`` on every multi-finger
-       line; today it writes ``m`` alone. The predicted offset sigma is compared with the
-       30-sample offset bench.
-     - Not built yet: issue 10, part 1 (``mult`` and a test that it moves no nominal figure) and
-       issue 10 (the offset bench). The stretch row offset is listed in ``signoff/pending``.
+     - ``dunrake/templates/ota.spice.j2`` writes ``mult`` equal to ``m`` on every line. The
+       extracted netlist carries one kit device a finger, each with its own draw, so the two
+       agree. ``dunrake bench ota --netlist extracted --mc 30`` holds the 30-sample offset
+       sigma within 30 % of the prediction.
+     - ``tests/test_size_ota.py::test_mult_moves_no_nominal_figure``; ``tests/test_bench.py``
+       for the comparison; ``dunrake bench ota --cfg cfg/wrist.toml --mc 30`` read 3.48 mV on the
+       schematic and 3.03 mV extracted against 2.85 mV predicted.
    * - R14
      - The tail sits at VDS 0.16 to 0.27 V against about 0.6 V on its reference: 16.3 to 16.8 uA
        instead of 18, the cascodes at 1.4 to 1.5 uA instead of 1. At ss the tail margin is 66 mV,
        and an input common mode 90 mV low puts it at the triode edge.
      - major
-     - ``dunrake/size/ota.py`` is to draw the tail's reference matched or cascoded to the tail's
-       VDS and predict the tail current at its actual VDS.
-     - Not built yet: issue 10, part 1 (sizing over mismatch). Today the sizing holds the tail
-       50 mV over Vdsat at every corner
-       (``tests/test_size_ota.py::test_every_target_met_with_margin_at_every_corner``).
+     - The reference MB1 is cascoded by MB1C (gate vbnc), which holds its drain at 0.13 to 0.18 V
+       against the tail's 0.19 to 0.30 V; both are 2 x 4 um fingers, and the sizing predicts the
+       tail current at the tail's own VDS from the tables.
+     - ``tests/test_size_ota.py::test_every_target_met_with_margin_at_every_corner`` holds every
+       device, the reference included, 50 mV over Vdsat; the schematic's tail current at tt is
+       14.77 uA against 14.77 uA predicted (``dunrake bench ota`` on the issue 10 tree).
    * - R15
      - The OTA's estimate reaches 1.266 V at ss against the 1.335 V that k = +4 needs. The level
        shift of phase 3 corrects it (under 0.001 % gain error at all corners with ideal switches),
@@ -253,11 +256,11 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        2.5 uA of bias totals 23.6 / 22.4 / 21.4 uA at input gm/ID 18 / 19 / 20, leaving 1.4 to
        3.6 uA. One-finger references spread the worst of 30 samples 4.1 to 4.6 uA above nominal.
      - blocking
-     - ``dunrake/size/ota.py`` is to draw each reference device with a large gate area (long L,
-       several fingers) so that its mismatch times its mirror ratio fits that room; the rule of
-       equal fingers is dropped.
-     - Not built yet: issue 10, part 1 (sizing over mismatch). The row supply_current_mismatch is
-       listed in ``signoff/pending`` (R12).
+     - Each reference device has a large gate area (L = 4 um, several fingers), and the search
+       keeps the least folding current whose supply current, 3 sigma high, stays within 25 uA.
+     - ``tests/test_size_ota.py::test_power_optimal_the_level_below_misses``; supply 23.11 uA
+       nominal at tt, 24.81 uA predicted 3 sigma high, 24.26 uA the worst of the 30 extracted
+       samples.
    * - R22
      - The plan's self-timed 8 um bulk switches hold 0.40 V (tt), 0.43 V (ss) and 0.53 V at ratio 5
        in steady state, and 0.71 to 0.87 V at start-up at every corner; 32 um gets 0.27 V but eq. 8

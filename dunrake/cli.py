@@ -63,7 +63,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("block", choices=(*BLOCK_NAMES, "dcv"))
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
     p.add_argument("--corners", default=Request.corners)
-    p.add_argument("--mc", type=int, default=0, help="mismatch samples (only 0 is built yet)")
+    p.add_argument("--mc", type=int, default=0, help="mismatch samples at the typical corner, seeds 1 to N")
     p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
     p.set_defaults(func=cmd_step)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")

@@ -70,13 +70,38 @@ def test_sizes_are_whole_fingers_of_tabulated_widths(sized):
         assert isinstance(d.m, int) and d.m >= 1
 
 
-def test_power_optimal_one_unit_less_misses(sized, corners):
-    """The chosen folding-source count is the least that works: one unit less misses a target."""
+def test_power_optimal_the_level_below_misses(sized, corners):
+    """The chosen folding current is the least that works: at the level of folding current just
+    below it, the same input pair and cascodes miss a target with every cascode current."""
     _, pred = sized
     c = pred.choice
-    fewer = replace(c, m_fold=c.m_fold - 1, m_tail=c.m_tail - 2)
-    _, misses = sizing.evaluate(fewer, corners, wrist_targets(), sizing.WIRE_ESTIMATE)
-    assert misses
+    unit = sizing.I_REF / sizing.M_REF_N
+    levels = sorted((m_sink * unit / sizing.M_REF_P * m_fold, m_sink, m_fold)
+                    for m_sink in sizing.M_SINK_P_CHOICES for m_fold in sizing.M_FOLD_CHOICES)
+    chosen = levels.index((c.m_sink_p * unit / sizing.M_REF_P * c.m_fold, c.m_sink_p, c.m_fold))
+    i_fold, m_sink, m_fold = levels[chosen - 1]
+    for i_cascode in sizing.CASCODE_CURRENTS:
+        m_tail = 2 * round((i_fold - i_cascode) / unit)
+        fewer = replace(c, m_fold=m_fold, m_sink_p=m_sink, m_tail=m_tail)
+        _, misses = sizing.evaluate(fewer, corners, wrist_targets(), sizing.WIRE_ESTIMATE)
+        assert misses, fewer
+
+
+def test_mismatch_figures_against_hand_calculations(sized, corners):
+    """sigma(VT) of one nfet finger of the tail's unit from the kit's formula, and the tail current's
+    spread at tt from it: gm/ID x sigma(VT), reference and tail summed as squares."""
+    w, l = sizing.UNIT_N
+    hand = 3.356e-3 / (w * l) ** 0.5 * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    assert sizing.vt_sigma(sizing.NFET, w, l, 1) == pytest.approx(hand, rel=1e-12)
+    assert sizing.vt_sigma(sizing.PFET, 2.0, 4.0, 4) == pytest.approx(5.856e-3 / 32 ** 0.5, rel=1e-12)
+    op = sizing.Op(i=1e-6, vgs=0.6, vds=0.3, vsb=0, vdsat=0.1, gm=15e-6, gds=0, gmb=0, cgg=0, cgs=0, cgd=0, cdb=0)
+    assert sizing.current_sigma(op, sizing.NFET, w, l, 4) == pytest.approx(15 * hand / 2, rel=1e-12)
+    # the prediction's 3-sigma figures are written beside the nominal ones
+    _, pred = sized
+    tt = next(p for p in pred.corners if p.corner == "tt")
+    assert tt.starved is not None and tt.starved[0] >= 20 and tt.starved[1] >= 60
+    assert tt.supply_current_ua + 3 * tt.supply_sigma_ua <= 25
+    assert tt.cascode_ua - 3 * tt.cascode_sigma_ua > 0.25 * tt.cascode_ua
 
 
 def test_quarter_width_pair_is_predicted_below_the_ugb_row(sized):
@@ -201,14 +226,14 @@ def test_the_search_ends_on_the_row_every_candidate_misses_in_either_order(order
 
 
 def test_an_operating_point_off_the_tables_fails_with_their_error(corners):
-    """At a supply of 2.5 V the vbp bias sink would sit at 1.95 V, past the 1.8 V of the tables'
-    VDS axis: the lookup refuses it, and the search records the tables' own message; the point is
-    never read at the edge of the grid."""
+    """At a supply of 2.5 V a bias sink's drain sits past the 1.8 V of the tables' VDS axis: the
+    lookup refuses it, and the search records the tables' own message; the point is never read at
+    the edge of the grid."""
     from dunrake.lut.table import OffGrid
     tt = next(ct for ct in corners if ct.name == "tt")
     high = replace(tt, name="tt_2v5", vdd=2.5)
     choice = sizing.Choice(2.0, 0.5, 6, 18, 10, (5.0, 0.5, 2))
-    with pytest.raises(OffGrid, match=r"vds = 1\.95\d* V is off the grid \(0 to 1\.8 V\); not extrapolated"):
+    with pytest.raises(OffGrid, match=r"vds = (1\.(8\d*[1-9]\d*|9\d*)|2\.\d*) V is off the grid \(0 to 1\.8 V\); not extrapolated"):
         sizing.solve(choice, high, sizing.WIRE_ESTIMATE, 1e-12)
     _, misses = sizing.evaluate(choice, (high,), wrist_targets(), sizing.WIRE_ESTIMATE)
     assert [m.row for m in misses] == ["operating point"] and "off the grid" in misses[0].why
@@ -266,3 +291,30 @@ def test_size_extracted_takes_the_wiring_of_the_extracted_netlist(project_copy):
     assert "extracted netlist build/wrist/extracted/ota.spice" in table
     assert "casc_l 10.5 fF, fold 12.0 fF, out 5.0 fF" in table
     assert "--extracted" in (project_copy / "build/wrist/ota/ota.spice").read_text().splitlines()[0]
+
+
+def test_mult_moves_no_nominal_figure(project_copy):
+    """Every multi-finger line carries mult = m, which scales the kit's mismatch to all the fingers;
+    at nominal models (no mismatch) the AC figures with and without mult are the same."""
+    import re
+
+    from dunrake import spice
+    from dunrake.spec import load_spec
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
+    assert run.returncode == 0, run.stderr
+    netlist = (project_copy / "build/wrist/ota/ota.spice").read_text()
+    devices = [line for line in netlist.splitlines() if line.startswith("X")]
+    assert devices and all(re.search(r" m=(\d+) mult=\1$", line) for line in devices)
+    plain = re.sub(r" mult=\d+$", "", netlist, flags=re.M)
+    assert "mult=" not in plain
+    tt = load_spec(ROOT / "signoff" / "ota.limits.toml").corner("tt")
+    bench = (project_copy / "build/wrist/benches/ota_ac.sp").read_text().splitlines()
+    figures = {}
+    for name, text in (("with", netlist), ("without", plain)):
+        path = project_copy / f"ota_{name}.spice"
+        path.write_text(text)
+        deck = (spice.header(f"* mult {name}", tt, {"vdd": tt.vdd}) + f".include {path}\n" + "\n".join(bench[1:]) + "\n")
+        figures[name] = spice.run(spice.Job(f"ac_{name}", deck, project_copy / "runs" / name, 20.0,
+                                            ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua"))).values
+    for figure, value in figures["with"].items():
+        assert figures["without"][figure] == pytest.approx(value, rel=1e-9, abs=1e-9), figure

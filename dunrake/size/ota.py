@@ -24,25 +24,39 @@ SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
 # WIRING before extraction (F), from the first layout's extraction
 WIRE_ESTIMATE = {"out": 10e-15, "fold": 15e-15, "casc_l": 12e-15}
 
-# REFERENCE and the unit devices of the mirrors: (finger width um, length um)
-I_REF = 1.0e-6                  # A into the ibias pin; one unit of every mirror
-UNIT_N = (2.0, 1.0)             # reference diode, tail, bias sinks
-UNIT_P = (2.0, 1.0)             # vbp diode, folding sources, vbnc source
-CASCODE_P = (2.0, 0.5, 2)       # with its finger count
+# REFERENCE AND UNITS: (finger width um, length um). Every mirror copies the reference current
+# through long fingers: long L keeps both a finger's VT spread and its gm/ID small, and the mirrored
+# currents' spread is what the *_mismatch rows judge (supply current, a starved cascode branch).
+I_REF = 1.0e-6                  # A into the ibias pin
+UNIT_N = (2.0, 4.0)             # reference MB1, tail source, sinks MB2 and MB4: 0.25 uA a finger
+UNIT_P = (2.0, 4.0)             # folding sources and their reference MB3: 0.75 or 1 uA a finger
+M_REF_N = 4                     # MB1's fingers: the reference current's own spread, before any ratio
+M_REF_P = 1                     # MB3's fingers
+M_SINK_PC = 2                   # MB4 into the vbpc diode, 0.5 uA
+SOURCE_NC = (1.0, 4.0, 1)       # MB6 into the vbnc diode: narrower than the folding sources' unit
+REF_CASCODE = (5.0, 0.5, 1)     # MB1C: holds MB1's drain near the tail's VDS, so the two match
+BIAS_PC_DIODE = (1.0, 4.0)      # MB5 over MB5B, in series: vbpc low enough that the folding sources
+                                # keep their VDS over Vdsat
+BIAS_NC_DIODE = (1.0, 4.0)      # MB7 over MB7B, in series: vbnc high enough that the mirror and the
+                                # reference keep their VDS
+CASCODE_P = (2.0, 0.25, 4)      # with its finger count: short, so the folding pole sits far out
 MIRROR = (2.0, 1.0, 2)
-BIAS_PC_DIODE = (1.0, 4.0)      # long: vbpc a saturation voltage below the cascode's need
-BIAS_NC_DIODE = (1.0, 4.0)      # long: lifts vbnc so the mirror keeps its VDS
 
 # SEARCH SPACE
-INPUT_L = (0.5,)
+INPUT_L = (0.25, 0.5)
 INPUT_WIDTHS = (1.0, 2.0, 5.0)
-INPUT_NF = tuple(range(2, 25, 2))           # even, for a common-centroid pair later
+INPUT_NF = tuple(range(2, 25, 2))           # even, for a common-centroid pair
 CASCODE_N_CHOICES = ((2.0, 0.5, 2), (5.0, 0.5, 2), (5.0, 0.35, 2), (5.0, 0.35, 4))
-CASC_UNITS = (1, 2, 3, 4)                   # fold-source fingers above the input's half tail
-M_FOLD_MAX = 14
+M_SINK_P_CHOICES = (3, 4)                   # MB2's fingers: the folding sources' reference current in
+                                            # steps of a quarter, so the folding current steps by 0.75 uA
+M_FOLD_CHOICES = tuple(range(6, 17))        # folding-source fingers
+CASCODE_CURRENTS = (2.0e-6, 2.5e-6, 3.0e-6) # A in each cascode branch: a fifth or more of the folding
+                                            # current, so that its 3-sigma spread cannot starve it
 
-# KIT MISMATCH (combined library, models_global.spice): sigma(VT) = A / sqrt(W L m), um
+# KIT MISMATCH (combined library, models_global.spice and models_fet.spice): sigma(VT) =
+# A / sqrt(W L mult), um, times the nfet's geometry factor; VT is the only parameter that varies.
 A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
+SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples: judged at 3 sigma
 
 PASSES = 12                     # fixed-point passes of the operating point (a count)
 
@@ -70,6 +84,7 @@ class CornerTables:
     temp: float
     nfet: object                # dunrake.lut.table.Table
     pfet: object
+    typical: bool = False       # the corner of the mismatch samples
 
 
 @dataclass(frozen=True)
@@ -81,6 +96,7 @@ class Choice:
     m_tail: int
     m_fold: int
     cascode_n: tuple[float, float, int]
+    m_sink_p: int = 4           # MB2's fingers, the folding sources' reference current
 
 
 @dataclass(frozen=True)
@@ -118,6 +134,11 @@ class CornerPrediction:
     offset_sigma_mv: float
     sat_margin: tuple[tuple[str, float], ...]   # role -> VDS - Vdsat, V
     nodes: tuple[tuple[str, float], ...]        # node voltages, V
+    tail_ua: float = 0.0
+    cascode_ua: float = 0.0                     # each cascode branch at rest
+    cascode_sigma_ua: float = 0.0               # its spread over mismatch
+    supply_sigma_ua: float = 0.0
+    starved: tuple[float, float] | None = None  # UGB MHz and PM deg with the cascodes 3 sigma low
 
 
 @dataclass(frozen=True)
@@ -172,7 +193,7 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
     The current rises with VGS, so this interpolates the tabulated curve; off the table: SizingError."""
     vgs_axis = table.axes["vgs"]
     if vds is None:
-        ids = np.array([table.value("id", w=w, l=l, vgs=v, vds=v, vsb=vsb) for v in vgs_axis])
+        ids = _diode_curve(table, w, l, vsb)
     else:
         ids = np.asarray(table._interpolate(table.data["id"], w, {"l": l, "vsb": vsb, "vds": vds}), float)
     if not ids[0] < i_finger < ids[-1]:
@@ -183,90 +204,145 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
     return float(vgs_axis[k - 1] + t * (vgs_axis[k] - vgs_axis[k - 1]))
 
 
+def _diode_curve(table, w: float, l: float, vsb: float) -> np.ndarray:
+    """The drain current along the VGS axis with VDS = VGS, interpolated in VDS as table.value does."""
+    plane = np.asarray(table._interpolate(table.data["id"], w, {"l": l, "vsb": vsb}), float)  # (VDS, VGS)
+    vds_axis, vgs_axis = table.axes["vds"], table.axes["vgs"]
+    return np.array([np.interp(v, vds_axis, plane[:, k]) for k, v in enumerate(vgs_axis)])
+
+
+def stack_vgs(table, i: float, w: float, l: float) -> tuple[float, float]:
+    """Two equal fingers in series with their gates tied to the top drain (a diode of twice the
+    length): the gate voltage over the bottom source and the middle node's voltage, both magnitudes.
+    The bottom finger's need, vgs_bottom(mid), falls as its VDS (mid) rises while the top finger's
+    mid + vgs_top(mid) rises: one crossing, found by bisection (a count)."""
+    def gap(mid: float) -> float:
+        try:
+            bottom = vgs_for_current(table, i, w, l, mid, 0.0)
+        except SizingError:         # so little VDS that no VGS of the table carries i
+            return 1.0
+        return bottom - (mid + vgs_for_current(table, i, w, l, None, mid))
+    low, high = 0.02, 0.6
+    if gap(low) < 0 or gap(high) > 0:
+        raise SizingError(f"{table.device}: no operating point of a stacked diode at {i:.3g} A, w {w} l {l}")
+    for _ in range(40):
+        mid = 0.5 * (low + high)
+        low, high = (mid, high) if gap(mid) > 0 else (low, mid)
+    mid = 0.5 * (low + high)
+    return vgs_for_current(table, i, w, l, mid, 0.0), mid
+
+
+def vt_sigma(model: str, w: float, l: float, m: float) -> float:
+    """sigma of a device's VT in V over mismatch, as the kit draws it."""
+    sigma = A_VT[model] / math.sqrt(w * l * m)
+    if model == NFET:
+        sigma *= (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return sigma
+
+
+def current_sigma(op: "Op", model: str, w: float, l: float, m: float) -> float:
+    """The relative spread of a device's current from its VT spread: gm/ID x sigma(VT)."""
+    return op.gm / op.i * vt_sigma(model, w, l, m)
+
+
 # OPERATING POINT AND FIGURES of one candidate at one corner
 
 @dataclass(frozen=True)
 class Bias:
-    """The bias branches at one corner: they depend on the corner alone, not on the choice."""
-    vgs_reference: float        # reference diode MB1, the gate of the tail and the sinks
-    vsg_bias_p: float       # PMOS diode MB3, the gate of the folding sources
+    """The bias network at one corner: it depends on the corner alone, not on the choice.
+    Voltages are magnitudes from the device's own supply rail (vsg for the pfets)."""
+    vgs_reference: float    # MB1, the gate of the tail and the sinks (node ibias)
+    ref_x: float            # MB1's drain, held by MB1C
+    vsg_bias_p: float       # MB3, the gate of the folding sources (node vbp)
     vbpc: float
     vbnc: float
-    i_bias_p: float
-    i_bias_pc: float
-    i_bias_nc: float
+    i_bias_p: float         # MB2 into MB3
+    i_bias_pc: float        # MB4 into MB5
+    i_bias_nc: float        # MB6 into MB7
+    reference: Op           # MB1
+    sink_p: Op              # MB2
+    diode_p: Op             # MB3
 
 
 _BIAS: dict[tuple, Bias] = {}
 
 
-def bias_point(ct: CornerTables) -> Bias:
-    """Solved once a corner (kept by the identity of its tables)."""
-    key = (id(ct.nfet), id(ct.pfet), ct.name, ct.vdd)
+def bias_point(ct: CornerTables, m_sink_p: int) -> Bias:
+    """Solved once a corner and reference current (kept by the identity of its tables)."""
+    key = (id(ct.nfet), id(ct.pfet), ct.name, ct.vdd, m_sink_p)
     if key not in _BIAS:
-        _BIAS[key] = _solve_bias(ct)
+        _BIAS[key] = _solve_bias(ct, m_sink_p)
     return _BIAS[key]
 
 
-def _solve_bias(ct: CornerTables) -> Bias:
+def _solve_bias(ct: CornerTables, m_sink_p: int) -> Bias:
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
-    vgs_reference = vgs_for_current(n, I_REF / 1, *UNIT_N, None, 0.0)
-    # vbp: MB2 sinks from the PMOS diode MB3
-    vsg_bias_p = vgs_for_current(p, I_REF, *UNIT_P, None, 0.0)
+    i_unit = I_REF / M_REF_N
+    # vbnc and the reference hold each other: MB6 takes its gate from vbp, which MB2 sets from
+    # ibias, which MB1 sets at the drain MB1C leaves it; fixed-point passes, a count
+    vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, None, 0.0)
+    vsg_p = vgs_for_current(p, m_sink_p * i_unit / M_REF_P, *UNIT_P, None, 0.0)
+    vbnc = 0.8
     for _ in range(PASSES):
-        i_bias_p = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_reference, vds=vdd - vsg_bias_p, vsb=0)
-        vsg_bias_p = vgs_for_current(p, i_bias_p, *UNIT_P, None, 0.0)
-    # vbpc: MB4 sinks from the long PMOS diode MB5
-    vsg_bias_pc = vgs_for_current(p, I_REF, *BIAS_PC_DIODE, None, 0.0)
+        i_bias_p = m_sink_p * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd - vsg_p, vsb=0)
+        vsg_p = vgs_for_current(p, i_bias_p / M_REF_P, *UNIT_P, None, 0.0)
+        i_bias_nc = SOURCE_NC[2] * p.value("id", w=SOURCE_NC[0], l=SOURCE_NC[1], vgs=vsg_p, vds=vdd - vbnc, vsb=0)
+        vbnc, _ = stack_vgs(n, i_bias_nc, *BIAS_NC_DIODE)
+        # MB1C carries I_REF with its source at ref_x (VSB = ref_x) and its drain at ibias
+        w_c, l_c, m_c = REF_CASCODE
+        ref_x = 0.15
+        for _ in range(PASSES):
+            vgs_c = vgs_for_current(n, I_REF / m_c, w_c, l_c, max(vgs_ref - ref_x, 0.0), ref_x)
+            ref_x = vbnc - vgs_c
+            if ref_x <= 0:
+                raise SizingError(f"no operating point at {ct.name}: the reference's cascode leaves its drain "
+                                  f"at {ref_x:.3f} V (vbnc {vbnc:.3f} V)")
+            vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, ref_x, 0.0)
+    i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd / 2, vsb=0)
     for _ in range(PASSES):
-        i_bias_pc = n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_reference, vds=vdd - vsg_bias_pc, vsb=0)
-        vsg_bias_pc = vgs_for_current(p, i_bias_pc, *BIAS_PC_DIODE, None, 0.0)
-    vbpc = vdd - vsg_bias_pc
-    # vbnc: MB6 sources into the long NMOS diode MB7
-    vgs_bias_nc = vgs_for_current(n, I_REF, *BIAS_NC_DIODE, None, 0.0)
-    for _ in range(PASSES):
-        i_bias_nc = p.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=vsg_bias_p, vds=vdd - vgs_bias_nc, vsb=0)
-        vgs_bias_nc = vgs_for_current(n, i_bias_nc, *BIAS_NC_DIODE, None, 0.0)
-    vbnc = vgs_bias_nc
-
-    return Bias(vgs_reference, vsg_bias_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc)
+        vsg_pc, _ = stack_vgs(p, i_bias_pc, *BIAS_PC_DIODE)
+        i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd - vsg_pc, vsb=0)
+    vbpc = vdd - vsg_pc
+    reference = _op(n, *UNIT_N, vgs_ref, ref_x, 0.0, M_REF_N)
+    sink_p = _op(n, *UNIT_N, vgs_ref, vdd - vsg_p, 0.0, m_sink_p)
+    diode_p = _op(p, *UNIT_P, vsg_p, vsg_p, 0.0, M_REF_P)
+    return Bias(vgs_ref, ref_x, vsg_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc, reference, sink_p, diode_p)
 
 
 def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
-          input_scale: float = 1.0) -> CornerPrediction:
+          input_scale: float = 1.0, fold_shift: float = 0.0) -> CornerPrediction:
     """Operating point and figures at one corner. input_scale shrinks the input pair's width (the
-    planted fault's reach: 0.25)."""
+    planted fault's reach: 0.25); fold_shift takes that current (A) off each folding source, so the
+    cascode branches carry that much less (the mismatch samples' low tail)."""
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
     vcm = vdd / 2.0
     input_w, input_l, input_nf = choice.input_w, choice.input_l, choice.input_nf
     cascode_n_w, cascode_n_l, cascode_n_nf = choice.cascode_n
-
-    bias = bias_point(ct)
+    bias = bias_point(ct, choice.m_sink_p)
     vgs_reference, vsg_bias_p, vbpc, vbnc = bias.vgs_reference, bias.vsg_bias_p, bias.vbpc, bias.vbnc
-    i_bias_p, i_bias_pc, i_bias_nc = bias.i_bias_p, bias.i_bias_pc, bias.i_bias_nc
 
     # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo)
-    v_tail, v_fold, v_mirror, v_casc_l = 0.25, vdd - 0.3, 0.15, 0.6
+    v_tail, v_fold, v_mirror, v_casc_l = 0.25, vdd - 0.35, 0.15, 0.6
     input_fingers = input_nf * input_scale
     for _ in range(PASSES):
         i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_reference, v_tail, 0.0)["id"]
         i_input = i_tail / 2.0
-        vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail,
-                                 v_tail)
+        vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail, v_tail)
         v_tail = vcm - vgs_input
-        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0)["id"]
+        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0)["id"] - fold_shift
         i_cascode = i_fold - i_input
-        if i_cascode <= 0:
-            raise SizingError(f"cascode branch: no current left ({i_cascode * 1e6:.2f} uA) at {ct.name}")
+        if i_cascode <= 0 or v_tail <= 0:
+            raise SizingError(f"cascode branch: no current left ({i_cascode * 1e6:.2f} uA) or no tail "
+                              f"voltage ({v_tail:.3f} V) at {ct.name}")
         vsg_cascode_p = vgs_for_current(p, i_cascode / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
-                                v_fold - vcm, vdd - v_fold)
+                                        v_fold - vcm, vdd - v_fold)
         v_fold = vbpc + vsg_cascode_p
         vgs_mirror = vgs_for_current(n, i_cascode / MIRROR[2], MIRROR[0], MIRROR[1], v_mirror, 0.0)
         v_casc_l = vgs_mirror
         vgs_cascode_n = vgs_for_current(n, i_cascode / cascode_n_nf, cascode_n_w, cascode_n_l, vcm - v_mirror,
                                         v_mirror)
         v_mirror = vbnc - vgs_cascode_n
-        if v_mirror <= 0 or v_tail <= 0 or v_fold >= vdd:
+        if v_mirror <= 0 or v_fold >= vdd:
             raise SizingError(f"no operating point at {ct.name}: tail {v_tail:.3f} V, fold {v_fold:.3f} V, "
                               f"mirror {v_mirror:.3f} V")
 
@@ -297,31 +373,12 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
                 + cascode_p_left.cgd + wiring["casc_l"])
     w_fold = (cascode_p_out.gm + cascode_p_out.gmb + cascode_p_out.gds) / c_fold
     w_mirror = mirror.gm / c_mirror
-
-    def response(f: float) -> complex:
-        s = 2j * math.pi * f
-        z_out = r_out / (1 + s * r_out * c_out)
-        fold = 1.0 / (1 + s / w_fold)
-        return input_pair.gm * z_out * fold * 0.5 * (1.0 + 1.0 / (1 + s / w_mirror))
-
-    lo, hi = 1e3, 1e10
-    if abs(response(lo)) < 1.0:
-        ugb, pm = 0.0, 0.0
-    else:
-        for _ in range(80):         # bisection on log f, a count
-            mid = math.sqrt(lo * hi)
-            lo, hi = (mid, hi) if abs(response(mid)) > 1.0 else (lo, mid)
-        ugb = math.sqrt(lo * hi)
-        # phase unwrapped from the output pole plus the non-dominant terms
-        s = 2j * math.pi * ugb
-        phase = (-math.degrees(math.atan(2 * math.pi * ugb * r_out * c_out))
-                 - math.degrees(math.atan(2 * math.pi * ugb / w_fold))
-                 + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mirror)))))
-        pm = 180.0 + phase
+    ugb, pm = _crossing(input_pair.gm, r_out, c_out, w_fold, w_mirror)
 
     # supply: the reference, the three bias branches, the two folding sources
-    split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", i_bias_p * 1e6),
-             ("bias branch vbpc (MB4, MB5)", i_bias_pc * 1e6), ("bias branch vbnc (MB6, MB7)", i_bias_nc * 1e6),
+    split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", bias.i_bias_p * 1e6),
+             ("bias branch vbpc (MB4, MB5)", bias.i_bias_pc * 1e6),
+             ("bias branch vbnc (MB6, MB7)", bias.i_bias_nc * 1e6),
              ("folding sources (tail and cascode branches)", 2 * i_fold * 1e6))
     supply = sum(i for _, i in split)
 
@@ -329,28 +386,75 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
            ("fold_source", fold_source.vds - fold_source.vdsat),
            ("cascode_p", min(cascode_p_out.vds - cascode_p_out.vdsat, cascode_p_left.vds - cascode_p_left.vdsat)),
            ("cascode_n", min(cascode_n_out.vds - cascode_n_out.vdsat, cascode_n_left.vds - cascode_n_left.vdsat)),
-           ("mirror", mirror.vds - mirror.vdsat))
+           ("mirror", mirror.vds - mirror.vdsat),
+           ("bias_n_ref", bias.reference.vds - bias.reference.vdsat))
     out_low = v_mirror + cascode_n_out.vdsat
     out_high = v_fold - cascode_p_out.vdsat
 
     # input-referred offset: pair, folding sources and mirror, each a pair of devices
-    sigma_input = A_VT[NFET] / math.sqrt(input_w * input_l * input_fingers)
-    sigma_fold = A_VT[PFET] / math.sqrt(UNIT_P[0] * UNIT_P[1] * choice.m_fold) * fold_source.gm / input_pair.gm
-    sigma_mirror = A_VT[NFET] / math.sqrt(MIRROR[0] * MIRROR[1] * MIRROR[2]) * mirror.gm / input_pair.gm
+    sigma_input = vt_sigma(NFET, input_w, input_l, input_fingers)
+    sigma_fold = vt_sigma(PFET, *UNIT_P, choice.m_fold) * fold_source.gm / input_pair.gm
+    sigma_mirror = vt_sigma(NFET, *MIRROR) * mirror.gm / input_pair.gm
     offset = math.sqrt(2.0) * math.sqrt(sigma_input ** 2 + sigma_fold ** 2 + sigma_mirror ** 2)
 
+    # spread of the mirrored currents: each device's gm/ID x sigma(VT), summed where it acts
+    s_ref = current_sigma(bias.reference, NFET, *UNIT_N, M_REF_N)
+    s_sink = current_sigma(bias.sink_p, NFET, *UNIT_N, choice.m_sink_p)
+    s_diode = current_sigma(bias.diode_p, PFET, *UNIT_P, M_REF_P)
+    s_fold = current_sigma(fold_source, PFET, *UNIT_P, choice.m_fold)
+    s_tail = current_sigma(tail_source, NFET, *UNIT_N, choice.m_tail)
+    fed_by_sink = 2 * i_fold + bias.i_bias_nc       # MB3's current, mirrored into both sides and MB6
+    supply_sigma = math.sqrt((s_ref * (bias.i_bias_p + bias.i_bias_pc + fed_by_sink)) ** 2
+                             + (s_sink * (bias.i_bias_p + fed_by_sink)) ** 2 + (s_diode * fed_by_sink) ** 2
+                             + 2 * (s_fold * i_fold) ** 2)
+    cascode_sigma = math.sqrt((s_ref * (i_fold - i_input)) ** 2 + ((s_sink ** 2 + s_diode ** 2 + s_fold ** 2)
+                              * i_fold ** 2) + (s_tail * i_input) ** 2)
+
     nodes = (("tail", v_tail), ("fold", v_fold), ("casc_l", v_casc_l), ("mir", v_mirror), ("vbpc", vbpc),
-             ("vbnc", vbnc), ("vbp", vdd - vsg_bias_p), ("ibias", vgs_reference))
+             ("vbnc", vbnc), ("vbp", vdd - vsg_bias_p), ("ibias", vgs_reference), ("ref_x", bias.ref_x))
     return CornerPrediction(
         corner=ct.name, dc_gain_db=20 * math.log10(gain), ugb_mhz=ugb / 1e6, phase_margin_deg=pm,
         supply_current_ua=supply, split_ua=split, gm_input_us=input_pair.gm * 1e6,
         gm_over_id_input=input_pair.gm / input_pair.i, vgs_input=vgs_input, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
         f_mirror_mhz=w_mirror / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
-        offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes)
+        offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes, tail_ua=i_tail * 1e6,
+        cascode_ua=i_cascode * 1e6, cascode_sigma_ua=cascode_sigma * 1e6, supply_sigma_ua=supply_sigma * 1e6)
+
+
+def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: float) -> tuple[float, float]:
+    """UGB (Hz) and phase margin (deg) of the output pole, the folding pole and the mirror's doublet."""
+    def response(f: float) -> complex:
+        s = 2j * math.pi * f
+        z_out = r_out / (1 + s * r_out * c_out)
+        return gm * z_out / (1 + s / w_fold) * 0.5 * (1.0 + 1.0 / (1 + s / w_mirror))
+
+    low, high = 1e3, 1e10
+    if abs(response(low)) < 1.0:
+        return 0.0, 0.0
+    for _ in range(80):         # bisection on log f, a count
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(response(middle)) > 1.0 else (low, middle)
+    ugb = math.sqrt(low * high)
+    s = 2j * math.pi * ugb
+    # phase unwrapped from the output pole plus the non-dominant terms
+    phase = (-math.degrees(math.atan(2 * math.pi * ugb * r_out * c_out))
+             - math.degrees(math.atan(2 * math.pi * ugb / w_fold))
+             + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mirror)))))
+    return ugb, 180.0 + phase
+
+
+def with_mismatch(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
+                  pred: CornerPrediction) -> CornerPrediction:
+    """The prediction with the UGB and phase margin of its cascode branches SIGMAS sigma low."""
+    from dataclasses import replace
+    shift = SIGMAS * pred.cascode_sigma_ua * 1e-6
+    starved = solve(choice, ct, wiring, c_load, fold_shift=shift)
+    return replace(pred, starved=(starved.ugb_mhz, starved.phase_margin_deg))
 
 
 def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, float, float]]:
-    """(row, figure, bound) of each target this corner misses, margins included."""
+    """(row, figure, bound) of each target this corner misses, margins included; over mismatch,
+    the supply current SIGMAS sigma high and the cascode branches SIGMAS sigma low."""
     gain_min = max(targets.dc_gain_min_db, 20 * math.log10(max(targets.a0_needed, 1.0))) + GAIN_MARGIN_DB
     misses = []
     if pred.ugb_mhz < targets.ugb_min * (1 + UGB_MARGIN) / 1e6:
@@ -364,6 +468,15 @@ def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, f
     for role, margin in pred.sat_margin:
         if margin < SAT_MARGIN:
             misses.append((f"saturation of {role}", margin, SAT_MARGIN))
+    if pred.starved is not None:
+        high = pred.supply_current_ua + SIGMAS * pred.supply_sigma_ua
+        if high > targets.supply_current_max * 1e6:
+            misses.append(("supply_current_ua over mismatch", high, targets.supply_current_max * 1e6))
+        ugb, pm = pred.starved
+        if ugb < targets.ugb_min / 1e6:
+            misses.append(("ugb_mhz over mismatch", ugb, targets.ugb_min / 1e6))
+        if pm < targets.phase_margin_min_deg:
+            misses.append(("phase_margin_deg over mismatch", pm, targets.phase_margin_min_deg))
     return misses
 
 
@@ -396,6 +509,8 @@ def evaluate(choice: Choice, corners: tuple[CornerTables, ...], targets: OtaTarg
     for ct in corners:
         try:
             pred = solve(choice, ct, wiring, targets.c_load)
+            if ct.typical:
+                pred = with_mismatch(choice, ct, wiring, targets.c_load, pred)
         except (SizingError, OffGrid) as exc:
             return tuple(preds), [Miss("operating point", ct.name, math.nan, math.nan, None, str(exc))]
         preds.append(pred)
@@ -451,16 +566,20 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
     order = tuple(sorted(corners, key=lambda ct: ct.vdd))      # slow corner first: it binds
     slow = order[0]
     ugb_need = targets.ugb_min * (1 + UGB_MARGIN)
+    i_unit = I_REF / M_REF_N
     record = MissRecord()
-    for m_fold in range(2, M_FOLD_MAX + 1):
+    # levels of nominal folding current, least first: the supply current is twice it plus the bias
+    levels = sorted((m_sink * i_unit / M_REF_P * m_fold, m_sink, m_fold)
+                    for m_sink in M_SINK_P_CHOICES for m_fold in M_FOLD_CHOICES)
+    for i_fold, m_sink, m_fold in levels:
         found = []
-        for casc in CASC_UNITS:
-            m_tail = 2 * (m_fold - casc)
+        for i_cascode in CASCODE_CURRENTS:
+            m_tail = 2 * round((i_fold - i_cascode) / i_unit)
             if m_tail < 2:
                 continue
             for l in INPUT_L:
                 for w in INPUT_WIDTHS:
-                    ceiling = gm_over_id_ceiling(slow, w, l) * m_tail * I_REF / 2
+                    ceiling = gm_over_id_ceiling(slow, w, l) * m_tail * i_unit / 2
                     if ceiling / (2 * math.pi * targets.c_load) < ugb_need:
                         # no solve: the UGB into the bare load at the pair's gm/ID ceiling
                         record.bounded(Miss("ugb_mhz", slow.name, ceiling / (2 * math.pi * targets.c_load) / 1e6,
@@ -468,7 +587,7 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                         continue
                     for nf in INPUT_NF:
                         for cascode_n in CASCODE_N_CHOICES:
-                            choice = Choice(w, l, nf, m_tail, m_fold, cascode_n)
+                            choice = Choice(w, l, nf, m_tail, m_fold, cascode_n, m_sink)
                             preds, misses = evaluate(choice, order, targets, wiring)
                             if not misses:
                                 found.append((w * l * nf, choice, preds))
@@ -482,8 +601,8 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
             return choice, tuple(by_name[ct.name] for ct in corners)
     miss, every = record.ending()
     which = "every candidate misses" if every else "the closest candidate misses"
-    raise SizingError(f"no sizing up to {M_FOLD_MAX} folding-source fingers meets every target; {which} "
-                      f"{miss.row}, at best {miss.figure:.4g} against {miss.bound:.4g} at {miss.corner} "
+    raise SizingError(f"no sizing up to {levels[-1][0] * 1e6:g} uA of folding current meets every target; "
+                      f"{which} {miss.row}, at best {miss.figure:.4g} against {miss.bound:.4g} at {miss.corner} "
                       f"(the row with its margin); binding constraint: {binding_constraint(miss, targets)}")
 
 
@@ -542,13 +661,16 @@ def design_of(choice: Choice) -> Design:
         _dev("M8", "cascode_n", NFET, cascode_n_w, cascode_n_l, cascode_n_nf, "out", "vbnc", "mir_r", "vss"),
         _dev("M9", "mirror", NFET, *MIRROR, "mir_l", "casc_l", "vss", "vss"),
         _dev("M10", "mirror", NFET, *MIRROR, "mir_r", "casc_l", "vss", "vss"),
-        _dev("MB1", "bias_n_diode", NFET, *UNIT_N, 1, "ibias", "ibias", "vss", "vss"),
-        _dev("MB2", "bias_p_sink", NFET, *UNIT_N, 1, "vbp", "ibias", "vss", "vss"),
-        _dev("MB3", "bias_p_diode", PFET, *UNIT_P, 1, "vbp", "vbp", "vdd", "vdd"),
-        _dev("MB4", "bias_pc_sink", NFET, *UNIT_N, 1, "vbpc", "ibias", "vss", "vss"),
-        _dev("MB5", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "vbpc", "vbpc", "vdd", "vdd"),
-        _dev("MB6", "bias_nc_source", PFET, *UNIT_P, 1, "vbnc", "vbp", "vdd", "vdd"),
-        _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "vss", "vss"),
+        _dev("MB1", "bias_n_ref", NFET, *UNIT_N, M_REF_N, "ref_x", "ibias", "vss", "vss"),
+        _dev("MB1C", "bias_n_ref_cascode", NFET, *REF_CASCODE, "ibias", "vbnc", "ref_x", "vss"),
+        _dev("MB2", "bias_p_sink", NFET, *UNIT_N, choice.m_sink_p, "vbp", "ibias", "vss", "vss"),
+        _dev("MB3", "bias_p_diode", PFET, *UNIT_P, M_REF_P, "vbp", "vbp", "vdd", "vdd"),
+        _dev("MB4", "bias_pc_sink", NFET, *UNIT_N, M_SINK_PC, "vbpc", "ibias", "vss", "vss"),
+        _dev("MB5", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "vbpc", "vbpc", "pc_mid", "vdd"),
+        _dev("MB5B", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "pc_mid", "vbpc", "vdd", "vdd"),
+        _dev("MB6", "bias_nc_source", PFET, *SOURCE_NC, "vbnc", "vbp", "vdd", "vdd"),
+        _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "nc_mid", "vss"),
+        _dev("MB7B", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_mid", "vbnc", "vss", "vss"),
     )
     return Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
 
@@ -569,7 +691,8 @@ def corner_tables(spec, lut_dir) -> tuple[CornerTables, ...]:
                                  f"{corner.temp:g} C; rebuild with `dunrake lut --devices {device} "
                                  f"--corners {corner.process}`")
             tables[device] = table
-        out.append(CornerTables(corner.name, corner.vdd, corner.temp, tables["nfet_01v8"], tables["pfet_01v8"]))
+        out.append(CornerTables(corner.name, corner.vdd, corner.temp, tables["nfet_01v8"], tables["pfet_01v8"],
+                                typical=corner.process == "tt"))
     return tuple(out)
 
 

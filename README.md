@@ -9,7 +9,9 @@ its limits are the locked specification in `signoff/ota.limits.toml` and `signof
 
 What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`);
 the OTA of each chip, sized from those tables for the least supply current that meets every AC row
-at every corner with a stated margin (`dunrake size ota`, which also derives beta and the A0 the
+at every corner with a stated margin and, over mismatch, holds the supply current 3 sigma high
+within its row and the UGB and phase margin with the cascode branches 3 sigma low (`dunrake size
+ota`, which also derives beta and the A0 the
 DCV needs from the transfer functions of the paper's Table I), simulated on its schematic or its
 extracted netlist at the corners and over mismatch samples, against the specification's rows and
 the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`; not a sign-off), drawn
