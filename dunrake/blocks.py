@@ -52,10 +52,10 @@ def _ota() -> Block:
     return Block(
         name="ota", limits="signoff/ota.limits.toml", config="signoff/ota.toml",
         size=size_command, layout=layout_command, bench=bench_command,
-        benches=("ota_ac.sp", "ota_op.sp", "ota_offset.sp"),
+        benches=("ota_ac.sp", "ota_op.sp", "ota_offset.sp", "ota_dcv.sp"),
         views=(("ota/ota.spice", "ota.spice"), ("ota/prediction.md", "prediction.md"),
                ("benches/ota_ac.sp", "benches/ota_ac.sp"), ("benches/ota_offset.sp", "benches/ota_offset.sp"),
-               ("ota/ota.lef", "views/ota.lef")),
+               ("benches/ota_dcv.sp", "benches/ota_dcv.sp"), ("ota/ota.lef", "views/ota.lef")),
         pending={})
 
 

@@ -60,6 +60,65 @@ def render_ota_offset(head: str, c_load: float, i_ref_ua: float) -> str:
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
 
+# DCV BENCH: levels, conversions and the figures it prints
+DCV_LEVELS = tuple(range(-4, 5))    # level 0 is the rest output V_0; the others are judged against it
+DCV_CONVERSIONS = 8                 # from rest the OTA powers up in the first conversion; the hold
+                                    # capacitor's error then shrinks about 15 times a conversion, so
+                                    # the eighth is within 1e-6 V of the next (wrist, tt)
+DCV_OUTER = 1.05                    # the ideal outer levels at 1.05 times half the swing, so that the
+                                    # measured span reaches the swing through the gain error
+DCV_FIGURES = ("rest_v", "gain_error_pct", "nonlinearity_pct", "swing_v", "sample_rate_khz")
+
+
+def _level_name(level: int) -> str:
+    return f"m{-level}" if level < 0 else f"p{level}" if level > 0 else "0"
+
+
+def dcv_control(period_us: float, v_unit: float) -> list[str]:
+    """The DCV bench's .control lines: one transient a level from rest, DCV_CONVERSIONS conversions
+    long, the output at its end kept in the const plot; then the figures. v_unit is the ideal output
+    step of one level, V_R dc_unit / C_D."""
+    stop = DCV_CONVERSIONS * period_us
+    lines = ["set numdgt=12", "setplot const", f"let dcv_out = vector({len(DCV_LEVELS)})"]
+    for index, level in enumerate(DCV_LEVELS):
+        lines += [f"* level {level}", f"alterparam level = {level}", "reset",
+                  f"tran 1u {stop:g}u 0 10u uic", f"let const.dcv_out[{index}] = v(out)[length(time) - 1]"]
+    rest = DCV_LEVELS.index(0)
+    judged = [level for level in DCV_LEVELS if level != 0]
+    lines += ["setplot const", f"let rest_v = dcv_out[{rest}]", f"let level_errors = vector({len(judged)})"]
+    for index, level in enumerate(judged):
+        name = f"error_pct_{_level_name(level)}"
+        lines += [f"let {name} = 100*(1 - (dcv_out[{DCV_LEVELS.index(level)}] - rest_v)/({level}*{v_unit!r}))",
+                  f"let const.level_errors[{index}] = {name}"]
+    lines += ["let gain_error_pct = vecmax(abs(level_errors))",
+              "let nonlinearity_pct = vecmax(level_errors) - vecmin(level_errors)",
+              f"let swing_v = dcv_out[{len(DCV_LEVELS) - 1}] - dcv_out[0]",
+              f"let sample_rate_khz = {1e3 / period_us!r}",
+              "print " + " ".join(DCV_FIGURES),
+              "print " + " ".join(f"error_pct_{_level_name(level)}" for level in judged)]
+    return lines
+
+
+def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
+    """The OSA-CLS DCV bench of one chip with the transistor OTA, in the signoff deck form."""
+    from .spice import control
+    from .study.dcv import EDGE, switch_model
+    d = chip.dcv
+    period_us = 1e6 / d.sample_rate
+    outer = DCV_OUTER * d.swing / 2                  # V, the ideal outer level over the rest level
+    dc_unit = outer * d.c_d / d.v_r / max(DCV_LEVELS)
+    whole = lambda x: int(x) if float(x).is_integer() else x
+    return _env().get_template("benches/ota_dcv.sp.j2").render(
+        title="OSA-CLS DCV bench with the transistor OTA (gain_error_pct, nonlinearity_pct, swing_v, "
+              "sample_rate_khz; ngspice switches)",
+        header=head, cfg=chip.source or chip.name, c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s=repr(d.c_s),
+        c_d=repr(d.c_d), c_osa=repr(d.c_osa), c_h=repr(d.c_h), c_ls=repr(d.c_ls), v_r=repr(d.v_r),
+        dc_unit=repr(dc_unit), i_ref_ua=f"{i_ref_ua:g}", switch_model=switch_model(), edge=EDGE,
+        period_us=whole(period_us), half=whole(period_us / 2), quarter=whole(period_us / 4),
+        outer=f"{outer:g}", swing=f"{d.swing:g}", conversions=DCV_CONVERSIONS,
+        control=control(dcv_control(period_us, outer / max(DCV_LEVELS))).rstrip("\n"))
+
+
 def write(path: Path, text: str) -> Path:
     write_whole(path, text)
     return Path(path)

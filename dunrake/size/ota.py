@@ -757,6 +757,7 @@ def size_command(block, request) -> int:
     netlist.write(out / "benches" / "ota_ac.sp", netlist.render_ota_ac(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_op.sp", netlist.render_ota_op(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_offset.sp", netlist.render_ota_offset(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_dcv.sp", netlist.render_ota_dcv(head, chip, i_ref_ua))
     write_prediction_json(out / "ota" / "prediction.json", pred, head)
     print(table)
     return 0
