@@ -1,6 +1,7 @@
-"""`dunrake bench ota`: the OTA's own decks on the sized schematic or on the extracted netlist, at the
-named corners and over mismatch samples at the typical corner, held to the specification's rows and
-to the sizing's prediction. Not a sign-off: signoff judges the extracted netlist in its own runs."""
+"""`dunrake bench ota` and `dunrake bench dcv`: the OTA's own decks on the sized schematic or on the
+extracted netlist, at the named corners and over mismatch samples at the typical corner, held to the
+specification's rows and (bench ota) to the sizing's prediction. Not a sign-off: signoff judges the
+extracted netlist in its own runs."""
 from __future__ import annotations
 
 import csv
@@ -18,16 +19,21 @@ import numpy as np
 
 from . import pool, spice
 from .design import write_whole
+from .netlist import DCV_FIGURES, DCV_LEVEL_ERRORS
 from .spec import Corner, Row, Spec, SpecError
 
 AC_FIGURES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
 OP_FIGURES = ("vgs_input_v", "gm_input_us", "id_input_ua")
 OFFSET_FIGURES = ("offset_mv",)
-FIGURES = {"ac": AC_FIGURES, "op": OP_FIGURES, "offset": OFFSET_FIGURES}   # deck ota_BENCH.sp prints these
+FIGURES = {"ac": AC_FIGURES, "op": OP_FIGURES, "offset": OFFSET_FIGURES,   # deck ota_BENCH.sp prints these
+           "dcv": DCV_FIGURES + DCV_LEVEL_ERRORS}
 NOMINAL_BENCHES = ("ac", "op")          # at each named corner
 SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the typical corner
+OTA_BENCHES = ("ac", "op", "offset")    # the decks of `dunrake bench ota`; dcv is `dunrake bench dcv`
 OFFSET_SIGMA = "offset_sigma_mv"        # sigma of offset_mv over the samples
-EXPECTED_S = 10.0                       # one run's expected wall time; ngspice is killed at ten times it
+# one run's expected wall time; ngspice is killed at ten times it. The dcv deck is nine transients
+# of eight conversions: about 20 s on wrist's schematic, 3 min on its extracted netlist at tt.
+EXPECTED_S = {"ac": 10.0, "op": 10.0, "offset": 10.0, "dcv": 180.0}
 EXTRACT_HANG_S = 600.0                  # `signoff extract` takes seconds; a hung one fails at this
 PNG_MAX_BYTES = 100_000
 
@@ -156,7 +162,7 @@ def judge(row: Row, where: str, values) -> Judged:
 
 @dataclass(frozen=True)
 class Run:
-    bench: str          # ac, op or offset: the deck build/NAME/benches/ota_BENCH.sp
+    bench: str          # ac, op, offset or dcv: the deck build/NAME/benches/ota_BENCH.sp
     corner: Corner
     deck: Path          # bench deck in the signoff form (title line, {vdd}, the cell by name)
     netlist: Path
@@ -210,34 +216,36 @@ def read_bode(path: Path, deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 
 def simulate(run: Run) -> Measured:
-    job = spice.Job(run.folder.name, deck_text(run), run.folder, EXPECTED_S, run.names)
+    job = spice.Job(run.folder.name, deck_text(run), run.folder, EXPECTED_S[run.bench], run.names)
     result = spice.run(job)
     bode = read_bode(run.folder / BODE_FILE, result.deck) if run.bode else None
     return Measured({name: result.values[name] for name in run.names}, bode)
 
 
 def plan_runs(netlist: Path, decks: dict[str, Path], corners: tuple[Corner, ...], typical: Corner,
-              samples: int, runs: Path, op: bool = True) -> list[Run]:
-    """Nominal runs of the ac (with its Bode data) and op decks at each corner, then the ac and
-    offset decks of samples 1..samples at the typical corner."""
+              samples: int, runs: Path, op: bool = True, nominal: tuple[str, ...] = NOMINAL_BENCHES,
+              sampled: tuple[str, ...] = SAMPLE_BENCHES) -> list[Run]:
+    """Nominal runs of the nominal decks at each corner (the ac deck with its Bode data; op=False
+    leaves the op deck out), then the sampled decks of samples 1..samples at the typical corner."""
     items = []
     for corner in corners:
-        items.append(Run("ac", corner, decks["ac"], netlist, runs / f"ac_{corner.name}", bode=True))
-        if op:
-            items.append(Run("op", corner, decks["op"], netlist, runs / f"op_{corner.name}"))
+        for bench in nominal:
+            if bench != "op" or op:
+                items.append(Run(bench, corner, decks[bench], netlist, runs / f"{bench}_{corner.name}",
+                                 bode=bench == "ac"))
     for k in range(1, samples + 1):
-        for bench in SAMPLE_BENCHES:
+        for bench in sampled:
             items.append(Run(bench, typical, decks[bench], netlist, runs / f"{bench}_{typical.name}_sample_{k}", k))
     return items
 
 
-def run_benches(items: list[Run], workers: int | None = None) -> list[Measured]:
+def run_benches(items: list[Run], workers: int | None = None, label: str = "OTA benches") -> list[Measured]:
     """Every run on the process pool, one ngspice process a run; BenchError naming each run that
     failed and why, or a deck or netlist that is missing."""
     for path in sorted({p for item in items for p in (item.deck, item.netlist)}):
         if not Path(path).is_file():
             raise BenchError(f"{path}: not built yet; run `dunrake size ota` first")
-    done = pool.run_jobs(simulate, items, workers=workers, label="OTA benches", progress=True)
+    done = pool.run_jobs(simulate, items, workers=workers, label=label, progress=True)
     failed = [f"{item.folder}: {result.error}" for item, result in zip(items, done) if result.error]
     if failed:
         shown = "; ".join(failed[:4]) + (f"; and {len(failed) - 4} more" if len(failed) > 4 else "")
@@ -278,30 +286,47 @@ def measured_figures(outcome: Outcome) -> dict[str, dict[str, float]]:
     return measured
 
 
+def sample_count(outcome: Outcome) -> int:
+    return len(next(iter(outcome.samples.values()), ()))
+
+
+def judge_at_corners(row: Row, outcome: Outcome) -> tuple[list[Judged], list[str]]:
+    """A nominal row at each of its corners that was run; a line saying so when none was."""
+    corners = [corner for corner in outcome.nominal if corner in row.corners]
+    left = [] if corners else [f"{row.name} ({row.figure}): none of its corners was run"]
+    return [judge(row, corner, [(corner, outcome.nominal[corner][row.measure])]) for corner in corners], left
+
+
+def judge_over_samples(row: Row, outcome: Outcome, asks: str) -> Judged:
+    """A row over the mismatch samples at the typical corner; asks says what the row asks when
+    the count differs from it (empty: it does not)."""
+    count = sample_count(outcome)
+    where = f"{outcome.typical}, {count} samples" + (f" ({asks})" if asks else "")
+    values = [(f"sample {k}", value) for k, value in enumerate(outcome.samples[row.measure], 1)]
+    return judge(row, where, values)
+
+
 def judge_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
     """Every row this bench can judge, and a line for each row it leaves out, saying why."""
     judged, left = [], []
-    count = len(next(iter(outcome.samples.values()), ()))
+    count = sample_count(outcome)
     for row in spec.rows:
         if row.samples is None:
             if row.bench not in NOMINAL_BENCHES:
-                left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`")
+                left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`"
+                            + ("; `dunrake bench dcv` judges it" if row.bench == "dcv" else ""))
                 continue
-            corners = [corner for corner in outcome.nominal if corner in row.corners]
-            if not corners:
-                left.append(f"{row.name} ({row.figure}): none of its corners was run")
-            for corner in corners:
-                judged.append(judge(row, corner, [(corner, outcome.nominal[corner][row.measure])]))
+            found, missing = judge_at_corners(row, outcome)
+            judged += found
+            left += missing
         else:
             if row.bench not in SAMPLE_BENCHES:
                 left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`")
             elif count == 0:
                 left.append(f"{row.name} ({row.figure}): no mismatch samples run (--mc 0)")
             else:
-                where = f"{outcome.typical}, {count} samples" + (f" (the row asks {row.samples})"
-                                                                 if count != row.samples else "")
-                values = [(f"sample {k}", value) for k, value in enumerate(outcome.samples[row.measure], 1)]
-                judged.append(judge(row, where, values))
+                asks = f"the row asks {row.samples}" if count != row.samples else ""
+                judged.append(judge_over_samples(row, outcome, asks))
     return judged, left
 
 
@@ -481,6 +506,39 @@ def typical_corner(spec: Spec) -> Corner:
     return found[0]
 
 
+def corner_names(request) -> list[str]:
+    return [name.strip() for name in request.corners.split(",") if name.strip()]
+
+
+def bad_request(spec: Spec, limits: str, request) -> str | None:
+    """What is wrong with the request's --corners, --mc or --netlist, one line; None when nothing is."""
+    names = corner_names(request)
+    if not names or any(name not in {c.name for c in spec.corners} for name in names):
+        return (f"--corners {request.corners}: not corners of {limits} "
+                f"({', '.join(c.name for c in spec.corners)})")
+    if request.mc < 0 or request.mc == 1:
+        return f"--mc {request.mc}: 0, or 2 or more (a sigma needs two samples)"
+    if request.netlist not in ("schematic", "extracted"):
+        return f"--netlist {request.netlist}: schematic or extracted"
+    return None
+
+
+def netlist_of(block, request, out: Path, runs: Path) -> Path:
+    """The OTA netlist the decks include: the sized schematic, or the extracted netlist of a fresh
+    `signoff extract` of the layout."""
+    if request.netlist == "extracted":
+        return extract(block.config, request.chip.name, out, runs, request.cfg)
+    return out / "ota" / "ota.spice"
+
+
+def not_a_signoff(request, chip: str) -> str:
+    """The document's sentence on what the run is not."""
+    return ("Not a sign-off: " + ("the extracted netlist of `signoff extract`, run by dunrake's own decks; "
+                                  if request.netlist == "extracted" else
+                                  "the schematic has no wiring or junction geometry; ")
+            + f"signoff judges the extracted netlist in its own runs (`signoff run signoff/ota.toml -D cfg={chip}`).")
+
+
 def extract(config: str, name: str, out: Path, runs: Path, cfg) -> Path:
     """build/NAME/extracted/ota.spice from `signoff extract` of the layout under build/NAME/ota/."""
     layout = out / "ota" / "ota.gds"
@@ -521,25 +579,18 @@ def bench_command(block, request) -> int:
     from .spec import load_spec
 
     spec = load_spec(block.limits)
-    names = [name.strip() for name in request.corners.split(",") if name.strip()]
-    unknown = [name for name in names if name not in {c.name for c in spec.corners}]
-    if unknown or not names:
-        print(f"dunrake bench: --corners {request.corners}: not corners of {block.limits} "
-              f"({', '.join(c.name for c in spec.corners)})", file=sys.stderr)
+    bad = bad_request(spec, block.limits, request)
+    if bad:
+        print(f"dunrake bench: {bad}", file=sys.stderr)
         return 2
-    if request.mc < 0 or request.mc == 1:
-        print(f"dunrake bench: --mc {request.mc}: 0, or 2 or more (a sigma needs two samples)", file=sys.stderr)
-        return 2
-    if request.netlist not in ("schematic", "extracted"):
-        print(f"dunrake bench: --netlist {request.netlist}: schematic or extracted", file=sys.stderr)
-        return 2
+    names = corner_names(request)
     corners = tuple(spec.corner(name) for name in names)
     typical = typical_corner(spec)
     extracted = request.netlist == "extracted"
     chip = request.chip.name
     out = Path("build") / chip
     runs = Path("build/runs") / chip / "bench_ota"
-    decks = {bench: out / "benches" / f"ota_{bench}.sp" for bench in FIGURES}
+    decks = {bench: out / "benches" / f"ota_{bench}.sp" for bench in OTA_BENCHES}
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's
         (out / "ota" / name).unlink(missing_ok=True)
     prediction_path = out / "ota" / "prediction.json"
@@ -550,10 +601,7 @@ def bench_command(block, request) -> int:
         for path in decks.values():
             if not path.is_file():
                 raise BenchError(f"{path}: not built yet; run `dunrake size ota --cfg {request.cfg}` first")
-        if extracted:
-            netlist = extract(block.config, chip, out, runs, request.cfg)
-        else:
-            netlist = out / "ota" / "ota.spice"
+        netlist = netlist_of(block, request, out, runs)
         # the op deck probes XM1 by its schematic name, which the extracted netlist renumbers
         items = plan_runs(netlist, decks, corners, typical, request.mc, runs, op=not extracted)
         measured = run_benches(items)
@@ -586,10 +634,7 @@ def bench_command(block, request) -> int:
     lines = [f"<!-- {head} -->",
              f"# OTA benches on the {request.netlist} netlist: {', '.join(names)}; "
              f"{request.mc} mismatch samples at {typical.name}", "",
-             "Not a sign-off: " + ("the extracted netlist of `signoff extract`, run by dunrake's own decks; "
-                                   if extracted else "the schematic has no wiring or junction geometry; ")
-             + "signoff judges the extracted netlist in its own runs (`signoff run signoff/ota.toml -D cfg="
-             + f"{chip}`).", "",
+             not_a_signoff(request, chip), "",
              f"Run: netlist {netlist}; the ac deck" + (" and the op deck" if not extracted else "")
              + f" at each corner ({', '.join(names)})"
              + (f"; the ac and offset decks over samples 1 to {request.mc} at {typical.name}, sample k with "

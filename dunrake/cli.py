@@ -20,10 +20,9 @@ def _request(args) -> Request:
 
 
 def cmd_step(args) -> int:
-    if args.block == "dcv":     # the DCV bench of the OTA
-        print("dunrake bench dcv: not built yet (listed in signoff/pending as ota:spec:dcv_gain_error)",
-              file=sys.stderr)
-        return 2
+    if args.block == "dcv":     # the DCV deck of the OTA block, on bench ota's runs
+        from .bench_dcv import dcv_command
+        return dcv_command(block("ota"), _request(args))
     return run_step(block(args.block), args.command, _request(args))
 
 
@@ -59,8 +58,10 @@ def main(argv: list[str] | None = None) -> int:
                            help="take the wiring of build/NAME/extracted/BLOCK.spice (signoff extract "
                                 "signoff/BLOCK.toml -D cfg=NAME --to build/NAME/extracted)")
         p.set_defaults(func=func)
-    p = sub.add_parser("bench", help="the block's decks at corners, against the prediction (not a sign-off)")
-    p.add_argument("block", choices=(*BLOCK_NAMES, "dcv"))
+    p = sub.add_parser("bench", help="the block's decks at corners and over mismatch samples, against the "
+                                      "specification's rows: ota also against the prediction, dcv the OTA's "
+                                      "DCV deck (not a sign-off)")
+    p.add_argument("block", choices=(*BLOCK_NAMES, "dcv"), help="a block, or dcv: the OTA's OSA-CLS DCV deck")
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
     p.add_argument("--corners", default=Request.corners)
     p.add_argument("--mc", type=int, default=0, help="mismatch samples at the typical corner, seeds 1 to N")

@@ -74,6 +74,16 @@ def _level_name(level: int) -> str:
     return f"m{-level}" if level < 0 else f"p{level}" if level > 0 else "0"
 
 
+DCV_JUDGED = tuple(level for level in DCV_LEVELS if level != 0)
+DCV_LEVEL_ERRORS = tuple(f"error_pct_{_level_name(level)}" for level in DCV_JUDGED)  # signed, a level each
+
+
+def dcv_unit_v(dcv) -> float:
+    """The ideal output step of one level over the rest level, V: the outer levels at DCV_OUTER
+    times half the chip's swing."""
+    return DCV_OUTER * dcv.swing / 2 / max(DCV_LEVELS)
+
+
 def dcv_control(period_us: float, v_unit: float) -> list[str]:
     """The DCV bench's .control lines: one transient a level from rest, DCV_CONVERSIONS conversions
     long, the output at its end kept in the const plot; then the figures. v_unit is the ideal output
@@ -84,10 +94,8 @@ def dcv_control(period_us: float, v_unit: float) -> list[str]:
         lines += [f"* level {level}", f"alterparam level = {level}", "reset",
                   f"tran 1u {stop:g}u 0 10u uic", f"let const.dcv_out[{index}] = v(out)[length(time) - 1]"]
     rest = DCV_LEVELS.index(0)
-    judged = [level for level in DCV_LEVELS if level != 0]
-    lines += ["setplot const", f"let rest_v = dcv_out[{rest}]", f"let level_errors = vector({len(judged)})"]
-    for index, level in enumerate(judged):
-        name = f"error_pct_{_level_name(level)}"
+    lines += ["setplot const", f"let rest_v = dcv_out[{rest}]", f"let level_errors = vector({len(DCV_JUDGED)})"]
+    for index, (level, name) in enumerate(zip(DCV_JUDGED, DCV_LEVEL_ERRORS)):
         lines += [f"let {name} = 100*(1 - (dcv_out[{DCV_LEVELS.index(level)}] - rest_v)/({level}*{v_unit!r}))",
                   f"let const.level_errors[{index}] = {name}"]
     lines += ["let gain_error_pct = vecmax(abs(level_errors))",
@@ -95,7 +103,7 @@ def dcv_control(period_us: float, v_unit: float) -> list[str]:
               f"let swing_v = dcv_out[{len(DCV_LEVELS) - 1}] - dcv_out[0]",
               f"let sample_rate_khz = {1e3 / period_us!r}",
               "print " + " ".join(DCV_FIGURES),
-              "print " + " ".join(f"error_pct_{_level_name(level)}" for level in judged)]
+              "print " + " ".join(DCV_LEVEL_ERRORS)]
     return lines
 
 
@@ -105,7 +113,7 @@ def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
     from .study.dcv import EDGE, switch_model
     d = chip.dcv
     period_us = 1e6 / d.sample_rate
-    outer = DCV_OUTER * d.swing / 2                  # V, the ideal outer level over the rest level
+    outer = dcv_unit_v(d) * max(DCV_LEVELS)          # V, the ideal outer level over the rest level
     dc_unit = outer * d.c_d / d.v_r / max(DCV_LEVELS)
     whole = lambda x: int(x) if float(x).is_integer() else x
     return _env().get_template("benches/ota_dcv.sp.j2").render(

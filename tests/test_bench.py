@@ -1,5 +1,7 @@
 """`dunrake bench ota`: the comparison with the prediction at the edges of each tolerance, the
 statistics of the mismatch table, bad input, runs that fail, and one point against `signoff sim`.
+`dunrake bench dcv`: each dcv row at its limit, a figure missing from a run, bad input, a failed
+run, the plot, and one run of the real deck at tt.
 
 ngspice and signoff must be on PATH and build/lut must hold the gm/ID tables: a missing tool or
 table fails these tests, it does not skip them."""
@@ -16,7 +18,8 @@ from pathlib import Path
 
 import pytest
 
-from dunrake import bench, netlist
+from dunrake import bench, bench_dcv, netlist
+from dunrake.config import load_chip
 from dunrake.spec import load_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,13 +197,14 @@ def _project(folder: Path) -> Path:
     return folder
 
 
+@pytest.mark.parametrize("block", ["ota", "dcv"])
 @pytest.mark.parametrize("args, says", [
     (["--corners", "tt,ss_1v80_27"], "--corners tt,ss_1v80_27: not corners of signoff/ota.limits.toml"),
     (["--mc", "-1"], "--mc -1: 0, or 2 or more"),
     (["--mc", "1"], "--mc 1: 0, or 2 or more"),
 ])
-def test_bad_input_exits_2(tmp_path, args, says):
-    run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", *args], _project(tmp_path))
+def test_bad_input_exits_2(tmp_path, block, args, says):
+    run = _dunrake(["bench", block, "--cfg", "cfg/wrist.toml", *args], _project(tmp_path))
     assert run.returncode == 2, run.stderr
     assert says in run.stderr
     assert not (tmp_path / "build" / "runs").exists()
@@ -296,3 +300,99 @@ def test_ugb_at_the_slow_corner_equals_signoff_sim(sized):
               if (r["row"], r["where"]) == ("ugb", "ss_1v62_85")]
     assert len(ours) == 1 and len(theirs) == 1, (ours, theirs, sim.stdout)
     assert ours[0] == pytest.approx(theirs[0], rel=1e-3)
+
+
+# THE DCV BENCH
+
+DCV_LIMITS = {"dcv_gain_error": ("gain_error_pct", None, 0.5), "dcv_swing": ("swing_v", 1.0, None),
+              "dcv_sample_rate": ("sample_rate_khz", 5.0, None), "dcv_nonlinearity": ("nonlinearity_pct", None, 0.2)}
+
+
+def _dcv_figures(**given) -> dict[str, float]:
+    """A run's figures, each well inside its row, with the given ones replaced."""
+    figures = {"rest_v": 0.9, "gain_error_pct": 0.01, "nonlinearity_pct": 0.01, "swing_v": 1.05,
+               "sample_rate_khz": 10.0, **{name: 0.01 for name in netlist.DCV_LEVEL_ERRORS}}
+    return {**figures, **given}
+
+
+def test_the_dcv_rows_are_the_stated_ones():
+    found = {row.name: (row.measure, row.min, row.max) for row in bench_dcv.dcv_rows(SPEC)}
+    assert found == DCV_LIMITS
+    assert SPEC.row("dcv_nonlinearity").stretch and not SPEC.row("dcv_gain_error").stretch
+
+
+@pytest.mark.parametrize("name", DCV_LIMITS)
+def test_each_dcv_row_just_inside_and_just_past_its_limit(name):
+    figure, low, high = DCV_LIMITS[name]
+    edge, sign = (low, -1) if low is not None else (high, +1)
+    for value, met in ((edge - sign * EPS, True), (edge, True), (edge + sign * EPS, False)):
+        outcome = bench.Outcome({"tt": _dcv_figures(**{figure: value})}, {}, {}, "tt")
+        judged, left = bench_dcv.judge_dcv_rows(SPEC, outcome)
+        assert left == []
+        verdicts = {(j.row.name, j.where): j.met for j in judged}
+        assert verdicts == {(row, "tt"): row != name or met for row in DCV_LIMITS}, value
+        line = next(line for line in bench.figure_tables(judged).splitlines() if line.startswith(f"| {name} | tt |"))
+        assert line.split("|")[-2].strip().split(",")[0] == ("met" if met else "missed"), line
+
+
+def test_the_dcv_rows_over_samples_name_the_worst_sample():
+    samples = {name: (value,) * 3 for name, value in _dcv_figures().items()}
+    samples["gain_error_pct"] = (0.1, 0.5 + EPS, 0.2)
+    outcome = bench.Outcome({"tt": _dcv_figures()}, samples, {}, "tt")
+    judged, _ = bench_dcv.judge_dcv_rows(SPEC, outcome)
+    [over] = [j for j in judged if j.row.name == "dcv_gain_error" and "samples" in j.where]
+    assert not over.met and over.worst == (0.5 + EPS, "sample 2")
+    assert over.where == "tt, 3 samples (mismatch; the row asks nominal runs)"
+
+
+def test_a_dcv_run_missing_a_figure_fails_naming_it(tmp_path):
+    ota = netlist.write(tmp_path / "ota.spice", ".subckt ota vdd vss inp inn out ibias\nR1 out vss 1k\n.ends\n")
+    printed = [name for name in bench.FIGURES["dcv"] if name != "error_pct_p4"]
+    deck = netlist.write(tmp_path / "ota_dcv.sp", "\n".join(
+        ["* a DCV deck that leaves out one figure", "Vdd vdd 0 {vdd}", "Xdut vdd 0 vdd vdd out vdd ota",
+         ".control", "set num_threads=1", "op"] + [f"let {name} = 1" for name in printed]
+        + ["print " + " ".join(printed), ".endc", ".end"]) + "\n")
+    items = bench.plan_runs(ota, {"dcv": deck}, (TT,), TT, 0, tmp_path / "runs", nominal=("dcv",), sampled=("dcv",))
+    assert [(item.bench, item.folder.name, item.bode) for item in items] == [("dcv", "dcv_tt", False)]
+    with pytest.raises(bench.BenchError, match=r"1 of 1 runs failed: .*dcv_tt: .*no value error_pct_p4 in the log"):
+        bench.run_benches(items, workers=1)
+
+
+def test_a_failed_dcv_run_exits_1_and_writes_no_table(tmp_path):
+    project = _project(tmp_path)
+    args = ["bench", "dcv", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "0"]
+    run = _dunrake(args, project)
+    assert run.returncode == 1 and "build/wrist/benches/ota_dcv.sp: not built yet" in run.stderr
+    chip = load_chip(project / "cfg/wrist.toml")
+    netlist.write(project / "build/wrist/benches/ota_dcv.sp", netlist.render_ota_dcv("generated by test_bench", chip, 1.0))
+    netlist.write(project / "build/wrist/ota/ota.spice",
+                  ".subckt ota vdd vss inp inn out ibias\nR1 out vss not_a_value\n.ends\n")
+    run = _dunrake(args, project)
+    assert run.returncode == 1, run.stderr
+    assert "1 of 1 runs failed" in run.stderr and "dcv_tt" in run.stderr
+    assert not any((project / "build/wrist/ota" / name).exists() for name in bench_dcv.OUTPUTS)
+
+
+def test_the_gain_error_plot_is_a_small_png():
+    errors = {corner: tuple(0.001 * k * (1 + n) for k in netlist.DCV_JUDGED)
+              for n, corner in enumerate(("tt", "ss_1v62_85", "ff_1v98_m40"))}
+    for limit in (0.5, 0.005):      # off the scale, and drawn
+        data = bench_dcv.gain_error_png(errors, 0.13125, limit, "DCV gain error against output")
+        assert data.startswith(b"\x89PNG") and len(data) < 100_000
+    with pytest.raises(bench.BenchError, match="tt: 7 level errors, 8 expected"):
+        bench_dcv.gain_error_png({"tt": (0.0,) * 7}, 0.13125, 0.5, "short")
+
+
+def test_bench_dcv_at_tt_on_the_schematic(sized):
+    run = _dunrake(["bench", "dcv", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "0"], sized)
+    assert run.returncode == 0, run.stderr
+    out = sized / "build/wrist/ota"
+    text = (out / "bench_dcv.md").read_text()
+    assert text.startswith("<!-- generated by `dunrake bench dcv --cfg cfg/wrist.toml --corners tt --mc 0")
+    assert "Not a sign-off" in text and "| dcv_gain_error | tt |" in text
+    rows = {r["figure"]: float(r["value"]) for r in _csv(out / "bench_dcv.csv") if (r["corner"], r["sample"]) == ("tt", "")}
+    assert set(rows) == set(bench.FIGURES["dcv"])
+    assert rows["gain_error_pct"] < 0.5 and rows["swing_v"] >= 1.0
+    assert rows["gain_error_pct"] == pytest.approx(max(abs(rows[name]) for name in netlist.DCV_LEVEL_ERRORS))
+    data = (out / "dcv_gain_error.png").read_bytes()
+    assert data.startswith(b"\x89PNG") and len(data) < 100_000

@@ -1,0 +1,177 @@
+"""`dunrake bench dcv`: the OSA-CLS DCV deck of the OTA block (build/NAME/benches/ota_dcv.sp) on the
+sized schematic or the extracted netlist, at the named corners and over mismatch samples at the
+typical corner, held to the specification's dcv rows. The runs, corners, samples and extraction
+are bench ota's (dunrake.bench); the figures, the level table and the gain-error plot are the DCV's
+own. There is no prediction of the DCV's figures, so none is compared. Not a sign-off."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .bench import (BenchError, Judged, Outcome, _num, _png, bad_request, corner_names, csv_text,
+                    figure_tables, judge_at_corners, judge_over_samples, netlist_of, not_a_signoff,
+                    outcome_of, plan_runs, run_benches, sample_count, typical_corner)
+from .design import write_whole
+from .netlist import DCV_CONVERSIONS, DCV_JUDGED, DCV_LEVEL_ERRORS, DCV_LEVELS, dcv_unit_v
+from .spec import Row, Spec
+
+BENCH = "dcv"                           # the deck ota_dcv.sp and the rows dcv.FIGURE
+OUTPUTS = ("bench_dcv.md", "bench_dcv.csv", "dcv_gain_error.png")
+
+
+def dcv_rows(spec: Spec) -> tuple[Row, ...]:
+    return tuple(row for row in spec.rows if row.bench == BENCH)
+
+
+def judge_dcv_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
+    """Each dcv row at each of its corners run and, with samples, over the samples at the typical
+    corner: every sample must hold, though the nominal rows ask no samples; a line for each row
+    left out, saying why."""
+    if not dcv_rows(spec):
+        raise BenchError(f"{spec.source}: no [[spec]] row of figure dcv.*; nothing for `dunrake bench dcv` to judge")
+    judged, left = [], []
+    count = sample_count(outcome)
+    for row in dcv_rows(spec):
+        if row.samples is None:
+            found, missing = judge_at_corners(row, outcome)
+            judged += found
+            left += missing
+            if count:
+                judged.append(judge_over_samples(row, outcome, "mismatch; the row asks nominal runs"))
+        elif count == 0:
+            left.append(f"{row.name} ({row.figure}): no mismatch samples run (--mc 0)")
+        else:
+            asks = f"the row asks {row.samples}" if count != row.samples else ""
+            judged.append(judge_over_samples(row, outcome, asks))
+    return judged, left
+
+
+def level_errors(figures: dict[str, float]) -> tuple[float, ...]:
+    """The signed errors of one run, in the order of DCV_JUDGED (level -4 .. -1, 1 .. 4)."""
+    return tuple(figures[name] for name in DCV_LEVEL_ERRORS)
+
+
+def level_table(nominal: dict[str, dict[str, float]], unit_v: float) -> str:
+    """The signed gain error of each level at each nominal corner, and the rest level."""
+    levels = [f"{level * unit_v:+.4g} V" for level in DCV_JUDGED]
+    lines = ["| corner | rest_v (V) | " + " | ".join(levels) + " |", "|---" * (len(levels) + 2) + "|"]
+    for corner, figures in nominal.items():
+        lines.append(f"| {corner} | {_num(figures['rest_v'])} | "
+                     + " | ".join(f"{value:+.4g}" for value in level_errors(figures)) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def gain_error_png(errors: dict[str, tuple[float, ...]], unit_v: float, limit_pct: float | None,
+                   title: str) -> bytes:
+    """Signed gain error (%) against the ideal output over the rest level (V), one line a corner,
+    in the form of the paper's Fig. 9. The limit on |gain error| is drawn as red lines at -+ limit_pct
+    when it lies within twice the greatest error; further out it would flatten the curves to a line,
+    so a note gives it instead."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+
+    volts = np.array(DCV_JUDGED) * unit_v
+    figure = Figure(figsize=(5.5, 3.6), dpi=80, layout="constrained")
+    axes = figure.subplots()
+    for corner, values in errors.items():
+        if len(values) != len(DCV_JUDGED):
+            raise BenchError(f"{corner}: {len(values)} level errors, {len(DCV_JUDGED)} expected")
+        axes.plot(volts, values, marker="o", markersize=3, linewidth=1, label=corner)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    greatest = max((abs(value) for values in errors.values() for value in values), default=0.0)
+    if limit_pct is not None and limit_pct <= 2 * greatest:
+        for sign in (1, -1):
+            axes.axhline(sign * limit_pct, color="tab:red", linestyle="--", linewidth=1,
+                         label=f"|gain error| at most {limit_pct:g} %" if sign > 0 else None)
+    elif limit_pct is not None:
+        title += f"\nlimit |gain error| at most {limit_pct:g} %, off the scale"
+    axes.set_xlabel("ideal output over the rest level, V")
+    axes.set_ylabel("gain error, %")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    return _png(figure)
+
+
+def dcv_command(block, request) -> int:
+    """`dunrake bench dcv`: the dcv deck at the named corners and over --mc samples at the typical
+    corner, on the schematic or the extracted netlist; tables against the dcv rows in
+    build/NAME/ota/bench_dcv.md, every figure in bench_dcv.csv, dcv_gain_error.png. Exit 0 when
+    every run ran (not a sign-off), 1 a run failed, 2 bad input."""
+    from . import netlist as netlists
+    from .sources import file_sha, sources_sha
+    from .spec import load_spec
+
+    spec = load_spec(block.limits)
+    bad = bad_request(spec, block.limits, request)
+    if bad:
+        print(f"dunrake bench: {bad}", file=sys.stderr)
+        return 2
+    names = corner_names(request)
+    corners = tuple(spec.corner(name) for name in names)
+    typical = typical_corner(spec)
+    chip = request.chip.name
+    out = Path("build") / chip
+    runs = Path("build/runs") / chip / "bench_dcv"
+    deck = out / "benches" / "ota_dcv.sp"
+    for name in OUTPUTS:    # a table of an earlier run is never read as this one's
+        (out / "ota" / name).unlink(missing_ok=True)
+    try:
+        if not deck.is_file():
+            raise BenchError(f"{deck}: not built yet; run `dunrake size ota --cfg {request.cfg}` first")
+        netlist = netlist_of(block, request, out, runs)
+        items = plan_runs(netlist, {BENCH: deck}, corners, typical, request.mc, runs,
+                          nominal=(BENCH,), sampled=(BENCH,))
+        measured = run_benches(items, label="DCV benches")
+        outcome = outcome_of(items, measured, typical)
+        judged, left = judge_dcv_rows(spec, outcome)
+        unit_v = dcv_unit_v(request.chip.dcv)
+        gain_rows = [row for row in dcv_rows(spec) if row.measure == "gain_error_pct"]
+        plot = gain_error_png({corner: level_errors(figures) for corner, figures in outcome.nominal.items()},
+                              unit_v, gain_rows[0].max if gain_rows else None,
+                              f"DCV gain error against output, {request.netlist}, {chip}")
+    except BenchError as exc:
+        print(f"dunrake bench dcv: {exc}", file=sys.stderr)
+        return 1
+
+    command = (f"dunrake bench dcv --cfg {request.cfg} --corners {request.corners} --mc {request.mc} "
+               f"--netlist {request.netlist}")
+    head = netlists.header(command, {str(path): file_sha(path) for path in (netlist, deck)}, sources_sha())
+    count = sample_count(outcome)
+    missed = [f"{item.row.name} at {item.where}" for item in judged if not item.met]
+    outer = max(DCV_LEVELS) * unit_v
+    lines = [f"<!-- {head} -->",
+             f"# DCV bench on the {request.netlist} netlist: {', '.join(names)}; "
+             f"{count} mismatch samples at {typical.name}", "",
+             not_a_signoff(request, chip), "",
+             "The OSA-CLS DCV of \"Voltage Control Ratiometric Readout Technique with Improved Dynamic Range "
+             "and Power-efficiency for Open-loop MEMS Capacitive Accelerometer\" (Section III-C, Fig. 8) with "
+             "the transistor OTA and ngspice switches; charge injection is not judged. A run is nine "
+             f"transients of {DCV_CONVERSIONS} conversions from rest, levels {min(DCV_LEVELS)} to "
+             f"{max(DCV_LEVELS)}; level k's ideal output over the rest level V_0 is k x {unit_v:.6g} V "
+             f"(outer levels at -+{outer:.4g} V), and its gain error is 1 - (V_k - V_0) / (k x {unit_v:.6g} V).",
+             "",
+             f"Run: netlist {netlist}; the deck {deck} at each corner ({', '.join(names)})"
+             + (f" and over samples 1 to {request.mc} at {typical.name}, sample k with .option seed = k on the "
+                f"{typical.process}_mm models" if request.mc else "")
+             + f"; one ngspice process a run, folders under {runs}/. Every figure of every run, the signed "
+             f"error of each level included, is in {out / 'ota' / 'bench_dcv.csv'}; "
+             f"{out / 'ota' / 'dcv_gain_error.png'} plots the nominal runs' errors against the ideal output, "
+             "as the paper's Fig. 9.", "",
+             "There is no prediction of the DCV's figures, so none is compared.", "",
+             (f"{len(missed)} of {len(judged)} judgements missed: {', '.join(missed)}." if missed else
+              f"All {len(judged)} judgements met."), ""]
+    if left:
+        lines += ["Rows not judged here:", ""] + [f"- {line}" for line in left] + [""]
+    lines.append(figure_tables(judged))
+    lines += ["## Signed gain error by level (%), nominal runs", "", level_table(outcome.nominal, unit_v)]
+    table = "\n".join(lines).rstrip("\n") + "\n"
+
+    write_whole(out / "ota" / "bench_dcv.csv", csv_text(items, measured))
+    write_whole(out / "ota" / "dcv_gain_error.png", plot)
+    write_whole(out / "ota" / "bench_dcv.md", table)
+    print(table)
+    return 0

@@ -14,7 +14,9 @@ within its row and the UGB and phase margin with the cascode branches 3 sigma lo
 ota`, which also derives beta and the A0 the
 DCV needs from the transfer functions of the paper's Table I), simulated on its schematic or its
 extracted netlist at the corners and over mismatch samples, against the specification's rows and
-the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`; not a sign-off), drawn
+the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`), with its OSA-CLS DCV deck
+run the same way against the dcv rows, the signed gain error of each output level plotted as the
+paper's Fig. 9 (`dunrake bench dcv`; neither is a sign-off), drawn
 from Magic's device generators through laygo2 (`dunrake layout ota`) and judged by `signoff`
 (`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
 
