@@ -90,8 +90,11 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - The dcv bench steps levels k = -4..4 and judges each k != 0 against the rest output V_0
        (printed as rest_v), with the outer ideal levels at 1.05 x swing/2. It measures swing_v and
        takes nonlinearity from the signed errors.
-     - Not built yet: issue 11, part 1 (the dcv bench). The rows dcv_gain_error, dcv_swing and
-       dcv_sample_rate are listed in ``signoff/pending``.
+     - ``tests/test_dcv_bench.py::test_the_deck_judges_eight_levels_against_the_rest_level``; with
+       an ideal amplifier of gain 1000 the deck reads the study's charge equations within 2 %
+       (``::test_an_amplifier_of_gain_1000_reads_the_charge_equations``). On the issue 11 tree
+       ``signoff run signoff/ota.toml -D cfg=wrist`` read swing_v 1.05 V and gain errors of
+       0.0012 to 0.0030 %, all three rows met.
    * - R6
      - ``[[rebuilt]]`` compares a file with itself when generators write into designs/ on CI's
        clone. Views made after sign-off are missing when it starts, and a datasheet that names its
@@ -196,10 +199,12 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        shift of phase 3 corrects it (under 0.001 % gain error at all corners with ideal switches),
        and a start from zero settles on the third conversion.
      - minor
-     - No change to the OTA, since phase 3 corrects the clipped estimate. The dcv bench runs three
-       or more conversions a level, and its title says that ngspice switches hide charge injection
-       and the floating output's excursion.
-     - Not built yet: issue 11, part 1 (the dcv bench).
+     - No change to the OTA, since phase 3 corrects the clipped estimate. The dcv bench runs eight
+       conversions a level from rest (every switched node and capacitor at vcm: the amplifier's
+       input g2 has no DC path), and its title says that ngspice switches hide charge injection and
+       the floating output's excursion.
+     - The same run: 0.0030 % at ss_1v62_85, where the resized OTA's predicted output range ends at
+       1.12 V; the crossing corners of ``doc/crossings.md`` read 0.0010 to 0.0074 %.
    * - R16
      - At ratio 5, tt, the transistor pump reads against eq. 8 (VCR paper, Section III-A):
        +5.44 % with 2/4 um switches, +4.10 % with 8/16 um, +2.15 % with 16/32 um and -3.18 %

@@ -20,7 +20,7 @@ import numpy as np
 from . import pool, spice
 from .design import write_whole
 from .netlist import DCV_FIGURES, DCV_LEVEL_ERRORS
-from .spec import Corner, Row, Spec, SpecError
+from .spec import Corner, Row, Spec, SpecError, bench_corners
 
 AC_FIGURES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
 OP_FIGURES = ("vgs_input_v", "gm_input_us", "id_input_ua")
@@ -290,9 +290,13 @@ def sample_count(outcome: Outcome) -> int:
     return len(next(iter(outcome.samples.values()), ()))
 
 
-def judge_at_corners(row: Row, outcome: Outcome) -> tuple[list[Judged], list[str]]:
-    """A nominal row at each of its corners that was run; a line saying so when none was."""
-    corners = [corner for corner in outcome.nominal if corner in row.corners]
+def judge_at_corners(row: Row, outcome: Outcome, every: tuple[str, ...] = ()) -> tuple[list[Judged], list[str]]:
+    """A nominal row at each of its corners that was run, and at each crossing corner run (a corner
+    outside the specification, every) when the row holds at every corner of it; a line saying so
+    when none was run."""
+    covers_all = bool(every) and set(row.corners) >= set(every)
+    corners = [corner for corner in outcome.nominal
+               if corner in row.corners or (covers_all and corner not in every)]
     left = [] if corners else [f"{row.name} ({row.figure}): none of its corners was run"]
     return [judge(row, corner, [(corner, outcome.nominal[corner][row.measure])]) for corner in corners], left
 
@@ -316,7 +320,7 @@ def judge_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
                 left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`"
                             + ("; `dunrake bench dcv` judges it" if row.bench == "dcv" else ""))
                 continue
-            found, missing = judge_at_corners(row, outcome)
+            found, missing = judge_at_corners(row, outcome, tuple(c.name for c in spec.corners))
             judged += found
             left += missing
         else:
@@ -512,10 +516,10 @@ def corner_names(request) -> list[str]:
 
 def bad_request(spec: Spec, limits: str, request) -> str | None:
     """What is wrong with the request's --corners, --mc or --netlist, one line; None when nothing is."""
-    names = corner_names(request)
-    if not names or any(name not in {c.name for c in spec.corners} for name in names):
-        return (f"--corners {request.corners}: not corners of {limits} "
-                f"({', '.join(c.name for c in spec.corners)})")
+    try:
+        bench_corners(spec, corner_names(request))
+    except SpecError as exc:
+        return f"--corners {request.corners}: {exc}"
     if request.mc < 0 or request.mc == 1:
         return f"--mc {request.mc}: 0, or 2 or more (a sigma needs two samples)"
     if request.netlist not in ("schematic", "extracted"):
@@ -584,7 +588,7 @@ def bench_command(block, request) -> int:
         print(f"dunrake bench: {bad}", file=sys.stderr)
         return 2
     names = corner_names(request)
-    corners = tuple(spec.corner(name) for name in names)
+    corners = bench_corners(spec, names)
     typical = typical_corner(spec)
     extracted = request.netlist == "extracted"
     chip = request.chip.name
@@ -610,7 +614,9 @@ def bench_command(block, request) -> int:
         return 1
     outcome = outcome_of(items, measured, typical)
     judged, left = judge_rows(spec, outcome)
-    figures = measured_figures(outcome)
+    # the sizing predicts the specification's corners; a crossing corner is judged by the rows alone
+    figures = {corner: figs for corner, figs in measured_figures(outcome).items()
+               if corner in {c.name for c in spec.corners}}
     held = {tol.figure for tol in TOLERANCES}
     unpredicted = sorted({f"{name} at {corner}" for corner, figs in figures.items() for name in figs
                           if name in held and name not in predicted.get(corner, {})})

@@ -15,7 +15,7 @@ from .bench import (BenchError, Judged, Outcome, _num, _png, bad_request, corner
                     outcome_of, plan_runs, run_benches, sample_count, typical_corner)
 from .design import write_whole
 from .netlist import DCV_CONVERSIONS, DCV_JUDGED, DCV_LEVEL_ERRORS, DCV_LEVELS, dcv_unit_v
-from .spec import Row, Spec
+from .spec import Row, Spec, bench_corners
 
 BENCH = "dcv"                           # the deck ota_dcv.sp and the rows dcv.FIGURE
 OUTPUTS = ("bench_dcv.md", "bench_dcv.csv", "dcv_gain_error.png")
@@ -35,7 +35,7 @@ def judge_dcv_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str
     count = sample_count(outcome)
     for row in dcv_rows(spec):
         if row.samples is None:
-            found, missing = judge_at_corners(row, outcome)
+            found, missing = judge_at_corners(row, outcome, tuple(c.name for c in spec.corners))
             judged += found
             left += missing
             if count:
@@ -111,7 +111,7 @@ def dcv_command(block, request) -> int:
         print(f"dunrake bench: {bad}", file=sys.stderr)
         return 2
     names = corner_names(request)
-    corners = tuple(spec.corner(name) for name in names)
+    corners = bench_corners(spec, names)
     typical = typical_corner(spec)
     chip = request.chip.name
     out = Path("build") / chip

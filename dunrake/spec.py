@@ -140,6 +140,29 @@ def load_spec(path) -> Spec:
     return Spec(path.name.split(".")[0], corners, rows, str(path))
 
 
+CROSSINGS = Path("signoff/crossings.toml")
+
+
+def load_corners(path) -> tuple[Corner, ...]:
+    """The [[corner]] entries of a corners file (the crossing corners), as load_spec reads them."""
+    path = Path(path)
+    data = read_toml(path, SpecError)
+    return tuple(_corner(path, _where("corner", index, entry), entry)
+                 for index, entry in enumerate(_tables(path, data, "corner"), 1))
+
+
+def bench_corners(spec: Spec, names: list[str], crossings=CROSSINGS) -> tuple[Corner, ...]:
+    """The named corners: the specification's first, then the crossing corners; an unknown name
+    raises SpecError naming both files."""
+    known = {corner.name: corner for corner in spec.corners}
+    extra = {corner.name: corner for corner in load_corners(crossings)} if Path(crossings).is_file() else {}
+    unknown = [name for name in names if name not in known and name not in extra]
+    if unknown or not names:
+        raise SpecError(f"{spec.source}, {crossings}: corner = {', '.join(unknown) or '(none)'}: not a corner of "
+                        f"either ({', '.join([*known, *extra])})")
+    return tuple(known.get(name) or extra[name] for name in names)
+
+
 def lut_corner(spec: Spec, process: str) -> Corner:
     """The specification corner of process tt, ss or ff: gm/ID tables are built at its temperature."""
     if process not in LUT_PROCESSES:

@@ -199,7 +199,7 @@ def _project(folder: Path) -> Path:
 
 @pytest.mark.parametrize("block", ["ota", "dcv"])
 @pytest.mark.parametrize("args, says", [
-    (["--corners", "tt,ss_1v80_27"], "--corners tt,ss_1v80_27: not corners of signoff/ota.limits.toml"),
+    (["--corners", "tt,ss_1v80_27"], "--corners tt,ss_1v80_27: signoff/ota.limits.toml, signoff/crossings.toml: corner = ss_1v80_27: not a corner of either"),
     (["--mc", "-1"], "--mc -1: 0, or 2 or more"),
     (["--mc", "1"], "--mc 1: 0, or 2 or more"),
 ])
@@ -396,3 +396,22 @@ def test_bench_dcv_at_tt_on_the_schematic(sized):
     assert rows["gain_error_pct"] == pytest.approx(max(abs(rows[name]) for name in netlist.DCV_LEVEL_ERRORS))
     data = (out / "dcv_gain_error.png").read_bytes()
     assert data.startswith(b"\x89PNG") and len(data) < 100_000
+
+
+def test_a_crossing_corner_is_judged_by_the_rows_that_hold_at_every_corner():
+    """A row of all three specification corners applies at a crossing corner; a row the
+    specification holds at fewer corners does not."""
+    from dataclasses import replace
+
+    from dunrake.bench import Outcome, judge_at_corners
+    from dunrake.spec import load_spec
+    every = ("tt", "ss_1v62_85", "ff_1v98_m40")
+    outcome = Outcome(nominal={"tt": {"ugb_mhz": 25.0}, "ff_1v62_85": {"ugb_mhz": 19.0}}, samples={},
+                      bode={}, typical="tt")
+    everywhere = load_spec(ROOT / "signoff" / "ota.limits.toml").row("ugb")
+    found, left = judge_at_corners(everywhere, outcome, every)
+    assert [j.where for j in found] == ["tt", "ff_1v62_85"] and not left
+    assert [j.met for j in found] == [True, False]
+    only_tt = replace(everywhere, corners=("tt",))
+    found, _ = judge_at_corners(only_tt, outcome, every)
+    assert [j.where for j in found] == ["tt"]

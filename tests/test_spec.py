@@ -224,3 +224,31 @@ print id_ua
         currents.append(_value(_ngspice(tmp_path, name, deck), "id_ua"))
     assert currents[0] > 0
     assert currents[0] == pytest.approx(currents[1], rel=1e-9)
+
+
+def test_crossing_corners_are_read_beside_the_limits():
+    from dunrake.spec import CROSSINGS, bench_corners, load_corners
+    crossings = load_corners(ROOT / CROSSINGS)
+    assert [(c.name, c.process, c.vdd, c.temp, c.res, c.cap) for c in crossings] == [
+        ("ss_1v62_m40", "ss", 1.62, -40, "high", "low"), ("ff_1v62_85", "ff", 1.62, 85, "low", "high"),
+        ("ss_1v62_85_rlch", "ss", 1.62, 85, "low", "high"), ("ff_1v98_m40_rhcl", "ff", 1.98, -40, "high", "low")]
+    spec = load_spec(OTA)
+    found = bench_corners(spec, ["ff_1v62_85", "tt"], ROOT / CROSSINGS)
+    assert [c.name for c in found] == ["ff_1v62_85", "tt"]
+    # never in the locked limits, so signoff never judges them
+    assert not {c.name for c in crossings} & {c.name for c in spec.corners}
+
+
+@pytest.mark.parametrize("names", [["ss_1v60_125"], []])
+def test_an_unknown_bench_corner_is_refused(names):
+    from dunrake.spec import CROSSINGS, bench_corners
+    with pytest.raises(SpecError, match="not a corner of either"):
+        bench_corners(load_spec(OTA), names, ROOT / CROSSINGS)
+
+
+def test_a_garbled_corners_file_is_refused(tmp_path):
+    from dunrake.spec import load_corners
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = "1.98"\ntemp = 85\n')
+    with pytest.raises(SpecError, match=r'corner.hot.vdd = "1.98": not a finite number'):
+        load_corners(path)

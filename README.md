@@ -40,6 +40,12 @@ fails its rebuilt check), `python3 -m dunrake --help`. The Makefile's `BLOCKS` a
 one list of each; a block not built yet answers every command with "not built yet" and the
 signoff/pending row that lists it (`dunrake size pump` exits 2 naming `cli:size-pump`).
 
+Crossing corners: `signoff/crossings.toml` holds corners that cross what the specification's three
+hold together (slow and cold; fast and hot at the low supply; the passives against the devices).
+`dunrake bench ota|dcv --netlist extracted --corners NAME,...` takes them beside the specification's
+corners; they are run once outside CI before a block's corners count as closed, with the figures in
+`doc/crossings.md`. signoff never judges them.
+
 ## Tools it needs
 
 Used where they lie on the machine, none copied into the repository:
