@@ -1,6 +1,6 @@
 # dunrake entry points. `make run` and `make test` set up the virtual environment they need first.
 # BLOCKS are the blocks built so far, CHIPS the chip configurations under cfg/.
-BLOCKS   ?= ota
+BLOCKS   ?= ota pump
 CHIPS    ?= tilt wrist
 CFG      ?= wrist
 PYTHON   ?= python3

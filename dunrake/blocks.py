@@ -60,11 +60,13 @@ def _ota() -> Block:
 
 
 def _pump() -> Block:
+    from .size.pump import size_command
     return Block(
         name="pump", limits="signoff/pump.limits.toml", config="signoff/pump.toml",
-        size=None, layout=None, bench=None, benches=(), views=(),
-        pending={"size": "cli:size-pump", "layout": "cli:layout-pump", "bench": "cli:bench",
-                 "signoff": "cli:signoff", "designs": "cli:size-pump"})
+        size=size_command, layout=None, bench=None, benches=("pump_load.sp",),
+        views=(("pump/pump.spice", "pump.spice"), ("pump/prediction.md", "prediction_pump.md"),
+               ("benches/pump_load.sp", "benches/pump_load.sp")),
+        pending={"layout": "cli:layout-pump", "bench": "cli:bench"})
 
 
 BLOCK_NAMES = ("ota", "pump")
@@ -90,11 +92,12 @@ def run_step(blk: Block, step: str, request: Request) -> int:
 
 def signoff_command(blk: Block, request: Request) -> int:
     """Size and draw the block under build/, then `signoff run` its configuration for this chip,
-    passing signoff's output and exit status through unchanged."""
-    if blk.size is None or blk.layout is None:
+    passing signoff's output and exit status through unchanged. A block with no layout yet is
+    sized and signed off on its schematic (its configuration says layout = "")."""
+    if blk.size is None:
         return not_built(blk, "signoff")
     for step in (blk.size, blk.layout):
-        status = step(blk, request)
+        status = step(blk, request) if step is not None else 0
         if status:
             return status
     if shutil.which("signoff") is None:

@@ -130,3 +130,102 @@ def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
 def write(path: Path, text: str) -> Path:
     write_whole(path, text)
     return Path(path)
+
+
+# PUMP: its netlist and its load bench
+PUMP_SECTIONS = (
+    ("clock drivers", ("clock_inverter", "clock_driver")),
+    ("stage 1: vdd to mid", ("stage1_nmos", "stage1_pmos")),
+    ("stage 2: mid to vexe", ("stage2_nmos", "stage2_pmos")),
+    ("wells: the higher of a2 and b2", ("bulk_switch",)),
+    ("pumping capacitors: top plate on the boost node, bottom plate on the phase", ("c_cp",)),
+)
+PUMP_CYCLES = 30                    # clock periods from the supply ramp: V_EXE moves under 1e-5 a
+                                    # period by the twentieth (wrist, tt)
+PUMP_WINDOW = 5                     # the last periods, the steady state the junction row judges
+PUMP_RAMP_US = 20                   # supply ramp, us
+PUMP_FIGURES = ("vexe_v", "vexe_change_pct", "load_pf", "clock_khz", "supply_current_ua", "mos_stress_v",
+                "junction_forward_v", "junction_forward_startup_v")
+
+
+def render_pump(design: Design, head: str) -> str:
+    roles = {role for _, rs in PUMP_SECTIONS for role in rs}
+    unknown = [d.name for d in design.devices if d.role not in roles]
+    if unknown:
+        raise ValueError(f"devices with a role no netlist section holds: {unknown}")
+    sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in PUMP_SECTIONS]
+    return _env().get_template("pump.spice.j2").render(header=head, sections=sections)
+
+
+def _probe(net: str) -> str:
+    """A net of the pump as the load bench reads it: ports by their bench node, inner nets inside Xdut."""
+    return f"v({net})" if net in ("vdd", "vss", "clk", "vexe") else f"v(xdut.{net})"
+
+
+def pump_junctions(design: Design) -> tuple[tuple[str, str], ...]:
+    """(anode, cathode) of every junction of the pump's MOS devices: an nfet's body to its source and
+    drain, a pfet's source and drain to its body, and each 5 V nfet's p-well to the deep n-well
+    (on the node of the pfets' n-wells, well)."""
+    found = []
+    for d in design.devices:
+        if d.role == "c_cp":
+            continue
+        if "nfet" in d.model:
+            found += [(d.b, d.d), (d.b, d.s)]
+            if "g5v0d10v5" in d.model:
+                found.append((d.b, "well"))
+        else:
+            found += [(d.d, d.b), (d.s, d.b)]
+    return tuple(sorted({(a, c) for a, c in found if a != c}))
+
+
+def pump_terminal_pairs(design: Design) -> tuple[tuple[str, str], ...]:
+    """Every pair of different nets across which a pump MOS device stands."""
+    import itertools
+    pairs = set()
+    for d in design.devices:
+        if d.role != "c_cp":
+            pairs |= {tuple(sorted(p)) for p in itertools.combinations({d.d, d.g, d.s, d.b}, 2)}
+    return tuple(sorted(pairs))
+
+
+def pump_control(design: Design, period_us: float) -> list[str]:
+    stop = PUMP_CYCLES * period_us
+    window = stop - PUMP_WINDOW * period_us
+    lines = ["set numdgt=8", f"tran 0.1u {stop:g}u 0 0.5u uic",
+             f"meas tran vexe_v find v(load) at={stop - 1.5:g}u",
+             f"meas tran vexe_prev find v(load) at={stop - period_us - 1.5:g}u",
+             "let vexe_change_pct = 100*abs(vexe_v - vexe_prev)/vexe_v",
+             f"meas tran supply_average avg i(Vdd) from={window:g}u to={stop:g}u",
+             "let supply_current_ua = -supply_average*1e6",
+             "let load_pf = @cload[capacitance]*1e12",
+             f"let clock_khz = {1e3 / period_us!r}",
+             "* greatest voltage across any two terminals of a MOS device, the whole run",
+             "let mos_stress_v = 0"]
+    for a, b in pump_terminal_pairs(design):
+        lines += [f"let across = vecmax(abs({_probe(a)} - {_probe(b)}))",
+                  "if across > mos_stress_v", "let mos_stress_v = across", "end"]
+    lines += ["* greatest forward bias of a junction: the last periods, and the whole run",
+              "let n_last = length(time) - 1", f"let before = time lt {window:g}u",
+              "let n_window = floor(mean(before)*length(before) + 0.5)",
+              "let junction_forward_v = -10", "let junction_forward_startup_v = -10"]
+    for anode, cathode in pump_junctions(design):
+        lines += [f"let forward = {_probe(anode)} - {_probe(cathode)}",
+                  "let whole = vecmax(forward)", "let steady = vecmax(forward[n_window, n_last])",
+                  "if whole > junction_forward_startup_v", "let junction_forward_startup_v = whole", "end",
+                  "if steady > junction_forward_v", "let junction_forward_v = steady", "end"]
+    lines.append("print " + " ".join(PUMP_FIGURES))
+    return lines
+
+
+def render_pump_load(design: Design, head: str, chip) -> str:
+    from .spice import control
+    from .study.dcv import switch_model
+    period_us = 1e6 / chip.pump.clock_min
+    whole = lambda x: int(x) if float(x).is_integer() else x
+    return _env().get_template("benches/pump_load.sp.j2").render(
+        title="Pump load bench (vexe_v, load_pf, clock_khz, supply_current_ua, mos_stress_v, junction_forward_v, "
+              "junction_forward_startup_v)",
+        header=head, ramp_us=PUMP_RAMP_US, cycles=PUMP_CYCLES, period_us=whole(period_us),
+        c_load_pf=f"{chip.pump.c_load * 1e12:g}", window=PUMP_WINDOW, switch_model=switch_model(),
+        control=control(pump_control(design, period_us)).rstrip("\n"))
