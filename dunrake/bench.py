@@ -601,7 +601,8 @@ def bench_command(block, request) -> int:
     try:
         predicted = read_prediction(prediction_path)
         if extracted:
-            check_prediction(predicted, prediction_path, names, typical.name, request.mc)
+            check_prediction(predicted, prediction_path, [n for n in names if n in {c.name for c in spec.corners}],
+                             typical.name, request.mc)
         for path in decks.values():
             if not path.is_file():
                 raise BenchError(f"{path}: not built yet; run `dunrake size ota --cfg {request.cfg}` first")

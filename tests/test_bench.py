@@ -415,3 +415,13 @@ def test_a_crossing_corner_is_judged_by_the_rows_that_hold_at_every_corner():
     only_tt = replace(everywhere, corners=("tt",))
     found, _ = judge_at_corners(only_tt, outcome, every)
     assert [j.where for j in found] == ["tt"]
+
+
+def test_the_prediction_is_held_at_the_specification_corners_alone():
+    """The sizing predicts the specification's corners; a crossing corner asked beside them needs no
+    prediction, while a specification corner missing from it is a garbled prediction."""
+    from dunrake.bench import check_prediction
+    predicted = {"tt": {name: 1.0 for name in ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")}}
+    check_prediction(predicted, Path("prediction.json"), ["tt"], "tt", 0)
+    with pytest.raises(bench.BenchError, match="corners.ss_1v62_85.dc_gain_db"):
+        check_prediction(predicted, Path("prediction.json"), ["tt", "ss_1v62_85"], "tt", 0)
