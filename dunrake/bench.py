@@ -1,7 +1,8 @@
 """`dunrake bench ota` and `dunrake bench dcv`: the OTA's own decks on the sized schematic or on the
 extracted netlist, at the named corners and over mismatch samples at the typical corner, held to the
 specification's rows and (bench ota) to the sizing's prediction. Not a sign-off: signoff judges the
-extracted netlist in its own runs."""
+extracted netlist in its own runs. `dunrake bench pump` (dunrake.bench_pump) runs its load deck on
+these runs too."""
 from __future__ import annotations
 
 import csv
@@ -19,21 +20,23 @@ import numpy as np
 
 from . import pool, spice
 from .design import write_whole
-from .netlist import DCV_FIGURES, DCV_LEVEL_ERRORS
+from .netlist import DCV_FIGURES, DCV_LEVEL_ERRORS, PUMP_FIGURES
 from .spec import Corner, Row, Spec, SpecError, bench_corners
 
 AC_FIGURES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
 OP_FIGURES = ("vgs_input_v", "gm_input_us", "id_input_ua")
 OFFSET_FIGURES = ("offset_mv",)
 FIGURES = {"ac": AC_FIGURES, "op": OP_FIGURES, "offset": OFFSET_FIGURES,   # deck ota_BENCH.sp prints these
-           "dcv": DCV_FIGURES + DCV_LEVEL_ERRORS}
+           "dcv": DCV_FIGURES + DCV_LEVEL_ERRORS,
+           "load": PUMP_FIGURES}                                            # and pump_load.sp these
 NOMINAL_BENCHES = ("ac", "op")          # at each named corner
 SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the typical corner
 OTA_BENCHES = ("ac", "op", "offset")    # the decks of `dunrake bench ota`; dcv is `dunrake bench dcv`
 OFFSET_SIGMA = "offset_sigma_mv"        # sigma of offset_mv over the samples
 # one run's expected wall time; ngspice is killed at ten times it. The dcv deck is nine transients
-# of eight conversions: about 20 s on wrist's schematic, 3 min on its extracted netlist at tt.
-EXPECTED_S = {"ac": 10.0, "op": 10.0, "offset": 10.0, "dcv": 180.0}
+# of eight conversions: about 20 s on wrist's schematic, 3 min on its extracted netlist at tt. The
+# pump's load deck is one transient of 30 clock periods: 5 to 9 s on wrist's schematic.
+EXPECTED_S = {"ac": 10.0, "op": 10.0, "offset": 10.0, "dcv": 180.0, "load": 15.0}
 EXTRACT_HANG_S = 600.0                  # `signoff extract` takes seconds; a hung one fails at this
 PNG_MAX_BYTES = 100_000
 
@@ -179,40 +182,49 @@ class Run:
 class Measured:
     values: dict[str, float]
     bode: tuple[np.ndarray, np.ndarray, np.ndarray] | None = None   # Hz, dB, deg
+    cycles: tuple[np.ndarray, np.ndarray] | None = None             # the pump's clock period, V_EXE V
 
 
-def deck_text(run: Run) -> str:
+def deck_text(run: Run, added: tuple[str, ...] = ()) -> str:
     """signoff's form made whole: the corner's models (its mismatch section and the seed for a
-    sample), .temp, vdd, the netlist, the bench body; for a Bode run, BODE_LINES before .endc."""
+    sample), .temp, vdd, the netlist, the bench body; for a Bode run BODE_LINES, then the added
+    lines, before .endc."""
     body = run.deck.read_text().splitlines()
     title = body[0].lstrip("* ").strip() or run.deck.name
     what = run.corner.name + (f", mismatch sample {run.sample}" if run.sample is not None else "")
     head = spice.header(f"* {title} ({what})", run.corner, {"vdd": run.corner.vdd}, seed=run.sample,
                         mismatch=run.sample is not None)
     lines = body[1:]
-    if run.bode:
+    added = (BODE_LINES if run.bode else ()) + tuple(added)
+    if added:
         ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
         if len(ends) != 1:
-            raise BenchError(f"{run.deck}: {len(ends)} .endc lines; the Bode data goes into its one .control block")
-        lines[ends[0]:ends[0]] = list(BODE_LINES)
+            raise BenchError(f"{run.deck}: {len(ends)} .endc lines; the plot's data goes into its one .control block")
+        lines[ends[0]:ends[0]] = list(added)
     return head + f".include {run.netlist.resolve()}\n" + "\n".join(lines) + "\n"
 
 
-def read_bode(path: Path, deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """frequency, bode_db, bode_deg as wrdata writes them; a missing or garbled file fails naming it."""
+def read_columns(path: Path, deck, names: tuple[str, ...], what: str) -> tuple[np.ndarray, ...]:
+    """The columns of a file wrdata wrote with wr_singlescale and wr_vecnames: a line of the names,
+    then two or more rows of finite numbers; a missing or garbled file fails naming it."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"{deck}: the Bode file {path} was not written")
+        raise BenchError(f"{deck}: the {what} file {path} was not written")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != ["frequency", "bode_db", "bode_deg"]:
-        raise BenchError(f"{path}: first line {lines[0] if lines else ''!r}, expected frequency bode_db bode_deg")
+    if not lines or lines[0].split() != list(names):
+        raise BenchError(f"{path}: first line {lines[0] if lines else ''!r}, expected {' '.join(names)}")
     try:
         table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as exc:
         raise BenchError(f"{path}: a value is not a number: {exc}") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3 or not np.isfinite(table).all():
-        raise BenchError(f"{path}: not two or more rows of three finite numbers")
-    return table[:, 0], table[:, 1], table[:, 2]
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names) or not np.isfinite(table).all():
+        raise BenchError(f"{path}: not two or more rows of {len(names)} finite numbers")
+    return tuple(table[:, column] for column in range(len(names)))
+
+
+def read_bode(path: Path, deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """frequency, bode_db, bode_deg as wrdata writes them."""
+    return read_columns(path, deck, ("frequency", "bode_db", "bode_deg"), "Bode")
 
 
 def simulate(run: Run) -> Measured:
@@ -239,13 +251,15 @@ def plan_runs(netlist: Path, decks: dict[str, Path], corners: tuple[Corner, ...]
     return items
 
 
-def run_benches(items: list[Run], workers: int | None = None, label: str = "OTA benches") -> list[Measured]:
-    """Every run on the process pool, one ngspice process a run; BenchError naming each run that
-    failed and why, or a deck or netlist that is missing."""
+def run_benches(items: list[Run], workers: int | None = None, label: str = "OTA benches",
+                simulate_run=simulate, block: str = "ota") -> list[Measured]:
+    """Every run on the process pool, one ngspice process a run of simulate_run (a module-level
+    function of a Run); BenchError naming each run that failed and why, or a deck or netlist that
+    is missing."""
     for path in sorted({p for item in items for p in (item.deck, item.netlist)}):
         if not Path(path).is_file():
-            raise BenchError(f"{path}: not built yet; run `dunrake size ota` first")
-    done = pool.run_jobs(simulate, items, workers=workers, label=label, progress=True)
+            raise BenchError(f"{path}: not built yet; run `dunrake size {block}` first")
+    done = pool.run_jobs(simulate_run, items, workers=workers, label=label, progress=True)
     failed = [f"{item.folder}: {result.error}" for item, result in zip(items, done) if result.error]
     if failed:
         shown = "; ".join(failed[:4]) + (f"; and {len(failed) - 4} more" if len(failed) > 4 else "")
@@ -535,12 +549,12 @@ def netlist_of(block, request, out: Path, runs: Path) -> Path:
     return out / "ota" / "ota.spice"
 
 
-def not_a_signoff(request, chip: str) -> str:
+def not_a_signoff(request, chip: str, config: str = "signoff/ota.toml") -> str:
     """The document's sentence on what the run is not."""
     return ("Not a sign-off: " + ("the extracted netlist of `signoff extract`, run by dunrake's own decks; "
                                   if request.netlist == "extracted" else
                                   "the schematic has no wiring or junction geometry; ")
-            + f"signoff judges the extracted netlist in its own runs (`signoff run signoff/ota.toml -D cfg={chip}`).")
+            + f"signoff judges the extracted netlist in its own runs (`signoff run {config} -D cfg={chip}`).")
 
 
 def extract(config: str, name: str, out: Path, runs: Path, cfg) -> Path:

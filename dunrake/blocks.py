@@ -60,13 +60,14 @@ def _ota() -> Block:
 
 
 def _pump() -> Block:
+    from .bench_pump import pump_bench_command
     from .size.pump import size_command
     return Block(
         name="pump", limits="signoff/pump.limits.toml", config="signoff/pump.toml",
-        size=size_command, layout=None, bench=None, benches=("pump_load.sp",),
+        size=size_command, layout=None, bench=pump_bench_command, benches=("pump_load.sp",),
         views=(("pump/pump.spice", "pump.spice"), ("pump/prediction.md", "prediction_pump.md"),
                ("benches/pump_load.sp", "benches/pump_load.sp")),
-        pending={"layout": "cli:layout-pump", "bench": "cli:bench"})
+        pending={"layout": "cli:layout-pump"})
 
 
 BLOCK_NAMES = ("ota", "pump")

@@ -60,12 +60,15 @@ def main(argv: list[str] | None = None) -> int:
         p.set_defaults(func=func)
     p = sub.add_parser("bench", help="the block's decks at corners and over mismatch samples, against the "
                                       "specification's rows: ota also against the prediction, dcv the OTA's "
-                                      "DCV deck (not a sign-off)")
+                                      "DCV deck, pump its load deck (not a sign-off)")
     p.add_argument("block", choices=(*BLOCK_NAMES, "dcv"), help="a block, or dcv: the OTA's OSA-CLS DCV deck")
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
     p.add_argument("--corners", default=Request.corners)
-    p.add_argument("--mc", type=int, default=0, help="mismatch samples at the typical corner, seeds 1 to N")
-    p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
+    p.add_argument("--mc", type=int, default=0,
+                   help="mismatch samples at the typical corner, seeds 1 to N; the pump's rows ask none, so "
+                        "its samples show the spread of every figure and hold each row of the typical corner")
+    p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
+                   help="extracted: the layout's netlist from `signoff extract` (the pump has no layout yet)")
     p.set_defaults(func=cmd_step)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")
     p.add_argument("block", nargs="?", choices=BLOCK_NAMES, help="one block (default: every block built)")

@@ -143,6 +143,7 @@ PUMP_SECTIONS = (
 PUMP_CYCLES = 30                    # clock periods from the supply ramp: V_EXE moves under 1e-5 a
                                     # period by the twentieth (wrist, tt)
 PUMP_WINDOW = 5                     # the last periods, the steady state the junction row judges
+PUMP_SETTLED_PCT = 0.1              # steady state: the last period moves V_EXE by less than this
 PUMP_RAMP_US = 20                   # supply ramp, us
 PUMP_FIGURES = ("vexe_v", "vexe_change_pct", "load_pf", "clock_khz", "supply_current_ua", "mos_stress_v",
                 "junction_forward_v", "junction_forward_startup_v")

@@ -22,7 +22,7 @@ def _pending_keys() -> set[str]:
     return keys
 
 
-@pytest.mark.parametrize("step", ["size", "layout", "signoff", "designs", "bench"])
+@pytest.mark.parametrize("step", ["layout"])      # the pump's steps not built yet
 def test_a_block_not_built_yet_exits_2_naming_its_pending_row(tmp_path, step):
     run = subprocess.run([sys.executable, "-m", "dunrake", step, "pump", "--cfg", str(ROOT / "cfg/wrist.toml")],
                          cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ))
@@ -40,6 +40,8 @@ def test_every_block_names_its_files_and_each_missing_step_a_row():
         assert (ROOT / blk.limits).is_file()
         for step in ("size", "layout", "bench"):
             assert getattr(blk, step) is not None or step in blk.pending, (name, step)
+        for step in blk.pending:        # a built step's pending row must go
+            assert getattr(blk, step) is None, (name, step)
         if blk.size is not None:
             assert (ROOT / blk.config).is_file()
             assert blk.views and all(committed.startswith(("views/", "benches/")) or "/" not in committed

@@ -18,7 +18,11 @@ the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`), with 
 run the same way against the dcv rows, the signed gain error of each output level plotted as the
 paper's Fig. 9 (`dunrake bench dcv`; neither is a sign-off), drawn
 from Magic's device generators through laygo2 (`dunrake layout ota`) and judged by `signoff`
-(`dunrake signoff ota`). Everything not built yet is listed, a row each, in `signoff/pending`.
+(`dunrake signoff ota`); the charge pump of each chip, its pumping capacitors sized by eq. 8 (`dunrake
+size pump`), its load deck run on the schematic at the corners from a supply ramp to steady state,
+with V_EXE plotted by clock period (`dunrake bench pump --mc N`; the pump has no layout yet, so no
+extracted netlist, and this is not a sign-off). Everything not built yet is listed, a row each, in
+`signoff/pending`.
 
 ## The two commands
 
@@ -38,13 +42,14 @@ are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`, over
 for committing; run it and commit after a change that moves a netlist or bench, or `signoff run`
 fails its rebuilt check), `python3 -m dunrake --help`. The Makefile's `BLOCKS` and `CHIPS` are the
 one list of each; a block not built yet answers every command with "not built yet" and the
-signoff/pending row that lists it (`dunrake size pump` exits 2 naming `cli:size-pump`).
+signoff/pending row that lists it (`dunrake layout pump` exits 2 naming `cli:layout-pump`).
 
 Crossing corners: `signoff/crossings.toml` holds corners that cross what the specification's three
 hold together (slow and cold; fast and hot at the low supply; the passives against the devices).
 `dunrake bench ota|dcv --netlist extracted --corners NAME,...` takes them beside the specification's
-corners; they are run once outside CI before a block's corners count as closed, with the figures in
-`doc/crossings.md`. signoff never judges them.
+corners (`dunrake bench pump --corners NAME,...` on the pump's schematic); they are run once outside
+CI before a block's corners count as closed, with the figures in `doc/crossings.md`. signoff never
+judges them.
 
 ## Tools it needs
 
