@@ -1,6 +1,8 @@
 # dunrake entry points. `make run` and `make test` set up the virtual environment they need first.
-# BLOCKS are the blocks built so far, CHIPS the chip configurations under cfg/.
+# BLOCKS are the blocks built so far, DRAWN those of them with a layout, CHIPS the chip
+# configurations under cfg/.
 BLOCKS   ?= ota pump
+DRAWN    ?= ota
 CHIPS    ?= tilt wrist
 CFG      ?= wrist
 PYTHON   ?= python3
@@ -36,13 +38,13 @@ size: $(STAMP) lut
 	for block in $(BLOCKS); do python3 -m dunrake size $$block --cfg cfg/$(CFG).toml || exit 1; done
 
 layout: $(STAMP)
-	for block in $(BLOCKS); do python3 -m dunrake layout $$block --cfg cfg/$(CFG).toml || exit 1; done
+	for block in $(DRAWN); do python3 -m dunrake layout $$block --cfg cfg/$(CFG).toml || exit 1; done
 
 # Copy the small views of every chip and block from build/NAME/ to designs/NAME/ for committing.
 designs: $(STAMP) lut
 	for chip in $(CHIPS); do for block in $(BLOCKS); do \
-	  python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null && \
-	  python3 -m dunrake layout $$block --cfg cfg/$$chip.toml && \
+	  python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null || exit 1; \
+	  case " $(DRAWN) " in *" $$block "*) python3 -m dunrake layout $$block --cfg cfg/$$chip.toml || exit 1;; esac; \
 	  python3 -m dunrake designs $$block --cfg cfg/$$chip.toml || exit 1; done; done
 
 signoff: $(STAMP) lut

@@ -128,8 +128,10 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        files of each corner as signoff does.
      - ``tests/test_spec.py::test_model_lines_slow_corner_names_high_res_low_cap``,
        ``::test_model_lines_fast_and_typical_and_mismatch``, ``::test_mim_density_in_ngspice`` and
-       ``::test_pump_rows``. The load bench's mos_stress_v and ``dunrake bench`` against
-       ``signoff sim`` on the pump at ss: not built yet, issue 12 (the load bench).
+       ``::test_pump_rows``. The load bench prints mos_stress_v over the whole run, start-up
+       included: 3.90 to 4.31 V on the pump's schematic at the three corners (issue 12 tree).
+       ``dunrake bench`` against ``signoff sim`` on the pump at ss: not built yet, issue 14 (the
+       pump's extracted netlist).
    * - R9
      - When tilt (beta 0.0087) meets a row that wrist (beta 0.0038) misses, a pending row
        ``ota:spec:...`` covers nothing on ota-tilt, and signoff fails that run.
@@ -212,8 +214,9 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - major
      - ``dunrake/size/pump.py`` states its switch widths and why. ``dunrake study pump`` uses them
        and sweeps the width at ratio 5 to print the window where eq. 8 holds.
-     - Not built yet: issue 12, part 2 (the widths) and issue 13, part 1 (the study and its
-       sweep).
+     - The widths are stated with their reason in ``dunrake/size/pump.py`` and printed in the
+       prediction table (``tests/test_size_pump.py``). The study and its sweep: not built yet,
+       issue 13, part 1.
    * - R17
      - With the wells on vexe, the discharged C_L pulls vexe to 1.6 to 2.8 V and forward-biases the
        stage-2 PMOS junctions by 0.75 to 1.18 V, carrying 2.03 of 2.66 pC a cycle (2.55 mA peaks).
@@ -223,17 +226,20 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - No output capacitor on vexe; the deep n-well and the PMOS n-wells sit on a well node held
        at the highest stage-2 node by bulk-switching PMOS. The locked row junction_forward
        (<= 0.5 V in steady state) judges it.
-     - ``tests/test_spec.py::test_pump_rows`` reads junction_forward. The wells and the load bench
-       that prints junction_forward_v: not built yet, issue 12, part 2 and issue 12 (the load
-       bench).
+     - ``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench`` (no
+       capacitor on vexe, the PMOS n-wells on well). On the schematic the load bench reads
+       junction_forward_v 0.28 to 0.31 V in steady state at the three corners; signoff holds the
+       schematic to the row until the layout exists (issue 12 tree).
    * - R18
      - With grounded p-wells, ff_1v98_m40 puts 5.81 V from the boost node to the bulk of a stage-2
        NMOS, past the 5.5 V of mos_stress.
      - blocking
      - Each stage's NMOS sit in their own isolated p-well tied to the stage input, each with its
        own closed p+ ring. ``dunrake/check/wells.py`` handles two such p-wells.
-     - Not built yet: issue 12, part 2 (the schematic), issue 14, part 1 (the layout) and issue 14,
-       part 2 (the wells check).
+     - The schematic ties each stage's NMOS body to its input (vdd, mid)
+       (``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench``);
+       mos_stress_v reads at most 4.31 V at ff. The layout and the wells check: not built yet,
+       issue 14, parts 1 and 2.
    * - R19
      - On the schematic C_CP = 5.3 pF gives 3.904 V at ss against the 3.9 V row (eq. 8 alone asks
        5.48 pF), before MIM bottom-plate and routing losses. Narrow switches read 3 to 5 % high
@@ -241,8 +247,10 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - blocking
      - ``dunrake/size/pump.py`` chooses C_CP with the switches fixed, and
        ``dunrake size pump --extracted`` sets it again from the extracted netlist.
-     - Not built yet: issue 12 (``dunrake size pump``) and issue 14 (the pump's layout and
-       sign-off, which give the extracted netlist).
+     - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density
+       (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``):
+       15 units of 15 um, 6.05 pF at ss; the schematic reads 4.020 V there. ``--extracted``: not
+       built yet, issue 14, part 4.
    * - R20
      - A listed point of ``study dcv`` passed at any error, ``cls:1000`` listed for tilt alone also
        excused wrist, and OSA-CLS at A0 10000 (e = 6.7e-8, under the 1e-7 floor of the time)
@@ -274,8 +282,9 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - junction_forward is judged in steady state at 0.5 V (binding) and the whole run as the
        stretch row junction_forward_startup. ``dunrake/size/pump.py`` sets C_CP with the well
        switches in place.
-     - ``tests/test_spec.py::test_pump_rows`` reads both rows (the start-up row as stretch). The
-       well switches and C_CP: not built yet, issue 12, part 2.
+     - ``tests/test_spec.py::test_pump_rows`` reads both rows (the start-up row as stretch). With
+       8 um self-timed bulk switches the schematic reads 0.28 to 0.31 V in steady state and 0.62
+       to 0.81 V over start-up, the latter listed as a stretch row not met (issue 12 tree).
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

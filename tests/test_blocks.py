@@ -22,8 +22,8 @@ def _pending_keys() -> set[str]:
     return keys
 
 
-@pytest.mark.parametrize("step", ["layout"])      # the pump's steps not built yet
-def test_a_block_not_built_yet_exits_2_naming_its_pending_row(tmp_path, step):
+@pytest.mark.parametrize("step", sorted(block("pump").pending))
+def test_a_step_not_built_yet_exits_2_naming_its_pending_row(tmp_path, step):
     run = subprocess.run([sys.executable, "-m", "dunrake", step, "pump", "--cfg", str(ROOT / "cfg/wrist.toml")],
                          cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ))
     assert run.returncode == 2, run.stderr

@@ -7,28 +7,28 @@ with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive A
 (Sections III-A and III-C). A chip is one configuration file (`cfg/wrist.toml`, `cfg/tilt.toml`);
 its limits are the locked specification in `signoff/ota.limits.toml` and `signoff/pump.limits.toml`.
 
-What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`);
-the OTA of each chip, sized from those tables for the least supply current that meets every AC row
+What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`).
+The OTA of each chip, sized from those tables for the least supply current that meets every AC row
 at every corner with a stated margin and, over mismatch, holds the supply current 3 sigma high
 within its row and the UGB and phase margin with the cascode branches 3 sigma low (`dunrake size
-ota`, which also derives beta and the A0 the
-DCV needs from the transfer functions of the paper's Table I), simulated on its schematic or its
-extracted netlist at the corners and over mismatch samples, against the specification's rows and
-the prediction (`dunrake bench ota --mc N --netlist schematic|extracted`), with its OSA-CLS DCV deck
-run the same way against the dcv rows, the signed gain error of each output level plotted as the
-paper's Fig. 9 (`dunrake bench dcv`; neither is a sign-off), drawn
-from Magic's device generators through laygo2 (`dunrake layout ota`) and judged by `signoff`
-(`dunrake signoff ota`); the charge pump of each chip, its pumping capacitors sized by eq. 8 (`dunrake
-size pump`), its load deck run on the schematic at the corners from a supply ramp to steady state,
-with V_EXE plotted by clock period (`dunrake bench pump --mc N`; the pump has no layout yet, so no
-extracted netlist, and this is not a sign-off). Everything not built yet is listed, a row each, in
-`signoff/pending`.
+ota`, which also derives beta and the A0 the DCV needs from the transfer functions of the paper's
+Table I); simulated on its schematic or its extracted netlist at the corners and over mismatch
+samples, against the specification's rows and the prediction (`dunrake bench ota --mc N --netlist
+schematic|extracted`), with its OSA-CLS DCV deck run the same way against the dcv rows, the signed
+gain error of each output level plotted as the paper's Fig. 9 (`dunrake bench dcv`; neither is a
+sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout ota`) and judged by
+`signoff` (`dunrake signoff ota`). The excitation charge pump of each chip (Section III-A): its
+pumping capacitor sized by eq. 8 at each corner's MIM density (`dunrake size pump`), its schematic
+and its load bench, run from a supply ramp to steady state with V_EXE plotted by clock period
+(`dunrake bench pump`; not a sign-off), judged by `signoff` on the schematic until its layout exists
+(`dunrake signoff pump`). Everything not built yet is listed, a row each, in `signoff/pending`.
 
 ## The two commands
 
-    make run     # the main job for one chip (CFG=wrist by default): size, lay out and sign off the OTA
-    make test    # gm/ID tables, unit tests, then for tilt and wrist: size the OTA, simulate it against
-                 # the prediction, lay it out and sign it off; prints signoff/pending
+    make run     # the main job for one chip (CFG=wrist by default): size, lay out and sign off each block
+    make test    # gm/ID tables, unit tests, then for tilt and wrist: the study, and for each block:
+                 # size it, simulate its benches, lay it out where it has a layout, sign it off;
+                 # prints signoff/pending
 
 Each sets up what it needs first: a virtual environment in `.venv` with the package installed in
 editable mode (`pip install -e .`). `.ci/run` is what CI runs: it installs the Debian packages it
