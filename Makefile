@@ -30,9 +30,11 @@ LUT_DEVICES := nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5
 lut: $(STAMP)
 	python3 -m dunrake lut --devices $(LUT_DEVICES) --corners tt,ss,ff
 
-# The transfer-function study: behavioural DCVs in ngspice against Table I of the VCR paper.
+# The studies: behavioural DCVs in ngspice against Table I of the VCR paper, and the transistor
+# pump against its eq. 8.
 study: $(STAMP)
 	python3 -m dunrake study dcv --cfg cfg/$(CFG).toml
+	python3 -m dunrake study pump --cfg cfg/$(CFG).toml
 
 size: $(STAMP) lut
 	for block in $(BLOCKS); do python3 -m dunrake size $$block --cfg cfg/$(CFG).toml || exit 1; done
@@ -55,13 +57,14 @@ pytest: $(STAMP) lut
 	python3 -m pytest -q
 
 # The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
-# every chip (wrist last) the transfer-function study and, for every block, the sized schematic's
-# simulated figures against the prediction and the block sized, laid out and signed off.
+# every chip (wrist last) the transfer-function and pump studies and, for every block, the sized
+# schematic's simulated figures against the prediction and the block sized, laid out and signed off.
 test: $(STAMP)
 	$(MAKE) --no-print-directory lut
 	python3 -m pytest -q
 	for chip in $(CHIPS); do \
 	  python3 -m dunrake study dcv --cfg cfg/$$chip.toml || exit 1; \
+	  python3 -m dunrake study pump --cfg cfg/$$chip.toml || exit 1; \
 	  for block in $(BLOCKS); do \
 	    python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null && \
 	    python3 -m dunrake bench $$block --cfg cfg/$$chip.toml && \

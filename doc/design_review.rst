@@ -215,8 +215,9 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - ``dunrake/size/pump.py`` states its switch widths and why. ``dunrake study pump`` uses them
        and sweeps the width at ratio 5 to print the window where eq. 8 holds.
      - The widths are stated with their reason in ``dunrake/size/pump.py`` and printed in the
-       prediction table (``tests/test_size_pump.py``). The study and its sweep: not built yet,
-       issue 13, part 1.
+       prediction table. ``dunrake study pump`` sweeps them at ratio 5 with the wells switched:
+       -17.6 % at 2/4 um to -8.1 % at 32/64 um, -13.4 % at the design's 16/32 um, listed as
+       ``misses:study-pump:CHIP:5`` (``tests/test_study_pump.py``; the study's report).
    * - R17
      - With the wells on vexe, the discharged C_L pulls vexe to 1.6 to 2.8 V and forward-biases the
        stage-2 PMOS junctions by 0.75 to 1.18 V, carrying 2.03 of 2.66 pC a cycle (2.55 mA peaks).

@@ -586,6 +586,29 @@ def extract(config: str, name: str, out: Path, runs: Path, cfg) -> Path:
 OUTPUTS = ("bench.md", "bench.csv", "bode.png", "offset_hist.png")
 
 
+@dataclass(frozen=True)
+class Setup:
+    """What every bench command reads first: the block's rows, the corners asked, the corner of the
+    mismatch samples, and the chip's build and run folders."""
+    spec: Spec
+    corners: tuple[Corner, ...]
+    typical: Corner
+    out: Path               # build/NAME
+    runs: Path              # build/runs/NAME/LABEL
+
+
+def setup(block, request, label: str) -> Setup | str:
+    """The bench's Setup, or the one line that says what is wrong with the request."""
+    from .spec import load_spec
+    spec = load_spec(block.limits)
+    bad = bad_request(spec, block.limits, request)
+    if bad:
+        return bad
+    chip = request.chip.name
+    return Setup(spec, bench_corners(spec, corner_names(request)), typical_corner(spec), Path("build") / chip,
+                 Path("build/runs") / chip / label)
+
+
 def bench_command(block, request) -> int:
     """`dunrake bench ota`: the ac and op decks at the named corners and the ac and offset decks over
     --mc samples at the typical corner, on the schematic or the extracted netlist; tables against
@@ -594,20 +617,15 @@ def bench_command(block, request) -> int:
     outside its tolerance, 2 bad input."""
     from . import netlist as netlists
     from .sources import file_sha, sources_sha
-    from .spec import load_spec
 
-    spec = load_spec(block.limits)
-    bad = bad_request(spec, block.limits, request)
-    if bad:
-        print(f"dunrake bench: {bad}", file=sys.stderr)
+    found = setup(block, request, "bench_ota")
+    if isinstance(found, str):
+        print(f"dunrake bench: {found}", file=sys.stderr)
         return 2
-    names = corner_names(request)
-    corners = bench_corners(spec, names)
-    typical = typical_corner(spec)
+    spec, corners, typical, out, runs = found.spec, found.corners, found.typical, found.out, found.runs
+    names = [corner.name for corner in corners]
     extracted = request.netlist == "extracted"
     chip = request.chip.name
-    out = Path("build") / chip
-    runs = Path("build/runs") / chip / "bench_ota"
     decks = {bench: out / "benches" / f"ota_{bench}.sp" for bench in OTA_BENCHES}
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's
         (out / "ota" / name).unlink(missing_ok=True)

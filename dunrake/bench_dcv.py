@@ -6,16 +6,15 @@ own. There is no prediction of the DCV's figures, so none is compared. Not a sig
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .bench import (BenchError, Judged, Outcome, _num, _png, bad_request, corner_names, csv_text,
-                    figure_tables, judge_at_corners, judge_over_samples, netlist_of, not_a_signoff,
-                    outcome_of, plan_runs, run_benches, sample_count, typical_corner)
+from .bench import (BenchError, Judged, Outcome, _num, _png, csv_text, figure_tables, judge_at_corners,
+                    judge_over_samples, netlist_of, not_a_signoff, outcome_of, plan_runs, run_benches,
+                    sample_count, setup)
 from .design import write_whole
 from .netlist import DCV_CONVERSIONS, DCV_JUDGED, DCV_LEVEL_ERRORS, DCV_LEVELS, dcv_unit_v
-from .spec import Row, Spec, bench_corners
+from .spec import Row, Spec
 
 BENCH = "dcv"                           # the deck ota_dcv.sp and the rows dcv.FIGURE
 OUTPUTS = ("bench_dcv.md", "bench_dcv.csv", "dcv_gain_error.png")
@@ -103,19 +102,14 @@ def dcv_command(block, request) -> int:
     every run ran (not a sign-off), 1 a run failed, 2 bad input."""
     from . import netlist as netlists
     from .sources import file_sha, sources_sha
-    from .spec import load_spec
 
-    spec = load_spec(block.limits)
-    bad = bad_request(spec, block.limits, request)
-    if bad:
-        print(f"dunrake bench: {bad}", file=sys.stderr)
+    found = setup(block, request, "bench_dcv")
+    if isinstance(found, str):
+        print(f"dunrake bench: {found}", file=sys.stderr)
         return 2
-    names = corner_names(request)
-    corners = bench_corners(spec, names)
-    typical = typical_corner(spec)
+    spec, corners, typical, out, runs = found.spec, found.corners, found.typical, found.out, found.runs
+    names = [corner.name for corner in corners]
     chip = request.chip.name
-    out = Path("build") / chip
-    runs = Path("build/runs") / chip / "bench_dcv"
     deck = out / "benches" / "ota_dcv.sp"
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's
         (out / "ota" / name).unlink(missing_ok=True)

@@ -12,13 +12,12 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .bench import (EXPECTED_S, BenchError, Judged, Measured, Outcome, Run, _num, _png, bad_request,
-                    corner_names, csv_text, deck_text, figure_tables, judge_at_corners, judge_over_samples,
-                    not_a_signoff, outcome_of, plan_runs, read_columns, run_benches, sample_count, spread,
-                    typical_corner)
+from .bench import (EXPECTED_S, BenchError, Judged, Measured, Outcome, Run, _num, _png, csv_text, deck_text,
+                    figure_tables, judge_at_corners, judge_over_samples, not_a_signoff, outcome_of,
+                    plan_runs, read_columns, run_benches, sample_count, setup, spread)
 from .design import write_whole
 from .netlist import PUMP_CYCLES, PUMP_FIGURES, PUMP_SETTLED_PCT, PUMP_WINDOW
-from .spec import Row, Spec, bench_corners
+from .spec import Row, Spec
 
 BENCH = "load"                          # the deck pump_load.sp and the rows load.FIGURE
 OUTPUTS = ("bench.md", "bench.csv", "vexe_cycles.png")
@@ -192,23 +191,18 @@ def pump_bench_command(block, request) -> int:
     failed or did not settle, 2 bad input or --netlist extracted (no pump layout yet)."""
     from . import netlist as netlists
     from .sources import file_sha, sources_sha
-    from .spec import load_spec
 
-    spec = load_spec(block.limits)
-    bad = bad_request(spec, block.limits, request)
-    if bad:
-        print(f"dunrake bench: {bad}", file=sys.stderr)
+    found = setup(block, request, "bench_pump")
+    if isinstance(found, str):
+        print(f"dunrake bench: {found}", file=sys.stderr)
         return 2
     if request.netlist == "extracted":     # an extracted pump needs its layout, not drawn yet
         print(f"dunrake bench pump: --netlist extracted: not built yet: no pump layout (listed in signoff/pending "
               f"as {block.pending.get('layout', 'cli:layout-pump')})", file=sys.stderr)
         return 2
-    names = corner_names(request)
-    corners = bench_corners(spec, names)
-    typical = typical_corner(spec)
+    spec, corners, typical, out, runs = found.spec, found.corners, found.typical, found.out, found.runs
+    names = [corner.name for corner in corners]
     chip = request.chip.name
-    out = Path("build") / chip
-    runs = Path("build/runs") / chip / "bench_pump"
     deck = out / "benches" / "pump_load.sp"
     netlist = out / "pump" / "pump.spice"
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's

@@ -261,7 +261,7 @@ def test_generators_write_only_under_build(project_copy):
         run = _dunrake([step, "ota", "--cfg", "cfg/tilt.toml"], project_copy)
         assert run.returncode == 0, run.stderr
     assert not (project_copy / "designs").exists()
-    run = _dunrake(["designs", "--cfg", "cfg/tilt.toml"], project_copy)
+    run = _dunrake(["designs", "ota", "--cfg", "cfg/tilt.toml"], project_copy)
     assert run.returncode == 0, run.stderr
     for built, committed in (("ota/ota.spice", "ota.spice"), ("ota/ota.lef", "views/ota.lef")):
         assert ((project_copy / "designs/tilt" / committed).read_text()

@@ -21,7 +21,9 @@ sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout 
 pumping capacitor sized by eq. 8 at each corner's MIM density (`dunrake size pump`), its schematic
 and its load bench, run from a supply ramp to steady state with V_EXE plotted by clock period
 (`dunrake bench pump`; not a sign-off), judged by `signoff` on the schematic until its layout exists
-(`dunrake signoff pump`). Everything not built yet is listed, a row each, in `signoff/pending`.
+(`dunrake signoff pump`); the transistor pump against eq. 8 at C_CP = 20 C_L and 5 C_L with its
+switch widths swept (`dunrake study pump`, report in `doc/studies/pump.md`). Everything not built
+yet is listed, a row each, in `signoff/pending`.
 
 ## The two commands
 
@@ -71,15 +73,18 @@ Used where they lie on the machine, none copied into the repository:
     cfg/                  chip configurations (locked copies)
     dunrake/              the package: blocks (the table of blocks every command goes through),
                           config, spec, size/, netlist, templates/, layout/, study/, cli
-    designs/NAME/         generated and committed small views: netlist, AC and offset benches, prediction, LEF
-    signoff/              ota.toml (what signoff judges), *.limits.toml (locked), pending (open items)
+    designs/NAME/         generated and committed small views of each block: netlist, benches,
+                          prediction, LEF
+    signoff/              ota.toml and pump.toml (what signoff judges), *.limits.toml (locked),
+                          crossings.toml (the crossing corners), pending (open items)
     tests/                pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
     doc/design_review.rst the design review's findings: failing case, severity, fix, and what covers each
     doc/studies/          the specification's studies: each report names the command and commit behind it
+    doc/crossings.md      the blocks' figures at the crossing corners, with the runs behind them
 
 ## Budget
 
-Wall time of `.ci/run` on a clean clone (design review R10), run as `bash .ci/run` with `CI=true` and
+Wall time of `.ci/run` on a clean clone, run as `bash .ci/run` with `CI=true` and
 the machine's tool variables (PATH, PDK_ROOT) in a clone with no `../shared` beside it, so signoff's
 lock check was N/A there; each line names the commit it was measured on. The two-core line ran
 under `taskset -c 0,1` while other jobs of the session ran on the remaining cores.
