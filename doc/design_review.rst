@@ -162,9 +162,13 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        now predicts each mirrored current's spread (gm/ID times sigma(VT) of each device), gives
        the cascode branches 2 to 3 uA (a fifth or more of the folding current) and requires the
        UGB and phase margin rows with the cascode current 3 sigma low.
-     - ``tests/test_size_ota.py::test_mismatch_figures_against_hand_calculations``; on the working
-       tree that became the issue 10 commit, ``signoff run signoff/ota.toml -D cfg=wrist`` read
-       ugb_mismatch 23.68 to 25.32 MHz and phase_margin_mismatch 67.91 to 73.57 deg, both met.
+     - ``tests/test_size_ota.py::test_mismatch_figures_against_hand_calculations`` holds the
+       sigma(VT) formula to the kit's; the predicted spread is held to simulation by the runs: on
+       the working tree that became the issue 10 commit, ``signoff run signoff/ota.toml -D
+       cfg=wrist`` read ugb_mismatch 23.68 to 25.32 MHz and phase_margin_mismatch 67.91 to 73.57
+       deg, both met; 30 samples of the AC bench on that schematic at tt (seeds 1 to 30, a
+       probe outside the project's commands) read a cascode current sigma of 0.220 uA against
+       0.243 uA predicted.
    * - R12
      - The 20 uA of folding current is mirrored 1:10 from one finger: supply current sigma 1.87 uA
        at tt, 7 of 30 samples over 25 uA (worst 28.19 uA), 4 of 30 at ss.
@@ -194,8 +198,9 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        against the tail's 0.19 to 0.30 V; both are 2 x 4 um fingers, and the sizing predicts the
        tail current at the tail's own VDS from the tables.
      - ``tests/test_size_ota.py::test_every_target_met_with_margin_at_every_corner`` holds every
-       device, the reference included, 50 mV over Vdsat; the schematic's tail current at tt is
-       14.77 uA against 14.77 uA predicted (``dunrake bench ota`` on the issue 10 tree).
+       device of the signal path and of the bias network but the stacked diodes 50 mV over Vdsat;
+       the schematic's tail current at tt is 14.77 uA against 14.77 uA predicted (``dunrake bench
+       ota`` on the issue 10 tree).
    * - R15
      - The OTA's estimate reaches 1.266 V at ss against the 1.335 V that k = +4 needs. The level
        shift of phase 3 corrects it (under 0.001 % gain error at all corners with ideal switches),
@@ -215,7 +220,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - ``dunrake/size/pump.py`` states its switch widths and why. ``dunrake study pump`` uses them
        and sweeps the width at ratio 5 to print the window where eq. 8 holds.
      - The widths are stated with their reason in ``dunrake/size/pump.py`` and printed in the
-       prediction table. ``dunrake study pump`` sweeps them at ratio 5 with the wells switched:
+       table. ``dunrake study pump`` sweeps them at ratio 5 with the wells switched:
        -17.6 % at 2/4 um to -8.1 % at 32/64 um, -13.4 % at the design's 16/32 um, listed as
        ``misses:study-pump:CHIP:5`` (``tests/test_study_pump.py``; the study's report).
    * - R17
@@ -236,7 +241,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        NMOS, past the 5.5 V of mos_stress.
      - blocking
      - Each stage's NMOS sit in their own isolated p-well tied to the stage input, each with its
-       own closed p+ ring. ``dunrake/check/wells.py`` handles two such p-wells.
+       own closed p+ ring; ``dunrake/check/wells.py`` is to handle two such p-wells (issue 14).
      - The schematic ties each stage's NMOS body to its input (vdd, mid)
        (``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench``);
        mos_stress_v reads at most 4.31 V at ff. The layout and the wells check: not built yet,
@@ -248,10 +253,10 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - blocking
      - ``dunrake/size/pump.py`` chooses C_CP with the switches fixed, and
        ``dunrake size pump --extracted`` sets it again from the extracted netlist.
-     - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density
-       (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``):
-       15 units of 15 um, 6.05 pF at ss; the schematic reads 4.020 V there. ``--extracted``: not
-       built yet, issue 14, part 4.
+     - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density, at 10 C_L
+       or more (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``):
+       15 units of 15 um, 6.05 pF at ss; the schematic reads 4.020 V there. ``--extracted`` answers
+       "not built yet" (exit 2) until the pump has a layout, issue 14, part 4.
    * - R20
      - A listed point of ``study dcv`` passed at any error, ``cls:1000`` listed for tilt alone also
        excused wrist, and OSA-CLS at A0 10000 (e = 6.7e-8, under the 1e-7 floor of the time)
@@ -281,8 +286,9 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        misses by -8.6 % at ratio 5. No scheme tried holds start-up under 0.55 V.
      - blocking
      - junction_forward is judged in steady state at 0.5 V (binding) and the whole run as the
-       stretch row junction_forward_startup. ``dunrake/size/pump.py`` sets C_CP with the well
-       switches in place.
+       stretch row junction_forward_startup. ``dunrake/size/pump.py`` sizes C_CP by eq. 8, which
+       leaves the well switches out, and the load bench holds the drawn pump, switches in place,
+       to both V_EXE rows.
      - ``tests/test_spec.py::test_pump_rows`` reads both rows (the start-up row as stretch). With
        8 um self-timed bulk switches the schematic reads 0.28 to 0.31 V in steady state and 0.62
        to 0.81 V over start-up, the latter listed as a stretch row not met (issue 12 tree).

@@ -21,7 +21,7 @@ import numpy as np
 from . import pool, spice
 from .design import write_whole
 from .netlist import DCV_FIGURES, DCV_LEVEL_ERRORS, PUMP_FIGURES
-from .spec import Corner, Row, Spec, SpecError, bench_corners
+from .spec import Corner, Row, Spec, SpecError, bench_corners, typical_corner
 
 AC_FIGURES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
 OP_FIGURES = ("vgs_input_v", "gm_input_us", "id_input_ua")
@@ -513,15 +513,6 @@ def check_prediction(predicted: dict[str, dict[str, float]], path: Path, corners
     missing = [f"corners.{corner}.{name}" for corner, name in wanted if name not in predicted.get(corner, {})]
     if missing:
         raise BenchError(f"{path}: garbled prediction: {', '.join(missing)} missing")
-
-
-def typical_corner(spec: Spec) -> Corner:
-    """The corner of the mismatch samples: process tt with typical resistors and capacitors."""
-    found = [c for c in spec.corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
-    if not found:
-        raise SpecError(f"{spec.source}: corner: no corner of process tt with typical res and cap, where "
-                        f"the mismatch samples run")
-    return found[0]
 
 
 def corner_names(request) -> list[str]:

@@ -1,5 +1,5 @@
 """The blocks dunrake builds, one row each: its limits and sign-off configuration, the steps that
-size, draw and simulate it, its benches and the small views committed under designs/NAME/.
+size, draw and simulate it, and the small views committed under designs/NAME/.
 
 A step left as None is not built yet, and the row names the signoff/pending row that lists it.
 Every command reaches a block through this table, so a new block is one more row.
@@ -40,7 +40,6 @@ class Block:
     size: Step | None               # sizes it; writes design, netlist, prediction and benches
     layout: Step | None             # draws the layout and its LEF
     bench: Step | None              # its benches on the schematic, against the prediction
-    benches: tuple[str, ...]        # decks under build/NAME/benches/
     views: tuple[tuple[str, str], ...]  # (built under build/NAME/, committed under designs/NAME/)
     pending: dict[str, str]         # step -> the signoff/pending row that lists it, where not built
 
@@ -52,7 +51,6 @@ def _ota() -> Block:
     return Block(
         name="ota", limits="signoff/ota.limits.toml", config="signoff/ota.toml",
         size=size_command, layout=layout_command, bench=bench_command,
-        benches=("ota_ac.sp", "ota_op.sp", "ota_offset.sp", "ota_dcv.sp"),
         views=(("ota/ota.spice", "ota.spice"), ("ota/prediction.md", "prediction.md"),
                ("benches/ota_ac.sp", "benches/ota_ac.sp"), ("benches/ota_offset.sp", "benches/ota_offset.sp"),
                ("benches/ota_dcv.sp", "benches/ota_dcv.sp"), ("ota/ota.lef", "views/ota.lef")),
@@ -64,7 +62,7 @@ def _pump() -> Block:
     from .size.pump import size_command
     return Block(
         name="pump", limits="signoff/pump.limits.toml", config="signoff/pump.toml",
-        size=size_command, layout=None, bench=pump_bench_command, benches=("pump_load.sp",),
+        size=size_command, layout=None, bench=pump_bench_command,
         views=(("pump/pump.spice", "pump.spice"), ("pump/prediction.md", "prediction_pump.md"),
                ("benches/pump_load.sp", "benches/pump_load.sp")),
         pending={"layout": "cli:layout-pump"})

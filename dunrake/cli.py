@@ -31,9 +31,17 @@ def cmd_signoff(args) -> int:
 
 
 def cmd_designs(args) -> int:
+    """The named block's views, or those of every block whose views are all built."""
     request = _request(args)
-    names = [args.block] if args.block else [name for name in BLOCK_NAMES if block(name).views]
-    for name in names:
+    if args.block:
+        return designs_command(block(args.block), request)
+    built = [name for name in BLOCK_NAMES if block(name).views
+             and all((Path("build") / request.chip.name / view).is_file() for view, _ in block(name).views)]
+    if not built:
+        print(f"dunrake designs: not built yet: no block has its views under build/{request.chip.name}",
+              file=sys.stderr)
+        return 1
+    for name in built:
         status = designs_command(block(name), request)
         if status:
             return status
@@ -71,7 +79,8 @@ def main(argv: list[str] | None = None) -> int:
                    help="extracted: the layout's netlist from `signoff extract` (the pump has no layout yet)")
     p.set_defaults(func=cmd_step)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")
-    p.add_argument("block", nargs="?", choices=BLOCK_NAMES, help="one block (default: every block built)")
+    p.add_argument("block", nargs="?", choices=BLOCK_NAMES,
+                   help="one block (default: every block whose views are all built)")
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
     p.set_defaults(func=cmd_designs)
     args = parser.parse_args(argv)

@@ -70,6 +70,11 @@ DCV_OUTER = 1.05                    # the ideal outer levels at 1.05 times half 
 DCV_FIGURES = ("rest_v", "gain_error_pct", "nonlinearity_pct", "swing_v", "sample_rate_khz")
 
 
+def _whole(x: float) -> float | int:
+    """x as an int when it is one, so that a deck reads 100 us, not 100.0 us."""
+    return int(x) if float(x).is_integer() else x
+
+
 def _level_name(level: int) -> str:
     return f"m{-level}" if level < 0 else f"p{level}" if level > 0 else "0"
 
@@ -113,18 +118,18 @@ def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
     from .study.dcv import EDGE, switch_model
     d = chip.dcv
     period_us = 1e6 / d.sample_rate
-    outer = dcv_unit_v(d) * max(DCV_LEVELS)          # V, the ideal outer level over the rest level
-    dc_unit = outer * d.c_d / d.v_r / max(DCV_LEVELS)
-    whole = lambda x: int(x) if float(x).is_integer() else x
+    v_unit = dcv_unit_v(d)                              # V, one level's ideal step
+    outer = v_unit * max(DCV_LEVELS)
+    dc_unit = v_unit * d.c_d / d.v_r
     return _env().get_template("benches/ota_dcv.sp.j2").render(
         title="OSA-CLS DCV bench with the transistor OTA (gain_error_pct, nonlinearity_pct, swing_v, "
               "sample_rate_khz; ngspice switches)",
         header=head, cfg=chip.source or chip.name, c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s=repr(d.c_s),
         c_d=repr(d.c_d), c_osa=repr(d.c_osa), c_h=repr(d.c_h), c_ls=repr(d.c_ls), v_r=repr(d.v_r),
         dc_unit=repr(dc_unit), i_ref_ua=f"{i_ref_ua:g}", switch_model=switch_model(), edge=EDGE,
-        period_us=whole(period_us), half=whole(period_us / 2), quarter=whole(period_us / 4),
+        period_us=_whole(period_us), half=_whole(period_us / 2), quarter=_whole(period_us / 4),
         outer=f"{outer:g}", swing=f"{d.swing:g}", conversions=DCV_CONVERSIONS,
-        control=control(dcv_control(period_us, outer / max(DCV_LEVELS))).rstrip("\n"))
+        control=control(dcv_control(period_us, v_unit)).rstrip("\n"))
 
 
 def write(path: Path, text: str) -> Path:
@@ -223,10 +228,9 @@ def render_pump_load(design: Design, head: str, chip) -> str:
     from .spice import control
     from .study.dcv import switch_model
     period_us = 1e6 / chip.pump.clock_min
-    whole = lambda x: int(x) if float(x).is_integer() else x
     return _env().get_template("benches/pump_load.sp.j2").render(
         title="Pump load bench (vexe_v, load_pf, clock_khz, supply_current_ua, mos_stress_v, junction_forward_v, "
               "junction_forward_startup_v)",
-        header=head, ramp_us=PUMP_RAMP_US, cycles=PUMP_CYCLES, period_us=whole(period_us),
+        header=head, ramp_us=PUMP_RAMP_US, cycles=PUMP_CYCLES, period_us=_whole(period_us),
         c_load_pf=f"{chip.pump.c_load * 1e12:g}", window=PUMP_WINDOW, switch_model=switch_model(),
         control=control(pump_control(design, period_us)).rstrip("\n"))

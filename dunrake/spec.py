@@ -119,10 +119,14 @@ def _row(path, where: str, entry: dict, corner_names: tuple[str, ...]) -> Row:
     if not (bench and dot and measure):
         raise refuse(SpecError, path, f"{where}.figure", figure, "not BENCH.MEASURE")
     corners = _get(path, entry, where, "corners", list, list(corner_names))
-    if not all(isinstance(corner, str) for corner in corners):
-        raise refuse(SpecError, path, f"{where}.corners", corners, "not a list of corner names")
-    return Row(name, figure, bench, measure, _get(path, entry, where, "min", float, None),
-               _get(path, entry, where, "max", float, None), _get(path, entry, where, "unit", str, ""),
+    if not all(isinstance(corner, str) and corner in corner_names for corner in corners):
+        raise refuse(SpecError, path, f"{where}.corners", corners,
+                     f"not a list of the file's corner names ({', '.join(corner_names)})")
+    low, high = _get(path, entry, where, "min", float, None), _get(path, entry, where, "max", float, None)
+    if low is None and high is None:
+        # a row dunrake judges needs a bound: without one every value would be met
+        raise refuse(SpecError, path, f"{where}.min", MISSING, "missing key: the row has neither min nor max")
+    return Row(name, figure, bench, measure, low, high, _get(path, entry, where, "unit", str, ""),
                _get(path, entry, where, "stretch", bool, False), tuple(corners),
                _get(path, entry, where, "samples", int, None), _get(path, entry, where, "statistic", str, None))
 
@@ -138,6 +142,15 @@ def load_spec(path) -> Spec:
     rows = tuple(_row(path, _where("spec", index, entry), entry, names)
                  for index, entry in enumerate(_tables(path, data, "spec"), 1))
     return Spec(path.name.split(".")[0], corners, rows, str(path))
+
+
+def typical_corner(spec: Spec) -> Corner:
+    """The corner of the mismatch samples: process tt with typical resistors and capacitors."""
+    found = [c for c in spec.corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
+    if not found:
+        raise SpecError(f"{spec.source}: corner: no corner of process tt with typical res and cap, where "
+                        f"the mismatch samples run")
+    return found[0]
 
 
 CROSSINGS = Path("signoff/crossings.toml")

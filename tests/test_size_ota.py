@@ -88,8 +88,9 @@ def test_power_optimal_the_level_below_misses(sized, corners):
 
 
 def test_mismatch_figures_against_hand_calculations(sized, corners):
-    """sigma(VT) of one nfet finger of the tail's unit from the kit's formula, and the tail current's
-    spread at tt from it: gm/ID x sigma(VT), reference and tail summed as squares."""
+    """sigma(VT) of one nfet finger of the tail's unit as the kit's models_fet.spice writes it (the
+    nfet's geometry factor, the pfet's none), and a device's current spread from it, gm/ID x
+    sigma(VT), against numbers worked out here."""
     w, l = sizing.UNIT_N
     hand = 3.356e-3 / (w * l) ** 0.5 * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     assert sizing.vt_sigma(sizing.NFET, w, l, 1) == pytest.approx(hand, rel=1e-12)

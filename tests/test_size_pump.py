@@ -21,8 +21,20 @@ SPEC = load_spec(ROOT / "signoff" / "pump.limits.toml")
 
 
 def targets() -> sizing.PumpTargets:
-    p = load_chip(ROOT / "cfg" / "wrist.toml").pump
-    return sizing.PumpTargets(p.vdd, p.vdd_slow, p.c_load, p.vexe_min, p.vexe_min_slow, p.clock_min)
+    return sizing.targets_of(load_chip(ROOT / "cfg" / "wrist.toml"), SPEC)
+
+
+def with_least(row: str, least: float) -> sizing.PumpTargets:
+    """The targets with one V_EXE row's least value changed."""
+    t = targets()
+    return replace(t, vexe_rows=tuple((name, corner, least if name == row else value)
+                                      for name, corner, value in t.vexe_rows))
+
+
+def test_the_targets_are_the_specification_rows():
+    t = targets()
+    assert t.vexe_rows == (("vexe_typical", "tt", 4.3), ("vexe_slow", "ss_1v62_85", 3.9))
+    assert (t.c_load, t.clock, t.typical) == (0.6e-12, 5e3, "tt")
 
 
 def test_mim_parameters_of_each_corner_from_the_kit():
@@ -46,21 +58,30 @@ def test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses():
     assert pred.mim_area_um2 == 4 * pred.units * 225
 
 
-@pytest.mark.parametrize("row, changed", [("vexe_typical at tt", {"vexe_min": 5.3}),
-                                          ("vexe_slow at ss_1v62_85", {"vexe_min_slow": 4.8})])
-def test_a_level_no_capacitor_reaches_names_its_row(row, changed):
+@pytest.mark.parametrize("row, least, named", [("vexe_typical", 5.3, "vexe_typical at tt"),
+                                               ("vexe_slow", 4.8, "vexe_slow at ss_1v62_85")])
+def test_a_level_no_capacitor_reaches_names_its_row(row, least, named):
     corners = tuple(sizing.mim_corner(c) for c in SPEC.corners)
-    with pytest.raises(sizing.SizingError, match=f"meets {row}"):
-        sizing.size_units(replace(targets(), **changed), corners)
+    with pytest.raises(sizing.SizingError, match=f"meets {named}"):
+        sizing.size_units(with_least(row, least), corners)
+
+
+def test_the_capacitor_stays_at_ten_loads_or_more():
+    """With rows any capacitor meets, the least one is the first at 10 C_L at tt."""
+    corners = tuple(sizing.mim_corner(c) for c in SPEC.corners)
+    pred = sizing.size_units(with_least("vexe_slow", 1.0), corners)
+    assert pred.c_cp_nominal_pf >= sizing.RATIO_MIN * 0.6
+    assert sizing.predict(pred.units - 1, corners, targets()).c_cp_nominal_pf < sizing.RATIO_MIN * 0.6
 
 
 def test_a_margin_just_inside_and_just_past():
     corners = tuple(sizing.mim_corner(c) for c in SPEC.corners)
     pred = sizing.size_units(targets(), corners)
     tt = next(p for p in pred.corners if p.corner == "tt").vexe_v
-    bound = lambda vexe_min: replace(targets(), vexe_min=vexe_min)
-    assert not [m for m in sizing.shortfalls(pred, bound(tt / (1 + sizing.MARGIN) - 1e-6)) if "typical" in m[0]]
-    assert [m for m in sizing.shortfalls(pred, bound(tt / (1 + sizing.MARGIN) + 1e-6)) if "typical" in m[0]]
+    assert not [m for m in sizing.shortfalls(pred, with_least("vexe_typical", tt / (1 + sizing.MARGIN) - 1e-6))
+                if "typical" in m[0]]
+    assert [m for m in sizing.shortfalls(pred, with_least("vexe_typical", tt / (1 + sizing.MARGIN) + 1e-6))
+            if "typical" in m[0]]
 
 
 def test_a_garbled_cap_file_fails_naming_it(tmp_path, monkeypatch):
@@ -73,7 +94,7 @@ def test_a_garbled_cap_file_fails_naming_it(tmp_path, monkeypatch):
         return "\n".join(f".include {bad}" if "parameters_cap_" in line else line
                          for line in real(corner, mismatch, pdk).splitlines()) + "\n"
     monkeypatch.setattr(spec_module, "model_lines", lines)
-    with pytest.raises(sizing.SizingError, match=r"parameters_cap_nom.spice: sw_cap_mim_ca: no `.param"):
+    with pytest.raises(sizing.MimError, match=r"parameters_cap_nom.spice: sw_cap_mim_ca: no `.param"):
         sizing.mim_corner(SPEC.corner("tt"))
 
 
@@ -93,3 +114,12 @@ def test_size_pump_writes_the_schematic_and_its_bench(tmp_path):
     bench = (tmp_path / "build/tilt/benches/pump_load.sp").read_text()
     assert bench.splitlines()[0].startswith("* Pump load bench") and "Xdut vdd vss clk vexe pump" in bench
     assert "roff=1e18" in bench and bench.count(".control") == 1
+
+
+def test_size_pump_extracted_is_not_built_yet(tmp_path):
+    for name in ("cfg", "signoff"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    run = subprocess.run([sys.executable, "-m", "dunrake", "size", "pump", "--cfg", "cfg/wrist.toml", "--extracted"],
+                         cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ))
+    assert run.returncode == 2 and "not built yet: no pump layout" in run.stderr and "cli:layout-pump" in run.stderr
+    assert not (tmp_path / "build").exists()

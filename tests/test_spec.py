@@ -108,12 +108,15 @@ def test_lut_corner_refuses_other_process():
 
 
 # case file, dotted key, value as the message shows it: a file that is not TOML, a used key missing,
-# a used key of the wrong type
+# a used key of the wrong type, a row with no bound (every value would be met) or at a corner the
+# file does not have
 BAD = [
     ("limits_garbled.toml", "spec.ugb.min", ">= 20"),
     ("limits_missing_key.toml", "corner.ss_1v62_85.temp", "<missing>"),
     ("limits_wrong_type.toml", "corner.tt.vdd", '"1.8"'),
     ("limits_figure_without_bench.toml", "spec.ugb.figure", '"ugb_mhz"'),
+    ("limits_row_without_limit.toml", "spec.ugb.min", "<missing>"),
+    ("limits_unknown_corner.toml", "spec.offset.corners", '["ss_1v60_125"]'),
 ]
 
 

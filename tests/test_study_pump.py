@@ -75,3 +75,13 @@ def test_the_study_capacitor_against_a_hand_calculation():
     n = next(d for d in switched.devices if d.name == "MN1A")
     p = next(d for d in switched.devices if d.name == "MP2A")
     assert n.w * n.m == pytest.approx(32.0) and p.w * p.m == pytest.approx(64.0)
+
+
+def test_a_listed_miss_that_names_no_point_is_reported():
+    from dunrake.study.cli import unmatched
+    listed = {5.0: study.Listed(3.3, 3.8), 7.0: study.Listed(3.5, 4.0)}
+    assert unmatched(listed, {5.0, 20.0}, "misses:study-pump:wrist") == [
+        "LISTED MISS WITH NO POINT: misses:study-pump:wrist:7 names no point of this study; remove or mend its row"]
+    assert unmatched({("cls", 500.0): None}, {("cls", 1000.0)}, "misses:study-dcv:tilt") == [
+        "LISTED MISS WITH NO POINT: misses:study-dcv:tilt:cls:500 names no point of this study; remove or mend its row"]
+    assert unmatched(listed, {5.0, 7.0}, "misses:study-pump:wrist") == []

@@ -56,7 +56,9 @@ CASCODE_CURRENTS = (2.0e-6, 2.5e-6, 3.0e-6) # A in each cascode branch: a fifth 
 # KIT MISMATCH (combined library, models_global.spice and models_fet.spice): sigma(VT) =
 # A / sqrt(W L mult), um, times the nfet's geometry factor; VT is the only parameter that varies.
 A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
-SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples: judged at 3 sigma
+SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples: the supply current,
+                                # the UGB and the phase margin are held at 3 sigma; the DC gain's spread
+                                # is not modelled (its row keeps the nominal 3 dB margin)
 
 PASSES = 12                     # fixed-point passes of the operating point (a count)
 
@@ -249,8 +251,8 @@ def current_sigma(op: "Op", model: str, w: float, l: float, m: float) -> float:
 
 @dataclass(frozen=True)
 class Bias:
-    """The bias network at one corner: it depends on the corner alone, not on the choice.
-    Voltages are magnitudes from the device's own supply rail (vsg for the pfets)."""
+    """The bias network at one corner and folding reference current (m_sink_p), not on the rest of
+    the choice. Voltages are magnitudes from the device's own supply rail (vsg for the pfets)."""
     vgs_reference: float    # MB1, the gate of the tail and the sinks (node ibias)
     ref_x: float            # MB1's drain, held by MB1C
     vsg_bias_p: float       # MB3, the gate of the folding sources (node vbp)
@@ -262,6 +264,9 @@ class Bias:
     reference: Op           # MB1
     sink_p: Op              # MB2
     diode_p: Op             # MB3
+    ref_cascode: Op         # MB1C
+    sink_pc: Op             # MB4
+    source_nc: Op           # MB6
 
 
 _BIAS: dict[tuple, Bias] = {}
@@ -306,7 +311,11 @@ def _solve_bias(ct: CornerTables, m_sink_p: int) -> Bias:
     reference = _op(n, *UNIT_N, vgs_ref, ref_x, 0.0, M_REF_N)
     sink_p = _op(n, *UNIT_N, vgs_ref, vdd - vsg_p, 0.0, m_sink_p)
     diode_p = _op(p, *UNIT_P, vsg_p, vsg_p, 0.0, M_REF_P)
-    return Bias(vgs_ref, ref_x, vsg_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc, reference, sink_p, diode_p)
+    ref_cascode = _op(n, w_c, l_c, vbnc - ref_x, vgs_ref - ref_x, ref_x, m_c)
+    sink_pc = _op(n, *UNIT_N, vgs_ref, vbpc, 0.0, M_SINK_PC)
+    source_nc = _op(p, SOURCE_NC[0], SOURCE_NC[1], vsg_p, vdd - vbnc, 0.0, SOURCE_NC[2])
+    return Bias(vgs_ref, ref_x, vsg_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc, reference, sink_p, diode_p,
+                ref_cascode, sink_pc, source_nc)
 
 
 def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
@@ -387,7 +396,11 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
            ("cascode_p", min(cascode_p_out.vds - cascode_p_out.vdsat, cascode_p_left.vds - cascode_p_left.vdsat)),
            ("cascode_n", min(cascode_n_out.vds - cascode_n_out.vdsat, cascode_n_left.vds - cascode_n_left.vdsat)),
            ("mirror", mirror.vds - mirror.vdsat),
-           ("bias_n_ref", bias.reference.vds - bias.reference.vdsat))
+           ("bias_n_ref", bias.reference.vds - bias.reference.vdsat),
+           ("bias_n_ref_cascode", bias.ref_cascode.vds - bias.ref_cascode.vdsat),
+           ("bias_p_sink", bias.sink_p.vds - bias.sink_p.vdsat),
+           ("bias_pc_sink", bias.sink_pc.vds - bias.sink_pc.vdsat),
+           ("bias_nc_source", bias.source_nc.vds - bias.source_nc.vdsat))
     out_low = v_mirror + cascode_n_out.vdsat
     out_high = v_fold - cascode_p_out.vdsat
 
@@ -539,6 +552,12 @@ def binding_constraint(miss: Miss, targets: OtaTargets) -> str:
     """What stands in the way of the row a search ends on, in the circuit's terms."""
     budget = f"the supply current budget of {targets.supply_current_max * 1e6:g} uA"
     p = miss.pred
+    if miss.row.endswith(" over mismatch"):
+        row = miss.row[:-len(" over mismatch")]
+        return {"supply_current_ua": f"{budget} against the spread of the mirrored currents, 3 sigma high",
+                "ugb_mhz": "the cascode branches' current 3 sigma low, which lowers the folding pole and the UGB",
+                "phase_margin_deg": "the cascode branches' current 3 sigma low, which lowers the folding pole"}.get(
+                    row, f"the spread of the mirrored currents ({row})")
     if miss.row == "ugb_mhz":
         return (f"{budget}, which bounds the input pair's gm (ugb target {targets.ugb_min / 1e6:g} MHz "
                 f"into {targets.c_load * 1e12:g} pF)")
@@ -679,7 +698,8 @@ def corner_tables(spec, lut_dir) -> tuple[CornerTables, ...]:
     """The nfet_01v8 and pfet_01v8 tables of each specification corner's process, checked to be at
     that corner's temperature; TableError names the table and the command that rebuilds it."""
     from ..lut.table import TableError, load_table
-    from ..spec import lut_corner
+    from ..spec import lut_corner, typical_corner
+    typical = typical_corner(spec)
     out = []
     for corner in spec.corners:
         tables = {}
@@ -692,7 +712,7 @@ def corner_tables(spec, lut_dir) -> tuple[CornerTables, ...]:
                                  f"--corners {corner.process}`")
             tables[device] = table
         out.append(CornerTables(corner.name, corner.vdd, corner.temp, tables["nfet_01v8"], tables["pfet_01v8"],
-                                typical=corner.process == "tt"))
+                                typical=corner.name == typical.name))
     return tuple(out)
 
 

@@ -35,22 +35,36 @@ DRIVER_N, DRIVER_P = (5.0, 0.15, 2), (5.0, 0.15, 4)
 # PUMPING CAPACITORS: unit MIM squares, m of them a capacitor (each unit is one array cell)
 MIM_UNIT = 15.0                 # um, side of a unit
 UNITS_MAX = 64
-MARGIN = 0.03                   # V_EXE by eq. 8 at least 3 % over each row's limit (the study's
-                                # agreement between eq. 8 and the transistor pump)
+MARGIN = 0.03                   # V_EXE by eq. 8 at least 3 % over each row's limit
+RATIO_MIN = 10.0                # C_CP / C_L at tt, at least: the transistor pump with its switched
+                                # wells reads within 1 % of eq. 8 at 20 C_L and 13 % under it at 5 C_L
+                                # (`dunrake study pump`), so the margin holds only at large ratios
 
 
 class SizingError(Exception):
     """A target no pumping capacitor reaches: names the row, the best figure and the limit."""
 
 
+class MimError(Exception):
+    """The kit's MIM parameters can't be read: names the file and the parameter."""
+
+
 @dataclass(frozen=True)
 class PumpTargets:
-    vdd: float
-    vdd_slow: float
-    c_load: float
-    vexe_min: float             # at the typical corner
-    vexe_min_slow: float        # at the slow corner, vdd_slow
+    c_load: float               # F
     clock: float                # Hz
+    vexe_rows: tuple[tuple[str, str, float], ...]   # (row, corner, least V_EXE in V), the specification's
+    typical: str                # the corner of nominal MIM density
+
+
+def targets_of(chip, spec) -> PumpTargets:
+    """The V_EXE rows of the limits, each at its corners, and the chip's load and clock."""
+    from ..spec import typical_corner
+    rows = tuple((row.name, corner, row.min) for row in spec.rows
+                 if row.figure == "load.vexe_v" and row.min is not None for corner in row.corners)
+    if not rows:
+        raise SizingError(f"{spec.source}: no [[spec]] row of figure load.vexe_v with a min: nothing to size for")
+    return PumpTargets(chip.pump.c_load, chip.pump.clock_min, rows, typical_corner(spec).name)
 
 
 @dataclass(frozen=True)
@@ -90,13 +104,13 @@ def mim_corner(corner) -> MimCorner:
     files = [Path(line.split(None, 1)[1]) for line in lines.splitlines()
              if line.startswith(".include ") and re.search(r"parameters_cap_\w+\.spice$", line)]
     if len(files) != 1:
-        raise SizingError(f"corner {corner.name}: {len(files)} cap parameter files in its model lines, expected 1")
+        raise MimError(f"corner {corner.name}: {len(files)} cap parameter files in its model lines, expected 1")
     text = files[0].read_text()
     found = {}
     for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
         match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text, re.M)
         if not match:
-            raise SizingError(f"{files[0]}: {name}: no `.param {name} = {{A+corner_factor*B}}` line")
+            raise MimError(f"{files[0]}: {name}: no `.param {name} = {{A+corner_factor*B}}` line")
         found[name] = float(match[1]) + float(match[2])
     return MimCorner(corner.name, corner.vdd, found["sw_cap_mim_ca"], found["sw_cap_mim_dw"] * 1e6)
 
@@ -110,24 +124,29 @@ def predict(units: int, corners: tuple[MimCorner, ...], targets: PumpTargets) ->
         # supply (the input and the two clock drivers)
         supply = (theory.STAGES + 1) * targets.c_load * vexe * targets.clock
         out.append(CornerPrediction(mim.corner, mim.vdd, c_cp * 1e12, vexe, supply * 1e6))
-    typical = next(m for m in corners if m.corner == "tt")
+    typical = next(m for m in corners if m.corner == targets.typical)
     return Prediction(units, typical.capacitance(MIM_UNIT, units) * 1e12, 4 * units * MIM_UNIT ** 2, tuple(out))
 
 
 def shortfalls(pred: Prediction, targets: PumpTargets) -> list[tuple[str, float, float]]:
+    """(row at corner, V_EXE by eq. 8, the row's least with MARGIN) of each V_EXE row missed."""
+    by_corner = {p.corner: p for p in pred.corners}
     misses = []
-    for p in pred.corners:
-        if p.corner == "tt" and p.vexe_v < targets.vexe_min * (1 + MARGIN):
-            misses.append(("vexe_typical at tt", p.vexe_v, targets.vexe_min * (1 + MARGIN)))
-        if p.corner.startswith("ss") and p.vexe_v < targets.vexe_min_slow * (1 + MARGIN):
-            misses.append((f"vexe_slow at {p.corner}", p.vexe_v, targets.vexe_min_slow * (1 + MARGIN)))
+    for row, corner, least in targets.vexe_rows:
+        if corner not in by_corner:
+            raise SizingError(f"row {row}: corner {corner} has no prediction ({', '.join(by_corner)})")
+        if by_corner[corner].vexe_v < least * (1 + MARGIN):
+            misses.append((f"{row} at {corner}", by_corner[corner].vexe_v, least * (1 + MARGIN)))
     return misses
 
 
 def size_units(targets: PumpTargets, corners: tuple[MimCorner, ...]) -> Prediction:
-    """The least count of MIM units a pumping capacitor that meets both V_EXE rows with MARGIN."""
+    """The least count of MIM units a pumping capacitor that meets every V_EXE row with MARGIN, at
+    C_CP / C_L of RATIO_MIN or more at the typical corner."""
     for units in range(1, UNITS_MAX + 1):
         pred = predict(units, corners, targets)
+        if pred.c_cp_nominal_pf * 1e-12 < RATIO_MIN * targets.c_load:
+            continue
         if not shortfalls(pred, targets):
             return pred
     row, figure, bound = shortfalls(predict(UNITS_MAX, corners, targets), targets)[0]
@@ -182,12 +201,12 @@ def prediction_table(pred: Prediction, targets: PumpTargets, design: Design, hea
              f"Load {targets.c_load * 1e12:g} pF at {targets.clock / 1e3:g} kHz, ratio C_CP/C_L "
              f"{pred.c_cp_nominal_pf / (targets.c_load * 1e12):.2f} at tt. Margin: eq. 8 at least "
              f"{100 * MARGIN:g} % over each V_EXE row.", "",
-             "Switches: NMOS 16 um / 0.5 um and PMOS 32 um / 0.5 um a stage (eq. 8 holds within 2.2 % at ratio 5 "
-             "there, against +5.4 % at 2/4 um and -3.2 % at 32/64 um), bulk switches 8 um / 0.5 um.", "",
+             "Switches: NMOS 16 um / 0.5 um and PMOS 32 um / 0.5 um a stage, bulk switches 8 um / 0.5 um. "
+             f"C_CP is held at {RATIO_MIN:g} C_L or more at tt: with the wells switched, `dunrake study pump` "
+             "finds eq. 8 holding at 20 C_L and missing by about 13 % at 5 C_L.", "",
              "| corner | vdd V | C_CP pF | V_EXE V | row | supply current uA |", "|---|---|---|---|---|---|"]
     for p in pred.corners:
-        row = (f"vexe_typical >= {targets.vexe_min:g}" if p.corner == "tt" else
-               f"vexe_slow >= {targets.vexe_min_slow:g}" if p.corner.startswith("ss") else "-")
+        row = ", ".join(f"{name} >= {least:g}" for name, corner, least in targets.vexe_rows if corner == p.corner) or "-"
         lines.append(f"| {p.corner} | {p.vdd:g} | {p.c_cp_pf:.3f} | {p.vexe_v:.3f} | {row} | {p.supply_current_ua:.4f} |")
     lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
     lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
@@ -196,19 +215,27 @@ def prediction_table(pred: Prediction, targets: PumpTargets, design: Design, hea
 
 def size_command(block, request) -> int:
     """`dunrake size pump`: sizes the pump of request.chip and writes, under build/NAME/, its design,
-    netlist, prediction and load bench. 0 done, 1 a target no capacitor reaches."""
+    netlist, prediction and load bench. 0 done, 1 a target no capacitor reaches, 2 input it can't
+    use (the kit's MIM parameters, or --extracted before the pump has a layout)."""
     from .. import netlist
     from ..design import design_to_json, write_whole
     from ..sources import file_sha, sources_sha
     from ..spec import load_spec
 
     chip = request.chip
+    if request.extracted:
+        print("dunrake size pump --extracted: not built yet: no pump layout, so no extracted netlist (listed in "
+              "signoff/pending as cli:layout-pump)", file=sys.stderr)
+        return 2
     spec = load_spec(block.limits)
-    targets = PumpTargets(vdd=chip.pump.vdd, vdd_slow=chip.pump.vdd_slow, c_load=chip.pump.c_load,
-                          vexe_min=chip.pump.vexe_min, vexe_min_slow=chip.pump.vexe_min_slow,
-                          clock=chip.pump.clock_min)
     try:
-        pred = size_units(targets, tuple(mim_corner(corner) for corner in spec.corners))
+        mims = tuple(mim_corner(corner) for corner in spec.corners)
+    except MimError as exc:
+        print(f"dunrake size pump: {exc}", file=sys.stderr)
+        return 2
+    try:
+        targets = targets_of(chip, spec)
+        pred = size_units(targets, mims)
     except SizingError as exc:
         print(f"dunrake size pump: {exc}", file=sys.stderr)
         return 1

@@ -12,8 +12,9 @@
 * vcm +- {{ outer }} V (1.05 times half the {{ swing }} V swing). Each level runs {{ conversions }} conversions from rest,
 * and is judged against the rest level V_0 (level 0):
 * gain error = 1 - (V_k - V_0) / (k dc_unit V_R / C_D). Figures: gain_error_pct (greatest |error|
-* over the eight levels), nonlinearity_pct (greatest minus least signed error), swing_v (V_4 - V_-4),
-* rest_v (V_0), sample_rate_khz (conversions a second).
+* over the eight levels), nonlinearity_pct (greatest minus least signed error), swing_v (V_4 - V_-4:
+* the outer levels' span, set by the steps and shrunk by the gain error, not the OTA's own output
+* range), rest_v (V_0), sample_rate_khz (conversions a second).
 
 * ---- PARAMETERS: the chip's DCV capacitors (cfg {{ cfg }}); level is altered per run
 .param c_p = {{ c_p }}

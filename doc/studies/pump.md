@@ -19,7 +19,7 @@ vexe, the 1.8 V clock drivers. For the study each pumping capacitor is one MIM s
 C_CP = 20 C_L (12 pF) and then 5 C_L (3 pF) at the kit's tt density. The load bench is the pump's
 own (`benches/pump_load.sp`): a supply ramp, 30 periods of the 0.6 pF load switched in step with the
 clock, V_EXE read at the end of the last charging half once a period moves it by under 0.1 %. The
-study holds V_EXE within 3 % of eq. 8 at both ratios, as the specification asks, and sweeps the
+study holds V_EXE within 3 % of eq. 8 at both ratios, as the pump study is specified, and sweeps the
 switch widths at ratio 5 (printed, not judged).
 
 ## The two points
@@ -69,4 +69,5 @@ simulated 4.8765 V (-5.18 %), and at ratio 5 the listed point fails because eq. 
 3.8571 V its row holds to 4.5000 V (run while writing this report, wrist). signoff judges the fault
 on both chips in each `signoff run signoff/pump.toml`.
 
-Run time: 7 ngspice runs, about 29 CPU-s and 6 s on 8 workers, a chip.
+Run time: 6 ngspice runs (the design's widths at ratio 5 serve the sweep too), about 29 CPU-s and 6 s on
+8 workers, a chip.
