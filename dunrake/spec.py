@@ -126,6 +126,9 @@ def _row(path, where: str, entry: dict, corner_names: tuple[str, ...]) -> Row:
     if low is None and high is None:
         # a row dunrake judges needs a bound: without one every value would be met
         raise refuse(SpecError, path, f"{where}.min", MISSING, "missing key: the row has neither min nor max")
+    if low is not None and high is not None and low > high:
+        # a window with min above max can't be met by any value: a swapped or mistyped bound
+        raise refuse(SpecError, path, f"{where}.min", low, f"above the row's max ({high:g})")
     return Row(name, figure, bench, measure, low, high, _get(path, entry, where, "unit", str, ""),
                _get(path, entry, where, "stretch", bool, False), tuple(corners),
                _get(path, entry, where, "samples", int, None), _get(path, entry, where, "statistic", str, None))

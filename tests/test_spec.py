@@ -108,8 +108,8 @@ def test_lut_corner_refuses_other_process():
 
 
 # case file, dotted key, value as the message shows it: a file that is not TOML, a used key missing,
-# a used key of the wrong type, a row with no bound (every value would be met) or at a corner the
-# file does not have
+# a used key of the wrong type, a row with no bound (every value would be met), at a corner the
+# file does not have, or with min above max (no value would be met)
 BAD = [
     ("limits_garbled.toml", "spec.ugb.min", ">= 20"),
     ("limits_missing_key.toml", "corner.ss_1v62_85.temp", "<missing>"),
@@ -117,7 +117,14 @@ BAD = [
     ("limits_figure_without_bench.toml", "spec.ugb.figure", '"ugb_mhz"'),
     ("limits_row_without_limit.toml", "spec.ugb.min", "<missing>"),
     ("limits_unknown_corner.toml", "spec.offset.corners", '["ss_1v60_125"]'),
+    ("limits_min_above_max.toml", "spec.offset.min", "10.001"),
 ]
+
+
+def test_row_with_min_equal_to_max_loads():
+    # the edge just inside the min-above-max refusal: one value meets it
+    row = next(r for r in load_spec(CASES / "limits_min_equals_max.toml").rows if r.name == "offset")
+    assert (row.min, row.max) == (10.0, 10.0)
 
 
 @pytest.mark.parametrize("case, key, value", BAD, ids=[case for case, _, _ in BAD])
