@@ -96,6 +96,7 @@ under `taskset -c 0,1` while other jobs of the session ran on the remaining core
 | `.ci/run` (tables, pytest, then for tilt and wrist the study, the bench against the prediction, size, layout and `signoff run` with its three planted faults) | 8 | 9 min 6 s | 906 s + 103 s | dd4efc4 |
 | the same | 2 (`taskset -c 0,1`) | 10 min 59 s | 822 s + 86 s | c5da19f |
 | `.ci/run` (as above, plus the mismatch and offset benches, the DCV bench, the pump's size and bench, the pump study and `signoff run` of the pump) | 2 (`taskset -c 0,1`; ../shared beside the clone, so the lock check ran) | 30 min 22 s | 2470 s + 120 s | 67074e8 |
+| the same, with the limits reader's min-above-max check | 8 (../shared beside the clone) | 23 min 27 s | 2606 s + 131 s | d5b65b3 |
 
 `dunrake lut --devices nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff --force`
 (36 ngspice jobs: four devices, three corners, three finger widths), measured on commit 2f228cd with
