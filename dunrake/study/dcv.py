@@ -10,7 +10,6 @@ misses in signoff/pending.
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import jinja2
 
 from dunrake import pool, spice
 from dunrake.config import Chip
+from dunrake.study import listed as listed_misses
 from dunrake.theory import dcv as theory
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -135,24 +135,12 @@ def judge(points: list[Point], misses: dict[tuple[str, float], Listed] | None = 
     return out
 
 
-_NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
-_HELD = re.compile(rf"(?:^|\s)e = {_NUMBER}, Table I {_NUMBER}(?:[\s:;,)]|$)")
-
-
 def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
     """The listed points of one chip, (scheme, A0) -> Listed, from signoff/pending's rows
     `misses:study-dcv:CHIP:SCHEME:A0   e = NUMBER, Table I NUMBER: why`; a missing file or a garbled
     row (of any chip) fails."""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise StudyError(f"{path}: can't be read ({exc.strerror}); the study needs its listed misses") from None
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        key, _, reason = line.split("#")[0].strip().partition(" ") if line.strip() else ("", "", "")
-        if not key.startswith(MISS_PREFIX):
-            continue
-        parts = key[len(MISS_PREFIX):].split(":")
+    for number, key, parts, reason in listed_misses.miss_rows(path, MISS_PREFIX, StudyError):
         if len(parts) != 3 or parts[1] not in theory.SCHEMES:
             raise StudyError(f"{path}:{number}: {key}: not {MISS_PREFIX}CHIP:SCHEME:A0 with SCHEME one of "
                              f"{', '.join(theory.SCHEMES)}")
@@ -160,9 +148,8 @@ def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
             a0 = float(parts[2])
         except ValueError:
             raise StudyError(f"{path}:{number}: {key}: A0 = {parts[2]!r} is not a number") from None
-        held = _HELD.search(reason)
-        values = (float(held[1]), float(held[2])) if held else ()
-        if not values or not all(math.isfinite(v) for v in values):
+        values = listed_misses.held_pair(reason, "e", "Table I")
+        if values is None or not all(math.isfinite(v) for v in values):
             raise StudyError(f"{path}:{number}: {key}: the reason does not start its figures with "
                              f"'e = NUMBER, Table I NUMBER'")
         if parts[0] == chip:

@@ -15,6 +15,7 @@ from dunrake import netlist, pool, spice
 from dunrake.config import Chip
 from dunrake.design import Design
 from dunrake.size import pump as sizing
+from dunrake.study import listed as listed_misses
 from dunrake.theory import pump as theory
 
 RATIOS = (20.0, 5.0)                # C_CP / C_L, the two points the specification asks
@@ -82,37 +83,24 @@ def judge(point: Point, binding: bool, listed: Listed | None = None) -> Verdict:
     return Verdict(point, deviation, OFF if binding else f"outside {100 * TOLERANCE:g} %", binding)
 
 
-_NUMBER = r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)"
-
-
 def read_misses(path: Path, chip: str) -> dict[float, Listed]:
     """The listed points of one chip, ratio -> Listed, from signoff/pending's rows
     `misses:study-pump:CHIP:RATIO   V = NUMBER, eq. 8 NUMBER: why`; a missing file or a garbled row
     (of any chip) fails."""
-    import re
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise StudyError(f"{path}: can't be read ({exc.strerror}); the study needs its listed misses") from None
-    held = re.compile(rf"(?:^|\s)V = {_NUMBER}, eq\. 8 {_NUMBER}(?:[\s:;,)]|$)")
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        key, _, reason = line.split("#")[0].strip().partition(" ") if line.strip() else ("", "", "")
-        if not key.startswith(MISS_PREFIX):
-            continue
-        parts = key[len(MISS_PREFIX):].split(":")
+    for number, key, parts, reason in listed_misses.miss_rows(path, MISS_PREFIX, StudyError):
         try:
             ratio = float(parts[1]) if len(parts) == 2 else math.nan
         except ValueError:
             ratio = math.nan
         if not math.isfinite(ratio):
             raise StudyError(f"{path}:{number}: {key}: not {MISS_PREFIX}CHIP:RATIO")
-        match = held.search(reason)
-        if not match:
+        values = listed_misses.held_pair(reason, "V", "eq. 8")
+        if values is None:
             raise StudyError(f"{path}:{number}: {key}: the reason does not start its figures with "
                              f"'V = NUMBER, eq. 8 NUMBER'")
         if parts[0] == chip:
-            found[ratio] = Listed(float(match[1]), float(match[2]))
+            found[ratio] = Listed(*values)
     return found
 
 
