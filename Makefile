@@ -2,7 +2,7 @@
 # BLOCKS are the blocks built so far, DRAWN those of them with a layout, CHIPS the chip
 # configurations under cfg/.
 BLOCKS   ?= ota pump
-DRAWN    ?= ota
+DRAWN    ?= ota pump
 CHIPS    ?= tilt wrist
 CFG      ?= wrist
 PYTHON   ?= python3
@@ -10,7 +10,7 @@ VENV     := .venv
 STAMP    := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test pytest lut study size layout designs signoff pending clean
+.PHONY: setup run test test-pytest pytest lut study size layout designs signoff pending clean
 
 setup: $(STAMP)
 
@@ -56,20 +56,27 @@ signoff: $(STAMP) lut
 pytest: $(STAMP) lut
 	python3 -m pytest -q
 
-# The README's test command: the gm/ID tables (the sizing's tests read them), unit tests, then for
-# every chip (wrist last) the transfer-function and pump studies and, for every block, the sized
-# schematic's simulated figures against the prediction and the block sized, laid out and signed off.
+# The README's test command: the gm/ID tables (the sizing's tests read them), then three jobs side by
+# side (make -j, each job's output printed whole when it ends): the unit tests, and for each chip
+# the transfer-function and pump studies and, for every block, the sized schematic's simulated
+# figures against the prediction and the block sized, laid out and signed off. The chips share no
+# file they write (build/NAME/, build/runs/NAME/, build/signoff/BLOCK-NAME/).
 test: $(STAMP)
 	$(MAKE) --no-print-directory lut
-	python3 -m pytest -q
-	for chip in $(CHIPS); do \
-	  python3 -m dunrake study dcv --cfg cfg/$$chip.toml || exit 1; \
-	  python3 -m dunrake study pump --cfg cfg/$$chip.toml || exit 1; \
-	  for block in $(BLOCKS); do \
-	    python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null && \
-	    python3 -m dunrake bench $$block --cfg cfg/$$chip.toml && \
-	    python3 -m dunrake signoff $$block --cfg cfg/$$chip.toml || exit 1; done; done
+	$(MAKE) --no-print-directory -j $(words pytest $(CHIPS)) --output-sync=target test-pytest \
+	  $(addprefix test-chip-,$(CHIPS))
 	$(MAKE) --no-print-directory pending
+
+test-pytest: $(STAMP)
+	python3 -m pytest -q
+
+test-chip-%: $(STAMP)
+	python3 -m dunrake study dcv --cfg cfg/$*.toml
+	python3 -m dunrake study pump --cfg cfg/$*.toml
+	for block in $(BLOCKS); do \
+	  python3 -m dunrake size $$block --cfg cfg/$*.toml >/dev/null && \
+	  python3 -m dunrake bench $$block --cfg cfg/$*.toml && \
+	  python3 -m dunrake signoff $$block --cfg cfg/$*.toml || exit 1; done
 
 pending:
 	@echo "---- signoff/pending: the open items"

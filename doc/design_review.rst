@@ -4,7 +4,8 @@ Design review
 This table holds every finding of the design review: the first round (R1 to R10) was held by reading
 the architecture, the locked specification and the VCR paper, with small ngspice runs to check
 numbers; the second round (R11 to R22) was held after the OTA's first sign-off runs, by reading the
-built netlists and the pump plan and by small ngspice runs on the schematics. Each row names the
+built netlists and the pump plan and by small ngspice runs on the schematics; R23 to R26 came up
+while the pump was drawn and signed off (its crossing runs, its planted faults and signoff's runs). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -240,12 +241,14 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - With grounded p-wells, ff_1v98_m40 puts 5.81 V from the boost node to the bulk of a stage-2
        NMOS, past the 5.5 V of mos_stress.
      - blocking
-     - Each stage's NMOS sit in their own isolated p-well tied to the stage input, each with its
-       own closed p+ ring; ``dunrake/check/wells.py`` is to handle two such p-wells (issue 14).
-     - The schematic ties each stage's NMOS body to its input (vdd, mid)
-       (``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench``);
-       mos_stress_v reads at most 4.31 V at ff. The layout and the wells check: not built yet,
-       issue 14, parts 1 and 2.
+     - Each stage's NMOS sit in their own p-well hole of one deep n-well, tied to the stage input,
+       each hole with its own closed p+ ring (``dunrake/layout/pump.py``); the wells check
+       (``dunrake/check/wells.py``) counts the NMOS not so placed, one p-well a stage.
+     - ``tests/test_check_wells.py`` (clean 0, one NMOS out 1, a ring with a gap 1, merged p-wells 2,
+       two NMOS outside read by hand 2, a missing or garbled GDS exit 2);
+       ``tests/test_layout_pump.py::test_the_wells_check_reads_0_on_the_drawn_pump``; the planted
+       fault pump_guard_ring_removed reads 2 (``tests/test_faults.py``) and signoff catches it on
+       both chips. After extraction mos_stress_v reads at most 4.11 V (ff_1v98_m40).
    * - R19
      - On the schematic C_CP = 5.3 pF gives 3.904 V at ss against the 3.9 V row (eq. 8 alone asks
        5.48 pF), before MIM bottom-plate and routing losses. Narrow switches read 3 to 5 % high
@@ -253,10 +256,14 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - blocking
      - ``dunrake/size/pump.py`` chooses C_CP with the switches fixed, and
        ``dunrake size pump --extracted`` sets it again from the extracted netlist.
-     - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density, at 10 C_L
-       or more (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``):
-       15 units of 15 um, 6.05 pF at ss; the schematic reads 4.020 V there. ``--extracted`` answers
-       "not built yet" (exit 2) until the pump has a layout, issue 14, part 4.
+     - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density
+       (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``);
+       ``--extracted`` records V_EXE on the extracted netlist over eq. 8 in
+       ``designs/NAME/pump_extracted.toml``, which the plain sizing applies with 2 % over each row
+       (``::test_a_hand_calculation_of_the_units_from_a_ratio``,
+       ``::test_size_pump_extracted_records_the_ratios_and_the_units``). With 17 units (R23) the
+       ratios are 0.9943 (tt) and 0.9959 (ss_1v62_85), 4.119 V at ss after extraction, 5.6 % over
+       the row, so C_CP holds.
    * - R20
      - A listed point of ``study dcv`` passed at any error, ``cls:1000`` listed for tilt alone also
        excused wrist, and OSA-CLS at A0 10000 (e = 6.7e-8, under the 1e-7 floor of the time)
@@ -292,6 +299,44 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - ``tests/test_spec.py::test_pump_rows`` reads both rows (the start-up row as stretch). With
        8 um self-timed bulk switches the schematic reads 0.28 to 0.31 V in steady state and 0.62
        to 0.81 V over start-up, the latter listed as a stretch row not met (issue 12 tree).
+
+   * - R23
+     - Slow and cold (ss, 1.62 V, -40 C, a crossing corner) the schematic sized at 15 units
+       (11.5 C_L) read V_EXE = 3.669 V, 9 % under eq. 8 and under the 3.9 V of the slow row: each
+       transfer droops a boost node by about C_L V_EXE / C_CP, which the cross-coupled 5 V switches
+       lose from their gate drive.
+     - major
+     - ``dunrake/size/pump.py`` keeps C_CP at 13 C_L or more (RATIO_MIN), where the cold corner comes
+       within 2 % of eq. 8 (4.059 V at 17 units); the pump is drawn with 17 units.
+     - ``tests/test_size_pump.py::test_the_capacitor_stays_at_ratio_min_loads_or_more``; the
+       crossing runs of the extracted pump in the crossing corners' document: 4.155 V at
+       ss_1v62_m40.
+   * - R24
+     - A wells check that accepts any closed p+ ring round a device passes a pump whose stage
+       p-well has no ring of its own, because the device generator draws a ring round every NMOS:
+       the planted fault pump_guard_ring_removed would escape.
+     - major
+     - A p-well's ring counts only when its hole holds every NMOS gate of that p-well.
+     - ``tests/test_check_wells.py`` case ``device_rings_only`` reads 4;
+       ``tests/test_faults.py::test_pump_guard_ring_removed_leaves_the_stage_2_nmos_unisolated``.
+   * - R25
+     - Magic's extraction counts the met4 top-plate strips over each MIM array's met3 bottom plate
+       as wiring capacitance (0.35 to 0.36 pF a pumping capacitor of 17 units) besides the MIM
+       device, which already holds that area: the extracted V_EXE reads about 0.7 % high (4.148 V
+       at ss_1v62_85 in signoff's run against 4.119 V without it).
+     - minor
+     - ``dunrake size pump --extracted`` drops those capacitors before its runs and says so; signoff
+       judges its own extraction, whose margin (6.4 % over vexe_slow) covers the difference.
+     - ``tests/test_size_pump.py::test_wiring_across_a_pumping_capacitor_is_dropped_in_either_order``.
+   * - R26
+     - signoff refuses a command bench that never reads ``$SIGNOFF_NETLIST``: its figure might
+       not belong to the circuit signed off. The wells check first read only the GDS.
+     - blocking
+     - ``dunrake check wells`` reads the netlist signoff extracted from the same layout and
+       requires its 5 V NMOS fingers and body nets to be the GDS's gates and the design's stages
+       (exit 2 otherwise, no count printed).
+     - ``tests/test_check_wells.py::test_a_netlist_of_another_circuit_gives_no_count`` and
+       ``::test_body_nets_other_than_the_stages_give_no_count``.
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

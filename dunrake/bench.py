@@ -548,14 +548,15 @@ def not_a_signoff(request, chip: str, config: str = "signoff/ota.toml") -> str:
             + f"signoff judges the extracted netlist in its own runs (`signoff run {config} -D cfg={chip}`).")
 
 
-def extract(config: str, name: str, out: Path, runs: Path, cfg) -> Path:
-    """build/NAME/extracted/ota.spice from `signoff extract` of the layout under build/NAME/ota/."""
-    layout = out / "ota" / "ota.gds"
+def extract(config: str, name: str, out: Path, runs: Path, cfg, block: str = "ota") -> Path:
+    """build/NAME/extracted/BLOCK.spice from `signoff extract` of the layout build/NAME/BLOCK/BLOCK.gds
+    (config, signoff's configuration of the block, names the layout and the cell's ports)."""
+    layout = out / block / f"{block}.gds"
     if not layout.is_file():
-        raise BenchError(f"{layout}: no layout to extract; run `dunrake layout ota --cfg {cfg}` first")
+        raise BenchError(f"{layout}: no layout to extract; run `dunrake layout {block} --cfg {cfg}` first")
     if shutil.which("signoff") is None:
         raise BenchError("signoff: not on PATH; --netlist extracted needs `signoff extract`")
-    netlist = out / "extracted" / "ota.spice"
+    netlist = out / "extracted" / f"{block}.spice"
     netlist.unlink(missing_ok=True)     # a netlist left by an earlier extraction never stands in
     command = ["signoff", "extract", config, "-D", f"cfg={name}", "--to", str(out / "extracted"),
                "--out", str(runs / "extract")]

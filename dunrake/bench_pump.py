@@ -1,8 +1,9 @@
 """`dunrake bench pump`: the pump's load deck (build/NAME/benches/pump_load.sp) on the sized schematic
-at the named corners and, with --mc N, over N mismatch samples at the typical corner, held to the
-load rows of signoff/pump.limits.toml. The runs, corners, samples, judging, tables and CSV are bench
-ota's (dunrake.bench); the steady-state check and the plot of V_EXE by clock period are the pump's
-own. The pump has no layout yet, so there is no extracted netlist to run. Not a sign-off."""
+or on the extracted netlist of a fresh `signoff extract` of its layout, at the named corners and,
+with --mc N, over N mismatch samples at the typical corner, held to the load rows of
+signoff/pump.limits.toml. The runs, corners, samples, judging, tables and CSV are bench ota's
+(dunrake.bench); the steady-state check and the plot of V_EXE by clock period are the pump's own.
+Not a sign-off."""
 from __future__ import annotations
 
 import re
@@ -13,9 +14,9 @@ import numpy as np
 
 from . import spice
 from .bench import (EXPECTED_S, BenchError, Judged, Measured, Outcome, Run, _num, _png, csv_text, deck_text,
-                    figure_tables, judge_at_corners, judge_over_samples, not_a_signoff, outcome_of,
+                    extract, figure_tables, judge_at_corners, judge_over_samples, not_a_signoff, outcome_of,
                     plan_runs, read_columns, run_benches, sample_count, setup, spread)
-from .design import write_whole
+from .design import read_design, write_whole
 from .netlist import PUMP_CYCLES, PUMP_FIGURES, PUMP_SETTLED_PCT, PUMP_WINDOW
 from .spec import Row, Spec
 
@@ -183,34 +184,52 @@ def cycles_png(cycles: dict[str, tuple[np.ndarray, np.ndarray]], rows: tuple[Row
 # THE COMMAND
 
 def pump_bench_command(block, request) -> int:
-    """`dunrake bench pump`: the load deck at the named corners on the pump's schematic and, with
-    --mc N, over samples 1..N at the typical corner (the rows ask none; the samples show the spread
-    of every figure and hold each row of the typical corner); tables against the load rows in
+    """`dunrake bench pump`: the load deck at the named corners on the pump's schematic, or with
+    --netlist extracted on the extracted netlist of a fresh `signoff extract` of build/NAME/pump/pump.gds,
+    and, with --mc N, over samples 1..N at the typical corner (the rows ask none; the samples show the
+    spread of every figure and hold each row of the typical corner); tables against the load rows in
     build/NAME/pump/bench.md, every figure in bench.csv, V_EXE by clock period in vexe_cycles.png.
-    Exit 0 when every run ran and settled (not a sign-off: a row missed is in the table), 1 a run
-    failed or did not settle, 2 bad input or --netlist extracted (no pump layout yet)."""
+    Exit 0 when every run ran and settled (not a sign-off: a row missed is in the table), 1 an
+    extraction or a run failed or did not settle, 2 bad input (with --netlist extracted: no layout,
+    or a layout whose pumping capacitors are not the sizing's)."""
     from . import netlist as netlists
+    from .size.pump import RecordError, layout_units
     from .sources import file_sha, sources_sha
 
     found = setup(block, request, "bench_pump")
     if isinstance(found, str):
         print(f"dunrake bench: {found}", file=sys.stderr)
         return 2
-    if request.netlist == "extracted":     # an extracted pump needs its layout, not drawn yet
-        print(f"dunrake bench pump: --netlist extracted: not built yet: no pump layout (listed in signoff/pending "
-              f"as {block.pending.get('layout', 'cli:layout-pump')})", file=sys.stderr)
-        return 2
     spec, corners, typical, out, runs = found.spec, found.corners, found.typical, found.out, found.runs
     names = [corner.name for corner in corners]
     chip = request.chip.name
+    extracted = request.netlist == "extracted"
     deck = out / "benches" / "pump_load.sp"
-    netlist = out / "pump" / "pump.spice"
+    layout = out / "pump" / "pump.gds"
+    if extracted and not layout.is_file():
+        print(f"dunrake bench pump: --netlist extracted: {layout}: no layout to extract; run "
+              f"`dunrake layout pump --cfg {request.cfg}` first", file=sys.stderr)
+        return 2
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's
         (out / "pump" / name).unlink(missing_ok=True)
     try:
         if not deck.is_file():
             raise BenchError(f"{deck}: not built yet; run `dunrake size pump --cfg {request.cfg}` first")
         deck_period_us(deck)
+        netlist = (extract(block.config, chip, out, runs, request.cfg, "pump") if extracted
+                   else out / "pump" / "pump.spice")
+    except BenchError as exc:
+        print(f"dunrake bench pump: {exc}", file=sys.stderr)
+        return 1
+    units = None
+    if extracted:       # the extracted netlist of a layout drawn before the last sizing is not the pump sized
+        design_path = out / "pump" / "design.json"
+        try:
+            units = layout_units(netlist, read_design(design_path), design_path, request.cfg)
+        except RecordError as exc:
+            print(f"dunrake bench pump: {exc}", file=sys.stderr)
+            return 2
+    try:
         items = plan_runs(netlist, {BENCH: deck}, corners, typical, request.mc, runs,
                           nominal=(BENCH,), sampled=(BENCH,))
         measured = run_benches(items, label="pump load bench", simulate_run=simulate_load, block="pump")
@@ -226,15 +245,14 @@ def pump_bench_command(block, request) -> int:
 
     command = (f"dunrake bench pump --cfg {request.cfg} --corners {request.corners} --mc {request.mc} "
                f"--netlist {request.netlist}")
-    head = netlists.header(command, {str(path): file_sha(path) for path in (netlist, deck)}, sources_sha())
+    inputs = (layout, netlist, deck) if extracted else (netlist, deck)
+    head = netlists.header(command, {str(path): file_sha(path) for path in inputs}, sources_sha())
     count = sample_count(outcome)
     restless = unsettled(items, measured)
     lines = [f"<!-- {head} -->",
              f"# Pump load bench on the {request.netlist} netlist: {', '.join(names)}; "
              f"{count} mismatch samples at {typical.name}", "",
-             not_a_signoff(request, chip, block.config)
-             + " The pump has no layout yet, so signoff too holds the schematic to these rows, each listed in "
-               "signoff/pending.", "",
+             not_a_signoff(request, chip, block.config), "",
              "The open-loop cross-coupled excitation charge pump of \"Voltage Control Ratiometric Readout Technique "
              "with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer\" "
              f"(Section III-A), from a supply ramp through {PUMP_CYCLES} clock periods on its switched load. V_EXE "
@@ -242,14 +260,18 @@ def pump_bench_command(block, request) -> int:
              f"period moved it, and a run is in steady state when that is under {PUMP_SETTLED_PCT:g} %. The junction "
              f"figure is taken over the last {PUMP_WINDOW} periods, the stress and start-up figures over the whole run.",
              "",
-             f"Run: netlist {netlist}; the deck {deck} at each corner ({', '.join(names)})"
+             f"Run: netlist {netlist}"
+             + (f", from a fresh `signoff extract {block.config} -D cfg={chip}` of {layout} ({units} MIM units "
+                "a pumping capacitor)" if extracted else "")
+             + f"; the deck {deck} at each corner ({', '.join(names)})"
              + (f" and over samples 1 to {request.mc} at {typical.name}, sample k with .option seed = k on the "
                 f"{typical.process}_mm models; the rows ask no mismatch samples, so the samples show the spread "
                 f"and hold each row of {typical.name}" if request.mc else "")
              + f"; one ngspice process a run, folders under {runs}/. Every figure of every run is in "
              f"{out / 'pump' / 'bench.csv'}; {out / 'pump' / 'vexe_cycles.png'} plots V_EXE at the end of each "
-             "charging half against the clock period, one line a corner. Not run: the extracted netlist (no "
-             "layout) and the wells check.", "",
+             "charging half against the clock period, one line a corner. Not run: "
+             + ("" if extracted else "the extracted netlist (`--netlist extracted`) and ")
+             + f"the wells check (`dunrake check wells pump --cfg {request.cfg}`).", "",
              f"The sizing predicts V_EXE by eq. 8 ({out / 'pump' / 'prediction.md'}); this bench does not compare "
              "with it (study:pump-prediction in signoff/pending).", "",
              "## Steady state", "", steady_table(items, measured)]

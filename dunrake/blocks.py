@@ -59,13 +59,14 @@ def _ota() -> Block:
 
 def _pump() -> Block:
     from .bench_pump import pump_bench_command
+    from .layout.pump import layout_command
     from .size.pump import size_command
     return Block(
         name="pump", limits="signoff/pump.limits.toml", config="signoff/pump.toml",
-        size=size_command, layout=None, bench=pump_bench_command,
+        size=size_command, layout=layout_command, bench=pump_bench_command,
         views=(("pump/pump.spice", "pump.spice"), ("pump/prediction.md", "prediction_pump.md"),
-               ("benches/pump_load.sp", "benches/pump_load.sp")),
-        pending={"layout": "cli:layout-pump"})
+               ("benches/pump_load.sp", "benches/pump_load.sp"), ("pump/pump.lef", "views/pump.lef")),
+        pending={})
 
 
 BLOCK_NAMES = ("ota", "pump")

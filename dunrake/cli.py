@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .blocks import BLOCK_NAMES, Request, block, designs_command, run_step, signoff_command
+from .check.cli import add_check_parser
 from .config import ConfigError, load_chip
 from .design import DesignError
 from .lut.cli import add_lut_parser
@@ -53,6 +54,7 @@ def main(argv: list[str] | None = None) -> int:
     sub = parser.add_subparsers(dest="command", required=True)
     add_lut_parser(sub)
     add_study_parser(sub)
+    add_check_parser(sub)
     for name, func, what in (("size", cmd_step, "size the block and write its netlist, prediction and benches"),
                              ("layout", cmd_step, "draw the block's layout and LEF"),
                              ("signoff", cmd_signoff, "size, draw and `signoff run` the block for one chip")):
@@ -63,8 +65,11 @@ def main(argv: list[str] | None = None) -> int:
             p.add_argument("--lut", default="build/lut", help="folder of the gm/ID tables (default %(default)s)")
         if name == "size":
             p.add_argument("--extracted", action="store_true",
-                           help="take the wiring of build/NAME/extracted/BLOCK.spice (signoff extract "
-                                "signoff/BLOCK.toml -D cfg=NAME --to build/NAME/extracted)")
+                           help="ota: take the wiring of build/NAME/extracted/ota.spice (signoff extract "
+                                "signoff/ota.toml -D cfg=NAME --to build/NAME/extracted); "
+                                "pump: run the load deck on the drawn layout's extracted netlist (a fresh "
+                                "`signoff extract signoff/pump.toml -D cfg=NAME`) and record C_CP's loss in "
+                                "designs/NAME/pump_extracted.toml, which the plain sizing then reads")
         p.set_defaults(func=func)
     p = sub.add_parser("bench", help="the block's decks at corners and over mismatch samples, against the "
                                       "specification's rows: ota also against the prediction, dcv the OTA's "
@@ -76,7 +81,7 @@ def main(argv: list[str] | None = None) -> int:
                    help="mismatch samples at the typical corner, seeds 1 to N; the pump's rows ask none, so "
                         "its samples show the spread of every figure and hold each row of the typical corner")
     p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
-                   help="extracted: the layout's netlist from `signoff extract` (the pump has no layout yet)")
+                   help="extracted: the layout's netlist from a fresh `signoff extract`")
     p.set_defaults(func=cmd_step)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")
     p.add_argument("block", nargs="?", choices=BLOCK_NAMES,

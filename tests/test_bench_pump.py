@@ -1,7 +1,7 @@
 """`dunrake bench pump`: each load row just inside and just past its limit, the stretch rows printed
 and gating nothing, a run that has not settled, a figure missing from a run, bad input, the plot,
-one run of the real deck at tt, and the deck's stress and junction figures against a second reading
-of the same waveform.
+the extracted netlist with a stand-in for `signoff extract` (no Magic), one run of the real deck at
+tt, and the deck's stress and junction figures against a second reading of the same waveform.
 
 ngspice must be on PATH and PDK_ROOT set: a missing tool or kit fails these tests, it does not skip
 them."""
@@ -130,8 +130,8 @@ def test_the_cycle_lines_read_each_period_where_the_deck_reads_vexe():
 
 # THE COMMAND, ON A COPY OF THE PROJECT
 
-def _dunrake(args, cwd):
-    env = dict(os.environ, PYTHONPATH=str(cwd))
+def _dunrake(args, cwd, env: dict[str, str] | None = None):
+    env = dict(os.environ, PYTHONPATH=str(cwd), **(env or {}))
     return subprocess.run([sys.executable, "-m", "dunrake", *args], cwd=cwd, env=env, capture_output=True, text=True)
 
 
@@ -180,8 +180,8 @@ def test_a_run_missing_a_figure_exits_1_naming_it_and_writes_no_table(tmp_path):
     (["--corners", "tt,ss_1v80_27"], "--corners tt,ss_1v80_27: signoff/pump.limits.toml, signoff/crossings.toml: "
                                      "corner = ss_1v80_27: not a corner of either"),
     (["--mc", "1"], "--mc 1: 0, or 2 or more"),
-    (["--netlist", "extracted"], "dunrake bench pump: --netlist extracted: not built yet: no pump layout "
-                                 "(listed in signoff/pending as cli:layout-pump)"),
+    (["--netlist", "extracted"], "dunrake bench pump: --netlist extracted: build/wrist/pump/pump.gds: no layout to "
+                                 "extract; run `dunrake layout pump --cfg cfg/wrist.toml` first"),
 ])
 def test_bad_input_exits_2(tmp_path, args, says):
     project = _project(tmp_path)
@@ -189,6 +189,79 @@ def test_bad_input_exits_2(tmp_path, args, says):
     assert run.returncode == 2, run.stderr
     assert says in run.stderr
     assert not (project / "build/runs").exists()
+
+
+# THE EXTRACTED NETLIST, with a stand-in for `signoff extract`: no Magic
+
+def _fake_signoff(folder: Path, netlist_text: str | None) -> dict[str, str]:
+    """The environment of a `signoff` on PATH that writes netlist_text as pump.spice into its --to
+    folder, as extraction does; None: one that fails as a broken extraction would."""
+    (folder / "bin").mkdir()
+    script = folder / "bin/signoff"
+    body = ("print('extract: magic: no such layout', file=sys.stderr)\nsys.exit(1)\n" if netlist_text is None else
+            "to = pathlib.Path(sys.argv[sys.argv.index('--to') + 1])\nto.mkdir(parents=True, exist_ok=True)\n"
+            f"(to / 'pump.spice').write_text({netlist_text!r})\n")
+    script.write_text(f"#!{sys.executable}\nimport pathlib, sys\n{body}")
+    script.chmod(0o755)
+    return {"PATH": f"{folder / 'bin'}{os.pathsep}{os.environ['PATH']}"}
+
+
+def _extracted(units: int) -> str:
+    """The resistor pump with its four pumping capacitors drawn as units, as Magic writes them."""
+    lines = ["* pump, a stand-in for an extracted netlist", ".subckt pump vdd vss clk vexe", "R1 vdd vexe 1k"]
+    for k, (top, bottom) in enumerate((("a1", "pha"), ("b1", "phb"), ("a2", "pha"), ("b2", "phb"))):
+        lines += [f"X{k}_{u} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=15 w=15" for u in range(units)]
+        lines.append(f"R{top} {top} vss 1k")
+    return "\n".join(lines + ["Rpha pha vss 1k", "Rphb phb vss 1k", ".ends pump"]) + "\n"
+
+
+def _drawn(project: Path, units: int = 2) -> None:
+    """The fake pump with a design of the given units and a file standing for its layout."""
+    from dunrake.design import design_to_json
+    from dunrake.size.pump import design_of
+    _fake_pump(project)
+    netlist.write(project / "build/wrist/pump/design.json", design_to_json(design_of(units)))
+    (project / "build/wrist/pump/pump.gds").write_bytes(b"a stand-in: the fake signoff does not read it")
+
+
+EXTRACTED = [*ARGS, "--netlist", "extracted"]
+
+
+def test_the_extracted_netlist_is_run_and_the_report_says_so(tmp_path):
+    project = _project(tmp_path / "project")
+    _drawn(project)
+    run = _dunrake(EXTRACTED, project, _fake_signoff(tmp_path, _extracted(2)))
+    assert run.returncode == 0, run.stderr
+    assert "$ signoff extract signoff/pump.toml -D cfg=wrist --to build/wrist/extracted" in run.stdout
+    text = (project / "build/wrist/pump/bench.md").read_text()
+    assert "build/wrist/pump/pump.gds sha256:" in text.splitlines()[0]
+    assert "# Pump load bench on the extracted netlist: tt;" in text
+    assert "Not a sign-off: the extracted netlist of `signoff extract`, run by dunrake's own decks" in text
+    assert ("Run: netlist build/wrist/extracted/pump.spice, from a fresh `signoff extract signoff/pump.toml -D "
+            "cfg=wrist` of build/wrist/pump/pump.gds (2 MIM units a pumping capacitor)") in text
+    assert "Not run: the wells check" in text and "| tt | 4.5 | 0.0001 | settled |" in text
+
+
+def test_a_failed_extraction_exits_1_and_an_earlier_netlist_never_stands_in(tmp_path):
+    project = _project(tmp_path / "project")
+    _drawn(project)
+    netlist.write(project / "build/wrist/extracted/pump.spice", _extracted(2))     # left by an earlier run
+    run = _dunrake(EXTRACTED, project, _fake_signoff(tmp_path, None))
+    assert run.returncode == 1, run.stderr
+    assert "exit 1: extract: magic: no such layout" in run.stderr
+    assert not (project / "build/wrist/extracted/pump.spice").exists()
+    assert not any((project / "build/wrist/pump" / name).exists() for name in bench_pump.OUTPUTS)
+
+
+def test_a_layout_older_than_the_sizing_exits_2_naming_both(tmp_path):
+    project = _project(tmp_path / "project")
+    _drawn(project, units=3)
+    run = _dunrake(EXTRACTED, project, _fake_signoff(tmp_path, _extracted(2)))
+    assert run.returncode == 2, run.stderr
+    assert ("build/wrist/extracted/pump.spice: pumping capacitors of C1A 2, C1B 2, C2A 2, C2B 2 units, where "
+            "build/wrist/pump/design.json has 3: the layout is not the sizing's; run `dunrake layout pump --cfg "
+            "cfg/wrist.toml` first") in run.stderr
+    assert not (project / "build/wrist/pump/bench.md").exists()
 
 
 @pytest.fixture(scope="module")

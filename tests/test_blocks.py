@@ -2,14 +2,12 @@
 each command with exit 2 and the signoff/pending row that lists it."""
 from __future__ import annotations
 
-import os
-import subprocess
-import sys
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from dunrake.blocks import BLOCK_NAMES, block
+from dunrake.blocks import BLOCK_NAMES, block, run_step
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,15 +20,13 @@ def _pending_keys() -> set[str]:
     return keys
 
 
-@pytest.mark.parametrize("step", sorted(block("pump").pending))
-def test_a_step_not_built_yet_exits_2_naming_its_pending_row(tmp_path, step):
-    run = subprocess.run([sys.executable, "-m", "dunrake", step, "pump", "--cfg", str(ROOT / "cfg/wrist.toml")],
-                         cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ))
-    assert run.returncode == 2, run.stderr
-    row = block("pump").pending[step]
-    assert f"dunrake {step} pump: not built yet (listed in signoff/pending as {row})" in run.stderr
-    assert row in _pending_keys()
-    assert not (tmp_path / "build").exists() and not (tmp_path / "designs").exists()
+def test_a_step_not_built_yet_exits_2_naming_its_pending_row(capsys):
+    """Every step of both blocks is built now, so a pump whose layout step is taken away stands in:
+    the table answers exit 2 with the row that would list it, and runs nothing."""
+    blk = dataclasses.replace(block("pump"), layout=None, pending={"layout": "cli:run"})
+    assert run_step(blk, "layout", request=None) == 2
+    assert "dunrake layout pump: not built yet (listed in signoff/pending as cli:run)" in capsys.readouterr().err
+    assert "cli:run" in _pending_keys()
 
 
 def test_every_block_names_its_files_and_each_missing_step_a_row():

@@ -14,9 +14,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-# the locked faults of the OTA: name -> its [[fault]] table (signoff judges what they catch)
-FAULTS = {fault["name"]: fault for fault in
-          tomllib.loads((ROOT / "signoff" / "ota.limits.toml").read_text())["fault"]}
+# the locked faults of the OTA and the pump: name -> its [[fault]] table (signoff judges what they catch)
+FAULTS = {fault["name"]: fault for block in ("ota", "pump") for fault in
+          tomllib.loads((ROOT / "signoff" / f"{block}.limits.toml").read_text())["fault"]}
 
 
 def _copy(tmp_path: Path) -> Path:
@@ -81,3 +81,40 @@ def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path):
     _plant(fault, project)
     assert _sha(netlist) == before[0]          # the schematic stays as sized
     assert _layout_sha(mag) != before[1]       # the layout gains the strap
+
+
+def _wells(project: Path) -> str:
+    done = _build("python3 -m dunrake check wells pump --cfg cfg/$cfg.toml", "wrist", project)
+    assert done.returncode == 0, done.stderr
+    return next(line for line in done.stdout.splitlines() if line.startswith("unisolated_nmos = "))
+
+
+def test_pump_guard_ring_removed_leaves_the_stage_2_nmos_unisolated(tmp_path):
+    """The clean layout reads 0; with the stage-2 p-well's ring left out, its two NMOS keep only
+    the generator's ring round each, which the wells check does not take for the p-well's: 2."""
+    fault = FAULTS["pump_guard_ring_removed"]
+    project = _copy(tmp_path)
+    size = _build("python3 -m dunrake size pump --cfg cfg/$cfg.toml", "wrist", project)
+    assert size.returncode == 0, size.stderr
+    clean = _build(fault["build"], "wrist", project)
+    assert clean.returncode == 0, clean.stderr
+    mag = project / "build/wrist/pump/pump.mag"
+    before = _layout_sha(mag)
+    assert _wells(project) == "unisolated_nmos = 0"
+    _plant(fault, project)
+    assert _layout_sha(mag) != before
+    assert _wells(project) == "unisolated_nmos = 2"
+
+
+def test_pump_capacitor_two_loads_halves_the_units_in_netlist_and_layout(tmp_path):
+    fault = FAULTS["pump_capacitor_two_loads"]
+    project = _copy(tmp_path)
+    clean = _build(fault["build"], "wrist", project)
+    assert clean.returncode == 0, clean.stderr
+    netlist, mag = project / "build/wrist/pump/pump.spice", project / "build/wrist/pump/pump.mag"
+    units = lambda: {line.split()[0]: line.split("m=")[1].split()[0] for line in netlist.read_text().splitlines()
+                     if line.startswith("XC")}
+    before, layout = units(), _layout_sha(mag)
+    _plant(fault, project)
+    assert {name: int(m) for name, m in units().items()} == {name: int(m) // 2 for name, m in before.items()}
+    assert _layout_sha(mag) != layout

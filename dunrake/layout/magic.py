@@ -62,13 +62,16 @@ def run_magic(body: str, script: Path, log: Path, cwd: Path) -> None:
 
 
 def export_tcl(lib, cell: str, libname: str, top: str, prim_dir: Path, work_dir: Path,
-               ports: list[tuple[str, int, list[list[int]]]], gds: Path, mag_dir: Path) -> str:
+               ports: list[tuple[str, int, list[list[int]]]], gds: Path, mag_dir: Path,
+               labels: tuple[tuple[str, tuple[int, int]], ...] = (), prelude: str = "") -> str:
     """Tcl for the top cell: laygo2's export, then ports, the rename to `top`, ota.mag and the GDS.
 
     laygo2's export creates LIB_CELL, places the primitives (getcell LIB_PRIM.mag, found through
     `addpath`) and paints every Rect (M1..M5 become metal1..metal5, other layer names are painted as
     given). ports: (name, port index from 1, [[x0, y0], [x1, y1]]) of a metal2 rect in the top cell,
-    in the Design's port order."""
+    in the Design's port order. labels: inner nets named on metal2 at a point (not ports), so the
+    extracted netlist keeps the names a bench probes. prelude: Tcl run in the top cell before the
+    ports (wells and rings drawn with the kit's toolkit procs)."""
     body = laygo2.interface.magic.export(lib, cellname=cell, libpath=str(work_dir), scale=1,
                                          tech_library=TECH)
     # laygo2 ends each cell with a save into libpath; keep that (a scratch copy in work_dir)
@@ -79,7 +82,10 @@ def export_tcl(lib, cell: str, libname: str, top: str, prim_dir: Path, work_dir:
         f"addpath {{{prim_dir}}}",
         body,
         f"load {libname}_{cell}",
+        prelude,
     ]
+    for name, (x, y) in labels:
+        lines += [f"box values {x} {y} {x} {y}", f"label {name} FreeSans 16 0 0 0 center metal2"]
     for name, index, xy in ports:
         (x0, y0), (x1, y1) = xy
         lines.append(f"_laygo2_generate_pin {name} M2 {{ {{ {x0} {y0} }} {{ {x1} {y1} }} }} {index}")

@@ -36,11 +36,41 @@ class Stub:
 
 
 @dataclass(frozen=True)
+class Macro:
+    """A drawn cell placed as it is (a MIM capacitor array) in a row of devices: its m3 pin points,
+    from which the stubs leave upwards to the channel above, and the straps drawn with it."""
+    name: str
+    cell: str                                       # Magic cell, LIB_CELL
+    bbox: Box                                       # in the cell's own units
+    pins: tuple[tuple[str, str, int, int], ...]     # terminal, net, x, y of an m3 point
+    rects: tuple[tuple[tuple[str, str], Box], ...]  # Magic layer and box, own units
+
+
+@dataclass(frozen=True)
 class PlacedDevice:
-    device: Device
-    prim: Primitive
+    device: Device | Macro
+    prim: Primitive | None    # None for a Macro
     origin: tuple[int, int]   # where the primitive's (0, 0) goes
     stubs: tuple[Stub, ...]
+
+
+@dataclass(frozen=True)
+class RowSpacing:
+    """Room a block asks around its rows beyond the routing's own: x before a part (a well's edge
+    between two groups), and per row extra height below and above (rings, deep n-well edges)."""
+    gap_before: tuple[tuple[str, int], ...] = ()     # part name, internal units
+    margins: tuple[tuple[int, int], ...] = ()        # row index order: (below, above)
+
+
+def part_nets(part: Device | Macro) -> tuple[str, ...]:
+    if isinstance(part, Macro):
+        return tuple(net for _, net, _, _ in part.pins)
+    return (part.g, part.d, part.s, part.b)
+
+
+def part_bbox(d: PlacedDevice) -> Box:
+    b = d.device.bbox if isinstance(d.device, Macro) else d.prim.bbox
+    return (d.origin[0] + b[0], d.origin[1] + b[1], d.origin[0] + b[2], d.origin[1] + b[3])
 
 
 @dataclass(frozen=True)
@@ -243,11 +273,12 @@ def pin_ranges(dev: Device, p: Primitive, c: Columns) -> tuple[PinRange, ...]:
     return tuple(out)
 
 
-def _place_x(row: list[Device], info) -> list[int]:
-    """Origins of a row's devices packed left to right from x = 0."""
+def _place_x(row: list[Device], info, gaps: dict[str, int] | None = None) -> list[int]:
+    """Origins of a row's devices packed left to right from x = 0, with any gap asked before one."""
     x, oxs = 0, []
     for dev in row:
         width, keep0, _ = info[dev.name]
+        x += (gaps or {}).get(dev.name, 0)
         oxs.append(x - keep0)
         x += width
     return oxs
@@ -260,7 +291,7 @@ def stub_channels(rows: list[list[Device]]) -> dict[tuple[int, str], int]:
     where: dict[str, set[int]] = {}
     for i, row in enumerate(rows):
         for dev in row:
-            for net in (dev.g, dev.d, dev.s, dev.b):
+            for net in part_nets(dev):
                 where.setdefault(net, set()).add(i)
     return {(r, net): r - 1 if r == max(rs) and r > min(rs) else r for net, rs in where.items() for r in rs}
 
@@ -377,22 +408,49 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     Ports are labelled on m2 stubs that extend their track to the left, in the first channel that
     has one (port_boxes). The Floorplan is plain data, so a later patch can add one short between
     two tracks."""
+    weights = net_weights(design)
+    info = part_info(list(design.devices), prims)
+    rows_dev = order_rows(stack_rows(_rows(design, prims), weights), info, weights)
+    return plan_rows(design, prims, rows_dev, RowSpacing())
+
+
+def part_info(parts: list[Device | Macro], prims: dict[PrimitiveKey, Primitive]) -> dict:
+    """name -> (slot width, left end of its keep-out, pin ranges) of each device or macro."""
+    info = {}
+    for dev in parts:
+        if isinstance(dev, Macro):
+            info[dev.name] = (dev.bbox[2] - dev.bbox[0] + T.u(T.DEVICE_GAP), dev.bbox[0],
+                              tuple(PinRange(t, net, x, x) for t, net, x, _ in dev.pins))
+            continue
+        p = prims[primitive_key(dev)]
+        c = columns(dev, p)
+        info[dev.name] = (_slot_width(dev, p), c.keep[0], pin_ranges(dev, p, c))
+    return info
+
+
+def _stub_points(dev: Device | Macro, c: Columns | None) -> list[tuple[str, str, int, int]]:
+    """terminal, net, x, y of each stub's foot relative to the part's origin."""
+    if isinstance(dev, Macro):
+        return list(dev.pins)
+    return [("g", dev.g, c.g, c.y_g), ("b", dev.b, c.b, c.y_b), ("d", dev.d, c.d, c.y_d), ("s", dev.s, c.s, c.y_s)]
+
+
+def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: list[list[Device | Macro]],
+              spacing: RowSpacing) -> Floorplan:
+    """Route rows whose parts are already chosen and ordered, top to bottom (see plan_layout)."""
     pitch = T.u(T.TRACK_PITCH)
     hstrap = T.u(T.M2_STRAP_H) // 2
     hpad3 = T.u(T.M3_PAD) // 2
     col = T.u(T.COLUMN_PITCH)
     reach = T.u(T.VIA2) // 2 + T.u(T.VIA2_M2_ENC_DIR)
     weights = net_weights(design)
-    info = {}
-    for dev in design.devices:
-        p = prims[primitive_key(dev)]
-        c = columns(dev, p)
-        info[dev.name] = (_slot_width(dev, p), c.keep[0], pin_ranges(dev, p, c))
-    rows_dev = order_rows(stack_rows(_rows(design, prims), weights), info, weights)
+    info = part_info([d for row in rows_dev for d in row], prims)
+    gaps = dict(spacing.gap_before)
+    margins = list(spacing.margins) + [(0, 0)] * (len(rows_dev) - len(spacing.margins))
 
     # x placement: packed rows; each drain and source stub as near its net's target as its strap allows
     ranges: dict[str, list[tuple[int, int]]] = {}
-    row_ox = [_place_x(row, info) for row in rows_dev]
+    row_ox = [_place_x(row, info, gaps) for row in rows_dev]
     for row, oxs in zip(rows_dev, row_ox):
         for dev, ox in zip(row, oxs):
             for pr in info[dev.name][2]:
@@ -401,18 +459,28 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     stub_x: dict[tuple[str, str], int] = {}
     for row, oxs in zip(rows_dev, row_ox):
         for dev, ox in zip(row, oxs):
+            if isinstance(dev, Macro):
+                continue
             prs = {pr.terminal: pr for pr in info[dev.name][2]}
             taken = [ox + prs["g"].lo, ox + prs["b"].lo]
-            # the heavier net picks first; the other keeps a column pitch from it
-            for t in sorted("ds", key=lambda t: -weights[prs[t].net]):
+            # the heavier net picks first, at the column nearest its target that still leaves the
+            # other one a column a pitch away (a two-finger device's source strap is short)
+            first, second = sorted("ds", key=lambda t: -weights[prs[t].net])
+
+            def free_columns(t, taken):
                 lo, hi = ox + prs[t].lo, ox + prs[t].hi
                 want = min(max(target[prs[t].net], lo), hi)
-                free = [x for x in range(lo, hi + 1) if all(abs(x - o) >= col for o in taken)]
-                if not free:
-                    raise LayoutError(f"device {dev.name}: no column for its {t} stub between x = {lo} and {hi}")
-                x = min(free, key=lambda x: (abs(x - want), x))
-                stub_x[(dev.name, t)] = x
-                taken.append(x)
+                return sorted((x for x in range(lo, hi + 1) if all(abs(x - o) >= col for o in taken)),
+                              key=lambda x: (abs(x - want), x))
+
+            for x1 in free_columns(first, taken):
+                rest = free_columns(second, taken + [x1])
+                if rest:
+                    stub_x[(dev.name, first)], stub_x[(dev.name, second)] = x1, rest[0]
+                    break
+            else:
+                raise LayoutError(f"device {dev.name}: no columns for its d and s stubs a pitch apart "
+                                  f"(d {ox + prs['d'].lo}..{ox + prs['d'].hi}, s {ox + prs['s'].lo}..{ox + prs['s'].hi})")
 
     # each row's extent about its baseline (ring bottoms at 0). The drain strap goes on the side
     # its stub leaves by (the bottom when its channel is below), so the drain's stub, usually the
@@ -420,8 +488,12 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     chans = stub_channels(rows_dev)
     rows_x = []
     for r, (row, oxs) in enumerate(zip(rows_dev, row_ox)):
-        placed, lo, hi = [], 0, 0
+        placed, lo, hi = [], -margins[r][0], margins[r][1]
         for dev, ox in zip(row, oxs):
+            if isinstance(dev, Macro):
+                placed.append((dev, None, None, ox))
+                hi = max(hi, dev.bbox[3] - dev.bbox[1] + margins[r][1])
+                continue
             p = prims[primitive_key(dev)]
             c = columns(dev, p)
             c = replace(c, d=stub_x[(dev.name, "d")] - ox, s=stub_x[(dev.name, "s")] - ox)
@@ -429,8 +501,8 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
                 c = replace(c, y_d=c.y_s, y_s=c.y_d)
             placed.append((dev, p, c, ox))
             base = -p.ring[1]
-            lo = min(lo, base + p.bbox[1])
-            hi = max(hi, base + p.bbox[3], base + c.y_g + T.u(T.M2_PAD_H) // 2)
+            lo = min(lo, base + p.bbox[1] - margins[r][0])
+            hi = max(hi, base + p.bbox[3] + margins[r][1], base + c.y_g + T.u(T.M2_PAD_H) // 2)
         rows_x.append((placed, lo, hi))
 
     chan_nets: list[set[str]] = [set() for _ in rows_x]
@@ -448,7 +520,7 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
         ends: dict[int, list[tuple[str, int]]] = {i: [], i + 1: []}   # stubs into this channel by row
         for r in (i, i + 1):
             for dev, p, c, ox in (rows_x[r][0] if r < len(rows_x) else []):
-                for net, x in ((dev.g, c.g), (dev.d, c.d), (dev.s, c.s), (dev.b, c.b)):
+                for _, net, x, _ in _stub_points(dev, c):
                     if chans[(r, net)] == i:
                         first_x[net] = min(first_x.get(net, x + ox), x + ox)
                         ends[r].append((net, x + ox))
@@ -475,14 +547,13 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     for i, (placed, lo, hi) in enumerate(rows_x):
         out = []
         for dev, p, c, ox in placed:
-            oy = baselines[i] - p.ring[1]
-            stubs = tuple(Stub(dev.name, t, net, ox + x, oy + y, chans[(i, net)]) for t, net, x, y in (
-                ("g", dev.g, c.g, c.y_g), ("b", dev.b, c.b, c.y_b),
-                ("d", dev.d, c.d, c.y_d), ("s", dev.s, c.s, c.y_s)))
+            oy = baselines[i] - (dev.bbox[1] if isinstance(dev, Macro) else p.ring[1])
+            stubs = tuple(Stub(dev.name, t, net, ox + x, oy + y, chans[(i, net)])
+                          for t, net, x, y in _stub_points(dev, c))
             out.append(PlacedDevice(dev, p, (ox, oy), stubs))
         rows.append(tuple(out))
         wells = [(d.origin[0] + d.prim.nwell[0], d.origin[1] + d.prim.nwell[1],
-                  d.origin[0] + d.prim.nwell[2], d.origin[1] + d.prim.nwell[3]) for d in out if d.prim.nwell]
+                  d.origin[0] + d.prim.nwell[2], d.origin[1] + d.prim.nwell[3]) for d in out if d.prim and d.prim.nwell]
         if wells:
             nwells.append((min(w[0] for w in wells), min(w[1] for w in wells),
                            max(w[2] for w in wells), max(w[3] for w in wells)))
@@ -534,8 +605,9 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     ys = [t.n * pitch - hstrap for t in tracks]
     for row in rows:
         for d in row:
-            xs += [d.origin[0] + d.prim.bbox[0], d.origin[0] + d.prim.bbox[2]]
-            ys += [d.origin[1] + d.prim.bbox[3], d.origin[1] + d.prim.bbox[1]]
+            b = part_bbox(d)
+            xs += [b[0], b[2]]
+            ys += [b[3], b[1]]
     for w in nwells:
         xs += [w[0], w[2]]
         ys += [w[1], w[3]]
@@ -573,6 +645,22 @@ def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
     track_of = {(t.channel, t.net): t for t in plan.tracks}
     for i, row in enumerate(plan.rows):
         for d in row:
+            if isinstance(d.device, Macro):
+                m = d.device
+                tmpl = T.primitive_template(lib_name, m.cell.removeprefix(lib_name + "_"),
+                                            [list(m.bbox[:2]), list(m.bbox[2:])], {})
+                inst = tmpl.generate(name=f"X{m.name}")
+                place.place(inst, list(d.origin))
+                dsn.append(inst)
+                for layer, b in m.rects:
+                    add(Rect(xy=np.array([[d.origin[0] + b[0], d.origin[1] + b[1]],
+                                          [d.origin[0] + b[2], d.origin[1] + b[3]]]), layer=list(layer)))
+                for s in d.stubs:
+                    t = track_of[(s.channel, s.net)]
+                    y0, y1 = sorted((t.n * pitch, s.y))
+                    add(Rect(xy=np.array([[s.x - hstub, y0 - hpad3], [s.x + hstub, y1 + hpad3]]), layer=T.L_M3))
+                    add(ch.via(mn=[s.x, t.n]))
+                continue
             p = d.prim
             bbox = [[p.bbox[0], p.bbox[1]], [p.bbox[2], p.bbox[3]]]
             tmpl = T.primitive_template(lib_name, p.cell.removeprefix(lib_name + "_"), bbox, {

@@ -146,11 +146,13 @@ def read_primitive(key: PrimitiveKey, cell: str, mag: Path) -> Primitive:
     if not mag.is_file():
         raise LayoutError(f"{mag}: Magic did not write the primitive {cell}")
     r = read_mag_rects(mag)
-    gate_layer = "nmos" if "nmos" in r else "pmos" if "pmos" in r else None
+    # the 5 V devices (g5v0d10v5) are drawn in Magic's mv* layers
+    gate_layer = next((g for g in ("nmos", "pmos", "mvnmos", "mvpmos") if g in r), None)
     if gate_layer is None:
         raise LayoutError(f"{mag}: no nmos or pmos gate drawn for {key.model}")
-    polarity = gate_layer[0]
-    tap, tapc = ("psubdiff", "psubdiffcont") if polarity == "n" else ("nsubdiff", "nsubdiffcont")
+    mv = "mv" if gate_layer.startswith("mv") else ""
+    polarity = gate_layer.removeprefix("mv")[0]
+    tap, tapc = (f"{mv}psubdiff", f"{mv}psubdiffcont") if polarity == "n" else (f"{mv}nsubdiff", f"{mv}nsubdiffcont")
     if tapc not in r:
         raise LayoutError(f"{mag}: no guard ring ({tapc}) in {cell}")
     gates = r[gate_layer]

@@ -166,3 +166,25 @@ def routing_grids() -> dict[str, RoutingGrid]:
         "m2_m3": _routing_grid("m2_m3", L_M3, L_M2, u(M3_STUB_W), u(M2_STRAP_H), VIA_M2_M3,
                                ypitch=u(TRACK_PITCH)),
     }
+
+
+# THE PUMP: deep n-well, isolated p-wells, MIM arrays (sky130 rules as Magic's sky130A.tech states them)
+DNWELL_NWELL_SPACE = 4.5   # nwell.7: an n-well outside the deep n-well keeps this far from it
+NWELL_RING_OUT = 0.55      # nwell.5a: mvdeep_nwell_draw's n-well ring reaches this far outside the deep n-well
+NWELL_RING_IN = 1.03       # nwell.5a/7: and this far inside it
+DNWELL_MARGIN = 2.5        # deep n-well edge to the nearest device or p-well hole: the ring, then 1 um more
+STAGE_RING_GAP = 1.0       # a device's own ring to its stage's ring centreline (mvpsd spacing 0.27, 0.76 to mvnsd)
+PWELL_HOLE_MARGIN = 0.8    # stage ring centreline to the edge of its p-well hole (mvpsd to n-well 0.13)
+L_LI_STRAP = 0.17          # li.1: li bridges from a ring to a ring
+M3_LARGE_SPACE = 0.4       # met3.3d: metal3 wider than 3 um (a MIM bottom plate) to other metal3
+M3_BOT_PLATE_SPACE = 1.2   # capm.2b: a MIM bottom plate to other metal3
+MIM_TO_M3 = 1.34           # capm.11: a MIM top plate to unrelated metal3 (the next array's plates)
+M4_W = 0.30                # met4.1
+M4_SPACE = 0.30            # met4.2
+VIA3 = 0.32                # via3.1 0.2 cut + 2 x via3.4 0.06 (Magic area)
+M3_PAD_V3 = 0.38           # via3 with 0.03 of metal3 round it (via3.5 - via3.4)
+M4_STRAP = 0.50            # MIM top-plate strap over the array's top edge
+M3_STRAP = 0.60            # MIM bottom-plate strap
+L_M4 = ["M4", "drawing"]
+L_VIA3 = ["via3", "drawing"]
+L_LOCALI = ["locali", "drawing"]

@@ -20,8 +20,11 @@ sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout 
 `signoff` (`dunrake signoff ota`). The excitation charge pump of each chip (Section III-A): its
 pumping capacitor sized by eq. 8 at each corner's MIM density (`dunrake size pump`), its schematic
 and its load bench, run from a supply ramp to steady state with V_EXE plotted by clock period
-(`dunrake bench pump`; not a sign-off), judged by `signoff` on the schematic until its layout exists
-(`dunrake signoff pump`); the transistor pump against eq. 8 at C_CP = 20 C_L and 5 C_L with its
+(`dunrake bench pump`; not a sign-off); drawn with its stage NMOS in two isolated p-wells of a
+deep n-well, each with its own closed p+ ring, and its pumping capacitors as MIM unit arrays
+(`dunrake layout pump`), checked by the project's own wells check (`dunrake check wells pump`),
+its C_CP set again from the extracted netlist (`dunrake size pump --extracted`) and judged by
+`signoff` after extraction (`dunrake signoff pump`); the transistor pump against eq. 8 at C_CP = 20 C_L and 5 C_L with its
 switch widths swept (`dunrake study pump`, report in `doc/studies/pump.md`). Everything not built
 yet is listed, a row each, in `signoff/pending`.
 
@@ -43,13 +46,13 @@ are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`, over
 `make designs` (copies the small views of every chip and block from `build/NAME/` to `designs/NAME/`
 for committing; run it and commit after a change that moves a netlist or bench, or `signoff run`
 fails its rebuilt check), `python3 -m dunrake --help`. The Makefile's `BLOCKS` and `CHIPS` are the
-one list of each; a block not built yet answers every command with "not built yet" and the
-signoff/pending row that lists it (`dunrake layout pump` exits 2 naming `cli:layout-pump`).
+one list of each; a command not built yet answers "not built yet" and the signoff/pending row that
+lists it (`dunrake views` exits 2 naming `cli:views`).
 
 Crossing corners: `signoff/crossings.toml` holds corners that cross what the specification's three
 hold together (slow and cold; fast and hot at the low supply; the passives against the devices).
-`dunrake bench ota|dcv --netlist extracted --corners NAME,...` takes them beside the specification's
-corners (`dunrake bench pump --corners NAME,...` on the pump's schematic); they are run once outside
+`dunrake bench ota|dcv|pump --netlist extracted --corners NAME,...` takes them beside the
+specification's corners; they are run once outside
 CI before a block's corners count as closed, with the figures in `doc/crossings.md`. signoff never
 judges them.
 
@@ -58,7 +61,7 @@ judges them.
 Used where they lie on the machine, none copied into the repository:
 
 - Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, Jinja2, sympy, laygo2 with the
-  PyYAML and matplotlib it imports, rich, pytest);
+  PyYAML and matplotlib it imports, klayout for the wells check, rich, pytest);
 - ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and its Python module;
 - the sky130A process kit under `$PDK_ROOT` (models from `libs.tech/combined/sky130.lib.spice`);
 - `signoff`, the project's sign-off command (`signoff help`). It runs DRC (KLayout and Magic), LVS
