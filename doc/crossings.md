@@ -43,11 +43,40 @@ corner's 20.85 MHz. The two passives' corners read the same figures as ss_1v62_8
 the OTA has no resistor or MIM capacitor, and its extracted wiring capacitance is a fixed number,
 so the res and cap corners do not reach it.
 
-## Pump
+## Pump, wrist, extracted netlist
 
-Not run yet on an extracted netlist: the pump has no layout (issue 14, part 5). On its schematic,
-`dunrake bench pump --cfg cfg/wrist.toml --corners tt,ss_1v62_m40` read V_EXE = 3.669 V at
-ss_1v62_m40 (slow devices, 1.62 V, -40 C), under the 3.9 V that vexe_slow holds at ss_1v62_85 (4.020 V there).
-The cause is not analysed yet. The row names the slow corner alone, but the excitation
-is the DCV's reference in the cold too, so the finding is listed as
-`crossing:pump:ss_1v62_m40:vexe_slow` until the extracted pump is held at the crossings.
+The first run, on the schematic of the pump sized at 15 units of 15 um a pumping capacitor
+(C_CP / C_L = 11.5 at tt), read V_EXE = 3.669 V at ss_1v62_m40 (slow devices, 1.62 V, -40 C), under
+the 3.9 V that vexe_slow holds at ss_1v62_85 (4.020 V there). The cause: each transfer droops a
+boost node by about C_L V_EXE / C_CP (0.4 V at 15 units), which the cross-coupled 5 V switches lose
+from their gate drive of about vdd; slow and cold their threshold leaves too little of it, and the
+transfer stops short. A sweep of the units on the schematic at ss_1v62_m40 (each count's design written by a
+one-off script with the sizing's `design_of(units)` in a copy of the working tree before commit
+4a32ce0, then `dunrake bench pump --cfg cfg/wrist.toml --corners ss_1v62_m40`) read 3.669 V at 15 units, 3.883 V at 16, 4.059 V at 17, 4.136 V
+at 18, 4.204 V at 20 and 4.319 V at 25; eq. 8 at the cap-low density gives 4.05, 4.09, 4.13, 4.17,
+4.23 and 4.29 V. From 17 units (13.0 C_L at tt) the pump holds eq. 8 within 2 % in the cold, so the
+sizing now keeps C_CP at 13 C_L or more (RATIO_MIN in the pump's sizing) and the pump is drawn with
+17 units. That is the mend; no `crossing:pump:*` row is listed.
+
+Run on the drawn pump (17 units, `dunrake layout pump`), its netlist from a fresh `signoff extract`:
+`dunrake bench pump --cfg cfg/wrist.toml --netlist extracted --corners
+ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl`, commit 4a32ce0, exit 0. The V_EXE rows name one corner
+each (vexe_typical tt, vexe_slow ss_1v62_85), so the bench prints V_EXE at the crossings without
+judging it; the table holds it to the slow row's 3.9 V at the 1.62 V corners and to 4.3 V at 1.98 V.
+The extracted netlist here keeps Magic's met4-over-met3 capacitance across each pumping capacitor's
+plates (about 0.36 pF, which the MIM device already holds), which lifts V_EXE by about 0.7 % at ss_1v62_85
+(`dunrake size pump --extracted` drops it; see the design review, R25). Tilt's pump is the same
+design and was not run separately.
+
+| corner | vexe_v V | mos_stress_v V | junction_forward_v V | junction_forward_startup_v V (stretch) | supply_current_ua uA |
+|---|---|---|---|---|---|
+| limit | >= 3.9 (1.62 V), >= 4.3 (1.98 V) | <= 5.5 | <= 0.5 | <= 0.5 | <= 5 (stretch) |
+| ss_1v62_m40 | 4.155 | 3.897 | 0.318 | 0.888 | 0.047 |
+| ff_1v62_85 | 4.258 | 3.437 | 0.291 | 0.859 | 0.387 |
+| ss_1v62_85_rlch | 4.273 | 3.668 | 0.291 | 0.869 | 0.053 |
+| ff_1v98_m40_rhcl | 5.060 | 4.089 | 0.369 | 0.912 | 0.061 |
+
+Every row is met at the crossings but the stretch row junction_forward_startup, missed at every
+corner as at the specification's (listed as `stretch:pump:junction_forward_startup`). The closest to
+its limit is V_EXE at ss_1v62_m40, 6.5 % over 3.9 V (about 5.8 % without the plate-overlap
+capacitance).
