@@ -27,6 +27,7 @@ class Request:
     corners: str = "tt,ss_1v62_85,ff_1v98_m40"
     mc: int = 0                     # mismatch samples of a bench
     netlist: str = "schematic"      # or extracted
+    writer: str = "magic"           # layout: what writes the top cell's GDS, magic or klayout (the fallback)
 
 
 Step = Callable[["Block", Request], int]     # exit status: 0 done, 1 failed, 2 bad input

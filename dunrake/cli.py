@@ -17,7 +17,8 @@ from .study.cli import add_study_parser
 def _request(args) -> Request:
     return Request(cfg=args.cfg, chip=load_chip(args.cfg), lut=Path(getattr(args, "lut", "build/lut")),
                    extracted=getattr(args, "extracted", False), corners=getattr(args, "corners", Request.corners),
-                   mc=getattr(args, "mc", 0), netlist=getattr(args, "netlist", "schematic"))
+                   mc=getattr(args, "mc", 0), netlist=getattr(args, "netlist", "schematic"),
+                   writer=getattr(args, "writer", "magic"))
 
 
 def cmd_step(args) -> int:
@@ -63,6 +64,10 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
         if name in ("size", "signoff"):
             p.add_argument("--lut", default="build/lut", help="folder of the gm/ID tables (default %(default)s)")
+        if name == "layout":
+            p.add_argument("--writer", choices=("magic", "klayout"), default="magic",
+                           help="what writes the top cell's GDS: Magic, or KLayout from the same laygo2 "
+                                "library with Magic's primitives (default %(default)s)")
         if name == "size":
             p.add_argument("--extracted", action="store_true",
                            help="ota: take the wiring of build/NAME/extracted/ota.spice (signoff extract "

@@ -61,9 +61,10 @@ def test_magic_failure_names_log_and_keeps_previous_layout(tmp_path):
     out = tmp_path / "ota"
     gds = build_layout(design, out)
     before = gds.read_bytes()
-    first = design.devices[0]
-    bogus = dataclasses.replace(design, devices=(dataclasses.replace(first, model="sky130_fd_pr__nfet_bogus"),)
-                                + design.devices[1:])
+    # a device outside the matched pair, so that Magic itself is what fails
+    first = next(d for d in design.devices if d.role != "input_pair")
+    bogus = dataclasses.replace(design, devices=tuple(dataclasses.replace(d, model="sky130_fd_pr__nfet_bogus")
+                                                      if d is first else d for d in design.devices))
     with pytest.raises(LayoutError) as err:
         build_layout(bogus, out)
     m = re.search(r"log (\S+)$", str(err.value))
@@ -78,3 +79,30 @@ def test_magic_not_on_path_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="magic is not on PATH"):
         run_magic("puts hello\n", tmp_path / "x.tcl", tmp_path / "x.log", cwd=tmp_path)
+
+
+def test_the_input_pair_is_drawn_abba_between_dummies_in_one_ring(tmp_path):
+    from dunrake.layout.ota import fixed_row, layout_design, plan_layout
+    from dunrake.layout.primitives import make_primitives
+    design = read_design(CASES / "ota_first_cut_design.json")      # M1 (inp), M2 (inn), 4 fingers each
+    drawn, rows = layout_design(design)
+    assert [[d.name for d in row] for row in rows] == [
+        ["MDUM_input_pair_1", "M1_1", "M2_1", "M2_2", "M1_2", "MDUM_input_pair_2"]]
+    units = {d.name: d for d in rows[0]}
+    assert units["M1_1"].m == units["M2_2"].m == 2 and units["M1_1"].g == "inp" and units["M2_1"].g == "inn"
+    assert {(d.d, d.g, d.s, d.b) for d in rows[0] if d.name.startswith("MDUM")} == {("vss",) * 4}
+    assert not any(d.role == "input_pair" for d in drawn.devices)
+    plan = plan_layout(drawn, make_primitives(drawn, "ota", tmp_path / "prim", tmp_path / "prim.log"))
+    matched = [row for row in plan.rows if fixed_row([d.device for d in row])]
+    assert [[d.device.name for d in row] for row in matched] == [[d.name for d in rows[0]]]
+    xs = [d.origin[0] for d in matched[0]]
+    assert xs == sorted(xs)                                    # left to right as drawn, never reordered
+    assert len(plan.rings) == 1 and plan.rings[0][0] == "n"
+
+
+def test_a_pair_whose_fingers_do_not_split_in_two_is_refused():
+    from dunrake.layout.ota import layout_design
+    design = read_design(CASES / "ota_first_cut_design.json")
+    odd = tuple(dataclasses.replace(d, m=3) if d.role == "input_pair" else d for d in design.devices)
+    with pytest.raises(LayoutError, match="don't split into two units a side"):
+        layout_design(dataclasses.replace(design, devices=odd))

@@ -20,7 +20,7 @@ from dunrake.design import Design, Device
 from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
 from dunrake.layout.magic import export_tcl, run_magic
-from dunrake.layout.primitives import Box, Primitive, PrimitiveKey, make_primitives, primitive_key
+from dunrake.layout.primitives import SHARED_RING, Box, Primitive, PrimitiveKey, make_primitives, primitive_key
 
 ROW_SPLIT = 1.3   # nfets go into two rows when their row would be this many times the widest pfet row
 
@@ -98,6 +98,7 @@ class Floorplan:
     nwells: tuple[Box, ...]
     ports: tuple[tuple[str, Track], ...]         # in the Design's port order
     bbox: Box
+    rings: tuple[tuple[str, Box], ...] = ()      # one shared guard ring a matched row: polarity, centre lines
 
 
 # ONE DEVICE: local columns and the geometry it needs
@@ -322,6 +323,8 @@ def _improve(rows: list[list[Device]], info, weights: dict[str, float]) -> tuple
     while improved:
         improved = False
         for i in range(len(rows)):
+            if fixed_row(rows[i]):
+                continue
             n = len(rows[i])
             for a in range(n):
                 for b in range(n):
@@ -338,6 +341,44 @@ def _improve(rows: list[list[Device]], info, weights: dict[str, float]) -> tuple
                         if c < best - 1e-9:
                             rows, best, improved = trial, c, True
     return best, rows
+
+
+def fixed_row(row) -> bool:
+    """A matched row (common centroid, one shared ring): its order is the match's, never searched."""
+    return all(isinstance(d, Device) and d.role.endswith(SHARED_RING) for d in row)
+
+
+# MATCHED ROWS: a pair drawn in common centroid, between dummies, inside one shared guard ring
+# two devices of equal size a role, an even count of fingers each. The mirror (M9, M10) drawn so
+# on wrist's OTA routes, but on the first-cut OTA of tests/cases the channel under it can't order its
+# tracks (casc_l, mir_l, mir_r, vss cross both ways), so it stays side by side for now
+CC_ROLES = ("input_pair",)
+DUMMY_FINGERS = 1
+
+
+def layout_design(design: Design) -> tuple[Design, tuple[tuple[Device, ...], ...]]:
+    """The devices as drawn and the matched rows among them. Each pair of CC_ROLES is split into two
+    units a side, placed A B B A (A the first device of the pair) with a dummy finger at each end,
+    tied off to the pair's body, all in one row with one guard ring; the units are parallel copies
+    that LVS merges back into the schematic's devices, and the dummies, every terminal on the body,
+    are dropped by it. The rest are drawn as they are."""
+    rows, drawn = [], []
+    for role in CC_ROLES:
+        pair = [d for d in design.devices if d.role == role]
+        if not pair:
+            continue
+        if len(pair) != 2:
+            raise LayoutError(f"role {role}: {len(pair)} devices; a matched pair is two")
+        a, b = pair
+        if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b) or a.m % 2:
+            raise LayoutError(f"role {role}: {a.name} and {b.name} differ in model, size or body, or their "
+                              f"{a.m} fingers don't split into two units a side")
+        unit = lambda d, k: replace(d, name=f"{d.name}_{k}", m=d.m // 2, role=role + SHARED_RING)
+        dummy = lambda k: Device(name=f"MDUM_{role}_{k}", role="dummy" + SHARED_RING, model=a.model, w=a.w,
+                                 l=a.l, m=DUMMY_FINGERS, d=a.b, g=a.b, s=a.b, b=a.b)
+        rows.append((dummy(1), unit(a, 1), unit(b, 1), unit(b, 2), unit(a, 2), dummy(2)))
+    rest = tuple(d for d in design.devices if d.role not in CC_ROLES)
+    return replace(design, devices=rest + tuple(d for row in rows for d in row)), tuple(rows)
 
 
 def stack_rows(rows: list[list[Device]], weights: dict[str, float]) -> list[list[Device]]:
@@ -358,7 +399,7 @@ def order_rows(rows: list[list[Device]], info, weights: dict[str, float]) -> lis
     from ORDER_STARTS seeded shuffles (one row's swap alone can't trade, say, two fold sources and
     their input pair at once), the best kept. Deterministic; it sees devices only through their pins."""
     rng = random.Random(ORDER_SEED)
-    starts = [rows] + [[rng.sample(r, len(r)) for r in rows] for _ in range(ORDER_STARTS)]
+    starts = [rows] + [[r if fixed_row(r) else rng.sample(r, len(r)) for r in rows] for _ in range(ORDER_STARTS)]
     return min((_improve(s, info, weights) for s in starts), key=lambda t: t[0])[1]
 
 
@@ -410,8 +451,24 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
     two tracks."""
     weights = net_weights(design)
     info = part_info(list(design.devices), prims)
-    rows_dev = order_rows(stack_rows(_rows(design, prims), weights), info, weights)
+    matched = [list(row) for row in matched_rows(design)]
+    in_matched = {d.name for row in matched for d in row}
+    rest = replace(design, devices=tuple(d for d in design.devices if d.name not in in_matched))
+    rows_dev = order_rows(stack_rows(matched + _rows(rest, prims), weights), info, weights)
     return plan_rows(design, prims, rows_dev, RowSpacing())
+
+
+def matched_rows(design: Design) -> tuple[tuple[Device, ...], ...]:
+    """The matched rows of a drawn design (layout_design's), in their order: the devices whose role
+    shares a ring, grouped by role in the order drawn, each dummy with the pair it ends."""
+    rows: list[list[Device]] = []
+    for d in design.devices:
+        if not d.role.endswith(SHARED_RING):
+            continue
+        if d.name.startswith("MDUM_") and d.name.endswith("_1") or not rows:
+            rows.append([])
+        rows[-1].append(d)
+    return tuple(tuple(r) for r in rows)
 
 
 def part_info(parts: list[Device | Macro], prims: dict[PrimitiveKey, Primitive]) -> dict:
@@ -611,8 +668,55 @@ def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: li
     for w in nwells:
         xs += [w[0], w[2]]
         ys += [w[1], w[3]]
+    rings = []
+    for row in rows:
+        shared = [d for d in row if d.prim is not None and not d.prim.key.guard]
+        if not shared:
+            continue
+        if len(shared) != len(row):
+            raise LayoutError(f"row of {', '.join(d.device.name for d in row)}: some devices share a ring and "
+                              f"some have their own")
+        lines = [(d.origin[0] + d.prim.ring_line[0], d.origin[1] + d.prim.ring_line[1],
+                  d.origin[0] + d.prim.ring_line[2], d.origin[1] + d.prim.ring_line[3]) for d in shared]
+        ring = (min(b[0] for b in lines), min(b[1] for b in lines), max(b[2] for b in lines), max(b[3] for b in lines))
+        rings.append((shared[0].prim.polarity, ring))
     return Floorplan(rows=tuple(rows), tracks=tuple(tracks), trunks=trunks, nwells=tuple(nwells),
-                     ports=tuple(ports), bbox=(min(xs), min(ys), max(xs), max(ys)))
+                     ports=tuple(ports), bbox=(min(xs), min(ys), max(xs), max(ys)), rings=tuple(rings))
+
+
+def ring_cell(lib: str, index: int) -> str:
+    return f"{lib}_row_ring_{index}"
+
+
+def rings_tcl(plan: Floorplan, lib: str, prim_dir: Path) -> str:
+    """Magic Tcl that draws each shared guard ring as a cell of its own in prim_dir, from the kit's
+    toolkit (a p+ ring, the substrate tie, round an nfet row; an n-well with its n+ ring round a pfet
+    row), its centre lines from (0, 0): the plan places it like a primitive, so both writers do."""
+    draw_proc = {"n": "sky130::subconn_guard_draw", "p": "sky130::nwell_draw"}
+    lines = ["# one shared guard ring a matched row, each a cell", "units internal", "snap internal"]
+    for i, (polarity, b) in enumerate(plan.rings):
+        cell = ring_cell(lib, i)
+        lines += [f"cellname create {cell}", f"load {cell}", f"box values 0 0 {b[2] - b[0]} {b[3] - b[1]}",
+                  draw_proc[polarity], f"cellname filepath {cell} {{{prim_dir}}}", "save"]
+    return "\n".join(lines) + "\n"
+
+
+def make_rings(plan: Floorplan, lib: str, prim_dir: Path, log: Path) -> tuple[Box, ...]:
+    """Draw the plan's ring cells into prim_dir with Magic; their bounding boxes, read back."""
+    from dunrake.layout.primitives import read_mag_rects
+    if not plan.rings:
+        return ()
+    run_magic(rings_tcl(plan, lib, Path(prim_dir).resolve()), log.with_suffix(".tcl"), log, cwd=Path(prim_dir).parent)
+    boxes = []
+    for i in range(len(plan.rings)):
+        mag = Path(prim_dir) / f"{ring_cell(lib, i)}.mag"
+        rects = [b for layer, bs in read_mag_rects(mag).items() if layer != "checkpaint" for b in bs] \
+            if mag.is_file() else []
+        if not rects:
+            raise LayoutError(f"{mag}: Magic drew no ring; log {log}")
+        boxes.append((min(b[0] for b in rects), min(b[1] for b in rects), max(b[2] for b in rects),
+                      max(b[3] for b in rects)))
+    return tuple(boxes)
 
 
 def _net_order(design: Design) -> list[str]:
@@ -626,7 +730,7 @@ def _net_order(design: Design) -> list[str]:
 
 # DRAWING INTO A LAYGO2 LIBRARY
 
-def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
+def draw(design: Design, plan: Floorplan, lib_name: str, ring_boxes: tuple[Box, ...] = ()) -> Library:
     grids = T.routing_grids()
     ch = grids["m2_m3"]
     place = T.placement_grid()
@@ -659,7 +763,6 @@ def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
                     t = track_of[(s.channel, s.net)]
                     y0, y1 = sorted((t.n * pitch, s.y))
                     add(Rect(xy=np.array([[s.x - hstub, y0 - hpad3], [s.x + hstub, y1 + hpad3]]), layer=T.L_M3))
-                    add(ch.via(mn=[s.x, t.n]))
                 continue
             p = d.prim
             bbox = [[p.bbox[0], p.bbox[1]], [p.bbox[2], p.bbox[3]]]
@@ -680,10 +783,18 @@ def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
                 t = track_of[(s.channel, s.net)]
                 y0, y1 = sorted((t.n * pitch, s.y))
                 add(Rect(xy=np.array([[s.x - hstub, y0 - hpad3], [s.x + hstub, y1 + hpad3]]), layer=T.L_M3))
-                add(ch.via(mn=[s.x, t.n]))
     clear = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE)
+    via_gap = T.u(T.VIA2) + T.u(T.VIA2_SPACE)
     for t in plan.tracks:
         add(ch.route(mn=[[t.x0, t.n], [t.x1, t.n]]))
+        # a via2 at each stub's foot on its track; two stubs of the net nearer than two vias can
+        # stand (a dummy's terminals, all on one net) share the first one through the m3 bridge
+        kept = []
+        for x in sorted({s.x for row in plan.rows for d in row for s in d.stubs
+                         if s.net == t.net and s.channel == t.channel}):
+            if not kept or x - kept[-1] >= via_gap:
+                add(ch.via(mn=[x, t.n]))
+                kept.append(x)
         # an up and a down stub of the net closer than m3 spacing: an m3 bridge at the track joins
         # their pads into one shape
         xs = sorted({s.x for row in plan.rows for d in row for s in d.stubs
@@ -701,6 +812,14 @@ def draw(design: Design, plan: Floorplan, lib_name: str) -> Library:
                 add(ch.via(mn=[tr.x, t.n]))
     for w in plan.nwells:
         add(Rect(xy=np.array([[w[0], w[1]], [w[2], w[3]]]), layer=T.L_NWELL))
+    if len(ring_boxes) != len(plan.rings):
+        raise LayoutError(f"{len(plan.rings)} shared rings in the plan, {len(ring_boxes)} ring cells drawn")
+    for i, ((_, b), box) in enumerate(zip(plan.rings, ring_boxes)):
+        tmpl = T.primitive_template(lib_name, ring_cell(lib_name, i).removeprefix(lib_name + "_"),
+                                    [list(box[:2]), list(box[2:])], {})
+        inst = tmpl.generate(name=f"XRING{i}")
+        place.place(inst, [b[0], b[1]])
+        dsn.append(inst)
     lib = Library(name=lib_name)
     lib.append(dsn)
     return lib
@@ -728,9 +847,11 @@ def build_layout(design: Design, out_dir: Path) -> Path:
     work = Path(tempfile.mkdtemp(prefix=".build-", dir=out_dir))
     try:
         prim_dir = work / "prim"
-        prims = make_primitives(design, lib_name, prim_dir, log_dir / "primitives.log")
-        plan = plan_layout(design, prims)
-        lib = draw(design, plan, lib_name)
+        drawn, _ = layout_design(design)
+        prims = make_primitives(drawn, lib_name, prim_dir, log_dir / "primitives.log")
+        plan = plan_layout(drawn, prims)
+        rings = make_rings(plan, lib_name, prim_dir, log_dir / "rings.log")
+        lib = draw(drawn, plan, lib_name, rings)
         (work / lib_name).mkdir()
         gds = work / f"{design.cell}.gds"
         tcl = export_tcl(lib, design.cell, lib_name, design.cell, prim_dir, work, port_boxes(plan), gds, work)
@@ -777,9 +898,12 @@ def layout_command(block, request) -> int:
                           {str(out / "design.json"): file_sha(out / "design.json")}, sources_sha())
     try:
         gds = build_layout(design, out)
+        if request.writer == "klayout":     # the fallback: the same plan written by klayout.db
+            from .klayout_writer import klayout_from_magic_build
+            os.replace(klayout_from_magic_build(design, out), gds)
         lef = write_lef(out / "ota.mag", design.cell, out / "prim", out / "ota.lef", head)
     except (LayoutError, LefError) as exc:
         print(f"dunrake layout ota: {exc}", file=sys.stderr)
         return 1
-    print(f"layout written: {gds}, {lef}")
+    print(f"layout written ({request.writer}): {gds}, {lef}")
     return 0

@@ -3,7 +3,7 @@ read back from the cell's .mag."""
 from __future__ import annotations
 
 import json
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from dunrake.design import Design, Device, write_whole
@@ -13,12 +13,18 @@ from dunrake.layout.magic import run_magic
 Box = tuple[int, int, int, int]   # x0, y0, x1, y1 in internal units
 
 
+# a device whose role ends so sits in a row with one shared guard ring: its cell is drawn without a
+# ring of its own, and its ring's place is read from the same device drawn with one
+SHARED_RING = "@row_ring"
+
+
 @dataclass(frozen=True)
 class PrimitiveKey:
     model: str
     w: float
     l: float
     nf: int
+    guard: bool = True        # drawn with its own guard ring
 
 
 @dataclass(frozen=True)
@@ -33,6 +39,7 @@ class Primitive:
     ring_bottom: Box          # contact stripe of the guard ring's bottom side (li on top)
     ring: Box                 # outer box of the guard ring's tap diffusion
     nwell: Box | None         # n-well of a pfet
+    ring_line: Box = (0, 0, 0, 0)   # centre lines of the ring's contact stripes: left x, bottom y, right x, top y
 
 
 def _num(x: float) -> str:
@@ -40,13 +47,13 @@ def _num(x: float) -> str:
 
 
 def primitive_key(dev: Device) -> PrimitiveKey:
-    return PrimitiveKey(dev.model, float(dev.w), float(dev.l), int(dev.m))
+    return PrimitiveKey(dev.model, float(dev.w), float(dev.l), int(dev.m), not dev.role.endswith(SHARED_RING))
 
 
 def cell_name(key: PrimitiveKey) -> str:
-    """Cell name without the library prefix: e.g. nfet_01v8_w2_l0p5_nf4."""
+    """Cell name without the library prefix: e.g. nfet_01v8_w2_l0p5_nf4 (nf4_ng without its ring)."""
     short = key.model.removeprefix("sky130_fd_pr__")
-    return f"{short}_w{_num(key.w)}_l{_num(key.l)}_nf{key.nf}"
+    return f"{short}_w{_num(key.w)}_l{_num(key.l)}_nf{key.nf}" + ("" if key.guard else "_ng")
 
 
 def primitive_keys(design: Design) -> list[PrimitiveKey]:
@@ -78,7 +85,7 @@ def gencell_tcl(lib: str, keys: list[PrimitiveKey], prim_dir: Path) -> str:
         # m is Magic's row count; our m parallel copies are drawn as nf fingers
         lines += [
             "box values 0 0 0 0",
-            f"magic::gencell sky130::{k.model} P{i} w {k.w} l {k.l} nf {k.nf} m 1 guard 1 full_metal 1",
+            f"magic::gencell sky130::{k.model} P{i} w {k.w} l {k.l} nf {k.nf} m 1 guard {int(k.guard)} full_metal 1",
             f"set gc [instance list celldef P{i}]",
             f'if {{$gc eq ""}} {{ error "gencell drew nothing for {k.model}" }}',
             f"cellname rename $gc {name}",
@@ -168,9 +175,12 @@ def read_primitive(key: PrimitiveKey, cell: str, mag: Path) -> Primitive:
     ring_bottom = min(r[tapc], key=lambda b: (b[1], -(b[2] - b[0])))
     everything = [b for layer, boxes in r.items() if layer != "checkpaint" for b in boxes]
     nwell = _union(r["nwell"]) if r.get("nwell") else None
+    stripes = _union(r[tapc])
+    half = (ring_bottom[3] - ring_bottom[1]) // 2
+    line = (stripes[0] + half, stripes[1] + half, stripes[2] - half, stripes[3] - half)
     return Primitive(key=key, cell=cell, polarity=polarity, bbox=_union(everything), strips=tuple(strips),
                      gates_top=tuple(top), gates_bottom=tuple(bottom), ring_bottom=ring_bottom,
-                     ring=_union(r.get(tap, []) + r[tapc]), nwell=nwell)
+                     ring=_union(r.get(tap, []) + r[tapc]), nwell=nwell, ring_line=line)
 
 
 def make_primitives(design: Design, lib: str, prim_dir: Path, log: Path) -> dict[PrimitiveKey, Primitive]:
@@ -179,12 +189,39 @@ def make_primitives(design: Design, lib: str, prim_dir: Path, log: Path) -> dict
     Writes prim_dir/LIB_CELL.mag and prim_dir/LIB_CELL.json (bbox and terminal rectangles); Magic's
     script and output go next to `log`."""
     keys = primitive_keys(design)
+    # a cell drawn without its ring is read through its twin with one: the same device, same place
+    twins = [replace(k, guard=True) for k in keys if not k.guard and replace(k, guard=True) not in keys]
     prim_dir.mkdir(parents=True, exist_ok=True)
-    run_magic(gencell_tcl(lib, keys, prim_dir.resolve()), log.with_suffix(".tcl"), log, cwd=prim_dir.parent)
+    run_magic(gencell_tcl(lib, keys + twins, prim_dir.resolve()), log.with_suffix(".tcl"), log,
+              cwd=prim_dir.parent)
     prims: dict[PrimitiveKey, Primitive] = {}
     for k in keys:
-        cell = f"{lib}_{cell_name(k)}"
-        p = read_primitive(k, cell, prim_dir / f"{cell}.mag")
-        write_whole(prim_dir / f"{cell}.json", json.dumps(asdict(p), indent=1) + "\n")
+        ringed = replace(k, guard=True)
+        cell = f"{lib}_{cell_name(ringed)}"
+        p = read_primitive(ringed, cell, prim_dir / f"{cell}.mag")
+        if not k.guard:
+            p = replace(p, key=k, cell=f"{lib}_{cell_name(k)}")
+        write_whole(prim_dir / f"{p.cell}.json", json.dumps(asdict(p), indent=1) + "\n")
         prims[k] = p
+    for k in twins:     # read only; no instance of them is placed
+        (prim_dir / f"{lib}_{cell_name(k)}.mag").unlink()
+    return prims
+
+
+def load_primitives(design: Design, lib: str, prim_dir: Path) -> dict[PrimitiveKey, Primitive]:
+    """The primitives make_primitives drew for the design, read back from their JSON under prim_dir
+    (a cell drawn without its ring holds its twin's ring geometry there), without running Magic."""
+    prims: dict[PrimitiveKey, Primitive] = {}
+    for k in primitive_keys(design):
+        path = Path(prim_dir) / f"{lib}_{cell_name(k)}.json"
+        if not path.is_file():
+            raise LayoutError(f"{path}: no primitive {cell_name(k)}; draw the layout first")
+        data = json.loads(path.read_text())
+        box = lambda b: tuple(int(v) for v in b)
+        prims[k] = Primitive(
+            key=PrimitiveKey(**data["key"]), cell=data["cell"], polarity=data["polarity"], bbox=box(data["bbox"]),
+            strips=tuple(box(b) for b in data["strips"]), gates_top=tuple(box(b) for b in data["gates_top"]),
+            gates_bottom=tuple(box(b) for b in data["gates_bottom"]), ring_bottom=box(data["ring_bottom"]),
+            ring=box(data["ring"]), nwell=box(data["nwell"]) if data["nwell"] else None,
+            ring_line=box(data["ring_line"]))
     return prims

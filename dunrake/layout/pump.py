@@ -306,6 +306,10 @@ def layout_command(block, request) -> int:
     from ..sources import file_sha, sources_sha
     from ..views.lef import LefError, write_lef
 
+    if request.writer != "magic":
+        print(f"dunrake layout pump: --writer {request.writer}: the pump's wells and rings are drawn by the kit's "
+              "Magic toolkit in its top cell, which the klayout.db writer does not draw; Magic only", file=sys.stderr)
+        return 2
     out = Path("build") / request.chip.name / "pump"
     design = read_design(out / "design.json")
     head = netlist.header(f"dunrake layout pump --cfg {request.cfg}",

@@ -1,6 +1,8 @@
 """sky130A numbers for the layout, in one place, and the laygo2 templates and grids built from them."""
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
@@ -38,6 +40,7 @@ M2_SPACE = 0.14          # met2.2
 VIA2 = 0.28              # via2.1a 0.20 cut + 2 x via2.4 0.04 (Magic area)
 VIA2_M2_ENC_DIR = 0.045  # via2.4a 0.085 - 0.04
 VIA2_M3_ENC = 0.025      # met3.4 0.065 - 0.04
+VIA2_SPACE = 0.12        # via2.2 0.20 - 2 x via2.4 0.04 (Magic areas)
 M3_W = 0.30              # met3.1
 M3_SPACE = 0.30          # met3.2
 NWELL_SPACE = 1.27       # nwell.2a
@@ -188,3 +191,56 @@ M3_STRAP = 0.60            # MIM bottom-plate strap
 L_M4 = ["M4", "drawing"]
 L_VIA3 = ["via3", "drawing"]
 L_LOCALI = ["locali", "drawing"]
+
+
+# GDS: WHAT MAGIC WRITES, for the klayout.db writer (measured with Magic 8.3.629 and sky130A; see
+# dunrake/layout/klayout_writer.py)
+# GDS layer and datatype of each sky130A layer, as Magic's cifoutput style gdsii writes it
+GDS_LAYERS: dict[str, tuple[int, int]] = {
+    "dnwell": (64, 18), "nwell": (64, 20),
+    "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20),
+    "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20),
+}
+# Magic writes a label on metal2 (a port's or an inner net's) as text here, with no pin shape
+MET2_LABEL = (69, 5)
+
+
+@dataclass(frozen=True)
+class Cuts:
+    """Magic's `squares-grid border size space` rule: cuts in each merged contact area, in nm."""
+    layer: str
+    border: int
+    size: int
+    space: int
+
+
+@dataclass(frozen=True)
+class Paint:
+    """What Magic's GDS output makes of one Magic layer: these GDS layers over the painted area,
+    and for a contact area its cuts."""
+    over: tuple[str, ...]
+    cuts: Cuts | None = None
+
+
+# Magic layer -> GDS. A contact type in a .mag is an area: Magic writes the layers it joins over the
+# whole area and cuts inside it (a single-cut area: viali 0.17, via1 0.26, via2 0.28, via3 0.32 um).
+MAGIC_PAINT: dict[str, Paint] = {
+    "dnwell": Paint(("dnwell",)),
+    "nwell": Paint(("nwell",)),
+    "locali": Paint(("li",)),
+    "metal1": Paint(("met1",)),
+    "metal2": Paint(("met2",)),
+    "metal3": Paint(("met3",)),
+    "metal4": Paint(("met4",)),
+    "viali": Paint(("li", "met1"), Cuts("mcon", border=0, size=170, space=190)),
+    "via1": Paint(("met1", "met2"), Cuts("via1", border=55, size=150, space=170)),
+    "via2": Paint(("met2", "met3"), Cuts("via2", border=40, size=200, space=200)),
+    "via3": Paint(("met3", "met4"), Cuts("via3", border=60, size=200, space=200)),
+}
+CUT_GRID_NM = 5   # sky130A.tech gridlimit: cut arrays are centred on this grid

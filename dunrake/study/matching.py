@@ -1,0 +1,116 @@
+"""The layout-matching study: the input pair's systematic offset under a linear threshold gradient.
+
+A linear gradient of the threshold voltage across the die, GRADIENT_MV_PER_UM in x and then in y, is
+applied to each gate finger of the input pair by the position of its centre in the layout plan. The
+pair's threshold is the mean over its fingers (equal fingers in parallel carry equal current to
+first order), so its systematic offset is mean(A) - mean(B), A the device on inp and B on inn. It is
+taken for the plan drawn now (common centroid, ota.layout_design) and for the side-by-side plan of the
+same sizes (each half one device with its own ring), from plan data alone: no layout is written and
+nothing is simulated. A measurement, not a gate."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from dunrake.design import Design
+from dunrake.layout import tech as T
+from dunrake.layout.ota import Floorplan
+
+GRADIENT_MV_PER_UM = 0.1        # 1 mV per 10 um
+PAIR_ROLE = "input_pair"
+LENGTH_TOLERANCE = 0.10         # inp and inn routed as a matched pair: each layer's lengths within 10 %
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str                 # the schematic device it belongs to (M1 or M2)
+    x_um: float                 # centre of its gate
+    y_um: float
+
+
+@dataclass(frozen=True)
+class PairOffset:
+    placement: str
+    fingers_a: int
+    fingers_b: int
+    centroid_a: tuple[float, float]     # um
+    centroid_b: tuple[float, float]
+    offset_x_mv: float          # with the gradient along x
+    offset_y_mv: float          # with the gradient along y
+
+
+def pair_devices(design: Design) -> tuple[str, str]:
+    """The schematic names of the input pair: A on inp, B on inn."""
+    pair = [d for d in design.devices if d.role == PAIR_ROLE]
+    by_gate = {d.g: d.name for d in pair}
+    if len(pair) != 2 or set(by_gate) != {"inp", "inn"}:
+        raise ValueError(f"design {design.cell}: input pair {[d.name for d in pair]} is not one device on inp "
+                         f"and one on inn")
+    return by_gate["inp"], by_gate["inn"]
+
+
+def fingers(plan: Floorplan, names: tuple[str, str]) -> list[Finger]:
+    """Every gate finger of the pair in the plan: a unit M1_1 belongs to M1. A gate lies between two
+    neighbouring source/drain strips, at their middle, at the strips' mid-height."""
+    out = []
+    for row in plan.rows:
+        for placed in row:
+            owner = placed.device.name.split("_")[0]
+            if owner not in names or placed.prim is None:
+                continue
+            strips = placed.prim.strips
+            for left, right in zip(strips, strips[1:]):
+                x = (left[0] + left[2] + right[0] + right[2]) / 4
+                y = (left[1] + left[3]) / 2
+                out.append(Finger(owner, (placed.origin[0] + x) * T.UNIT_UM, (placed.origin[1] + y) * T.UNIT_UM))
+    return out
+
+
+def pair_offset(placement: str, plan: Floorplan, names: tuple[str, str], gradient: float = GRADIENT_MV_PER_UM) -> PairOffset:
+    found = fingers(plan, names)
+    a = [f for f in found if f.device == names[0]]
+    b = [f for f in found if f.device == names[1]]
+    if not a or not b:
+        raise ValueError(f"{placement}: no gate finger of {names[0] if not a else names[1]} in the plan")
+    centre = lambda fs: (sum(f.x_um for f in fs) / len(fs), sum(f.y_um for f in fs) / len(fs))
+    ca, cb = centre(a), centre(b)
+    return PairOffset(placement, len(a), len(b), ca, cb, gradient * (ca[0] - cb[0]), gradient * (ca[1] - cb[1]))
+
+
+def table(offsets: list[PairOffset]) -> str:
+    lines = ["| placement | fingers A / B | centroid A (x, y) um | centroid B (x, y) um | offset, gradient in x, mV "
+             "| offset, gradient in y, mV |", "|---|---|---|---|---|---|"]
+    for o in offsets:
+        lines.append(f"| {o.placement} | {o.fingers_a} / {o.fingers_b} | ({o.centroid_a[0]:.3f}, {o.centroid_a[1]:.3f}) "
+                     f"| ({o.centroid_b[0]:.3f}, {o.centroid_b[1]:.3f}) | {o.offset_x_mv:.4f} | {o.offset_y_mv:.4f} |")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class NetLength:
+    net: str
+    m2_um: float                # horizontal tracks
+    m3_um: float                # stubs from each pin to its track, and vertical joins
+
+
+def net_length(plan: Floorplan, net: str) -> NetLength:
+    """Routed length of a net in the plan, by layer: its m2 tracks, and its m3 stubs (each pin's via
+    stack to its track) and joins between channels."""
+    pitch = T.u(T.TRACK_PITCH)
+    tracks = [t for t in plan.tracks if t.net == net]
+    if not tracks:
+        raise ValueError(f"net {net}: not routed in the plan")
+    track_y = {t.channel: t.n * pitch for t in tracks}
+    m2 = sum(t.x1 - t.x0 for t in tracks)
+    m3 = sum(abs(track_y[s.channel] - s.y) for row in plan.rows for d in row for s in d.stubs if s.net == net)
+    m3 += sum((tr.n1 - tr.n0) * pitch for tr in plan.trunks if tr.net == net)
+    return NetLength(net, m2 * T.UNIT_UM, m3 * T.UNIT_UM)
+
+
+def lengths_table(a: NetLength, b: NetLength) -> tuple[str, bool]:
+    """The two inputs' routed lengths by layer, and whether each layer's agree within LENGTH_TOLERANCE
+    of the longer."""
+    within = lambda x, y: abs(x - y) <= LENGTH_TOLERANCE * max(x, y)
+    matched = within(a.m2_um, b.m2_um) and within(a.m3_um, b.m3_um)
+    lines = ["| net | m2 um | m3 um |", "|---|---|---|",
+             f"| {a.net} | {a.m2_um:.3f} | {a.m3_um:.3f} |", f"| {b.net} | {b.m2_um:.3f} | {b.m3_um:.3f} |"]
+    return "\n".join(lines) + "\n", matched
