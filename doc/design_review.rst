@@ -341,5 +341,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell
 LIB_CELL, so ``dunrake/layout/magic.py`` renames it (``tests/test_layout.py::test_first_cut_layout_has_top_cell_and_ports``).
-The comparison of the two layout writers by XOR on conductor and well layers and by count elsewhere
-is not built yet: issue 15, part 3 (the klayout.db writer).
+The two layout writers (Magic through laygo2, and klayout.db with the primitives and ring cells as
+Magic wrote them) are compared by XOR on the conductor and well layers and by count, area and XOR
+on cut and implant layers (``tests/test_layout_writers.py``: zero on the first-cut OTA and on
+wrist's; a met2 track moved 5 nm, a via1 cut dropped and a via1 cut moved 5 nm each fail).
