@@ -245,7 +245,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        each hole with its own closed p+ ring (``dunrake/layout/pump.py``); the wells check
        (``dunrake/check/wells.py``) counts the NMOS not so placed, one p-well a stage.
      - ``tests/test_check_wells.py`` (clean 0, one NMOS out 1, a ring with a gap 1, merged p-wells 2,
-       two NMOS outside read by hand 2, a missing or garbled GDS exit 2);
+       two NMOS outside 2, counted by reading the case's rectangles; a missing or garbled GDS exit 2);
        ``tests/test_layout_pump.py::test_the_wells_check_reads_0_on_the_drawn_pump``; the planted
        fault pump_guard_ring_removed reads 2 (``tests/test_faults.py``) and signoff catches it on
        both chips. After extraction mos_stress_v reads at most 4.11 V (ff_1v98_m40).

@@ -5,8 +5,8 @@ stderr naming the file, no count, exit 2.
 
 Run by signoff as a command bench, it also reads $SIGNOFF_NETLIST, the netlist signoff extracted
 from the same layout, and requires its 5 V NMOS fingers and their body nets to be the GDS's gates
-and the design's stages, so the figure belongs to the circuit signed off (--netlist does the same
-by hand; without either that comparison is not made, and the output says so)."""
+and the design's stages, so the figure belongs to the circuit signed off (--netlist names a netlist
+for a run outside signoff; without either that comparison is not made, and the output says so)."""
 from __future__ import annotations
 
 import argparse

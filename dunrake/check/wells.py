@@ -42,6 +42,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from dunrake.design import Design
+from dunrake.layout.gds import read_gds
 
 # sky130 GDS layers, (layer, datatype)
 DNWELL = (64, 18)
@@ -147,15 +148,7 @@ def p_well_limit(stages: Mapping[str, Sequence[str]]) -> int:
 
 def read_layout(gds, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
     path = Path(gds)
-    if not path.exists():
-        raise WellsError(f"{path}: no such file")
-    if not path.is_file():
-        raise WellsError(f"{path}: not a file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as exc:
-        raise WellsError(f"{path}: not a layout KLayout can read: {' '.join(str(exc).split())}") from None
+    layout = read_gds(path, WellsError)
     if not layout.has_cell(cell):
         tops = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
         raise WellsError(f"{path}: top cell {cell!r}: no such cell (top cells: {tops})")

@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from dunrake.layout import LayoutError
+from dunrake.layout.gds import read_gds
 from dunrake.layout.tech import GDS_LAYERS, MET2_LABEL
 
 XOR_LAYERS = ("li", "met1", "met2", "met3", "met4", "nwell", "dnwell", "poly", "diff", "tap")
@@ -77,13 +78,7 @@ class Comparison:
 
 def _read(path: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
     path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such GDS file")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as exc:
-        raise LayoutError(f"{path}: KLayout cannot read it as a layout: {exc}") from None
+    ly = read_gds(path, LayoutError)
     if abs(ly.dbu - 0.001) > 1e-12:
         raise LayoutError(f"{path}: database unit {ly.dbu} um; the comparison reads 0.001 um")
     cell = ly.cell(top)

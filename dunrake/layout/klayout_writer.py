@@ -21,6 +21,7 @@ import numpy as np
 from dunrake.design import Design
 from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
+from dunrake.layout.gds import read_gds
 from dunrake.layout.tech import CUT_GRID_NM, GDS_LAYERS, MAGIC_PAINT, MET2_LABEL, Cuts
 
 DBU_UM = 0.001
@@ -124,18 +125,6 @@ def top_paint(lib, top: str) -> TopPaint:
     return TopPaint(boxes=boxes, instances=tuple(instances))
 
 
-def _read_gds(path: Path) -> kdb.Layout:
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such GDS file")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as exc:
-        raise LayoutError(f"{path}: KLayout cannot read it as a layout: {exc}") from None
-    return ly
-
-
 def _has_met2_at(boxes: dict[str, list[tuple[int, int, int, int]]], x: int, y: int) -> bool:
     """Magic keeps a label on metal2 only where the cell's own paint has metal2 (touching counts)."""
     return any(b[0] <= x <= b[2] and b[1] <= y <= b[3]
@@ -152,7 +141,7 @@ def write_klayout(lib, top: str, magic_gds: Path, ports, labels, out_gds: Path) 
     Raises LayoutError naming the layer, cell, instance or file at fault."""
     magic_gds, out_gds = Path(magic_gds), Path(out_gds)
     paint = top_paint(lib, top)
-    src = _read_gds(magic_gds)
+    src = read_gds(magic_gds, LayoutError)
     if abs(src.dbu - DBU_UM) > 1e-12:
         raise LayoutError(f"{magic_gds}: database unit {src.dbu} um; the writer copies cells at {DBU_UM} um")
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import laygo2.interface.magic
@@ -97,3 +98,34 @@ def export_tcl(lib, cell: str, libname: str, top: str, prim_dir: Path, work_dir:
         f"gds write {{{gds}}}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def write_top(lib, cell: str, prim_dir: Path, work: Path, ports, log_dir: Path,
+              labels: tuple = (), prelude: str = "") -> tuple[Path, Path]:
+    """Magic writes the top cell `cell` of the laygo2 library (named as the cell) into the scratch
+    folder work: work/CELL.gds and work/CELL.mag, returned; LayoutError naming the log otherwise."""
+    (work / cell).mkdir()
+    gds = work / f"{cell}.gds"
+    tcl = export_tcl(lib, cell, cell, cell, prim_dir, work, ports, gds, work, labels=labels, prelude=prelude)
+    log = log_dir / f"{cell}.log"
+    run_magic(tcl, log_dir / f"{cell}.tcl", log, cwd=work)
+    mag = work / f"{cell}.mag"
+    for f in (gds, mag):
+        if not f.is_file() or f.stat().st_size == 0:
+            raise LayoutError(f"{f}: Magic did not write it; log {log}")
+    return gds, mag
+
+
+def install(out_dir: Path, prim_dir: Path, files: tuple[Path, ...]) -> None:
+    """Move a finished build into out_dir: prim first (the .mag refers to it), then files in the
+    order given (the GDS last), so an interrupted install leaves no GDS without its cells."""
+    old = out_dir / "prim"
+    trash = None
+    if old.exists():
+        trash = Path(tempfile.mkdtemp(prefix=".old-", dir=out_dir))
+        os.replace(old, trash / "prim")
+    os.replace(prim_dir, old)
+    for f in files:
+        os.replace(f, out_dir / f.name)
+    if trash:
+        shutil.rmtree(trash, ignore_errors=True)

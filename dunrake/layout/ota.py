@@ -19,7 +19,7 @@ from laygo2.object.physical import Rect
 from dunrake.design import Design, Device
 from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
-from dunrake.layout.magic import export_tcl, run_magic
+from dunrake.layout.magic import install, run_magic, write_top
 from dunrake.layout.primitives import SHARED_RING, Box, Primitive, PrimitiveKey, make_primitives, primitive_key
 
 ROW_SPLIT = 1.3   # nfets go into two rows when their row would be this many times the widest pfet row
@@ -354,6 +354,7 @@ def fixed_row(row) -> bool:
 # tracks (casc_l, mir_l, mir_r, vss cross both ways), so it stays side by side for now
 CC_ROLES = ("input_pair",)
 DUMMY_FINGERS = 1
+DUMMY = "_dummy"                # a dummy's role: its pair's role with this after it
 
 
 def layout_design(design: Design) -> tuple[Design, tuple[tuple[Device, ...], ...]]:
@@ -374,7 +375,7 @@ def layout_design(design: Design) -> tuple[Design, tuple[tuple[Device, ...], ...
             raise LayoutError(f"role {role}: {a.name} and {b.name} differ in model, size or body, or their "
                               f"{a.m} fingers don't split into two units a side")
         unit = lambda d, k: replace(d, name=f"{d.name}_{k}", m=d.m // 2, role=role + SHARED_RING)
-        dummy = lambda k: Device(name=f"MDUM_{role}_{k}", role="dummy" + SHARED_RING, model=a.model, w=a.w,
+        dummy = lambda k: Device(name=f"MDUM_{role}_{k}", role=role + DUMMY + SHARED_RING, model=a.model, w=a.w,
                                  l=a.l, m=DUMMY_FINGERS, d=a.b, g=a.b, s=a.b, b=a.b)
         rows.append((dummy(1), unit(a, 1), unit(b, 1), unit(b, 2), unit(a, 2), dummy(2)))
     rest = tuple(d for d in design.devices if d.role not in CC_ROLES)
@@ -460,15 +461,12 @@ def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorpl
 
 def matched_rows(design: Design) -> tuple[tuple[Device, ...], ...]:
     """The matched rows of a drawn design (layout_design's), in their order: the devices whose role
-    shares a ring, grouped by role in the order drawn, each dummy with the pair it ends."""
-    rows: list[list[Device]] = []
+    shares a ring, grouped by their pair's role in the order drawn, each dummy with its pair."""
+    rows: dict[str, list[Device]] = {}
     for d in design.devices:
-        if not d.role.endswith(SHARED_RING):
-            continue
-        if d.name.startswith("MDUM_") and d.name.endswith("_1") or not rows:
-            rows.append([])
-        rows[-1].append(d)
-    return tuple(tuple(r) for r in rows)
+        if d.role.endswith(SHARED_RING):
+            rows.setdefault(d.role.removesuffix(SHARED_RING).removesuffix(DUMMY), []).append(d)
+    return tuple(tuple(r) for r in rows.values())
 
 
 def part_info(parts: list[Device | Macro], prims: dict[PrimitiveKey, Primitive]) -> dict:
@@ -852,26 +850,8 @@ def build_layout(design: Design, out_dir: Path) -> Path:
         plan = plan_layout(drawn, prims)
         rings = make_rings(plan, lib_name, prim_dir, log_dir / "rings.log")
         lib = draw(drawn, plan, lib_name, rings)
-        (work / lib_name).mkdir()
-        gds = work / f"{design.cell}.gds"
-        tcl = export_tcl(lib, design.cell, lib_name, design.cell, prim_dir, work, port_boxes(plan), gds, work)
-        log = log_dir / f"{design.cell}.log"
-        run_magic(tcl, log_dir / f"{design.cell}.tcl", log, cwd=work)
-        mag = work / f"{design.cell}.mag"
-        for f in (gds, mag):
-            if not f.is_file() or f.stat().st_size == 0:
-                raise LayoutError(f"{f}: Magic did not write it; log {log}")
-        # install: prim first (ota.mag refers to it), then the .mag, the GDS last
-        old = out_dir / "prim"
-        trash = None
-        if old.exists():
-            trash = Path(tempfile.mkdtemp(prefix=".old-", dir=out_dir))
-            os.replace(old, trash / "prim")
-        os.replace(prim_dir, old)
-        os.replace(mag, out_dir / mag.name)
-        os.replace(gds, out_dir / gds.name)
-        if trash:
-            shutil.rmtree(trash, ignore_errors=True)
+        gds, mag = write_top(lib, design.cell, prim_dir, work, port_boxes(plan), log_dir)
+        install(out_dir, prim_dir, (mag, gds))
         return out_dir / gds.name
     finally:
         shutil.rmtree(work, ignore_errors=True)

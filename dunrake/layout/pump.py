@@ -18,8 +18,6 @@ The layout plan (Floorplan and PumpWells) is plain data between placement and wr
 from __future__ import annotations
 
 import json
-import math
-import os
 import shutil
 import tempfile
 from dataclasses import asdict, dataclass
@@ -28,7 +26,7 @@ from pathlib import Path
 from dunrake.design import Design, Device, write_whole
 from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
-from dunrake.layout.magic import export_tcl, run_magic
+from dunrake.layout.magic import install, run_magic, write_top
 from dunrake.layout.ota import (Floorplan, Macro, RowSpacing, draw, net_weights, order_rows, part_bbox, part_info,
                                 plan_rows, port_boxes)
 from dunrake.layout.primitives import Box, make_primitives, primitive_key, read_mag_rects
@@ -270,27 +268,9 @@ def build_layout(design: Design, out_dir: Path) -> PumpPlan:
         write_whole(work / "plan.json", json.dumps({"wells": asdict(pplan.wells), "mim_area_um2": pplan.mim_area_um2,
                                                     "size_um": pplan.size_um, "mim_array": [nx, ny]}, indent=1) + "\n")
         laylib = draw(design, pplan.floorplan, lib)
-        (work / lib).mkdir()
-        gds = work / f"{design.cell}.gds"
-        tcl = export_tcl(laylib, design.cell, lib, design.cell, prim_dir, work, port_boxes(pplan.floorplan), gds,
-                         work, labels=inner_labels(pplan.floorplan), prelude=wells_tcl(pplan.wells))
-        log = log_dir / f"{design.cell}.log"
-        run_magic(tcl, log_dir / f"{design.cell}.tcl", log, cwd=work)
-        mag = work / f"{design.cell}.mag"
-        for f in (gds, mag):
-            if not f.is_file() or f.stat().st_size == 0:
-                raise LayoutError(f"{f}: Magic did not write it; log {log}")
-        old = out_dir / "prim"
-        trash = None
-        if old.exists():
-            trash = Path(tempfile.mkdtemp(prefix=".old-", dir=out_dir))
-            os.replace(old, trash / "prim")
-        os.replace(prim_dir, old)
-        os.replace(work / "plan.json", out_dir / "plan.json")
-        os.replace(mag, out_dir / mag.name)
-        os.replace(gds, out_dir / gds.name)
-        if trash:
-            shutil.rmtree(trash, ignore_errors=True)
+        gds, mag = write_top(laylib, design.cell, prim_dir, work, port_boxes(pplan.floorplan), log_dir,
+                             labels=inner_labels(pplan.floorplan), prelude=wells_tcl(pplan.wells))
+        install(out_dir, prim_dir, (work / "plan.json", mag, gds))
         return pplan
     finally:
         shutil.rmtree(work, ignore_errors=True)
