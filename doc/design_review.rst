@@ -5,7 +5,8 @@ This table holds every finding of the design review: the first round (R1 to R10)
 the architecture, the locked specification and the VCR paper, with small ngspice runs to check
 numbers; the second round (R11 to R22) was held after the OTA's first sign-off runs, by reading the
 built netlists and the pump plan and by small ngspice runs on the schematics; R23 to R26 came up
-while the pump was drawn and signed off (its crossing runs, its planted faults and signoff's runs). Each row names the
+while the pump was drawn and signed off (its crossing runs, its planted faults and signoff's runs),
+R27 to R29 while the OTA was drawn interdigitated (its layout tests and signoff's runs). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -337,6 +338,38 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        (exit 2 otherwise, no count printed).
      - ``tests/test_check_wells.py::test_a_netlist_of_another_circuit_gives_no_count`` and
        ``::test_body_nets_other_than_the_stages_give_no_count``.
+   * - R27
+     - With every matched group drawn interdigitated (the mirror A B B A in one-finger units), the
+       channel under the first-cut OTA's mirror row could not order its tracks: casc_l, mir_l,
+       mir_r, out, vbnc and vss stubs met from both sides of the channel, each above the other
+       somewhere, in every row order the search found and at every shift of the row below up to
+       14 um.
+     - blocking
+     - ``dunrake/layout/ota.py``: plan_shifted first asks the drain and source stubs to stand clear
+       of the stubs across the channel that were too near, then moves the row below; plan_layout
+       tries the stackings in order of their crossings (at most STACK_TRIES). The first cut routes
+       on its second stacking; wrist and tilt on their first.
+     - ``tests/test_layout.py::test_a_crossing_channel_first_moves_stubs_then_the_row_below``,
+       ``::test_a_channel_that_never_routes_raises_its_crossing_after_the_tries`` and
+       ``::test_first_cut_layout_has_top_cell_and_ports``.
+   * - R28
+     - The folding sources have 13 fingers a side (the sizing's least supply current; 14 a side
+       leaves no sizing inside 25 uA: ``dunrake size ota`` with even counts only, on the
+       working tree before the layout commit of issue 15), so they have no exact common centroid.
+     - minor
+     - Each splits as 7 fingers outside and 6 inside, A B [MB3 MB6] B A: the two centroids fall
+       about a finger apart, against 13 fingers side by side.
+     - ``tests/test_layout.py::test_wrist_folding_sources_split_seven_six_round_their_reference``.
+   * - R29
+     - The interdigitated layout moves the extracted UGB at ss_1v62_85 from 20.82 to 20.43 MHz and
+       the phase margin from 71.2 to 67.2 deg (the folding nodes' tracks now span the folding
+       sources' row); the sizing's wiring estimate (WIRE_ESTIMATE, from the first layout) was not
+       updated, so the prediction reads 3 % high on the UGB at ss_1v62_85.
+     - minor
+     - Not mended: the rows hold after extraction at the three corners and at the crossing corners
+       (2 % over the UGB row at ss_1v62_85, 3 % at ff_1v62_85).
+     - signoff's spec check on both chips; ``dunrake bench ota --netlist extracted`` at the
+       crossing corners (the crossing corners' document).
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

@@ -83,3 +83,16 @@ def test_net_length_adds_tracks_stubs_and_joins(plans):
     m3 += sum((tr.n1 - tr.n0) * pitch for tr in new.trunks if tr.net == "inp") * T.UNIT_UM
     got = matching.net_length(new, "inp")
     assert len(stubs) == 2 and (got.m2_um, got.m3_um) == pytest.approx((m2, m3))
+
+
+def test_other_pairs_name_each_group_the_design_holds():
+    assert matching.other_pairs(DESIGN) == [
+        ("folding sources", "M3", "M4"), ("mirror", "M9", "M10"), ("p cascodes", "M5", "M6"),
+        ("n cascodes", "M7", "M8"), ("folding source against MB3", "M3", "MB3")]   # first cut: MB1 is a diode
+
+
+def test_the_drawn_mirror_reads_zero_and_side_by_side_does_not(plans):
+    """The mirror M9 / M10 of the first cut, 2 fingers a side: A B B A drawn, one device a half before."""
+    new, old = plans
+    assert abs(matching.pair_offset("cc", new, ("M9", "M10")).offset_x_mv) < 1e-3
+    assert abs(matching.pair_offset("old", old, ("M9", "M10")).offset_x_mv) > 0.2

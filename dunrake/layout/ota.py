@@ -60,11 +60,16 @@ class RowSpacing:
     between two groups), and per row extra height below and above (rings, deep n-well edges)."""
     gap_before: tuple[tuple[str, int], ...] = ()     # part name, internal units
     margins: tuple[tuple[int, int], ...] = ()        # row index order: (below, above)
+    # (row, net, x): a drain or source stub of another net in that row keeps an m3 width plus space
+    # from x, where a stub of the net comes from across the channel (see plan_shifted)
+    avoid: tuple[tuple[int, str, int], ...] = ()
 
 
-def part_nets(part: Device | Macro) -> tuple[str, ...]:
+def part_nets(part) -> tuple[str, ...]:
     if isinstance(part, Macro):
         return tuple(net for _, net, _, _ in part.pins)
+    if isinstance(part, Block):
+        return tuple(net for d in part.devices for net in part_nets(d))
     return (part.g, part.d, part.s, part.b)
 
 
@@ -323,8 +328,6 @@ def _improve(rows: list[list[Device]], info, weights: dict[str, float]) -> tuple
     while improved:
         improved = False
         for i in range(len(rows)):
-            if fixed_row(rows[i]):
-                continue
             n = len(rows[i])
             for a in range(n):
                 for b in range(n):
@@ -343,56 +346,135 @@ def _improve(rows: list[list[Device]], info, weights: dict[str, float]) -> tuple
     return best, rows
 
 
-def fixed_row(row) -> bool:
-    """A matched row (common centroid, one shared ring): its order is the match's, never searched."""
-    return all(isinstance(d, Device) and d.role.endswith(SHARED_RING) for d in row)
+# MATCHED GROUPS: interdigitated devices in a fixed order between dummies. Every device of the OTA
+# is drawn without a ring of its own, and each row gets one shared guard ring (the kit's generators
+# draw a device either way). A group is one block in its row: the row-order search moves it whole.
+
+@dataclass(frozen=True)
+class Match:
+    """A group drawn interdigitated: the devices of role `pair` (two, A and B, drawn A B .. B A, or
+    one split in halves) with the references of roles `centre` whole between the halves. `exact`
+    asks an even finger count a side, so that A's and B's centroids fall together."""
+    pair: str
+    centre: tuple[str, ...] = ()
+    exact: bool = False
+    fold: bool = False          # one device that may fold into two rows (see layout_design)
 
 
-# MATCHED ROWS: a pair drawn in common centroid, between dummies, inside one shared guard ring
-# two devices of equal size a role, an even count of fingers each. The mirror (M9, M10) drawn so
-# on wrist's OTA routes, but on the first-cut OTA of tests/cases the channel under it can't order its
-# tracks (casc_l, mir_l, mir_r, vss cross both ways), so it stays side by side for now
-CC_ROLES = ("input_pair",)
+MATCHES = (
+    Match("input_pair", exact=True),
+    Match("fold_source", centre=("bias_p_diode", "bias_nc_source")),    # MB3 mirrors into them and MB6
+    Match("tail_source", centre=("bias_p_sink", "bias_n_ref", "bias_n_diode", "bias_pc_sink"), fold=True),
+    Match("mirror"),
+    Match("cascode_p"),                                      # the cascodes: A B B A, so symmetric
+    Match("cascode_n"),
+)
 DUMMY_FINGERS = 1
-DUMMY = "_dummy"                # a dummy's role: its pair's role with this after it
+FINGER_OVERHEAD_UM = 0.5        # a finger's width beyond its gate length, about (contacted source or drain)
+DUMMY = "_dummy"                # a dummy's role: its group's role with this after it
+GROUP = "/"                     # a grouped device's role: its own, GROUP, the group's pair role
+
+
+@dataclass(frozen=True)
+class Block:
+    """A matched group as one part of a row while rows are ordered: its devices in their fixed order."""
+    name: str
+    devices: tuple[Device, ...]
+
+
+def _halves(m: int) -> tuple[int, int]:
+    return (m + 1) // 2, m // 2
+
+
+def _group(match: Match, design: Design, rows: int = 1) -> tuple[tuple[Device, ...], ...]:
+    """The group's rows of devices in drawn order (none when the design has no device of the role)."""
+    pair = [d for d in design.devices if d.role == match.pair]
+    centre = [d for role in match.centre for d in design.devices if d.role == role]
+    if not pair:
+        return ()
+    if len(pair) > 2:
+        raise LayoutError(f"role {match.pair}: {len(pair)} devices; a matched group holds one or two")
+    a = pair[0]
+    if len(pair) == 2:
+        b = pair[1]
+        if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b) or (match.exact and a.m % 2):
+            raise LayoutError(f"role {match.pair}: {a.name} and {b.name} differ in model, size or body, or their "
+                              f"{a.m} fingers don't split into two units a side")
+    polarity = lambda d: "p" if "pfet" in d.model else "n"
+    for d in centre:
+        if (polarity(d), d.b) != (polarity(a), a.b):
+            raise LayoutError(f"device {d.name}: body {d.b} or polarity differs from {a.name}'s, so it can't share "
+                              f"the ring of group {match.pair}")
+    key = lambda r: match.pair if r == 0 else f"{match.pair}.{r + 1}"
+    role = lambda own, r: own + GROUP + key(r) + SHARED_RING
+    unit = lambda d, k, m, r: replace(d, name=f"{d.name}_{k}", m=m, role=role(d.role, r))
+    whole = lambda d, r: replace(d, role=role(d.role, r))
+    dummy = lambda k, r: Device(name=f"MDUM_{match.pair}_{k}", role=role(match.pair + DUMMY, r), model=a.model,
+                                w=a.w, l=a.l, m=DUMMY_FINGERS, d=a.b, g=a.b, s=a.b, b=a.b)
+    hi, lo = _halves(a.m)
+    if rows == 2:
+        # one device folded into two rows, each half round its share of the references: the quarters
+        # cross (more fingers left above, right below), a split reference's halves one a row
+        if len(pair) != 1 or a.m < 4:
+            raise LayoutError(f"role {match.pair}: only one device of four fingers or more folds into two rows")
+        share = [[], []]
+        for k, d in enumerate(centre):
+            if d.m == 1:
+                share[k % 2].append(whole(d, k % 2))
+            else:
+                share[0].append(unit(d, 1, _halves(d.m)[0], 0))
+                share[1].append(unit(d, 2, _halves(d.m)[1], 1))
+        q = (_halves(hi), _halves(lo)[::-1])
+        return tuple((dummy(2 * r + 1, r), unit(a, 2 * r + 1, q[r][0], r), *share[r], unit(a, 2 * r + 2, q[r][1], r),
+                      dummy(2 * r + 2, r)) for r in range(2))
+    mid = [whole(d, 0) for d in centre]
+    if len(pair) == 2:
+        units = ([whole(a, 0)] + mid + [whole(b, 0)] if a.m == 1 else
+                 [unit(a, 1, hi, 0), unit(b, 1, lo, 0)] + mid + [unit(b, 2, hi, 0), unit(a, 2, lo, 0)])
+    else:
+        units = [whole(a, 0)] + mid if a.m == 1 else [unit(a, 1, hi, 0)] + mid + [unit(a, 2, lo, 0)]
+    return ((dummy(1, 0), *units, dummy(2, 0)),)
+
+
+def _gate_span(group: tuple[Device, ...]) -> float:
+    """A row's width estimated from its gates alone (um): what decides a fold before anything is drawn."""
+    return sum(d.m * (d.l + FINGER_OVERHEAD_UM) for d in group)
 
 
 def layout_design(design: Design) -> tuple[Design, tuple[tuple[Device, ...], ...]]:
-    """The devices as drawn and the matched rows among them. Each pair of CC_ROLES is split into two
-    units a side, placed A B B A (A the first device of the pair) with a dummy finger at each end,
-    tied off to the pair's body, all in one row with one guard ring; the units are parallel copies
-    that LVS merges back into the schematic's devices, and the dummies, every terminal on the body,
-    are dropped by it. The rest are drawn as they are."""
-    rows, drawn = [], []
-    for role in CC_ROLES:
-        pair = [d for d in design.devices if d.role == role]
-        if not pair:
-            continue
-        if len(pair) != 2:
-            raise LayoutError(f"role {role}: {len(pair)} devices; a matched pair is two")
-        a, b = pair
-        if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b) or a.m % 2:
-            raise LayoutError(f"role {role}: {a.name} and {b.name} differ in model, size or body, or their "
-                              f"{a.m} fingers don't split into two units a side")
-        unit = lambda d, k: replace(d, name=f"{d.name}_{k}", m=d.m // 2, role=role + SHARED_RING)
-        dummy = lambda k: Device(name=f"MDUM_{role}_{k}", role=role + DUMMY + SHARED_RING, model=a.model, w=a.w,
-                                 l=a.l, m=DUMMY_FINGERS, d=a.b, g=a.b, s=a.b, b=a.b)
-        rows.append((dummy(1), unit(a, 1), unit(b, 1), unit(b, 2), unit(a, 2), dummy(2)))
-    rest = tuple(d for d in design.devices if d.role not in CC_ROLES)
-    return replace(design, devices=rest + tuple(d for row in rows for d in row)), tuple(rows)
+    """The devices as drawn and the matched groups among them, each in its drawn order (MATCHES).
+
+    A pair is split into two units a side, placed A B [references] B A (A the first device of the
+    role), with a dummy finger at each end, tied off to the body; an odd count of fingers splits as
+    (m + 1) / 2 outside and m / 2 inside, so the centroids fall within a finger of each other; one
+    finger a side is drawn A [references] B. A single device (the tail source) is split in halves
+    round its references, and folded into two rows of quarters when its row would be more than
+    ROW_SPLIT times as wide as any other group's. Units are parallel copies that LVS merges back into
+    the schematic's devices; dummies, every terminal on the body, are dropped by it. Every device,
+    grouped or not, is drawn without a ring of its own: each row gets one shared ring."""
+    present = [m for m in MATCHES if any(d.role == m.pair for d in design.devices)]
+    single = {m: _group(m, design) for m in present}
+    groups = []
+    for m in present:
+        others = [_gate_span(g[0]) for k, g in single.items() if k is not m]
+        wide = m.fold and others and _gate_span(single[m][0]) > ROW_SPLIT * max(others)
+        groups += _group(m, design, rows=2) if wide else single[m]
+    taken = {d.name for m in present for d in design.devices if d.role in (m.pair, *m.centre)}
+    rest = tuple(replace(d, role=d.role + SHARED_RING) for d in design.devices if d.name not in taken)
+    return replace(design, devices=rest + tuple(d for g in groups for d in g)), tuple(groups)
 
 
-def stack_rows(rows: list[list[Device]], weights: dict[str, float]) -> list[list[Device]]:
-    """Stack the rows (top to bottom) so that the weighted count of channels that nets must cross
-    is least: a net on two neighbouring rows needs one channel and no vertical join. The first
-    order found wins a tie, so the pfet-rows-first order is kept when nothing is gained."""
+def stack_orders(rows: list[list], weights: dict[str, float]) -> list[list[list]]:
+    """Every stacking of the rows (top to bottom), fewest weighted channel crossings first: a net on
+    two neighbouring rows needs one channel and no vertical join. Ties keep the order found first,
+    so the rows' own order leads when nothing is gained."""
     def crossings(order):
         chans = stub_channels(order)
         span: dict[str, list[int]] = {}
         for (r, net), k in chans.items():
             span.setdefault(net, []).append(k)
         return sum(weights[net] * (max(ks) - min(ks)) for net, ks in span.items())
-    return list(min(itertools.permutations(rows), key=crossings))
+    return [list(order) for order in sorted(itertools.permutations(rows), key=crossings)]
 
 
 def order_rows(rows: list[list[Device]], info, weights: dict[str, float]) -> list[list[Device]]:
@@ -400,8 +482,17 @@ def order_rows(rows: list[list[Device]], info, weights: dict[str, float]) -> lis
     from ORDER_STARTS seeded shuffles (one row's swap alone can't trade, say, two fold sources and
     their input pair at once), the best kept. Deterministic; it sees devices only through their pins."""
     rng = random.Random(ORDER_SEED)
-    starts = [rows] + [[r if fixed_row(r) else rng.sample(r, len(r)) for r in rows] for _ in range(ORDER_STARTS)]
+    starts = [rows] + [[rng.sample(r, len(r)) for r in rows] for _ in range(ORDER_STARTS)]
     return min((_improve(s, info, weights) for s in starts), key=lambda t: t[0])[1]
+
+
+class ChannelCrossing(LayoutError):
+    """Two nets' stubs meet from both sides of a channel, each above the other somewhere. `close`
+    holds the pairs of stubs that stand too near: (up net, its x, down net, its x)."""
+    def __init__(self, channel: int, message: str, close: tuple[tuple[str, int, str, int], ...] = ()):
+        super().__init__(message)
+        self.channel = channel
+        self.close = close
 
 
 def track_slots(nets: list[str], downs: list[tuple[str, int]], ups: list[tuple[str, int]],
@@ -415,10 +506,12 @@ def track_slots(nets: list[str], downs: list[tuple[str, int]], ups: list[tuple[s
     clear = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE)
     skip = math.ceil((T.u(T.M3_PAD) + T.u(T.M3_SPACE)) / T.u(T.TRACK_PITCH))
     above: dict[str, set[str]] = {net: set() for net in nets}
+    close = []
     for un, ux in ups:
         for dn, dx in downs:
             if un != dn and abs(ux - dx) < clear:
                 above[un].add(dn)
+                close.append((un, ux, dn, dx))
     slot_of: dict[str, int] = {}
     left, slot = list(nets), 0
     while left:
@@ -427,8 +520,9 @@ def track_slots(nets: list[str], downs: list[tuple[str, int]], ups: list[tuple[s
             slot_of[ready[0]] = slot
             left.remove(ready[0])
         elif not any(all(a in slot_of for a in above[n]) for n in left):
-            raise LayoutError(f"channel {channel}: the stubs of nets {sorted(left)} cross each other "
-                              f"both ways, so no order of their tracks keeps them apart")
+            raise ChannelCrossing(channel, f"channel {channel}: the stubs of nets {sorted(left)} cross each other "
+                                           f"both ways, so no order of their tracks keeps them apart",
+                                  tuple(c for c in close if c[0] in left and c[2] in left))
         slot += 1
     return slot_of
 
@@ -442,30 +536,118 @@ def _target(ranges: list[tuple[int, int]]) -> int:
 def plan_layout(design: Design, prims: dict[PrimitiveKey, Primitive]) -> Floorplan:
     """Place the devices and route every net, as a Floorplan that draw() paints.
 
-    The rows of _rows are stacked so that the fewest nets must cross a row (stack_rows), and the
-    devices inside each row ordered by weighted wire length (order_rows). Below every row runs its
-    channel: one horizontal m2 track per net that uses it, spanning only that net's stubs there.
-    Each device brings its four m3 stubs (device_rects) to the channel stub_channels gives them; a
-    net still on more than one channel gets one vertical m3 join on a free column near its pins.
-    Ports are labelled on m2 stubs that extend their track to the left, in the first channel that
-    has one (port_boxes). The Floorplan is plain data, so a later patch can add one short between
-    two tracks."""
+    A drawn design (layout_design's: every device ringless, matched groups as blocks) is packed into
+    rows by pack_rows; a design drawn as it is, each device in its own ring, into the rows of _rows.
+    The rows are stacked so that the fewest nets must cross a row (stack_orders), and the parts inside
+    each row ordered by weighted wire length (order_rows); a block keeps its own order. When a channel
+    can't be routed (plan_shifted), the next stacking is tried, up to STACK_TRIES. Below every
+    row runs its channel: one horizontal m2 track per net that uses it, spanning only that net's stubs
+    there. Each device brings its four m3 stubs (device_rects) to the channel stub_channels gives
+    them; a net still on more than one channel gets one vertical m3 join on a free column near its
+    pins. Ports are labelled on m2 stubs that extend their track to the left, in the first channel
+    that has one (port_boxes). The Floorplan is plain data, so a later patch can add one short
+    between two tracks."""
     weights = net_weights(design)
-    info = part_info(list(design.devices), prims)
-    matched = [list(row) for row in matched_rows(design)]
-    in_matched = {d.name for row in matched for d in row}
-    rest = replace(design, devices=tuple(d for d in design.devices if d.name not in in_matched))
-    rows_dev = order_rows(stack_rows(matched + _rows(rest, prims), weights), info, weights)
-    return plan_rows(design, prims, rows_dev, RowSpacing())
+    blocks = [Block(group[0].role.split(GROUP)[1].removesuffix(SHARED_RING), group) for group in matched_rows(design)]
+    in_block = {d.name for b in blocks for d in b.devices}
+    rest = [d for d in design.devices if d.name not in in_block]
+    if all(d.role.endswith(SHARED_RING) for d in design.devices):
+        rows = pack_rows(blocks + rest, prims)
+    else:
+        if blocks:
+            raise LayoutError(f"design {design.cell}: matched groups drawn beside devices with rings of their own")
+        rows = _rows(design, prims)
+    info = part_info([d for row in rows for d in row], prims)
+    # the stacks in order of their crossings; the first whose channels route wins
+    last = None
+    for stack in stack_orders(rows, weights)[:STACK_TRIES]:
+        ordered = order_rows(stack, info, weights)
+        flat = [[d for part in row for d in (part.devices if isinstance(part, Block) else (part,))] for row in ordered]
+        try:
+            return plan_shifted(design, prims, flat)
+        except ChannelCrossing as exc:
+            last = exc
+    raise last
+
+
+# nets routed as a matched pair: the OTA's inputs
+MATCHED_NETS = (("inp", "inn"),)
+# nets whose tracks never lie next to each other: the folding nodes, high impedance and in
+# antiphase, whose coupling along the folding sources' row would count twice (Miller) on each
+SEPARATED_NETS = (("fold_l", "fold_r"),)
+
+
+def apart(slots: dict[str, int], pairs: tuple[tuple[str, str], ...]) -> dict[str, int]:
+    """The channel's slots with one left empty between the two nets of a pair where they lie next
+    to each other; every slot below moves down one, so no other distance shrinks."""
+    out = dict(slots)
+    for a, b in pairs:
+        if a in out and b in out and abs(out[a] - out[b]) == 1:
+            lower = max(out[a], out[b])
+            out = {net: k + 1 if k >= lower else k for net, k in out.items()}
+    return out
+
+SHIFT_STEP, SHIFT_TRIES = T.COLUMN_PITCH / 2, 12
+STACK_TRIES = 24                # stackings tried, fewest crossings first, before the last crossing is raised
+
+
+def plan_shifted(design: Design, prims: dict[PrimitiveKey, Primitive], rows: list[list[Device]]) -> Floorplan:
+    """plan_rows, again while a channel's stubs cross both ways (two nets whose stubs meet from both
+    sides, each above the other somewhere). Each time, the drain and source stubs of the two rows
+    are told to stand clear of the stubs across the channel that were too near (RowSpacing.avoid);
+    when that adds nothing (gate and body stubs stand where their devices put them), the row below
+    the channel moves right by SHIFT_STEP. At most SHIFT_TRIES tries, by count; the last crossing is
+    raised when none is left."""
+    shift = [0] * len(rows)
+    avoid: set[tuple[int, str, int]] = set()
+    last: ChannelCrossing | None = None
+    for _ in range(SHIFT_TRIES):
+        spacing = RowSpacing(gap_before=tuple((row[0].name, k * T.u(SHIFT_STEP)) for row, k in zip(rows, shift) if k),
+                             avoid=tuple(sorted(avoid)))
+        try:
+            return plan_rows(design, prims, rows, spacing)
+        except ChannelCrossing as exc:
+            last = exc
+            below = min(exc.channel + 1, len(rows) - 1)
+            more = {(below, dn, dx) for _, _, dn, dx in exc.close} | {(exc.channel, un, ux) for un, ux, _, _ in exc.close}
+            if more <= avoid:
+                shift[below] += 1
+                avoid = {a for a in avoid if a[0] != below}     # its stubs moved with it
+            avoid |= more
+    if last is None:
+        raise LayoutError(f"design {design.cell}: SHIFT_TRIES = {SHIFT_TRIES} leaves no try to plan it")
+    raise last
+
+
+def pack_rows(parts: list, prims: dict[PrimitiveKey, Primitive]) -> list[list]:
+    """Rows of one polarity and body each, every row under one shared ring: the parts (blocks and
+    devices) taken widest first into the first row of their kind with room (first fit decreasing).
+    Blocks fill a row up to the widest part's width; a single device may take it to ROW_SPLIT times
+    that, rather than open a row of its own. Deterministic: ties keep the design's order."""
+    def kind(part):
+        d = part.devices[0] if isinstance(part, Block) else part
+        return prims[primitive_key(d)].polarity, d.b
+    info = part_info(parts, prims)
+    cap = max(info[p.name][0] for p in parts)
+    rows: list[tuple[tuple, list, int]] = []
+    for part in sorted(parts, key=lambda p: -info[p.name][0]):
+        width = info[part.name][0]
+        room = cap if isinstance(part, Block) else ROW_SPLIT * cap
+        row = next((r for r in rows if r[0] == kind(part) and r[2] + width <= room), None)
+        if row is None:
+            rows.append((kind(part), [part], width))
+        else:
+            rows[rows.index(row)] = (row[0], row[1] + [part], row[2] + width)
+    return [r[1] for r in rows]
 
 
 def matched_rows(design: Design) -> tuple[tuple[Device, ...], ...]:
-    """The matched rows of a drawn design (layout_design's), in their order: the devices whose role
-    shares a ring, grouped by their pair's role in the order drawn, each dummy with its pair."""
+    """The matched groups of a drawn design (layout_design's), each in its drawn order, grouped by
+    the pair role their devices' roles name after GROUP."""
     rows: dict[str, list[Device]] = {}
     for d in design.devices:
-        if d.role.endswith(SHARED_RING):
-            rows.setdefault(d.role.removesuffix(SHARED_RING).removesuffix(DUMMY), []).append(d)
+        if GROUP in d.role:
+            rows.setdefault(d.role.split(GROUP)[1], []).append(d)
     return tuple(tuple(r) for r in rows.values())
 
 
@@ -473,6 +655,13 @@ def part_info(parts: list[Device | Macro], prims: dict[PrimitiveKey, Primitive])
     """name -> (slot width, left end of its keep-out, pin ranges) of each device or macro."""
     info = {}
     for dev in parts:
+        if isinstance(dev, Block):
+            inner = part_info(list(dev.devices), prims)
+            oxs = _place_x(list(dev.devices), inner)
+            pins = tuple(replace(pr, lo=pr.lo + ox, hi=pr.hi + ox)
+                         for d, ox in zip(dev.devices, oxs) for pr in inner[d.name][2])
+            info[dev.name] = (sum(inner[d.name][0] for d in dev.devices), 0, pins)
+            continue
         if isinstance(dev, Macro):
             info[dev.name] = (dev.bbox[2] - dev.bbox[0] + T.u(T.DEVICE_GAP), dev.bbox[0],
                               tuple(PinRange(t, net, x, x) for t, net, x, _ in dev.pins))
@@ -512,7 +701,8 @@ def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: li
                 ranges.setdefault(pr.net, []).append((ox + pr.lo, ox + pr.hi))
     target = {net: _target(rs) for net, rs in ranges.items()}
     stub_x: dict[tuple[str, str], int] = {}
-    for row, oxs in zip(rows_dev, row_ox):
+    clear = T.u(T.M3_STUB_W) + T.u(T.M3_SPACE)
+    for row_i, (row, oxs) in enumerate(zip(rows_dev, row_ox)):
         for dev, ox in zip(row, oxs):
             if isinstance(dev, Macro):
                 continue
@@ -525,8 +715,10 @@ def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: li
             def free_columns(t, taken):
                 lo, hi = ox + prs[t].lo, ox + prs[t].hi
                 want = min(max(target[prs[t].net], lo), hi)
+                shun = [ax for r, n, ax in spacing.avoid if r == row_i and n != prs[t].net]
+                # a column near a stub across the channel only when nothing else is left
                 return sorted((x for x in range(lo, hi + 1) if all(abs(x - o) >= col for o in taken)),
-                              key=lambda x: (abs(x - want), x))
+                              key=lambda x: (any(abs(x - ax) < clear for ax in shun), abs(x - want), x))
 
             for x1 in free_columns(first, taken):
                 rest = free_columns(second, taken + [x1])
@@ -586,6 +778,7 @@ def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: li
                    for net in first_x}
         slots = track_slots(sorted(first_x, key=lambda net: (int(down(net)) - int(up(net)), frac_up[net],
                                                              first_x[net])), ends[i], ends[i + 1], i)
+        slots = apart(slots, SEPARATED_NETS)
         n0 = math.ceil((floor + hstrap) / pitch)
         nslots = max(slots.values(), default=-1) + 1
         chan_n[i] = {net: n0 + nslots - 1 - k for net, k in slots.items()}
@@ -647,6 +840,15 @@ def plan_rows(design: Design, prims: dict[PrimitiveKey, Primitive], rows_dev: li
             if net in trunk_x:
                 xs.append(trunk_x[net])
             tracks.append(Track(i, net, n, min(xs) - reach, max(xs) + reach))
+    # a matched pair of nets (the inputs) on one channel: both tracks span the two's extent, so their
+    # m2 is of one length; their stubs differ by their tracks' distance (one pitch a stub when adjacent)
+    for a, b in MATCHED_NETS:
+        pair = [t for t in tracks if t.net in (a, b)]
+        for ch in {t.channel for t in pair}:
+            same = [t for t in pair if t.channel == ch]
+            if len(same) == 2:
+                x0, x1 = min(t.x0 for t in same), max(t.x1 for t in same)
+                tracks = [replace(t, x0=x0, x1=x1) if t in same else t for t in tracks]
 
     ports = []
     for port in design.ports:

@@ -188,13 +188,17 @@ def run_matching_study(args) -> int:
         print(f"{name}: {exc}", file=sys.stderr)
         return 1
     plan = plan_layout(drawn, prims)
+    side_by_side = plan_layout(design, old)
     offsets = [matching.pair_offset("common centroid, A B B A between dummies (drawn)", plan, names),
-               matching.pair_offset("side by side, one device a half (the earlier layout)",
-                                    plan_layout(design, old), names)]
+               matching.pair_offset("side by side, one device a half (the earlier layout)", side_by_side, names)]
+    others = [(label, matching.pair_offset(f"{a} / {b}", plan, (a, b)), matching.pair_offset(f"{a} / {b}", side_by_side, (a, b)))
+              for label, a, b in matching.other_pairs(design)]
     command = f"dunrake study matching --cfg {args.cfg}"
     text = (f"study matching, chip {chip.name}: input pair {names[0]} (A, inp) and {names[1]} (B, inn); a "
             f"linear threshold gradient of {matching.GRADIENT_MV_PER_UM:g} mV/um along x, then along y; "
             f"offset = mean threshold of A's fingers - B's\n" + matching.table(offsets))
+    text += ("\nThe other groups, the same gradient: threshold difference, mean of A's fingers - B's\n"
+             + matching.others_table(others))
     lengths, matched = matching.lengths_table(matching.net_length(plan, "inp"), matching.net_length(plan, "inn"))
     text += (f"\ninp and inn as routed in the drawn plan (a matched pair asks each layer's lengths within "
              f"{100 * matching.LENGTH_TOLERANCE:g} %): {'within' if matched else 'NOT within'}\n" + lengths)

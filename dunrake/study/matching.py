@@ -76,6 +76,38 @@ def pair_offset(placement: str, plan: Floorplan, names: tuple[str, str], gradien
     return PairOffset(placement, len(a), len(b), ca, cb, gradient * (ca[0] - cb[0]), gradient * (ca[1] - cb[1]))
 
 
+# the other matched groups of the layout: (label, role of A, role of B); one role names a pair of
+# two devices, two roles a copy against its reference
+OTHER_PAIRS = (("folding sources", "fold_source", "fold_source"), ("mirror", "mirror", "mirror"),
+               ("p cascodes", "cascode_p", "cascode_p"), ("n cascodes", "cascode_n", "cascode_n"),
+               ("folding source against MB3", "fold_source", "bias_p_diode"),
+               ("tail against its reference", "tail_source", "bias_n_ref"))
+
+
+def other_pairs(design: Design) -> list[tuple[str, str, str]]:
+    """(label, A, B) of each OTHER_PAIRS entry the design holds, by schematic name; a pair role's
+    first device is A."""
+    out = []
+    for label, role_a, role_b in OTHER_PAIRS:
+        a = [d.name for d in design.devices if d.role == role_a]
+        b = [d.name for d in design.devices if d.role == role_b]
+        if role_a == role_b and len(a) == 2:
+            out.append((label, a[0], a[1]))
+        elif role_a != role_b and a and b:
+            out.append((label, a[0], b[0]))
+    return out
+
+
+def others_table(rows: list[tuple[str, PairOffset, PairOffset]]) -> str:
+    """Threshold difference A - B of the other groups under the gradient, drawn and side by side."""
+    lines = ["| group | A / B | drawn, x mV | drawn, y mV | side by side, x mV | side by side, y mV |",
+             "|---|---|---|---|---|---|"]
+    for label, new, old in rows:
+        lines.append(f"| {label} | {new.placement} | {new.offset_x_mv:.4f} | {new.offset_y_mv:.4f} "
+                     f"| {old.offset_x_mv:.4f} | {old.offset_y_mv:.4f} |")
+    return "\n".join(lines) + "\n"
+
+
 def table(offsets: list[PairOffset]) -> str:
     lines = ["| placement | fingers A / B | centroid A (x, y) um | centroid B (x, y) um | offset, gradient in x, mV "
              "| offset, gradient in y, mV |", "|---|---|---|---|---|---|"]

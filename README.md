@@ -16,10 +16,14 @@ Table I); simulated on its schematic or its extracted netlist at the corners and
 samples, against the specification's rows and the prediction (`dunrake bench ota --mc N --netlist
 schematic|extracted`), with its OSA-CLS DCV deck run the same way against the dcv rows, the signed
 gain error of each output level plotted as the paper's Fig. 9 (`dunrake bench dcv`; neither is a
-sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout ota`), its input
-pair in common centroid (A B B A between dummies, in one shared ring; the offset a linear threshold
-gradient gives it against the side-by-side pair, `dunrake study matching`, report in
-`doc/studies/layout_matching.md`) and judged by `signoff` (`dunrake signoff ota`). The excitation charge pump of each chip (Section III-A): its
+sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout ota`): its input
+pair in common centroid (A B B A between dummies), the folding sources A B B A round their
+reference, the tail source round its references (folded into two rows of crossed quarters when its
+row would be far the widest), the mirror and both cascode pairs A B B A, every group between dummy
+fingers, every row under one shared guard ring, inp and inn on tracks of one length (the offset a
+linear threshold gradient gives the pair against the side-by-side pair, and the inputs' routed
+lengths, `dunrake study matching`, report in `doc/studies/layout_matching.md`), and judged by
+`signoff` (`dunrake signoff ota`). The excitation charge pump of each chip (Section III-A): its
 pumping capacitor sized by eq. 8 at each corner's MIM density (`dunrake size pump`), its schematic
 and its load bench, run from a supply ramp to steady state with V_EXE plotted by clock period
 (`dunrake bench pump`; not a sign-off); drawn with its stage NMOS in two isolated p-wells of a

@@ -6,10 +6,11 @@ offset of its input pair into an output error that the DCV's own offset storage 
 threshold voltage that drifts linearly across the die is the gradient a layout can cancel by
 placement; random mismatch it cannot.
 
-Runs: `dunrake study matching --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml` on commit e086e0e,
+Runs: `dunrake study matching --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml` on commit COMMIT,
 after `dunrake size ota` and `dunrake layout ota` for each chip; the tables below are that
 command's output (also written to `build/NAME/study_matching.txt`). Tilt's OTA has the same sizes
-as wrist's, and its tables read the same.
+as wrist's, and its tables read the same. The first version of this study (commit e086e0e) had only
+the input pair drawn in common centroid; its pair figures were the same.
 
 ## What is computed
 
@@ -20,17 +21,21 @@ fingers in parallel carry equal current to first order, so a device's threshold 
 its fingers, and the pair's systematic offset is mean(A) - mean(B), A the device on inp (M1) and B
 the one on inn (M2). Two placements of the same sizes:
 
-- common centroid, as drawn now: each side split into two units of 7 fingers, placed A B B A in one
-  row between a tied-off dummy finger at each end, inside one shared guard ring;
-- side by side, the earlier layout: each side one device of 14 fingers with its own ring, placed by
-  the router's ordering in the same row.
+- as drawn now: each side split into two units of 7 fingers, placed A B B A in one row between a
+  tied-off dummy finger at each end; every other matched group drawn the same way (the folding
+  sources 7 and 6 fingers a side round MB3 and MB6, the mirror and both cascode pairs A B B A, the
+  tail source in two rows of crossed quarters round its references), every row inside one shared
+  guard ring;
+- side by side, the earlier layout: each device whole, with its own ring, placed by the router's
+  ordering.
+
+The same computation, A's mean threshold minus B's, is taken for the other groups: the folding
+sources, the mirror, the two cascode pairs, a folding source against its reference MB3, and the tail
+against its reference MB1.
 
 ## Result (wrist)
 
-| placement | fingers A / B | centroid A (x, y) um | centroid B (x, y) um | offset, gradient in x, mV | offset, gradient in y, mV |
-|---|---|---|---|---|---|
-| common centroid, A B B A between dummies (drawn) | 14 / 14 | (14.533, 30.610) | (14.532, 30.610) | 0.0000 | 0.0000 |
-| side by side, one device a half (the earlier layout) | 14 / 14 | (4.680, 26.110) | (14.375, 26.110) | -0.9695 | 0.0000 |
+RESULT
 
 The common-centroid pair reads zero to the table's 0.1 uV in both directions (its centroids differ
 by 1 nm, the rounding of the 5 nm grid). The side-by-side pair reads -0.97 mV with the gradient
@@ -41,21 +46,19 @@ apart along x, so 0.1 mV/um x 9.695 um = 0.9695 mV, A's threshold the lower (A l
 -0.9695 mV, as the table reads. `tests/test_study_matching.py` makes the same check on the first-cut
 OTA from each device's bounding box in the plan, within 1 %.
 
+The folding sources keep -0.56 mV: 13 fingers a side is odd, so they split as 7 outside and 6
+inside and their centroids fall about a finger (5.6 um) apart; 14 a side leaves no sizing inside the
+supply budget (design review R28). Side by side they read 7.08 mV. The tail against its reference
+reads -0.11 mV, against 8.78 mV side by side; a copy's threshold difference against its reference
+turns into a current ratio error of gm/ID times it.
+
 ## inp and inn as routed
 
-The drawn plan routes inp and inn as ordinary nets, and a matched pair would hold each layer's
-lengths within 10 % of each other. It does not yet:
+A matched pair holds each layer's lengths within 10 % of each other. Both tracks span the two's
+extent, so their m2 is of one length; their stubs differ by the distance between their tracks, one
+track pitch (0.5 um) a stub when the tracks lie next to each other, as here:
 
-| net | m2 um | m3 um |
-|---|---|---|
-| inp | 18.115 | 7.770 |
-| inn | 6.285 | 8.770 |
-
-The A units sit at the row's ends and the B units in its middle, so inp's track spans the whole row
-and inn's only the middle. This is listed in signoff/pending under layout:ota-matching, with the
-other parts of the matched layout not built yet (the mirror, the folding sources and the references
-interdigitated with what they mirror, symmetric cascodes, one ring a row).
-
+LENGTHS
 ## What was not done
 
 No gradient is simulated: the offset rows of the specification (offset bench, 30 mismatch samples)
