@@ -361,15 +361,24 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        about a finger apart, against 13 fingers side by side.
      - ``tests/test_layout.py::test_wrist_folding_sources_split_seven_six_round_their_reference``.
    * - R29
-     - The interdigitated layout moves the extracted UGB at ss_1v62_85 from 20.82 to 20.43 MHz and
-       the phase margin from 71.2 to 67.2 deg (the folding nodes' tracks now span the folding
-       sources' row); the sizing's wiring estimate (WIRE_ESTIMATE, from the first layout) was not
-       updated, so the prediction reads 3 % high on the UGB at ss_1v62_85.
-     - minor
-     - Not mended: the rows hold after extraction at the three corners and at the crossing corners
-       (2 % over the UGB row at ss_1v62_85, 3 % at ff_1v62_85).
+     - The interdigitated layout adds wiring capacitance where the OTA is fast: against the
+       earlier layout (commit 134207f) the extracted netlist's out goes from 9.7 to 14.7 fF, the
+       greater folding node from 30.9 to 39.7 fF and casc_l from 14.7 to 25.6 fF (commit f1d2acc;
+       `ota_wiring` of the sizing's parasitics module on each extraction). The sizing's wiring
+       estimate (WIRE_ESTIMATE, 10, 15 and 12 fF, from the first layout) now reads low, so its
+       prediction is 3 % high on the UGB at ss_1v62_85 (21.10 against 20.45 MHz), and the 5 %
+       margin it sized for is 2.2 % after extraction.
+     - major
+     - Mended in part: the folding nodes' tracks no longer lie next to each other (SEPARATED_NETS),
+       which took their coupling from 11.2 to 6.2 fF and the phase margin at ss_1v62_85 from 66.9 to
+       68.1 deg (the same tree without the empty slot against f1d2acc, each by ``dunrake bench ota
+       --netlist extracted``). Not mended: `dunrake size ota --extracted --cfg cfg/wrist.toml` with the drawn
+       layout's wiring finds no sizing inside the 25 uA budget that holds the 5 % UGB margin at
+       ss_1v62_85 (the best 21.00 against 21 MHz), so the sizing keeps the first layout's estimate
+       and every row holds after extraction with the smaller margin.
      - signoff's spec check on both chips; ``dunrake bench ota --netlist extracted`` at the
-       crossing corners (the crossing corners' document).
+       crossing corners (the crossing corners' document);
+       ``tests/test_layout.py::test_the_folding_nodes_get_an_empty_slot_between_them_in_either_order``.
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

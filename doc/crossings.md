@@ -17,31 +17,35 @@ crossing corner is mended or listed in signoff/pending as `crossing:BLOCK:CORNER
 
 ## OTA, wrist, extracted netlist
 
-Runs, each on a clean clone with the OTA sized and drawn (`dunrake size ota` and `dunrake layout ota`
-for wrist) and the netlist extracted by `signoff extract`:
+Runs on commit f1d2acc (the OTA drawn as matched groups, one shared ring a row), the OTA sized and
+drawn for wrist (`dunrake size ota` and `dunrake layout ota`) and the netlist extracted by
+`signoff extract`:
 
 - AC rows: `dunrake bench ota --cfg cfg/wrist.toml --netlist extracted --corners
-  ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl`, commit 71bb794, exit 0.
-- DCV rows: `dunrake bench dcv --cfg cfg/wrist.toml --netlist extracted --corners
-  ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl`, commit 536d344, exit 0.
+  tt,ss_1v62_85,ff_1v98_m40,ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl`, exit 0.
+- DCV rows: `dunrake bench dcv --cfg cfg/wrist.toml --netlist extracted --corners` the same seven,
+  exit 0 (2 min 3 s on eight cores, 804 CPU-s for the seven corners' 63 runs).
 
-The OTA's sizes and layout are the same on both commits (the commit between them changed the
-pump's sources and the bench's handling of predictions only). Tilt's OTA is the same design and was
-not run separately.
+Tilt's OTA is the same design and was not run separately.
 
 | corner | dc_gain dB | ugb MHz | phase_margin deg | supply_current uA | dcv_gain_error % | dcv_nonlinearity % | dcv_swing V | dcv_sample_rate kHz |
 |---|---|---|---|---|---|---|---|---|
 | limit | >= 60 | >= 20 | >= 60 | <= 25 | <= 0.5 | <= 0.2 (stretch) | >= 1.0 | >= 5 |
-| ss_1v62_m40 | 67.36 | 27.91 | 69.74 | 22.71 | 0.00098 | 0.00041 | 1.05 | 5 |
-| ff_1v62_85 | 63.79 | 21.07 | 72.33 | 22.91 | 0.0074 | 0.0081 | 1.05 | 5 |
-| ss_1v62_85_rlch | 66.22 | 20.85 | 71.42 | 22.77 | 0.0030 | 0.0024 | 1.05 | 5 |
-| ff_1v98_m40_rhcl | 65.90 | 29.45 | 71.55 | 23.65 | 0.0012 | 0.00032 | 1.05 | 5 |
+| tt | 66.33 | 23.95 | 68.11 | 23.13 | 0.0013 | 0.00051 | 1.05 | 5 |
+| ss_1v62_85 | 66.22 | 20.45 | 68.06 | 22.77 | 0.0031 | 0.0027 | 1.05 | 5 |
+| ff_1v98_m40 | 65.90 | 28.90 | 68.38 | 23.65 | 0.0012 | 0.00023 | 1.05 | 5 |
+| ss_1v62_m40 | 67.36 | 27.40 | 66.50 | 22.71 | 0.0010 | 0.00042 | 1.05 | 5 |
+| ff_1v62_85 | 63.79 | 20.68 | 69.00 | 22.91 | 0.0078 | 0.012 | 1.05 | 5 |
+| ss_1v62_85_rlch | 66.22 | 20.45 | 68.06 | 22.77 | 0.0031 | 0.0027 | 1.05 | 5 |
+| ff_1v98_m40_rhcl | 65.90 | 28.90 | 68.38 | 23.65 | 0.0012 | 0.00023 | 1.05 | 5 |
 
 Every row is met; no `crossing:ota:*` row is listed. The closest to its limit is the UGB at
-ff_1v62_85 (21.07 MHz, fast devices at the low supply and 85 C), 5 % over the row, like the slow
-corner's 20.85 MHz. The two passives' corners read the same figures as ss_1v62_85 and ff_1v98_m40:
-the OTA has no resistor or MIM capacitor, and its extracted wiring capacitance is a fixed number,
-so the res and cap corners do not reach it.
+ss_1v62_85 (20.45 MHz, 2.2 % over the row) and at ff_1v62_85 (20.68 MHz, 3.4 %). The earlier layout
+(each device in its own ring, commits 71bb794 and 536d344) read 20.85 and 21.07 MHz there: the
+interdigitated groups add wiring on the folding nodes, casc_l and out (design review R29). The two
+passives' corners read the same figures as ss_1v62_85 and ff_1v98_m40: the OTA has no resistor or
+MIM capacitor, and its extracted wiring capacitance is a fixed number, so the res and cap corners
+do not reach it.
 
 ## Pump, wrist, extracted netlist
 

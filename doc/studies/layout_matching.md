@@ -6,7 +6,7 @@ offset of its input pair into an output error that the DCV's own offset storage 
 threshold voltage that drifts linearly across the die is the gradient a layout can cancel by
 placement; random mismatch it cannot.
 
-Runs: `dunrake study matching --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml` on commit COMMIT,
+Runs: `dunrake study matching --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml` on commit f1d2acc,
 after `dunrake size ota` and `dunrake layout ota` for each chip; the tables below are that
 command's output (also written to `build/NAME/study_matching.txt`). Tilt's OTA has the same sizes
 as wrist's, and its tables read the same. The first version of this study (commit e086e0e) had only
@@ -35,7 +35,21 @@ against its reference MB1.
 
 ## Result (wrist)
 
-RESULT
+| placement | fingers A / B | centroid A (x, y) um | centroid B (x, y) um | offset, gradient in x, mV | offset, gradient in y, mV |
+|---|---|---|---|---|---|
+| common centroid, A B B A between dummies (drawn) | 14 / 14 | (54.483, 14.610) | (54.482, 14.610) | 0.0000 | 0.0000 |
+| side by side, one device a half (the earlier layout) | 14 / 14 | (4.680, 26.110) | (14.375, 26.110) | -0.9695 | 0.0000 |
+
+The other groups:
+
+| group | A / B | drawn, x mV | drawn, y mV | side by side, x mV | side by side, y mV |
+|---|---|---|---|---|---|
+| folding sources | M3 / M4 | -0.5607 | 0.0000 | 7.0755 | 0.0000 |
+| mirror | M9 / M10 | 0.0000 | 0.0000 | -0.4715 | 0.0000 |
+| p cascodes | M5 / M6 | 0.0000 | 0.0000 | -1.0720 | 0.0000 |
+| n cascodes | M7 / M8 | 0.0000 | 0.0000 | -1.4125 | 0.0000 |
+| folding source against MB3 | M3 / MB3 | 0.0327 | 0.0000 | 3.2165 | 0.0000 |
+| tail against its reference | M0 / MB1 | -0.1109 | -0.0000 | 8.7755 | 2.1500 |
 
 The common-centroid pair reads zero to the table's 0.1 uV in both directions (its centroids differ
 by 1 nm, the rounding of the 5 nm grid). The side-by-side pair reads -0.97 mV with the gradient
@@ -58,9 +72,17 @@ A matched pair holds each layer's lengths within 10 % of each other. Both tracks
 extent, so their m2 is of one length; their stubs differ by the distance between their tracks, one
 track pitch (0.5 um) a stub when the tracks lie next to each other, as here:
 
-LENGTHS
+| net | m2 um | m3 um |
+|---|---|---|
+| inp | 18.115 | 11.770 |
+| inn | 18.115 | 12.770 |
+
+m2 is equal; m3 differs by 1.0 um, 8 % of inn's 12.77 um, within the 10 %.
+
 ## What was not done
 
 No gradient is simulated: the offset rows of the specification (offset bench, 30 mismatch samples)
 hold random mismatch alone. The gradient of 1 mV per 10 um is the study's assumption, not a figure
-of the kit.
+of the kit. The other groups' threshold differences are not carried into the pair's offset (a
+folding source's or the mirror's current error reaches the input through the ratio of its gm to
+the input pair's); only the pair's figure is the study's.
