@@ -46,7 +46,8 @@ layout: $(STAMP)
 designs: $(STAMP) lut
 	for chip in $(CHIPS); do for block in $(BLOCKS); do \
 	  python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null || exit 1; \
-	  case " $(DRAWN) " in *" $$block "*) python3 -m dunrake layout $$block --cfg cfg/$$chip.toml || exit 1;; esac; \
+	  case " $(DRAWN) " in *" $$block "*) python3 -m dunrake layout $$block --cfg cfg/$$chip.toml && \
+	    python3 -m dunrake views $$block --cfg cfg/$$chip.toml >/dev/null || exit 1;; esac; \
 	  python3 -m dunrake designs $$block --cfg cfg/$$chip.toml || exit 1; done; done
 
 signoff: $(STAMP) lut

@@ -6,7 +6,8 @@ the architecture, the locked specification and the VCR paper, with small ngspice
 numbers; the second round (R11 to R22) was held after the OTA's first sign-off runs, by reading the
 built netlists and the pump plan and by small ngspice runs on the schematics; R23 to R26 came up
 while the pump was drawn and signed off (its crossing runs, its planted faults and signoff's runs),
-R27 to R29 while the OTA was drawn interdigitated (its layout tests and signoff's runs). Each row names the
+R27 to R29 while the OTA was drawn interdigitated (its layout tests and signoff's runs), R30 to R32
+while the behavioural models were built and run against the transistors. Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -379,6 +380,29 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - signoff's spec check on both chips; ``dunrake bench ota --netlist extracted`` at the
        crossing corners (the crossing corners' document);
        ``tests/test_layout.py::test_the_folding_nodes_get_an_empty_slot_between_them_in_either_order``.
+   * - R30
+     - A first-order two-pole fit of the OTA model (p1 = UGB / A0, p2 = UGB / tan(90 deg - PM))
+       reads the UGB about 7 % low in the ac deck: the second pole takes gain at the crossover.
+     - minor
+     - ``dunrake/views/ota_model.py`` (two_poles) solves the two poles exactly for the gain of one
+       at the UGB and the asked phase margin there.
+     - ``tests/test_views_ota_model.py`` (the fit's hand checks, and the wrist model within every
+       tolerance in the ac and dcv decks).
+   * - R31
+     - The OTA model's output clipping (a tanh between the output range's ends) loses gain near the
+       range's top sooner than the transistor OTA: its DCV gain error reads 0.0026 % against the
+       transistor's 0.0013 % at tt, all at the +4 level.
+     - minor
+     - Not mended: inside the 0.05 % the issue asks; the range is where the transistor OTA's
+       incremental gain falls to a tenth of its greatest, measured on the extracted netlist.
+     - ``dunrake views ota`` (model_check.md), each run of ``make test`` through ``dunrake signoff``.
+   * - R32
+     - The pump model's supply current reads about 25 % under the transistor pump's at tt (0.042
+       against 0.056 uA): the clock drivers' own switching is not modelled.
+     - minor
+     - Not mended: printed beside V_EXE in the model's check and not judged; the issue holds V_EXE
+       alone (within 2 %).
+     - ``dunrake views pump`` (model_check.md).
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

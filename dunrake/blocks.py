@@ -54,7 +54,8 @@ def _ota() -> Block:
         size=size_command, layout=layout_command, bench=bench_command,
         views=(("ota/ota.spice", "ota.spice"), ("ota/prediction.md", "prediction.md"),
                ("benches/ota_ac.sp", "benches/ota_ac.sp"), ("benches/ota_offset.sp", "benches/ota_offset.sp"),
-               ("benches/ota_dcv.sp", "benches/ota_dcv.sp"), ("ota/ota.lef", "views/ota.lef")),
+               ("benches/ota_dcv.sp", "benches/ota_dcv.sp"), ("ota/ota.lef", "views/ota.lef"),
+               ("ota/ota.sym", "views/ota.sym"), ("ota/ota_model.va", "views/ota_model.va")),
         pending={})
 
 
@@ -66,7 +67,8 @@ def _pump() -> Block:
         name="pump", limits="signoff/pump.limits.toml", config="signoff/pump.toml",
         size=size_command, layout=layout_command, bench=pump_bench_command,
         views=(("pump/pump.spice", "pump.spice"), ("pump/prediction.md", "prediction_pump.md"),
-               ("benches/pump_load.sp", "benches/pump_load.sp"), ("pump/pump.lef", "views/pump.lef")),
+               ("benches/pump_load.sp", "benches/pump_load.sp"), ("pump/pump.lef", "views/pump.lef"),
+               ("pump/pump.sym", "views/pump.sym"), ("pump/pump_model.va", "views/pump_model.va")),
         pending={})
 
 
@@ -92,12 +94,14 @@ def run_step(blk: Block, step: str, request: Request) -> int:
 
 
 def signoff_command(blk: Block, request: Request) -> int:
-    """Size and draw the block under build/, then `signoff run` its configuration for this chip,
+    """Size and draw the block under build/ and build its views (symbol, LEF, behavioural model,
+    which signoff's rebuilt check compares), then `signoff run` its configuration for this chip,
     passing signoff's output and exit status through unchanged. A block with no layout yet is
     sized and signed off on its schematic (its configuration says layout = "")."""
+    from .views.cli import views_command
     if blk.size is None:
         return not_built(blk, "signoff")
-    for step in (blk.size, blk.layout):
+    for step in (blk.size, blk.layout, views_command if blk.layout is not None else None):
         status = step(blk, request) if step is not None else 0
         if status:
             return status

@@ -12,6 +12,7 @@ from .design import DesignError
 from .lut.cli import add_lut_parser
 from .spec import SpecError
 from .study.cli import add_study_parser
+from .views.cli import add_views_parser
 
 
 def _request(args) -> Request:
@@ -56,6 +57,7 @@ def main(argv: list[str] | None = None) -> int:
     add_lut_parser(sub)
     add_study_parser(sub)
     add_check_parser(sub)
+    add_views_parser(sub)
     for name, func, what in (("size", cmd_step, "size the block and write its netlist, prediction and benches"),
                              ("layout", cmd_step, "draw the block's layout and LEF"),
                              ("signoff", cmd_signoff, "size, draw and `signoff run` the block for one chip")):

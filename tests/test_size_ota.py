@@ -262,6 +262,13 @@ def test_generators_write_only_under_build(project_copy):
         run = _dunrake([step, "ota", "--cfg", "cfg/tilt.toml"], project_copy)
         assert run.returncode == 0, run.stderr
     assert not (project_copy / "designs").exists()
+    # the symbol and model come from `dunrake views` (minutes: a fresh extraction and its benches);
+    # without them designs copies nothing, and names them
+    run = _dunrake(["designs", "ota", "--cfg", "cfg/tilt.toml"], project_copy)
+    assert run.returncode == 1 and "ota/ota.sym, ota/ota_model.va" in run.stderr
+    assert not (project_copy / "designs").exists()
+    for view in ("ota.sym", "ota_model.va"):        # stand-ins for the views' files
+        (project_copy / "build/tilt/ota" / view).write_text(f"stand-in {view}\n")
     run = _dunrake(["designs", "ota", "--cfg", "cfg/tilt.toml"], project_copy)
     assert run.returncode == 0, run.stderr
     for built, committed in (("ota/ota.spice", "ota.spice"), ("ota/ota.lef", "views/ota.lef")):

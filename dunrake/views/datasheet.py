@@ -1,0 +1,263 @@
+"""A block's datasheet (designs/NAME/datasheet_BLOCK.md): written after `signoff run` from its report
+(the specification table and every value it judged) and from dunrake's own bench runs, each figure
+naming the run that made it. The text is made here from plain records; the runs are made by
+views/cli.py. It names a run and a commit, so it is never among signoff's [[rebuilt]] views."""
+from __future__ import annotations
+
+import csv
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class DatasheetError(Exception):
+    """An input the datasheet needs is missing or garbled; the message names the file and key."""
+
+
+# RECORDS
+
+@dataclass(frozen=True)
+class RunNote:
+    """What made a set of figures: the command and the commit it ran on."""
+    command: str
+    commit: str
+
+    def cite(self) -> str:
+        return f"`{self.command}` on commit {self.commit}"
+
+
+@dataclass(frozen=True)
+class SignoffReport:
+    folder: Path
+    name: str                   # BLOCK-CHIP
+    version: str
+    verdict: str                # PASS, OPEN, FAIL
+    table: str                  # signoff's spec/table.md, as it wrote it
+    values: tuple[tuple[str, str, float, str], ...]   # row, where, value, unit (spec/values.csv)
+
+
+def read_signoff(folder: Path) -> SignoffReport:
+    """report.json, spec/table.md and spec/values.csv of one `signoff run`'s folder."""
+    folder = Path(folder)
+    report = folder / "report.json"
+    try:
+        data = json.loads(report.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{report}: no signoff report; run `signoff run` first") from None
+    except json.JSONDecodeError as exc:
+        raise DatasheetError(f"{report}: not JSON: {exc}") from None
+    for key in ("name", "version", "verdict"):
+        if not isinstance(data.get(key), str):
+            raise DatasheetError(f"{report}: key {key} missing or not a string")
+    table = folder / "spec" / "table.md"
+    if not table.is_file():
+        raise DatasheetError(f"{table}: no specification table in the signoff run")
+    text = table.read_text()
+    if not text.startswith("| Row | Limit | Worst |"):
+        raise DatasheetError(f"{table}: first line {text.splitlines()[0] if text else ''!r} is not signoff's table head")
+    values_path = folder / "spec" / "values.csv"
+    values = []
+    try:
+        with open(values_path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise DatasheetError(f"{values_path}: no values in the signoff run") from None
+    if not rows or rows[0][:4] != ["row", "where", "value", "unit"]:
+        raise DatasheetError(f"{values_path}: first line {rows[0] if rows else ''} is not row,where,value,unit")
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            value = float(row[2])
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{values_path}: line {number}: value {row[2] if len(row) > 2 else ''!r} "
+                                 f"is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{values_path}: line {number}: value {row[2]!r} is not finite")
+        values.append((row[0], row[1], value, row[3]))
+    return SignoffReport(folder, data["name"], data["version"], data["verdict"], text, tuple(values))
+
+
+def read_bench_csv(path: Path) -> dict[tuple[str, str], dict[str, float]]:
+    """(corner, sample) -> figure -> value of a bench's csv (corner,sample,figure,value)."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no bench figures") from None
+    if not rows or rows[0] != ["corner", "sample", "figure", "value"]:
+        raise DatasheetError(f"{path}: first line {rows[0] if rows else ''} is not corner,sample,figure,value")
+    out: dict[tuple[str, str], dict[str, float]] = {}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != 4:
+            raise DatasheetError(f"{path}: line {number}: {len(row)} fields, expected 4")
+        try:
+            value = float(row[3])
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: {row[2]} = {row[3]!r} is not a number") from None
+        out.setdefault((row[0], row[1]), {})[row[2]] = value
+    return out
+
+
+def figure_at(figures: dict[tuple[str, str], dict[str, float]], corner: str, name: str, path: Path) -> float:
+    try:
+        return figures[(corner, "")][name]
+    except KeyError:
+        raise DatasheetError(f"{path}: no {name} at {corner}") from None
+
+
+# TABLES
+
+def markdown_table(head: list[str], rows: list[list[str]]) -> str:
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def num(value: float | None, digits: int = 4) -> str:
+    return "-" if value is None else f"{value:.{digits}g}"
+
+
+def per_corner(report: SignoffReport, rows: tuple[str, ...], corners: tuple[str, ...]) -> str:
+    """The extracted value of each nominal row at each corner, as signoff judged it."""
+    found = {(row, where): (value, unit) for row, where, value, unit in report.values}
+    body = []
+    for row in rows:
+        cells = [found.get((row, corner)) for corner in corners]
+        if all(c is None for c in cells):
+            continue
+        unit = next(c[1] for c in cells if c is not None)
+        body.append([row, unit] + [num(c[0]) if c else "-" for c in cells])
+    return markdown_table(["row", "unit", *corners], body)
+
+
+def three_way(names: tuple[tuple[str, str, str], ...], corners: tuple[str, ...],
+              predicted: dict[str, dict[str, float]], schematic: dict[str, dict[str, float]],
+              extracted: dict[str, dict[str, float]]) -> str:
+    """figure x corner: predicted, schematic, extracted, and extracted against predicted."""
+    body = []
+    for figure, unit, how in names:
+        for corner in corners:
+            p = predicted.get(corner, {}).get(figure)
+            s = schematic.get(corner, {}).get(figure)
+            e = extracted.get(corner, {}).get(figure)
+            if how == "dB" or how == "deg":
+                diff = "-" if p is None or e is None else f"{e - p:+.2f} {how}"
+            else:
+                diff = "-" if p is None or e is None or p == 0 else f"{100 * (e - p) / p:+.2f} %"
+            body.append([figure, corner, unit, num(p), num(s), num(e), diff])
+    return markdown_table(["figure", "corner", "unit", "predicted", "schematic", "extracted",
+                           "extracted - predicted"], body)
+
+
+def read_prediction_json(path: Path) -> dict[str, dict[str, float]]:
+    """corner -> figure -> value of the OTA sizing's prediction.json."""
+    from ..bench import BenchError, read_prediction
+    try:
+        return read_prediction(Path(path))
+    except BenchError as exc:
+        raise DatasheetError(str(exc)) from None
+
+
+PUMP_PREDICTION_HEAD = "| corner | vdd V | C_CP pF | V_EXE V |"
+
+
+def read_pump_prediction(path: Path) -> dict[str, dict[str, float]]:
+    """corner -> {vexe_v, c_cp_pf} of the pump sizing's prediction table (eq. 8 at each corner)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no pump prediction; run `dunrake size pump` first")
+    lines = path.read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.startswith(PUMP_PREDICTION_HEAD)), None)
+    if start is None:
+        raise DatasheetError(f"{path}: no table whose head starts {PUMP_PREDICTION_HEAD!r}")
+    out: dict[str, dict[str, float]] = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        try:
+            out[cells[0]] = {"c_cp_pf": float(cells[2]), "vexe_v": float(cells[3])}
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{path}: prediction line {line!r}: C_CP or V_EXE is not a number") from None
+    if not out:
+        raise DatasheetError(f"{path}: the prediction table has no corner")
+    return out
+
+
+# THE DATASHEET
+
+PIN_NOTES = {
+    "vdd": "supply", "vss": "ground", "inp": "non-inverting input", "inn": "inverting input",
+    "out": "output (single-ended, high impedance)", "ibias": "reference current input (1 uA in)",
+    "clk": "clock (rail to rail at vdd)", "vexe": "excitation output (about 3 vdd unloaded)",
+}
+
+
+@dataclass(frozen=True)
+class Plot:
+    file: str                   # name beside the datasheet, in its folder
+    caption: str
+    run: RunNote
+
+
+@dataclass(frozen=True)
+class Datasheet:
+    block: str
+    chip: str
+    title: str
+    made_by: RunNote            # the datasheet command itself
+    signoff_run: RunNote
+    report: SignoffReport
+    pins: tuple[tuple[str, str, str], ...]          # name, direction, what it is
+    conditions: str             # markdown
+    corners: tuple[str, ...]    # the specification's, in its order
+    nominal_rows: tuple[str, ...]
+    comparison: str             # markdown: predicted against schematic against extracted
+    comparison_runs: tuple[RunNote, ...]
+    model: str                  # markdown: the behavioural model against the transistors
+    plots: tuple[Plot, ...]
+    not_run: tuple[str, ...]
+
+
+def datasheet_text(sheet: Datasheet) -> str:
+    folder = f"datasheet_{sheet.block}"
+    lines = [f"<!-- generated by {sheet.made_by.cite()}; names the runs below, so it is not a rebuilt view -->",
+             f"# {sheet.title}: datasheet, chip {sheet.chip}", "",
+             f"Sign-off: {sheet.signoff_run.cite()}, signoff {sheet.report.version}: verdict "
+             f"{sheet.report.verdict} for {sheet.report.name}. Only SIGNOFF PASS is signed off.", "",
+             "## Pins", "", "In the subcircuit's port order.", "",
+             markdown_table(["pin", "direction", "what it is"], [list(p) for p in sheet.pins]),
+             "## Operating conditions", "", sheet.conditions.rstrip("\n"), "",
+             "## Specification after extraction", "",
+             f"signoff's table of {sheet.signoff_run.cite()}: the worst extracted figure of each row over "
+             "the specification's corners, or over 30 mismatch samples at tt for the *_mismatch and "
+             "offset rows.", "", sheet.report.table.rstrip("\n"), "",
+             "Each nominal row at each corner, from the same run's values:", "",
+             per_corner(sheet.report, sheet.nominal_rows, sheet.corners).rstrip("\n"), "",
+             "## Predicted against schematic against extracted", "",
+             "Runs: " + "; ".join(r.cite() for r in sheet.comparison_runs) + ". The extracted column "
+             "is signoff's run above.", "", sheet.comparison.rstrip("\n"), "",
+             "## Behavioural model against the transistors", "", sheet.model.rstrip("\n"), "",
+             "## Plots", ""]
+    for plot in sheet.plots:
+        lines += [f"![{plot.caption}]({folder}/{plot.file})", "", f"{plot.caption}: {plot.run.cite()}.", ""]
+    lines += ["## Not run", ""] + [f"- {item}" for item in sheet.not_run] + [""]
+    return "\n".join(lines)
+
+
+def pins_of(ports: tuple[str, ...], directions: dict[str, str]) -> tuple[tuple[str, str, str], ...]:
+    missing = [p for p in ports if p not in directions or p not in PIN_NOTES]
+    if missing:
+        raise DatasheetError(f"ports {missing}: no direction or description in the datasheet's tables")
+    return tuple((p, directions[p], PIN_NOTES[p]) for p in ports)
+
+
+COMMIT_RE = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
+
+
+def check_commit(commit: str) -> str:
+    if not COMMIT_RE.match(commit):
+        raise DatasheetError(f"commit {commit!r}: not a git hash")
+    return commit

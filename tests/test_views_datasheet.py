@@ -1,0 +1,148 @@
+"""The datasheet writer (dunrake.views.datasheet): signoff's report read back, the bench figures, the
+predicted-against-schematic-against-extracted table, and the text. The signoff report in
+tests/fixtures/signoff_ota_wrist is the folder `signoff run signoff/ota.toml -D cfg=wrist` wrote on
+commit f1d2acc (report.json, spec/table.md, spec/values.csv), copied as it was. Nothing is simulated."""
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dunrake.views import datasheet as ds
+
+FIXTURE = Path(__file__).parent / "fixtures" / "signoff_ota_wrist"
+PUMP_PREDICTION = Path(__file__).parent.parent / "designs" / "wrist" / "prediction_pump.md"
+
+
+def test_signoff_report_is_read_back():
+    report = ds.read_signoff(FIXTURE)
+    assert (report.name, report.version, report.verdict) == ("ota-wrist", "1.6c", "PASS")
+    assert report.table.startswith("| Row | Limit | Worst |")
+    found = {(row, where): value for row, where, value, _ in report.values}
+    assert found[("ugb", "ss_1v62_85")] == pytest.approx(20.44851)
+    assert len([v for v in report.values if v[0] == "ugb_mismatch"]) == 30
+
+
+def _copy(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(FIXTURE, folder)
+    return folder
+
+
+def test_a_missing_report_names_the_file(tmp_path):
+    with pytest.raises(ds.DatasheetError, match=r"report\.json: no signoff report"):
+        ds.read_signoff(tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda f: (f / "report.json").write_text("{not json"), r"report\.json: not JSON"),
+    (lambda f: (f / "report.json").write_text(json.dumps({"name": "ota-wrist", "version": "1.6c"})),
+     r"key verdict missing"),
+    (lambda f: (f / "spec" / "table.md").write_text("| Limit | Row |\n"), r"table\.md: first line"),
+    (lambda f: (f / "spec" / "table.md").unlink(), r"table\.md: no specification table"),
+    (lambda f: (f / "spec" / "values.csv").write_text("row,where,value,unit\nugb,tt,fast,MHz\n"),
+     r"values\.csv: line 2: value 'fast' is not a number"),
+    (lambda f: (f / "spec" / "values.csv").write_text("row,where,value,unit\nugb,tt,nan,MHz\n"),
+     r"values\.csv: line 2: value 'nan' is not finite"),
+])
+def test_a_garbled_signoff_run_fails_naming_file_and_key(tmp_path, edit, message):
+    folder = _copy(tmp_path)
+    edit(folder)
+    with pytest.raises(ds.DatasheetError, match=message):
+        ds.read_signoff(folder)
+
+
+def test_bench_csv_is_read_and_a_garbled_one_fails(tmp_path):
+    good = tmp_path / "bench.csv"
+    good.write_text("corner,sample,figure,value\ntt,,ugb_mhz,23.9\ntt,3,offset_mv,-1.5\n")
+    figures = ds.read_bench_csv(good)
+    assert figures[("tt", "")]["ugb_mhz"] == 23.9 and figures[("tt", "3")]["offset_mv"] == -1.5
+    bad = tmp_path / "bad.csv"
+    bad.write_text("corner,sample,figure,value\ntt,,ugb_mhz,fast\n")
+    with pytest.raises(ds.DatasheetError, match=r"bad\.csv: line 2: ugb_mhz = 'fast' is not a number"):
+        ds.read_bench_csv(bad)
+    with pytest.raises(ds.DatasheetError, match="no bench figures"):
+        ds.read_bench_csv(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("predicted, extracted, shown", [(66.0, 65.5, "-0.50 dB"), (65.5, 66.0, "+0.50 dB")])
+def test_three_way_gives_extracted_minus_predicted_in_either_order(predicted, extracted, shown):
+    table = ds.three_way((("dc_gain_db", "dB", "dB"),), ("tt",), {"tt": {"dc_gain_db": predicted}},
+                         {"tt": {"dc_gain_db": 66.2}}, {"tt": {"dc_gain_db": extracted}})
+    assert f"| {shown} |" in table
+
+
+def test_three_way_percent_is_against_the_prediction():
+    """Hand calculation: 20.449 MHz extracted against 21.095 predicted is -3.06 %."""
+    table = ds.three_way((("ugb_mhz", "MHz", "%"),), ("ss_1v62_85",), {"ss_1v62_85": {"ugb_mhz": 21.095}},
+                         {}, {"ss_1v62_85": {"ugb_mhz": 20.449}})
+    assert "| -3.06 % |" in table and "| - | 20.45 |" in table      # no schematic figure: a dash
+
+
+def test_per_corner_table_reads_signoff_values():
+    table = ds.per_corner(ds.read_signoff(FIXTURE), ("ugb", "no_such_row"), ("tt", "ss_1v62_85", "ff_1v98_m40"))
+    assert "| ugb | MHz | 23.95 | 20.45 | 28.9 |" in table and "no_such_row" not in table
+
+
+def test_pump_prediction_is_read_from_the_sizing_table(tmp_path):
+    found = ds.read_pump_prediction(PUMP_PREDICTION)
+    assert found["tt"]["vexe_v"] == pytest.approx(4.680) and set(found) == {"tt", "ss_1v62_85", "ff_1v98_m40"}
+    garbled = tmp_path / "prediction.md"
+    garbled.write_text(ds.PUMP_PREDICTION_HEAD + " x |\n|---|---|---|---|\n| tt | 1.8 | 7.8 | high |\n")
+    with pytest.raises(ds.DatasheetError, match="V_EXE is not a number"):
+        ds.read_pump_prediction(garbled)
+    garbled.write_text("no table\n")
+    with pytest.raises(ds.DatasheetError, match="no table whose head"):
+        ds.read_pump_prediction(garbled)
+
+
+def test_the_text_names_every_run_and_keeps_signoffs_verdict():
+    report = ds.read_signoff(FIXTURE)
+    note = lambda cmd: ds.RunNote(cmd, "f1d2acc")
+    sheet = ds.Datasheet(
+        block="ota", chip="wrist", title="OTA", made_by=note("dunrake views ota --cfg cfg/wrist.toml --datasheet"),
+        signoff_run=note("signoff run signoff/ota.toml -D cfg=wrist"), report=report,
+        pins=ds.pins_of(("vdd", "vss", "inp", "inn", "out", "ibias"),
+                        {"vdd": "inout", "vss": "inout", "inp": "in", "inn": "in", "out": "out", "ibias": "in"}),
+        conditions="Load 1 pF.", corners=("tt", "ss_1v62_85", "ff_1v98_m40"), nominal_rows=("ugb",),
+        comparison="(table)", comparison_runs=(note("dunrake bench ota --netlist schematic"),), model="(model)",
+        plots=(ds.Plot("bode.png", "Bode", note("dunrake bench ota --netlist extracted")),), not_run=("noise",))
+    text = ds.datasheet_text(sheet)
+    assert text.splitlines()[0].startswith("<!-- generated by `dunrake views ota --cfg cfg/wrist.toml --datasheet`")
+    assert "verdict PASS for ota-wrist" in text and "| inp | in | non-inverting input |" in text
+    assert "![Bode](datasheet_ota/bode.png)" in text
+    assert "Bode: `dunrake bench ota --netlist extracted` on commit f1d2acc." in text
+    assert report.table.splitlines()[2] in text
+
+
+def test_a_port_without_a_description_is_refused():
+    with pytest.raises(ds.DatasheetError, match=r"ports \['vref'\]"):
+        ds.pins_of(("vdd", "vref"), {"vdd": "inout", "vref": "in"})
+
+
+def _git(folder, *args):
+    return subprocess.run(["git", *args], cwd=folder, capture_output=True, text=True, check=True)
+
+
+def test_the_datasheet_names_a_commit_only_on_a_clean_tree(tmp_path, monkeypatch):
+    from dunrake.views.cli import git_commit
+    _git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    _git(tmp_path, "add", "a.txt")
+    _git(tmp_path, "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "a")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "x.log").write_text("runs write here\n")          # build/ never counts
+    (tmp_path / "designs" / "wrist" / "datasheet_ota").mkdir(parents=True)   # nor a datasheet just written
+    (tmp_path / "designs" / "wrist" / "datasheet_ota.md").write_text("# OTA\n")
+    (tmp_path / "designs" / "wrist" / "datasheet_ota" / "bode.png").write_bytes(b"png")
+    assert ds.COMMIT_RE.match(git_commit())
+    (tmp_path / "designs" / "wrist" / "views").mkdir()
+    (tmp_path / "designs" / "wrist" / "views" / "ota.sym").write_text("v {}\n")   # a view is a change
+    with pytest.raises(ValueError, match=r"designs/wrist/views/ota\.sym"):
+        git_commit()
+    (tmp_path / "designs" / "wrist" / "views" / "ota.sym").unlink()
+    (tmp_path / "a.txt").write_text("changed\n")
+    with pytest.raises(ValueError, match=r"the tree has changes \(a\.txt"):
+        git_commit()

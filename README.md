@@ -53,7 +53,22 @@ are kept), `make size`, `make layout`, `make signoff` (each for `CFG=NAME`, over
 for committing; run it and commit after a change that moves a netlist or bench, or `signoff run`
 fails its rebuilt check), `python3 -m dunrake --help`. The Makefile's `BLOCKS` and `CHIPS` are the
 one list of each; a command not built yet answers "not built yet" and the signoff/pending row that
-lists it (`dunrake views` exits 2 naming `cli:views`).
+lists it (a block table's step left empty exits 2 naming its row).
+
+Views: `dunrake views ota|pump --cfg cfg/NAME.toml` writes, under `build/NAME/BLOCK/`, the block's
+xschem symbol (`BLOCK.sym`, pins in the subcircuit's order), checks its LEF (drawn by `dunrake
+layout`) and builds its behavioural model: the extracted netlist's figures at tt, from a fresh
+`dunrake bench ... --netlist extracted --corners tt`, filled into a Verilog-A module
+(`BLOCK_model.va`), compiled by openvaf and run by ngspice as OSDI in the block's own benches in place
+of the transistors (`model_check.md`: the OTA's DC gain within 1 dB, UGB within 10 %, phase margin
+within 5 deg and DCV gain error within 0.05 % of the extracted OTA's; the pump's V_EXE within 2 %).
+It exits 1 when the model misses. `dunrake signoff` runs it before `signoff run`, whose rebuilt check
+compares the symbol, LEF and model with `designs/NAME/views/`. `dunrake views BLOCK --datasheet`, on a
+clean tree, runs `dunrake signoff BLOCK` and the block's benches and writes
+`designs/NAME/datasheet_BLOCK.md` with its plots in `designs/NAME/datasheet_BLOCK/`: pins, operating
+conditions, signoff's specification table, each row at each corner, predicted against schematic
+against extracted, the model's check, and the plots, each naming its command and commit. The
+datasheet names a run, so it is not a rebuilt view.
 
 Crossing corners: `signoff/crossings.toml` holds corners that cross what the specification's three
 hold together (slow and cold; fast and hot at the low supply; the passives against the devices).
@@ -68,7 +83,8 @@ Used where they lie on the machine, none copied into the repository:
 
 - Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, Jinja2, sympy, laygo2 with the
   PyYAML and matplotlib it imports, klayout for the wells check, rich, pytest);
-- ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and its Python module;
+- ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and its Python module, xschem 3.4 (the symbols'
+  test netlists, with the kit's `xschemrc`) and openvaf (the Verilog-A models, loaded by ngspice as OSDI);
 - the sky130A process kit under `$PDK_ROOT` (models from `libs.tech/combined/sky130.lib.spice`);
 - `signoff`, the project's sign-off command (`signoff help`). It runs DRC (KLayout and Magic), LVS
   (Magic and netgen), extraction, the specification's benches after extraction at every corner, the
@@ -83,7 +99,8 @@ Used where they lie on the machine, none copied into the repository:
     dunrake/              the package: blocks (the table of blocks every command goes through),
                           config, spec, size/, netlist, templates/, layout/, study/, cli
     designs/NAME/         generated and committed small views of each block: netlist, benches,
-                          prediction, LEF
+                          prediction, LEF, xschem symbol, Verilog-A model; and each block's
+                          datasheet (datasheet_BLOCK.md and its plots), which names its run
     signoff/              ota.toml and pump.toml (what signoff judges), *.limits.toml (locked),
                           crossings.toml (the crossing corners), pending (open items)
     tests/                pytest; cases/ (inputs the project writes), fixtures/, faults/ (planted patches)
@@ -108,6 +125,7 @@ under `taskset -c 0,1` while other jobs of the session ran on the remaining core
 | the same, with the limits reader's min-above-max check | 8 (../shared beside the clone) | 23 min 27 s | 2606 s + 131 s | d5b65b3 |
 | `.ci/run` (as above, plus the pump's layout, its wells check and its two layout faults in `signoff run`; `make test` runs the unit tests and the two chips' steps side by side) | 8 (a 28 s bench of the session ran beside it) | 16 min 28 s | 3767 s + 197 s | 4a32ce0 |
 | the same, with the OTA's input pair in common centroid, the klayout.db writer's tests and the matching study's | 8 (about a minute of the session's layout and study runs beside it) | 19 min 7 s | 4070 s + 205 s | e086e0e |
+| the same, with every OTA group interdigitated, one ring a row | 8 (two helpers' ngspice and openvaf runs beside it, about 2 cores) | 8 min 53 s | 2001 s + 143 s | d031290 |
 
 The pump's MIM area is over the architecture's budget (about 11,000 um2, four capacitors of 5.5 pF):
 four capacitors of 17 units of 15 um, 15,300 um2 and 7.80 pF each at tt, because C_CP is held at 13
