@@ -216,6 +216,7 @@ class Datasheet:
     nominal_rows: tuple[str, ...]
     comparison: str             # markdown: predicted against schematic against extracted
     comparison_runs: tuple[RunNote, ...]
+    extracted_from: str         # where the extracted column comes from
     model: str                  # markdown: the behavioural model against the transistors
     plots: tuple[Plot, ...]
     not_run: tuple[str, ...]
@@ -237,8 +238,8 @@ def datasheet_text(sheet: Datasheet) -> str:
              "Each nominal row at each corner, from the same run's values:", "",
              per_corner(sheet.report, sheet.nominal_rows, sheet.corners).rstrip("\n"), "",
              "## Predicted against schematic against extracted", "",
-             "Runs: " + "; ".join(r.cite() for r in sheet.comparison_runs) + ". The extracted column "
-             "is signoff's run above.", "", sheet.comparison.rstrip("\n"), "",
+             "Runs: " + "; ".join(r.cite() for r in sheet.comparison_runs) + ". The extracted column: "
+             + sheet.extracted_from + ".", "", sheet.comparison.rstrip("\n"), "",
              "## Behavioural model against the transistors", "", sheet.model.rstrip("\n"), "",
              "## Plots", ""]
     for plot in sheet.plots:

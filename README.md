@@ -31,8 +31,10 @@ deep n-well, each with its own closed p+ ring, and its pumping capacitors as MIM
 (`dunrake layout pump`), checked by the project's own wells check (`dunrake check wells pump`),
 its C_CP set again from the extracted netlist (`dunrake size pump --extracted`) and judged by
 `signoff` after extraction (`dunrake signoff pump`); the transistor pump against eq. 8 at C_CP = 20 C_L and 5 C_L with its
-switch widths swept (`dunrake study pump`, report in `doc/studies/pump.md`). Everything not built
-yet is listed, a row each, in `signoff/pending`.
+switch widths swept (`dunrake study pump`, report in `doc/studies/pump.md`). Each block's views
+(`dunrake views`: xschem symbol, LEF, a Verilog-A model run against the extracted transistors) and
+its datasheet (`designs/NAME/datasheet_BLOCK.md`). Everything not built yet is listed, a row each, in
+`signoff/pending`.
 
 ## The two commands
 
