@@ -67,3 +67,15 @@ def test_an_installed_wheel_renders_a_study_deck(tmp_path):
     where, title = run.stdout.splitlines()
     assert where.startswith(str(target))
     assert title.startswith("* OSA-CLS DCV, behavioural, chip wrist")
+
+
+def test_the_wheel_holds_every_file_under_templates(tmp_path):
+    """Templates named by a variable (the views' Verilog-A models) and plain decks read as files (the
+    OTA model's output-range deck) are not found by templates_loaded's search; every file is asked."""
+    every = {str(p.relative_to(PACKAGE / "templates")) for p in (PACKAGE / "templates").rglob("*")
+             if p.is_file() and "__pycache__" not in p.parts}
+    assert {"views/ota.va.j2", "views/pump.va.j2", "views/ota_range.sp"} <= every
+    with zipfile.ZipFile(build_wheel(tmp_path)) as wheel:
+        held = {name[len("dunrake/templates/"):] for name in wheel.namelist()
+                if name.startswith("dunrake/templates/")}
+    assert every <= held, f"missing from the wheel: {sorted(every - held)}"

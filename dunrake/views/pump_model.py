@@ -40,11 +40,9 @@ outside what the model was derived for.
 """
 from __future__ import annotations
 
-import argparse
 import csv
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -420,54 +418,3 @@ def cycles_table(model: tuple[tuple[float, ...], tuple[float, ...]],
         other = "-" if transistor is None or k >= len(transistor[1]) else f"{transistor[1][k]:.4f}"
         lines.append(f"| {period:g} | {other} | {vexe:.4f} |")
     return "\n".join(lines) + "\n"
-
-
-# THE COMMAND: python3 -m dunrake.views.pump_model
-
-def main(argv: list[str] | None = None) -> int:
-    """Build the model from the records in --inputs, compile it, run the comparison at tt and print
-    it; 0 passed, 1 failed or a run that failed, 2 bad input."""
-    from ..bench import BenchError, read_columns
-    from ..bench_pump import CYCLE_COLUMNS
-    from ..netlist import header
-    from ..sources import file_sha, sources_sha
-    from ..spec import SpecError, load_spec
-
-    parser = argparse.ArgumentParser(prog="python3 -m dunrake.views.pump_model")
-    parser.add_argument("--inputs", type=Path, required=True,
-                        help="folder of pump_design.json, pump_bench.csv and pump_load.sp")
-    parser.add_argument("--cfg", type=Path, required=True)
-    parser.add_argument("--limits", type=Path, default=Path("signoff/pump.limits.toml"))
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", type=Path, required=True, help="this worker's run folder")
-    parser.add_argument("--cycles", type=Path, help="the transistor run's vexe_cycles.txt, printed beside the model's")
-    args = parser.parse_args(argv)
-    name = parser.prog
-    design, bench_csv, deck = (args.inputs / f for f in ("pump_design.json", "pump_bench.csv", "pump_load.sp"))
-    try:
-        fig = figures_for(design, args.cfg, bench_csv, args.limits, args.corner)
-        corner = load_spec(args.limits).corner(args.corner)
-        vexe = bench_figure(bench_csv, args.corner, "vexe_v")
-        supply = bench_figure(bench_csv, args.corner, "supply_current_ua")
-        transistor = read_columns(args.cycles, args.cycles, CYCLE_COLUMNS, "V_EXE by period") if args.cycles else None
-    except (ModelError, SpecError, BenchError) as exc:
-        print(f"{name}: {exc}", file=sys.stderr)
-        return 2
-    command = " ".join([name, *(argv if argv is not None else sys.argv[1:])])
-    head = header(command, {str(p): file_sha(p) for p in (design, bench_csv, args.cfg, args.limits)}, sources_sha())
-    try:
-        osdi = write_pump_model(fig, args.out / "pump_model.va", args.out / "pump_model.osdi", head)
-        result = compare_pump_model(osdi, vexe, deck, corner, args.out, supply, fig)
-    except ModelError as exc:
-        print(f"{name}: {exc}", file=sys.stderr)
-        return 1
-    print(f"Model figures: {fig.source}; steady state by eq. 8 times the ratio: {fig.vexe_v(corner.vdd):.6f} V.\n")
-    print(f"Transistor: the bench's extracted run at {args.corner} ({bench_csv}). Model: {result.deck}.\n")
-    print(result.table())
-    if result.cycles is not None:
-        print(cycles_table(result.cycles, transistor))
-    return 0 if result.passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
