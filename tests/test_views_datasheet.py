@@ -3,6 +3,7 @@ predicted-against-schematic-against-extracted table, and the text. The signoff r
 tests/fixtures/signoff_ota_wrist is the folder `signoff run signoff/ota.toml -D cfg=wrist` wrote on
 commit f1d2acc (report.json, spec/table.md, spec/values.csv), copied as it was. Nothing is simulated."""
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -139,7 +140,7 @@ def test_the_datasheet_names_a_commit_only_on_a_clean_tree(tmp_path, monkeypatch
     (tmp_path / "designs" / "wrist" / "datasheet_ota").mkdir(parents=True)   # nor a datasheet just written
     (tmp_path / "designs" / "wrist" / "datasheet_ota.md").write_text("# OTA\n")
     (tmp_path / "designs" / "wrist" / "datasheet_ota" / "bode.png").write_bytes(b"png")
-    assert ds.COMMIT_RE.match(git_commit())
+    assert re.fullmatch(r"[0-9a-f]{7,40}", git_commit())
     (tmp_path / "designs" / "wrist" / "views").mkdir()
     (tmp_path / "designs" / "wrist" / "views" / "ota.sym").write_text("v {}\n")   # a view is a change
     with pytest.raises(ValueError, match=r"designs/wrist/views/ota\.sym"):

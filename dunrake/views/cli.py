@@ -11,7 +11,6 @@ from __future__ import annotations
 import shutil
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 from ..blocks import BLOCK_NAMES, Request, block
@@ -101,7 +100,3 @@ def git_commit() -> str:
         raise ValueError(f"the tree has changes ({changed[0][3:]} and {len(changed) - 1} more): commit first, "
                          f"so the datasheet's figures name a commit")
     return head.stdout.strip()
-
-
-def request_for(request: Request, **changes) -> Request:
-    return replace(request, **changes)

@@ -7,7 +7,6 @@ from __future__ import annotations
 import csv
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -98,13 +97,6 @@ def read_bench_csv(path: Path) -> dict[tuple[str, str], dict[str, float]]:
             raise DatasheetError(f"{path}: line {number}: {row[2]} = {row[3]!r} is not a number") from None
         out.setdefault((row[0], row[1]), {})[row[2]] = value
     return out
-
-
-def figure_at(figures: dict[tuple[str, str], dict[str, float]], corner: str, name: str, path: Path) -> float:
-    try:
-        return figures[(corner, "")][name]
-    except KeyError:
-        raise DatasheetError(f"{path}: no {name} at {corner}") from None
 
 
 # TABLES
@@ -254,11 +246,3 @@ def pins_of(ports: tuple[str, ...], directions: dict[str, str]) -> tuple[tuple[s
         raise DatasheetError(f"ports {missing}: no direction or description in the datasheet's tables")
     return tuple((p, directions[p], PIN_NOTES[p]) for p in ports)
 
-
-COMMIT_RE = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
-
-
-def check_commit(commit: str) -> str:
-    if not COMMIT_RE.match(commit):
-        raise DatasheetError(f"commit {commit!r}: not a git hash")
-    return commit

@@ -128,6 +128,7 @@ under `taskset -c 0,1` while other jobs of the session ran on the remaining core
 | `.ci/run` (as above, plus the pump's layout, its wells check and its two layout faults in `signoff run`; `make test` runs the unit tests and the two chips' steps side by side) | 8 (a 28 s bench of the session ran beside it) | 16 min 28 s | 3767 s + 197 s | 4a32ce0 |
 | the same, with the OTA's input pair in common centroid, the klayout.db writer's tests and the matching study's | 8 (about a minute of the session's layout and study runs beside it) | 19 min 7 s | 4070 s + 205 s | e086e0e |
 | the same, with every OTA group interdigitated, one ring a row | 8 (two helpers' ngspice and openvaf runs beside it, about 2 cores) | 8 min 53 s | 2001 s + 143 s | d031290 |
+| the same, with `dunrake views` (symbol, model and its runs against the extracted transistors) before each `signoff run` | 8 | 10 min 52 s | 2655 s + 173 s | 133d30c |
 
 The pump's MIM area is over the architecture's budget (about 11,000 um2, four capacitors of 5.5 pF):
 four capacitors of 17 units of 15 um, 15,300 um2 and 7.80 pF each at tt, because C_CP is held at 13
