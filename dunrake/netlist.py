@@ -20,7 +20,8 @@ OTA_SECTIONS = (
 )
 
 
-def _env() -> jinja2.Environment:
+def template_env() -> jinja2.Environment:
+    """The project's templates (dunrake/templates), as every generator renders them."""
     return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                               undefined=jinja2.StrictUndefined, trim_blocks=True,
                               lstrip_blocks=True, keep_trailing_newline=True)
@@ -38,24 +39,24 @@ def render_ota(design: Design, head: str, i_ref_ua: float) -> str:
     if unknown:
         raise ValueError(f"devices with a role no netlist section holds: {unknown}")
     sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in OTA_SECTIONS]
-    return _env().get_template("ota.spice.j2").render(header=head, sections=sections,
+    return template_env().get_template("ota.spice.j2").render(header=head, sections=sections,
                                                        i_ref_ua=f"{i_ref_ua:g}")
 
 
 def render_ota_ac(head: str, c_load: float, i_ref_ua: float) -> str:
-    return _env().get_template("benches/ota_ac.sp.j2").render(
+    return template_env().get_template("benches/ota_ac.sp.j2").render(
         title="OTA open-loop AC bench (dc_gain_db, ugb_mhz, phase_margin_deg, supply_current_ua)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
 
 def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
-    return _env().get_template("benches/ota_op.sp.j2").render(
+    return template_env().get_template("benches/ota_op.sp.j2").render(
         title="OTA operating-point bench (vgs_input_v, gm_input_us, id_input_ua)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
 
 def render_ota_offset(head: str, c_load: float, i_ref_ua: float) -> str:
-    return _env().get_template("benches/ota_offset.sp.j2").render(
+    return template_env().get_template("benches/ota_offset.sp.j2").render(
         title="OTA offset bench, unity-gain follower at vdd/2 (offset_mv)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
 
@@ -121,7 +122,7 @@ def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
     v_unit = dcv_unit_v(d)                              # V, one level's ideal step
     outer = v_unit * max(DCV_LEVELS)
     dc_unit = v_unit * d.c_d / d.v_r
-    return _env().get_template("benches/ota_dcv.sp.j2").render(
+    return template_env().get_template("benches/ota_dcv.sp.j2").render(
         title="OSA-CLS DCV bench with the transistor OTA (gain_error_pct, nonlinearity_pct, swing_v, "
               "sample_rate_khz; ngspice switches)",
         header=head, cfg=chip.source or chip.name, c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s=repr(d.c_s),
@@ -160,7 +161,7 @@ def render_pump(design: Design, head: str) -> str:
     if unknown:
         raise ValueError(f"devices with a role no netlist section holds: {unknown}")
     sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in PUMP_SECTIONS]
-    return _env().get_template("pump.spice.j2").render(header=head, sections=sections)
+    return template_env().get_template("pump.spice.j2").render(header=head, sections=sections)
 
 
 def _probe(net: str) -> str:
@@ -228,7 +229,7 @@ def render_pump_load(design: Design, head: str, chip) -> str:
     from .spice import control
     from .study.dcv import switch_model
     period_us = 1e6 / chip.pump.clock_min
-    return _env().get_template("benches/pump_load.sp.j2").render(
+    return template_env().get_template("benches/pump_load.sp.j2").render(
         title="Pump load bench (vexe_v, load_pf, clock_khz, supply_current_ua, mos_stress_v, junction_forward_v, "
               "junction_forward_startup_v)",
         header=head, ramp_us=PUMP_RAMP_US, cycles=PUMP_CYCLES, period_us=_whole(period_us),

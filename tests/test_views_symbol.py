@@ -83,24 +83,20 @@ def test_missing_schematic_raises(tmp_path):
         netlist_instance(missing, tmp_path, tmp_path / "out")
 
 
-def test_garbled_schematic_raises(tmp_path):
-    design, _ = block("ota")
-    write_symbol(design, tmp_path / "ota.sym", HEAD)
-    garbled = tmp_path / "garbled.sch"
-    garbled.write_text("C {ota.sym 0 0 0 0 {name=x1\n")            # braces left open
-    with pytest.raises(SymbolError, match=rf"{garbled}: xschem netlist failed \(exit 0\): "
-                                          r".*malformed"):
-        netlist_instance(garbled, tmp_path, tmp_path / "out")
-
-
-def test_unread_line_raises(tmp_path):
+@pytest.mark.parametrize("name, text, message", [
+    # braces left open
+    ("garbled.sch", lambda bench: "C {ota.sym 0 0 0 0 {name=x1\n", r"xschem netlist failed \(exit 0\): .*malformed"),
+    # a line that is no xschem record
+    ("unread.sch", lambda bench: bench.read_text() + "this is not a schematic\n",
+     r"xschem netlist failed \(exit 0\): unread line 'this is not a schematic'"),
+])
+def test_a_schematic_xschem_cannot_read_raises(tmp_path, name, text, message):
     design, bench = block("ota")
     write_symbol(design, tmp_path / "ota.sym", HEAD)
-    unread = tmp_path / "unread.sch"                        # a line that is no xschem record
-    unread.write_text(bench.read_text() + "this is not a schematic\n")
-    with pytest.raises(SymbolError, match=rf"{unread}: xschem netlist failed \(exit 0\): "
-                                          r"unread line 'this is not a schematic'"):
-        netlist_instance(unread, tmp_path, tmp_path / "out")
+    schematic = tmp_path / name
+    schematic.write_text(text(bench))
+    with pytest.raises(SymbolError, match=rf"{schematic}: {message}"):
+        netlist_instance(schematic, tmp_path, tmp_path / "out")
 
 
 def test_symbol_not_on_path_raises(tmp_path):

@@ -11,6 +11,7 @@ from __future__ import annotations
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from ..blocks import BLOCK_NAMES, Request, block
@@ -100,3 +101,26 @@ def git_commit() -> str:
         raise ValueError(f"the tree has changes ({changed[0][3:]} and {len(changed) - 1} more): commit first, "
                          f"so the datasheet's figures name a commit")
     return head.stdout.strip()
+
+
+def bench_line(word: str, request: Request) -> str:
+    """The `dunrake bench` command a request stands for (--mc left out at its default, 0)."""
+    mc = f" --mc {request.mc}" if request.mc else ""
+    return f"dunrake bench {word} --cfg {request.cfg} --corners {request.corners}{mc} --netlist {request.netlist}"
+
+
+def run_bench(step, word: str, blk, request: Request, src: Path, keep: Path, files: tuple[str, ...],
+              error: type[Exception], **changes) -> Request:
+    """Run one bench command (step, `dunrake bench WORD`) on the request with changes, then copy the
+    named outputs from src into keep, since the next bench writes over them. error names the command
+    and its exit status, or a file the bench did not write. Returns the request run."""
+    req = replace(request, **changes)
+    status = step(blk, req)
+    if status:
+        raise error(f"`{bench_line(word, req)}`: exit {status}")
+    keep.mkdir(parents=True, exist_ok=True)
+    for name in files:
+        if not (src / name).is_file():
+            raise error(f"{src / name}: the bench wrote no {name}")
+        shutil.copy(src / name, keep / name)
+    return req

@@ -5,8 +5,6 @@ view), BLOCK_model.osdi and model_check.md (the comparison, named by its run); t
 figures are kept in model/ beside them."""
 from __future__ import annotations
 
-import shutil
-from dataclasses import replace
 from pathlib import Path
 
 from ..blocks import Request
@@ -16,23 +14,15 @@ from .osdi import ModelError
 MODEL_CORNER = "tt"
 
 
-def _transistor_run(step, blk, request: Request, out: Path, files: tuple[str, ...]) -> tuple[Path, ...]:
-    """One bench command on the extracted netlist at MODEL_CORNER; its outputs copied into out/model/."""
-    req = replace(request, netlist="extracted", corners=MODEL_CORNER, mc=0)
-    status = step(blk, req)
-    if status:
-        raise ModelError(f"`dunrake bench {'dcv' if 'bench_dcv.csv' in files else blk.name} --cfg {request.cfg} "
-                         f"--corners {MODEL_CORNER} --netlist extracted`: exit {status}")
+def _transistor_run(step, blk, request: Request, out: Path, files: tuple[str, ...],
+                    word: str | None = None) -> tuple[Path, ...]:
+    """One bench command (`dunrake bench WORD`, the block's name by default) on the extracted netlist
+    at MODEL_CORNER; its outputs copied from out into out/model/."""
+    from .cli import run_bench
     keep = out / "model"
-    keep.mkdir(parents=True, exist_ok=True)
-    kept = []
-    for name in files:
-        src = out / name
-        if not src.is_file():
-            raise ModelError(f"{src}: the bench wrote no {name}")
-        shutil.copy(src, keep / name)
-        kept.append(keep / name)
-    return tuple(kept)
+    run_bench(step, word or blk.name, blk, request, out, keep, files, ModelError,
+              netlist="extracted", corners=MODEL_CORNER, mc=0)
+    return tuple(keep / name for name in files)
 
 
 def _head(blk, request: Request, inputs: tuple[Path, ...]) -> str:
@@ -80,7 +70,7 @@ def ota_model_views(blk, request: Request, out: Path) -> bool:
 
     chip = request.chip.name
     (ac_csv,) = _transistor_run(bench_command, blk, request, out, ("bench.csv",))
-    (dcv_csv,) = _transistor_run(dcv_command, blk, request, out, ("bench_dcv.csv",))
+    (dcv_csv,) = _transistor_run(dcv_command, blk, request, out, ("bench_dcv.csv",), "dcv")
     netlist = Path("build") / chip / "extracted" / "ota.spice"      # the extraction the benches just made
     corner = typical_corner(load_spec(blk.limits))
     runs = Path("build") / "runs" / chip / "views_ota"

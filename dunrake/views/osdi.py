@@ -38,6 +38,13 @@ def compile_osdi(va: Path, osdi: Path) -> Path:
     return osdi
 
 
+def one_line(head: str) -> str:
+    """A generated file's head: one line saying what generated it."""
+    if not head or "\n" in head:
+        raise ValueError(f"head = {head!r}: one line, saying what generated the file")
+    return head
+
+
 def load_line(osdi: Path) -> str:
     """The .control line that loads the library into ngspice."""
     return f"pre_osdi {Path(osdi).resolve()}"

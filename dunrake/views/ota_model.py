@@ -45,13 +45,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from ..design import write_whole
-from .osdi import ModelError, compile_osdi, load_line
+from ..netlist import TEMPLATES, template_env
+from .osdi import ModelError, compile_osdi, load_line, one_line
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 TEMPLATE = "views/ota.va.j2"
 RANGE_DECK = TEMPLATES / "views" / "ota_range.sp"
 MODULE = "ota_model"
@@ -231,7 +230,7 @@ def range_csv_text(found: OutputRange, corner: str, head: str) -> str:
     """The range as a csv of bench.csv's form, first line `# head`."""
     rows = [("v_out_low_v", found.v_out_low), ("v_out_high_v", found.v_out_high),
             ("v_ibias_v", found.v_ibias), ("peak_gain", found.peak_gain)]
-    return "\n".join([f"# {_one_line(head)}", ",".join(CSV_HEADER),
+    return "\n".join([f"# {one_line(head)}", ",".join(CSV_HEADER),
                       *(f"{corner},,{name},{value:.9g}" for name, value in rows)]) + "\n"
 
 
@@ -309,17 +308,6 @@ def model_parameters(fig: OtaFigures) -> OtaParameters:
 
 # THE VERILOG-A MODEL
 
-def _env() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-
-
-def _one_line(head: str) -> str:
-    if not head or "\n" in head:
-        raise ValueError(f"head = {head!r}: one line, saying what generated the file")
-    return head
-
-
 def ota_va_text(fig: OtaFigures, head: str) -> str:
     """The Verilog-A module ota_model with the fitted parameters as its defaults; first line `// head`."""
     p = model_parameters(fig)
@@ -327,8 +315,8 @@ def ota_va_text(fig: OtaFigures, head: str) -> str:
               f"supply {fig.supply_current_a * 1e6:.6g} uA, range {fig.v_out_low:.4f} to {fig.v_out_high:.4f} V "
               f"({fig.source or 'given by the caller'}); p1 {p.p1_hz:.6g} Hz against {C_LOAD_FIT * 1e12:g} pF, "
               f"p2 {p.p2_hz:.6g} Hz.")
-    return _env().get_template(TEMPLATE).render(
-        head=_one_line(head), source=" ".join(source.split()), a0=repr(p.a0), r_out=repr(p.r_out),
+    return template_env().get_template(TEMPLATE).render(
+        head=one_line(head), source=" ".join(source.split()), a0=repr(p.a0), r_out=repr(p.r_out),
         p2=repr(p.p2_hz), v_out_low=repr(p.v_out_low), v_out_high=repr(p.v_out_high), vos=repr(float(p.vos)),
         i_supply=repr(p.i_supply), i_ref=repr(p.i_ref), v_ibias=repr(float(p.v_ibias)))
 
@@ -343,7 +331,7 @@ def model_netlist_text(osdi: Path, head: str) -> str:
     """The subcircuit ota holding one instance of the OSDI model, in place of the transistor OTA; the
     model's parameters are the defaults compiled into the library."""
     return "\n".join([
-        f"* {_one_line(head)}",
+        f"* {one_line(head)}",
         f"* The behavioural OTA ({MODULE}, {Path(osdi).name}) in place of the transistor netlist",
         "",
         "* ---- ports: vdd vss inp inn out ibias",

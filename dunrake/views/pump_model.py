@@ -46,13 +46,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 
 from ..config import MISSING, refuse
 from ..design import write_whole
-from .osdi import ModelError, compile_osdi, load_line
+from ..netlist import template_env
+from .osdi import ModelError, compile_osdi, load_line, one_line
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 TEMPLATE = "views/pump.va.j2"
 MODULE = "pump_model"
 PORTS = ("vdd", "vss", "clk", "vexe")
@@ -165,17 +164,6 @@ def figures_for(design: Path, cfg: Path, bench_csv: Path, limits: Path = Path("s
 
 # THE VERILOG-A MODEL
 
-def _env() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-
-
-def _one_line(head: str) -> str:
-    if not head or "\n" in head:
-        raise ValueError(f"head = {head!r}: one line, saying what generated the file")
-    return head
-
-
 def pump_va_text(fig: PumpFigures, head: str) -> str:
     """The Verilog-A module pump_model with fig's values as its parameters' defaults; first line
     `// head`."""
@@ -186,8 +174,8 @@ def pump_va_text(fig: PumpFigures, head: str) -> str:
     if isinstance(fig.stages, bool) or not isinstance(fig.stages, int) or fig.stages < 2:
         raise ModelError(f"PumpFigures.stages = {fig.stages!r}: not a whole count of 2 or more "
                          "(the refresh leaves (N - 1)/N of the gap)")
-    return _env().get_template(TEMPLATE).render(
-        head=_one_line(head), source=" ".join((fig.source or "figures given by the caller").split()),
+    return template_env().get_template(TEMPLATE).render(
+        head=one_line(head), source=" ".join((fig.source or "figures given by the caller").split()),
         c_cp=repr(float(fig.c_cp_f)), clock_hz=repr(float(fig.clock_hz)), ratio=repr(float(fig.ratio)),
         stages=fig.stages)
 
@@ -202,7 +190,7 @@ def model_netlist_text(osdi: Path, head: str) -> str:
     """The subcircuit pump (vdd vss clk vexe) holding one instance of the OSDI model, in place of the
     transistor pump; the model's parameters are the defaults compiled into the library."""
     return "\n".join([
-        f"* {_one_line(head)}",
+        f"* {one_line(head)}",
         f"* The behavioural pump ({MODULE}, {Path(osdi).name}) in place of the transistor netlist",
         "",
         f".model pump_behavioural {MODULE}",
@@ -291,7 +279,7 @@ def comparison_deck_text(deck: Path, head: str) -> str:
     if "set num_threads=1" not in sets:
         raise ModelError(f"{deck}: no `set num_threads=1` line in .control")
 
-    title = (f"* Pump load bench, V_EXE and supply current only, for the behavioural model: {_one_line(head)}; "
+    title = (f"* Pump load bench, V_EXE and supply current only, for the behavioural model: {one_line(head)}; "
              f"from {deck}")
     body = lines[1:start]
     control = [".control", *sets, trans[0], *(text for number, _, text, _, _ in defs if number in kept),

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import shutil
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 from ..blocks import Request, signoff_command
@@ -21,19 +20,20 @@ SIGNOFF_OF_FIGURE = {"dc_gain_db": "dc_gain", "ugb_mhz": "ugb", "phase_margin_de
                      "supply_current_ua": "supply_current"}
 
 
-def _bench(step, blk, request: Request, keep: Path, files: tuple[str, ...], **changes) -> RunNote:
-    """Run one bench command, then keep its outputs (they are overwritten by the next bench)."""
-    req = replace(request, **changes)
-    status = step(blk, req)
-    if status:
-        raise DatasheetError(f"bench {blk.name} ({changes}): exit {status}")
-    keep.mkdir(parents=True, exist_ok=True)
+def _bench(step, word: str, blk, request: Request, keep: Path, files: tuple[str, ...], commit: str,
+           **changes) -> RunNote:
+    """Run one bench command and keep its outputs; the note naming the run."""
+    from .cli import bench_line, run_bench
     src = Path("build") / request.chip.name / blk.name
-    for name in files:
-        if not (src / name).is_file():
-            raise DatasheetError(f"{src / name}: the bench wrote no {name}")
-        shutil.copy(src / name, keep / name)
-    return req
+    req = run_bench(step, word, blk, request, src, keep, files, DatasheetError, **changes)
+    return RunNote(bench_line(word, req), commit)
+
+
+def _conditions(blk, text: str) -> str:
+    """The specification's corners as a table, then the block's own conditions."""
+    from ..spec import load_spec
+    rows = [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", f"{c.res}, {c.cap}"] for c in load_spec(blk.limits).corners]
+    return markdown_table(["corner", "process", "vdd V", "temperature C", "resistors, capacitors"], rows) + text
 
 
 def _nominal(figures: dict[tuple[str, str], dict[str, float]]) -> dict[str, dict[str, float]]:
@@ -111,22 +111,18 @@ def _ota_sheet(blk, request, this, signed, report, pins, corners, keep, commit) 
     from ..bench_dcv import dcv_command
     chip = request.chip
     out = Path("build") / chip.name / "ota"
-    run = lambda req: RunNote(f"dunrake bench {'dcv' if req is dcv_req else 'ota'} --cfg {req.cfg} --corners "
-                              f"{req.corners} --mc {req.mc} --netlist {req.netlist}", commit)
-    sch_req = _bench(bench_command, blk, request, keep / "schematic", ("bench.csv", "bench.md"),
+    sch_run = _bench(bench_command, "ota", blk, request, keep / "schematic", ("bench.csv", "bench.md"), commit,
                      netlist="schematic", corners=SPEC_CORNERS, mc=0)
-    ext_req = _bench(bench_command, blk, request, keep, ("bench.csv", "bode.png", "offset_hist.png"),
+    ext_run = _bench(bench_command, "ota", blk, request, keep, ("bench.csv", "bode.png", "offset_hist.png"), commit,
                      netlist="extracted", corners=SPEC_CORNERS, mc=MISMATCH_SAMPLES)
-    dcv_req = _bench(dcv_command, blk, request, keep, ("bench_dcv.csv", "dcv_gain_error.png"),
+    dcv_run = _bench(dcv_command, "dcv", blk, request, keep, ("bench_dcv.csv", "dcv_gain_error.png"), commit,
                      netlist="extracted", corners=SPEC_CORNERS, mc=0)
     predicted = read_prediction_json(out / "prediction.json")
     schematic = _nominal(read_bench_csv(keep / "schematic" / "bench.csv"))
     names = tuple(n for n, _, _ in OTA_FIGURES)
     extracted = _signoff_nominal(report, corners, names)
-    conditions = markdown_table(
-        ["corner", "process", "vdd V", "temperature C", "resistors, capacitors"],
-        [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", f"{c.res}, {c.cap}"] for c in _spec_corners(blk)]) + (
-        f"\nLoad {chip.ota.c_load * 1e12:g} pF at out; 1 uA into ibias from vdd (the reference); input common "
+    conditions = _conditions(
+        blk, f"\nLoad {chip.ota.c_load * 1e12:g} pF at out; 1 uA into ibias from vdd (the reference); input common "
         f"mode vdd/2. The DCV rows: the OSA-CLS converter of the VCR paper (Section III-C) with chip "
         f"{chip.name}'s capacitors, ngspice switches, at {chip.dcv.sample_rate / 1e3:g} kHz.\n")
     return Datasheet(
@@ -135,13 +131,13 @@ def _ota_sheet(blk, request, this, signed, report, pins, corners, keep, commit) 
         nominal_rows=("dc_gain", "ugb", "phase_margin", "supply_current", "dcv_gain_error", "dcv_swing",
                       "dcv_sample_rate", "dcv_nonlinearity"),
         comparison=three_way(OTA_FIGURES, corners, predicted, schematic, extracted),
-        comparison_runs=(RunNote(f"dunrake size ota --cfg {request.cfg}", commit), run(sch_req)),
+        comparison_runs=(RunNote(f"dunrake size ota --cfg {request.cfg}", commit), sch_run),
         extracted_from=f"{signed.cite()}, the same run as the specification's table above",
         model=_model_section(out, RunNote(f"dunrake views ota --cfg {request.cfg}", commit)),
-        plots=(Plot("bode.png", "Open-loop Bode plot of the extracted OTA at the three corners", run(ext_req)),
-               Plot("dcv_gain_error.png", "DCV gain error against output level, extracted OTA", run(dcv_req)),
+        plots=(Plot("bode.png", "Open-loop Bode plot of the extracted OTA at the three corners", ext_run),
+               Plot("dcv_gain_error.png", "DCV gain error against output level, extracted OTA", dcv_run),
                Plot("offset_hist.png", f"Input offset over {MISMATCH_SAMPLES} mismatch samples at tt, extracted OTA",
-                    run(ext_req))),
+                    ext_run)),
         not_run=("the crossing corners (slow and cold, fast and hot at the low supply, the passives against "
                  "the devices): in the crossing corners' document, not here",
                  "noise, slew rate and settling: the specification has no row for them"))
@@ -151,20 +147,16 @@ def _pump_sheet(blk, request, this, signed, report, pins, corners, keep, commit)
     from ..bench_pump import pump_bench_command
     chip = request.chip
     out = Path("build") / chip.name / "pump"
-    run = lambda req: RunNote(f"dunrake bench pump --cfg {req.cfg} --corners {req.corners} --mc {req.mc} "
-                              f"--netlist {req.netlist}", commit)
-    sch_req = _bench(pump_bench_command, blk, request, keep / "schematic", ("bench.csv", "bench.md"),
+    sch_run = _bench(pump_bench_command, "pump", blk, request, keep / "schematic", ("bench.csv", "bench.md"), commit,
                      netlist="schematic", corners=SPEC_CORNERS, mc=0)
-    ext_req = _bench(pump_bench_command, blk, request, keep, ("bench.csv", "vexe_cycles.png"),
+    ext_run = _bench(pump_bench_command, "pump", blk, request, keep, ("bench.csv", "vexe_cycles.png"), commit,
                      netlist="extracted", corners=SPEC_CORNERS, mc=0)
     predicted = {c: {"vexe_v": v["vexe_v"]} for c, v in read_pump_prediction(out / "prediction.md").items()}
     schematic = _nominal(read_bench_csv(keep / "schematic" / "bench.csv"))
     extracted = _nominal(read_bench_csv(keep / "bench.csv"))
     figures = (("vexe_v", "V", "%"), ("mos_stress_v", "V", "%"), ("junction_forward_v", "V", "%"))
-    conditions = markdown_table(
-        ["corner", "process", "vdd V", "temperature C", "resistors, capacitors"],
-        [[c.name, c.process, f"{c.vdd:g}", f"{c.temp:g}", f"{c.res}, {c.cap}"] for c in _spec_corners(blk)]) + (
-        f"\nClock {chip.pump.clock_min / 1e3:g} kHz at clk, rail to rail; a switched load of "
+    conditions = _conditions(
+        blk, f"\nClock {chip.pump.clock_min / 1e3:g} kHz at clk, rail to rail; a switched load of "
         f"{chip.pump.c_load * 1e12:g} pF at vexe, charged in the clock's high half and emptied in its low "
         f"half, as the readout's sensing capacitors; from a supply ramp to steady state.\n")
     return Datasheet(
@@ -175,16 +167,11 @@ def _pump_sheet(blk, request, this, signed, report, pins, corners, keep, commit)
         comparison=three_way(figures, corners, predicted, schematic, extracted)
         + "\nPredicted: eq. 8 of the VCR paper (Section III-A) with each corner's MIM density, from the "
           "sizing's prediction table.\n",
-        comparison_runs=(RunNote(f"dunrake size pump --cfg {request.cfg}", commit), run(sch_req)),
-        extracted_from=f"{run(ext_req).cite()}, the load deck signoff runs, on a netlist extracted from the same "
+        comparison_runs=(RunNote(f"dunrake size pump --cfg {request.cfg}", commit), sch_run),
+        extracted_from=f"{ext_run.cite()}, the load deck signoff runs, on a netlist extracted from the same "
                        f"layout",
         model=_model_section(out, RunNote(f"dunrake views pump --cfg {request.cfg}", commit)),
         plots=(Plot("vexe_cycles.png", "V_EXE by clock period from the supply ramp, extracted pump, three corners",
-                    run(ext_req)),),
+                    ext_run),),
         not_run=("the crossing corners: in the crossing corners' document, not here",
                  "mismatch: the pump's rows ask none"))
-
-
-def _spec_corners(blk):
-    from ..spec import load_spec
-    return load_spec(blk.limits).corners
