@@ -7,7 +7,11 @@ numbers; the second round (R11 to R22) was held after the OTA's first sign-off r
 built netlists and the pump plan and by small ngspice runs on the schematics; R23 to R26 came up
 while the pump was drawn and signed off (its crossing runs, its planted faults and signoff's runs),
 R27 to R29 while the OTA was drawn interdigitated (its layout tests and signoff's runs), R30 to R32
-while the behavioural models were built and run against the transistors. Each row names the
+while the behavioural models were built and run against the transistors; R33 to R43 are the review's
+third to fifth rounds (the front end's plan, the signed-off OTA at the extreme corners with
+mismatch, the SAR loop's plan), and R44 to R50 came up while the OTA was sized again for the corner
+mismatch rows (simulations of its schematic and extracted netlist against the sizing's model, named
+in each row). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -359,8 +363,11 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        working tree before the layout commit of issue 15), so they have no exact common centroid.
      - minor
      - Each splits as 7 fingers outside and 6 inside, A B [MB3 MB6] B A: the two centroids fall
-       about a finger apart, against 13 fingers side by side.
-     - ``tests/test_layout.py::test_wrist_folding_sources_split_seven_six_round_their_reference``.
+       about a finger apart, against 13 fingers side by side. Since the sizing of issue 21 the
+       folding sources have 10 fingers a side (their reference, MB3 over MB3B, is a stack of two
+       fingers, so each source finger carries about twice its current), which split 5 and 5.
+     - ``tests/test_layout.py::test_wrist_folding_sources_split_seven_six_round_their_reference``
+       (the layout of the earlier sizing, a case file).
    * - R29
      - The interdigitated layout adds wiring capacitance where the OTA is fast: against the
        earlier layout (commit 134207f) the extracted netlist's out goes from 9.7 to 14.7 fF, the
@@ -376,7 +383,10 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        --netlist extracted``). Not mended: `dunrake size ota --extracted --cfg cfg/wrist.toml` with the drawn
        layout's wiring finds no sizing inside the 25 uA budget that holds the 5 % UGB margin at
        ss_1v62_85 (the best 21.00 against 21 MHz), so the sizing keeps the first layout's estimate
-       and every row holds after extraction with the smaller margin.
+       and every row holds after extraction with the smaller margin. Mended with issue 21: the
+       estimate is the drawn layout's (WIRE_ESTIMATE: out 14.7, folding node 39.7, casc_l 25.6 and the
+       mirror's drains 13.2 fF), the sizing's model mended (R44, R45, R49), and a sizing that holds
+       every row with its spread found inside 25 uA (R38).
      - signoff's spec check on both chips; ``dunrake bench ota --netlist extracted`` at the
        crossing corners (the crossing corners' document);
        ``tests/test_layout.py::test_the_folding_nodes_get_an_empty_slot_between_them_in_either_order``.
@@ -403,6 +413,194 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - Not mended: printed beside V_EXE in the model's check and not judged; the issue holds V_EXE
        alone (within 2 %).
      - ``dunrake views pump`` (model_check.md).
+
+   * - R33
+     - At C_CM = 1 pF the CMCV's output step, 0.3 pF x V_EXE / C_CM, is 1.26 to 1.54 V at tt, 1.12 to
+       1.37 V at ss_1v62_85 and 1.41 to 1.72 V at ff_1v98_m40 across 0.9 to 1.1 V_EXE, against 1.40,
+       1.22 and 1.58 V between 0.2 V and vdd - 0.2 V; the built OTA spans 0.18 to 1.36 V at tt.
+     - blocking
+     - Planned (architecture, section 10.1): the CMCV has its own C_CM, sized so that its whole
+       excursion stays 0.1 V inside its OTA's measured output range, or a level-shift phase; the
+       locked row output_headroom judges it against that range, not the rails.
+     - Not built yet: ``dunrake size cmcv`` and the front-end bench (issue 28); listed in
+       ``signoff/pending`` as ``cmcv:spec:output_headroom``.
+   * - R34
+     - A trim step of one 20 fF unit cannot meet a 0.5 % gain row: D's error is 2 r / 0.3 pF, so
+       0.5 % needs a step of 1.5 fF at most, where 20 fF units leave r up to 10 fF (6.7 % at tt); the
+       kit's least MIM is 2.65 fF at tt and 3.46 fF at ff.
+     - blocking
+     - Planned (section 10.1): the trim judged by its own row, feedthrough_residual at most 1.5 %
+       (r about 2.25 fF), with the sensor's C_FT swept to points between codes; finer steps by
+       series or bridged units; the absolute ratio gain judged at 2 %.
+     - Not built yet: the bank (issue 28) and its drawn units (issue 29); listed as
+       ``cmcv:spec:feedthrough_residual`` and ``cmcv:spec:ratio_gain_error``.
+   * - R35
+     - A trim search that minimises the judged row absorbs any error the bank reaches: an ideal C_D
+       in the bench against a MIM C_CM (-16.3 / +18.3 % at ss / ff) is cancelled by r = -24 / +27 fF,
+       and a CMCV with a 40 dB OTA reads V_OC 9.2 % low while r = +15 fF hides it.
+     - blocking
+     - Planned (section 10.1): the code chosen by cancellation alone (sensing capacitors removed,
+       V_OC nearest its reset level), no row judged by the search that set it, and the bench's C_D
+       drawn from C_CM's MIM unit.
+     - Not built yet: the front-end bench (issue 28); listed as ``cli:bench-vcr``.
+   * - R36
+     - The excitation levels would come from a load the front end does not present: it draws 0.70 pF
+       on the rotor and 0.40 pF on the bank each period (1.3 pF at 1.25 C_FT), not 0.6 pF; eq. 8 of the
+       VCR paper (Section III-A) with the extraction ratio gives 4.19 V at tt and 3.67 V at ss at
+       1.1 pF, under vexe_slow and the bench's levels.
+     - blocking
+     - Planned (section 10.1): the pump checked and resized at the front end's own load (its rows
+       stand: load_capacitance is at least 0.6 pF); the bench's levels from that pump's extracted
+       V_EXE, 0.95 to 1.05 times it, never above the 5.5 V rating.
+     - Not built yet: issue 28 (part 3); listed as ``study:pump-front-end-load``.
+   * - R37
+     - The front-end benches overrun CI: 198 corner runs and 540 sample runs a chip at 12.8 CPU-s a
+       run, 314 CPU-minutes for both chips with one OTA in the deck and 942 with three, against 200
+       for all of ``make test``.
+     - major
+     - Planned (section 10.5): runs counted before locking; a sample's levels in one process from
+       the settled state; the code from two runs and a check; the DCV halves in the samples as the
+       OTA's Verilog-A model; at most 40 CPU-minutes a cmcv ``signoff run``.
+     - Not built yet: issue 28 (part 2); listed as ``cli:bench-vcr``.
+   * - R38
+     - The OTA held its mismatch rows at tt only: on the extracted wrist OTA of 864132f (a probe
+       outside the project, 60 samples a corner from seed 424242) 10 of 60 samples at ss_1v62_85
+       read under 20 MHz (least 19.52, mean 20.36, sigma 0.43 MHz), 4 of the project's 30 (least
+       19.79 MHz); each sample's UGB at ss was 0.855 times its UGB at tt; at ff_1v98_m40 the supply
+       current reached 24.96 uA (mean + 3 sigma 25.51 uA), and UGB and supply correlate +0.7.
+     - blocking
+     - The four ``*_mismatch_corners`` rows locked; the sizing holds every AC row at every corner
+       with its own predicted 3-sigma spread (``mismatch_spread``: each device's VT shifted by its
+       kit sigma, R47), with the bias resized so that the spread fits: MB2 cascoded (R46), the
+       folding sources' reference MB3 and MB2 stacked, the vbnc branch at half its current (R49),
+       and the drawn layout's wiring in the estimate (R29). After extraction on both chips (commit
+       of issue 21's sign-off, the closing note's runs) every one of 30 samples holds at both extreme
+       corners.
+     - signoff's spec check, rows ``*_mismatch_corners``, on both chips;
+       ``tests/test_size_ota.py::test_the_spread_of_every_ac_row_is_held_at_every_corner`` and
+       ``::test_each_row_over_mismatch_just_inside_and_just_past``; the predicted sigma against
+       30 samples at tt, ss and ff after extraction within 30 % (``dunrake bench ota --mc 30
+       --netlist extracted``, ``tests/test_bench.py::test_each_tolerance_just_inside_and_just_past``).
+   * - R39
+     - The SAR plan's code scale was off by a factor of two: nine bits a side swinging V_REF cover
+       +-V_REF in 1024 codes, one LSB V_REF / 512; at V_OD 0.45 V (V_REF 0.9 V) the converter reads
+       768 where a row written as 1024 V_OD / V_REF expects 512.
+     - major
+     - Planned (section 10.6): the ideal code 512 + 512 V_OD / V_REF, a quarter LSB V_REF / 2048.
+     - Not built yet: the SAR loop (architecture section 10.6, locked when the CMCV is signed off;
+       no issue filed yet); listed as ``sar:*``.
+   * - R40
+     - The SAR logic cannot be a signed-off macro inside an analog block: kind analog has no macro
+       key and no levels check; ``sar``'s DRC adds Magic's full rules, and the digital flow's copy of
+       some sky130 cells breaks licon.8a: the logic passes alone and fails inside ``sar``.
+     - blocking
+     - Planned (section 10.6): the logic judged flat as a cell of ``sar``, its schematic over the
+       kit's transistor-level cell models, its GDS streamed with the kit's cells, ``magic = true`` in
+       its own block sign-off, a ``[[rebuilt]]`` entry.
+     - Not built yet: as R39; listed as ``sar:*``.
+   * - R41
+     - Code density at transistor level overruns CI: 8192 conversions a chip at about 1.6 CPU-s each,
+       over 218 CPU-minutes a chip, against 73 CPU-minutes left of the budget.
+     - major
+     - Planned (section 10.6): DNL and INL from the extracted bit weights and the comparator's
+       threshold at each bit in a post script, checked against transistor-level conversions round
+       the major carries, and once against a ramp outside CI.
+     - Not built yet: as R39; listed as ``sar:*``.
+   * - R42
+     - DNL and INL judged at nominal cannot see the comparator: monotonic switching walks its common
+       mode from 0.81 V to 0.36 V; an offset that moves 0.88 mV with it is 0.5 LSB of DNL at code 512;
+       an NMOS latch has V_GS at most 0.36 V at the last bit.
+     - major
+     - Planned (section 10.6): DNL, INL and missing codes over 30 mismatch samples and at three
+       corners; a PMOS input pair or a switching scheme that holds the common mode.
+     - Not built yet: as R39; listed as ``sar:*``.
+   * - R43
+     - The reference row would be judged on a tt model whose fallback cannot pass: the OTA's
+       Verilog-A model is fitted at tt with no slew limit; the first bit's dip needs about six time
+       constants to V_REF / 2048, so a bit period that passes on the model leaves the real OTA at ss
+       2.4 times over, every draw recovering on the slower rising slew (R50); a sampled reference
+       capacitor needs about 75,000 C_u (200 pF) for 0.5 LSB.
+     - blocking
+     - Planned (section 10.6): the row judged in ``sar``'s sign-off at three corners with the
+       extracted CMCV driving the reference; the capacitor option dropped.
+     - Not built yet: as R39; listed as ``sar:*``.
+   * - R44
+     - The sizing took the gm/ID tables' cdb (the drain charge's pull from the body, a
+       transcapacitance) as each drain's own capacitance: 54 fF on the folding sources at ss, where a
+       simulation of the folding node's impedance on the schematic found 25 fF in all; its folding
+       pole read 83 MHz against 310 MHz, and its mirror pole likewise low.
+     - major
+     - A node's capacitance is now the tables' cgd, cgs or cgg and the diffusions' junctions as the
+       layout draws a finger (``junction``: capbd of one 2 um finger with AD 0.29 um2 and PD 2.29 um,
+       fitted at four reverse biases); the mirror path is the diode closed through its cascode, a
+       second-order gain. Against the schematic with the drawn junctions and wiring as lumped
+       capacitors the prediction then read the UGB 1.6 to 2.6 % low and the phase margin 1 to 2.3 deg
+       high (wrist, three corners).
+     - ``tests/test_size_ota.py::test_junction_capacitance_against_the_kits_capbd`` and the
+       prediction against the extracted OTA in ``dunrake bench ota --netlist extracted``
+       (UGB within 10 %, phase margin within 5 deg, every corner).
+   * - R45
+     - The UGB took the input pair's gm whole, but the folding node's own conductance (the pair's and
+       the folding source's gds against the cascode's gm) takes part of the signal current: with the
+       output held, the simulated transconductance was 135.1 uS against the pair's 143.2 uS at
+       ss_1v62_85 (5.6 % short), and the DC gain read 0.5 dB high.
+     - major
+     - The prediction carries fold_share, the cascode's share of the pair's signal current, in the
+       UGB and the DC gain; the DC gain then agrees within 0.1 dB.
+     - ``tests/test_size_ota.py::test_ugb_prediction_against_hand_calculation`` (gm times
+       fold_share over 1.03 pF).
+   * - R46
+     - The folding sources' reference MB2 worked at 1.2 to 1.4 V of VDS against MB1's 0.15 V, so the
+       folding current grew 4 % from ss_1v62_85 to ff_1v98_m40 (supply 22.78 against 23.69 uA on the
+       signed-off OTA of 864132f) and the supply row bound at ff while the UGB row bound at ss.
+     - major
+     - MB2C, a cascode on MB2 with its gate on vbnc as MB1C's, holds MB2's drain where MB1C holds
+       MB1's; the supply current then moves under 2 % between the corners.
+     - The prediction table's supply column at the three corners, against the extracted OTA in
+       ``dunrake bench ota --netlist extracted`` (within 5 %).
+   * - R47
+     - The UGB's largest spread over mismatch is the mirror's gain, not the references: half the
+       signal passes the mirror, so its gain error moves the UGB by half of it. On the schematic at
+       ss one sigma of M9's or M10's VT moved the UGB by 0.27 MHz, MB1's by 0.22 MHz, every other
+       device's by 0.06 MHz or less (a probe: each gate shifted by its kit sigma, one at a time).
+     - major
+     - ``mismatch_spread`` holds the mirror's output against its diode as a source of its own
+       (twice one device's variance) beside each device and each matched pair's common shift; the
+       mirror's size is a choice of the sizing's search.
+     - ``tests/test_size_ota.py::test_a_sources_weight_is_its_variance_against_one_devices`` and
+       the predicted sigma against 30 samples after extraction (R38).
+   * - R48
+     - The gm/ID tables' VDS step of 50 mV reads a stacked current source wrong: its finger at the
+       rail works at 20 to 90 mV of VDS, where the current rises steeply, and linear interpolation
+       from 0 to 50 mV read it up to 29 % low; the stacked MB2 read 0.821 against 0.869 uA simulated
+       at tt, and the supply 5 to 9 % under the extracted OTA.
+     - major
+     - The 1.8 V tables step VDS by 25 mV (the 5 V tables keep 50 mV); MB2's stack then reads within
+       2 % of the simulation at the three corners.
+     - ``tests/test_lut.py::test_real_table_header`` (the grid) and the supply current against the
+       extracted OTA in ``dunrake bench ota --netlist extracted`` (within 5 %).
+   * - R49
+     - The prediction's phase margin read about 3 deg above the extracted OTA's on the drawn layout
+       (2.85, 3.14 and 2.99 deg at tt, ss_1v62_85 and ff_1v98_m40, wrist), beyond what the lumped
+       wiring estimate carries (the folding nodes' coupling to each other and to the output, the
+       tail's and the mirror drains' own poles), so a sizing holding 2 deg over the phase margin row
+       at 3 sigma held about -1.
+     - major
+     - PM_LAYOUT_DEG (3 deg), measured on that layout, comes off the predicted phase margin; the
+       margins over the rows then keep their meaning.
+     - The phase margin against the extracted OTA in ``dunrake bench ota --netlist extracted``
+       (within 5 deg at each corner).
+   * - R50
+     - The OTA slews slower rising than falling (2.59 against 9.90 V/us at tt on the extracted OTA of
+       864132f, 20 to 80 % of a 0.5 V step in a follower): on a rising step the tail sinks more than
+       the folding current, so the right cascode branch gives the output 2 I_fold - I_tail; on a
+       falling step the mirror sinks the whole folding current.
+     - minor
+     - Not mended: a folding current at least the tail's costs the supply row (about 10 uA more);
+       the figure is printed in the datasheet's characterisation, and the SAR's reference row (R43)
+       is to be judged on the extracted CMCV, whose recovery is this rising slew.
+     - ``dunrake bench ota --characterise`` (the datasheet's characterisation) and
+       ``tests/test_bench_characterise.py`` (the falling slew against I_fold over the load).
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

@@ -13,7 +13,7 @@ import shutil
 import statistics
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -30,9 +30,11 @@ FIGURES = {"ac": AC_FIGURES, "op": OP_FIGURES, "offset": OFFSET_FIGURES,   # dec
            "dcv": DCV_FIGURES + DCV_LEVEL_ERRORS,
            "load": PUMP_FIGURES}                                            # and pump_load.sp these
 NOMINAL_BENCHES = ("ac", "op")          # at each named corner
-SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the typical corner
+SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the corners their rows name
 OTA_BENCHES = ("ac", "op", "offset")    # the decks of `dunrake bench ota`; dcv is `dunrake bench dcv`
 OFFSET_SIGMA = "offset_sigma_mv"        # sigma of offset_mv over the samples
+# sigma of a figure over a corner's samples, held to the sizing's predicted sigma
+SAMPLE_SIGMAS = {"offset_mv": OFFSET_SIGMA, "ugb_mhz": "ugb_sigma_mhz", "supply_current_ua": "supply_sigma_ua"}
 # one run's expected wall time; ngspice is killed at ten times it. The dcv deck is nine transients
 # of eight conversions: about 20 s on wrist's schematic, 3 min on its extracted netlist at tt. The
 # pump's load deck is one transient of 30 clock periods: 5 to 9 s on wrist's schematic.
@@ -66,6 +68,8 @@ TOLERANCES = (
     Tolerance("phase_margin_deg", 5.0, False, "deg"),
     Tolerance("supply_current_ua", 0.05, True, "uA"),
     Tolerance(OFFSET_SIGMA, 0.30, True, "mV"),      # the samples' sigma at tt against the predicted sigma
+    Tolerance("ugb_sigma_mhz", 0.30, True, "MHz"),  # the samples' sigma at a corner against the predicted
+    Tolerance("supply_sigma_ua", 0.30, True, "uA"),
 )
 
 
@@ -236,19 +240,31 @@ def simulate(run: Run) -> Measured:
 
 def plan_runs(netlist: Path, decks: dict[str, Path], corners: tuple[Corner, ...], typical: Corner,
               samples: int, runs: Path, op: bool = True, nominal: tuple[str, ...] = NOMINAL_BENCHES,
-              sampled: tuple[str, ...] = SAMPLE_BENCHES) -> list[Run]:
+              sampled: tuple[str, ...] = SAMPLE_BENCHES,
+              sample_corners: dict[str, tuple[Corner, ...]] | None = None) -> list[Run]:
     """Nominal runs of the nominal decks at each corner (the ac deck with its Bode data; op=False
-    leaves the op deck out), then the sampled decks of samples 1..samples at the typical corner."""
+    leaves the op deck out), then the sampled decks of samples 1..samples at each of their corners:
+    sample_corners[bench], or the typical corner alone."""
     items = []
     for corner in corners:
         for bench in nominal:
             if bench != "op" or op:
                 items.append(Run(bench, corner, decks[bench], netlist, runs / f"{bench}_{corner.name}",
                                  bode=bench == "ac"))
-    for k in range(1, samples + 1):
-        for bench in sampled:
-            items.append(Run(bench, typical, decks[bench], netlist, runs / f"{bench}_{typical.name}_sample_{k}", k))
+    for bench in sampled:
+        for corner in (sample_corners or {}).get(bench, (typical,)):
+            for k in range(1, samples + 1):
+                items.append(Run(bench, corner, decks[bench], netlist, runs / f"{bench}_{corner.name}_sample_{k}", k))
     return items
+
+
+def sample_corners_of(spec: Spec, corners: tuple[Corner, ...], benches: tuple[str, ...]) -> dict[str, tuple[Corner, ...]]:
+    """For each sampled deck, the corners asked (in their order) at which a sampled row of it is judged."""
+    out = {}
+    for bench in benches:
+        wanted = {name for row in spec.rows if row.samples is not None and row.bench == bench for name in row.corners}
+        out[bench] = tuple(corner for corner in corners if corner.name in wanted)
+    return out
 
 
 def run_benches(items: list[Run], workers: int | None = None, label: str = "OTA benches",
@@ -273,11 +289,12 @@ class Outcome:
     samples: dict[str, tuple[float, ...]]           # figure -> values of samples 1..N, typical corner
     bode: dict[str, tuple[np.ndarray, np.ndarray, np.ndarray]]
     typical: str
+    by_corner: dict[str, dict[str, tuple[float, ...]]] = field(default_factory=dict)  # corner -> figure -> values
 
 
 def outcome_of(items: list[Run], measured: list[Measured], typical: Corner) -> Outcome:
     nominal: dict[str, dict[str, float]] = {}
-    samples: dict[str, list[float]] = {}
+    by_corner: dict[str, dict[str, list[float]]] = {}
     bode = {}
     for item, result in sorted(zip(items, measured), key=lambda pair: pair[0].sample or 0):
         if item.sample is None:
@@ -286,17 +303,21 @@ def outcome_of(items: list[Run], measured: list[Measured], typical: Corner) -> O
                 bode[item.corner.name] = result.bode
         else:
             for name, value in result.values.items():
-                samples.setdefault(name, []).append(value)
-    return Outcome(nominal, {name: tuple(values) for name, values in samples.items()}, bode, typical.name)
+                by_corner.setdefault(item.corner.name, {}).setdefault(name, []).append(value)
+    frozen = {corner: {name: tuple(values) for name, values in figures.items()} for corner, figures in by_corner.items()}
+    return Outcome(nominal, frozen.get(typical.name, {}), bode, typical.name, frozen)
 
 
 def measured_figures(outcome: Outcome) -> dict[str, dict[str, float]]:
-    """The figures held to the prediction: the nominal ones at each corner, and the offset's sigma
-    over the samples at the typical corner."""
+    """The figures held to the prediction: the nominal ones at each corner, and at each corner with
+    samples the sigma of the sampled figures SAMPLE_SIGMAS names (the offset's, the UGB's, the
+    supply current's)."""
     measured = {corner: dict(figures) for corner, figures in outcome.nominal.items()}
-    offsets = outcome.samples.get("offset_mv", ())
-    if len(offsets) > 1:
-        measured.setdefault(outcome.typical, {})[OFFSET_SIGMA] = statistics.stdev(offsets)
+    for corner, figures in (outcome.by_corner or {outcome.typical: outcome.samples}).items():
+        for name, sigma_name in SAMPLE_SIGMAS.items():
+            values = figures.get(name, ())
+            if len(values) > 1:
+                measured.setdefault(corner, {})[sigma_name] = statistics.stdev(values)
     return measured
 
 
@@ -315,12 +336,17 @@ def judge_at_corners(row: Row, outcome: Outcome, every: tuple[str, ...] = ()) ->
     return [judge(row, corner, [(corner, outcome.nominal[corner][row.measure])]) for corner in corners], left
 
 
-def judge_over_samples(row: Row, outcome: Outcome, asks: str) -> Judged:
-    """A row over the mismatch samples at the typical corner; asks says what the row asks when
-    the count differs from it (empty: it does not)."""
+def judge_over_samples(row: Row, outcome: Outcome, asks: str, corners: tuple[str, ...] = ()) -> Judged:
+    """A row over the mismatch samples of its corners run (the typical corner when corners is
+    empty), every sample of every corner judged together as signoff judges them; asks says what
+    the row asks when the count differs from it (empty: it does not)."""
     count = sample_count(outcome)
-    where = f"{outcome.typical}, {count} samples" + (f" ({asks})" if asks else "")
-    values = [(f"sample {k}", value) for k, value in enumerate(outcome.samples[row.measure], 1)]
+    corners = corners or (outcome.typical,)
+    where = f"{', '.join(corners)}, {count} samples" + (" each" if len(corners) > 1 else "") + \
+        (f" ({asks})" if asks else "")
+    table = outcome.by_corner or {outcome.typical: outcome.samples}
+    values = [(f"{corner} sample {k}" if len(corners) > 1 else f"sample {k}", value)
+              for corner in corners for k, value in enumerate(table[corner][row.measure], 1)]
     return judge(row, where, values)
 
 
@@ -338,13 +364,20 @@ def judge_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
             judged += found
             left += missing
         else:
+            table = outcome.by_corner or {outcome.typical: outcome.samples}
+            run = tuple(corner for corner in row.corners if row.measure in table.get(corner, {}))
             if row.bench not in SAMPLE_BENCHES:
                 left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`")
             elif count == 0:
                 left.append(f"{row.name} ({row.figure}): no mismatch samples run (--mc 0)")
+            elif not run:
+                left.append(f"{row.name} ({row.figure}): none of its corners ({', '.join(row.corners)}) was run")
             else:
                 asks = f"the row asks {row.samples}" if count != row.samples else ""
-                judged.append(judge_over_samples(row, outcome, asks))
+                missing = [corner for corner in row.corners if corner not in run]
+                if missing:
+                    asks = "; ".join(filter(None, (asks, f"not run at {', '.join(missing)}")))
+                judged.append(judge_over_samples(row, outcome, asks, run))
     return judged, left
 
 
@@ -505,11 +538,14 @@ def read_prediction(path: Path) -> dict[str, dict[str, float]]:
 
 
 def check_prediction(predicted: dict[str, dict[str, float]], path: Path, corners: list[str],
-                     typical: str, samples: int) -> None:
+                     typical: str, samples: int, sampled: dict[str, tuple[str, ...]] | None = None) -> None:
     """What the extracted netlist's comparison needs: each AC figure at each corner run, and with
-    samples, the offset's sigma at the typical corner. Missing: BenchError naming file and key."""
+    samples, the sigma of each figure sampled there (sampled: corner -> figures; the offset's at the
+    typical corner when not given). Missing: BenchError naming file and key."""
     wanted = [(corner, name) for corner in corners for name in AC_FIGURES]
-    wanted += [(typical, OFFSET_SIGMA)] * (samples > 0)
+    if samples > 0:
+        for corner, figures in (sampled or {typical: ("offset_mv",)}).items():
+            wanted += [(corner, SAMPLE_SIGMAS[name]) for name in figures if name in SAMPLE_SIGMAS]
     missing = [f"corners.{corner}.{name}" for corner, name in wanted if name not in predicted.get(corner, {})]
     if missing:
         raise BenchError(f"{path}: garbled prediction: {', '.join(missing)} missing")
@@ -622,17 +658,23 @@ def bench_command(block, request) -> int:
     for name in OUTPUTS:    # a table of an earlier run is never read as this one's
         (out / "ota" / name).unlink(missing_ok=True)
     prediction_path = out / "ota" / "prediction.json"
+    sample_corners = sample_corners_of(spec, corners, SAMPLE_BENCHES)
+    sampled = {}
+    for bench, at in sample_corners.items():
+        for corner in at:
+            sampled[corner.name] = sampled.get(corner.name, ()) + FIGURES[bench]
     try:
         predicted = read_prediction(prediction_path)
         if extracted:
             check_prediction(predicted, prediction_path, [n for n in names if n in {c.name for c in spec.corners}],
-                             typical.name, request.mc)
+                             typical.name, request.mc, sampled)
         for path in decks.values():
             if not path.is_file():
                 raise BenchError(f"{path}: not built yet; run `dunrake size ota --cfg {request.cfg}` first")
         netlist = netlist_of(block, request, out, runs)
         # the op deck probes XM1 by its schematic name, which the extracted netlist renumbers
-        items = plan_runs(netlist, decks, corners, typical, request.mc, runs, op=not extracted)
+        items = plan_runs(netlist, decks, corners, typical, request.mc, runs, op=not extracted,
+                          sample_corners=sample_corners)
         measured = run_benches(items)
     except BenchError as exc:
         print(f"dunrake bench ota: {exc}", file=sys.stderr)
@@ -668,8 +710,9 @@ def bench_command(block, request) -> int:
              not_a_signoff(request, chip), "",
              f"Run: netlist {netlist}; the ac deck" + (" and the op deck" if not extracted else "")
              + f" at each corner ({', '.join(names)})"
-             + (f"; the ac and offset decks over samples 1 to {request.mc} at {typical.name}, sample k with "
-                f".option seed = k on the {typical.process}_mm models" if request.mc else "")
+             + (f"; over samples 1 to {request.mc}, sample k with .option seed = k on the corner's _mm models, "
+                + "; ".join(f"the {bench} deck at {', '.join(c.name for c in at)}"
+                            for bench, at in sample_corners.items() if at) if request.mc else "")
              + f"; one ngspice process a run, folders under {runs}/. Every figure of every run is in "
              f"{out / 'ota' / 'bench.csv'}.", ""]
     if extracted:

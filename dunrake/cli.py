@@ -16,17 +16,34 @@ from .views.cli import add_views_parser
 
 
 def _request(args) -> Request:
+    corners = getattr(args, "corners", None)    # None: not given, the command's own default
     return Request(cfg=args.cfg, chip=load_chip(args.cfg), lut=Path(getattr(args, "lut", "build/lut")),
-                   extracted=getattr(args, "extracted", False), corners=getattr(args, "corners", Request.corners),
+                   extracted=getattr(args, "extracted", False), corners=Request.corners if corners is None else corners,
                    mc=getattr(args, "mc", 0), netlist=getattr(args, "netlist", "schematic"),
                    writer=getattr(args, "writer", "magic"))
 
 
 def cmd_step(args) -> int:
+    if getattr(args, "characterise", False):
+        return cmd_characterise(args)
     if args.block == "dcv":     # the DCV deck of the OTA block, on bench ota's runs
         from .bench_dcv import dcv_command
         return dcv_command(block("ota"), _request(args))
     return run_step(block(args.block), args.command, _request(args))
+
+
+def cmd_characterise(args) -> int:
+    """`dunrake bench ota --characterise`: the OTA alone; its corners CORNERS unless --corners is given."""
+    from dataclasses import replace
+    from .bench_characterise import CORNERS, characterise_command
+    if args.block != "ota":
+        print(f"dunrake bench {args.block}: --characterise is the OTA's alone (dunrake bench ota --characterise)",
+              file=sys.stderr)
+        return 2
+    request = _request(args)
+    if args.corners is None:
+        request = replace(request, corners=CORNERS)
+    return characterise_command(block("ota"), request)
 
 
 def cmd_signoff(args) -> int:
@@ -78,17 +95,26 @@ def main(argv: list[str] | None = None) -> int:
                                 "`signoff extract signoff/pump.toml -D cfg=NAME`) and record C_CP's loss in "
                                 "designs/NAME/pump_extracted.toml, which the plain sizing then reads")
         p.set_defaults(func=func)
+    from .bench_characterise import CORNERS as CHARACTERISE_CORNERS
     p = sub.add_parser("bench", help="the block's decks at corners and over mismatch samples, against the "
                                       "specification's rows: ota also against the prediction, dcv the OTA's "
                                       "DCV deck, pump its load deck (not a sign-off)")
     p.add_argument("block", choices=(*BLOCK_NAMES, "dcv"), help="a block, or dcv: the OTA's OSA-CLS DCV deck")
     p.add_argument("--cfg", type=Path, default=Path("cfg/wrist.toml"))
-    p.add_argument("--corners", default=Request.corners)
+    p.add_argument("--corners", default=None,
+                   help=f"corners to run, comma-separated (default {Request.corners}; with --characterise "
+                        f"{CHARACTERISE_CORNERS})")
     p.add_argument("--mc", type=int, default=0,
-                   help="mismatch samples at the typical corner, seeds 1 to N; the pump's rows ask none, so "
-                        "its samples show the spread of every figure and hold each row of the typical corner")
+                   help="mismatch samples, seeds 1 to N, at each asked corner where a row over samples is "
+                        "judged (ota: tt for the *_mismatch and offset rows, ss_1v62_85 and ff_1v98_m40 for "
+                        "the *_mismatch_corners rows; dcv and pump: tt); the pump's rows ask none, so its "
+                        "samples show the spread of every figure and hold each row of the typical corner")
     p.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic",
                    help="extracted: the layout's netlist from a fresh `signoff extract`")
+    p.add_argument("--characterise", action="store_true",
+                   help="ota only: the figures the specification does not hold (noise, slew rate, settling, "
+                        "output range, CMRR, PSRR) at the corners, written to build/NAME/ota/characterise.md "
+                        "and characterise.csv; gates nothing")
     p.set_defaults(func=cmd_step)
     p = sub.add_parser("designs", help="copy the small views of one chip to designs/NAME/")
     p.add_argument("block", nargs="?", choices=BLOCK_NAMES,

@@ -14,7 +14,8 @@ OTA_SECTIONS = (
     ("input pair and tail", ("input_pair", "tail_source")),
     ("folding sources and cascodes", ("fold_source", "cascode_p")),
     ("cascoded mirror load", ("cascode_n", "mirror")),
-    ("bias from the reference current", ("bias_n_ref", "bias_n_ref_cascode", "bias_p_sink", "bias_p_diode",
+    ("bias from the reference current", ("bias_n_ref", "bias_n_ref_cascode", "bias_p_sink",
+                                         "bias_p_sink_cascode", "bias_p_diode",
                                          "bias_pc_sink", "bias_pc_diode", "bias_nc_source",
                                          "bias_nc_diode")),
 )

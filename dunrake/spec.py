@@ -112,13 +112,17 @@ def _corner(path, where: str, entry: dict) -> Corner:
                   _get(path, entry, where, "res", str, "typical"), _get(path, entry, where, "cap", str, "typical"))
 
 
-def _row(path, where: str, entry: dict, corner_names: tuple[str, ...]) -> Row:
+def _row(path, where: str, entry: dict, corner_names: tuple[str, ...], typical: str | None = None) -> Row:
     name = _get(path, entry, where, "name", str)
     figure = _get(path, entry, where, "figure", str)
     bench, dot, measure = figure.partition(".")
     if not (bench and dot and measure):
         raise refuse(SpecError, path, f"{where}.figure", figure, "not BENCH.MEASURE")
-    corners = _get(path, entry, where, "corners", list, list(corner_names))
+    samples = _get(path, entry, where, "samples", int, None)
+    # a row over mismatch samples runs them at the typical corner unless it names its corners, as
+    # signoff reads it; a nominal row holds at every corner unless it names its own
+    default = [typical] if samples is not None and typical is not None else list(corner_names)
+    corners = _get(path, entry, where, "corners", list, default)
     if not all(isinstance(corner, str) and corner in corner_names for corner in corners):
         raise refuse(SpecError, path, f"{where}.corners", corners,
                      f"not a list of the file's corner names ({', '.join(corner_names)})")
@@ -130,8 +134,8 @@ def _row(path, where: str, entry: dict, corner_names: tuple[str, ...]) -> Row:
         # a window with min above max can't be met by any value: a swapped or mistyped bound
         raise refuse(SpecError, path, f"{where}.min", low, f"above the row's max ({high:g})")
     return Row(name, figure, bench, measure, low, high, _get(path, entry, where, "unit", str, ""),
-               _get(path, entry, where, "stretch", bool, False), tuple(corners),
-               _get(path, entry, where, "samples", int, None), _get(path, entry, where, "statistic", str, None))
+               _get(path, entry, where, "stretch", bool, False), tuple(corners), samples,
+               _get(path, entry, where, "statistic", str, None))
 
 
 def load_spec(path) -> Spec:
@@ -142,7 +146,8 @@ def load_spec(path) -> Spec:
     corners = tuple(_corner(path, _where("corner", index, entry), entry)
                     for index, entry in enumerate(_tables(path, data, "corner"), 1))
     names = tuple(corner.name for corner in corners)
-    rows = tuple(_row(path, _where("spec", index, entry), entry, names)
+    typical = [c.name for c in corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
+    rows = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
                  for index, entry in enumerate(_tables(path, data, "spec"), 1))
     return Spec(path.name.split(".")[0], corners, rows, str(path))
 

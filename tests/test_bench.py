@@ -44,7 +44,8 @@ def test_each_tolerance_just_inside_and_just_past(tol, sign):
 def test_the_tolerances_are_the_stated_ones():
     found = {tol.figure: (tol.amount, tol.relative) for tol in bench.TOLERANCES}
     assert found == {"ugb_mhz": (0.10, True), "dc_gain_db": (3.0, False), "phase_margin_deg": (5.0, False),
-                     "supply_current_ua": (0.05, True), "offset_sigma_mv": (0.30, True)}
+                     "supply_current_ua": (0.05, True), "offset_sigma_mv": (0.30, True),
+                     "ugb_sigma_mhz": (0.30, True), "supply_sigma_ua": (0.30, True)}
 
 
 @pytest.mark.parametrize("order", [+1, -1])
@@ -152,6 +153,74 @@ def _decks(folder: Path) -> dict[str, Path]:
     return decks
 
 
+# SAMPLES AT THE EXTREME CORNERS
+
+SS, FF = SPEC.corner("ss_1v62_85"), SPEC.corner("ff_1v98_m40")
+
+
+def test_samples_run_at_the_corners_their_rows_name(tmp_path):
+    """The ac deck's samples at tt (the *_mismatch rows) and at ss and ff (*_mismatch_corners); the
+    offset deck's at tt alone; a corner not asked for is not run."""
+    decks = {name: tmp_path / f"{name}.sp" for name in ("ac", "op", "offset")}
+    at = bench.sample_corners_of(SPEC, (TT, SS, FF), bench.SAMPLE_BENCHES)
+    assert [c.name for c in at["ac"]] == ["tt", "ss_1v62_85", "ff_1v98_m40"] and [c.name for c in at["offset"]] == ["tt"]
+    runs = bench.plan_runs(tmp_path / "ota.spice", decks, (TT, SS, FF), TT, 2, tmp_path, sample_corners=at)
+    sampled = sorted((r.bench, r.corner.name, r.sample) for r in runs if r.sample is not None)
+    assert sampled == sorted([("ac", c, k) for c in ("tt", "ss_1v62_85", "ff_1v98_m40") for k in (1, 2)]
+                             + [("offset", "tt", k) for k in (1, 2)])
+    only_ss = bench.sample_corners_of(SPEC, (SS,), bench.SAMPLE_BENCHES)
+    assert [c.name for c in only_ss["ac"]] == ["ss_1v62_85"] and only_ss["offset"] == ()
+
+
+def _corner_outcome(ss_ugb, ff_ugb) -> bench.Outcome:
+    figures = lambda ugb: {"dc_gain_db": (70.0,) * len(ugb), "ugb_mhz": tuple(ugb),
+                           "phase_margin_deg": (70.0,) * len(ugb), "supply_current_ua": (23.0,) * len(ugb)}
+    tt = {**figures((24.0, 25.0)), "offset_mv": (-1.0, 1.0)}
+    return bench.Outcome(nominal={}, samples=tt, bode={}, typical="tt",
+                         by_corner={"tt": tt, "ss_1v62_85": figures(ss_ugb), "ff_1v98_m40": figures(ff_ugb)})
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_a_corner_row_holds_every_sample_of_both_corners_and_names_the_worst_in_either_order(order):
+    ss, ff = (21.0, 20.0 - EPS)[::order], (30.0, 31.0)[::order]
+    judged, _ = bench.judge_rows(SPEC, _corner_outcome(ss, ff))
+    [row] = [j for j in judged if j.row.name == "ugb_mismatch_corners"]
+    assert not row.met and len(row.values) == 4
+    assert row.worst == (20.0 - EPS, f"ss_1v62_85 sample {1 if order < 0 else 2}")
+    judged, _ = bench.judge_rows(SPEC, _corner_outcome((21.0, 20.0 + EPS), ff))
+    assert [j for j in judged if j.row.name == "ugb_mismatch_corners"][0].met
+    # the worst at ff when ff holds it
+    judged, _ = bench.judge_rows(SPEC, _corner_outcome((21.0, 22.0), (19.0, 31.0)[::order]))
+    assert [j for j in judged if j.row.name == "ugb_mismatch_corners"][0].worst[1].startswith("ff_1v98_m40")
+
+
+def test_a_corner_row_with_one_of_its_corners_run_says_which_is_missing():
+    outcome = _corner_outcome((21.0, 22.0), (30.0, 31.0))
+    del outcome.by_corner["ff_1v98_m40"]
+    judged, left = bench.judge_rows(SPEC, outcome)
+    [row] = [j for j in judged if j.row.name == "ugb_mismatch_corners"]
+    assert "not run at ff_1v98_m40" in row.where and len(row.values) == 2
+
+
+def test_the_samples_sigma_at_each_corner_against_a_hand_calculation():
+    """sigma with n - 1: samples 20 and 22 MHz have sigma sqrt(2); 30, 31 and 32 have sigma 1."""
+    outcome = _corner_outcome((20.0, 22.0), (30.0, 31.0, 32.0))
+    measured = bench.measured_figures(outcome)
+    assert measured["ss_1v62_85"]["ugb_sigma_mhz"] == pytest.approx(math.sqrt(2.0), rel=1e-12)
+    assert measured["ff_1v98_m40"]["ugb_sigma_mhz"] == pytest.approx(1.0, rel=1e-12)
+    assert measured["ss_1v62_85"]["supply_sigma_ua"] == 0.0
+    assert measured["tt"]["offset_sigma_mv"] == pytest.approx(math.sqrt(2.0), rel=1e-12)
+    assert "offset_sigma_mv" not in measured["ss_1v62_85"]
+
+
+def test_a_prediction_without_a_corners_sigma_fails_when_its_samples_are_run(tmp_path):
+    path = tmp_path / "prediction.json"
+    predicted = {"ss_1v62_85": {name: 1.0 for name in bench.AC_FIGURES} | {"ugb_sigma_mhz": 0.4}}
+    with pytest.raises(bench.BenchError, match=r"corners.ss_1v62_85.supply_sigma_ua missing"):
+        bench.check_prediction(predicted, path, ["ss_1v62_85"], "tt", 30,
+                               {"ss_1v62_85": bench.AC_FIGURES})
+
+
 def test_a_run_of_a_broken_netlist_fails_naming_the_run(tmp_path):
     decks = _decks(tmp_path)
     broken = tmp_path / "ota.spice"
@@ -219,7 +288,8 @@ def test_a_missing_and_a_garbled_prediction_exit_1(tmp_path):
     run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml", "--corners", "tt", "--mc", "2",
                     "--netlist", "extracted"], project)
     assert run.returncode == 1
-    assert "prediction.json: garbled prediction: corners.tt.offset_sigma_mv missing" in run.stderr
+    assert ("prediction.json: garbled prediction: corners.tt.ugb_sigma_mhz, corners.tt.supply_sigma_ua, "
+            "corners.tt.offset_sigma_mv missing") in run.stderr
     assert not (project / "build/runs").exists()
 
 

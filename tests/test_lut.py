@@ -109,8 +109,8 @@ def test_real_table_header(real):
     assert (head["kit"], head["section"], head["corner"], head["temp_c"]) == ("sky130A", "tt", "tt", 27.0)
     assert head["widths_um"] == [1.0, 2.0, 5.0] and head["ngspice"].startswith("ngspice-")
     assert head["library"].endswith("sky130A/libs.tech/combined/sky130.lib.spice")
-    assert table.axes["vgs"][-1] == 1.8 and len(table.axes["vgs"]) == 73 and len(table.axes["vds"]) == 37
-    assert table.data["id"].shape == (3, 11, 4, 37, 73)
+    assert table.axes["vgs"][-1] == 1.8 and len(table.axes["vgs"]) == 73 and len(table.axes["vds"]) == 73
+    assert table.data["id"].shape == (3, 11, 4, 73, 73)
 
 
 def test_a_second_run_is_up_to_date(real, capsys):

@@ -15,7 +15,8 @@ def test_node_totals_by_hand():
     assert caps["out"] == pytest.approx(5.0e-15)          # 4 + 1
     assert caps["fold_l"] == pytest.approx(12.0e-15)      # 9 + 3
     assert caps["fold_r"] == pytest.approx(8.0e-15)       # 7 + 1
-    assert caps["casc_l"] == pytest.approx(10.5e-15)      # 8 + 2.5
+    assert caps["casc_l"] == pytest.approx(11.5e-15)      # 8 + 2.5 + 1
+    assert caps["mir_l"] == pytest.approx(3.0e-15) and caps["mir_r"] == pytest.approx(6.5e-15)   # 5.5 + 1
 
 
 def test_the_greater_folding_node_in_both_orders(tmp_path):
@@ -24,6 +25,13 @@ def test_the_greater_folding_node_in_both_orders(tmp_path):
     swapped.write_text(CASE.read_text().replace("fold_l", "FOLD").replace("fold_r", "fold_l")
                        .replace("FOLD", "fold_r"))
     assert ota_wiring(swapped)["fold"] == pytest.approx(12.0e-15)  # fold_r the greater
+
+
+def test_the_greater_mirror_drain_in_both_orders(tmp_path):
+    assert ota_wiring(CASE)["mir"] == pytest.approx(6.5e-15)       # mir_r the greater
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(CASE.read_text().replace("mir_l", "MIR").replace("mir_r", "mir_l").replace("MIR", "mir_r"))
+    assert ota_wiring(swapped)["mir"] == pytest.approx(6.5e-15)    # mir_l the greater
 
 
 def test_missing_file_fails(tmp_path):

@@ -44,9 +44,11 @@ def test_ugb_prediction_against_hand_calculation(sized):
     """UGB = gm / (2 pi C): the sizing's UGB at ss against the input pair's gm over the load."""
     _, pred = sized
     ss = [p for p in pred.corners if p.corner == "ss_1v62_85"][0]
-    gm = ss.gm_input_us * 1e-6
-    # 1 pF load, 10 fF wiring estimate, about 15 fF of cascode drains: 1.025 pF
-    hand_mhz = gm / (2 * math.pi * 1.025e-12) / 1e6
+    # the pair's gm less what the folding node's own conductance takes (fold_share, about 0.95);
+    # 1 pF load, 14.7 fF wiring estimate, about 15 fF of cascode drains: 1.03 pF
+    assert 0.9 < ss.fold_share < 1.0
+    gm = ss.gm_input_us * 1e-6 * ss.fold_share
+    hand_mhz = gm / (2 * math.pi * 1.03e-12) / 1e6
     # the folding and mirror poles take a few percent off at the crossing; a factor 2 is far outside
     assert ss.ugb_mhz == pytest.approx(hand_mhz, rel=0.06)
     assert ss.ugb_mhz <= hand_mhz
@@ -76,33 +78,70 @@ def test_power_optimal_the_level_below_misses(sized, corners):
     _, pred = sized
     c = pred.choice
     unit = sizing.I_REF / sizing.M_REF_N
-    levels = sorted((m_sink * unit / sizing.M_REF_P * m_fold, m_sink, m_fold)
+    slow = min(corners, key=lambda ct: ct.vdd)
+    fingers = {m: sizing.fold_finger_current(slow, m) for m in sizing.M_SINK_P_CHOICES}
+    levels = sorted((m_fold * fingers[m_sink], m_sink, m_fold)
                     for m_sink in sizing.M_SINK_P_CHOICES for m_fold in sizing.M_FOLD_CHOICES)
-    chosen = levels.index((c.m_sink_p * unit / sizing.M_REF_P * c.m_fold, c.m_sink_p, c.m_fold))
+    chosen = levels.index((c.m_fold * fingers[c.m_sink_p], c.m_sink_p, c.m_fold))
     i_fold, m_sink, m_fold = levels[chosen - 1]
     for i_cascode in sizing.CASCODE_CURRENTS:
         m_tail = 2 * round((i_fold - i_cascode) / unit)
         fewer = replace(c, m_fold=m_fold, m_sink_p=m_sink, m_tail=m_tail)
-        _, misses = sizing.evaluate(fewer, corners, wrist_targets(), sizing.WIRE_ESTIMATE)
+        _, misses = sizing.evaluate(fewer, tuple(sorted(corners, key=lambda ct: ct.vdd)), wrist_targets(),
+                                    sizing.WIRE_ESTIMATE)
         assert misses, fewer
 
 
-def test_mismatch_figures_against_hand_calculations(sized, corners):
+def test_vt_sigma_against_the_kits_formula():
     """sigma(VT) of one nfet finger of the tail's unit as the kit's models_fet.spice writes it (the
-    nfet's geometry factor, the pfet's none), and a device's current spread from it, gm/ID x
-    sigma(VT), against numbers worked out here."""
+    nfet's geometry factor, the pfet's none), against numbers worked out here."""
     w, l = sizing.UNIT_N
     hand = 3.356e-3 / (w * l) ** 0.5 * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     assert sizing.vt_sigma(sizing.NFET, w, l, 1) == pytest.approx(hand, rel=1e-12)
     assert sizing.vt_sigma(sizing.PFET, 2.0, 4.0, 4) == pytest.approx(5.856e-3 / 32 ** 0.5, rel=1e-12)
-    op = sizing.Op(i=1e-6, vgs=0.6, vds=0.3, vsb=0, vdsat=0.1, gm=15e-6, gds=0, gmb=0, cgg=0, cgs=0, cgd=0, cdb=0)
-    assert sizing.current_sigma(op, sizing.NFET, w, l, 4) == pytest.approx(15 * hand / 2, rel=1e-12)
-    # the prediction's 3-sigma figures are written beside the nominal ones
+
+
+def test_the_folding_sources_share_of_the_supply_spread_against_a_hand_calculation(sized, corners):
+    """Both folding sources shifted by one's sigma(VT) move the supply current by 2 I_fold gm/ID
+    sigma(VT), nothing else moving with them; as a pair they count half that variance, so their share
+    of the supply current's sigma is that move over sqrt(2). gm/ID from the tables at the folding
+    source's operating point; a factor of 2 in the weights or the sense of a shift falls outside."""
     _, pred = sized
+    c = pred.choice
     tt = next(p for p in pred.corners if p.corner == "tt")
-    assert tt.starved is not None and tt.starved[0] >= 20 and tt.starved[1] >= 60
-    assert tt.supply_current_ua + 3 * tt.supply_sigma_ua <= 25
-    assert tt.cascode_ua - 3 * tt.cascode_sigma_ua > 0.25 * tt.cascode_ua
+    table = next(ct for ct in corners if ct.name == "tt")
+    nodes = dict(tt.nodes)
+    vdd = table.vdd
+    point = sizing._point(table.pfet, *sizing.UNIT_P, vdd - nodes["vbp"], vdd - nodes["fold"], 0.0)
+    i_fold = dict(tt.split_ua)["folding sources (tail and cascode branches)"] / 2 * 1e-6
+    sigma_vt = sizing.vt_sigma(sizing.PFET, *sizing.UNIT_P, c.m_fold)
+    hand_ua = 2 * i_fold * point["gm"] / point["id"] * sigma_vt / 2 ** 0.5 * 1e6
+    share = dict(dict(tt.spread.shares)["supply_current_ua"])["M3"]
+    assert share == pytest.approx(hand_ua, rel=0.10)
+
+
+def test_a_sources_weight_is_its_variance_against_one_devices():
+    """A single device counts its own variance; a matched pair's common shift, the mean of two
+    devices, half of it; the mirror's output against its diode, a difference of two, twice it."""
+    weights = {kind: sizing.Source("M", kind, 1e-3).weight for kind in ("device", "pair", "mirror_gain")}
+    assert weights == {"device": 1.0, "pair": 0.5, "mirror_gain": 2.0}
+    kinds = {(src.name, src.kind) for src in sizing.mismatch_sources(sizing.Choice(2.0, 0.25, 6, 60, 10, (5.0, 0.5, 2), 4))}
+    assert {(name, "pair") for name in ("M1", "M3", "M5", "M7", "M9")} | {("M9", "mirror_gain")} <= kinds
+    assert not {name for name, _ in kinds} & {"M2", "M4", "M6", "M8", "M10"}
+    assert ("MB1", "device") in kinds and ("M0", "device") in kinds
+
+
+def test_the_spread_of_every_ac_row_is_held_at_every_corner(sized):
+    """The prediction carries each corner's sigma, and the chosen sizing holds each AC row 3 sigma on
+    its losing side there, with the stated margins."""
+    _, pred = sized
+    t = wrist_targets()
+    for p in pred.corners:
+        assert p.ugb_mhz - 3 * p.sigma("ugb_mhz") >= 20 * (1 + sizing.UGB_MISMATCH_MARGIN)
+        assert p.phase_margin_deg - 3 * p.sigma("phase_margin_deg") >= 60 + sizing.PM_MISMATCH_MARGIN_DEG
+        assert p.supply_current_ua + 3 * p.sigma("supply_current_ua") <= 25
+        assert p.dc_gain_db - 3 * p.sigma("dc_gain_db") >= 60 + sizing.GAIN_MISMATCH_MARGIN_DB
+        assert sizing.shortfalls(p, t) == []
 
 
 def test_quarter_width_pair_is_predicted_below_the_ugb_row(sized):
@@ -132,6 +171,65 @@ def test_each_margin_just_inside_and_just_past(field, inside, past):
     assert [m[0] for m in sizing.shortfalls(_corner_prediction(**{field: past}), t)] == [field]
 
 
+def _spread(**sigmas) -> sizing.Spread:
+    figures = {"ugb_mhz": 0.5, "phase_margin_deg": 1.0, "dc_gain_db": 1.0, "supply_current_ua": 0.4,
+               "cascode_ua": 0.1} | sigmas
+    return sizing.Spread(tuple(figures.items()), tuple((f, (("MB1", v),)) for f, v in figures.items()))
+
+
+# each row over mismatch: (its figure, its sigma, the nominal value that puts it just at its bound)
+MISMATCH_EDGES = [
+    ("ugb_mhz", 0.5, 20.2 + 1.5),                 # UGB - 3 sigma against 20 MHz x 1.01
+    ("phase_margin_deg", 1.0, 61.0 + 3.0),        # PM - 3 sigma against 60 + 1 deg
+    ("dc_gain_db", 1.0, 61.0 + 3.0),              # DC gain - 3 sigma against 60 + 1 dB
+    ("supply_current_ua", 0.4, 25.0 - 1.2),       # supply + 3 sigma against 25 uA
+]
+
+
+@pytest.mark.parametrize("figure, sigma, edge", MISMATCH_EDGES, ids=[m[0] for m in MISMATCH_EDGES])
+def test_each_row_over_mismatch_just_inside_and_just_past(figure, sigma, edge):
+    t = wrist_targets()
+    sign = +1 if figure == "supply_current_ua" else -1
+    base = dict(ugb_mhz=25.0, phase_margin_deg=70.0, dc_gain_db=70.0, supply_current_ua=20.0, cascode_ua=2.0)
+    for nudge, missed in ((-sign * 1e-6, False), (sign * 1e-6, True)):
+        pred = _corner_prediction(**(base | {figure: edge + nudge}), spread=_spread())
+        rows = [m[0] for m in sizing.shortfalls(pred, t)]
+        assert rows == ([f"{figure} over mismatch"] if missed else []), (figure, nudge, rows)
+
+
+def test_the_cascode_branch_three_sigma_low_just_inside_and_just_past():
+    """c - 3 sigma at least c / 4 with sigma 0.1 uA: c at least 0.4 uA."""
+    t = wrist_targets()
+    for cascode, missed in ((0.4 + 1e-6, False), (0.4 - 1e-6, True)):
+        pred = _corner_prediction(cascode_ua=cascode, spread=_spread())
+        rows = [m[0] for m in sizing.shortfalls(pred, t)]
+        assert rows == (["cascode_ua over mismatch"] if missed else [])
+
+
+def test_a_prediction_without_its_spread_fails_naming_the_figure():
+    with pytest.raises(sizing.SizingError, match="tt: no predicted spread of ugb_mhz"):
+        _corner_prediction().sigma("ugb_mhz")
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_the_spreads_shares_come_greatest_first_in_either_order(order, corners):
+    """mismatch_spread lists each figure's shares greatest first, whichever source comes first."""
+    c = sizing.Choice(2.0, 0.25, 6, 60, 10, (5.0, 0.5, 2), 4)
+    tt = next(ct for ct in corners if ct.name == "tt")
+    nominal = sizing.solve(c, tt, sizing.WIRE_ESTIMATE, 1e-12)
+    sources = sizing.mismatch_sources(c)[::order]
+    original = sizing.mismatch_sources
+    try:
+        sizing.mismatch_sources = lambda choice: sources
+        spread = sizing.mismatch_spread(c, tt, sizing.WIRE_ESTIMATE, 1e-12, nominal)
+    finally:
+        sizing.mismatch_sources = original
+    for figure, shares in spread.shares:
+        values = [v for _, v in shares]
+        assert values == sorted(values, reverse=True), figure
+        assert spread.of(figure) == pytest.approx(sum(v * v for v in values) ** 0.5, rel=1e-12)
+
+
 def test_saturation_margin_just_inside_and_just_past_in_both_orders():
     t = wrist_targets()
     ok = sizing.SAT_MARGIN + 1e-6
@@ -153,22 +251,42 @@ def _dunrake(args, cwd):
                           capture_output=True, text=True)
 
 
+def _project(root: Path) -> Path:
+    for name in ("cfg", "signoff"):
+        shutil.copytree(ROOT / name, root / name)
+    shutil.copytree(ROOT / "tests" / "cases", root / "tests" / "cases")
+    (root / "build").mkdir()
+    os.symlink(LUT, root / "build" / "lut")
+    return root
+
+
 @pytest.fixture()
 def project_copy(tmp_path):
-    for name in ("cfg", "signoff"):
-        shutil.copytree(ROOT / name, tmp_path / name)
-    shutil.copytree(ROOT / "tests" / "cases", tmp_path / "tests" / "cases")
-    (tmp_path / "build").mkdir()
-    os.symlink(LUT, tmp_path / "build" / "lut")
-    return tmp_path
+    return _project(tmp_path)
 
 
-def test_size_then_bench_prediction_against_simulation(project_copy):
+@pytest.fixture(scope="module")
+def sized_project(tmp_path_factory):
+    """One copy of the project with `dunrake size ota --cfg cfg/wrist.toml` run in it (a search of
+    about a minute), for the tests that read what the command wrote."""
+    root = _project(tmp_path_factory.mktemp("sized"))
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], root)
+    assert run.returncode == 0, run.stderr
+    return root
+
+
+@pytest.fixture()
+def sized_copy(tmp_path, sized_project):
+    """A copy of the sized project a test may write into; the table folder is the same link."""
+    shutil.copytree(sized_project, tmp_path / "project", symlinks=True)
+    return tmp_path / "project"
+
+
+def test_size_then_bench_prediction_against_simulation(sized_copy):
     """The sized schematic simulated at the three corners; at tt the UGB
     within 10 % and the DC gain within 3 dB of the prediction, at ss the input pair's VGS within
     10 mV and its gm within 5 %."""
-    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
-    assert run.returncode == 0, run.stderr
+    project_copy = sized_copy
     netlist = (project_copy / "build/wrist/ota/ota.spice").read_text()
     assert "generated by `dunrake size ota --cfg cfg/wrist.toml`" in netlist.splitlines()[0]
     assert ".subckt ota vdd vss inp inn out ibias" in netlist
@@ -256,24 +374,52 @@ def test_bad_configuration_exits_2_and_writes_nothing(project_copy):
     assert not (project_copy / "build/absent").exists()
 
 
-def test_generators_write_only_under_build(project_copy):
+def test_a_second_size_with_the_same_inputs_keeps_the_outputs(sized_copy):
+    """The sizing's key (command, configuration, tables, sources) unchanged: the search does not run
+    again and every output stays as it was; a changed input sizes again."""
+    out = sized_copy / "build/wrist"
+    before = {path: path.read_bytes() for path in out.rglob("*") if path.is_file()}
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], sized_copy)
+    assert run.returncode == 0, run.stderr
+    assert "up to date" in run.stdout and "# OTA prediction table" in run.stdout
+    assert {path: path.read_bytes() for path in out.rglob("*") if path.is_file()} == before
+    # a garbled key is no key: the search runs and writes the key again
+    (out / "ota/size.key").write_text("garbled\n")
+    (out / "ota/prediction.md").unlink()
+    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], sized_copy)
+    assert run.returncode == 0 and "up to date" not in run.stdout
+    assert (out / "ota/prediction.md").read_bytes() == before[out / "ota/prediction.md"]
+    assert (out / "ota/size.key").read_bytes() == before[out / "ota/size.key"]
+
+
+def test_the_key_moves_with_each_input(corners):
+    inputs = {"cfg/wrist.toml": "a" * 12}
+    key = sizing.stage_key("dunrake size ota --cfg cfg/wrist.toml", inputs, corners)
+    assert key == sizing.stage_key("dunrake size ota --cfg cfg/wrist.toml", dict(inputs), corners)
+    assert key != sizing.stage_key("dunrake size ota --cfg cfg/wrist.toml", {"cfg/wrist.toml": "b" * 12}, corners)
+    assert key != sizing.stage_key("dunrake size ota --cfg cfg/wrist.toml --extracted", inputs, corners)
+    assert key != sizing.stage_key("dunrake size ota --cfg cfg/wrist.toml", inputs, corners[:2])
+
+
+def test_generators_write_only_under_build(sized_copy):
     """designs/ is written by `dunrake designs` alone, never by a generator."""
+    project_copy = sized_copy
     for step in ("size", "layout"):
-        run = _dunrake([step, "ota", "--cfg", "cfg/tilt.toml"], project_copy)
+        run = _dunrake([step, "ota", "--cfg", "cfg/wrist.toml"], project_copy)
         assert run.returncode == 0, run.stderr
     assert not (project_copy / "designs").exists()
     # the symbol and model come from `dunrake views` (minutes: a fresh extraction and its benches);
     # without them designs copies nothing, and names them
-    run = _dunrake(["designs", "ota", "--cfg", "cfg/tilt.toml"], project_copy)
+    run = _dunrake(["designs", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 1 and "ota/ota.sym, ota/ota_model.va" in run.stderr
     assert not (project_copy / "designs").exists()
     for view in ("ota.sym", "ota_model.va"):        # stand-ins for the views' files
-        (project_copy / "build/tilt/ota" / view).write_text(f"stand-in {view}\n")
-    run = _dunrake(["designs", "ota", "--cfg", "cfg/tilt.toml"], project_copy)
+        (project_copy / "build/wrist/ota" / view).write_text(f"stand-in {view}\n")
+    run = _dunrake(["designs", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 0, run.stderr
     for built, committed in (("ota/ota.spice", "ota.spice"), ("ota/ota.lef", "views/ota.lef")):
-        assert ((project_copy / "designs/tilt" / committed).read_text()
-                == (project_copy / "build/tilt" / built).read_text())
+        assert ((project_copy / "designs/wrist" / committed).read_text()
+                == (project_copy / "build/wrist" / built).read_text())
 
 
 def test_designs_refuses_when_nothing_is_built(project_copy):
@@ -295,21 +441,21 @@ def test_size_extracted_takes_the_wiring_of_the_extracted_netlist(project_copy):
     run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml", "--extracted"], project_copy)
     assert run.returncode == 0, run.stderr
     table = (project_copy / "build/wrist/ota/prediction.md").read_text()
-    # the case's wiring by hand: out 4 + 1 fF, the greater folding node 9 + 3 fF, casc_l 8 + 2.5 fF
+    # the case's wiring by hand: out 4 + 1 fF, the greater folding node 9 + 3 fF, casc_l 8 + 2.5 + 1 fF,
+    # the greater mirror drain 5.5 + 1 fF
     assert "extracted netlist build/wrist/extracted/ota.spice" in table
-    assert "casc_l 10.5 fF, fold 12.0 fF, out 5.0 fF" in table
+    assert "casc_l 11.5 fF, fold 12.0 fF, mir 6.5 fF, out 5.0 fF" in table
     assert "--extracted" in (project_copy / "build/wrist/ota/ota.spice").read_text().splitlines()[0]
 
 
-def test_mult_moves_no_nominal_figure(project_copy):
+def test_mult_moves_no_nominal_figure(sized_copy):
     """Every multi-finger line carries mult = m, which scales the kit's mismatch to all the fingers;
     at nominal models (no mismatch) the AC figures with and without mult are the same."""
     import re
 
     from dunrake import spice
     from dunrake.spec import load_spec
-    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
-    assert run.returncode == 0, run.stderr
+    project_copy = sized_copy
     netlist = (project_copy / "build/wrist/ota/ota.spice").read_text()
     devices = [line for line in netlist.splitlines() if line.startswith("X")]
     assert devices and all(re.search(r" m=(\d+) mult=\1$", line) for line in devices)
@@ -326,3 +472,28 @@ def test_mult_moves_no_nominal_figure(project_copy):
                                             ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua"))).values
     for figure, value in figures["with"].items():
         assert figures["without"][figure] == pytest.approx(value, rel=1e-9, abs=1e-9), figure
+
+
+def test_junction_capacitance_against_the_kits_capbd(tmp_path):
+    """A second simulation: capbd of one 2 um finger with the layout's AD and PD (0.29 um2, 2.29 um)
+    at reverse biases between the fit's points, nfet and pfet, against `junction`; a factor of 2 or
+    the bias's sense swapped (rising with reverse bias) falls outside."""
+    from dunrake import spice
+    from dunrake.spec import load_spec
+    tt = load_spec(ROOT / "signoff" / "ota.limits.toml").corner("tt")
+    deck = spice.header("* junction capacitance of one drain finger", tt) + "\n".join([
+        "Vd dn 0 0.4", "Vg gn 0 0.6", "Vdd vd 0 1.8", "Vdp dp 0 1.4", "Vgp gp 0 0.9",
+        "XN dn gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.29 pd=2.29 as=0.29 ps=2.29",
+        "XP dp gp vd vd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.29 pd=2.29 as=0.29 ps=2.29",
+        ".control", "set num_threads=1", "op",
+        "let n_04 = @m.xn.msky130_fd_pr__nfet_01v8[capbd]*1e15", "print n_04",
+        "let p_04 = @m.xp.msky130_fd_pr__pfet_01v8[capbd]*1e15", "print p_04",
+        "alter vd 1.2", "alter vdp 0.6", "op",
+        "let n_12 = @m.xn.msky130_fd_pr__nfet_01v8[capbd]*1e15", "print n_12",
+        "let p_12 = @m.xp.msky130_fd_pr__pfet_01v8[capbd]*1e15", "print p_12", ".endc", ".end"]) + "\n"
+    found = spice.run(spice.Job("junction", deck, tmp_path / "junction", 20.0, ("n_04", "p_04", "n_12", "p_12"))).values
+    assert sizing.junction(sizing.NFET, 2.0, 0.4) * 1e15 == pytest.approx(found["n_04"], rel=0.03)
+    assert sizing.junction(sizing.NFET, 2.0, 1.2) * 1e15 == pytest.approx(found["n_12"], rel=0.03)
+    assert sizing.junction(sizing.PFET, 2.0, 0.4) * 1e15 == pytest.approx(found["p_04"], rel=0.03)
+    assert sizing.junction(sizing.PFET, 2.0, 1.2) * 1e15 == pytest.approx(found["p_12"], rel=0.03)
+    assert found["n_04"] > found["n_12"] and found["p_04"] > found["p_12"]

@@ -32,13 +32,18 @@ def test_ota_rows():
     assert spec.block == "ota"
     assert [row.name for row in spec.rows] == [
         "dc_gain", "ugb", "phase_margin", "supply_current", "dc_gain_mismatch", "ugb_mismatch",
-        "phase_margin_mismatch", "supply_current_mismatch", "dcv_gain_error", "dcv_swing", "dcv_sample_rate",
-        "dcv_nonlinearity", "offset"]
+        "phase_margin_mismatch", "supply_current_mismatch", "dc_gain_mismatch_corners", "ugb_mismatch_corners",
+        "phase_margin_mismatch_corners", "supply_current_mismatch_corners", "dcv_gain_error", "dcv_swing",
+        "dcv_sample_rate", "dcv_nonlinearity", "offset"]
     ugb = spec.row("ugb")
     assert (ugb.figure, ugb.bench, ugb.measure, ugb.min, ugb.max, ugb.unit) == ("ac.ugb_mhz", "ac", "ugb_mhz", 20, None, "MHz")
     assert ugb.corners == ("tt", "ss_1v62_85", "ff_1v98_m40") and not ugb.stretch
     assert ugb.samples is None and ugb.statistic is None
     assert spec.row("ugb_mismatch").samples == 30 and spec.row("ugb_mismatch").statistic is None
+    # a sampled row runs at the typical corner unless it names its own, as signoff reads it
+    assert spec.row("ugb_mismatch").corners == ("tt",) and spec.row("offset").corners == ("tt",)
+    corners = spec.row("ugb_mismatch_corners")
+    assert corners.samples == 30 and corners.corners == ("ss_1v62_85", "ff_1v98_m40")
     offset = spec.row("offset")
     assert (offset.min, offset.max, offset.unit, offset.samples, offset.statistic, offset.stretch) == (-10, 10, "mV", 30, "3sigma", True)
     assert spec.row("supply_current").max == 25 and spec.row("supply_current").min is None

@@ -159,3 +159,51 @@ def test_the_model_check_is_embedded_without_its_own_head(tmp_path):
     (tmp_path / "model_check.md").write_text("| a |\n")
     with pytest.raises(ds.DatasheetError, match="not the model check"):
         _model_section(tmp_path, ds.RunNote("x", "f1d2acc"))
+
+
+# SPREAD OVER MISMATCH
+
+def _spread_figures(ugb_ss, supply_ss):
+    figures = {("ss_1v62_85", ""): {"ugb_mhz": 21.8, "supply_current_ua": 22.9}}
+    for k, (u, s) in enumerate(zip(ugb_ss, supply_ss), 1):
+        figures[("ss_1v62_85", str(k))] = {"ugb_mhz": u, "supply_current_ua": s, "phase_margin_deg": 67.0,
+                                          "dc_gain_db": 65.0}
+    return figures
+
+
+PREDICTED = {"ss_1v62_85": {"ugb_mhz": 21.5, "ugb_sigma_mhz": 1.0, "supply_current_ua": 23.0,
+                            "supply_sigma_ua": 1.0, "phase_margin_deg": 67.0, "phase_margin_sigma_deg": 1.0,
+                            "dc_gain_db": 65.0, "dc_gain_sigma_db": 0.2}}
+
+
+@pytest.mark.parametrize("order", [+1, -1])
+def test_the_spread_table_holds_the_samples_sigma_within_30_percent(order):
+    """Samples 20 and 22 MHz: sigma sqrt(2), 41 % over a predicted 1.0 (outside); 22 and 23.6 uA:
+    sigma 1.131, 13 % over (inside); the least, greatest and mean + 3 sigma of the supply by hand."""
+    from dunrake.views.datasheet import spread_table
+    table = spread_table(PREDICTED, _spread_figures((20.0, 22.0)[::order], (22.0, 23.6)[::order]), ("ss_1v62_85",))
+    rows = {cells[0]: cells for cells in ([c.strip() for c in line.strip("|").split("|")]
+                                          for line in table.splitlines()[2:])}
+    ugb, supply = rows["ugb_mhz"], rows["supply_current_ua"]
+    assert ugb[-2] == "+41.4 %" and ugb[-1] == "outside" and ugb[8] == "20" and ugb[9] == "22"
+    assert supply[-2] == "+13.1 %" and supply[-1] == "inside"
+    assert float(supply[10]) == pytest.approx(22.8 + 3 * 1.6 / 2 ** 0.5, abs=1e-3)     # the mean + 3 sigma
+    assert float(ugb[10]) == pytest.approx(21.0 - 3 * 2 ** 0.5, abs=1e-3)               # the mean - 3 sigma
+    assert rows["phase_margin_deg"][-1] == "not held"
+
+
+def test_the_spread_table_just_inside_and_just_past_the_tolerance():
+    from dunrake.views.datasheet import spread_table
+    for sigma, verdict in ((1.3 - 1e-6, "inside"), (1.3 + 1e-6, "outside")):
+        half = sigma / 2 ** 0.5
+        table = spread_table(PREDICTED, _spread_figures((21.0 - half, 21.0 + half), (22.0, 23.0)), ("ss_1v62_85",))
+        assert f"| {verdict} |" in [line for line in table.splitlines() if line.startswith("| ugb_mhz")][0]
+
+
+def test_the_spread_table_refuses_a_prediction_without_the_corners_sigma():
+    from dunrake.views.datasheet import DatasheetError, spread_table
+    predicted = {"ss_1v62_85": {k: v for k, v in PREDICTED["ss_1v62_85"].items() if k != "supply_sigma_ua"}}
+    with pytest.raises(DatasheetError, match=r"corners.ss_1v62_85.supply_sigma_ua missing where 2 samples ran"):
+        spread_table(predicted, _spread_figures((20.0, 22.0), (22.0, 23.0)), ("ss_1v62_85",))
+    # a corner without samples is left out, not a zero
+    assert spread_table(PREDICTED, {("tt", ""): {"ugb_mhz": 25.0}}, ("tt",)).count("\n") == 2

@@ -88,10 +88,12 @@ def grid_from_dict(data: dict) -> Grid:
 
 
 # L 0.15 (1.8 V) or 0.5 (5 V) to 4 um in steps of about sqrt(2), on the kit's bin edges (0.15, 0.18,
-# 0.25, 0.5, 1, 2, 4); VGS and VDS to the rating in 25 and 50 mV steps.
+# 0.25, 0.5, 1, 2, 4); VGS and VDS to the rating in 25 mV steps (50 mV for VDS of the 5 V devices):
+# a stacked current source's device at the rail works at 20 to 90 mV of VDS, where a 50 mV step
+# read its current up to 29 % low between the grid points
 WIDTHS = (1.0, 2.0, 5.0)
 GRID_1V8 = Grid(WIDTHS, (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0),
-                (0.0, 1.8, 0.025), (0.0, 1.8, 0.05), (0.0, 0.2, 0.4, 0.6))
+                (0.0, 1.8, 0.025), (0.0, 1.8, 0.025), (0.0, 0.2, 0.4, 0.6))
 GRID_5V = Grid(WIDTHS, (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0),
                (0.0, 5.0, 0.025), (0.0, 5.0, 0.05), (0.0, 0.5, 1.0, 2.0))
 

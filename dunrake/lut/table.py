@@ -2,6 +2,7 @@
 one corner: arrays over (W, L, VSB, VDS, VGS) and a JSON header."""
 from __future__ import annotations
 
+import bisect
 import itertools
 import json
 import math
@@ -16,6 +17,18 @@ from dunrake.lut.sweep import (AXES, FORMAT, KIT, QUANTITIES, Device, Grid, grid
 from dunrake.spec import Corner, SpecError
 
 EDGE = 1e-9     # V or um: a point this close to a grid edge is on it
+
+
+def _points(axis) -> tuple[float, ...]:
+    """An axis as a tuple of floats, made once an axis array."""
+    found = _AXIS_POINTS.get(id(axis))
+    if found is None or found[0] is not axis:
+        found = (axis, tuple(float(v) for v in axis))
+        _AXIS_POINTS[id(axis)] = found
+    return found[1]
+
+
+_AXIS_POINTS: dict[int, tuple] = {}
 
 
 class TableError(Exception):
@@ -101,12 +114,12 @@ class Table:
         return current
 
     def _width(self, w: float) -> int:
-        widths = self.axes["w"]
-        found = np.nonzero(abs(widths - w) <= EDGE)[0]
-        if not len(found):
-            raise OffGrid(f"{self.path}: w = {w} um is not a tabulated finger width "
-                          f"({', '.join(f'{x:g}' for x in widths)} um); use W = nf x one of them")
-        return int(found[0])
+        widths = _points(self.axes["w"])
+        for index, width in enumerate(widths):
+            if abs(width - w) <= EDGE:
+                return index
+        raise OffGrid(f"{self.path}: w = {w} um is not a tabulated finger width "
+                      f"({', '.join(f'{x:g}' for x in widths)} um); use W = nf x one of them")
 
     def _locate(self, name: str, x: float) -> tuple[int, float]:
         axis = self.axes[name]
@@ -116,12 +129,13 @@ class Table:
                           f"not extrapolated")
         if len(axis) == 1:
             return 0, 0.0
-        i = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, len(axis) - 2))
-        x = min(max(x, axis[0]), axis[-1])
+        points = _points(axis)      # the axis as floats: bisect on them is far quicker than numpy's
+        i = min(max(bisect.bisect_right(points, x) - 1, 0), len(points) - 2)
+        x = min(max(x, points[0]), points[-1])
         if name == "l":     # linear in log L
-            t = math.log(x / axis[i]) / math.log(axis[i + 1] / axis[i])
+            t = math.log(x / points[i]) / math.log(points[i + 1] / points[i])
         else:
-            t = (x - axis[i]) / (axis[i + 1] - axis[i])
+            t = (x - points[i]) / (points[i + 1] - points[i])
         return i, min(max(t, 0.0), 1.0)
 
     def _interpolate(self, array: np.ndarray, w: float, at: dict):

@@ -1,5 +1,6 @@
 """Sizing of the folded-cascode OTA from the gm/ID tables: the least supply current that meets every
-binding AC row at every corner with small stated margins, every device saturated."""
+binding AC row at every corner with small stated margins, every device saturated, and holds each AC
+row at every corner with its own predicted 3-sigma spread over the kit's mismatch."""
 from __future__ import annotations
 
 import cmath
@@ -8,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from ..design import Design, Device
 
@@ -20,25 +22,41 @@ PM_MARGIN_DEG = 3.0             # 5 % of the 60 deg row
 GAIN_MARGIN_DB = 3.0            # 5 % of the 60 dB row
 SAT_MARGIN = 0.05               # V: every device's VDS at least its Vdsat plus this, every corner
 SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
+# and over mismatch, each figure SIGMAS sigma on its losing side at every corner
+UGB_MISMATCH_MARGIN = 0.01      # UGB - 3 sigma at least 1.01 x the row: the model reads the UGB 1.6 to
+                                # 2.6 % under a simulation of its schematic with the drawn junctions and wiring
+PM_MISMATCH_MARGIN_DEG = 1.0
+GAIN_MISMATCH_MARGIN_DB = 1.0
+CASCODE_FLOOR = 0.25            # the cascode branches' current - 3 sigma at least a quarter of its own
 
-# WIRING before extraction (F), from the first layout's extraction
-WIRE_ESTIMATE = {"out": 10e-15, "fold": 15e-15, "casc_l": 12e-15}
+# WIRING before extraction (F): the drawn layout's, from `signoff extract` of the interdigitated OTA
+# (wrist, commit 864132f; the greater folding node): the first layout's 10, 15 and 12 fF read low
+WIRE_ESTIMATE = {"out": 14.7e-15, "fold": 39.7e-15, "casc_l": 25.6e-15, "mir": 13.2e-15}
+# and what the drawn layout takes off the phase margin beyond these lumped capacitances (the folding
+# nodes' coupling to each other and to the output, the tail's and the mirror drains' own poles):
+# the extracted OTA read 2.85, 3.14 and 2.99 deg under the prediction at tt, ss_1v62_85 and
+# ff_1v98_m40 (wrist, its layout of this sizing, `dunrake bench ota --netlist extracted`)
+PM_LAYOUT_DEG = 3.0
 
 # REFERENCE AND UNITS: (finger width um, length um). Every mirror copies the reference current
 # through long fingers: long L keeps both a finger's VT spread and its gm/ID small, and the mirrored
 # currents' spread is what the *_mismatch rows judge (supply current, a starved cascode branch).
 I_REF = 1.0e-6                  # A into the ibias pin
-UNIT_N = (2.0, 4.0)             # reference MB1, tail source, sinks MB2 and MB4: 0.25 uA a finger
-UNIT_P = (2.0, 4.0)             # folding sources and their reference MB3: 0.75 or 1 uA a finger
+UNIT_N = (2.0, 4.0)             # reference MB1, tail source, sinks MB2 (stacked) and MB4: 0.25 uA a finger
+UNIT_P = (2.0, 4.0)             # folding sources and their reference MB3 over MB3B, a stack of two: a
+                                # source finger carries about twice the stack's current
 M_REF_N = 4                     # MB1's fingers: the reference current's own spread, before any ratio
-M_REF_P = 1                     # MB3's fingers
+M_REF_P = 1                     # MB3's fingers (each over its MB3B finger)
 M_SINK_PC = 2                   # MB4 into the vbpc diode, 0.5 uA
-SOURCE_NC = (1.0, 4.0, 1)       # MB6 into the vbnc diode: narrower than the folding sources' unit
-REF_CASCODE = (5.0, 0.5, 1)     # MB1C: holds MB1's drain near the tail's VDS, so the two match
+SOURCE_NC = (1.0, 4.0, 1)       # MB6 over MB6B, in series, into the vbnc diode: half the MB3 stack's W/L
+REF_CASCODE = (5.0, 0.5, 2)     # MB1C: holds MB1's drain near the tail's VDS, so the two match
+SINK_P_CASCODE = (5.0, 0.5, 1)  # MB2C: holds MB2's drain where MB1C holds MB1's, so the folding
+                                # sources' reference does not move with vdd (without it MB2 sat at
+                                # 1.2 to 1.4 V of VDS against MB1's 0.15 V: 4 % more current at ff)
 BIAS_PC_DIODE = (1.0, 4.0)      # MB5 over MB5B, in series: vbpc low enough that the folding sources
                                 # keep their VDS over Vdsat
-BIAS_NC_DIODE = (1.0, 4.0)      # MB7 over MB7B, in series: vbnc high enough that the mirror and the
-                                # reference keep their VDS
+BIAS_NC_DIODE = (1.0, 4.0)      # MB7 over MB7B over MB7C, in series: vbnc high enough, at MB6's small
+                                # current, that the mirror and the reference keep their VDS
 CASCODE_P = (2.0, 0.25, 4)      # with its finger count: short, so the folding pole sits far out
 MIRROR = (2.0, 1.0, 2)
 
@@ -46,21 +64,29 @@ MIRROR = (2.0, 1.0, 2)
 INPUT_L = (0.25, 0.5)
 INPUT_WIDTHS = (1.0, 2.0, 5.0)
 INPUT_NF = tuple(range(2, 25, 2))           # even, for a common-centroid pair
+INPUT_WIDTH_MAX_UM = 80.0                   # a side: past it the folding node's load outgrows the gm
 CASCODE_N_CHOICES = ((2.0, 0.5, 2), (5.0, 0.5, 2), (5.0, 0.35, 2), (5.0, 0.35, 4))
-M_SINK_P_CHOICES = (3, 4)                   # MB2's fingers: the folding sources' reference current in
-                                            # steps of a quarter, so the folding current steps by 0.75 uA
-M_FOLD_CHOICES = tuple(range(6, 17))        # folding-source fingers
-CASCODE_CURRENTS = (2.0e-6, 2.5e-6, 3.0e-6) # A in each cascode branch: a fifth or more of the folding
-                                            # current, so that its 3-sigma spread cannot starve it
+M_SINK_P_CHOICES = (3, 4, 5, 6, 7, 8)       # MB2's stacked fingers (MB2 over MB2B), each about an
+                                            # eighth of the reference: the folding sources' reference
+M_FOLD_CHOICES = tuple(range(3, 17))        # folding-source fingers
+CASCODE_CURRENTS = (1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 3.5e-6)   # A in each cascode branch
+
+# JUNCTIONS (F a um of width at 0 V, built-in V, grading): capbd of one 2 um finger with the layout's
+# AD 0.29 um2 and PD 2.29 um, fitted at 0.2, 0.6, 1.0 and 1.4 V of reverse bias (ngspice op, tt, 27 C;
+# nfet 0.77 to 0.49 fF, pfet 0.65 to 0.42 fF); the gm/ID tables have no drawn diffusion
+JUNCTION = {NFET: (0.442e-15, 0.7, 0.545), PFET: (0.368e-15, 0.7, 0.509)}
 
 # KIT MISMATCH (combined library, models_global.spice and models_fet.spice): sigma(VT) =
 # A / sqrt(W L mult), um, times the nfet's geometry factor; VT is the only parameter that varies.
 A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
-SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples: the supply current,
-                                # the UGB and the phase margin are held at 3 sigma; the DC gain's spread
-                                # is not modelled (its row keeps the nominal 3 dB margin)
+SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples, at tt and at the two
+                                # extreme corners: each figure is held 3 sigma on its losing side
 
-PASSES = 12                     # fixed-point passes of the operating point (a count)
+FOLD_VDS = 0.4                  # V: a folding source's VDS for the search's levels (the solve finds its own)
+PASSES = 12                     # fixed-point passes of the operating point (a count) ...
+SETTLED_V = 1e-7                # ... fewer once no node moves by this much (V)
+BODY_SLOPE = 0.27               # a cascode's dVGS/dVSB (gmb/gm) in the tables, 0.2 to 0.35
+STACK_ITERATIONS = 60           # Brent's method on a stacked diode's middle node (a count)
 
 
 class SizingError(Exception):
@@ -99,6 +125,7 @@ class Choice:
     m_fold: int
     cascode_n: tuple[float, float, int]
     m_sink_p: int = 4           # MB2's fingers, the folding sources' reference current
+    mirror: tuple[float, float, int] = MIRROR   # M9 and M10: finger width um, length um, fingers
 
 
 @dataclass(frozen=True)
@@ -138,9 +165,13 @@ class CornerPrediction:
     nodes: tuple[tuple[str, float], ...]        # node voltages, V
     tail_ua: float = 0.0
     cascode_ua: float = 0.0                     # each cascode branch at rest
-    cascode_sigma_ua: float = 0.0               # its spread over mismatch
-    supply_sigma_ua: float = 0.0
-    starved: tuple[float, float] | None = None  # UGB MHz and PM deg with the cascodes 3 sigma low
+    fold_share: float = 1.0                     # of the pair's signal current, what the cascode takes
+    spread: "Spread | None" = None              # predicted sigma over mismatch (mismatch_spread)
+
+    def sigma(self, figure: str) -> float:
+        if self.spread is None:
+            raise SizingError(f"{self.corner}: no predicted spread of {figure}")
+        return self.spread.of(figure)
 
 
 @dataclass(frozen=True)
@@ -209,29 +240,87 @@ def vgs_for_current(table, i_finger: float, w: float, l: float, vds: float | Non
 def _diode_curve(table, w: float, l: float, vsb: float) -> np.ndarray:
     """The drain current along the VGS axis with VDS = VGS, interpolated in VDS as table.value does."""
     plane = np.asarray(table._interpolate(table.data["id"], w, {"l": l, "vsb": vsb}), float)  # (VDS, VGS)
-    vds_axis, vgs_axis = table.axes["vds"], table.axes["vgs"]
-    return np.array([np.interp(v, vds_axis, plane[:, k]) for k, v in enumerate(vgs_axis)])
+    vds_axis, vgs_axis = np.asarray(table.axes["vds"], float), np.asarray(table.axes["vgs"], float)
+    # linear in VDS at VDS = VGS, held at the axis' ends as np.interp holds them
+    x = np.clip(vgs_axis, vds_axis[0], vds_axis[-1])
+    j = np.clip(np.searchsorted(vds_axis, x, side="right") - 1, 0, len(vds_axis) - 2)
+    t = (x - vds_axis[j]) / (vds_axis[j + 1] - vds_axis[j])
+    k = np.arange(len(vgs_axis))
+    return (1.0 - t) * plane[j, k] + t * plane[j + 1, k]
 
 
-def stack_vgs(table, i: float, w: float, l: float) -> tuple[float, float]:
+def stack_vgs(table, i: float, w: float, l: float, shift_bottom: float = 0.0,
+              shift_top: float = 0.0) -> tuple[float, float]:
     """Two equal fingers in series with their gates tied to the top drain (a diode of twice the
     length): the gate voltage over the bottom source and the middle node's voltage, both magnitudes.
     The bottom finger's need, vgs_bottom(mid), falls as its VDS (mid) rises while the top finger's
-    mid + vgs_top(mid) rises: one crossing, found by bisection (a count)."""
+    mid + vgs_top(mid) rises: one crossing, found by bisection (a count). A finger's shift is its VT
+    shift (V, positive where it conducts more): it needs that much less VGS."""
     def gap(mid: float) -> float:
         try:
-            bottom = vgs_for_current(table, i, w, l, mid, 0.0)
+            bottom = vgs_for_current(table, i, w, l, mid, 0.0) - shift_bottom
         except SizingError:         # so little VDS that no VGS of the table carries i
             return 1.0
-        return bottom - (mid + vgs_for_current(table, i, w, l, None, mid))
+        return bottom - (mid + vgs_for_current(table, i, w, l, None, mid) - shift_top)
     low, high = 0.02, 0.6
     if gap(low) < 0 or gap(high) > 0:
         raise SizingError(f"{table.device}: no operating point of a stacked diode at {i:.3g} A, w {w} l {l}")
-    for _ in range(40):
-        mid = 0.5 * (low + high)
-        low, high = (mid, high) if gap(mid) > 0 else (low, mid)
-    mid = 0.5 * (low + high)
-    return vgs_for_current(table, i, w, l, mid, 0.0), mid
+    mid = brentq(gap, low, high, xtol=1e-10, maxiter=STACK_ITERATIONS)
+    return vgs_for_current(table, i, w, l, mid, 0.0) - shift_bottom, mid
+
+
+def diode_stack(table, i: float, w: float, l: float, shifts: tuple[float, ...]) -> tuple[float, tuple[float, ...]]:
+    """Equal fingers in series, shifts[0] at the rail, their gates tied to the top finger's drain (a
+    diode len(shifts) times as long): the gate voltage and the inner nodes, magnitudes over the rail.
+    For a gate voltage, each finger from the rail up takes the VDS that carries i (Brent's method);
+    the top finger, a diode, then carries more than i when the gate is too high and less when it is
+    too low: one crossing, found by Brent's method (counts). A finger's shift is its VT shift."""
+    vsb_max = float(table.axes["vsb"][-1])
+
+    def chain(vg: float) -> tuple[float, tuple[float, ...]]:
+        nodes, v = [], 0.0
+        for shift in shifts[:-1]:
+            def short(vd: float, v=v, shift=shift) -> float:
+                return table.value("id", w=w, l=l, vgs=vg - v + shift, vds=vd - v, vsb=v) - i
+            top = min(vg, v + 1.0, vsb_max)
+            if top <= v + 1e-4 or short(top) < 0:      # this finger can't carry i below the gate
+                return -i, tuple(nodes)
+            v = brentq(short, v + 1e-6, top, xtol=1e-10, maxiter=STACK_ITERATIONS)
+            nodes.append(v)
+        return table.value("id", w=w, l=l, vgs=vg - v + shifts[-1], vds=vg - v, vsb=v) - i, tuple(nodes)
+
+    low, high = 0.05, 1.6
+    if chain(low)[0] > 0 or chain(high)[0] < 0:
+        raise SizingError(f"{table.device}: no operating point of a {len(shifts)}-finger stacked diode at "
+                          f"{i:.3g} A, w {w} l {l}")
+    vg = brentq(lambda x: chain(x)[0], low, high, xtol=1e-10, maxiter=STACK_ITERATIONS)
+    return vg, chain(vg)[1]
+
+
+def junction(model: str, width_um: float, v_reverse: float) -> float:
+    """Drain or source junction capacitance (F) of diffusions of this total width, drawn as the layout
+    draws a finger (AD 0.145 um2 and PD 1.145 um a um of width), at a reverse bias in V."""
+    c0, pb, mj = JUNCTION[model]
+    return width_um * c0 / (1.0 + max(v_reverse, 0.0) / pb) ** mj
+
+
+def stack_source(table, vgs: float, w: float, l: float, vds: float, shift_rail: float = 0.0,
+                 shift_far: float = 0.0) -> tuple[float, float]:
+    """Two equal fingers in series, both gates at vgs over the rail (a current source of twice the
+    length), VDS across the pair: the current of one such stack and its middle node over the rail.
+    The finger at the rail carries I(vgs, mid); the far one I(vgs - mid, vds - mid) with its source
+    at mid; they cross once, found by Brent's method (a count). Magnitudes; a finger's shift is its
+    VT shift (positive: it conducts more)."""
+    def gap(mid: float) -> float:
+        near = table.value("id", w=w, l=l, vgs=vgs + shift_rail, vds=mid, vsb=0.0)
+        far = table.value("id", w=w, l=l, vgs=vgs - mid + shift_far, vds=vds - mid, vsb=mid)
+        return near - far
+    low, high = 1e-4, min(vgs, vds, float(table.axes["vsb"][-1])) - 1e-4
+    if not high > low or gap(low) > 0 or gap(high) < 0:
+        raise SizingError(f"{table.device}: no operating point of a stacked source at vgs {vgs:.3f} V, "
+                          f"vds {vds:.3f} V, w {w} l {l}")
+    mid = brentq(gap, low, high, xtol=1e-10, maxiter=STACK_ITERATIONS)
+    return table.value("id", w=w, l=l, vgs=vgs + shift_rail, vds=mid, vsb=0.0), mid
 
 
 def vt_sigma(model: str, w: float, l: float, m: float) -> float:
@@ -242,12 +331,29 @@ def vt_sigma(model: str, w: float, l: float, m: float) -> float:
     return sigma
 
 
-def current_sigma(op: "Op", model: str, w: float, l: float, m: float) -> float:
-    """The relative spread of a device's current from its VT spread: gm/ID x sigma(VT)."""
-    return op.gm / op.i * vt_sigma(model, w, l, m)
-
-
 # OPERATING POINT AND FIGURES of one candidate at one corner
+
+BIAS_DEVICES = ("MB1", "MB1C", "MB2", "MB2B", "MB2C", "MB3", "MB3B", "MB4", "MB5", "MB5B", "MB6", "MB6B", "MB7",
+                "MB7B", "MB7C")
+
+
+@dataclass(frozen=True)
+class Skew:
+    """VT shifts of one solve, V, positive where a device conducts more: by device name, a matched
+    pair's two devices together under the pair's first name (M1 for the input pair), and mirror,
+    the shift of the mirror's output device (M10) against its diode (M9), which moves the mirror's
+    small-signal gain."""
+    vt: tuple[tuple[str, float], ...] = ()
+    mirror: float = 0.0
+
+    def of(self, name: str) -> float:
+        return dict(self.vt).get(name, 0.0)
+
+    def bias_key(self) -> tuple[tuple[str, float], ...]:
+        return tuple((name, shift) for name, shift in self.vt if name in BIAS_DEVICES)
+
+
+NO_SKEW = Skew()
 
 @dataclass(frozen=True)
 class Bias:
@@ -261,10 +367,12 @@ class Bias:
     i_bias_p: float         # MB2 into MB3
     i_bias_pc: float        # MB4 into MB5
     i_bias_nc: float        # MB6 into MB7
+    sink_x: float           # MB2's drain, held by MB2C
     reference: Op           # MB1
     sink_p: Op              # MB2
     diode_p: Op             # MB3
     ref_cascode: Op         # MB1C
+    sink_cascode: Op        # MB2C
     sink_pc: Op             # MB4
     source_nc: Op           # MB6
 
@@ -272,117 +380,173 @@ class Bias:
 _BIAS: dict[tuple, Bias] = {}
 
 
-def bias_point(ct: CornerTables, m_sink_p: int) -> Bias:
-    """Solved once a corner and reference current (kept by the identity of its tables)."""
-    key = (id(ct.nfet), id(ct.pfet), ct.name, ct.vdd, m_sink_p)
+def bias_point(ct: CornerTables, m_sink_p: int, skew: "Skew | None" = None) -> Bias:
+    """Solved once a corner, reference current and skew (kept by the identity of its tables)."""
+    skew = skew or NO_SKEW
+    key = (id(ct.nfet), id(ct.pfet), ct.name, ct.vdd, m_sink_p, skew.bias_key())
     if key not in _BIAS:
-        _BIAS[key] = _solve_bias(ct, m_sink_p)
+        _BIAS[key] = _solve_bias(ct, m_sink_p, skew)
     return _BIAS[key]
 
 
-def _solve_bias(ct: CornerTables, m_sink_p: int) -> Bias:
+def _solve_bias(ct: CornerTables, m_sink_p: int, skew: "Skew | None" = None) -> Bias:
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
+    d = (skew or NO_SKEW).of
     i_unit = I_REF / M_REF_N
+    w_c, l_c, m_c = REF_CASCODE
+    w_s, l_s, m_s = SINK_P_CASCODE
     # vbnc and the reference hold each other: MB6 takes its gate from vbp, which MB2 sets from
     # ibias, which MB1 sets at the drain MB1C leaves it; fixed-point passes, a count
-    vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, None, 0.0)
-    vsg_p = vgs_for_current(p, m_sink_p * i_unit / M_REF_P, *UNIT_P, None, 0.0)
-    vbnc = 0.8
+    vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, None, 0.0) - d("MB1")
+    vsg_p, _ = stack_vgs(p, m_sink_p * i_unit / M_REF_P, *UNIT_P, shift_bottom=d("MB3B"), shift_top=d("MB3"))
+    vbnc, ref_x, sink_x = 0.8, 0.15, 0.15
     for _ in range(PASSES):
-        i_bias_p = m_sink_p * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd - vsg_p, vsb=0)
-        vsg_p = vgs_for_current(p, i_bias_p / M_REF_P, *UNIT_P, None, 0.0)
-        i_bias_nc = SOURCE_NC[2] * p.value("id", w=SOURCE_NC[0], l=SOURCE_NC[1], vgs=vsg_p, vds=vdd - vbnc, vsb=0)
-        vbnc, _ = stack_vgs(n, i_bias_nc, *BIAS_NC_DIODE)
-        # MB1C carries I_REF with its source at ref_x (VSB = ref_x) and its drain at ibias
-        w_c, l_c, m_c = REF_CASCODE
-        ref_x = 0.15
+        before = (vbnc, ref_x, sink_x, vgs_ref)
+        i_sink, sink_drop = stack_source(n, vgs_ref, *UNIT_N, sink_x, shift_rail=d("MB2B"), shift_far=d("MB2"))
+        i_bias_p = m_sink_p * i_sink
+        vsg_p, diode_mid = stack_vgs(p, i_bias_p / M_REF_P, *UNIT_P, shift_bottom=d("MB3B"), shift_top=d("MB3"))
+        i_nc, nc_drop = stack_source(p, vsg_p, *SOURCE_NC[:2], vdd - vbnc, shift_rail=d("MB6"), shift_far=d("MB6B"))
+        i_bias_nc = SOURCE_NC[2] * i_nc
+        vbnc, _ = diode_stack(n, i_bias_nc, *BIAS_NC_DIODE, (d("MB7C"), d("MB7B"), d("MB7")))
+        # MB1C carries I_REF with its source at ref_x (VSB = ref_x) and its drain at ibias; MB2C
+        # carries MB2's current with its source at sink_x and its drain at vbp
         for _ in range(PASSES):
-            vgs_c = vgs_for_current(n, I_REF / m_c, w_c, l_c, max(vgs_ref - ref_x, 0.0), ref_x)
-            ref_x = vbnc - vgs_c
-            if ref_x <= 0:
-                raise SizingError(f"no operating point at {ct.name}: the reference's cascode leaves its drain "
-                                  f"at {ref_x:.3f} V (vbnc {vbnc:.3f} V)")
-            vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, ref_x, 0.0)
-    i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd / 2, vsb=0)
+            inner = (ref_x, sink_x)
+            vgs_c = vgs_for_current(n, I_REF / m_c, w_c, l_c, max(vgs_ref - ref_x, 0.0), ref_x) - d("MB1C")
+            ref_x += (vbnc - vgs_c - ref_x) / (1.0 + BODY_SLOPE)     # MB1C's body effect, as the solve's
+            vgs_s = vgs_for_current(n, i_bias_p / m_s, w_s, l_s, max(vdd - vsg_p - sink_x, 0.0), sink_x) - d("MB2C")
+            sink_x += (vbnc - vgs_s - sink_x) / (1.0 + BODY_SLOPE)
+            if min(ref_x, sink_x) <= 0:
+                raise SizingError(f"no operating point at {ct.name}: the reference's cascodes leave their sources "
+                                  f"at {ref_x:.3f} and {sink_x:.3f} V (vbnc {vbnc:.3f} V)")
+            vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, ref_x, 0.0) - d("MB1")
+            if max(abs(x - y) for x, y in zip(inner, (ref_x, sink_x))) < SETTLED_V:
+                break
+        if max(abs(x - y) for x, y in zip(before, (vbnc, ref_x, sink_x, vgs_ref))) < SETTLED_V:
+            break
+    i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref + d("MB4"), vds=vdd / 2, vsb=0)
     for _ in range(PASSES):
-        vsg_pc, _ = stack_vgs(p, i_bias_pc, *BIAS_PC_DIODE)
-        i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref, vds=vdd - vsg_pc, vsb=0)
+        before_pc = i_bias_pc
+        vsg_pc, _ = stack_vgs(p, i_bias_pc, *BIAS_PC_DIODE, shift_bottom=d("MB5B"), shift_top=d("MB5"))
+        i_bias_pc = M_SINK_PC * n.value("id", w=UNIT_N[0], l=UNIT_N[1], vgs=vgs_ref + d("MB4"), vds=vdd - vsg_pc,
+                                        vsb=0)
+        if abs(i_bias_pc - before_pc) < SETTLED_V * 1e-6:       # A: a thousandth of a picoampere
+            break
     vbpc = vdd - vsg_pc
-    reference = _op(n, *UNIT_N, vgs_ref, ref_x, 0.0, M_REF_N)
-    sink_p = _op(n, *UNIT_N, vgs_ref, vdd - vsg_p, 0.0, m_sink_p)
-    diode_p = _op(p, *UNIT_P, vsg_p, vsg_p, 0.0, M_REF_P)
-    ref_cascode = _op(n, w_c, l_c, vbnc - ref_x, vgs_ref - ref_x, ref_x, m_c)
-    sink_pc = _op(n, *UNIT_N, vgs_ref, vbpc, 0.0, M_SINK_PC)
-    source_nc = _op(p, SOURCE_NC[0], SOURCE_NC[1], vsg_p, vdd - vbnc, 0.0, SOURCE_NC[2])
-    return Bias(vgs_ref, ref_x, vsg_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc, reference, sink_p, diode_p,
-                ref_cascode, sink_pc, source_nc)
+    # each device at its own operating point: the table read at VGS plus its shift
+    reference = _op(n, *UNIT_N, vgs_ref + d("MB1"), ref_x, 0.0, M_REF_N)
+    sink_p = _op(n, *UNIT_N, vgs_ref - sink_drop + d("MB2"), sink_x - sink_drop, sink_drop, m_sink_p)  # the upper
+    diode_p = _op(p, *UNIT_P, vsg_p + d("MB3B"), diode_mid, 0.0, M_REF_P)    # MB3B, at the supply
+    ref_cascode = _op(n, w_c, l_c, vbnc - ref_x + d("MB1C"), vgs_ref - ref_x, ref_x, m_c)
+    sink_cascode = _op(n, w_s, l_s, vbnc - sink_x + d("MB2C"), vdd - vsg_p - sink_x, sink_x, m_s)
+    sink_pc = _op(n, *UNIT_N, vgs_ref + d("MB4"), vbpc, 0.0, M_SINK_PC)
+    source_nc = _op(p, SOURCE_NC[0], SOURCE_NC[1], vsg_p - nc_drop + d("MB6B"), vdd - vbnc - nc_drop, nc_drop,
+                    SOURCE_NC[2])       # MB6B, the far one, whose VDS holds vbnc
+    return Bias(vgs_ref, ref_x, vsg_p, vbpc, vbnc, i_bias_p, i_bias_pc, i_bias_nc, sink_x, reference, sink_p,
+                diode_p, ref_cascode, sink_cascode, sink_pc, source_nc)
+
+
+_LAST_NODES: dict[str, tuple[float, float, float]] = {}
 
 
 def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
-          input_scale: float = 1.0, fold_shift: float = 0.0) -> CornerPrediction:
+          input_scale: float = 1.0, skew: Skew | None = None) -> CornerPrediction:
     """Operating point and figures at one corner. input_scale shrinks the input pair's width (the
-    planted fault's reach: 0.25); fold_shift takes that current (A) off each folding source, so the
-    cascode branches carry that much less (the mismatch samples' low tail)."""
+    planted fault's reach: 0.25); skew shifts devices' VT (a mismatch sample's deviation, one
+    source at a time in mismatch_spread)."""
     n, p, vdd = ct.nfet, ct.pfet, ct.vdd
+    skew = skew or NO_SKEW
+    d = skew.of
     vcm = vdd / 2.0
     input_w, input_l, input_nf = choice.input_w, choice.input_l, choice.input_nf
     cascode_n_w, cascode_n_l, cascode_n_nf = choice.cascode_n
-    bias = bias_point(ct, choice.m_sink_p)
+    mirror_w, mirror_l, mirror_nf = choice.mirror
+    bias = bias_point(ct, choice.m_sink_p, skew)
     vgs_reference, vsg_bias_p, vbpc, vbnc = bias.vgs_reference, bias.vsg_bias_p, bias.vbpc, bias.vbnc
 
-    # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo)
-    v_tail, v_fold, v_mirror, v_casc_l = 0.25, vdd - 0.35, 0.15, 0.6
+    # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo); the passes start
+    # from the corner's last solution, which the search's next candidate lies near
+    v_tail, v_fold, v_mirror = _LAST_NODES.get(ct.name, (0.25, vdd - 0.35, 0.15))
     input_fingers = input_nf * input_scale
     for _ in range(PASSES):
-        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_reference, v_tail, 0.0)["id"]
+        before = (v_tail, v_fold, v_mirror)
+        i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_reference + d("M0"), v_tail, 0.0)["id"]
         i_input = i_tail / 2.0
-        vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail, v_tail)
-        v_tail = vcm - vgs_input
-        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0)["id"] - fold_shift
+        vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail, v_tail) - d("M1")
+        # the pair's and each cascode's VGS move with their own source (body effect, about BODY_SLOPE
+        # a volt), so each step is shrunk by that much: the passes settle in a few, not a dozen
+        v_tail += (vcm - vgs_input - v_tail) / (1.0 + BODY_SLOPE)
+        i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p + d("M3"), vdd - v_fold, 0.0)["id"]
         i_cascode = i_fold - i_input
         if i_cascode <= 0 or v_tail <= 0:
             raise SizingError(f"cascode branch: no current left ({i_cascode * 1e6:.2f} uA) or no tail "
                               f"voltage ({v_tail:.3f} V) at {ct.name}")
         vsg_cascode_p = vgs_for_current(p, i_cascode / CASCODE_P[2], CASCODE_P[0], CASCODE_P[1],
-                                        v_fold - vcm, vdd - v_fold)
-        v_fold = vbpc + vsg_cascode_p
-        vgs_mirror = vgs_for_current(n, i_cascode / MIRROR[2], MIRROR[0], MIRROR[1], v_mirror, 0.0)
+                                        v_fold - vcm, vdd - v_fold) - d("M5")
+        v_fold += (vbpc + vsg_cascode_p - v_fold) / (1.0 + BODY_SLOPE)
+        vgs_mirror = vgs_for_current(n, i_cascode / mirror_nf, mirror_w, mirror_l, v_mirror, 0.0) - d("M9")
         v_casc_l = vgs_mirror
         vgs_cascode_n = vgs_for_current(n, i_cascode / cascode_n_nf, cascode_n_w, cascode_n_l, vcm - v_mirror,
-                                        v_mirror)
-        v_mirror = vbnc - vgs_cascode_n
+                                        v_mirror) - d("M7")
+        v_mirror += (vbnc - vgs_cascode_n - v_mirror) / (1.0 + BODY_SLOPE)
         if v_mirror <= 0 or v_fold >= vdd:
             raise SizingError(f"no operating point at {ct.name}: tail {v_tail:.3f} V, fold {v_fold:.3f} V, "
                               f"mirror {v_mirror:.3f} V")
+        if max(abs(x - y) for x, y in zip(before, (v_tail, v_fold, v_mirror))) < SETTLED_V:
+            break
+    if input_scale == 1.0 and skew is NO_SKEW:
+        _LAST_NODES[ct.name] = (v_tail, v_fold, v_mirror)
 
-    # devices at the operating point (right side carries the output; left side mirrors it)
-    input_pair = _op(n, input_w, input_l, vgs_input, v_fold - v_tail, v_tail, input_fingers)
-    tail_source = _op(n, *UNIT_N, vgs_reference, v_tail, 0.0, choice.m_tail)
-    fold_source = _op(p, *UNIT_P, vsg_bias_p, vdd - v_fold, 0.0, choice.m_fold)
-    cascode_p_out = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_cascode_p, v_fold - vcm, vdd - v_fold, CASCODE_P[2])
-    cascode_p_left = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_cascode_p, v_fold - v_casc_l, vdd - v_fold,
-                         CASCODE_P[2])
-    cascode_n_out = _op(n, cascode_n_w, cascode_n_l, vgs_cascode_n, vcm - v_mirror, v_mirror, cascode_n_nf)
-    cascode_n_left = _op(n, cascode_n_w, cascode_n_l, vgs_cascode_n, v_casc_l - v_mirror, v_mirror, cascode_n_nf)
-    mirror = _op(n, MIRROR[0], MIRROR[1], vgs_mirror, v_mirror, 0.0, MIRROR[2])
+    # devices at the operating point (right side carries the output; left side mirrors it), each
+    # read at its VGS plus its shift
+    input_pair = _op(n, input_w, input_l, vgs_input + d("M1"), v_fold - v_tail, v_tail, input_fingers)
+    tail_source = _op(n, *UNIT_N, vgs_reference + d("M0"), v_tail, 0.0, choice.m_tail)
+    fold_source = _op(p, *UNIT_P, vsg_bias_p + d("M3"), vdd - v_fold, 0.0, choice.m_fold)
+    vsg_p_on = vsg_cascode_p + d("M5")
+    cascode_p_out = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_p_on, v_fold - vcm, vdd - v_fold, CASCODE_P[2])
+    cascode_p_left = _op(p, CASCODE_P[0], CASCODE_P[1], vsg_p_on, v_fold - v_casc_l, vdd - v_fold, CASCODE_P[2])
+    vgs_n_on = vgs_cascode_n + d("M7")
+    cascode_n_out = _op(n, cascode_n_w, cascode_n_l, vgs_n_on, vcm - v_mirror, v_mirror, cascode_n_nf)
+    cascode_n_left = _op(n, cascode_n_w, cascode_n_l, vgs_n_on, v_casc_l - v_mirror, v_mirror, cascode_n_nf)
+    mirror = _op(n, mirror_w, mirror_l, vgs_mirror + d("M9"), v_mirror, 0.0, mirror_nf)
+    # the mirror's small-signal gain: its output device's gm over its diode's, at the output's own shift
+    mirror_gain = _point(n, mirror_w, mirror_l, vgs_mirror + d("M9") + skew.mirror, v_mirror, 0.0)["gm"] \
+        * mirror_nf / mirror.gm
 
-    # DC gain: cascoded up and down impedances at the output
+    # DC gain: cascoded up and down impedances at the output; the pair's signal current shared at
+    # the folding node between the cascode and the node's own conductance (the pair's and the
+    # folding source's gds: 5.6 % of gm at ss in a simulation with the output held); half the
+    # signal through the mirror
     r_fold = 1.0 / (input_pair.gds + fold_source.gds)
+    y_cascode = cascode_p_out.gm + cascode_p_out.gmb + cascode_p_out.gds
+    gm_eff = input_pair.gm * y_cascode / (y_cascode + input_pair.gds + fold_source.gds)
     r_up = r_fold + (1.0 + (cascode_p_out.gm + cascode_p_out.gmb) * r_fold) / cascode_p_out.gds
     r_mirror = 1.0 / mirror.gds
     r_down = r_mirror + (1.0 + (cascode_n_out.gm + cascode_n_out.gmb) * r_mirror) / cascode_n_out.gds
     r_out = r_up * r_down / (r_up + r_down)
-    gain = input_pair.gm * r_out
+    gain = gm_eff * r_out * 0.5 * (1.0 + mirror_gain)
 
-    # poles: output (dominant), folding nodes, mirror node (its doublet on the left path)
-    c_out = c_load + cascode_p_out.cdb + cascode_p_out.cgd + cascode_n_out.cdb + cascode_n_out.cgd + wiring["out"]
-    c_fold = ((cascode_p_out.cgg - cascode_p_out.cgd) + input_pair.cdb + input_pair.cgd + fold_source.cdb
-              + fold_source.cgd + wiring["fold"])
-    c_mirror = (2 * mirror.cgg + cascode_n_left.cdb + cascode_n_left.cgd + cascode_p_left.cdb
-                + cascode_p_left.cgd + wiring["casc_l"])
+    # poles: output (dominant), folding nodes, mirror node (its doublet on the left path). A node's
+    # capacitance: the gate overlaps and channel charge the tables hold (cgd, cgs, cgg) and the
+    # diffusions' junctions as drawn; the tables' cdb is left out, being the drain charge's pull
+    # from the body (a transcapacitance), which read 54 fF on the folding sources where a simulation
+    # of the folding node's impedance found 25 fF in all
+    w_cp, w_cn = CASCODE_P[0] * CASCODE_P[2], cascode_n_w * cascode_n_nf
+    c_out = (c_load + cascode_p_out.cgd + junction(PFET, w_cp, vdd - vcm) + cascode_n_out.cgd
+             + junction(NFET, w_cn, vcm) + wiring["out"])
+    c_fold = (cascode_p_out.cgs + junction(PFET, w_cp, vdd - v_fold) + input_pair.cgd
+              + junction(NFET, input_w * input_fingers, v_fold) + fold_source.cgd
+              + junction(PFET, UNIT_P[0] * choice.m_fold, vdd - v_fold) + wiring["fold"])
+    c_mirror = (2 * mirror.cgg + cascode_n_left.cgd + junction(NFET, w_cn, v_casc_l) + cascode_p_left.cgd
+                + junction(PFET, w_cp, vdd - v_casc_l) + wiring["casc_l"])
+    # the mirror's drains under the n cascodes: each cascode's source and the mirror's drain
+    c_mir = (cascode_n_out.cgs + junction(NFET, w_cn, v_mirror) + mirror.cgd
+             + junction(NFET, mirror_w * mirror_nf, v_mirror) + wiring["mir"])
     w_fold = (cascode_p_out.gm + cascode_p_out.gmb + cascode_p_out.gds) / c_fold
     w_mirror = mirror.gm / c_mirror
-    ugb, pm = _crossing(input_pair.gm, r_out, c_out, w_fold, w_mirror)
+    w_mir = (cascode_n_out.gm + cascode_n_out.gmb + cascode_n_out.gds) / c_mir
+    ugb, pm = _crossing(gm_eff, r_out, c_out, w_fold, (w_mirror, w_mir), mirror_gain)
+    pm -= PM_LAYOUT_DEG
 
     # supply: the reference, the three bias branches, the two folding sources
     split = (("reference (ibias pin)", I_REF * 1e6), ("bias branch vbp (MB2, MB3)", bias.i_bias_p * 1e6),
@@ -399,6 +563,7 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
            ("bias_n_ref", bias.reference.vds - bias.reference.vdsat),
            ("bias_n_ref_cascode", bias.ref_cascode.vds - bias.ref_cascode.vdsat),
            ("bias_p_sink", bias.sink_p.vds - bias.sink_p.vdsat),
+           ("bias_p_sink_cascode", bias.sink_cascode.vds - bias.sink_cascode.vdsat),
            ("bias_pc_sink", bias.sink_pc.vds - bias.sink_pc.vdsat),
            ("bias_nc_source", bias.source_nc.vds - bias.source_nc.vdsat))
     out_low = v_mirror + cascode_n_out.vdsat
@@ -407,39 +572,39 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     # input-referred offset: pair, folding sources and mirror, each a pair of devices
     sigma_input = vt_sigma(NFET, input_w, input_l, input_fingers)
     sigma_fold = vt_sigma(PFET, *UNIT_P, choice.m_fold) * fold_source.gm / input_pair.gm
-    sigma_mirror = vt_sigma(NFET, *MIRROR) * mirror.gm / input_pair.gm
+    sigma_mirror = vt_sigma(NFET, mirror_w, mirror_l, mirror_nf) * mirror.gm / input_pair.gm
     offset = math.sqrt(2.0) * math.sqrt(sigma_input ** 2 + sigma_fold ** 2 + sigma_mirror ** 2)
 
-    # spread of the mirrored currents: each device's gm/ID x sigma(VT), summed where it acts
-    s_ref = current_sigma(bias.reference, NFET, *UNIT_N, M_REF_N)
-    s_sink = current_sigma(bias.sink_p, NFET, *UNIT_N, choice.m_sink_p)
-    s_diode = current_sigma(bias.diode_p, PFET, *UNIT_P, M_REF_P)
-    s_fold = current_sigma(fold_source, PFET, *UNIT_P, choice.m_fold)
-    s_tail = current_sigma(tail_source, NFET, *UNIT_N, choice.m_tail)
-    fed_by_sink = 2 * i_fold + bias.i_bias_nc       # MB3's current, mirrored into both sides and MB6
-    supply_sigma = math.sqrt((s_ref * (bias.i_bias_p + bias.i_bias_pc + fed_by_sink)) ** 2
-                             + (s_sink * (bias.i_bias_p + fed_by_sink)) ** 2 + (s_diode * fed_by_sink) ** 2
-                             + 2 * (s_fold * i_fold) ** 2)
-    cascode_sigma = math.sqrt((s_ref * (i_fold - i_input)) ** 2 + ((s_sink ** 2 + s_diode ** 2 + s_fold ** 2)
-                              * i_fold ** 2) + (s_tail * i_input) ** 2)
-
     nodes = (("tail", v_tail), ("fold", v_fold), ("casc_l", v_casc_l), ("mir", v_mirror), ("vbpc", vbpc),
-             ("vbnc", vbnc), ("vbp", vdd - vsg_bias_p), ("ibias", vgs_reference), ("ref_x", bias.ref_x))
+             ("vbnc", vbnc), ("vbp", vdd - vsg_bias_p), ("ibias", vgs_reference), ("ref_x", bias.ref_x),
+             ("sink_x", bias.sink_x))
     return CornerPrediction(
         corner=ct.name, dc_gain_db=20 * math.log10(gain), ugb_mhz=ugb / 1e6, phase_margin_deg=pm,
         supply_current_ua=supply, split_ua=split, gm_input_us=input_pair.gm * 1e6,
         gm_over_id_input=input_pair.gm / input_pair.i, vgs_input=vgs_input, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
         f_mirror_mhz=w_mirror / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
         offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes, tail_ua=i_tail * 1e6,
-        cascode_ua=i_cascode * 1e6, cascode_sigma_ua=cascode_sigma * 1e6, supply_sigma_ua=supply_sigma * 1e6)
+        cascode_ua=i_cascode * 1e6, fold_share=gm_eff / input_pair.gm)
 
 
-def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: float) -> tuple[float, float]:
-    """UGB (Hz) and phase margin (deg) of the output pole, the folding pole and the mirror's doublet."""
+def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: tuple[float, float],
+              mirror_gain: float = 1.0) -> tuple[float, float]:
+    """UGB (Hz) and phase margin (deg) of the output pole, the folding pole and the mirror's path.
+    w_mirror holds the diode node's pole w_d (its gm over the casc_l node) and the pole w_c of the
+    drains under the n cascodes (their gm over that node). The diode is closed through its cascode,
+    so its admittance is gm / (1 + s/w_c), and the output cascode's pole cancels the zero that
+    leaves: the mirror's current gain is gain / (1 + s/w_d + s^2/(w_d w_c)); mirror_gain is its
+    low-frequency gain (1 when its two devices match)."""
+    w_diode, w_cascode = w_mirror
+
+    def through_mirror(s: complex) -> complex:
+        mirrored = mirror_gain / (1 + s / w_diode + s * s / (w_diode * w_cascode))
+        return 0.5 * (1.0 + mirrored)
+
     def response(f: float) -> complex:
         s = 2j * math.pi * f
         z_out = r_out / (1 + s * r_out * c_out)
-        return gm * z_out / (1 + s / w_fold) * 0.5 * (1.0 + 1.0 / (1 + s / w_mirror))
+        return gm * z_out / (1 + s / w_fold) * through_mirror(s)
 
     low, high = 1e3, 1e10
     if abs(response(low)) < 1.0:
@@ -452,23 +617,91 @@ def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: fl
     # phase unwrapped from the output pole plus the non-dominant terms
     phase = (-math.degrees(math.atan(2 * math.pi * ugb * r_out * c_out))
              - math.degrees(math.atan(2 * math.pi * ugb / w_fold))
-             + math.degrees(cmath.phase(0.5 * (1.0 + 1.0 / (1 + s / w_mirror)))))
+             + math.degrees(cmath.phase(through_mirror(s))))
     return ugb, 180.0 + phase
 
 
-def with_mismatch(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
-                  pred: CornerPrediction) -> CornerPrediction:
-    """The prediction with the UGB and phase margin of its cascode branches SIGMAS sigma low."""
+# SPREAD OVER MISMATCH: each source's VT shifted by its kit sigma, one at a time, summed in power
+
+@dataclass(frozen=True)
+class Source:
+    """One mismatch source: a single device, a matched pair's common shift (its two devices'
+    mean: variance sigma^2 / 2), or the mirror's gain (its output against its diode: variance
+    2 sigma^2). A pair's difference moves the offset, and the AC figures only in second order."""
+    name: str
+    kind: str               # "device", "pair" or "mirror_gain"
+    sigma_vt: float         # one device's sigma(VT), V
+
+    @property
+    def weight(self) -> float:
+        return {"device": 1.0, "pair": 0.5, "mirror_gain": 2.0}[self.kind]
+
+
+SPREAD_FIGURES = ("ugb_mhz", "phase_margin_deg", "dc_gain_db", "supply_current_ua", "cascode_ua")
+PAIRED_ROLES = ("input_pair", "fold_source", "cascode_p", "cascode_n", "mirror")
+
+
+def mismatch_sources(choice: Choice) -> tuple[Source, ...]:
+    """Every device's mismatch as the kit draws it: sigma(VT) = A / sqrt(W L mult), one entry a
+    single device, one a matched pair (under its first device's name), and the mirror's gain."""
+    sources, seen = [], set()
+    for dev in design_of(choice).devices:
+        sigma = vt_sigma(dev.model, dev.w, dev.l, dev.m)
+        if dev.role in PAIRED_ROLES:
+            if dev.role not in seen:
+                seen.add(dev.role)
+                sources.append(Source(dev.name, "pair", sigma))
+                if dev.role == "mirror":
+                    sources.append(Source(dev.name, "mirror_gain", sigma))
+        else:
+            sources.append(Source(dev.name, "device", sigma))
+    return tuple(sources)
+
+
+@dataclass(frozen=True)
+class Spread:
+    """The predicted sigma of each SPREAD_FIGURES figure at one corner, and each source's share
+    (figure -> ((source, its sigma contribution), ...), greatest first)."""
+    sigma: tuple[tuple[str, float], ...]
+    shares: tuple[tuple[str, tuple[tuple[str, float], ...]], ...]
+
+    def of(self, figure: str) -> float:
+        return dict(self.sigma)[figure]
+
+
+def mismatch_spread(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
+                    nominal: CornerPrediction) -> Spread:
+    """Each source shifted by its own sigma(VT), the figures' changes summed in power with the
+    source's weight. Linear: a sample's figure moves by the sum of its sources' moves."""
+    moves: dict[str, list[tuple[str, float]]] = {f: [] for f in SPREAD_FIGURES}
+    for src in mismatch_sources(choice):
+        if src.kind == "mirror_gain":
+            skew = Skew(mirror=src.sigma_vt)
+        else:
+            skew = Skew(vt=((src.name, src.sigma_vt),))
+        moved = solve(choice, ct, wiring, c_load, skew=skew)
+        label = src.name + (" gain" if src.kind == "mirror_gain" else "")
+        for f in SPREAD_FIGURES:
+            delta = getattr(moved, f) - getattr(nominal, f)
+            moves[f].append((label, math.sqrt(src.weight) * abs(delta)))
+    sigma = tuple((f, math.sqrt(sum(v * v for _, v in moves[f]))) for f in SPREAD_FIGURES)
+    shares = tuple((f, tuple(sorted(moves[f], key=lambda item: -item[1]))) for f in SPREAD_FIGURES)
+    return Spread(sigma, shares)
+
+
+def with_spread(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: float,
+                pred: CornerPrediction) -> CornerPrediction:
+    """The prediction with its predicted spread over mismatch."""
     from dataclasses import replace
-    shift = SIGMAS * pred.cascode_sigma_ua * 1e-6
-    starved = solve(choice, ct, wiring, c_load, fold_shift=shift)
-    return replace(pred, starved=(starved.ugb_mhz, starved.phase_margin_deg))
+    return replace(pred, spread=mismatch_spread(choice, ct, wiring, c_load, pred))
 
 
 def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, float, float]]:
-    """(row, figure, bound) of each target this corner misses, margins included; over mismatch,
-    the supply current SIGMAS sigma high and the cascode branches SIGMAS sigma low."""
-    gain_min = max(targets.dc_gain_min_db, 20 * math.log10(max(targets.a0_needed, 1.0))) + GAIN_MARGIN_DB
+    """(row, figure, bound) of each target this corner misses, margins included; with its predicted
+    spread, each AC row SIGMAS sigma on its losing side (the UGB, phase margin and DC gain low, the
+    supply current high) and the cascode branches SIGMAS sigma low."""
+    gain_row = max(targets.dc_gain_min_db, 20 * math.log10(max(targets.a0_needed, 1.0)))
+    gain_min = gain_row + GAIN_MARGIN_DB
     misses = []
     if pred.ugb_mhz < targets.ugb_min * (1 + UGB_MARGIN) / 1e6:
         misses.append(("ugb_mhz", pred.ugb_mhz, targets.ugb_min * (1 + UGB_MARGIN) / 1e6))
@@ -481,15 +714,16 @@ def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, f
     for role, margin in pred.sat_margin:
         if margin < SAT_MARGIN:
             misses.append((f"saturation of {role}", margin, SAT_MARGIN))
-    if pred.starved is not None:
-        high = pred.supply_current_ua + SIGMAS * pred.supply_sigma_ua
-        if high > targets.supply_current_max * 1e6:
-            misses.append(("supply_current_ua over mismatch", high, targets.supply_current_max * 1e6))
-        ugb, pm = pred.starved
-        if ugb < targets.ugb_min / 1e6:
-            misses.append(("ugb_mhz over mismatch", ugb, targets.ugb_min / 1e6))
-        if pm < targets.phase_margin_min_deg:
-            misses.append(("phase_margin_deg over mismatch", pm, targets.phase_margin_min_deg))
+    if pred.spread is not None:
+        for row, sign, bound in (
+                ("ugb_mhz", -1, targets.ugb_min * (1 + UGB_MISMATCH_MARGIN) / 1e6),
+                ("phase_margin_deg", -1, targets.phase_margin_min_deg + PM_MISMATCH_MARGIN_DEG),
+                ("dc_gain_db", -1, gain_row + GAIN_MISMATCH_MARGIN_DB),
+                ("supply_current_ua", +1, targets.supply_current_max * 1e6),
+                ("cascode_ua", -1, CASCODE_FLOOR * pred.cascode_ua)):
+            held = getattr(pred, row) + sign * SIGMAS * pred.sigma(row)
+            if (held > bound) if sign > 0 else (held < bound):
+                misses.append((f"{row} over mismatch", held, bound))
     return misses
 
 
@@ -515,21 +749,26 @@ class Miss:
 
 def evaluate(choice: Choice, corners: tuple[CornerTables, ...], targets: OtaTargets,
              wiring: dict[str, float]) -> tuple[tuple[CornerPrediction, ...], list[Miss]]:
-    """Predictions corner by corner, stopping at the first corner with a shortfall. A point off
-    the tables' grid is a miss with the tables' own message; it is never read at another bias."""
+    """Nominal predictions corner by corner, then each corner's spread over mismatch, stopping at
+    the first corner with a shortfall. A point off the tables' grid is a miss with the tables' own
+    message; it is never read at another bias."""
     from ..lut.table import OffGrid
     preds: list[CornerPrediction] = []
-    for ct in corners:
-        try:
-            pred = solve(choice, ct, wiring, targets.c_load)
-            if ct.typical:
-                pred = with_mismatch(choice, ct, wiring, targets.c_load, pred)
-        except (SizingError, OffGrid) as exc:
-            return tuple(preds), [Miss("operating point", ct.name, math.nan, math.nan, None, str(exc))]
-        preds.append(pred)
-        misses = [Miss(row, ct.name, fig, bound, pred) for row, fig, bound in shortfalls(pred, targets)]
-        if misses:
-            return tuple(preds), misses
+    for spread in (False, True):
+        done: list[CornerPrediction] = []
+        for k, ct in enumerate(corners):
+            try:
+                pred = with_spread(choice, ct, wiring, targets.c_load, preds[k]) if spread else \
+                    solve(choice, ct, wiring, targets.c_load)
+            except (SizingError, OffGrid) as exc:
+                return tuple(done if spread else preds), [Miss("operating point", ct.name, math.nan, math.nan,
+                                                              None, str(exc))]
+            (done if spread else preds).append(pred)
+            misses = [Miss(row, ct.name, fig, bound, pred) for row, fig, bound in shortfalls(pred, targets)]
+            if misses:
+                return tuple(done if spread else preds), misses
+        if spread:
+            preds = done
     return tuple(preds), []
 
 
@@ -541,6 +780,22 @@ def gm_over_id_ceiling(ct: CornerTables, w: float, l: float) -> float:
     current = np.asarray(ct.nfet._interpolate(ct.nfet.data["id"], w, at), float)
     ok = current > 1e-12
     return 1.05 * float(np.max(gm[ok] / current[ok]))
+
+
+def fold_finger_current(ct: CornerTables, m_sink_p: int) -> float:
+    """One folding-source finger's current at the bias of m_sink_p (A), at a VDS of FOLD_VDS."""
+    bias = bias_point(ct, m_sink_p)
+    return ct.pfet.value("id", w=UNIT_P[0], l=UNIT_P[1], vgs=bias.vsg_bias_p, vds=FOLD_VDS, vsb=0.0)
+
+
+def _wider_cannot_help(misses: list[Miss], slow: CornerPrediction, last_ugb: float | None, corner: str) -> bool:
+    """Whether more input-pair fingers cannot mend a candidate's misses at the slow corner: its phase
+    margin falls as the folding node grows, and once the UGB falls with width too (the folding
+    node's load outgrowing the pair's gm/ID), a UGB short stays short."""
+    rows = {m.row for m in misses if m.corner == corner}
+    if "phase_margin_deg" in rows:
+        return True
+    return "ugb_mhz" in rows and last_ugb is not None and slow.ugb_mhz < last_ugb
 
 
 def _only_mirror(misses: list[Miss]) -> bool:
@@ -582,15 +837,27 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
     pair's gm/ID ceiling is skipped without solving. When none meets every target, SizingError
     names the row the search ends on (MissRecord.ending), its corner, best figure and bound, and
     the constraint that binds it."""
+    from ..lut.table import OffGrid
     order = tuple(sorted(corners, key=lambda ct: ct.vdd))      # slow corner first: it binds
     slow = order[0]
     ugb_need = targets.ugb_min * (1 + UGB_MARGIN)
     i_unit = I_REF / M_REF_N
     record = MissRecord()
-    # levels of nominal folding current, least first: the supply current is twice it plus the bias
-    levels = sorted((m_sink * i_unit / M_REF_P * m_fold, m_sink, m_fold)
-                    for m_sink in M_SINK_P_CHOICES for m_fold in M_FOLD_CHOICES)
+    # levels of nominal folding current at the slow corner, least first: the supply current is
+    # twice it plus the bias
+    fingers = {}
+    for m_sink in M_SINK_P_CHOICES:
+        try:
+            fingers[m_sink] = fold_finger_current(slow, m_sink)
+        except (SizingError, OffGrid) as exc:    # no bias point at this reference current
+            record.add([Miss("operating point", slow.name, math.nan, math.nan, None, str(exc))])
+    levels = sorted((m_fold * finger, m_sink, m_fold) for m_sink, finger in fingers.items()
+                    for m_fold in M_FOLD_CHOICES)
+    tried = 0.0
     for i_fold, m_sink, m_fold in levels:
+        if 2 * i_fold > targets.supply_current_max * (1 - SUPPLY_MARGIN):
+            break       # the folding sources alone draw more than the row allows, and every later level more
+        tried = i_fold
         found = []
         for i_cascode in CASCODE_CURRENTS:
             m_tail = 2 * round((i_fold - i_cascode) / i_unit)
@@ -604,7 +871,10 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                         record.bounded(Miss("ugb_mhz", slow.name, ceiling / (2 * math.pi * targets.c_load) / 1e6,
                                             ugb_need / 1e6))
                         continue
+                    last_ugb = None
                     for nf in INPUT_NF:
+                        if w * nf > INPUT_WIDTH_MAX_UM:
+                            break
                         for cascode_n in CASCODE_N_CHOICES:
                             choice = Choice(w, l, nf, m_tail, m_fold, cascode_n, m_sink)
                             preds, misses = evaluate(choice, order, targets, wiring)
@@ -614,13 +884,16 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                             record.add(misses)
                             if not _only_mirror(misses):
                                 break
+                        if not misses or not preds or _wider_cannot_help(misses, preds[0], last_ugb, slow.name):
+                            break       # a wider pair has more area, or cannot mend what this one misses
+                        last_ugb = preds[0].ugb_mhz
         if found:
             _, choice, preds = min(found, key=lambda item: item[0])
             by_name = {p.corner: p for p in preds}
             return choice, tuple(by_name[ct.name] for ct in corners)
     miss, every = record.ending()
     which = "every candidate misses" if every else "the closest candidate misses"
-    raise SizingError(f"no sizing up to {levels[-1][0] * 1e6:g} uA of folding current meets every target; "
+    raise SizingError(f"no sizing up to {tried * 1e6:.4g} uA of folding current meets every target; "
                       f"{which} {miss.row}, at best {miss.figure:.4g} against {miss.bound:.4g} at {miss.corner} "
                       f"(the row with its margin); binding constraint: {binding_constraint(miss, targets)}")
 
@@ -678,18 +951,23 @@ def design_of(choice: Choice) -> Design:
         _dev("M6", "cascode_p", PFET, *CASCODE_P, "out", "vbpc", "fold_r", "vdd"),
         _dev("M7", "cascode_n", NFET, cascode_n_w, cascode_n_l, cascode_n_nf, "casc_l", "vbnc", "mir_l", "vss"),
         _dev("M8", "cascode_n", NFET, cascode_n_w, cascode_n_l, cascode_n_nf, "out", "vbnc", "mir_r", "vss"),
-        _dev("M9", "mirror", NFET, *MIRROR, "mir_l", "casc_l", "vss", "vss"),
-        _dev("M10", "mirror", NFET, *MIRROR, "mir_r", "casc_l", "vss", "vss"),
+        _dev("M9", "mirror", NFET, *choice.mirror, "mir_l", "casc_l", "vss", "vss"),
+        _dev("M10", "mirror", NFET, *choice.mirror, "mir_r", "casc_l", "vss", "vss"),
         _dev("MB1", "bias_n_ref", NFET, *UNIT_N, M_REF_N, "ref_x", "ibias", "vss", "vss"),
         _dev("MB1C", "bias_n_ref_cascode", NFET, *REF_CASCODE, "ibias", "vbnc", "ref_x", "vss"),
-        _dev("MB2", "bias_p_sink", NFET, *UNIT_N, choice.m_sink_p, "vbp", "ibias", "vss", "vss"),
-        _dev("MB3", "bias_p_diode", PFET, *UNIT_P, M_REF_P, "vbp", "vbp", "vdd", "vdd"),
+        _dev("MB2", "bias_p_sink", NFET, *UNIT_N, choice.m_sink_p, "sink_x", "ibias", "sink_mid", "vss"),
+        _dev("MB2B", "bias_p_sink", NFET, *UNIT_N, choice.m_sink_p, "sink_mid", "ibias", "vss", "vss"),
+        _dev("MB2C", "bias_p_sink_cascode", NFET, *SINK_P_CASCODE, "vbp", "vbnc", "sink_x", "vss"),
+        _dev("MB3", "bias_p_diode", PFET, *UNIT_P, M_REF_P, "vbp", "vbp", "p_mid", "vdd"),
+        _dev("MB3B", "bias_p_diode", PFET, *UNIT_P, M_REF_P, "p_mid", "vbp", "vdd", "vdd"),
         _dev("MB4", "bias_pc_sink", NFET, *UNIT_N, M_SINK_PC, "vbpc", "ibias", "vss", "vss"),
         _dev("MB5", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "vbpc", "vbpc", "pc_mid", "vdd"),
         _dev("MB5B", "bias_pc_diode", PFET, *BIAS_PC_DIODE, 1, "pc_mid", "vbpc", "vdd", "vdd"),
-        _dev("MB6", "bias_nc_source", PFET, *SOURCE_NC, "vbnc", "vbp", "vdd", "vdd"),
+        _dev("MB6", "bias_nc_source", PFET, *SOURCE_NC, "nc_src", "vbp", "vdd", "vdd"),
+        _dev("MB6B", "bias_nc_source", PFET, *SOURCE_NC, "vbnc", "vbp", "nc_src", "vdd"),
         _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "nc_mid", "vss"),
-        _dev("MB7B", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_mid", "vbnc", "vss", "vss"),
+        _dev("MB7B", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_mid", "vbnc", "nc_low", "vss"),
+        _dev("MB7C", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_low", "vbnc", "vss", "vss"),
     )
     return Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
 
@@ -747,7 +1025,7 @@ def size_command(block, request) -> int:
     spec = load_spec(block.limits)
     out = Path("build") / chip.name
     inputs = {str(request.cfg): file_sha(request.cfg)}
-    wiring, source = None, "estimate of the first layout's extraction"
+    wiring, source = None, "estimate of the drawn layout's extraction (WIRE_ESTIMATE)"
     try:
         if request.extracted:
             extracted = out / "extracted" / "ota.spice"
@@ -758,6 +1036,16 @@ def size_command(block, request) -> int:
     except (TableError, ParasiticsError) as exc:
         print(f"dunrake size ota: {exc}", file=sys.stderr)
         return 2
+    command = f"dunrake size ota --cfg {request.cfg}" + (" --extracted" if request.extracted else "")
+    outputs = [out / "ota" / name for name in ("design.json", "ota.spice", "prediction.md", "prediction.json")]
+    outputs += [out / "benches" / f"ota_{bench}.sp" for bench in ("ac", "op", "offset", "dcv")]
+    key = stage_key(command, inputs, corners)
+    stamp = out / "ota" / KEY_FILE
+    if stamp.is_file() and stamp.read_text().strip() == key and all(path.is_file() for path in outputs):
+        # the same configuration, tables and sources as the last run: its outputs stand
+        print((out / "ota" / "prediction.md").read_text(), end="")
+        print(f"dunrake size ota: up to date (key {key} in {stamp}); outputs kept")
+        return 0
     targets = OtaTargets(
         vdd=chip.ota.vdd, c_load=chip.ota.c_load, ugb_min=chip.ota.ugb_min,
         dc_gain_min_db=chip.ota.dc_gain_min_db, phase_margin_min_deg=chip.ota.phase_margin_min_deg,
@@ -767,7 +1055,6 @@ def size_command(block, request) -> int:
     except SizingError as exc:
         print(f"dunrake size ota: {exc}", file=sys.stderr)
         return 1
-    command = f"dunrake size ota --cfg {request.cfg}" + (" --extracted" if request.extracted else "")
     head = netlist.header(command, inputs, sources_sha())
     i_ref_ua = I_REF * 1e6
     table = prediction_table(pred, design, head)
@@ -779,5 +1066,22 @@ def size_command(block, request) -> int:
     netlist.write(out / "benches" / "ota_offset.sp", netlist.render_ota_offset(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_dcv.sp", netlist.render_ota_dcv(head, chip, i_ref_ua))
     write_prediction_json(out / "ota" / "prediction.json", pred, head)
+    write_whole(stamp, key + "\n")         # last: a run stopped before here leaves no key
     print(table)
     return 0
+
+
+KEY_FILE = "size.key"
+
+
+def stage_key(command: str, inputs: dict[str, str], corners: tuple[CornerTables, ...]) -> str:
+    """The sizing's up-to-date key: its command, its input files' hashes, the dunrake sources' hash
+    and the gm/ID tables' files, so that a change of any (a planted patch included) sizes again."""
+    import hashlib
+    import json
+
+    from ..sources import file_sha, sources_sha
+    tables = {str(t.path): file_sha(t.path) for ct in corners for t in (ct.nfet, ct.pfet)}
+    text = json.dumps({"command": command, "inputs": inputs, "sources": sources_sha(), "tables": tables},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:16]

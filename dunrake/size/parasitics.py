@@ -33,9 +33,11 @@ def node_capacitance(path: Path) -> dict[str, float]:
 
 
 def ota_wiring(path: Path) -> dict[str, float]:
-    """The three wiring terms of the OTA's sizing: out, the greater folding node, casc_l."""
+    """The four wiring terms of the OTA's sizing: out, the greater folding node, casc_l, and the
+    greater of the mirror's drains (mir_l, mir_r)."""
     caps = node_capacitance(path)
-    missing = [net for net in ("out", "fold_l", "fold_r", "casc_l") if net not in caps]
+    missing = [net for net in ("out", "fold_l", "fold_r", "casc_l", "mir_l", "mir_r") if net not in caps]
     if missing:
         raise ParasiticsError(f"{path}: no capacitance on nets {', '.join(missing)}")
-    return {"out": caps["out"], "fold": max(caps["fold_l"], caps["fold_r"]), "casc_l": caps["casc_l"]}
+    return {"out": caps["out"], "fold": max(caps["fold_l"], caps["fold_r"]), "casc_l": caps["casc_l"],
+            "mir": max(caps["mir_l"], caps["mir_r"])}

@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from ..design import Design, write_whole
-from .ota import Prediction
+from .ota import PM_LAYOUT_DEG, Prediction
 
 
 def _db(ratio: float) -> str:
@@ -19,12 +19,14 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
     lines = [f"<!-- {head} -->", "# OTA prediction table", "",
              "Figures predicted by `dunrake size ota` from the gm/ID tables (not a simulation): DC gain "
              "from gm and gds, UGB and phase margin from the output pole, the folding-node pole and the "
-             f"mirror's doublet; wiring capacitance from the {pred.wiring_source} "
+             "mirror's path (its diode closed through its cascode), less what the drawn layout takes off "
+             f"the phase margin ({PM_LAYOUT_DEG:g} deg); wiring capacitance from the {pred.wiring_source} "
              "(" + ", ".join(f"{node} {cap * 1e15:.1f} fF" for node, cap in pred.wiring) + ").", "",
              f"Chosen: input pair {c.input_nf} x {c.input_w:g} um / {c.input_l:g} um each side, tail "
              f"{c.m_tail} fingers, folding sources {c.m_fold} fingers each from a reference of "
-             f"{c.m_sink_p} sink fingers, cascode_n {c.cascode_n[2]} x {c.cascode_n[0]:g} um / "
-             f"{c.cascode_n[1]:g} um. beta = {pred.beta:.5f}, "
+             f"{c.m_sink_p} stacked sink fingers (MB2 over MB2B), cascode_n {c.cascode_n[2]} x "
+             f"{c.cascode_n[0]:g} um / {c.cascode_n[1]:g} um, mirror {c.mirror[2]} x {c.mirror[0]:g} um / "
+             f"{c.mirror[1]:g} um. beta = {pred.beta:.5f}, "
              f"A0 needed for the DCV's gain error = {pred.a0_needed:g} "
              f"({_db(pred.a0_needed)} dB).",
              "",
@@ -36,18 +38,29 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
                      f"{p.supply_current_ua:.2f} | {p.gm_input_us:.1f} | {p.gm_over_id_input:.2f} | "
                      f"{p.vgs_input:.3f} | {p.f_fold_mhz:.0f} | {p.f_mirror_mhz:.0f} | "
                      f"{p.out_low:.2f} to {p.out_high:.2f} | {p.offset_sigma_mv:.2f} |")
-    lines += ["", "Over mismatch (each device's gm/ID times its sigma(VT) from the kit's mismatch, summed "
-              "where it acts): the cascode branches' current and its 3-sigma low, the supply current and its "
-              "3-sigma high, and, at the typical corner, the UGB and phase margin with the cascode branches "
-              "3 sigma low. The *_mismatch rows hold every one of 30 samples.", "",
-              "| corner | tail uA | cascode uA | cascode 3-sigma low uA | supply uA | supply 3-sigma high uA | "
-              "UGB MHz, cascodes 3 sigma low | phase margin deg, cascodes 3 sigma low |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Over mismatch: each device's VT shifted by its own sigma as the kit draws it (A_VT / sqrt(W L "
+              "mult)), one device at a time, and the figures' moves summed in power: a matched pair's two devices "
+              "together (half the variance of one), the mirror's output device against its diode as its current "
+              "gain. Each row is held at every corner with its figure 3 sigma on its losing side: the "
+              "*_mismatch rows hold every one of 30 samples at tt, the *_mismatch_corners rows at ss_1v62_85 and "
+              "ff_1v98_m40.", "",
+              "| corner | UGB MHz | sigma | - 3 sigma | PM deg | sigma | - 3 sigma | DC gain dB | sigma | - 3 sigma | "
+              "supply uA | sigma | + 3 sigma | cascode uA | sigma | - 3 sigma |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in pred.corners:
-        starved = ("- | -" if p.starved is None else f"{p.starved[0]:.2f} | {p.starved[1]:.1f}")
-        lines.append(f"| {p.corner} | {p.tail_ua:.2f} | {p.cascode_ua:.2f} | "
-                     f"{p.cascode_ua - 3 * p.cascode_sigma_ua:.2f} | {p.supply_current_ua:.2f} | "
-                     f"{p.supply_current_ua + 3 * p.supply_sigma_ua:.2f} | {starved} |")
+        cells = []
+        for figure, sign, digits in (("ugb_mhz", -1, 2), ("phase_margin_deg", -1, 1), ("dc_gain_db", -1, 1),
+                                     ("supply_current_ua", +1, 2), ("cascode_ua", -1, 2)):
+            value, sigma = getattr(p, figure), p.sigma(figure)
+            cells += [f"{value:.{digits}f}", f"{sigma:.{digits + 1}f}", f"{value + 3 * sign * sigma:.{digits}f}"]
+        lines.append(f"| {p.corner} | " + " | ".join(cells) + " |")
+    lines += ["", "The greatest shares of each sigma (source, its sigma contribution), at each corner:", "",
+              "| corner | figure | shares |", "|---|---|---|"]
+    for p in pred.corners:
+        for figure, shares in p.spread.shares:
+            if figure in ("ugb_mhz", "phase_margin_deg", "supply_current_ua"):
+                shown = ", ".join(f"{name} {value:.3g}" for name, value in shares[:4])
+                lines.append(f"| {p.corner} | {figure} | {shown} |")
     lines += ["", f"Predicted UGB at the slow corner with the input pair at W/4 (the planted fault's reach): "
               f"{pred.ugb_quarter_ss_mhz:.2f} MHz.", "",
               "| supply current split, uA | " + " | ".join(p.corner for p in pred.corners) + " |",
@@ -74,7 +87,8 @@ def write_prediction_json(path: Path, pred: Prediction, head: str) -> None:
                           "phase_margin_deg": p.phase_margin_deg, "supply_current_ua": p.supply_current_ua,
                           "vgs_input_v": p.vgs_input, "gm_input_us": p.gm_input_us,
                           "offset_sigma_mv": p.offset_sigma_mv, "cascode_ua": p.cascode_ua,
-                          "cascode_3sigma_low_ua": p.cascode_ua - 3 * p.cascode_sigma_ua,
-                          "supply_3sigma_high_ua": p.supply_current_ua + 3 * p.supply_sigma_ua}
+                          "ugb_sigma_mhz": p.sigma("ugb_mhz"), "phase_margin_sigma_deg": p.sigma("phase_margin_deg"),
+                          "dc_gain_sigma_db": p.sigma("dc_gain_db"), "supply_sigma_ua": p.sigma("supply_current_ua"),
+                          "cascode_sigma_ua": p.sigma("cascode_ua")}
                for p in pred.corners}
     write_whole(path, json.dumps({"generated": head, "corners": corners}, indent=1) + "\n")

@@ -143,6 +143,44 @@ def three_way(names: tuple[tuple[str, str, str], ...], corners: tuple[str, ...],
                            "extracted - predicted"], body)
 
 
+# figure, unit, the prediction's sigma key, its losing side (-1: the row holds it from below), digits
+SPREAD_FIGURES = (("ugb_mhz", "MHz", "ugb_sigma_mhz", -1, 3), ("supply_current_ua", "uA", "supply_sigma_ua", +1, 3),
+                  ("phase_margin_deg", "deg", "phase_margin_sigma_deg", -1, 2),
+                  ("dc_gain_db", "dB", "dc_gain_sigma_db", -1, 2))
+SIGMA_TOLERANCE = 0.30      # the samples' sigma against the predicted, as `dunrake bench ota` holds it
+
+
+def spread_table(predicted: dict[str, dict[str, float]], figures: dict[tuple[str, str], dict[str, float]],
+                 corners: tuple[str, ...]) -> str:
+    """figure x corner: the prediction's value and sigma, the samples' count, mean, sigma, least and
+    greatest, the mean moved 3 sigma to the row's losing side, and the samples' sigma against the
+    predicted (held within SIGMA_TOLERANCE for the UGB and the supply current). figures is a bench
+    csv as read_bench_csv reads it; a corner without samples is left out, a predicted sigma missing
+    where samples are raises DatasheetError naming the corner and key."""
+    import statistics
+    body = []
+    for figure, unit, key, side, digits in SPREAD_FIGURES:
+        for corner in corners:
+            values = [found[figure] for (c, sample), found in figures.items()
+                      if c == corner and sample != "" and figure in found]
+            if len(values) < 2:
+                continue
+            if key not in predicted.get(corner, {}) or figure not in predicted.get(corner, {}):
+                raise DatasheetError(f"the prediction: corners.{corner}.{key} missing where {len(values)} samples ran")
+            mean, sigma = statistics.fmean(values), statistics.stdev(values)
+            p_value, p_sigma = predicted[corner][figure], predicted[corner][key]
+            ratio = sigma / p_sigma - 1 if p_sigma > 0 else math.inf
+            held = figure in ("ugb_mhz", "supply_current_ua")
+            verdict = ("inside" if abs(ratio) <= SIGMA_TOLERANCE else "outside") if held else "not held"
+            body.append([figure, corner, unit, num(p_value, digits + 2), num(p_sigma, digits),
+                         str(len(values)), num(mean, digits + 2), num(sigma, digits), num(min(values), digits + 2),
+                         num(max(values), digits + 2), num(mean + 3 * side * sigma, digits + 2),
+                         f"{100 * ratio:+.1f} %", verdict])
+    return markdown_table(["figure", "corner", "unit", "predicted", "predicted sigma", "samples", "mean",
+                           "sigma", "least", "greatest", "mean 3 sigma to the losing side",
+                           "sigma against predicted", f"within {100 * SIGMA_TOLERANCE:g} %"], body)
+
+
 def read_prediction_json(path: Path) -> dict[str, dict[str, float]]:
     """corner -> figure -> value of the OTA sizing's prediction.json."""
     from ..bench import BenchError, read_prediction
@@ -212,6 +250,8 @@ class Datasheet:
     model: str                  # markdown: the behavioural model against the transistors
     plots: tuple[Plot, ...]
     not_run: tuple[str, ...]
+    characterisation: str = ""     # markdown: the figures no row holds, naming their run; "" leaves it out
+    spread: str = ""               # markdown: predicted spread against the samples; "" leaves it out
 
 
 def datasheet_text(sheet: Datasheet) -> str:
@@ -226,12 +266,17 @@ def datasheet_text(sheet: Datasheet) -> str:
              "## Specification after extraction", "",
              f"signoff's table of {sheet.signoff_run.cite()}: the worst extracted figure of each row over "
              "the specification's corners, or over 30 mismatch samples at tt for the *_mismatch and "
-             "offset rows.", "", sheet.report.table.rstrip("\n"), "",
+             "offset rows and at ss_1v62_85 and ff_1v98_m40 for the *_mismatch_corners rows.", "",
+             sheet.report.table.rstrip("\n"), "",
              "Each nominal row at each corner, from the same run's values:", "",
              per_corner(sheet.report, sheet.nominal_rows, sheet.corners).rstrip("\n"), "",
              "## Predicted against schematic against extracted", "",
              "Runs: " + "; ".join(r.cite() for r in sheet.comparison_runs) + ". The extracted column: "
              + sheet.extracted_from + ".", "", sheet.comparison.rstrip("\n"), "",
+             *(["## Spread over mismatch: predicted against the samples", "", sheet.spread.rstrip("\n"), ""]
+               if sheet.spread else []),
+             *(["## Characterisation (figures the specification does not hold)", "",
+                sheet.characterisation.rstrip("\n"), ""] if sheet.characterisation else []),
              "## Behavioural model against the transistors", "", sheet.model.rstrip("\n"), "",
              "## Plots", ""]
     for plot in sheet.plots:

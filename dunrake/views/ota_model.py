@@ -206,10 +206,12 @@ def output_range(vid, vout, fall: float = GAIN_FALL, where: str = "output range"
     return crossing(-1, "low"), crossing(1, "high"), peak
 
 
-def measure_output_range(netlist: Path, corner, folder: Path, added: tuple[str, ...] = ()) -> OutputRange:
+def measure_output_range(netlist: Path, corner, folder: Path, added: tuple[str, ...] = (),
+                         fall: float = GAIN_FALL) -> OutputRange:
     """The output range of the OTA in netlist at corner: the deck RANGE_DECK (made whole as bench.py
     makes its decks, added lines before .endc: an OSDI load line for the model) in folder, out
-    against vid, taken by output_range."""
+    against vid, taken by output_range where the gain falls to fall of its greatest (`dunrake bench
+    ota --characterise` takes one half, 6 dB)."""
     from .. import spice
     from ..bench import BenchError, Run, deck_text, read_columns
     netlist, folder = Path(netlist), Path(folder)
@@ -222,7 +224,7 @@ def measure_output_range(netlist: Path, corner, folder: Path, added: tuple[str, 
         _, vid, vout = read_columns(folder / RANGE_FILE, result.deck, RANGE_COLUMNS, "output range")
     except (spice.SpiceError, BenchError) as exc:
         raise ModelError(str(exc)) from None
-    low, high, peak = output_range(vid, vout, where=str(folder / RANGE_FILE))
+    low, high, peak = output_range(vid, vout, fall, where=str(folder / RANGE_FILE))
     return OutputRange(low, high, peak, result.values["v_ibias_v"])
 
 

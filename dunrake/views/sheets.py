@@ -10,7 +10,8 @@ from pathlib import Path
 from ..blocks import Request, signoff_command
 from ..design import write_whole
 from .datasheet import (Datasheet, DatasheetError, Plot, RunNote, datasheet_text, markdown_table, pins_of,
-                        read_bench_csv, read_pump_prediction, read_prediction_json, read_signoff, three_way)
+                        read_bench_csv, read_pump_prediction, read_prediction_json, read_signoff, spread_table,
+                        three_way)
 
 SPEC_CORNERS = "tt,ss_1v62_85,ff_1v98_m40"
 MISMATCH_SAMPLES = 30           # as the specification's *_mismatch and offset rows
@@ -106,8 +107,22 @@ def _model_section(out: Path, views_note: RunNote) -> str:
     return f"From {views_note.cite()} (run by `dunrake signoff` before `signoff run`):\n\n{body}\n"
 
 
+def _characterisation_section(csv_path: Path, run: RunNote, c_load: float) -> str:
+    """The characterisation's table (figure by corner) and how each figure is taken, from the
+    characterise.csv of run; c_load is the decks' load, F."""
+    from ..bench_characterise import CharacteriseError, figure_table, method_lines, read_csv
+    try:
+        found = read_csv(csv_path)
+    except CharacteriseError as exc:
+        raise DatasheetError(str(exc)) from None
+    return (f"From {run.cite()}, on a netlist extracted from the same layout by its own `signoff extract`. No row "
+            "of the specification holds these figures and they gate nothing.\n\n" + figure_table(found)
+            + "\nHow each figure is taken:\n\n" + "\n".join(method_lines(c_load)) + "\n")
+
+
 def _ota_sheet(blk, request, this, signed, report, pins, corners, keep, commit) -> Datasheet:
     from ..bench import bench_command
+    from ..bench_characterise import CORNERS as CHARACTERISE_CORNERS, characterise_command
     from ..bench_dcv import dcv_command
     chip = request.chip
     out = Path("build") / chip.name / "ota"
@@ -117,6 +132,9 @@ def _ota_sheet(blk, request, this, signed, report, pins, corners, keep, commit) 
                      netlist="extracted", corners=SPEC_CORNERS, mc=MISMATCH_SAMPLES)
     dcv_run = _bench(dcv_command, "dcv", blk, request, keep, ("bench_dcv.csv", "dcv_gain_error.png"), commit,
                      netlist="extracted", corners=SPEC_CORNERS, mc=0)
+    char_run = _bench(characterise_command, "ota --characterise", blk, request, keep,
+                      ("characterise.csv", "characterise.md"), commit, netlist="extracted",
+                      corners=CHARACTERISE_CORNERS, mc=0)
     predicted = read_prediction_json(out / "prediction.json")
     schematic = _nominal(read_bench_csv(keep / "schematic" / "bench.csv"))
     names = tuple(n for n, _, _ in OTA_FIGURES)
@@ -140,7 +158,16 @@ def _ota_sheet(blk, request, this, signed, report, pins, corners, keep, commit) 
                     ext_run)),
         not_run=("the crossing corners (slow and cold, fast and hot at the low supply, the passives against "
                  "the devices): in the crossing corners' document, not here",
-                 "noise, slew rate and settling: the specification has no row for them"))
+                 f"the characterisation (noise, slew rate, settling, output range, CMRR, PSRR) at corners other than "
+                 f"{CHARACTERISE_CORNERS.replace(',', ' and ')}, over mismatch samples and on the schematic: the "
+                 "specification has no row for these figures"),
+        characterisation=_characterisation_section(keep / "characterise.csv", char_run, chip.ota.c_load),
+        spread=(f"From {ext_run.cite()} (the extracted netlist's samples, seed k for sample k) against "
+                f"{RunNote(f'dunrake size ota --cfg {request.cfg}', commit).cite()} (the sizing's spread: each "
+                "device's VT shifted by its kit sigma, one at a time). The sizing holds each AC row with its "
+                "figure 3 sigma on the row's losing side at every corner; `dunrake bench ota` holds the "
+                "samples' sigma of the UGB and the supply current within 30 % of the predicted.\n\n"
+                + spread_table(predicted, read_bench_csv(keep / "bench.csv"), corners)))
 
 
 def _pump_sheet(blk, request, this, signed, report, pins, corners, keep, commit) -> Datasheet:

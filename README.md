@@ -9,14 +9,20 @@ its limits are the locked specification in `signoff/ota.limits.toml` and `signof
 
 What is built so far: gm/ID tables of the kit's four MOS devices at tt, ss and ff (`dunrake lut`).
 The OTA of each chip, sized from those tables for the least supply current that meets every AC row
-at every corner with a stated margin and, over mismatch, holds the supply current 3 sigma high
-within its row and the UGB and phase margin with the cascode branches 3 sigma low (`dunrake size
-ota`, which also derives beta and the A0 the DCV needs from the transfer functions of the paper's
-Table I); simulated on its schematic or its extracted netlist at the corners and over mismatch
-samples, against the specification's rows and the prediction (`dunrake bench ota --mc N --netlist
+at every corner with a stated margin and holds each of them at every corner with its own predicted
+3-sigma spread over mismatch (each device's VT shifted by its kit sigma, one at a time; the UGB,
+phase margin and DC gain 3 sigma low, the supply current 3 sigma high; the prediction table prints
+the spread and its greatest shares a corner), with the drawn layout's wiring in its estimate (`dunrake
+size ota`, which also derives beta and the A0 the DCV needs from the transfer functions of the
+paper's Table I; a second run with the same configuration, tables and sources keeps its outputs);
+simulated on its schematic or its extracted netlist at the corners and over mismatch samples at the
+corners their rows name (tt, and ss_1v62_85 and ff_1v98_m40 for the `*_mismatch_corners` rows),
+against the specification's rows and the prediction, the samples' sigma of the UGB and supply
+current against the predicted sigma within 30 % (`dunrake bench ota --mc N --netlist
 schematic|extracted`), with its OSA-CLS DCV deck run the same way against the dcv rows, the signed
 gain error of each output level plotted as the paper's Fig. 9 (`dunrake bench dcv`; neither is a
-sign-off); drawn from Magic's device generators through laygo2 (`dunrake layout ota`): its input
+sign-off), and characterised beyond the specification, noise, slew rate, settling, output range,
+CMRR and PSRR (`dunrake bench ota --characterise`, printed in the datasheet); drawn from Magic's device generators through laygo2 (`dunrake layout ota`): its input
 pair in common centroid (A B B A between dummies), the folding sources A B B A round their
 reference, the tail source round its references (folded into two rows of crossed quarters when its
 row would be far the widest), the mirror and both cascode pairs A B B A, every group between dummy
