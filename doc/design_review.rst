@@ -592,13 +592,16 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        (within 5 deg at each corner).
    * - R50
      - The OTA slews slower rising than falling (2.59 against 9.90 V/us at tt on the extracted OTA of
-       864132f, 20 to 80 % of a 0.5 V step in a follower): on a rising step the tail sinks more than
-       the folding current, so the right cascode branch gives the output 2 I_fold - I_tail; on a
-       falling step the mirror sinks the whole folding current.
+       864132f, 20 to 80 % of a 0.5 V step in a follower; 1.96 against 10.14 V/us on the OTA of
+       issue 21, whose tail is the larger share of its folding current): on a rising step the tail
+       source, in triode at the step's low level and lifted with the output through the right input
+       device, sinks more than the folding current, so the right cascode branch gives the output
+       about 2 I_fold - I_tail; on a falling step the mirror sinks the whole folding current.
      - minor
-     - Not mended: a folding current at least the tail's costs the supply row (about 10 uA more);
-       the figure is printed in the datasheet's characterisation, and the SAR's reference row (R43)
-       is to be judged on the extracted CMCV, whose recovery is this rising slew.
+     - Not mended: a folding current at least the tail's costs the supply row (about 10 uA more), and
+       a smaller tail costs the UGB rows; the figure is printed in the datasheet's characterisation,
+       and the SAR's reference row (R43) is to be judged on the extracted CMCV, whose recovery is this
+       rising slew.
      - ``dunrake bench ota --characterise`` (the datasheet's characterisation) and
        ``tests/test_bench_characterise.py`` (the falling slew against I_fold over the load).
 
