@@ -15,7 +15,42 @@ crossing corner is mended or listed in signoff/pending as `crossing:BLOCK:CORNER
 | ss_1v62_85_rlch | ss | 1.62 | 85 | low, high |
 | ff_1v98_m40_rhcl | ff | 1.98 | -40 | high, low |
 
-## OTA, wrist, extracted netlist
+## OTA of issue 21 (sized for its spread at every corner), wrist and tilt, extracted netlist
+
+Runs on commit decc108 (the OTA of commit b0fce49, sized again so that every AC row holds at every
+corner with its own predicted 3-sigma spread, and drawn), the netlist extracted by `signoff extract`,
+one chip at a time on eight cores:
+
+- AC rows: `dunrake bench ota --cfg cfg/CHIP.toml --netlist extracted --corners
+  tt,ss_1v62_85,ff_1v98_m40,ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl`, exit 0 for wrist
+  and tilt.
+- DCV rows: `dunrake bench dcv --cfg cfg/CHIP.toml --netlist extracted --corners` the same seven, exit 0
+  for wrist and tilt (5 min 2 s and 4 min 57 s, run side by side).
+
+The OTA is the same design on both chips (its netlists differ in the header only), so the AC figures
+are the same; the DCV's differ with the chip's capacitors.
+
+| corner | dc_gain dB | ugb MHz | phase_margin deg | supply_current uA | dcv_gain_error % wrist | dcv_gain_error % tilt | dcv_nonlinearity % wrist | dcv_nonlinearity % tilt | dcv_swing V | dcv_sample_rate kHz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| limit | >= 60 | >= 20 | >= 60 | <= 25 | <= 0.5 | <= 0.5 | <= 0.2 (stretch) | <= 0.2 (stretch) | >= 1.0 | >= 5 |
+| tt | 65.84 | 25.56 | 66.18 | 23.03 | 0.0016 | 0.00052 | 0.00060 | 0.00030 | 1.05 | 5 |
+| ss_1v62_85 | 65.67 | 21.81 | 67.06 | 22.94 | 0.0036 | 0.0013 | 0.0025 | 0.0011 | 1.05 | 5 |
+| ff_1v98_m40 | 65.50 | 31.24 | 65.29 | 23.29 | 0.0014 | 0.00040 | 0.00024 | 0.00012 | 1.05 | 5 |
+| ss_1v62_m40 | 66.82 | 30.20 | 65.11 | 23.10 | 0.0012 | 0.00041 | 0.00048 | 0.00030 | 1.05 | 5 |
+| ff_1v62_85 | 62.90 | 21.89 | 68.05 | 23.05 | 0.0084 | 0.0029 | 0.0059 | 0.0022 | 1.05 | 5 |
+| ss_1v62_85_rlch | 65.67 | 21.81 | 67.06 | 22.94 | 0.0036 | 0.0013 | 0.0025 | 0.0011 | 1.05 | 5 |
+| ff_1v98_m40_rhcl | 65.50 | 31.24 | 65.29 | 23.29 | 0.0014 | 0.00040 | 0.00024 | 0.00012 | 1.05 | 5 |
+
+Every row is met at every crossing corner on both chips; no `crossing:ota:*` row is listed. The
+closest to its limit are the UGB at ss_1v62_85 (21.81 MHz, 9.0 % over the row) and at ff_1v62_85
+(21.89 MHz), and the DC gain at ff_1v62_85 (62.90 dB, 2.9 dB over the row; the DCV needs 40.3 dB at
+wrist). Against the OTA of f1d2acc (below) the UGB at those two corners rose from 20.45 and 20.68 MHz.
+As before, the passives' corners read the same figures as ss_1v62_85 and ff_1v98_m40: the OTA has no
+resistor or MIM capacitor. Not run: the crossing corners over mismatch samples (the specification's
+corner rows hold 30 samples at ss_1v62_85 and ff_1v98_m40 alone; at ff_1v62_85 the UGB's sigma at ss,
+0.44 MHz, would leave 3 sigma at 20.57 MHz, an estimate, not a run).
+
+## OTA, wrist, extracted netlist (the layout of f1d2acc)
 
 Runs on commit f1d2acc (the OTA drawn as matched groups, one shared ring a row), the OTA sized and
 drawn for wrist (`dunrake size ota` and `dunrake layout ota`) and the netlist extracted by
