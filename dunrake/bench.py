@@ -322,7 +322,9 @@ def measured_figures(outcome: Outcome) -> dict[str, dict[str, float]]:
 
 
 def sample_count(outcome: Outcome) -> int:
-    return len(next(iter(outcome.samples.values()), ()))
+    """Samples a corner that ran them (the typical corner's when it alone did)."""
+    table = outcome.by_corner or {outcome.typical: outcome.samples}
+    return max((len(values) for figures in table.values() for values in figures.values()), default=0)
 
 
 def judge_at_corners(row: Row, outcome: Outcome, every: tuple[str, ...] = ()) -> tuple[list[Judged], list[str]]:

@@ -202,6 +202,19 @@ def test_a_corner_row_with_one_of_its_corners_run_says_which_is_missing():
     assert "not run at ff_1v98_m40" in row.where and len(row.values) == 2
 
 
+def test_samples_at_one_extreme_corner_alone_are_judged_and_the_rest_named():
+    """--corners ss_1v62_85 with samples: the corner rows judged over ss's samples, saying ff was not
+    run; the tt rows left out, saying none of their corners was run."""
+    outcome = _corner_outcome((21.0, 22.0), (30.0, 31.0))
+    outcome = bench.Outcome(nominal={}, samples={}, bode={}, typical="tt",
+                            by_corner={"ss_1v62_85": outcome.by_corner["ss_1v62_85"]})
+    assert bench.sample_count(outcome) == 2
+    judged, left = bench.judge_rows(SPEC, outcome)
+    [row] = [j for j in judged if j.row.name == "ugb_mismatch_corners"]
+    assert row.met and "not run at ff_1v98_m40" in row.where and len(row.values) == 2
+    assert any(line.startswith("ugb_mismatch (ac.ugb_mhz): none of its corners (tt) was run") for line in left)
+
+
 def test_the_samples_sigma_at_each_corner_against_a_hand_calculation():
     """sigma with n - 1: samples 20 and 22 MHz have sigma sqrt(2); 30, 31 and 32 have sigma 1."""
     outcome = _corner_outcome((20.0, 22.0), (30.0, 31.0, 32.0))

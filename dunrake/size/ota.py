@@ -884,9 +884,11 @@ def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: 
                             record.add(misses)
                             if not _only_mirror(misses):
                                 break
-                        if not misses or not preds or _wider_cannot_help(misses, preds[0], last_ugb, slow.name):
-                            break       # a wider pair has more area, or cannot mend what this one misses
-                        last_ugb = preds[0].ugb_mhz
+                        if not misses:
+                            break       # a wider pair has more area
+                        if preds and _wider_cannot_help(misses, preds[0], last_ugb, slow.name):
+                            break       # nor can a wider pair mend what this one misses
+                        last_ugb = preds[0].ugb_mhz if preds else None
         if found:
             _, choice, preds = min(found, key=lambda item: item[0])
             by_name = {p.corner: p for p in preds}
