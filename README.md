@@ -135,6 +135,7 @@ under `taskset -c 0,1` while other jobs of the session ran on the remaining core
 | the same, with the OTA's input pair in common centroid, the klayout.db writer's tests and the matching study's | 8 (about a minute of the session's layout and study runs beside it) | 19 min 7 s | 4070 s + 205 s | e086e0e |
 | the same, with every OTA group interdigitated, one ring a row | 8 (two helpers' ngspice and openvaf runs beside it, about 2 cores) | 8 min 53 s | 2001 s + 143 s | d031290 |
 | the same, with `dunrake views` (symbol, model and its runs against the extracted transistors) before each `signoff run` | 8 | 10 min 52 s | 2655 s + 173 s | 133d30c |
+| the same, with the OTA sized for its spread at every corner (a search of about 30 to 50 s a sizing), the 60 samples of the `*_mismatch_corners` rows in each OTA `signoff run`, the 1.8 V tables at 25 mV of VDS; pytest alone took 17 min 12 s of it | 8 | 18 min 49 s | 4050 s + 204 s | 8dbc0da |
 
 The pump's MIM area is over the architecture's budget (about 11,000 um2, four capacitors of 5.5 pF):
 four capacitors of 17 units of 15 um, 15,300 um2 and 7.80 pF each at tt, because C_CP is held at 13
@@ -150,3 +151,4 @@ for build/.
 |---|---|---|---|---|
 | all cores | 8 | 46 s | 289 s + 23 s | 473 MB (14.3 MB a 1.8 V table, 68.2 MB a 5 V table) |
 | `taskset -c 0,1` | 2 | 146 s | 264 s + 21 s | the same |
+| `make lut` in `.ci/run`'s clean clone, VDS of the 1.8 V tables in 25 mV steps (commit 8dbc0da) | 8 | 50.1 s | 330.5 s summed over the jobs | 578 MB (28.2 MB a 1.8 V table, 68.2 MB a 5 V table) |
