@@ -11,7 +11,9 @@ while the behavioural models were built and run against the transistors; R33 to 
 third to fifth rounds (the front end's plan, the signed-off OTA at the extreme corners with
 mismatch, the SAR loop's plan), and R44 to R50 came up while the OTA was sized again for the corner
 mismatch rows (simulations of its schematic and extracted netlist against the sizing's model, named
-in each row). Each row names the
+in each row), and R51 to R53 came from an audit of the tests and of bad input (every test read, the
+commands tried with bad input on a clean clone of 864132f, and a seeded draw of one-token mutations
+over the checking, predicting and sizing code). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -604,6 +606,62 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        rising slew.
      - ``dunrake bench ota --characterise`` (the datasheet's characterisation) and
        ``tests/test_bench_characterise.py`` (the falling slew against I_fold over the load).
+   * - R51
+     - The project's own checks read short or empty input as a result: the matching study measured a
+       plan whose primitive was read back with fewer fingers than the design gives as if whole (4 of
+       6 fingers of M1 read 4 / 4); the GDS comparison passed two empty cells; a held e of 0 in a
+       DCV study row would have let a point within 1e-8 of zero agree; a held V = 0 in a pump study
+       row ended in ZeroDivisionError; a binary netlist or design ended in a traceback.
+     - major
+     - Each is refused naming the file and value: the matching study holds each device's fingers
+       to the design's m, the primitives read back hold one strip more than their fingers, the
+       comparison refuses a cell with no shape on its layers, the studies' readers refuse a held
+       figure of 0 or less, and the netlist and design readers refuse bytes that are not UTF-8.
+     - ``tests/test_study_matching.py::test_a_plan_one_finger_short_is_refused_naming_the_device``,
+       ``tests/test_layout.py::test_a_primitive_read_back_with_other_than_one_strip_more_than_its_fingers_is_refused``,
+       ``tests/test_layout_writers.py::test_an_empty_cell_is_refused_naming_the_file``,
+       ``tests/test_study_dcv.py::test_a_held_e_of_zero_or_below_is_refused_at_read_time``,
+       ``tests/test_study_pump.py::test_a_held_figure_of_zero_or_below_is_refused_at_read_time``,
+       ``tests/test_check_wells.py::test_a_garbled_netlist_line_or_a_binary_netlist_exits_2_naming_file_and_line``,
+       ``tests/test_design.py``.
+   * - R52
+     - Bad command lines and limits ended in a traceback or blamed the wrong file: ``dunrake study
+       dcv|pump --workers 0`` (and -3) ended in a traceback, exit 1; a limits file of kit ``nokit``
+       was taken by ``dunrake lut --limits`` (no command read the kit); ``lut --corners zz`` blamed
+       signoff/ota.limits.toml.
+     - minor
+     - The study commands refuse a worker count under 1 in one line, exit 2; every limits file is
+       refused unless its kit is sky130; an unknown table corner is blamed on ``--corners``.
+     - ``tests/test_study_dcv.py``, ``tests/test_study_pump.py`` and ``tests/test_study_matching.py``
+       (``test_a_worker_count_under_1_exits_2_naming_it``), ``tests/test_spec.py::test_bad_limits_refused``
+       (limits_nokit, limits_no_kit), ``tests/test_lut.py::test_a_limits_file_of_another_kit_exits_2_naming_it``
+       and ``test_an_unknown_corner_is_blamed_on_the_command_line``.
+   * - R53
+     - Tests that could not fail where they should: a test named by a ``misses:`` row was a
+       non-strict expected failure, so it could never fail and a pass went unreported; the matching
+       study's net-length test repeated the code it checked; limits had no case just past them (the
+       wells check's edge band, the pump study's 0.5 % hold and its settled limit, the matching
+       study's m3 length limit, RATIO_CEILING, the OTA model's output range on its low side, the DCV
+       study's not-settled check); the DCV deck's gain error and nonlinearity were tried with equal
+       errors at every level only; the one-token mutant ``least * (1 - margin)`` at the pump
+       sizing's reported bound survived the whole run.
+     - major
+     - A listed test runs as a strict expected failure and one that passes fails CI saying its row
+       must go; the net lengths are worked by hand from the case's plan; each limit has a case just
+       inside and just past; the deck is run on unequal errors, largest first and largest last; the
+       pump sizing's margin is held on the safe side of its row.
+     - ``tests/test_pending.py::test_a_listed_miss_is_an_expected_failure_and_a_listed_pass_fails``,
+       ``tests/test_study_matching.py::test_net_length_adds_tracks_stubs_and_joins``,
+       ``tests/test_check_wells.py::test_the_nwell_edge_band_reads_short_by_0_01_um_and_not_at_or_past_it``,
+       ``tests/test_dcv_bench.py::test_unequal_level_errors_take_the_worst_level``,
+       ``tests/test_size_pump.py::test_a_figure_over_its_row_but_under_the_margin_is_a_miss``;
+       just past the limits: ``tests/test_study_pump.py::test_a_listed_point_holds_while_eq_8_moves_under_half_a_percent``
+       and ``test_settled_just_under_the_limit_and_not_at_or_just_past_it``,
+       ``tests/test_study_matching.py::test_m3_lengths_within_ten_percent_of_the_longer_in_either_order``,
+       ``tests/test_views_pump_model.py::test_ratio_just_past_the_ceiling_or_at_zero_raises``,
+       ``tests/test_size_pump.py::test_a_record_ratio_just_past_the_ceiling_or_at_zero_fails_naming_it``,
+       ``tests/test_views_ota_model.py::test_output_range_low_side_just_inside_and_just_past``,
+       ``tests/test_study_dcv.py::test_a_point_still_moving_at_its_last_conversion_fails``.
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

@@ -75,4 +75,8 @@ def read_design(path: Path) -> Design:
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no design; run the sizing first")
-    return design_from_json(path.read_text(), str(path))
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as exc:
+        raise DesignError(f"{path}: not UTF-8 text: byte {exc.object[exc.start]:#04x} at {exc.start}") from None
+    return design_from_json(text, str(path))

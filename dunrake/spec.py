@@ -19,6 +19,7 @@ class SpecError(Exception):
 
 
 LUT_PROCESSES = ("tt", "ss", "ff")
+KITS = ("sky130",)      # kit families whose models the project runs (sky130A under PDK_ROOT)
 
 
 @dataclass(frozen=True)
@@ -53,6 +54,7 @@ class Spec:
     corners: tuple[Corner, ...]
     rows: tuple[Row, ...]
     source: str = ""
+    kit: str = "sky130"     # the kit family the limits are written for
 
     def corner(self, name: str) -> Corner:
         found = [corner for corner in self.corners if corner.name == name]
@@ -143,13 +145,16 @@ def load_spec(path) -> Spec:
     value for a file that can't be read or a used key that is missing or of the wrong type."""
     path = Path(path)
     data = read_toml(path, SpecError)
+    kit = data.get("kit", MISSING)
+    if kit not in KITS:
+        raise refuse(SpecError, path, "kit", kit, f"not a kit whose models dunrake runs ({', '.join(KITS)})")
     corners = tuple(_corner(path, _where("corner", index, entry), entry)
                     for index, entry in enumerate(_tables(path, data, "corner"), 1))
     names = tuple(corner.name for corner in corners)
     typical = [c.name for c in corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
     rows = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
                  for index, entry in enumerate(_tables(path, data, "spec"), 1))
-    return Spec(path.name.split(".")[0], corners, rows, str(path))
+    return Spec(path.name.split(".")[0], corners, rows, str(path), kit)
 
 
 def typical_corner(spec: Spec) -> Corner:

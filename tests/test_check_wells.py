@@ -1,7 +1,9 @@
 """`dunrake check wells pump`: the case layouts of tests/cases/wells_layouts.py written to GDS in
 tmp_path and judged against the stages of tests/cases/wells_design.json (body nets vdd and mid, two
-nfet_g5v0d10v5 each, beside a 1.8 V clock nfet and a PMOS that are no stage); the command on a
-missing and a garbled GDS and a missing design. Needs klayout.db: without it these tests fail."""
+nfet_g5v0d10v5 each, beside a 1.8 V clock nfet and a PMOS that are no stage); the edge band just
+short of, at and past its limit on both sides; empty stages; the command on a missing and a garbled
+GDS, a missing design, a design with no 5 V NMOS, a garbled and a binary netlist. Needs klayout.db:
+without it these tests fail."""
 from __future__ import annotations
 
 import importlib.util
@@ -23,9 +25,9 @@ layouts = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(layouts)
 
 
-def gds(tmp_path: Path, case: str) -> Path:
-    path = tmp_path / f"{case}.gds"
-    getattr(layouts, case)().write(str(path))
+def gds(tmp_path: Path, case: str, *args) -> Path:
+    path = tmp_path / f"{'_'.join([case, *map(str, args)])}.gds"
+    getattr(layouts, case)(*args).write(str(path))
     return path
 
 
@@ -33,8 +35,8 @@ def stages() -> dict:
     return wells.nmos_stages(read_design(DESIGN), DESIGN)
 
 
-def check(tmp_path, case: str, stages_=None) -> wells.Wells:
-    return wells.check_wells(gds(tmp_path, case), "pump", stages_ or stages())
+def check(tmp_path, case: str, stages_=None, args=()) -> wells.Wells:
+    return wells.check_wells(gds(tmp_path, case, *args), "pump", stages_ or stages())
 
 
 def command(tmp_path, capsys, gds_path, design=DESIGN, netlist=None):
@@ -63,11 +65,23 @@ def test_the_clean_layout_reads_0_and_counts_devices_not_fingers(tmp_path):
     ("device_rings_only", 4, "no closed p+ tap ring round all its NMOS"),
     ("merged_p_wells", 2, "holds 4 NMOS, more than the largest stage's 2: one p-well a stage"),
     ("nwell_ring_open", 4, "has no closed n-well ring"),
+    ("n_ring_open", 4, "not enclosed by a closed n+ tap ring in the n-well ring"),
 ])
 def test_a_fault_reads_one_per_device_it_leaves_unisolated(tmp_path, case, unisolated, reason):
     result = check(tmp_path, case)
     assert result.unisolated_nmos == unisolated
     assert all(reason in "; ".join(n.reasons) for n in result.nmos if n.reasons)
+
+
+# the n-well must cover EDGE_BAND_UM (0.1 um) each side of the deep n-well's edge: past it outside
+# (the n-well's outer edge), inside it (the n-well's hole for a p-well); short of it by 0.01 um fails
+@pytest.mark.parametrize("case", ["nwell_past_edge_by", "p_well_near_edge"])
+@pytest.mark.parametrize("um, unisolated", [(0.09, 4), (0.10, 0), (0.11, 0)])
+def test_the_nwell_edge_band_reads_short_by_0_01_um_and_not_at_or_past_it(tmp_path, case, um, unisolated):
+    assert wells.EDGE_BAND_UM == 0.1
+    result = check(tmp_path, case, args=(um,))
+    assert result.unisolated_nmos == unisolated
+    assert all("has no closed n-well ring" in "; ".join(n.reasons) for n in result.nmos if n.reasons)
 
 
 def test_merged_p_wells_flag_the_devices_past_the_limit_and_say_one_p_well_holds_two_stages(tmp_path):
@@ -102,6 +116,23 @@ def test_an_absent_top_cell_or_no_nmos_raises_naming_the_file(tmp_path):
     empty = gds(tmp_path, "no_nmos")
     with pytest.raises(wells.WellsError, match=rf"{empty}: cell pump: no 5 V NMOS found"):
         wells.check_wells(empty, "pump", stages())
+
+
+# no stages to judge by: none given, a stage of no device, a design with no 5 V NMOS
+@pytest.mark.parametrize("empty", [{}, {"vdd": (), "mid": ("MN2A", "MN2B")}])
+def test_empty_stages_raise_naming_the_file_and_the_stages(tmp_path, empty):
+    path = gds(tmp_path, "clean")
+    with pytest.raises(wells.WellsError, match=rf"{path}: no NMOS stages to judge the wells by \(stages = "):
+        wells.check_wells(path, "pump", empty)
+
+
+def test_a_design_with_no_5v_nmos_exits_2_naming_the_design(tmp_path, capsys):
+    no_nmos = CASES / "wells_design_no_nmos.json"
+    with pytest.raises(wells.WellsError, match=rf"{no_nmos}: devices: no device of model {wells.NMOS_MODEL}"):
+        wells.nmos_stages(read_design(no_nmos), no_nmos)
+    status, out, err = command(tmp_path, capsys, gds(tmp_path, "clean"), design=no_nmos)
+    assert status == 2 and "unisolated_nmos" not in out
+    assert len(err.splitlines()) == 1 and f"{no_nmos}: devices: no device of model" in err
 
 
 @pytest.mark.parametrize("case, unisolated", [("clean", 0), ("merged_p_wells", 2)])
@@ -149,3 +180,25 @@ def test_body_nets_other_than_the_stages_give_no_count(tmp_path, capsys):
     swapped.write_text((CASES / "wells_clean_extracted.spice").read_text().replace(" mid mid ", " vss vss "))
     status, out, err = command(tmp_path, capsys, gds(tmp_path, "clean"), netlist=swapped)
     assert status == 2 and "unisolated_nmos" not in out and "not the circuit sized" in err
+
+
+def test_a_garbled_netlist_line_or_a_binary_netlist_exits_2_naming_file_and_line(tmp_path, capsys):
+    garbled = CASES / "wells_garbled_line.spice"
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(bytes(range(128, 256)) * 4)
+    for netlist, says in ((garbled, f"{garbled}: line 9: 'X5 a2 b2 mid {wells.NMOS_MODEL} w=6 l=0.5': "
+                                    f"expected X d g s b {wells.NMOS_MODEL}"),
+                          (binary, f"{binary}: not a text netlist: byte 0x80 at offset 0 is not UTF-8")):
+        status, out, err = command(tmp_path, capsys, gds(tmp_path, "clean"), netlist=netlist)
+        assert status == 2 and "unisolated_nmos" not in out
+        assert err.splitlines() == [f"dunrake check wells pump: {says}"]
+
+
+def test_a_line_continued_with_plus_is_one_finger_and_errors_give_its_first_line(tmp_path):
+    clean = (CASES / "wells_clean_extracted.spice").read_text()
+    continued = tmp_path / "continued.spice"
+    continued.write_text(clean.replace("X5 a2 b2 mid mid ", "X5 a2 b2\n+ mid mid\n+ "))
+    assert wells.netlist_fingers(continued) == {"vdd": 4, "mid": 4}
+    continued.write_text(clean.replace("X5 a2 b2 mid mid ", "X5 a2 b2\n+ mid\n+ "))
+    with pytest.raises(wells.WellsError, match=rf"{continued}: line 9: 'X5 a2 b2 mid {wells.NMOS_MODEL}"):
+        wells.netlist_fingers(continued)

@@ -2,7 +2,10 @@
 an ideal amplifier in place of the OTA. At a gain of 1e9 every level reads under 1e-4 % of gain
 error; at a gain of 1000 each reads the OSA-CLS error of the study's charge equations
 (theory.dcv.as_drawn_error) within 2 %, tight enough to catch a factor of 2 in the level step or a
-swapped sign. ngspice must be on PATH: a missing tool fails these tests."""
+swapped sign. The deck's figures over the levels (gain_error_pct, the greatest |error|;
+nonlinearity_pct, the greatest minus the least signed error) are held on unequal errors: the deck's own
+.control block run on a source that puts each level where a chosen error puts it, the worst level first,
+last and in the middle. ngspice must be on PATH: a missing tool fails these tests."""
 from __future__ import annotations
 
 import re
@@ -73,3 +76,39 @@ def test_an_amplifier_of_gain_1000_reads_the_charge_equations(tmp_path):
         assert values[name] == pytest.approx(expected, rel=0.02), name
     assert values["gain_error_pct"] == pytest.approx(expected, rel=0.02)
     assert values["swing_v"] == pytest.approx(1.05 * (1 - expected / 100), rel=1e-6)
+
+
+# UNEQUAL ERRORS: the deck's .control block on a source standing for the DCV's output
+
+def run_levels(tmp_path: Path, errors: tuple[float, ...]) -> dict[str, float]:
+    """The bench deck's own .control block (nine transients, the figures) on one source whose value
+    at each level k is V_0 + k V_unit (1 - e_k / 100), e_k the signed error in % of errors (levels -4
+    .. -1, 1 .. 4), V_0 = 0.9 V. No kit models: the source is the whole circuit."""
+    deck = netlist.render_ota_dcv("test deck", CHIP, 1.0).splitlines()
+    control = deck[deck.index(".control"):deck.index(".endc") + 1]
+    unit = netlist.dcv_unit_v(CHIP.dcv)
+    level_v = {k: 0.9 + k * unit * (1 - e / 100) for k, e in zip(netlist.DCV_JUDGED, errors)}
+    choice = " : ".join(f"level == {k} ? {v!r}" for k, v in level_v.items()) + " : 0.9"
+    text = "\n".join(["* dcv bench .control block on a source of chosen level errors", "",
+                      "* ---- LEVELS: out at each level", ".param level = 0", f"Vout out 0 {{{choice}}}",
+                      "Rout out 0 1k", "", *control, ".end"]) + "\n"
+    job = spice.Job("dcv_levels", text, tmp_path / "run", 5.0, netlist.DCV_FIGURES + LEVEL_ERRORS)
+    return spice.run(job).values
+
+
+@pytest.mark.parametrize("errors, gain_error, nonlinearity", [
+    # worst |error| first (negative), greatest signed error in the middle, last 0.10: 0.30 and 0.12 + 0.30
+    ((-0.30, 0.02, 0.12, 0.01, 0.03, 0.04, 0.02, 0.10), 0.30, 0.42),
+    # the same reversed: worst last
+    ((0.10, 0.02, 0.04, 0.03, 0.01, 0.12, 0.02, -0.30), 0.30, 0.42),
+    # worst |error| in the middle, negative, where the greatest signed error is 0.06: 0.25 and 0.31
+    ((0.05, 0.02, 0.04, -0.25, 0.01, 0.03, 0.02, 0.06), 0.25, 0.31),
+    # worst positive and first, least in the middle: 0.40 and 0.40 + 0.05
+    ((0.40, 0.02, 0.04, 0.01, -0.05, 0.03, 0.02, 0.06), 0.40, 0.45),
+], ids=("worst_first", "worst_last", "worst_middle_negative", "worst_first_positive"))
+def test_unequal_level_errors_take_the_worst_level(tmp_path, errors, gain_error, nonlinearity):
+    values = run_levels(tmp_path, errors)
+    assert [values[name] for name in LEVEL_ERRORS] == pytest.approx(errors, abs=1e-9)
+    assert values["rest_v"] == pytest.approx(0.9, abs=1e-12)
+    assert values["gain_error_pct"] == pytest.approx(gain_error, abs=1e-9)
+    assert values["nonlinearity_pct"] == pytest.approx(nonlinearity, abs=1e-9)

@@ -253,3 +253,39 @@ def test_folding_nodes_already_apart_or_absent_keep_their_slots():
     from dunrake.layout.ota import apart
     assert apart({"fold_l": 1, "vbpc": 2, "fold_r": 3}, (("fold_l", "fold_r"),)) == {"fold_l": 1, "vbpc": 2, "fold_r": 3}
     assert apart({"fold_l": 1, "out": 2}, (("fold_l", "fold_r"),)) == {"fold_l": 1, "out": 2}
+
+
+# a primitive as make_primitives writes it back: 2 fingers, 3 strips, both gates contacted on top
+def _primitive_record(strips: int) -> dict:
+    return {"key": {"model": "sky130_fd_pr__nfet_01v8", "w": 2.0, "l": 0.5, "nf": 2, "guard": True},
+            "cell": "lib_nfet_01v8_w2_l0p5_nf2", "polarity": "n", "bbox": [0, 0, 3000, 2000],
+            "strips": [[i * 1000, 0, i * 1000 + 170, 2000] for i in range(strips)],
+            "gates_top": [[500, 2100, 800, 2400], [1500, 2100, 1800, 2400]], "gates_bottom": [],
+            "ring_bottom": [0, -500, 3000, -300], "ring": [-500, -500, 3500, 2500], "nwell": None,
+            "ring_line": [0, -500, 3000, -300]}
+
+
+@pytest.mark.parametrize("strips, refused", [(3, False), (2, True), (4, True)])
+def test_a_primitive_read_back_with_other_than_one_strip_more_than_its_fingers_is_refused(tmp_path, strips, refused):
+    from dunrake.design import Design, Device
+    from dunrake.layout.primitives import load_primitives
+    design = Design("ota", ("vss",), (Device("M1", "input_pair", "sky130_fd_pr__nfet_01v8", 2, 0.5, 2,
+                                             "d", "g", "vss", "vss"),))
+    path = tmp_path / "lib_nfet_01v8_w2_l0p5_nf2.json"
+    path.write_text(json.dumps(_primitive_record(strips)))
+    if refused:
+        with pytest.raises(LayoutError, match=re.escape(f"{path}: strips = {strips}, ") + ".*expected 3 strips"):
+            load_primitives(design, "lib", tmp_path)
+    else:
+        assert len(next(iter(load_primitives(design, "lib", tmp_path).values())).strips) == 3
+
+
+def test_a_garbled_primitive_record_is_refused_naming_the_file(tmp_path):
+    from dunrake.design import Design, Device
+    from dunrake.layout.primitives import load_primitives
+    design = Design("ota", ("vss",), (Device("M1", "input_pair", "sky130_fd_pr__nfet_01v8", 2, 0.5, 2,
+                                             "d", "g", "vss", "vss"),))
+    path = tmp_path / "lib_nfet_01v8_w2_l0p5_nf2.json"
+    path.write_text('{"key": {"model": ')
+    with pytest.raises(LayoutError, match=re.escape(f"{path}: not a primitive record")):
+        load_primitives(design, "lib", tmp_path)

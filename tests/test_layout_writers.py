@@ -4,6 +4,7 @@ move or one missing cut must show.
 
 These tests run Magic and KLayout (klayout.db); a missing tool fails them.
 """
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -272,6 +273,53 @@ def test_missing_and_garbled_files_are_named(tmp_path):
         assert str(bad) in str(err.value)
     with pytest.raises(LayoutError, match=r"good\.gds: no cell absent"):
         compare_gds(good, good, "absent")
+
+
+def _met2_gds(path: Path, dbu: float, label=("vdd", 1.0, 0.25)) -> Path:
+    """One met2 box (0, 0)-(2, 0.5) um and one met2 label in cell top, drawn in um at database unit dbu."""
+    ly = kdb.Layout()
+    ly.dbu = dbu
+    top = ly.create_cell("top")
+    top.shapes(ly.layer(*GDS_LAYERS["met2"])).insert(kdb.DBox(0, 0, 2.0, 0.5))
+    text, x, y = label
+    top.shapes(ly.layer(*T.MET2_LABEL)).insert(kdb.DText(text, x, y))
+    ly.write(str(path))
+    return path
+
+
+# the comparison reads areas and label places in nm: another database unit is refused, in either file
+@pytest.mark.parametrize("dbu_a, dbu_b", [(0.001, 0.0005), (0.0005, 0.001)])
+def test_another_database_unit_is_refused_naming_the_file_and_unit(tmp_path, dbu_a, dbu_b):
+    a, b = _met2_gds(tmp_path / "a.gds", dbu_a), _met2_gds(tmp_path / "b.gds", dbu_b)
+    odd = a if dbu_a == 0.0005 else b
+    with pytest.raises(LayoutError, match=re.escape(f"{odd}: database unit 0.0005 um; the comparison reads 0.001 um")):
+        compare_gds(a, b, "top")
+
+
+# the same met2 box, the label's text or place changed; the same label passes
+@pytest.mark.parametrize("label_b, passed", [(("vss", 1.0, 0.25), False), (("vdd", 1.005, 0.25), False),
+                                             (("vdd", 1.0, 0.25), True)])
+def test_a_label_of_other_text_or_place_fails(tmp_path, label_b, passed):
+    a, b = _met2_gds(tmp_path / "a.gds", 0.001), _met2_gds(tmp_path / "b.gds", 0.001, label_b)
+    c = compare_gds(a, b, "top")
+    assert all(x.xor_nm2 == 0 for x in c.xors) and all(k.xor_nm2 == 0 for k in c.counts)
+    assert c.passed is passed
+    assert c.report().splitlines()[-2:] == [f"met2.label 69/5 count = 1 1  same = {'yes' if passed else 'no'}",
+                                            f"passed = {'yes' if passed else 'no'}"]
+
+
+# two empty cells would read equal on every layer: a comparison of nothing is refused, in either file
+@pytest.mark.parametrize("empty_first", [True, False])
+def test_an_empty_cell_is_refused_naming_the_file(tmp_path, empty_first):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("top")
+    empty = tmp_path / "empty.gds"
+    ly.write(str(empty))
+    full = _met2_gds(tmp_path / "full.gds", 0.001)
+    a, b = (empty, full) if empty_first else (full, empty)
+    with pytest.raises(LayoutError, match=re.escape(f"{empty}: cell top holds no shape on the compared layers")):
+        compare_gds(a, b, "top")
 
 
 def test_same_file_passes_and_report_is_one_line_a_layer(tmp_path):

@@ -299,6 +299,25 @@ def test_bad_input_exits_2(tmp_path, capsys, kw, says):
     assert not (tmp_path / "lut").exists()
 
 
+def test_an_unknown_corner_is_blamed_on_the_command_line(tmp_path, capsys):
+    assert run_lut(lut_args(tmp_path, corners="zz")) == 2
+    err = capsys.readouterr().err
+    assert err == "dunrake lut: --corners zz: zz is not a table corner (tt, ss, ff)\n"
+
+
+def test_a_limits_file_of_another_kit_exits_2_naming_it(tmp_path, capsys):
+    limits = tmp_path / "ota.limits.toml"
+    text = (ROOT / "signoff" / "ota.limits.toml").read_text()
+    limits.write_text(text.replace('kit = "sky130"', 'kit = "nokit"', 1))
+    parser = argparse.ArgumentParser(prog="dunrake")
+    add_lut_parser(parser.add_subparsers(dest="command"))
+    args = parser.parse_args(["lut", "--devices", "nfet_01v8", "--corners", "tt", "--out", str(tmp_path / "lut"),
+                              "--runs", str(tmp_path / "runs"), "--limits", str(limits)])
+    assert run_lut(args) == 2
+    assert f'{limits}: kit = "nokit": not a kit whose models dunrake runs (sky130)' in capsys.readouterr().err
+    assert not (tmp_path / "lut").exists()
+
+
 def test_a_failed_run_leaves_no_table_and_names_deck_and_line(tmp_path):
     bad = sweep.Grid((1.0,), (0.01,), (0.0, 1.8, 0.3), (0.0, 1.8, 0.9), (0.0,))   # L below the kit's bins
     built = sweep.build_tables([sweep.device("nfet_01v8")], [TT], tmp_path / "lut", tmp_path / "runs", limits={},

@@ -30,3 +30,38 @@ def test_every_project_row_has_a_reason():
         key, _, reason = line.strip().partition(" ")
         assert ":" in key, line
         assert len(reason.split()) >= 3, line
+
+
+pytest_plugins = ["pytester"]
+
+LISTED_TESTS = '''
+def test_listed_and_failing():
+    assert 1 == 2
+
+def test_listed_and_passing():
+    assert 1 == 1
+
+def test_not_listed():
+    assert 1 == 1
+'''
+
+
+def run_listed(pytester) -> "pytest.RunResult":
+    """An inner pytest run of three tests under the project's conftest, two of them listed."""
+    conftest = Path(__file__).resolve().parent / "conftest.py"
+    (pytester.path / "tests").mkdir()
+    (pytester.path / "tests" / "conftest.py").write_text(conftest.read_text())
+    (pytester.path / "tests" / "test_inner.py").write_text(LISTED_TESTS)
+    (pytester.path / "signoff").mkdir()
+    (pytester.path / "signoff" / "pending").write_text(
+        "misses:test_listed_and_failing   a case that fails as listed\n"
+        "misses:test_listed_and_passing   a case that passes though listed\n")
+    return pytester.runpytest_subprocess("-p", "no:cacheprovider", "tests")
+
+
+def test_a_listed_miss_is_an_expected_failure_and_a_listed_pass_fails(pytester):
+    result = run_listed(pytester)
+    result.assert_outcomes(passed=1, xfailed=1, failed=1)
+    result.stdout.fnmatch_lines(["*tests/test_inner.py::test_listed_and_passing passes, yet signoff/pending "
+                                 "lists it as misses:test_listed_and_passing: its row must go*"])
+    assert result.ret == 1

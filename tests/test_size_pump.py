@@ -87,6 +87,28 @@ def test_a_margin_just_inside_and_just_past():
             if "typical" in m[0]]
 
 
+def _with_figures(tt_v: float, ss_v: float) -> sizing.Prediction:
+    """A prediction of V_EXE tt_v at tt and ss_v at ss_1v62_85, the rest of it left at zero."""
+    return sizing.Prediction(17, 0.0, 0.0, (sizing.CornerPrediction("tt", 1.8, 0.0, tt_v, 0.0),
+                                            sizing.CornerPrediction("ss_1v62_85", 1.62, 0.0, ss_v, 0.0)))
+
+
+@pytest.mark.parametrize("margin, ratio", [(sizing.MARGIN, None), (sizing.EXTRACTED_MARGIN, 0.95)])
+def test_a_figure_over_its_row_but_under_the_margin_is_a_miss(margin, ratio):
+    """vexe_typical, 4.3 V at tt: with 3 % (eq. 8 alone) a figure must reach 4.3 x 1.03 = 4.429 V; with 2 %
+    and a ratio of 0.95, 4.3 x 1.02 / 0.95 = 4.61684 V of eq. 8. A figure a thousandth over the row is a
+    miss naming the row with margin; at the row with margin it is met, a millionth over it too. The slow
+    row, 3.9 V, is met by 5 V in each case. A margin taken off the row (least x (1 - margin)) fails this."""
+    ratios = None if ratio is None else {"tt": ratio, SS: ratio}
+    scale = 1.0 if ratio is None else ratio
+    bound = 4.3 * (1 + margin)
+    over_row = _with_figures(4.3 * 1.001 / scale, 5.0)
+    [miss] = sizing.shortfalls(over_row, targets(), ratios, margin)
+    assert miss == ("vexe_typical at tt", pytest.approx(4.3043), pytest.approx(bound))
+    for figure in (bound, bound * (1 + 1e-6)):
+        assert not sizing.shortfalls(_with_figures(figure / scale, 5.0), targets(), ratios, margin), figure
+
+
 def test_a_garbled_cap_file_fails_naming_it(tmp_path, monkeypatch):
     from dunrake import spec as spec_module
     bad = tmp_path / "parameters_cap_nom.spice"
@@ -214,6 +236,25 @@ def test_a_record_with_a_wrong_key_or_value_fails_naming_it(tmp_path, text, says
     path = tmp_path / "pump_extracted.toml"
     path.write_text(text)
     with pytest.raises(sizing.RecordError, match=re.escape(f"{path}: {says}")):
+        sizing.read_loss(path, ("tt", SS))
+
+
+@pytest.mark.parametrize("ratio", [1.1, 1e-9])
+def test_a_record_ratio_at_the_ceiling_or_just_over_zero_is_read(tmp_path, ratio):
+    path = tmp_path / "pump_extracted.toml"
+    path.write_text(f"units_measured = 15\nunits_chosen = 15\n[ratio]\ntt = {ratio!r}\nss_1v62_85 = 0.97\n"
+                    "[vexe_v]\ntt = 4.5\nss_1v62_85 = 3.9\n")
+    assert sizing.read_loss(path, ("tt", SS)).ratios == {"tt": ratio, SS: 0.97}
+    assert sizing.RATIO_CEILING == 1.1
+
+
+@pytest.mark.parametrize("ratio", [1.1001, 0.0])
+def test_a_record_ratio_just_past_the_ceiling_or_at_zero_fails_naming_it(tmp_path, ratio):
+    path = tmp_path / "pump_extracted.toml"
+    path.write_text(f"units_measured = 15\nunits_chosen = 15\n[ratio]\ntt = {ratio!r}\nss_1v62_85 = 0.97\n"
+                    "[vexe_v]\ntt = 4.5\nss_1v62_85 = 3.9\n")
+    with pytest.raises(sizing.RecordError, match=re.escape(f"{path}: ratio.tt = {ratio!r}: not a number over 0 "
+                                                           "and up to 1.1")):
         sizing.read_loss(path, ("tt", SS))
 
 
@@ -359,6 +400,25 @@ def test_size_pump_extracted_records_the_ratios_and_the_units(drawn, tmp_path, v
     again = _dunrake(["size", "pump", "--cfg", "cfg/wrist.toml"], drawn)
     assert again.returncode == 0, again.stderr
     assert f"m={chosen}" in (drawn / "build/wrist/pump/pump.spice").read_text().split("XC1A", 1)[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("vexe_ss, code", [(4.549923, 0), (4.550337, 1), (0.0, 1)])
+def test_size_pump_extracted_takes_a_ratio_at_the_ceiling_and_refuses_one_past_it_or_at_zero(drawn, tmp_path,
+                                                                                            vexe_ss, code):
+    """Eq. 8 at ss_1v62_85 with 17 units is 4.136294 V: 4.549923 V over it is 1.1 to the record's six
+    decimals, recorded (tt's ratio, 1.08, is lower, as 1.8 / 4.680301 is under 1.62 / 4.136294);
+    4.550337 V is 1.1001, refused with exit 1 and no record; 0 V likewise."""
+    _fake_deck(drawn, vexe_ss / 1.62)
+    run = _dunrake(["size", "pump", "--cfg", "cfg/wrist.toml", "--extracted"], drawn,
+                   _fake_signoff(tmp_path, _pump_netlist(17)))
+    assert run.returncode == code, run.stderr
+    if code == 0:
+        loss = sizing.read_loss(drawn / "designs/wrist/pump_extracted.toml", ("tt", SS))
+        assert loss.ratios[SS] == sizing.RATIO_CEILING
+    else:
+        assert (f"{SS}: ratio {round(vexe_ss / eq8(17, SS), 6):g}: not over 0 and up to 1.1; a run to look at"
+                in run.stderr)
+        assert not (drawn / "designs").exists()
 
 
 def test_wiring_across_a_pumping_capacitor_is_dropped_in_either_order(tmp_path):

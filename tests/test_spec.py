@@ -123,6 +123,8 @@ BAD = [
     ("limits_row_without_limit.toml", "spec.ugb.min", "<missing>"),
     ("limits_unknown_corner.toml", "spec.offset.corners", '["ss_1v60_125"]'),
     ("limits_min_above_max.toml", "spec.offset.min", "10.001"),
+    ("limits_nokit.toml", "kit", '"nokit"'),
+    ("limits_no_kit.toml", "kit", "<missing>"),
 ]
 
 

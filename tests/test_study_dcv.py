@@ -87,10 +87,13 @@ def test_a_failed_run_fails_even_with_numbers():
     assert v.counts and v.verdict.startswith("RUN FAILED: dcv_osa.sp")
 
 
-def test_a_point_still_moving_at_its_last_conversion_fails():
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_point_still_moving_at_its_last_conversion_fails(sign):
     e = 1e-3                                      # tolerance 2e-5, settling bound 2e-7
-    assert verdict(e_sympy=e, e_ngspice=e, previous=e + 1.01 * 2e-7).verdict.startswith("NOT SETTLED")
-    assert verdict(e_sympy=e, e_ngspice=e, previous=e - 0.99 * 2e-7).verdict == "agrees"
+    past = verdict(e_sympy=e, e_ngspice=e, previous=e + sign * 1.01 * 2e-7)
+    assert past.counts and past.verdict.startswith("NOT SETTLED")
+    inside = verdict(e_sympy=e, e_ngspice=e, previous=e + sign * 0.99 * 2e-7)
+    assert (inside.verdict, inside.counts) == ("agrees", False)
 
 
 def test_a_listed_miss_excuses_only_its_own_point_at_its_held_e():
@@ -164,6 +167,27 @@ def test_a_garbled_miss_row_is_refused_whatever_its_chip(tmp_path, row):
     pending.write_text(row + "\n")
     with pytest.raises(study.StudyError, match="pending:1: misses:study-dcv:"):
         study.read_misses(pending, "wrist")
+
+
+@pytest.mark.parametrize("row, says", [
+    ("misses:study-dcv:wrist:cls:1000   e = 0, Table I 1.06e-2: why", "e = 0:"),
+    ("misses:study-dcv:wrist:cls:1000   e = 1.09e-2, Table I 0: why", "Table I = 0:"),
+    ("misses:study-dcv:wrist:cls:1000   e = -1.09e-2, Table I 1.06e-2: why", "e = -0.0109:"),
+    ("misses:study-dcv:tilt:cls:1000   e = 0.0, Table I 1.06e-2: another chip's row", "e = 0:")])
+def test_a_held_e_of_zero_or_below_is_refused_at_read_time(tmp_path, row, says):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + row + "\n")
+    with pytest.raises(study.StudyError, match=f"pending:2: misses:study-dcv:\\w+:cls:1000: {says}"):
+        study.read_misses(pending, "wrist")
+
+
+@pytest.mark.parametrize("workers", ["0", "-3"])
+def test_a_worker_count_under_1_exits_2_naming_it(tmp_path, monkeypatch, capsys, workers):
+    from dunrake.cli import main
+    monkeypatch.chdir(tmp_path)
+    assert main(["study", "dcv", "--workers", workers]) == 2
+    assert capsys.readouterr().err == f"dunrake study dcv: --workers {workers}: at least 1\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_a_missing_pending_file_is_refused(tmp_path):

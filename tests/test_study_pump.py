@@ -6,6 +6,8 @@ import math
 
 import pytest
 
+from dunrake import netlist
+from dunrake.cli import main
 from dunrake.size import pump as sizing
 from dunrake.study import pump as study
 
@@ -30,6 +32,16 @@ def test_a_failed_an_unparsed_or_an_unsettled_run_fails():
     assert unsettled.counts and unsettled.verdict.startswith("NOT SETTLED")
 
 
+@pytest.mark.parametrize("factor, settled", [(0.99, True), (1.0, False), (1.01, False)])
+def test_settled_just_under_the_limit_and_not_at_or_just_past_it(factor, settled):
+    """netlist.PUMP_SETTLED_PCT (0.1 %): the last period must move V_EXE by less than it."""
+    v = study.judge(point(settled=factor * netlist.PUMP_SETTLED_PCT), True)
+    if settled:
+        assert (v.verdict, v.counts) == ("agrees", False)
+    else:
+        assert v.counts and v.verdict.startswith("NOT SETTLED")
+
+
 def test_a_sweep_point_is_printed_and_never_fails_the_study():
     v = study.judge(point(simulated=3.0), False)
     assert not v.counts and v.verdict == "outside 3 %" and study.OFF not in v.verdict
@@ -46,6 +58,16 @@ def test_a_listed_point_holds_its_values_and_fails_when_either_moves(sign):
     assert equation.counts and "eq. 8 moved from 3.8571 V to 4.5000 V" in equation.verdict
 
 
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_listed_point_holds_while_eq_8_moves_under_half_a_percent(sign):
+    """study.HOLD = 0.5 %: eq. 8 0.49 % off its held 3.8571 V holds, 0.51 % off fails."""
+    listed = study.Listed(3.3409, 3.8571)
+    held = study.judge(point(simulated=3.3409, predicted=3.8571 * (1 + sign * 0.0049)), True, listed)
+    assert (held.verdict, held.counts) == ("listed miss", False)
+    moved = study.judge(point(simulated=3.3409, predicted=3.8571 * (1 + sign * 0.0051)), True, listed)
+    assert moved.counts and "eq. 8 moved from 3.8571 V" in moved.verdict and "simulation" not in moved.verdict
+
+
 def test_misses_are_read_for_one_chip_and_a_garbled_row_fails(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("misses:study-pump:wrist:5   V = 3.3409, eq. 8 3.8571: the wells\n"
@@ -60,6 +82,26 @@ def test_misses_are_read_for_one_chip_and_a_garbled_row_fails(tmp_path):
             study.read_misses(pending, "wrist")
     with pytest.raises(study.StudyError, match="can't be read"):
         study.read_misses(tmp_path / "absent", "wrist")
+
+
+@pytest.mark.parametrize("row, says", [
+    ("misses:study-pump:wrist:5   V = 0, eq. 8 3.8571: why", "V = 0:"),
+    ("misses:study-pump:wrist:5   V = 3.3409, eq. 8 0: why", "eq. 8 = 0:"),
+    ("misses:study-pump:wrist:5   V = -3.3409, eq. 8 3.8571: why", "V = -3.3409:"),
+    ("misses:study-pump:tilt:5   V = 0.0, eq. 8 3.8571: another chip's row", "V = 0:")])
+def test_a_held_figure_of_zero_or_below_is_refused_at_read_time(tmp_path, row, says):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n" + row + "\n")
+    with pytest.raises(study.StudyError, match=f"pending:2: misses:study-pump:\\w+:5: {says}"):
+        study.read_misses(pending, "wrist")
+
+
+@pytest.mark.parametrize("workers", ["0", "-3"])
+def test_a_worker_count_under_1_exits_2_naming_it(tmp_path, monkeypatch, capsys, workers):
+    monkeypatch.chdir(tmp_path)
+    assert main(["study", "pump", "--workers", workers]) == 2
+    assert capsys.readouterr().err == f"dunrake study pump: --workers {workers}: at least 1\n"
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_the_study_capacitor_against_a_hand_calculation():

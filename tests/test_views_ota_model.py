@@ -10,6 +10,7 @@ model finds the range the model was given; and the offset moves the curve by +vo
 """
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +94,53 @@ def test_csv_without_its_header_raises(tmp_path):
         figures_from_bench_csv(bad, "tt")
 
 
+@pytest.mark.parametrize("case, as_ac, as_dcv", [
+    ("model_ota_figures_no_rows.csv", "figure dc_gain_db at corner tt: missing",
+     "figure gain_error_pct at corner tt: missing"),
+    ("model_ota_figures_empty.csv", "header = '(none)': not corner,sample,figure,value",
+     "header = '(none)': not corner,sample,figure,value"),
+])
+def test_csv_with_no_rows_raises_naming_file_and_figure(case, as_ac, as_dcv):
+    path = CASES / case
+    for read, says in ((lambda: figures_from_bench_csv(path, "tt"), as_ac),
+                       (lambda: transistor_figures(path, FIGURES_CSV), as_ac),
+                       (lambda: transistor_figures(FIGURES_CSV, path), as_dcv)):
+        with pytest.raises(ModelError, match=re.escape(f"{path}: {says}")):
+            read()
+
+
+def test_dcv_csv_without_gain_error_raises_naming_it():
+    """The case has sample 1's gain_error_pct and no nominal one: a sample's row does not stand in."""
+    path = CASES / "model_ota_dcv_no_gain_error.csv"
+    with pytest.raises(ModelError, match=re.escape(f"{path}: figure gain_error_pct at corner tt: missing")):
+        transistor_figures(FIGURES_CSV, path)
+
+
+def test_range_csv_without_v_ibias_raises_naming_it():
+    path = CASES / "model_ota_range_no_ibias.csv"
+    with pytest.raises(ModelError, match=re.escape(f"{path}: figure v_ibias_v at corner tt: missing")):
+        figures_from_bench_csv(FIGURES_CSV, "tt", range_csv=path)
+
+
+def test_comparison_without_a_transistor_figure_raises_before_any_run(tt, tmp_path):
+    """Checked before the OSDI library is looked for: no such library here, and the figures are named."""
+    transistor = transistor_figures(FIGURES_CSV, FIGURES_CSV)
+    del transistor["gain_error_pct"]
+    with pytest.raises(ModelError, match="transistor figures: gain_error_pct missing"):
+        compare_ota_model(tmp_path / "no_such.osdi", transistor, AC_DECK, DCV_DECK, tt, tmp_path)
+    with pytest.raises(ModelError, match="transistor figures: dc_gain_db, ugb_mhz, phase_margin_deg, "
+                                         "gain_error_pct, supply_current_ua missing"):
+        compare_ota_model(tmp_path / "no_such.osdi", {}, AC_DECK, DCV_DECK, tt, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_model_runs_without_a_deck_raise(tt, tmp_path):
+    osdi = tmp_path / "ota_model.osdi"
+    osdi.write_text("a stand-in: never loaded\n")
+    with pytest.raises(ModelError, match=re.escape(f"{osdi}: no deck to run the model in")):
+        model_figures(osdi, {}, tt, tmp_path)
+
+
 # THE FIT: hand calculations
 
 def test_two_poles_give_the_figures_back():
@@ -150,6 +198,34 @@ def test_output_range_takes_the_greater_peak_in_both_orders():
         # the plateaus' outer edges by hand, 50 x 1 mV and that plus (400 + 3000) x 1 mV, within a grid
         # step (1 uV: 3 mV of out at gain 3000)
         assert low == pytest.approx(0.05, abs=3e-3) and high == pytest.approx(3.45, abs=3e-3)
+
+
+def flat_top_curve(start):
+    """out against vid from start to 3 mV in 10 uV steps: gain 200 for |vid| up to 1 mV, then falling
+    linearly to 0 at |vid| = 3 mV; out = 0.9 V at vid = 0. By hand: the gain is a tenth of 200 at
+    |vid| = 1 + 0.9 x 2 = 2.8 mV; out there is 0.9 -+ (200 x 1 mV + 200 x (0.9 x 2 mV - 0.81 x 2 mV / 2))
+    = 0.9 -+ (0.2 + 0.198) = 0.502 V and 1.298 V. Out is quadratic on the ramps, so the central
+    differences give the gain exactly there."""
+    vid = np.arange(round(start / 10e-6), 301) * 10e-6
+    over = np.clip(np.abs(vid) - 1e-3, 0, 2e-3)
+    vout = 0.9 + np.sign(vid) * (200 * np.minimum(np.abs(vid), 1e-3) + 200 * (over - over ** 2 / (2 * 2e-3)))
+    return vid, vout
+
+
+@pytest.mark.parametrize("order", (slice(None), slice(None, None, -1)), ids=("rising", "falling"))
+def test_output_range_low_side_just_inside_and_just_past(order):
+    """The curve from -3 mV, and cut at -2.81 mV (its end's one-sided gain 19.5, under 20): the low end
+    is 0.502 V within the 0.2 mV a 10 uV step moves out at gain 20. Cut at -2.79 mV (its end's gain
+    21.5) the gain never falls to 20 on the low side, and that is an error naming the side."""
+    for start in (-3e-3, -2.81e-3):
+        vid, vout = flat_top_curve(start)
+        low, high, peak = output_range(vid[order], vout[order])
+        assert low == pytest.approx(0.502, abs=0.2e-3) and high == pytest.approx(1.298, abs=0.2e-3)
+        assert peak == pytest.approx(200, rel=1e-9)
+    vid, vout = flat_top_curve(-2.79e-3)
+    with pytest.raises(ModelError, match=r"cut.txt: the curve ends at out = 0\.50\d+ V, gain 21\.5, before the gain "
+                                         r"falls to 0\.1 of its greatest 200 on the low side"):
+        output_range(vid[order], vout[order], where="cut.txt")
 
 
 def test_output_range_of_a_curve_that_does_not_fall_raises():

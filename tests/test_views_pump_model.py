@@ -3,7 +3,8 @@
 load deck in ngspice at tt against the extracted transistor pump's V_EXE, 4.680213 V; a model with
 C_CP halved must fail; with the ratio 1 its steady state, its supply current and its approach by
 period against hand calculations from eq. 8; the 2 % row just inside and just past in both signs;
-missing and garbled records and decks.
+the ratio to eq. 8 at its ceiling (1.1) and just past it, at 0 and just over it; missing and garbled
+records and decks.
 
 Five short ngspice runs: three of the model on the load deck (about a second each), one that cannot
 load its library, one refused after its run. openvaf, ngspice and PDK_ROOT must be there: a missing
@@ -18,8 +19,8 @@ import pytest
 
 from dunrake.spec import load_spec
 from dunrake.views.osdi import ModelError
-from dunrake.views.pump_model import (PumpFigures, PumpModelComparison, comparison_deck_text, compare_pump_model,
-                                      figures_for, judge_row, pump_va_text, write_pump_model)
+from dunrake.views.pump_model import (RATIO_CEILING, PumpFigures, PumpModelComparison, comparison_deck_text,
+                                      compare_pump_model, figures_for, judge_row, pump_va_text, write_pump_model)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -78,6 +79,30 @@ def test_bad_records_raise_naming_file_and_key(key, case, named):
         figures_for(**args)
     for word in (case, *named):
         assert word in str(caught.value)
+
+
+# THE RATIO'S RANGE, over 0 and up to RATIO_CEILING (1.1). Eq. 8 at tt with 17 units is
+# 4.680301074050689 V as the code computes it; 5.148331181455759 V over it is 1.1 in floating point,
+# 5.148799 V is 1.1001; 1e-6 V is 2.1e-7 times eq. 8, inside the range as the code states it.
+
+def test_ratio_at_the_ceiling_is_taken():
+    fig = figures_for(DESIGN, CFG, CASES / "model_pump_bench_vexe_at_ceiling.csv", LIMITS)
+    assert fig.ratio == RATIO_CEILING == 1.1
+
+
+def test_ratio_just_over_zero_is_taken():
+    fig = figures_for(DESIGN, CFG, CASES / "model_pump_bench_vexe_over_zero.csv", LIMITS)
+    assert fig.ratio == pytest.approx(1e-6 / 4.680301074050689, rel=1e-12)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("model_pump_bench_vexe_past_ceiling.csv", "tt.vexe_v = 5.148799: 1.1001 times eq. 8"),
+    ("model_pump_bench_vexe_zero.csv", "tt.vexe_v = 0.0: not a positive voltage"),
+])
+def test_ratio_just_past_the_ceiling_or_at_zero_raises(case, says):
+    with pytest.raises(ModelError) as caught:
+        figures_for(DESIGN, CFG, CASES / case, LIMITS)
+    assert str(caught.value).startswith(f"{CASES / case}: {says}")
 
 
 def test_unknown_corner_raises():

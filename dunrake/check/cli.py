@@ -1,7 +1,7 @@
 """`dunrake check wells pump`: prints the reasons of each unisolated 5 V NMOS, then one line
 `unisolated_nmos = N`, and exits 0 whatever N is (signoff judges N against its limit). A file it
-cannot read (the configuration, the GDS, the design) or a layout with no 5 V NMOS: one line on
-stderr naming the file, no count, exit 2.
+cannot read (the configuration, the GDS, the design, the netlist), a garbled netlist line, a design
+or a layout with no 5 V NMOS: one line on stderr naming the file, no count, exit 2.
 
 Run by signoff as a command bench, it also reads $SIGNOFF_NETLIST, the netlist signoff extracted
 from the same layout, and requires its 5 V NMOS fingers and their body nets to be the GDS's gates

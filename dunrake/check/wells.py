@@ -110,19 +110,30 @@ def nmos_stages(design: Design, source) -> dict[str, tuple[str, ...]]:
 
 def netlist_fingers(path) -> dict[str, int]:
     """5 V NMOS fingers of an extracted netlist by body net: each `X... d g s b MODEL ...` line is one
-    finger (Magic extracts a finger a device). Lines continued with `+` are read as one."""
+    finger (Magic extracts a finger a device). Lines continued with `+` are read as one, numbered by
+    their first line. A file that is not UTF-8 text or a device line of another shape raises
+    WellsError naming the file, the line and its text."""
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as exc:
         raise WellsError(f"{path}: can't read the netlist: {exc.strerror}") from None
+    except UnicodeDecodeError as exc:
+        raise WellsError(f"{path}: not a text netlist: byte {exc.object[exc.start]:#04x} at offset {exc.start} "
+                         f"is not UTF-8") from None
+    cards: list[tuple[int, str]] = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:])
+        else:
+            cards.append((number, line))
     fingers: dict[str, int] = {}
-    for line in text.replace("\n+", " ").splitlines():
+    for number, line in cards:
         words = line.split()
         if words and words[0][:1] in "xX" and NMOS_MODEL in words:
             at = words.index(NMOS_MODEL)
             if at != 5:
-                raise WellsError(f"{path}: line {line.strip()!r}: expected X d g s b {NMOS_MODEL}")
+                raise WellsError(f"{path}: line {number}: {' '.join(words)!r}: expected X d g s b {NMOS_MODEL}")
             fingers[words[4]] = fingers.get(words[4], 0) + 1
     if not fingers:
         raise WellsError(f"{path}: no {NMOS_MODEL} in the netlist")

@@ -104,9 +104,15 @@ def _labels(ly: kdb.Layout, cell: kdb.Cell, gds: tuple[int, int]) -> tuple[tuple
 
 def compare_gds(a: Path, b: Path, top: str) -> Comparison:
     """Compare cell `top` of GDS files a and b (see the module's text). Raises LayoutError naming a
-    file that is missing, unreadable, or has no cell `top`."""
+    file that is missing, unreadable, has no cell `top` or no shape on the compared layers, or whose
+    database unit is not 0.001 um (areas and label places are read in nm)."""
     ly_a, top_a = _read(a, top)
     ly_b, top_b = _read(b, top)
+    # two empty cells would compare equal: a comparison of nothing is refused
+    for path, ly, cell in ((a, ly_a, top_a), (b, ly_b, top_b)):
+        if all(_flat(ly, cell, GDS_LAYERS[name]).is_empty() for name in XOR_LAYERS + COUNT_LAYERS):
+            raise LayoutError(f"{path}: cell {top} holds no shape on the compared layers "
+                              f"({', '.join(XOR_LAYERS + COUNT_LAYERS)}): nothing to compare")
     xors = []
     for name in XOR_LAYERS:
         gds = GDS_LAYERS[name]

@@ -216,12 +216,22 @@ def load_primitives(design: Design, lib: str, prim_dir: Path) -> dict[PrimitiveK
         path = Path(prim_dir) / f"{lib}_{cell_name(k)}.json"
         if not path.is_file():
             raise LayoutError(f"{path}: no primitive {cell_name(k)}; draw the layout first")
-        data = json.loads(path.read_text())
         box = lambda b: tuple(int(v) for v in b)
-        prims[k] = Primitive(
-            key=PrimitiveKey(**data["key"]), cell=data["cell"], polarity=data["polarity"], bbox=box(data["bbox"]),
-            strips=tuple(box(b) for b in data["strips"]), gates_top=tuple(box(b) for b in data["gates_top"]),
-            gates_bottom=tuple(box(b) for b in data["gates_bottom"]), ring_bottom=box(data["ring_bottom"]),
-            ring=box(data["ring"]), nwell=box(data["nwell"]) if data["nwell"] else None,
-            ring_line=box(data["ring_line"]))
+        try:
+            data = json.loads(path.read_text(encoding="utf-8"))
+            prim = Primitive(
+                key=PrimitiveKey(**data["key"]), cell=data["cell"], polarity=data["polarity"], bbox=box(data["bbox"]),
+                strips=tuple(box(b) for b in data["strips"]), gates_top=tuple(box(b) for b in data["gates_top"]),
+                gates_bottom=tuple(box(b) for b in data["gates_bottom"]), ring_bottom=box(data["ring_bottom"]),
+                ring=box(data["ring"]), nwell=box(data["nwell"]) if data["nwell"] else None,
+                ring_line=box(data["ring_line"]))
+        except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
+            raise LayoutError(f"{path}: not a primitive record: {exc!r}") from None
+        # as make_primitives reads the drawn cell: one strip more than fingers, every gate contacted
+        if prim.key != k:
+            raise LayoutError(f"{path}: key = {data['key']}: not the design's {k}")
+        if len(prim.strips) != k.nf + 1 or not prim.gates_top or len(prim.gates_top) + len(prim.gates_bottom) < k.nf:
+            raise LayoutError(f"{path}: strips = {len(prim.strips)}, gate pads = {len(prim.gates_top)} top and "
+                              f"{len(prim.gates_bottom)} bottom: expected {k.nf + 1} strips and {k.nf} gates contacted")
+        prims[k] = prim
     return prims

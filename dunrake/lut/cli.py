@@ -71,7 +71,12 @@ def run_lut(args) -> int:
             raise LutError(f"--workers {args.workers}: at least 1")
         devices = [device(name) for name in _names(args.devices, "--devices")]
         limits = [Path(path) for path in _names(args.limits, "--limits")]
-        corners = _corners(_names(args.corners, "--corners"), limits)
+        processes = _names(args.corners, "--corners")
+        for process in processes:
+            if process not in LUT_PROCESSES:
+                raise LutError(f"--corners {args.corners}: {process} is not a table corner "
+                               f"({', '.join(LUT_PROCESSES)})")
+        corners = _corners(processes, limits)
         hashes = {str(path): file_sha(path) for path in limits}
     except (LutError, SpecError) as exc:
         print(f"dunrake lut: {exc}", file=sys.stderr)

@@ -1,6 +1,6 @@
-"""`dunrake study dcv|pump`: exit 0 when every point agrees, 1 when a point or run fails (TRANSFER
-FUNCTION MISMATCH, PUMP PREDICTION OFF), 2 for input it cannot read (a configuration, or
-signoff/pending)."""
+"""`dunrake study dcv|pump|matching`: exit 0 when every point agrees, 1 when a point or run fails
+(TRANSFER FUNCTION MISMATCH, PUMP PREDICTION OFF), 2 for input it cannot read (a configuration,
+signoff/pending, a worker count under 1; matching: no drawn OTA)."""
 from __future__ import annotations
 
 import argparse
@@ -35,6 +35,9 @@ def add_study_parser(subparsers) -> argparse.ArgumentParser:
 
 
 def run_study_command(args) -> int:
+    if args.workers is not None and args.workers < 1:
+        print(f"dunrake study {args.study}: --workers {args.workers}: at least 1", file=sys.stderr)
+        return 2
     if args.study == "pump":
         return run_pump_study(args)
     if args.study == "matching":
@@ -161,7 +164,9 @@ def pump_report(chip_name: str, verdicts, swept) -> str:
 def run_matching_study(args) -> int:
     """`dunrake study matching`: the drawn OTA's plan (its primitives read back from
     build/NAME/ota/prim) against the side-by-side plan of the same sizes (its primitives drawn by
-    Magic in a scratch folder). 0 done, 1 Magic failed, 2 no sized or drawn OTA."""
+    Magic in a scratch folder). 0 done, 1 Magic failed, 2 no sized or drawn OTA, or a plan that
+    does not hold each matched device's fingers (a primitive read back short, a pair role with one
+    device)."""
     import tempfile
 
     from dunrake.design import DesignError, read_design
@@ -176,30 +181,37 @@ def run_matching_study(args) -> int:
         out = Path("build") / chip.name / "ota"
         design = read_design(out / "design.json")
         names = matching.pair_devices(design)
+        groups = matching.other_pairs(design)
         drawn, _ = layout_design(design)
         prims = load_primitives(drawn, design.cell, out / "prim")
+        plan = plan_layout(drawn, prims)
     except (ConfigError, DesignError, LayoutError, ValueError) as exc:
         print(f"{name}: {exc}", file=sys.stderr)
         return 2
     try:
         with tempfile.TemporaryDirectory(prefix="matching-", dir=out) as scratch:
             old = make_primitives(design, design.cell, Path(scratch) / "prim", Path(scratch) / "primitives.log")
+        side_by_side = plan_layout(design, old)
     except LayoutError as exc:
         print(f"{name}: {exc}", file=sys.stderr)
         return 1
-    plan = plan_layout(drawn, prims)
-    side_by_side = plan_layout(design, old)
-    offsets = [matching.pair_offset("common centroid, A B B A between dummies (drawn)", plan, names),
-               matching.pair_offset("side by side, one device a half (the earlier layout)", side_by_side, names)]
-    others = [(label, matching.pair_offset(f"{a} / {b}", plan, (a, b)), matching.pair_offset(f"{a} / {b}", side_by_side, (a, b)))
-              for label, a, b in matching.other_pairs(design)]
+    try:
+        offsets = [matching.pair_offset("common centroid, A B B A between dummies (drawn)", plan, names, design),
+                   matching.pair_offset("side by side, one device a half (the earlier layout)", side_by_side,
+                                        names, design)]
+        others = [(label, matching.pair_offset(f"{a} / {b}", plan, (a, b), design),
+                   matching.pair_offset(f"{a} / {b}", side_by_side, (a, b), design)) for label, a, b in groups]
+        routed = matching.net_length(plan, "inp"), matching.net_length(plan, "inn")
+    except ValueError as exc:
+        print(f"{name}: {exc}", file=sys.stderr)
+        return 2
     command = f"dunrake study matching --cfg {args.cfg}"
     text = (f"study matching, chip {chip.name}: input pair {names[0]} (A, inp) and {names[1]} (B, inn); a "
             f"linear threshold gradient of {matching.GRADIENT_MV_PER_UM:g} mV/um along x, then along y; "
             f"offset = mean threshold of A's fingers - B's\n" + matching.table(offsets))
     text += ("\nThe other groups, the same gradient: threshold difference, mean of A's fingers - B's\n"
              + matching.others_table(others))
-    lengths, matched = matching.lengths_table(matching.net_length(plan, "inp"), matching.net_length(plan, "inn"))
+    lengths, matched = matching.lengths_table(*routed)
     text += (f"\ninp and inn as routed in the drawn plan (a matched pair asks each layer's lengths within "
              f"{100 * matching.LENGTH_TOLERANCE:g} %): {'within' if matched else 'NOT within'}\n" + lengths)
     print(text, end="")

@@ -138,7 +138,7 @@ def judge(points: list[Point], misses: dict[tuple[str, float], Listed] | None = 
 def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
     """The listed points of one chip, (scheme, A0) -> Listed, from signoff/pending's rows
     `misses:study-dcv:CHIP:SCHEME:A0   e = NUMBER, Table I NUMBER: why`; a missing file or a garbled
-    row (of any chip) fails."""
+    row (of any chip), one holding an e of 0 or less among them, fails."""
     found = {}
     for number, key, parts, reason in listed_misses.miss_rows(path, MISS_PREFIX, StudyError):
         if len(parts) != 3 or parts[1] not in theory.SCHEMES:
@@ -152,6 +152,12 @@ def read_misses(path: Path, chip: str) -> dict[tuple[str, float], Listed]:
         if values is None or not all(math.isfinite(v) for v in values):
             raise StudyError(f"{path}:{number}: {key}: the reason does not start its figures with "
                              f"'e = NUMBER, Table I NUMBER'")
+        # Table I's e and the decks' are above 0 at every finite A0: a held 0 would let ngspice
+        # read 1e-8 and pass
+        for name, value in zip(("e", "Table I"), values):
+            if value <= 0:
+                raise StudyError(f"{path}:{number}: {key}: {name} = {value:g}: not a gain error the study "
+                                 f"reads (above 0 at every finite A0)")
         if parts[0] == chip:
             found[(parts[1], a0)] = Listed(*values)
     return found

@@ -65,12 +65,20 @@ def fingers(plan: Floorplan, names: tuple[str, str]) -> list[Finger]:
     return out
 
 
-def pair_offset(placement: str, plan: Floorplan, names: tuple[str, str], gradient: float = GRADIENT_MV_PER_UM) -> PairOffset:
+def pair_offset(placement: str, plan: Floorplan, names: tuple[str, str], design: Design,
+                gradient: float = GRADIENT_MV_PER_UM) -> PairOffset:
+    """The offset of A (names[0]) against B under the gradient; each must hold in the plan the m
+    fingers the design gives it, or the centroids would be those of another device."""
     found = fingers(plan, names)
     a = [f for f in found if f.device == names[0]]
     b = [f for f in found if f.device == names[1]]
-    if not a or not b:
-        raise ValueError(f"{placement}: no gate finger of {names[0] if not a else names[1]} in the plan")
+    given = {d.name: d.m for d in design.devices}
+    for device, held in zip(names, (a, b)):
+        if device not in given:
+            raise ValueError(f"{placement}: {device} is not a device of design {design.cell}")
+        if len(held) != given[device]:
+            raise ValueError(f"{placement}: {device} has {len(held)} gate fingers in the plan, design "
+                             f"{design.cell} gives it m = {given[device]}")
     centre = lambda fs: (sum(f.x_um for f in fs) / len(fs), sum(f.y_um for f in fs) / len(fs))
     ca, cb = centre(a), centre(b)
     return PairOffset(placement, len(a), len(b), ca, cb, gradient * (ca[0] - cb[0]), gradient * (ca[1] - cb[1]))
@@ -86,11 +94,13 @@ OTHER_PAIRS = (("folding sources", "fold_source", "fold_source"), ("mirror", "mi
 
 def other_pairs(design: Design) -> list[tuple[str, str, str]]:
     """(label, A, B) of each OTHER_PAIRS entry the design holds, by schematic name; a pair role's
-    first device is A."""
+    first device is A. A pair role held by one device, or by more than two, is refused."""
     out = []
     for label, role_a, role_b in OTHER_PAIRS:
         a = [d.name for d in design.devices if d.role == role_a]
         b = [d.name for d in design.devices if d.role == role_b]
+        if role_a == role_b and len(a) not in (0, 2):
+            raise ValueError(f"design {design.cell}: {label}: role {role_a} is held by {a}, not by two devices")
         if role_a == role_b and len(a) == 2:
             out.append((label, a[0], a[1]))
         elif role_a != role_b and a and b:

@@ -86,7 +86,7 @@ def judge(point: Point, binding: bool, listed: Listed | None = None) -> Verdict:
 def read_misses(path: Path, chip: str) -> dict[float, Listed]:
     """The listed points of one chip, ratio -> Listed, from signoff/pending's rows
     `misses:study-pump:CHIP:RATIO   V = NUMBER, eq. 8 NUMBER: why`; a missing file or a garbled row
-    (of any chip) fails."""
+    (of any chip), one holding a figure of 0 V or less among them, fails."""
     found = {}
     for number, key, parts, reason in listed_misses.miss_rows(path, MISS_PREFIX, StudyError):
         try:
@@ -99,6 +99,11 @@ def read_misses(path: Path, chip: str) -> dict[float, Listed]:
         if values is None:
             raise StudyError(f"{path}:{number}: {key}: the reason does not start its figures with "
                              f"'V = NUMBER, eq. 8 NUMBER'")
+        # judge divides by each held figure
+        for name, value in zip(("V", "eq. 8"), values):
+            if not (math.isfinite(value) and value > 0):
+                raise StudyError(f"{path}:{number}: {key}: {name} = {value:g}: not a V_EXE a pump holds "
+                                 f"(a positive number of volts)")
         if parts[0] == chip:
             found[ratio] = Listed(*values)
     return found

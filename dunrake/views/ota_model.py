@@ -429,6 +429,8 @@ def model_figures(osdi: Path, decks: dict[str, Path], corner, folder: Path,
     from .. import pool
     from ..bench import FIGURES, Run
     osdi, folder = Path(osdi), Path(folder)
+    if not decks:
+        raise ModelError(f"{osdi}: no deck to run the model in")
     if not osdi.is_file():
         raise ModelError(f"{osdi}: no OSDI library")
     for bench, deck in decks.items():

@@ -154,7 +154,7 @@ def figures_for(design: Path, cfg: Path, bench_csv: Path, limits: Path = Path("s
     ratio = vexe / eq8
     if not 0 < ratio <= RATIO_CEILING:
         raise refuse(ModelError, bench_csv, f"{corner}.vexe_v", vexe,
-                     f"{ratio:.4g} times eq. 8 ({eq8:.4f} V with {units} units at {corner}), not over 0 and up "
+                     f"{ratio:.6g} times eq. 8 ({eq8:.4f} V with {units} units at {corner}), not over 0 and up "
                      f"to {RATIO_CEILING:g}: a wrong run or record")
     source = (f"C_CP {c_cp * 1e12:.4f} pF: {units} units ({design}) at {corner}'s MIM density ({limits}); "
               f"C_L and clock from {cfg}; ratio {ratio:.6f}: {corner}.vexe_v {vexe:g} V ({bench_csv}) over "

@@ -71,15 +71,42 @@ def nwell_ring_open() -> kdb.Layout:
                 nmos=[6, 11, 25, 30], nwell_past_edge=-0.5)
 
 
+def n_ring_open() -> kdb.Layout:
+    """The clean case with a 1 um gap in the top side of the n+ tap ring round the deep n-well: 4."""
+    return draw(p_wells=[(x, x + P_WELL_W) for x in STAGE_X],
+                p_rings=[(x + 1, x + P_WELL_W - 1, False) for x in STAGE_X],
+                nmos=[6, 11, 25, 30], n_ring_gap=True)
+
+
+def nwell_past_edge_by(past_um: float) -> kdb.Layout:
+    """The outer side of the edge band: the clean case with the n-well past_um past the deep n-well's
+    edge and the n+ ring moved 1 um inside that edge, in the n-well. 0 when past_um is at least
+    EDGE_BAND_UM, else 4."""
+    return draw(p_wells=[(x, x + P_WELL_W) for x in STAGE_X],
+                p_rings=[(x + 1, x + P_WELL_W - 1, False) for x in STAGE_X],
+                nmos=[6, 11, 25, 30], nwell_past_edge=past_um, n_ring_at=1)
+
+
+def p_well_near_edge(inside_um: float) -> kdb.Layout:
+    """The inner side of the edge band: the clean case with the stage-1 p-well (the n-well's hole)
+    reaching to inside_um from the deep n-well's left edge, so the n-well covers only inside_um
+    inside that edge there. 0 when inside_um is at least EDGE_BAND_UM, else 4."""
+    return draw(p_wells=[(inside_um, STAGE_X[0] + P_WELL_W), (STAGE_X[1], STAGE_X[1] + P_WELL_W)],
+                p_rings=[(x + 1, x + P_WELL_W - 1, False) for x in STAGE_X],
+                nmos=[6, 11, 25, 30])
+
+
 def no_nmos() -> kdb.Layout:
     """The wells of the clean case with no device in them."""
     return draw(p_wells=[(x, x + P_WELL_W) for x in STAGE_X],
                 p_rings=[(x + 1, x + P_WELL_W - 1, False) for x in STAGE_X], nmos=[])
 
 
-def draw(p_wells, p_rings, nmos, nwell_past_edge: float = 1.5) -> kdb.Layout:
+def draw(p_wells, p_rings, nmos, nwell_past_edge: float = 1.5, n_ring_at: float = -1,
+         n_ring_gap: bool = False) -> kdb.Layout:
     """p_wells: (x1, x2) of each n-well hole; p_rings: (x1, x2, gap) of each p+ ring, y 4 to 16;
-    nmos: the left edge of each diffusion, y 7 to 13."""
+    nmos: the left edge of each diffusion, y 7 to 13; n_ring_at: the n+ ring's outer edge, inside
+    the deep n-well's edge (negative: outside it)."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
@@ -94,8 +121,9 @@ def draw(p_wells, p_rings, nmos, nwell_past_edge: float = 1.5) -> kdb.Layout:
     for left, right in p_wells:
         nwell.insert_hole(kdb.DBox(left, P_WELL_Y[0], right, P_WELL_Y[1]))
     top.shapes(layout.layer(*NWELL)).insert(nwell)
+    n = n_ring_at
     for layer in (TAP, NSDM):
-        ring(box, layer, x1 - 1, y1 - 1, x2 + 1, y2 + 1, gap=False)
+        ring(box, layer, x1 + n, y1 + n, x2 - n, y2 - n, gap=n_ring_gap)
     for left, right, gap in p_rings:
         for layer in (TAP, PSDM):
             ring(box, layer, left, 4, right, 16, gap)
