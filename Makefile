@@ -1,8 +1,9 @@
-# dunrake entry points. `make run` and `make test` set up the virtual environment they need first.
-# BLOCKS are the blocks built so far, DRAWN those of them with a layout, CHIPS the chip
-# configurations under cfg/.
-BLOCKS   ?= ota pump
-DRAWN    ?= ota pump
+# dunrake entry points (`make help` lists them). `make run` and `make test` set up the virtual
+# environment they need first. BLOCKS are the blocks built so far and DRAWN those of them with a
+# layout, read from dunrake's table of blocks when a recipe needs them; CHIPS the chip configurations
+# under cfg/.
+BLOCKS   ?= $(call rows)
+DRAWN    ?= $(call rows,--drawn)
 CHIPS    ?= tilt wrist
 CFG      ?= wrist
 PYTHON   ?= python3
@@ -10,7 +11,10 @@ VENV     := .venv
 STAMP    := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup run test test-pytest pytest lut study size layout designs signoff pending clean
+# the names of dunrake's rows (dunrake/blocks.py); a table that can't be read stops make
+rows = $(or $(shell python3 -m dunrake blocks $(1)),$(error `$(strip python3 -m dunrake blocks $(1))` listed no block))
+
+.PHONY: help setup run test test-pytest pytest lut study size layout designs signoff pending clean
 
 setup: $(STAMP)
 
@@ -42,7 +46,7 @@ size: $(STAMP) lut
 layout: $(STAMP)
 	for block in $(DRAWN); do python3 -m dunrake layout $$block --cfg cfg/$(CFG).toml || exit 1; done
 
-# Copy the small views of every chip and block from build/NAME/ to designs/NAME/ for committing.
+# Copy the small views of every chip and block from build/NAME/ to designs/NAME/BLOCK/ for committing.
 designs: $(STAMP) lut
 	for chip in $(CHIPS); do for block in $(BLOCKS); do \
 	  python3 -m dunrake size $$block --cfg cfg/$$chip.toml >/dev/null || exit 1; \
@@ -85,3 +89,20 @@ pending:
 
 clean:
 	rm -rf build
+
+# Every entry point, a line each.
+help:
+	@echo "make setup        the virtual environment .venv with dunrake installed (the targets below make it first)"
+	@echo "make run          the gm/ID tables, then size, lay out and sign off every block for CFG (default wrist)"
+	@echo "make lut          the gm/ID tables of the four kit devices at tt, ss and ff (build/lut/)"
+	@echo "make study        the behavioural DCV and the transistor pump studies for CFG"
+	@echo "make size         size every block for CFG"
+	@echo "make layout       draw every block with a layout for CFG"
+	@echo "make signoff      size, draw and sign off every block for CFG"
+	@echo "make designs      copy the small views of every chip and block to designs/NAME/BLOCK/"
+	@echo "make pytest       the unit tests alone"
+	@echo "make test         the README's test command: lut, then the unit tests and each chip's chain side by side, then pending"
+	@echo "make test-pytest  the unit tests, as make test runs them"
+	@echo "make test-chip-NAME  chip NAME's studies, benches and sign-off of every block, as make test runs them"
+	@echo "make pending      the open items of signoff/pending"
+	@echo "make clean        remove build/"

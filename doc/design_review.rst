@@ -110,7 +110,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        commit never equals a rebuild.
      - blocking
      - Generators write only under ``build/NAME/`` and ``make designs`` copies the small views to
-       ``designs/NAME/``. The LEF is written by ``dunrake layout`` before ``signoff run``.
+       ``designs/NAME/BLOCK/``. The LEF is written by ``dunrake layout`` before ``signoff run``.
      - ``tests/test_size_ota.py::test_generators_write_only_under_build``; the rebuilt check passes
        on 44a0418 for netlist, AC bench, prediction table and LEF of both chips. Symbol, Verilog-A
        and datasheet: not built yet, issue 16, parts 1, 3 and 4.
@@ -267,7 +267,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
      - ``dunrake size pump`` keeps eq. 8 3 % over each row at the corner's MIM density
        (``tests/test_size_pump.py::test_the_least_capacitor_meets_both_rows_and_one_unit_less_misses``);
        ``--extracted`` records V_EXE on the extracted netlist over eq. 8 in
-       ``designs/NAME/pump_extracted.toml``, which the plain sizing applies with 2 % over each row
+       ``designs/NAME/pump/pump_extracted.toml``, which the plain sizing applies with 2 % over each row
        (``::test_a_hand_calculation_of_the_units_from_a_ratio``,
        ``::test_size_pump_extracted_records_the_ratios_and_the_units``). With 17 units (R23) the
        ratios are 0.9943 (tt) and 0.9959 (ss_1v62_85), 4.119 V at ss after extraction, 5.6 % over
@@ -352,7 +352,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        somewhere, in every row order the search found and at every shift of the row below up to
        14 um.
      - blocking
-     - ``dunrake/layout/ota.py``: plan_shifted first asks the drain and source stubs to stand clear
+     - ``dunrake/layout/rows.py``: plan_shifted first asks the drain and source stubs to stand clear
        of the stubs across the channel that were too near, then moves the row below; plan_layout
        tries the stackings in order of their crossings (at most STACK_TRIES). The first cut routes
        on its second stacking; wrist and tilt on their first.

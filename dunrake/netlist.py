@@ -5,20 +5,9 @@ from pathlib import Path
 
 import jinja2
 
-from .design import Design, write_whole
+from .design import write_whole
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-
-# SECTIONS of the OTA netlist, in the order a designer reads it
-OTA_SECTIONS = (
-    ("input pair and tail", ("input_pair", "tail_source")),
-    ("folding sources and cascodes", ("fold_source", "cascode_p")),
-    ("cascoded mirror load", ("cascode_n", "mirror")),
-    ("bias from the reference current", ("bias_n_ref", "bias_n_ref_cascode", "bias_p_sink",
-                                         "bias_p_sink_cascode", "bias_p_diode",
-                                         "bias_pc_sink", "bias_pc_diode", "bias_nc_source",
-                                         "bias_nc_diode")),
-)
 
 
 def template_env() -> jinja2.Environment:
@@ -34,104 +23,9 @@ def header(command: str, inputs: dict[str, str], sources: str) -> str:
             f"not edited by hand")
 
 
-def render_ota(design: Design, head: str, i_ref_ua: float) -> str:
-    roles = {role for _, rs in OTA_SECTIONS for role in rs}
-    unknown = [d.name for d in design.devices if d.role not in roles]
-    if unknown:
-        raise ValueError(f"devices with a role no netlist section holds: {unknown}")
-    sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in OTA_SECTIONS]
-    return template_env().get_template("ota.spice.j2").render(header=head, sections=sections,
-                                                       i_ref_ua=f"{i_ref_ua:g}")
-
-
-def render_ota_ac(head: str, c_load: float, i_ref_ua: float) -> str:
-    return template_env().get_template("benches/ota_ac.sp.j2").render(
-        title="OTA open-loop AC bench (dc_gain_db, ugb_mhz, phase_margin_deg, supply_current_ua)",
-        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
-
-
-def render_ota_op(head: str, c_load: float, i_ref_ua: float) -> str:
-    return template_env().get_template("benches/ota_op.sp.j2").render(
-        title="OTA operating-point bench (vgs_input_v, gm_input_us, id_input_ua)",
-        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
-
-
-def render_ota_offset(head: str, c_load: float, i_ref_ua: float) -> str:
-    return template_env().get_template("benches/ota_offset.sp.j2").render(
-        title="OTA offset bench, unity-gain follower at vdd/2 (offset_mv)",
-        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
-
-
-# DCV BENCH: levels, conversions and the figures it prints
-DCV_LEVELS = tuple(range(-4, 5))    # level 0 is the rest output V_0; the others are judged against it
-DCV_CONVERSIONS = 8                 # from rest the OTA powers up in the first conversion; the hold
-                                    # capacitor's error then shrinks about 15 times a conversion, so
-                                    # the eighth is within 1e-6 V of the next (wrist, tt)
-DCV_OUTER = 1.05                    # the ideal outer levels at 1.05 times half the swing, so that the
-                                    # measured span reaches the swing through the gain error
-DCV_FIGURES = ("rest_v", "gain_error_pct", "nonlinearity_pct", "swing_v", "sample_rate_khz")
-
-
-def _whole(x: float) -> float | int:
+def whole(x: float) -> float | int:
     """x as an int when it is one, so that a deck reads 100 us, not 100.0 us."""
     return int(x) if float(x).is_integer() else x
-
-
-def _level_name(level: int) -> str:
-    return f"m{-level}" if level < 0 else f"p{level}" if level > 0 else "0"
-
-
-DCV_JUDGED = tuple(level for level in DCV_LEVELS if level != 0)
-DCV_LEVEL_ERRORS = tuple(f"error_pct_{_level_name(level)}" for level in DCV_JUDGED)  # signed, a level each
-
-
-def dcv_unit_v(dcv) -> float:
-    """The ideal output step of one level over the rest level, V: the outer levels at DCV_OUTER
-    times half the chip's swing."""
-    return DCV_OUTER * dcv.swing / 2 / max(DCV_LEVELS)
-
-
-def dcv_control(period_us: float, v_unit: float) -> list[str]:
-    """The DCV bench's .control lines: one transient a level from rest, DCV_CONVERSIONS conversions
-    long, the output at its end kept in the const plot; then the figures. v_unit is the ideal output
-    step of one level, V_R dc_unit / C_D."""
-    stop = DCV_CONVERSIONS * period_us
-    lines = ["set numdgt=12", "setplot const", f"let dcv_out = vector({len(DCV_LEVELS)})"]
-    for index, level in enumerate(DCV_LEVELS):
-        lines += [f"* level {level}", f"alterparam level = {level}", "reset",
-                  f"tran 1u {stop:g}u 0 10u uic", f"let const.dcv_out[{index}] = v(out)[length(time) - 1]"]
-    rest = DCV_LEVELS.index(0)
-    lines += ["setplot const", f"let rest_v = dcv_out[{rest}]", f"let level_errors = vector({len(DCV_JUDGED)})"]
-    for index, (level, name) in enumerate(zip(DCV_JUDGED, DCV_LEVEL_ERRORS)):
-        lines += [f"let {name} = 100*(1 - (dcv_out[{DCV_LEVELS.index(level)}] - rest_v)/({level}*{v_unit!r}))",
-                  f"let const.level_errors[{index}] = {name}"]
-    lines += ["let gain_error_pct = vecmax(abs(level_errors))",
-              "let nonlinearity_pct = vecmax(level_errors) - vecmin(level_errors)",
-              f"let swing_v = dcv_out[{len(DCV_LEVELS) - 1}] - dcv_out[0]",
-              f"let sample_rate_khz = {1e3 / period_us!r}",
-              "print " + " ".join(DCV_FIGURES),
-              "print " + " ".join(DCV_LEVEL_ERRORS)]
-    return lines
-
-
-def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
-    """The OSA-CLS DCV bench of one chip with the transistor OTA, in the signoff deck form."""
-    from .spice import control
-    from .study.dcv import EDGE, switch_model
-    d = chip.dcv
-    period_us = 1e6 / d.sample_rate
-    v_unit = dcv_unit_v(d)                              # V, one level's ideal step
-    outer = v_unit * max(DCV_LEVELS)
-    dc_unit = v_unit * d.c_d / d.v_r
-    return template_env().get_template("benches/ota_dcv.sp.j2").render(
-        title="OSA-CLS DCV bench with the transistor OTA (gain_error_pct, nonlinearity_pct, swing_v, "
-              "sample_rate_khz; ngspice switches)",
-        header=head, cfg=chip.source or chip.name, c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s=repr(d.c_s),
-        c_d=repr(d.c_d), c_osa=repr(d.c_osa), c_h=repr(d.c_h), c_ls=repr(d.c_ls), v_r=repr(d.v_r),
-        dc_unit=repr(dc_unit), i_ref_ua=f"{i_ref_ua:g}", switch_model=switch_model(), edge=EDGE,
-        period_us=_whole(period_us), half=_whole(period_us / 2), quarter=_whole(period_us / 4),
-        outer=f"{outer:g}", swing=f"{d.swing:g}", conversions=DCV_CONVERSIONS,
-        control=control(dcv_control(period_us, v_unit)).rstrip("\n"))
 
 
 def write(path: Path, text: str) -> Path:
@@ -139,100 +33,3 @@ def write(path: Path, text: str) -> Path:
     return Path(path)
 
 
-# PUMP: its netlist and its load bench
-PUMP_SECTIONS = (
-    ("clock drivers", ("clock_inverter", "clock_driver")),
-    ("stage 1: vdd to mid", ("stage1_nmos", "stage1_pmos")),
-    ("stage 2: mid to vexe", ("stage2_nmos", "stage2_pmos")),
-    ("wells: the higher of a2 and b2", ("bulk_switch",)),
-    ("pumping capacitors: top plate on the boost node, bottom plate on the phase", ("c_cp",)),
-)
-PUMP_CYCLES = 30                    # clock periods from the supply ramp: V_EXE moves under 1e-5 a
-                                    # period by the twentieth (wrist, tt)
-PUMP_WINDOW = 5                     # the last periods, the steady state the junction row judges
-PUMP_SETTLED_PCT = 0.1              # steady state: the last period moves V_EXE by less than this
-PUMP_RAMP_US = 20                   # supply ramp, us
-PUMP_FIGURES = ("vexe_v", "vexe_change_pct", "load_pf", "clock_khz", "supply_current_ua", "mos_stress_v",
-                "junction_forward_v", "junction_forward_startup_v")
-
-
-def render_pump(design: Design, head: str) -> str:
-    roles = {role for _, rs in PUMP_SECTIONS for role in rs}
-    unknown = [d.name for d in design.devices if d.role not in roles]
-    if unknown:
-        raise ValueError(f"devices with a role no netlist section holds: {unknown}")
-    sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in PUMP_SECTIONS]
-    return template_env().get_template("pump.spice.j2").render(header=head, sections=sections)
-
-
-def _probe(net: str) -> str:
-    """A net of the pump as the load bench reads it: ports by their bench node, inner nets inside Xdut."""
-    return f"v({net})" if net in ("vdd", "vss", "clk", "vexe") else f"v(xdut.{net})"
-
-
-def pump_junctions(design: Design) -> tuple[tuple[str, str], ...]:
-    """(anode, cathode) of every junction of the pump's MOS devices: an nfet's body to its source and
-    drain, a pfet's source and drain to its body, and each 5 V nfet's p-well to the deep n-well
-    (on the node of the pfets' n-wells, well)."""
-    found = []
-    for d in design.devices:
-        if d.role == "c_cp":
-            continue
-        if "nfet" in d.model:
-            found += [(d.b, d.d), (d.b, d.s)]
-            if "g5v0d10v5" in d.model:
-                found.append((d.b, "well"))
-        else:
-            found += [(d.d, d.b), (d.s, d.b)]
-    return tuple(sorted({(a, c) for a, c in found if a != c}))
-
-
-def pump_terminal_pairs(design: Design) -> tuple[tuple[str, str], ...]:
-    """Every pair of different nets across which a pump MOS device stands."""
-    import itertools
-    pairs = set()
-    for d in design.devices:
-        if d.role != "c_cp":
-            pairs |= {tuple(sorted(p)) for p in itertools.combinations({d.d, d.g, d.s, d.b}, 2)}
-    return tuple(sorted(pairs))
-
-
-def pump_control(design: Design, period_us: float) -> list[str]:
-    stop = PUMP_CYCLES * period_us
-    window = stop - PUMP_WINDOW * period_us
-    lines = ["set numdgt=8", f"tran 0.1u {stop:g}u 0 0.5u uic",
-             f"meas tran vexe_v find v(load) at={stop - 1.5:g}u",
-             f"meas tran vexe_prev find v(load) at={stop - period_us - 1.5:g}u",
-             "let vexe_change_pct = 100*abs(vexe_v - vexe_prev)/vexe_v",
-             f"meas tran supply_average avg i(Vdd) from={window:g}u to={stop:g}u",
-             "let supply_current_ua = -supply_average*1e6",
-             "let load_pf = @cload[capacitance]*1e12",
-             f"let clock_khz = {1e3 / period_us!r}",
-             "* greatest voltage across any two terminals of a MOS device, the whole run",
-             "let mos_stress_v = 0"]
-    for a, b in pump_terminal_pairs(design):
-        lines += [f"let across = vecmax(abs({_probe(a)} - {_probe(b)}))",
-                  "if across > mos_stress_v", "let mos_stress_v = across", "end"]
-    lines += ["* greatest forward bias of a junction: the last periods, and the whole run",
-              "let n_last = length(time) - 1", f"let before = time lt {window:g}u",
-              "let n_window = floor(mean(before)*length(before) + 0.5)",
-              "let junction_forward_v = -10", "let junction_forward_startup_v = -10"]
-    for anode, cathode in pump_junctions(design):
-        lines += [f"let forward = {_probe(anode)} - {_probe(cathode)}",
-                  "let whole = vecmax(forward)", "let steady = vecmax(forward[n_window, n_last])",
-                  "if whole > junction_forward_startup_v", "let junction_forward_startup_v = whole", "end",
-                  "if steady > junction_forward_v", "let junction_forward_v = steady", "end"]
-    lines.append("print " + " ".join(PUMP_FIGURES))
-    return lines
-
-
-def render_pump_load(design: Design, head: str, chip) -> str:
-    from .spice import control
-    from .study.dcv import switch_model
-    period_us = 1e6 / chip.pump.clock_min
-    return template_env().get_template("benches/pump_load.sp.j2").render(
-        title="Pump load bench (vexe_v, load_pf, clock_khz, supply_current_ua, mos_stress_v, junction_forward_v, "
-              "junction_forward_startup_v)",
-        header=head, ramp_us=PUMP_RAMP_US, cycles=PUMP_CYCLES, period_us=_whole(period_us),
-        c_load_pf=f"{chip.pump.c_load * 1e12:g}", window=PUMP_WINDOW, switch_model=switch_model(),
-        control=control(pump_control(design, period_us)).rstrip("\n"))

@@ -217,8 +217,7 @@ def model_lines(corner: Corner, mismatch: bool = False, pdk: str = "sky130A") ->
     They are the cards of `.lib sky130.lib.spice SECTION` (SECTION = process, or process_mm) written
     out with whole paths, as signoff writes them, and for a res/cap corner with the nominal passive
     files swapped for the corner's, as the library builds hl and lh (the kit pairs its passive
-    corners with tt transistors only). Written out, they also load in 0.2 s where the .lib line
-    takes about 9 s (one nfet_01v8 deck at ss, same drain current from both).
+    corners with tt transistors only). SpecError naming the library for a section or file it lacks.
     """
     library = combined_library(pdk)
     section = corner.process + ("_mm" if mismatch else "")

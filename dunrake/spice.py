@@ -21,9 +21,8 @@ from dunrake.spec import Corner, model_lines
 # everything else is bounded by counts in the deck
 HANG_FACTOR = 10
 ONE_THREAD = "set num_threads=1"
-# The start-up file of every run, in its own folder: the kit's models are read in ngspice's HSPICE
-# compatibility mode (ngbehavior=hsa), as signoff reads them, so a figure of dunrake's equals
-# signoff's on the same deck (without it, the OTA's DC gain at ss_1v62_85 came out 0.5 dB higher).
+# every run's start-up file: the kit's models read in HSPICE compatibility mode (ngbehavior=hsa),
+# as signoff reads them, so that dunrake's figures equal signoff's on the same deck
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 _FAILURE = re.compile(r"\berror\b|timestep too small", re.I)
 _VALUE = re.compile(r"^\s*([\w.@\[\]()#:-]+)\s*=\s*(\S+)\s*$")

@@ -1,4 +1,4 @@
-"""`dunrake bench ota --characterise` (dunrake.bench_characterise): each figure's measurement just
+"""`dunrake bench ota --characterise` (dunrake.bench.characterise): each figure's measurement just
 inside and just past the edges it uses, the checks a figure must pass, the runs and inputs that must
 fail, one real run of the decks on the schematic at tt, and the falling slew rate against a hand
 calculation.
@@ -6,7 +6,7 @@ calculation.
 The step deck's .control lines are run by ngspice on drawn outputs (a PWL source on out), so the
 slew rate's 20 % and 80 % points and the 1 mV settling band are tested as the deck takes them.
 tests/cases/ota_wrist_schematic.spice is the netlist `dunrake size ota --cfg cfg/wrist.toml` wrote
-(designs/wrist/ota.spice of commit 864132f, its first line naming the run); the simulated tests read
+(designs/wrist/ota.spice, now designs/wrist/ota/ota.spice, of commit 864132f, its first line naming the run); the simulated tests read
 it with the kit's tt models (a missing ngspice or kit fails them). tests/cases/characterise_wrist_extracted.csv
 is the characterise.csv of `dunrake bench ota --cfg cfg/wrist.toml --characterise --netlist extracted
 --corners tt,ss_1v62_85` on the working tree over commit 864132f, as the command wrote it."""
@@ -23,9 +23,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dunrake import bench_characterise as bc
+from dunrake.bench import characterise as bc
 from dunrake import spice
-from dunrake.bench import BenchError
+from dunrake.bench.judge import BenchError
 from dunrake.spec import load_spec, typical_corner
 from dunrake.views.datasheet import Datasheet, DatasheetError, RunNote, datasheet_text
 from dunrake.views.ota_model import output_range
@@ -382,7 +382,7 @@ def test_falling_slew_rate_against_the_folding_current_over_the_load(tmp_path, t
 # THE DATASHEET'S SECTION
 
 def test_the_datasheet_section_names_its_run_and_tables_both_corners(tmp_path):
-    from dunrake.views.sheets import _characterisation_section
+    from dunrake.views.ota_sheet import characterisation_section as _characterisation_section
     note = RunNote("dunrake bench ota --characterise --cfg cfg/wrist.toml --corners tt,ss_1v62_85 --netlist extracted",
                    "864132f")
     text = _characterisation_section(EXTRACTED_CSV, note, 1e-12)
@@ -400,7 +400,7 @@ def test_the_datasheet_section_names_its_run_and_tables_both_corners(tmp_path):
     (lambda rows: ["corner,sample,figure,value"] + rows[1:], "is not corner,figure,value"),
 ])
 def test_a_garbled_characterisation_csv_fails_the_datasheet_naming_file_and_line(tmp_path, edit, says):
-    from dunrake.views.sheets import _characterisation_section
+    from dunrake.views.ota_sheet import characterisation_section as _characterisation_section
     rows = EXTRACTED_CSV.read_text().splitlines()
     garbled = tmp_path / "characterise.csv"
     garbled.write_text("\n".join(edit(rows)) + "\n")

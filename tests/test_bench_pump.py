@@ -17,7 +17,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dunrake import bench, bench_pump, netlist, spice
+from dunrake import netlist, spice
+from dunrake.bench import judge, pump_deck
+from dunrake.bench import pump as bench_pump
 from dunrake.config import load_chip
 from dunrake.design import read_design
 from dunrake.spec import load_spec
@@ -42,10 +44,10 @@ def _figures(**given) -> dict[str, float]:
     return {**figures, **given}
 
 
-def _outcome(corner: str = "tt", **given) -> bench.Outcome:
+def _outcome(corner: str = "tt", **given) -> judge.Outcome:
     nominal = {name: _figures() for name in ("tt", "ss_1v62_85", "ff_1v98_m40")}
     nominal[corner] = _figures(**given)
-    return bench.Outcome(nominal, {}, {}, "tt")
+    return judge.Outcome(nominal, {}, {}, "tt")
 
 
 # JUDGING
@@ -67,7 +69,7 @@ def test_each_row_just_inside_and_just_past_its_limit(name):
         assert left == ["nmos_isolated (wells.unisolated_nmos): no wells bench in `dunrake bench pump`"]
         missed = [(j.row.name, j.where) for j in judged if not j.met]
         assert missed == ([] if met else [(name, corner)]), value
-        line = next(line for line in bench.figure_tables(judged).splitlines()
+        line = next(line for line in judge.figure_tables(judged).splitlines()
                     if line.startswith(f"| {name} | {corner} |"))
         assert line.split("|")[-2].strip() == ("met" if met else "missed"), line
         assert bench_pump.verdict_line(judged).startswith("All 14 judgements met" if met else
@@ -78,7 +80,7 @@ def test_each_row_just_inside_and_just_past_its_limit(name):
 def test_a_stretch_row_past_its_limit_is_printed_and_gates_nothing(name):
     figure, _, high = STRETCH[name]
     judged, _ = bench_pump.judge_load_rows(SPEC, _outcome("ss_1v62_85", **{figure: high + EPS}))
-    line = next(line for line in bench.figure_tables(judged).splitlines()
+    line = next(line for line in judge.figure_tables(judged).splitlines()
                 if line.startswith(f"| {name} | ss_1v62_85 |"))
     assert line.endswith("| missed, stretch: gates nothing |"), line
     assert bench_pump.verdict_line(judged) == ("All 14 judgements met. Stretch rows, printed and gating nothing: "
@@ -88,25 +90,25 @@ def test_a_stretch_row_past_its_limit_is_printed_and_gates_nothing(name):
 def test_samples_hold_each_row_of_the_typical_corner():
     samples = {name: (value, value) for name, value in _figures().items()}
     samples["vexe_v"] = (4.5, 4.3 - EPS)
-    judged, _ = bench_pump.judge_load_rows(SPEC, bench.Outcome(_outcome().nominal, samples, {}, "tt"))
+    judged, _ = bench_pump.judge_load_rows(SPEC, judge.Outcome(_outcome().nominal, samples, {}, "tt"))
     over = {j.row.name: j for j in judged if "samples" in j.where}
     assert "vexe_slow" not in over          # a row of the slow corner is not held at tt
     assert not over["vexe_typical"].met and over["vexe_typical"].worst == (4.3 - EPS, "sample 2")
     assert over["vexe_typical"].where == "tt, 2 samples (mismatch; the row asks nominal runs)"
-    assert "| vexe_v | 4.3 | 4.4 | 4.5 |" in bench_pump.spread_table(bench.Outcome({}, samples, {}, "tt"))
+    assert "| vexe_v | 4.3 | 4.4 | 4.5 |" in bench_pump.spread_table(judge.Outcome({}, samples, {}, "tt"))
 
 
 # STEADY STATE
 
-def _runs(corners) -> list[bench.Run]:
-    return [bench.Run("load", SPEC.corner(c), Path("pump_load.sp"), Path("pump.spice"), Path(c)) for c in corners]
+def _runs(corners) -> list[judge.Run]:
+    return [judge.Run("load", SPEC.corner(c), Path("pump_load.sp"), Path("pump.spice"), Path(c)) for c in corners]
 
 
 def test_a_run_that_has_not_settled_is_named():
-    assert bench_pump.settled(_figures(vexe_change_pct=0.1 - EPS))
-    assert not bench_pump.settled(_figures(vexe_change_pct=0.1))
+    assert pump_deck.settled(_figures(vexe_change_pct=0.1 - EPS))
+    assert not pump_deck.settled(_figures(vexe_change_pct=0.1))
     items = _runs(("tt", "ss_1v62_85"))
-    measured = [bench.Measured(_figures()), bench.Measured(_figures(vexe_change_pct=0.25))]
+    measured = [judge.Measured(_figures()), judge.Measured(_figures(vexe_change_pct=0.25))]
     assert bench_pump.unsettled(items, measured) == ["ss_1v62_85 (0.25 %)"]
     table = bench_pump.steady_table(items, measured)
     assert "| tt | 4.5 | 0.0001 | settled |" in table and "| ss_1v62_85 | 4.5 | 0.25 | not settled |" in table
@@ -115,14 +117,14 @@ def test_a_run_that_has_not_settled_is_named():
 # THE PLOT
 
 def test_the_plot_is_a_small_png():
-    period = np.arange(1.0, netlist.PUMP_CYCLES + 1)
+    period = np.arange(1.0, pump_deck.PUMP_CYCLES + 1)
     cycles = {c: (period, v * (1 - np.exp(-period / 3))) for c, v in (("tt", 4.56), ("ss_1v62_85", 4.02))}
     data = bench_pump.cycles_png(cycles, bench_pump.load_rows(SPEC)[:2], "Pump V_EXE by clock period")
-    assert data.startswith(b"\x89PNG") and len(data) < bench.PNG_MAX_BYTES
+    assert data.startswith(b"\x89PNG") and len(data) < judge.PNG_MAX_BYTES
 
 
 def test_the_cycle_lines_read_each_period_where_the_deck_reads_vexe():
-    lines = bench_pump.cycle_lines(200.0, 30)
+    lines = pump_deck.cycle_lines(200.0, 30)
     reads = [line for line in lines if line.startswith("meas tran vexe_end")]
     assert len(reads) == 30 and reads[0].endswith("at=198.5u") and reads[-1].endswith("at=5998.5u")
     assert lines[-1] == "wrdata vexe_cycles.txt vexe_at_end"
@@ -282,13 +284,13 @@ def test_bench_pump_at_tt_on_the_schematic(sized):
     assert "Not a sign-off" in text and "| tt | " in text and "| settled |" in text
     with open(out / "bench.csv") as f:
         rows = {r["figure"]: float(r["value"]) for r in csv.DictReader(f)}
-    assert set(rows) == set(netlist.PUMP_FIGURES)
-    assert rows["vexe_v"] >= 4.3 and rows["vexe_change_pct"] < netlist.PUMP_SETTLED_PCT
+    assert set(rows) == set(pump_deck.PUMP_FIGURES)
+    assert rows["vexe_v"] >= 4.3 and rows["vexe_change_pct"] < pump_deck.PUMP_SETTLED_PCT
     data = (out / "vexe_cycles.png").read_bytes()
-    assert data.startswith(b"\x89PNG") and len(data) < bench.PNG_MAX_BYTES
-    period, vexe = bench.read_columns(sized / "build/runs/wrist/bench_pump/load_tt" / bench_pump.CYCLE_FILE, "load_tt",
-                                      bench_pump.CYCLE_COLUMNS, "V_EXE by period")
-    assert list(period) == list(range(1, netlist.PUMP_CYCLES + 1))
+    assert data.startswith(b"\x89PNG") and len(data) < judge.PNG_MAX_BYTES
+    period, vexe = judge.read_columns(sized / "build/runs/wrist/bench_pump/load_tt" / pump_deck.CYCLE_FILE, "load_tt",
+                                      pump_deck.CYCLE_COLUMNS, "V_EXE by period")
+    assert list(period) == list(range(1, pump_deck.PUMP_CYCLES + 1))
     assert vexe[-1] == pytest.approx(rows["vexe_v"], abs=1e-6)    # the deck's own vexe_v is the last period's
     assert "wrdata" not in (sized / "build/wrist/benches/pump_load.sp").read_text()
 
@@ -299,20 +301,20 @@ def test_stress_and_junction_figures_equal_a_reading_of_the_raw_waveform(sized, 
     """The deck once at tt, writing every node it probes; mos_stress_v, junction_forward_v and
     junction_forward_startup_v computed here from the waveforms must equal the deck's within 1 mV."""
     design = read_design(sized / "build/wrist/pump/design.json")
-    pairs, junctions = netlist.pump_terminal_pairs(design), netlist.pump_junctions(design)
+    pairs, junctions = pump_deck.pump_terminal_pairs(design), pump_deck.pump_junctions(design)
     nets = sorted({net for pair in pairs + junctions for net in pair} | {"vdd", "vss", "clk", "vexe"})
-    probes = [netlist._probe(net) for net in nets] + ["v(load)"]
-    run = bench.Run("load", TT, sized / "build/wrist/benches/pump_load.sp", sized / "build/wrist/pump/pump.spice",
+    probes = [pump_deck._probe(net) for net in nets] + ["v(load)"]
+    run = judge.Run("load", TT, sized / "build/wrist/benches/pump_load.sp", sized / "build/wrist/pump/pump.spice",
                     tmp_path / "probes")
-    job = spice.Job("probes", bench.deck_text(run, ("write probes.raw " + " ".join(probes),)), run.folder,
-                    bench.EXPECTED_S["load"], netlist.PUMP_FIGURES, raw="probes.raw")
+    job = spice.Job("probes", judge.deck_text(run, ("write probes.raw " + " ".join(probes),)), run.folder,
+                    judge.EXPECTED_S["load"], pump_deck.PUMP_FIGURES, raw="probes.raw")
     result = spice.run(job)
     wave = result.raw
     assert set(probes) <= set(wave), sorted(set(probes) - set(wave))
     period_us = 1e6 / load_chip(sized / "cfg/wrist.toml").pump.clock_min
-    last = wave["time"] >= (netlist.PUMP_CYCLES - netlist.PUMP_WINDOW) * period_us * 1e-6
-    assert wave["time"][-1] == pytest.approx(netlist.PUMP_CYCLES * period_us * 1e-6) and 100 < last.sum() < len(last)
-    v = lambda net: wave[netlist._probe(net)]
+    last = wave["time"] >= (pump_deck.PUMP_CYCLES - pump_deck.PUMP_WINDOW) * period_us * 1e-6
+    assert wave["time"][-1] == pytest.approx(pump_deck.PUMP_CYCLES * period_us * 1e-6) and 100 < last.sum() < len(last)
+    v = lambda net: wave[pump_deck._probe(net)]
     stress = max(np.max(np.abs(v(a) - v(b))) for a, b in pairs)
     forward = max(np.max((v(a) - v(c))[last]) for a, c in junctions)
     forward_startup = max(np.max(v(a) - v(c)) for a, c in junctions)

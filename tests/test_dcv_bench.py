@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from dunrake import netlist, spice
+from dunrake import spice
+from dunrake.bench import dcv as bench_dcv
 from dunrake.config import load_chip
 from dunrake.spec import load_spec
 from dunrake.theory import dcv as theory
@@ -36,26 +37,26 @@ def run_ideal(tmp_path: Path, a0: float) -> dict[str, float]:
     """The bench deck at tt with the ideal amplifier. vdd = 0 puts the deck's common mode at ground,
     as in the study's decks: at 0.9 V a gain of 1e6 or more stops on "Timestep too small" while the
     amplifier is open loop at the start of a conversion."""
-    deck = netlist.render_ota_dcv("test deck", CHIP, 1.0).splitlines()
+    deck = bench_dcv.render_ota_dcv("test deck", CHIP, 1.0).splitlines()
     (tmp_path / "ideal.spice").write_text(IDEAL_OTA)
     tt = load_spec(ROOT / "signoff" / "ota.limits.toml").corner("tt")
     text = (spice.header(f"* dcv bench, ideal amplifier of gain {a0:g}", tt, {"vdd": 0.0, "a0": a0})
             + f".include {tmp_path / 'ideal.spice'}\n" + "\n".join(deck[1:]) + "\n")
-    job = spice.Job(f"dcv_ideal_{a0:g}", text, tmp_path / "run", 30.0, netlist.DCV_FIGURES + LEVEL_ERRORS)
+    job = spice.Job(f"dcv_ideal_{a0:g}", text, tmp_path / "run", 30.0, bench_dcv.DCV_FIGURES + LEVEL_ERRORS)
     return spice.run(job).values
 
 
 def test_the_deck_judges_eight_levels_against_the_rest_level():
     """No level at dC = 0 is judged (its error would be 0/0): it is the rest level V_0; the swing is
     measured as V_4 - V_-4, not set."""
-    deck = netlist.render_ota_dcv("test deck", CHIP, 1.0)
+    deck = bench_dcv.render_ota_dcv("test deck", CHIP, 1.0)
     assert deck.splitlines()[0].startswith("* OSA-CLS DCV bench") and "ngspice switches" in deck.splitlines()[0]
     assert "charge injection" in deck and "not judged" in deck
     assert [int(k) for k in re.findall(r"alterparam level = (-?\d+)", deck)] == list(range(-4, 5))
     judged = re.findall(r"let (error_pct_\w+) = ", deck)
     assert judged == list(LEVEL_ERRORS)
     assert "let rest_v = dcv_out[4]" in deck and "let swing_v = dcv_out[8] - dcv_out[0]" in deck
-    assert f"tran 1u {netlist.DCV_CONVERSIONS * 200}u" in deck and deck.count("tran ") == 9
+    assert f"tran 1u {bench_dcv.DCV_CONVERSIONS * 200}u" in deck and deck.count("tran ") == 9
     assert "Xdut vdd vss vcm g2 a ibias ota" in deck and "roff=1e18" in deck
 
 
@@ -84,15 +85,15 @@ def run_levels(tmp_path: Path, errors: tuple[float, ...]) -> dict[str, float]:
     """The bench deck's own .control block (nine transients, the figures) on one source whose value
     at each level k is V_0 + k V_unit (1 - e_k / 100), e_k the signed error in % of errors (levels -4
     .. -1, 1 .. 4), V_0 = 0.9 V. No kit models: the source is the whole circuit."""
-    deck = netlist.render_ota_dcv("test deck", CHIP, 1.0).splitlines()
+    deck = bench_dcv.render_ota_dcv("test deck", CHIP, 1.0).splitlines()
     control = deck[deck.index(".control"):deck.index(".endc") + 1]
-    unit = netlist.dcv_unit_v(CHIP.dcv)
-    level_v = {k: 0.9 + k * unit * (1 - e / 100) for k, e in zip(netlist.DCV_JUDGED, errors)}
+    unit = bench_dcv.dcv_unit_v(CHIP.dcv)
+    level_v = {k: 0.9 + k * unit * (1 - e / 100) for k, e in zip(bench_dcv.DCV_JUDGED, errors)}
     choice = " : ".join(f"level == {k} ? {v!r}" for k, v in level_v.items()) + " : 0.9"
     text = "\n".join(["* dcv bench .control block on a source of chosen level errors", "",
                       "* ---- LEVELS: out at each level", ".param level = 0", f"Vout out 0 {{{choice}}}",
                       "Rout out 0 1k", "", *control, ".end"]) + "\n"
-    job = spice.Job("dcv_levels", text, tmp_path / "run", 5.0, netlist.DCV_FIGURES + LEVEL_ERRORS)
+    job = spice.Job("dcv_levels", text, tmp_path / "run", 5.0, bench_dcv.DCV_FIGURES + LEVEL_ERRORS)
     return spice.run(job).values
 
 

@@ -1,4 +1,4 @@
-"""The design record a sizing writes (designs/NAME/BLOCK.json, build/NAME/BLOCK/design.json): read
+"""The design record a sizing writes (build/NAME/BLOCK/design.json): read
 whole, and refused naming the file for a missing file, bytes that are not text, text that is not
 JSON and a record without its keys."""
 from __future__ import annotations

@@ -149,7 +149,8 @@ def test_inp_and_inn_tracks_span_the_same_extent(first_cut_plan):
 def test_rows_are_packed_alike_from_either_order(first_cut_plan):
     """First fit, widest first: the parts given in reverse give the same rows; each row is of one
     polarity and body, and its blocks stay within the widest part's width."""
-    from dunrake.layout.ota import ROW_SPLIT, Block, matched_rows, pack_rows, part_info
+    from dunrake.layout.ota import matched_rows
+    from dunrake.layout.rows import ROW_SPLIT, Block, pack_rows, part_info
     _, drawn, _, _, prims = first_cut_plan
     blocks = [Block(g[0].name, g) for g in matched_rows(drawn)]
     singles = [d for d in drawn.devices if not any(d in b.devices for b in blocks)]
@@ -169,7 +170,7 @@ def test_rows_are_packed_alike_from_either_order(first_cut_plan):
 def test_a_crossing_channel_first_moves_stubs_then_the_row_below(monkeypatch):
     """plan_shifted: the first crossing asks the stubs to stand clear; the same crossing again moves
     the row below the channel right by one step; a plan that routes is returned."""
-    from dunrake.layout import ota
+    from dunrake.layout import rows as ota
     rows = [[dataclasses.replace(read_design(CASES / "ota_first_cut_design.json").devices[0], name=f"R{i}")]
             for i in range(3)]
     seen, crossing = [], ota.ChannelCrossing(0, "channel 0 crosses", (("a", 100, "b", 110),))
@@ -187,7 +188,7 @@ def test_a_crossing_channel_first_moves_stubs_then_the_row_below(monkeypatch):
 
 
 def test_a_channel_that_never_routes_raises_its_crossing_after_the_tries(monkeypatch):
-    from dunrake.layout import ota
+    from dunrake.layout import rows as ota
     rows = [[dataclasses.replace(read_design(CASES / "ota_first_cut_design.json").devices[0], name=f"R{i}")]
             for i in range(2)]
     calls = []
@@ -243,14 +244,14 @@ def test_a_pair_whose_fingers_do_not_split_in_two_is_refused():
 @pytest.mark.parametrize("slots", [{"fold_l": 3, "fold_r": 4, "vbpc": 5, "out": 1},
                                    {"fold_r": 3, "fold_l": 4, "vbpc": 5, "out": 1}])
 def test_the_folding_nodes_get_an_empty_slot_between_them_in_either_order(slots):
-    from dunrake.layout.ota import apart
+    from dunrake.layout.rows import apart
     got = apart(slots, (("fold_l", "fold_r"),))
     assert abs(got["fold_l"] - got["fold_r"]) == 2
     assert got["out"] == 1 and got["vbpc"] == 6                  # what lay below moves down one
 
 
 def test_folding_nodes_already_apart_or_absent_keep_their_slots():
-    from dunrake.layout.ota import apart
+    from dunrake.layout.rows import apart
     assert apart({"fold_l": 1, "vbpc": 2, "fold_r": 3}, (("fold_l", "fold_r"),)) == {"fold_l": 1, "vbpc": 2, "fold_r": 3}
     assert apart({"fold_l": 1, "out": 2}, (("fold_l", "fold_r"),)) == {"fold_l": 1, "out": 2}
 

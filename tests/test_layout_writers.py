@@ -19,10 +19,9 @@ from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
 from dunrake.layout.compare import COUNT_LAYERS, XOR_LAYERS, compare_gds
 from dunrake.layout.tech import GDS_LAYERS
-from dunrake.layout.klayout_writer import (NM_PER_UNIT, klayout_from_magic_build,
-                                           library_of_magic_build, write_klayout)
+from dunrake.layout.klayout_writer import NM_PER_UNIT, write_klayout
 from dunrake.layout.magic import export_tcl, run_magic
-from dunrake.layout.ota import build_layout
+from dunrake.layout.ota import build_layout, klayout_from_magic_build, library_of_magic_build
 
 CASES = Path(__file__).parent / "cases"
 

@@ -79,3 +79,49 @@ def test_the_wheel_holds_every_file_under_templates(tmp_path):
         held = {name[len("dunrake/templates/"):] for name in wheel.namelist()
                 if name.startswith("dunrake/templates/")}
     assert every <= held, f"missing from the wheel: {sorted(every - held)}"
+
+
+def import_graph() -> dict[str, set[str]]:
+    """module -> the package's modules it imports, at the top or inside a function."""
+    import ast
+    modules = {}
+    for path in PACKAGE.rglob("*.py"):
+        name = ".".join(path.relative_to(ROOT).with_suffix("").parts).removesuffix(".__init__")
+        modules[name] = path
+    graph = {name: set() for name in modules}
+    for name, path in modules.items():
+        package = name if path.name == "__init__.py" else name.rsplit(".", 1)[0]
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom):
+                base = package.split(".")[: len(package.split(".")) - node.level + 1] if node.level else []
+                target = ".".join(base + ([node.module] if node.module else []))
+                wanted = [target] + [f"{target}.{alias.name}" for alias in node.names]
+            elif isinstance(node, ast.Import):
+                wanted = [alias.name for alias in node.names]
+            else:
+                continue
+            graph[name] |= {w for w in wanted if w in modules and w != name}
+    return graph
+
+
+def test_no_module_imports_itself_round_a_cycle():
+    """Every import the AST holds, function-level ones too: a block's modules import dunrake.step and
+    lower, never the rows (dunrake.blocks) or the command line."""
+    graph = import_graph()
+    assert {"dunrake.blocks", "dunrake.cli", "dunrake.step"} <= set(graph)
+    done, stack, cycles = set(), [], []
+
+    def visit(name):
+        stack.append(name)
+        for other in sorted(graph[name]):
+            if other in stack:
+                cycles.append(stack[stack.index(other):] + [other])
+            elif other not in done:
+                visit(other)
+        stack.pop()
+        done.add(name)
+
+    for name in sorted(graph):
+        if name not in done:
+            visit(name)
+    assert not cycles, "import cycles: " + "; ".join(" -> ".join(c) for c in cycles)

@@ -295,7 +295,7 @@ def test_size_then_bench_prediction_against_simulation(sized_copy):
         assert name in bench
     run = _dunrake(["bench", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 0, run.stderr
-    from dunrake.bench import read_prediction
+    from dunrake.bench.ota import read_prediction
     pred = read_prediction(project_copy / "build/wrist/ota/prediction.json")
     rows = {}
     for line in (project_copy / "build/wrist/ota/compare.md").read_text().splitlines():
@@ -418,7 +418,7 @@ def test_generators_write_only_under_build(sized_copy):
     run = _dunrake(["designs", "ota", "--cfg", "cfg/wrist.toml"], project_copy)
     assert run.returncode == 0, run.stderr
     for built, committed in (("ota/ota.spice", "ota.spice"), ("ota/ota.lef", "views/ota.lef")):
-        assert ((project_copy / "designs/wrist" / committed).read_text()
+        assert ((project_copy / "designs/wrist/ota" / committed).read_text()
                 == (project_copy / "build/wrist" / built).read_text())
 
 

@@ -9,7 +9,8 @@ import pytest
 from dunrake.cli import main
 from dunrake.design import read_design
 from dunrake.layout import tech as T
-from dunrake.layout.ota import Floorplan, PlacedDevice, Stub, Track, Trunk, layout_design, part_bbox, plan_layout
+from dunrake.layout.ota import layout_design, plan_layout
+from dunrake.layout.rows import Floorplan, PlacedDevice, Stub, Track, Trunk, part_bbox
 from dunrake.layout.primitives import make_primitives
 from dunrake.study import matching
 

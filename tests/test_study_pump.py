@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from dunrake import netlist
+from dunrake.bench import pump_deck
 from dunrake.cli import main
 from dunrake.size import pump as sizing
 from dunrake.study import pump as study
@@ -34,8 +34,8 @@ def test_a_failed_an_unparsed_or_an_unsettled_run_fails():
 
 @pytest.mark.parametrize("factor, settled", [(0.99, True), (1.0, False), (1.01, False)])
 def test_settled_just_under_the_limit_and_not_at_or_just_past_it(factor, settled):
-    """netlist.PUMP_SETTLED_PCT (0.1 %): the last period must move V_EXE by less than it."""
-    v = study.judge(point(settled=factor * netlist.PUMP_SETTLED_PCT), True)
+    """pump_deck.PUMP_SETTLED_PCT (0.1 %): the last period must move V_EXE by less than it."""
+    v = study.judge(point(settled=factor * pump_deck.PUMP_SETTLED_PCT), True)
     if settled:
         assert (v.verdict, v.counts) == ("agrees", False)
     else:

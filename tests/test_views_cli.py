@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from dunrake.blocks import BLOCK_NAMES, Request, block
+from dunrake.blocks import BLOCK_NAMES, block
 from dunrake.cli import main
 from dunrake.config import load_chip
-from dunrake.views.models import _transistor_run
+from dunrake.step import Request
+from dunrake.views.runs import transistor_run as _transistor_run
 from dunrake.views.osdi import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,9 +29,9 @@ def test_symbol_and_model_are_rebuilt_views_and_the_datasheet_is_not(name):
     blk = block(name)
     rebuilt = {entry["committed"].replace("$cfg", "NAME")
                for entry in tomllib.loads((ROOT / blk.config).read_text())["rebuilt"]}
-    committed = {f"designs/NAME/{c}" for _, c in blk.views}
+    committed = {f"designs/NAME/{name}/{c}" for _, c in blk.views}
     for view in (f"views/{name}.sym", f"views/{name}_model.va", f"views/{name}.lef"):
-        assert f"designs/NAME/{view}" in rebuilt and f"designs/NAME/{view}" in committed
+        assert f"designs/NAME/{name}/{view}" in rebuilt and f"designs/NAME/{name}/{view}" in committed
     assert not any("datasheet" in path for path in rebuilt | committed)
 
 

@@ -299,6 +299,6 @@ def test_offset_shifts_the_curve_by_plus_vos(tt, tmp_path):
     netlist = tmp_path / "ota_model.spice"
     netlist.write_text(model_netlist_text(osdi, HEAD))
     measure_output_range(netlist, tt, tmp_path / "range", (ota_model.load_line(osdi),))
-    from dunrake.bench import read_columns
+    from dunrake.bench.judge import read_columns
     _, vid, vout = read_columns(tmp_path / "range" / "range.txt", "range", ("time", "vid", "vout"), "curve")
     assert np.interp(0.8, vout, vid) == pytest.approx(2e-3, abs=0.05e-3)

@@ -1,38 +1,7 @@
-"""The pump's wells check: each 5 V NMOS in its own stage's isolated p-well (the design review,
-R18; the architecture of the first release, section 5.14; `dunrake check wells pump`).
-
-The pump's stage-2 NMOS sit with their body on the stage input, above ground, so each stage's NMOS
-need a p-well of their own, isolated from the substrate by deep n-well (R18: with grounded p-wells
-ff_1v98_m40 puts 5.81 V from the boost node to the bulk of a stage-2 NMOS).
-
-What the check reads, from the GDS flattened under the top cell, each layer merged:
-
-- an NMOS gate is poly AND diff inside hvi (thick oxide), not in n-well;
-- an NMOS device is one n diffusion polygon (diff NOT n-well, overlapping nsdm) holding one or more
-  such gates: a device drawn with nf fingers is one device, and devices are counted, not fingers;
-- an isolated p-well is one connected piece of deep n-well NOT n-well;
-- a closed ring is a polygon of tap AND psdm (p+) or tap AND nsdm (n+) that has a hole; it
-  encloses what lies inside one of its holes.
-
-A device is isolated when all its gates lie
-1. inside one deep n-well whose edge lies under n-well all the way round (a band of EDGE_BAND_UM
-   each side of the outer edge is n-well: the n-well ring),
-2. inside one isolated p-well,
-3. and that p-well inside a hole of a closed n+ tap ring which lies in the n-well ring,
-4. inside a hole of a closed p+ tap ring which itself lies inside that p-well and whose hole holds
-   every NMOS gate of the p-well: the p-well's own ring. A device's own ring from the generator
-   does not count when its p-well holds other NMOS too.
-
-One p-well a stage: the stages are the design's NMOS grouped by body net (vdd and mid in the pump),
-and the layout is judged as it is drawn. A p-well that holds NMOS may hold as many NMOS devices as
-the largest stage has and no more; the devices it holds beyond that, taken from the lower left (by
-x, then y, of the diffusion's centre), are unisolated. So four NMOS of two stages of two in one
-merged p-well with one ring read 2. When fewer p-wells hold NMOS than there are stages, the result
-says so in its notes; the count is that of the devices.
-
-A missing file, a file KLayout can't read, an absent top cell and a layout with no 5 V NMOS at all
-raise WellsError naming the file and what is wrong: a check that can't run gives no count.
-"""
+"""The pump's wells check: each 5 V NMOS in its own stage's isolated p-well, read from the GDS
+(`dunrake check wells pump`; the design review, R18; the architecture of the first release,
+section 5.14). The stage-2 NMOS have their body on the stage input, above ground, so each stage's
+NMOS need a p-well of their own, isolated from the substrate by deep n-well."""
 from __future__ import annotations
 
 from collections.abc import Mapping, Sequence
@@ -167,7 +136,30 @@ def read_layout(gds, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
 
 
 def check_wells(gds, cell: str, stages: Mapping[str, Sequence[str]]) -> Wells:
-    """Judge every 5 V NMOS of `cell` in the GDS file `gds`; stages maps body net to device names."""
+    """Judge every 5 V NMOS of `cell` in the GDS file `gds`; stages maps body net to device names.
+
+    Read from the GDS flattened under the cell, each layer merged: an NMOS gate is poly AND diff
+    inside hvi, not in n-well; an NMOS device is one n diffusion polygon (diff NOT n-well,
+    overlapping nsdm) holding such gates, so a device of nf fingers counts once; an isolated p-well
+    is one piece of deep n-well NOT n-well; a closed ring is a tap AND psdm (p+) or tap AND nsdm (n+)
+    polygon with a hole, enclosing what lies inside a hole.
+
+    A device is isolated when all its gates lie
+    1. inside one deep n-well whose edge lies under n-well all the way round (a band of EDGE_BAND_UM
+       each side of the outer edge: the n-well ring),
+    2. inside one isolated p-well,
+    3. and that p-well inside a hole of a closed n+ tap ring which lies in the n-well ring,
+    4. inside a hole of a closed p+ tap ring which lies inside that p-well and whose hole holds
+       every NMOS gate of the p-well (a device's own ring does not count when its p-well holds
+       other NMOS too).
+
+    One p-well a stage: a p-well may hold as many NMOS devices as the largest stage has; those
+    beyond, taken from the lower left (x, then y, of the diffusion's centre), are unisolated, so
+    two stages of two in one merged p-well with one ring read 2. Fewer p-wells holding NMOS than
+    stages is noted in the result's notes.
+
+    A missing or unreadable file, an absent cell and a layout with no 5 V NMOS raise WellsError
+    naming the file and what is wrong: a check that can't run gives no count."""
     if not stages or not all(stages.values()):
         raise WellsError(f"{gds}: no NMOS stages to judge the wells by (stages = {dict(stages)})")
     layout, top = read_layout(gds, cell)

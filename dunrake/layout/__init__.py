@@ -1,5 +1,5 @@
-"""Layout of the OTA: Magic-generated devices (primitives.py) placed in rows and routed in channels
-with laygo2 (ota.py, entry point build_layout), sky130 numbers in tech.py, Magic run by magic.py."""
+"""Layout of the OTA and the pump: Magic-generated devices placed in rows and routed in m2/m3
+channels with laygo2 (rows.py), sky130 numbers in tech.py, written by Magic (magic.py)."""
 
 
 class LayoutError(Exception):

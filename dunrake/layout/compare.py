@@ -1,10 +1,4 @@
-"""Two GDS files of one cell compared layer by layer, flattened: the Magic GDS against the KLayout one.
-
-Conductor and well layers must match shape for shape: their XOR after merging has no area. Cut and
-implant or marker layers are compared by the count of merged shapes and the area they cover, and by
-their XOR too, since a cut moved by 5 nm keeps its count and area. The top cell's met2 labels must
-match by name, place, rotation and size. Layer numbers come from tech.GDS_LAYERS.
-"""
+"""Two GDS files of one cell compared layer by layer, flattened: the Magic GDS against the KLayout one."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -103,12 +97,14 @@ def _labels(ly: kdb.Layout, cell: kdb.Cell, gds: tuple[int, int]) -> tuple[tuple
 
 
 def compare_gds(a: Path, b: Path, top: str) -> Comparison:
-    """Compare cell `top` of GDS files a and b (see the module's text). Raises LayoutError naming a
-    file that is missing, unreadable, has no cell `top` or no shape on the compared layers, or whose
-    database unit is not 0.001 um (areas and label places are read in nm)."""
+    """Compare cell `top` of GDS files a and b, flattened and merged. XOR_LAYERS pass when their XOR
+    has no area; COUNT_LAYERS when their shape counts, areas and XOR agree; the met2 labels when
+    name, place, rotation and size agree. Raises LayoutError naming a file that is missing,
+    unreadable, has no cell `top` or no shape on the compared layers, or whose database unit is not
+    0.001 um (areas and label places are read in nm)."""
     ly_a, top_a = _read(a, top)
     ly_b, top_b = _read(b, top)
-    # two empty cells would compare equal: a comparison of nothing is refused
+    # refuse two empty cells: they would compare equal
     for path, ly, cell in ((a, ly_a, top_a), (b, ly_b, top_b)):
         if all(_flat(ly, cell, GDS_LAYERS[name]).is_empty() for name in XOR_LAYERS + COUNT_LAYERS):
             raise LayoutError(f"{path}: cell {top} holds no shape on the compared layers "

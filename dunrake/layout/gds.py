@@ -1,5 +1,5 @@
-"""Reading a GDS file with klayout.db, once for the wells check, the writers' comparison and the
-klayout.db writer: a missing file or one KLayout can't read raises the caller's error, naming it."""
+"""Reading a GDS file with klayout.db, for the wells check, the writers' comparison and the
+klayout.db writer."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -8,6 +8,7 @@ import klayout.db as kdb
 
 
 def read_gds(path, error: type[Exception]) -> kdb.Layout:
+    """The layout in the GDS file path; a missing file or one KLayout can't read raises error naming it."""
     path = Path(path)
     if not path.exists():
         raise error(f"{path}: no such file")

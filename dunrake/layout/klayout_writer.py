@@ -1,11 +1,5 @@
-"""The fallback writer: the laygo2 Library that draw() makes, written to GDS with KLayout instead of
-Magic. The primitives are copied from the GDS Magic wrote for them; everything the top cell paints
-is turned into GDS layers here, by the table MAGIC_PAINT, as Magic's sky130A cifoutput does it.
-
-The table was measured, not read off the rules: Magic 8.3.629 with $PDK_ROOT/sky130A painted each
-layer and contact area in a scratch cell and wrote it with `gds write`; tests/test_layout_writers.py
-repeats that (test_contact_rule_matches_magic) and compares the two GDS files.
-"""
+"""The fallback writer: the laygo2 Library that draw() makes, written to GDS with klayout.db instead
+of Magic, its paint turned into GDS layers by tech.MAGIC_PAINT as Magic's sky130A cifoutput does."""
 from __future__ import annotations
 
 import os
@@ -27,9 +21,9 @@ from dunrake.layout.tech import CUT_GRID_NM, GDS_LAYERS, MAGIC_PAINT, MET2_LABEL
 DBU_UM = 0.001
 NM_PER_UNIT = round(T.UNIT_UM / DBU_UM)   # 5: one Magic internal unit in GDS database units
 
-# laygo2's Magic export paints M1..M5 as metal1..metal5 and any other name as it is given
+# laygo2 layer -> Magic layer; any other name is painted as given
 LAYGO_TO_MAGIC = {"M1": "metal1", "M2": "metal2", "M3": "metal3", "M4": "metal4", "M5": "metal5"}
-# export_tcl's labels: `label NAME FreeSans 16 ...` on metal2 at a point
+# size of export_tcl's inner labels (`label NAME FreeSans 16 ...`)
 INNER_LABEL_SIZE = 16
 
 
@@ -132,11 +126,10 @@ def _has_met2_at(boxes: dict[str, list[tuple[int, int, int, int]]], x: int, y: i
 
 
 def write_klayout(lib, top: str, magic_gds: Path, ports, labels, out_gds: Path) -> Path:
-    """Write the Library's top cell to out_gds with klayout.db, named `top`: each primitive copied
-    from magic_gds as Magic wrote it and placed at its instance's origin, each Rect and via Rect
-    turned into GDS layers by MAGIC_PAINT, each port (name, index, [[x0, y0], [x1, y1]]) painted on
-    metal2 and labelled at its centre, each inner label (name, (x, y)) as text, as export_tcl has
-    Magic do it. Coordinates in Magic internal units. The file is written whole or not at all.
+    """Write the Library's top cell, named `top`, to out_gds with klayout.db as export_tcl has Magic
+    write it, the primitives copied from magic_gds; returns out_gds. ports: (name, index,
+    [[x0, y0], [x1, y1]]) painted on metal2 and labelled at the centre; labels: (name, (x, y)) on
+    metal2. Coordinates in Magic internal units. The file is written whole or not at all.
 
     Raises LayoutError naming the layer, cell, instance or file at fault."""
     magic_gds, out_gds = Path(magic_gds), Path(out_gds)
@@ -149,7 +142,7 @@ def write_klayout(lib, top: str, magic_gds: Path, ports, labels, out_gds: Path) 
     ly.dbu = DBU_UM
     topcell = ly.create_cell(top)
 
-    # primitives: each cell tree copied as Magic wrote it, under its own name
+    # primitives, copied from Magic's GDS
     cells = sorted({cell for _, cell, _, _ in paint.instances})
     missing = [c for c in cells if src.cell(c) is None]
     if missing:
@@ -238,35 +231,3 @@ def _write_whole_gds(ly: kdb.Layout, path: Path) -> None:
         if os.path.exists(tmp):
             os.unlink(tmp)
         raise
-
-
-# A MAGIC BUILD WRITTEN AGAIN
-
-def library_of_magic_build(design: Design, out_dir: Path):
-    """The Library and port boxes of the OTA that build_layout drew under out_dir: the primitives and
-    ring cells read back from out_dir/prim, planned and drawn again (plan_layout is deterministic)."""
-    from dunrake.layout.ota import draw, layout_design, plan_layout, port_boxes, ring_cell
-    from dunrake.layout.primitives import load_primitives, read_mag_rects
-
-    out_dir = Path(out_dir)
-    lib_name = design.cell
-    drawn, _ = layout_design(design)
-    plan = plan_layout(drawn, load_primitives(drawn, lib_name, out_dir / "prim"))
-    rings = []
-    for i in range(len(plan.rings)):
-        mag = out_dir / "prim" / f"{ring_cell(lib_name, i)}.mag"
-        if not mag.is_file():
-            raise LayoutError(f"{mag}: no ring cell; draw the layout first")
-        rects = [b for layer, bs in read_mag_rects(mag).items() if layer != "checkpaint" for b in bs]
-        rings.append((min(b[0] for b in rects), min(b[1] for b in rects), max(b[2] for b in rects),
-                      max(b[3] for b in rects)))
-    return draw(drawn, plan, lib_name, tuple(rings)), port_boxes(plan)
-
-
-def klayout_from_magic_build(design: Design, out_dir: Path) -> Path:
-    """Write out_dir/CELL_klayout.gds with KLayout from the Magic build under out_dir (its prim/ and
-    CELL.gds, which gives the primitives), and return its path."""
-    out_dir = Path(out_dir)
-    lib, ports = library_of_magic_build(design, out_dir)
-    return write_klayout(lib, design.cell, out_dir / f"{design.cell}.gds", ports, (),
-                         out_dir / f"{design.cell}_klayout.gds")

@@ -65,17 +65,16 @@ def run_magic(body: str, script: Path, log: Path, cwd: Path) -> None:
 def export_tcl(lib, cell: str, libname: str, top: str, prim_dir: Path, work_dir: Path,
                ports: list[tuple[str, int, list[list[int]]]], gds: Path, mag_dir: Path,
                labels: tuple[tuple[str, tuple[int, int]], ...] = (), prelude: str = "") -> str:
-    """Tcl for the top cell: laygo2's export, then ports, the rename to `top`, ota.mag and the GDS.
+    """Tcl that writes laygo2 library `lib`'s cell `cell` as top cell `top`: mag_dir/TOP.mag and the
+    GDS file gds, the primitives' .mag files found in prim_dir.
 
-    laygo2's export creates LIB_CELL, places the primitives (getcell LIB_PRIM.mag, found through
-    `addpath`) and paints every Rect (M1..M5 become metal1..metal5, other layer names are painted as
-    given). ports: (name, port index from 1, [[x0, y0], [x1, y1]]) of a metal2 rect in the top cell,
-    in the Design's port order. labels: inner nets named on metal2 at a point (not ports), so the
+    ports: (name, port index from 1, [[x0, y0], [x1, y1]]) of a metal2 rect in the top cell, in the
+    Design's port order. labels: inner nets named on metal2 at a point (not ports), so the
     extracted netlist keeps the names a bench probes. prelude: Tcl run in the top cell before the
     ports (wells and rings drawn with the kit's toolkit procs)."""
     body = laygo2.interface.magic.export(lib, cellname=cell, libpath=str(work_dir), scale=1,
                                          tech_library=TECH)
-    # laygo2 ends each cell with a save into libpath; keep that (a scratch copy in work_dir)
+    # laygo2's own save into libpath: a scratch copy in work_dir
     lines = [
         "# dunrake top cell: laygo2 export, ports, rename, save, GDS",
         "units internal",

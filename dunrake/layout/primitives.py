@@ -13,8 +13,7 @@ from dunrake.layout.magic import run_magic
 Box = tuple[int, int, int, int]   # x0, y0, x1, y1 in internal units
 
 
-# a device whose role ends so sits in a row with one shared guard ring: its cell is drawn without a
-# ring of its own, and its ring's place is read from the same device drawn with one
+# role suffix: drawn without its own ring, inside its row's shared one
 SHARED_RING = "@row_ring"
 
 
@@ -68,11 +67,9 @@ def primitive_keys(design: Design) -> list[PrimitiveKey]:
 
 
 def gencell_tcl(lib: str, keys: list[PrimitiveKey], prim_dir: Path) -> str:
-    """Magic Tcl that draws every primitive and saves it as prim_dir/LIB_CELL.mag, where laygo2's
-    Magic export finds it.
-
-    Magic's sky130 device generator (magic::gencell) draws each cell with nf = m fingers of width w,
-    a guard ring (the substrate or well tie) and full li/m1 on every contact."""
+    """Magic Tcl that draws every primitive with magic::gencell and saves it as prim_dir/LIB_CELL.mag,
+    where laygo2's Magic export finds it: nf fingers of width w, the guard ring (the substrate or
+    well tie) where key.guard, full li/m1 on every contact."""
     lines = [
         "# dunrake primitives: one magic::gencell per distinct (model, w, l, m)",
         "units internal",
@@ -189,7 +186,7 @@ def make_primitives(design: Design, lib: str, prim_dir: Path, log: Path) -> dict
     Writes prim_dir/LIB_CELL.mag and prim_dir/LIB_CELL.json (bbox and terminal rectangles); Magic's
     script and output go next to `log`."""
     keys = primitive_keys(design)
-    # a cell drawn without its ring is read through its twin with one: the same device, same place
+    # a ringless cell is read through its ringed twin
     twins = [replace(k, guard=True) for k in keys if not k.guard and replace(k, guard=True) not in keys]
     prim_dir.mkdir(parents=True, exist_ok=True)
     run_magic(gencell_tcl(lib, keys + twins, prim_dir.resolve()), log.with_suffix(".tcl"), log,
@@ -227,7 +224,7 @@ def load_primitives(design: Design, lib: str, prim_dir: Path) -> dict[PrimitiveK
                 ring_line=box(data["ring_line"]))
         except (UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, ValueError) as exc:
             raise LayoutError(f"{path}: not a primitive record: {exc!r}") from None
-        # as make_primitives reads the drawn cell: one strip more than fingers, every gate contacted
+        # make_primitives' checks, again
         if prim.key != k:
             raise LayoutError(f"{path}: key = {data['key']}: not the design's {k}")
         if len(prim.strips) != k.nf + 1 or not prim.gates_top or len(prim.gates_top) + len(prim.gates_bottom) < k.nf:

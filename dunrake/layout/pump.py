@@ -1,20 +1,5 @@
-"""Layout of the excitation charge pump (VCR paper, Section III-A: the NMOS "isolated by deep N-well").
-
-Rows, top to bottom, routed by the OTA's channel router (ota.plan_rows):
-
-    0  stage PMOS and bulk switches (5 V)      in an n-well over the deep n-well, on the node well
-    1  stage-1 NMOS (5 V)                      p-well hole 1 of the deep n-well, body vdd
-    2  stage-2 NMOS (5 V)                      p-well hole 2, body mid
-    3  clock inverter and driver PMOS (1.8 V)  their own n-well on vdd, 4.5 um clear of the deep n-well
-    4  clock inverter and driver NMOS (1.8 V)  substrate, vss
-    5  the four pumping capacitors             MIM unit arrays; top plate (met4) on the boost node,
-                                               bottom plate (met3) on the driven phase
-
-The deep n-well and its n-well ring with n+ taps are drawn by the kit's toolkit (mvdeep_nwell_draw)
-over rows 0 to 2; n-well fills the deep n-well except the two p-well holes. Each hole has its own
-closed p+ ring (mvsubconn_guard_draw) round both NMOS of its stage, tied by li to their own rings,
-so each stage's p-well sits at its stage's input. Every device also keeps the generator's ring.
-The layout plan (Floorplan and PumpWells) is plain data between placement and writing."""
+"""Layout of the excitation charge pump (VCR paper, Section III-A): its NMOS "isolated by deep
+N-well", a p-well hole a stage, in rows routed by the shared row router (rows.plan_rows)."""
 from __future__ import annotations
 
 import json
@@ -27,14 +12,20 @@ from dunrake.design import Design, Device, write_whole
 from dunrake.layout import LayoutError
 from dunrake.layout import tech as T
 from dunrake.layout.magic import install, run_magic, write_top
-from dunrake.layout.ota import (Floorplan, Macro, RowSpacing, draw, net_weights, order_rows, part_bbox, part_info,
-                                plan_rows, port_boxes)
 from dunrake.layout.primitives import Box, make_primitives, primitive_key, read_mag_rects
+from dunrake.layout.rows import (Floorplan, Macro, RowSpacing, draw, net_weights, order_rows, part_bbox, part_info,
+                                 plan_rows, port_boxes)
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
-# rows by role, top to bottom (see the module's docstring)
+# rows by role, top to bottom:
+#   0  stage PMOS and bulk switches (5 V): n-well over the deep n-well, on the node well
+#   1  stage-1 NMOS (5 V): p-well hole 1, body vdd
+#   2  stage-2 NMOS (5 V): p-well hole 2, body mid
+#   3  clock inverter and driver PMOS (1.8 V): own n-well on vdd, clear of the deep n-well (nwell.7)
+#   4  clock inverter and driver NMOS (1.8 V): substrate, vss
+#   5  pumping capacitors: MIM arrays, top plate (met4) on the boost node, bottom (met3) on the phase
 ROWS = (("stage1_pmos", "bulk_switch", "stage2_pmos"), ("stage1_nmos",), ("stage2_nmos",),
         ("clock_inverter:p", "clock_driver:p"), ("clock_inverter:n", "clock_driver:n"), ("c_cp",))
 DEEP_ROWS = (0, 1, 2)       # rows inside the deep n-well
@@ -44,7 +35,10 @@ PROBED = ("a1", "b1", "mid", "a2", "b2", "well", "clkb", "pha", "phb")   # inner
 
 @dataclass(frozen=True)
 class PumpWells:
-    """The wells and rings round the routed rows, in internal units of the top cell."""
+    """The wells and rings round the routed rows, in internal units of the top cell: the deep n-well
+    over rows 0 to 2 with its n-well ring and n+ taps (the kit's mvdeep_nwell_draw), n-well fill less
+    a p-well hole a stage, and in each hole a closed p+ ring (mvsubconn_guard_draw) round its NMOS,
+    tied by li to their own rings, so each stage's p-well sits at its stage's input."""
     dnwell: Box                  # the deep n-well (mvdeep_nwell_draw's box)
     nwell_fill: Box              # n-well over the deep n-well, less the holes
     holes: tuple[Box, ...]       # p-well holes, one a stage
@@ -74,7 +68,7 @@ def _union(boxes) -> Box:
 def mim_shape(units: int, width_um: float) -> tuple[int, int]:
     """Columns and rows of a unit array: nx * ny = units, four arrays side by side about as wide as
     the widest transistor row (width_um), so the block comes out about square."""
-    pitch = 17.8                        # one unit of 15 um with the generator's spacing, measured
+    pitch = 17.8                        # um, a unit's pitch in the generator's array
     shapes = [(nx, units // nx) for nx in range(1, units + 1) if units % nx == 0]
     return min(shapes, key=lambda s: (abs(4 * s[0] * pitch - width_um), s[0]))
 
@@ -212,7 +206,7 @@ def wells_tcl(w: PumpWells) -> str:
 
 
 def plan_pump(design: Design, prims, macros: dict[str, Macro]) -> PumpPlan:
-    # devices ordered inside their rows by wire length, as the OTA's are; the rows stay as drawn
+    # devices ordered within their fixed rows
     rows = pump_rows(design, macros)
     rows = order_rows(rows, part_info([d for row in rows for d in row], prims), net_weights(design))
     plan = plan_rows(design, prims, rows, spacing(tuple(macros)))

@@ -193,8 +193,7 @@ L_VIA3 = ["via3", "drawing"]
 L_LOCALI = ["locali", "drawing"]
 
 
-# GDS: WHAT MAGIC WRITES, for the klayout.db writer (measured with Magic 8.3.629 and sky130A; see
-# dunrake/layout/klayout_writer.py)
+# GDS: WHAT MAGIC WRITES, for the klayout.db writer
 # GDS layer and datatype of each sky130A layer, as Magic's cifoutput style gdsii writes it
 GDS_LAYERS: dict[str, tuple[int, int]] = {
     "dnwell": (64, 18), "nwell": (64, 20),

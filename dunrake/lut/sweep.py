@@ -46,7 +46,7 @@ SIGN = ("magnitudes for both polarities: vgs, vds, vsb, vth and vdsat in V and i
 NOISE = ("not tabulated: ngspice gives device noise only from a .noise analysis at one bias point, "
          "not as an operating-point value of a DC sweep")
 INSTANCE = "nf = 1; ad, as, pd, ps not given, so the model's defaults from W"
-US_PER_POINT = 25e-6    # ngspice time a device and sweep point, measured on nfet_01v8 (24 us)
+US_PER_POINT = 25e-6    # s of ngspice a device and sweep point: job order and hang guard
 
 
 class LutError(Exception):
@@ -87,10 +87,8 @@ def grid_from_dict(data: dict) -> Grid:
     return Grid(**{key: tuple(float(x) for x in value) for key, value in data.items()})
 
 
-# L 0.15 (1.8 V) or 0.5 (5 V) to 4 um in steps of about sqrt(2), on the kit's bin edges (0.15, 0.18,
-# 0.25, 0.5, 1, 2, 4); VGS and VDS to the rating in 25 mV steps (50 mV for VDS of the 5 V devices):
-# a stacked current source's device at the rail works at 20 to 90 mV of VDS, where a 50 mV step
-# read its current up to 29 % low between the grid points
+# GRIDS: L through the kit's bin edges; VGS and VDS in 25 mV steps, fine enough for a stacked
+# source's device at the rail (see the sizing notes, GRID_1V8)
 WIDTHS = (1.0, 2.0, 5.0)
 GRID_1V8 = Grid(WIDTHS, (0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0),
                 (0.0, 1.8, 0.025), (0.0, 1.8, 0.025), (0.0, 0.2, 0.4, 0.6))

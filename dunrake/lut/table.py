@@ -98,8 +98,7 @@ class Table:
         if not ratio[-1] <= gm_id <= ratio[peak]:
             raise OffGrid(f"{self.path}: gm/ID = {gm_id} 1/V is off the table at w = {w}, l = {l}, vds = {vds}, "
                           f"vsb = {vsb}: from its peak it spans {ratio[peak]:.4g} down to {ratio[-1]:.4g} 1/V")
-        # the first grid step past the peak that crosses gm_id; gm and id are linear in VGS within it,
-        # so solve (gm0 + t dgm) / (id0 + t did) = gm_id there, as gm_id() would interpolate
+        # the first step past the peak that crosses gm_id, solved as gm_id() interpolates it
         k = peak + int(np.nonzero(ratio[peak:] <= gm_id)[0][0])
         if k == peak:
             return float(vgs[k])

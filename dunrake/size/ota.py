@@ -4,6 +4,7 @@ row at every corner with its own predicted 3-sigma spread over the kit's mismatc
 from __future__ import annotations
 
 import cmath
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,36 +12,32 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ..design import Design, Device
+from ..design import Design, Device, write_whole
+from ..netlist import template_env
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # MARGINS over the specification rows: small, so that a pair at a quarter of its width misses the UGB
 UGB_MARGIN = 0.05               # UGB at least 1.05 x the row at every corner
-PM_MARGIN_DEG = 3.0             # 5 % of the 60 deg row
-GAIN_MARGIN_DB = 3.0            # 5 % of the 60 dB row
+PM_MARGIN_DEG = 3.0             # deg over the phase margin row
+GAIN_MARGIN_DB = 3.0            # dB over the DC gain row
 SAT_MARGIN = 0.05               # V: every device's VDS at least its Vdsat plus this, every corner
 SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
 # and over mismatch, each figure SIGMAS sigma on its losing side at every corner
-UGB_MISMATCH_MARGIN = 0.01      # UGB - 3 sigma at least 1.01 x the row: the model reads the UGB 1.6 to
-                                # 2.6 % under a simulation of its schematic with the drawn junctions and wiring
+UGB_MISMATCH_MARGIN = 0.01      # UGB - 3 sigma at least 1.01 x the row; the model reads the UGB low
+                                # (see the sizing notes, UGB_MISMATCH_MARGIN)
 PM_MISMATCH_MARGIN_DEG = 1.0
 GAIN_MISMATCH_MARGIN_DB = 1.0
 CASCODE_FLOOR = 0.25            # the cascode branches' current - 3 sigma at least a quarter of its own
 
-# WIRING before extraction (F): the drawn layout's, from `signoff extract` of the interdigitated OTA
-# (wrist, commit 864132f; the greater folding node): the first layout's 10, 15 and 12 fF read low
+# WIRING before extraction (F): the drawn layout's extraction; fold, the greater folding node
 WIRE_ESTIMATE = {"out": 14.7e-15, "fold": 39.7e-15, "casc_l": 25.6e-15, "mir": 13.2e-15}
-# and what the drawn layout takes off the phase margin beyond these lumped capacitances (the folding
-# nodes' coupling to each other and to the output, the tail's and the mirror drains' own poles):
-# the extracted OTA read 2.85, 3.14 and 2.99 deg under the prediction at tt, ss_1v62_85 and
-# ff_1v98_m40 (wrist, its layout of this sizing, `dunrake bench ota --netlist extracted`)
+# phase margin the drawn layout takes beyond these lumped capacitances, deg (see the sizing notes)
 PM_LAYOUT_DEG = 3.0
 
-# REFERENCE AND UNITS: (finger width um, length um). Every mirror copies the reference current
-# through long fingers: long L keeps both a finger's VT spread and its gm/ID small, and the mirrored
-# currents' spread is what the *_mismatch rows judge (supply current, a starved cascode branch).
+# REFERENCE AND UNITS: (finger width um, length um). Long fingers in every mirror: the *_mismatch
+# rows judge the spread of the mirrored currents.
 I_REF = 1.0e-6                  # A into the ibias pin
 UNIT_N = (2.0, 4.0)             # reference MB1, tail source, sinks MB2 (stacked) and MB4: 0.25 uA a finger
 UNIT_P = (2.0, 4.0)             # folding sources and their reference MB3 over MB3B, a stack of two: a
@@ -51,8 +48,7 @@ M_SINK_PC = 2                   # MB4 into the vbpc diode, 0.5 uA
 SOURCE_NC = (1.0, 4.0, 1)       # MB6 over MB6B, in series, into the vbnc diode: half the MB3 stack's W/L
 REF_CASCODE = (5.0, 0.5, 2)     # MB1C: holds MB1's drain near the tail's VDS, so the two match
 SINK_P_CASCODE = (5.0, 0.5, 1)  # MB2C: holds MB2's drain where MB1C holds MB1's, so the folding
-                                # sources' reference does not move with vdd (without it MB2 sat at
-                                # 1.2 to 1.4 V of VDS against MB1's 0.15 V: 4 % more current at ff)
+                                # sources' reference does not move with vdd
 BIAS_PC_DIODE = (1.0, 4.0)      # MB5 over MB5B, in series: vbpc low enough that the folding sources
                                 # keep their VDS over Vdsat
 BIAS_NC_DIODE = (1.0, 4.0)      # MB7 over MB7B over MB7C, in series: vbnc high enough, at MB6's small
@@ -71,21 +67,18 @@ M_SINK_P_CHOICES = (3, 4, 5, 6, 7, 8)       # MB2's stacked fingers (MB2 over MB
 M_FOLD_CHOICES = tuple(range(3, 17))        # folding-source fingers
 CASCODE_CURRENTS = (1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6, 3.5e-6)   # A in each cascode branch
 
-# JUNCTIONS (F a um of width at 0 V, built-in V, grading): capbd of one 2 um finger with the layout's
-# AD 0.29 um2 and PD 2.29 um, fitted at 0.2, 0.6, 1.0 and 1.4 V of reverse bias (ngspice op, tt, 27 C;
-# nfet 0.77 to 0.49 fF, pfet 0.65 to 0.42 fF); the gm/ID tables have no drawn diffusion
+# JUNCTIONS (F a um of width at 0 V, built-in V, grading): a finger's capbd as the layout draws it,
+# which the gm/ID tables leave out (the fit: see the sizing notes, JUNCTION)
 JUNCTION = {NFET: (0.442e-15, 0.7, 0.545), PFET: (0.368e-15, 0.7, 0.509)}
 
-# KIT MISMATCH (combined library, models_global.spice and models_fet.spice): sigma(VT) =
-# A / sqrt(W L mult), um, times the nfet's geometry factor; VT is the only parameter that varies.
+# KIT MISMATCH: sigma(VT) = A / sqrt(W L mult), um, times the nfet's geometry factor; VT alone varies
 A_VT = {NFET: 3.356e-3, PFET: 5.856e-3}
-SIGMAS = 3.0                    # the *_mismatch rows hold every one of 30 samples, at tt and at the two
-                                # extreme corners: each figure is held 3 sigma on its losing side
+SIGMAS = 3.0                    # sigmas on each figure's losing side
 
 FOLD_VDS = 0.4                  # V: a folding source's VDS for the search's levels (the solve finds its own)
 PASSES = 12                     # fixed-point passes of the operating point (a count) ...
 SETTLED_V = 1e-7                # ... fewer once no node moves by this much (V)
-BODY_SLOPE = 0.27               # a cascode's dVGS/dVSB (gmb/gm) in the tables, 0.2 to 0.35
+BODY_SLOPE = 0.27               # a cascode's dVGS/dVSB (gmb/gm) in the tables
 STACK_ITERATIONS = 60           # Brent's method on a stacked diode's middle node (a count)
 
 
@@ -253,9 +246,8 @@ def stack_vgs(table, i: float, w: float, l: float, shift_bottom: float = 0.0,
               shift_top: float = 0.0) -> tuple[float, float]:
     """Two equal fingers in series with their gates tied to the top drain (a diode of twice the
     length): the gate voltage over the bottom source and the middle node's voltage, both magnitudes.
-    The bottom finger's need, vgs_bottom(mid), falls as its VDS (mid) rises while the top finger's
-    mid + vgs_top(mid) rises: one crossing, found by bisection (a count). A finger's shift is its VT
-    shift (V, positive where it conducts more): it needs that much less VGS."""
+    A finger's shift is its VT shift (V, positive where it conducts more). SizingError when no
+    middle node carries i."""
     def gap(mid: float) -> float:
         try:
             bottom = vgs_for_current(table, i, w, l, mid, 0.0) - shift_bottom
@@ -272,9 +264,7 @@ def stack_vgs(table, i: float, w: float, l: float, shift_bottom: float = 0.0,
 def diode_stack(table, i: float, w: float, l: float, shifts: tuple[float, ...]) -> tuple[float, tuple[float, ...]]:
     """Equal fingers in series, shifts[0] at the rail, their gates tied to the top finger's drain (a
     diode len(shifts) times as long): the gate voltage and the inner nodes, magnitudes over the rail.
-    For a gate voltage, each finger from the rail up takes the VDS that carries i (Brent's method);
-    the top finger, a diode, then carries more than i when the gate is too high and less when it is
-    too low: one crossing, found by Brent's method (counts). A finger's shift is its VT shift."""
+    A finger's shift is its VT shift. SizingError when no gate voltage carries i."""
     vsb_max = float(table.axes["vsb"][-1])
 
     def chain(vg: float) -> tuple[float, tuple[float, ...]]:
@@ -299,7 +289,7 @@ def diode_stack(table, i: float, w: float, l: float, shifts: tuple[float, ...]) 
 
 def junction(model: str, width_um: float, v_reverse: float) -> float:
     """Drain or source junction capacitance (F) of diffusions of this total width, drawn as the layout
-    draws a finger (AD 0.145 um2 and PD 1.145 um a um of width), at a reverse bias in V."""
+    draws a finger, at a reverse bias in V."""
     c0, pb, mj = JUNCTION[model]
     return width_um * c0 / (1.0 + max(v_reverse, 0.0) / pb) ** mj
 
@@ -308,9 +298,8 @@ def stack_source(table, vgs: float, w: float, l: float, vds: float, shift_rail: 
                  shift_far: float = 0.0) -> tuple[float, float]:
     """Two equal fingers in series, both gates at vgs over the rail (a current source of twice the
     length), VDS across the pair: the current of one such stack and its middle node over the rail.
-    The finger at the rail carries I(vgs, mid); the far one I(vgs - mid, vds - mid) with its source
-    at mid; they cross once, found by Brent's method (a count). Magnitudes; a finger's shift is its
-    VT shift (positive: it conducts more)."""
+    Magnitudes; a finger's shift is its VT shift (positive: it conducts more). SizingError when the
+    two fingers carry no common current."""
     def gap(mid: float) -> float:
         near = table.value("id", w=w, l=l, vgs=vgs + shift_rail, vds=mid, vsb=0.0)
         far = table.value("id", w=w, l=l, vgs=vgs - mid + shift_far, vds=vds - mid, vsb=mid)
@@ -395,8 +384,7 @@ def _solve_bias(ct: CornerTables, m_sink_p: int, skew: "Skew | None" = None) -> 
     i_unit = I_REF / M_REF_N
     w_c, l_c, m_c = REF_CASCODE
     w_s, l_s, m_s = SINK_P_CASCODE
-    # vbnc and the reference hold each other: MB6 takes its gate from vbp, which MB2 sets from
-    # ibias, which MB1 sets at the drain MB1C leaves it; fixed-point passes, a count
+    # vbnc and the reference set each other: fixed-point passes
     vgs_ref = vgs_for_current(n, i_unit, *UNIT_N, None, 0.0) - d("MB1")
     vsg_p, _ = stack_vgs(p, m_sink_p * i_unit / M_REF_P, *UNIT_P, shift_bottom=d("MB3B"), shift_top=d("MB3"))
     vbnc, ref_x, sink_x = 0.8, 0.15, 0.15
@@ -408,12 +396,11 @@ def _solve_bias(ct: CornerTables, m_sink_p: int, skew: "Skew | None" = None) -> 
         i_nc, nc_drop = stack_source(p, vsg_p, *SOURCE_NC[:2], vdd - vbnc, shift_rail=d("MB6"), shift_far=d("MB6B"))
         i_bias_nc = SOURCE_NC[2] * i_nc
         vbnc, _ = diode_stack(n, i_bias_nc, *BIAS_NC_DIODE, (d("MB7C"), d("MB7B"), d("MB7")))
-        # MB1C carries I_REF with its source at ref_x (VSB = ref_x) and its drain at ibias; MB2C
-        # carries MB2's current with its source at sink_x and its drain at vbp
+        # reference cascodes MB1C and MB2C: their sources ref_x and sink_x
         for _ in range(PASSES):
             inner = (ref_x, sink_x)
             vgs_c = vgs_for_current(n, I_REF / m_c, w_c, l_c, max(vgs_ref - ref_x, 0.0), ref_x) - d("MB1C")
-            ref_x += (vbnc - vgs_c - ref_x) / (1.0 + BODY_SLOPE)     # MB1C's body effect, as the solve's
+            ref_x += (vbnc - vgs_c - ref_x) / (1.0 + BODY_SLOPE)     # step less the body effect
             vgs_s = vgs_for_current(n, i_bias_p / m_s, w_s, l_s, max(vdd - vsg_p - sink_x, 0.0), sink_x) - d("MB2C")
             sink_x += (vbnc - vgs_s - sink_x) / (1.0 + BODY_SLOPE)
             if min(ref_x, sink_x) <= 0:
@@ -464,8 +451,7 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     bias = bias_point(ct, choice.m_sink_p, skew)
     vgs_reference, vsg_bias_p, vbpc, vbnc = bias.vgs_reference, bias.vsg_bias_p, bias.vbpc, bias.vbnc
 
-    # signal path, at rest: inputs at vcm, output at vcm (the AC bench's servo); the passes start
-    # from the corner's last solution, which the search's next candidate lies near
+    # signal path at rest, inputs and output at vcm: from the corner's last solution
     v_tail, v_fold, v_mirror = _LAST_NODES.get(ct.name, (0.25, vdd - 0.35, 0.15))
     input_fingers = input_nf * input_scale
     for _ in range(PASSES):
@@ -473,8 +459,7 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
         i_tail = choice.m_tail * _point(n, *UNIT_N, vgs_reference + d("M0"), v_tail, 0.0)["id"]
         i_input = i_tail / 2.0
         vgs_input = vgs_for_current(n, i_input / input_fingers, input_w, input_l, v_fold - v_tail, v_tail) - d("M1")
-        # the pair's and each cascode's VGS move with their own source (body effect, about BODY_SLOPE
-        # a volt), so each step is shrunk by that much: the passes settle in a few, not a dozen
+        # each step less the body effect, so that the passes settle in a few
         v_tail += (vcm - vgs_input - v_tail) / (1.0 + BODY_SLOPE)
         i_fold = choice.m_fold * _point(p, *UNIT_P, vsg_bias_p + d("M3"), vdd - v_fold, 0.0)["id"]
         i_cascode = i_fold - i_input
@@ -497,8 +482,7 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     if input_scale == 1.0 and skew is NO_SKEW:
         _LAST_NODES[ct.name] = (v_tail, v_fold, v_mirror)
 
-    # devices at the operating point (right side carries the output; left side mirrors it), each
-    # read at its VGS plus its shift
+    # devices at the operating point, each at its VGS plus its shift
     input_pair = _op(n, input_w, input_l, vgs_input + d("M1"), v_fold - v_tail, v_tail, input_fingers)
     tail_source = _op(n, *UNIT_N, vgs_reference + d("M0"), v_tail, 0.0, choice.m_tail)
     fold_source = _op(p, *UNIT_P, vsg_bias_p + d("M3"), vdd - v_fold, 0.0, choice.m_fold)
@@ -513,10 +497,8 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     mirror_gain = _point(n, mirror_w, mirror_l, vgs_mirror + d("M9") + skew.mirror, v_mirror, 0.0)["gm"] \
         * mirror_nf / mirror.gm
 
-    # DC gain: cascoded up and down impedances at the output; the pair's signal current shared at
-    # the folding node between the cascode and the node's own conductance (the pair's and the
-    # folding source's gds: 5.6 % of gm at ss in a simulation with the output held); half the
-    # signal through the mirror
+    # DC gain: cascoded impedances up and down; the pair's signal current shared at the folding
+    # node with the node's own gds; half of it through the mirror
     r_fold = 1.0 / (input_pair.gds + fold_source.gds)
     y_cascode = cascode_p_out.gm + cascode_p_out.gmb + cascode_p_out.gds
     gm_eff = input_pair.gm * y_cascode / (y_cascode + input_pair.gds + fold_source.gds)
@@ -526,11 +508,8 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
     r_out = r_up * r_down / (r_up + r_down)
     gain = gm_eff * r_out * 0.5 * (1.0 + mirror_gain)
 
-    # poles: output (dominant), folding nodes, mirror node (its doublet on the left path). A node's
-    # capacitance: the gate overlaps and channel charge the tables hold (cgd, cgs, cgg) and the
-    # diffusions' junctions as drawn; the tables' cdb is left out, being the drain charge's pull
-    # from the body (a transcapacitance), which read 54 fF on the folding sources where a simulation
-    # of the folding node's impedance found 25 fF in all
+    # poles: output (dominant), folding nodes, mirror node. A node's capacitance is the tables'
+    # cgd, cgs and cgg and the junctions as drawn; the tables' cdb, a transcapacitance, is left out.
     w_cp, w_cn = CASCODE_P[0] * CASCODE_P[2], cascode_n_w * cascode_n_nf
     c_out = (c_load + cascode_p_out.cgd + junction(PFET, w_cp, vdd - vcm) + cascode_n_out.cgd
              + junction(NFET, w_cn, vcm) + wiring["out"])
@@ -589,14 +568,13 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
 
 def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: tuple[float, float],
               mirror_gain: float = 1.0) -> tuple[float, float]:
-    """UGB (Hz) and phase margin (deg) of the output pole, the folding pole and the mirror's path.
-    w_mirror holds the diode node's pole w_d (its gm over the casc_l node) and the pole w_c of the
-    drains under the n cascodes (their gm over that node). The diode is closed through its cascode,
-    so its admittance is gm / (1 + s/w_c), and the output cascode's pole cancels the zero that
-    leaves: the mirror's current gain is gain / (1 + s/w_d + s^2/(w_d w_c)); mirror_gain is its
-    low-frequency gain (1 when its two devices match)."""
+    """UGB (Hz) and phase margin (deg) of the output pole, the folding pole and the mirror's path;
+    (0, 0) when the gain is under 1 at 1 kHz. w_mirror: the diode node's pole w_d and the pole w_c
+    of the drains under the n cascodes (rad/s); mirror_gain: the mirror's low-frequency current
+    gain (1 when its two devices match)."""
     w_diode, w_cascode = w_mirror
 
+    # the diode closed through its cascode: gain / (1 + s/w_d + s^2/(w_d w_c))
     def through_mirror(s: complex) -> complex:
         mirrored = mirror_gain / (1 + s / w_diode + s * s / (w_diode * w_cascode))
         return 0.5 * (1.0 + mirrored)
@@ -831,12 +809,10 @@ def binding_constraint(miss: Miss, targets: OtaTargets) -> str:
 
 def size_choice(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dict[str, float]
                 ) -> tuple[Choice, tuple[CornerPrediction, ...]]:
-    """The choice of least supply current that meets every target at every corner; among the
-    choices of that current, the one of least input-pair area. Choices are walked in order of
-    folding-source fingers (the supply current); a tail that cannot reach the UGB even at the
-    pair's gm/ID ceiling is skipped without solving. When none meets every target, SizingError
-    names the row the search ends on (MissRecord.ending), its corner, best figure and bound, and
-    the constraint that binds it."""
+    """The choice of least supply current that meets every target at every corner (of least
+    input-pair area among those), with its predictions in the order of corners. When none meets
+    every target, SizingError names the row the search ends on (MissRecord.ending), its corner,
+    best figure and bound, and the constraint that binds it."""
     from ..lut.table import OffGrid
     order = tuple(sorted(corners, key=lambda ct: ct.vdd))      # slow corner first: it binds
     slow = order[0]
@@ -1008,6 +984,115 @@ def size_ota(targets: OtaTargets, corners: tuple[CornerTables, ...], wiring: dic
     return design_of(choice), pred
 
 
+# THE PREDICTION, written twice: a markdown table for the designer and a JSON file of the
+# figures under the names the benches print, which `dunrake bench` reads back
+
+def _db(ratio: float) -> str:
+    return f"{20 * math.log10(ratio):.1f}" if ratio > 0 else "-"
+
+
+def prediction_table(pred: Prediction, design: Design, head: str) -> str:
+    c = pred.choice
+    lines = [f"<!-- {head} -->", "# OTA prediction table", "",
+             "Figures predicted by `dunrake size ota` from the gm/ID tables (not a simulation): DC gain "
+             "from gm and gds, UGB and phase margin from the output pole, the folding-node pole and the "
+             "mirror's path (its diode closed through its cascode), less what the drawn layout takes off "
+             f"the phase margin ({PM_LAYOUT_DEG:g} deg); wiring capacitance from the {pred.wiring_source} "
+             "(" + ", ".join(f"{node} {cap * 1e15:.1f} fF" for node, cap in pred.wiring) + ").", "",
+             f"Chosen: input pair {c.input_nf} x {c.input_w:g} um / {c.input_l:g} um each side, tail "
+             f"{c.m_tail} fingers, folding sources {c.m_fold} fingers each from a reference of "
+             f"{c.m_sink_p} stacked sink fingers (MB2 over MB2B), cascode_n {c.cascode_n[2]} x "
+             f"{c.cascode_n[0]:g} um / {c.cascode_n[1]:g} um, mirror {c.mirror[2]} x {c.mirror[0]:g} um / "
+             f"{c.mirror[1]:g} um. beta = {pred.beta:.5f}, "
+             f"A0 needed for the DCV's gain error = {pred.a0_needed:g} "
+             f"({_db(pred.a0_needed)} dB).",
+             "",
+             "| corner | dc_gain_db | ugb_mhz | phase_margin_deg | supply_current_ua | gm input uS | "
+             "gm/ID input | VGS input V | fold pole MHz | mirror pole MHz | output range V | offset sigma mV |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pred.corners:
+        lines.append(f"| {p.corner} | {p.dc_gain_db:.1f} | {p.ugb_mhz:.2f} | {p.phase_margin_deg:.1f} | "
+                     f"{p.supply_current_ua:.2f} | {p.gm_input_us:.1f} | {p.gm_over_id_input:.2f} | "
+                     f"{p.vgs_input:.3f} | {p.f_fold_mhz:.0f} | {p.f_mirror_mhz:.0f} | "
+                     f"{p.out_low:.2f} to {p.out_high:.2f} | {p.offset_sigma_mv:.2f} |")
+    lines += ["", "Over mismatch: each device's VT shifted by its own sigma as the kit draws it (A_VT / sqrt(W L "
+              "mult)), one device at a time, and the figures' moves summed in power: a matched pair's two devices "
+              "together (half the variance of one), the mirror's output device against its diode as its current "
+              "gain. Each row is held at every corner with its figure 3 sigma on its losing side: the "
+              "*_mismatch rows hold every one of 30 samples at tt, the *_mismatch_corners rows at ss_1v62_85 and "
+              "ff_1v98_m40.", "",
+              "| corner | UGB MHz | sigma | - 3 sigma | PM deg | sigma | - 3 sigma | DC gain dB | sigma | - 3 sigma | "
+              "supply uA | sigma | + 3 sigma | cascode uA | sigma | - 3 sigma |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for p in pred.corners:
+        cells = []
+        for figure, sign, digits in (("ugb_mhz", -1, 2), ("phase_margin_deg", -1, 1), ("dc_gain_db", -1, 1),
+                                     ("supply_current_ua", +1, 2), ("cascode_ua", -1, 2)):
+            value, sigma = getattr(p, figure), p.sigma(figure)
+            cells += [f"{value:.{digits}f}", f"{sigma:.{digits + 1}f}", f"{value + 3 * sign * sigma:.{digits}f}"]
+        lines.append(f"| {p.corner} | " + " | ".join(cells) + " |")
+    lines += ["", "The greatest shares of each sigma (source, its sigma contribution), at each corner:", "",
+              "| corner | figure | shares |", "|---|---|---|"]
+    for p in pred.corners:
+        for figure, shares in p.spread.shares:
+            if figure in ("ugb_mhz", "phase_margin_deg", "supply_current_ua"):
+                shown = ", ".join(f"{name} {value:.3g}" for name, value in shares[:4])
+                lines.append(f"| {p.corner} | {figure} | {shown} |")
+    lines += ["", f"Predicted UGB at the slow corner with the input pair at W/4 (the planted fault's reach): "
+              f"{pred.ugb_quarter_ss_mhz:.2f} MHz.", "",
+              "| supply current split, uA | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (name, _) in enumerate(pred.corners[0].split_ua):
+        lines.append(f"| {name} | " + " | ".join(f"{p.split_ua[k][1]:.2f}" for p in pred.corners) + " |")
+    lines.append("| total | " + " | ".join(f"{p.supply_current_ua:.2f}" for p in pred.corners) + " |")
+    lines += ["", "| saturation margin VDS - Vdsat, V | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (role, _) in enumerate(pred.corners[0].sat_margin):
+        lines.append(f"| {role} | " + " | ".join(f"{p.sat_margin[k][1]:.3f}" for p in pred.corners) + " |")
+    lines += ["", "| node at rest, V | " + " | ".join(p.corner for p in pred.corners) + " |",
+              "|---|" + "---|" * len(pred.corners)]
+    for k, (node, _) in enumerate(pred.corners[0].nodes):
+        lines.append(f"| {node} | " + " | ".join(f"{p.nodes[k][1]:.3f}" for p in pred.corners) + " |")
+    lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
+    lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
+    return "\n".join(lines) + "\n"
+
+
+def write_prediction_json(path: Path, pred: Prediction, head: str) -> None:
+    """The figures of each corner under the names the benches print."""
+    corners = {p.corner: {"dc_gain_db": p.dc_gain_db, "ugb_mhz": p.ugb_mhz,
+                          "phase_margin_deg": p.phase_margin_deg, "supply_current_ua": p.supply_current_ua,
+                          "vgs_input_v": p.vgs_input, "gm_input_us": p.gm_input_us,
+                          "offset_sigma_mv": p.offset_sigma_mv, "cascode_ua": p.cascode_ua,
+                          "ugb_sigma_mhz": p.sigma("ugb_mhz"), "phase_margin_sigma_deg": p.sigma("phase_margin_deg"),
+                          "dc_gain_sigma_db": p.sigma("dc_gain_db"), "supply_sigma_ua": p.sigma("supply_current_ua"),
+                          "cascode_sigma_ua": p.sigma("cascode_ua")}
+               for p in pred.corners}
+    write_whole(path, json.dumps({"generated": head, "corners": corners}, indent=1) + "\n")
+
+
+# THE NETLIST, its sections in the order a designer reads it
+OTA_SECTIONS = (
+    ("input pair and tail", ("input_pair", "tail_source")),
+    ("folding sources and cascodes", ("fold_source", "cascode_p")),
+    ("cascoded mirror load", ("cascode_n", "mirror")),
+    ("bias from the reference current", ("bias_n_ref", "bias_n_ref_cascode", "bias_p_sink",
+                                         "bias_p_sink_cascode", "bias_p_diode",
+                                         "bias_pc_sink", "bias_pc_diode", "bias_nc_source",
+                                         "bias_nc_diode")),
+)
+
+
+def render_ota(design: Design, head: str, i_ref_ua: float) -> str:
+    roles = {role for _, rs in OTA_SECTIONS for role in rs}
+    unknown = [d.name for d in design.devices if d.role not in roles]
+    if unknown:
+        raise ValueError(f"devices with a role no netlist section holds: {unknown}")
+    sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in OTA_SECTIONS]
+    return template_env().get_template("ota.spice.j2").render(header=head, sections=sections,
+                                                       i_ref_ua=f"{i_ref_ua:g}")
+
+
 def size_command(block, request) -> int:
     """`dunrake size ota`: sizes the OTA of request.chip and writes, under build/NAME/, its design,
     netlist, prediction (markdown and JSON) and benches. 0 done, 1 a target no sizing reaches,
@@ -1015,13 +1100,14 @@ def size_command(block, request) -> int:
     import sys
 
     from .. import netlist
-    from ..design import design_to_json, write_whole
+    from ..bench.dcv import render_ota_dcv
+    from ..bench.ota import render_ota_ac, render_ota_offset, render_ota_op
+    from ..design import design_to_json
     from ..lut.table import TableError
     from ..sources import file_sha, sources_sha
     from ..spec import load_spec
     from ..theory import dcv as theory
     from .parasitics import ParasiticsError, ota_wiring
-    from .report import prediction_table, write_prediction_json
 
     chip = request.chip
     spec = load_spec(block.limits)
@@ -1061,12 +1147,12 @@ def size_command(block, request) -> int:
     i_ref_ua = I_REF * 1e6
     table = prediction_table(pred, design, head)
     write_whole(out / "ota" / "design.json", design_to_json(design))
-    netlist.write(out / "ota" / "ota.spice", netlist.render_ota(design, head, i_ref_ua))
+    netlist.write(out / "ota" / "ota.spice", render_ota(design, head, i_ref_ua))
     netlist.write(out / "ota" / "prediction.md", table)
-    netlist.write(out / "benches" / "ota_ac.sp", netlist.render_ota_ac(head, chip.ota.c_load, i_ref_ua))
-    netlist.write(out / "benches" / "ota_op.sp", netlist.render_ota_op(head, chip.ota.c_load, i_ref_ua))
-    netlist.write(out / "benches" / "ota_offset.sp", netlist.render_ota_offset(head, chip.ota.c_load, i_ref_ua))
-    netlist.write(out / "benches" / "ota_dcv.sp", netlist.render_ota_dcv(head, chip, i_ref_ua))
+    netlist.write(out / "benches" / "ota_ac.sp", render_ota_ac(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_op.sp", render_ota_op(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_offset.sp", render_ota_offset(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_dcv.sp", render_ota_dcv(head, chip, i_ref_ua))
     write_prediction_json(out / "ota" / "prediction.json", pred, head)
     write_whole(stamp, key + "\n")         # last: a run stopped before here leaves no key
     print(table)
@@ -1080,7 +1166,6 @@ def stage_key(command: str, inputs: dict[str, str], corners: tuple[CornerTables,
     """The sizing's up-to-date key: its command, its input files' hashes, the dunrake sources' hash
     and the gm/ID tables' files, so that a change of any (a planted patch included) sizes again."""
     import hashlib
-    import json
 
     from ..sources import file_sha, sources_sha
     tables = {str(t.path): file_sha(t.path) for ct in corners for t in (ct.nfet, ct.pfet)}

@@ -1,11 +1,6 @@
-"""Sizing of the excitation charge pump: two cross-coupled stages of 5 V devices, each adding VDD,
-pumped by four MIM capacitors from 1.8 V clock drivers, with the least pumping capacitor that meets
-vexe_typical and vexe_slow by eq. 8 at each corner's MIM density, with a stated margin.
-
-After extraction (`dunrake size pump --extracted`) the load deck runs on the drawn layout's extracted
-netlist at the V_EXE rows' corners; its V_EXE over eq. 8 with the same units, the pump's loss, is
-recorded in designs/NAME/pump_extracted.toml, and the plain sizing applies that ratio to eq. 8 from
-then on. The loop: size, layout, size --extracted, size, layout, until the units hold."""
+"""Sizing of the excitation charge pump: two cross-coupled stages of 5 V devices pumped by four MIM
+capacitors from 1.8 V clock drivers, with the least pumping capacitor that meets each V_EXE row by
+eq. 8, times the pump's loss after extraction once designs/NAME/pump/pump_extracted.toml records it."""
 from __future__ import annotations
 
 import math
@@ -15,6 +10,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..design import Design, Device
+from ..netlist import template_env
 from ..theory import pump as theory
 
 NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -23,17 +19,13 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# SWITCHES: (finger width um, length um, fingers). Wide enough that the load's charge passes in a
-# small part of the half period; narrow enough that their junctions and gates take little of each
-# boost: probes put eq. 8 within 2.2 % at ratio 5 with 16/32 um, +5.4 % at 2/4 um and -3.2 % at
-# 32/64 um (wells on vexe); the bulk switches, 8 um, hold the wells within 0.5 V of the nodes they
-# cover in steady state.
+# SWITCHES: (finger width um, length um, fingers); wide enough to pass the load's charge early in
+# the half period, narrow enough that their junctions and gates take little of each boost
 SWITCH_N = (4.0, 0.5, 4)        # 16 um: boost node to stage input
 SWITCH_P = (8.0, 0.5, 4)        # 32 um: boost node to stage output
 BULK_SWITCH = (4.0, 0.5, 2)     # 8 um: the well to the higher stage-2 boost node
 
-# CLOCK DRIVERS: an inverter for the clock's complement, then one driver a phase; each drives two
-# pumping capacitors of a few pF in tens of ns, a thousandth of the half period
+# CLOCK DRIVERS: an inverter for the clock's complement, then one driver a phase
 INVERTER_N, INVERTER_P = (1.0, 0.15, 1), (2.0, 0.15, 1)
 DRIVER_N, DRIVER_P = (5.0, 0.15, 2), (5.0, 0.15, 4)
 
@@ -41,24 +33,14 @@ DRIVER_N, DRIVER_P = (5.0, 0.15, 2), (5.0, 0.15, 4)
 MIM_UNIT = 15.0                 # um, side of a unit
 UNITS_MAX = 64
 MARGIN = 0.03                   # V_EXE by eq. 8 at least 3 % over each row's limit
-RATIO_MIN = 13.0                # C_CP / C_L at tt, at least. Each transfer droops a boost node by about
-                                # C_L V_EXE / C_CP, which the cross-coupled 5 V switches lose from their
-                                # gate drive (about vdd). Slow and cold (ss, 1.62 V, -40 C, a crossing
-                                # corner) the schematic reads 3.669 V at 11.5 C_L (15 units), 3.883 V at
-                                # 12.2 and 4.059 V at 13.0 (17 units), within 2 % of eq. 8 from there on
-                                # (4.136 V at 13.8); at 20 C_L the pump holds eq. 8 within 1 % at tt
-                                # (`dunrake study pump`), so the margin holds only at large ratios
+RATIO_MIN = 13.0                # C_CP / C_L at tt, at least: a boost node's droop is gate drive the
+                                # switches lose (see the sizing notes, RATIO_MIN)
 
-# AFTER EXTRACTION (design review R19). The slow corner's 3 % over eq. 8 is spent partly by the
-# switches' loss: wrist's schematic reads 4.020 V at ss_1v62_85 where eq. 8 gives 4.056 V with its 15
-# units, 0.9 % lost. The extracted V_EXE carries that loss and the layout's (MIM bottom plate, wells,
-# routing) itself, so what is left over each row is held at 2 %: room for what the deck does not
-# see (mismatch, the MIM's spread past its corner files).
+# AFTER EXTRACTION: the extracted V_EXE carries the switches' and the layout's loss, so the margin
+# is only for what the deck does not see (see the sizing notes, EXTRACTED_MARGIN)
 EXTRACTED_MARGIN = 0.02
-RATIO_CEILING = 1.1             # extracted V_EXE / eq. 8: eq. 8 takes ideal switches and no parasitics,
-                                # and only wiring across a pumping capacitor lifts a real pump over it,
-                                # by a few %; a ratio past this is a wrong run or a wrong record
-RECORD = "pump_extracted.toml"  # under designs/NAME/ (committed) and build/NAME/pump/
+RATIO_CEILING = 1.1             # extracted V_EXE / eq. 8, at most: past it a wrong run or record
+RECORD = "pump_extracted.toml"  # under designs/NAME/pump/ (committed) and build/NAME/pump/
 
 
 class SizingError(Exception):
@@ -145,8 +127,7 @@ def predict(units: int, corners: tuple[MimCorner, ...], targets: PumpTargets) ->
     for mim in corners:
         c_cp = mim.capacitance(MIM_UNIT, units)
         vexe = theory.vexe_full_load(mim.vdd, targets.c_load, c_cp)
-        # each period the load takes C_L V_EXE through both stages, drawn three times from the
-        # supply (the input and the two clock drivers)
+        # the load's charge a period, drawn from the input and both clock drivers
         supply = (theory.STAGES + 1) * targets.c_load * vexe * targets.clock
         out.append(CornerPrediction(mim.corner, mim.vdd, c_cp * 1e12, vexe, supply * 1e6))
     typical = next(m for m in corners if m.corner == targets.typical)
@@ -200,7 +181,7 @@ def size_with_loss(targets: PumpTargets, corners: tuple[MimCorner, ...],
     return schematic, size_units(targets, corners, ratios, EXTRACTED_MARGIN, schematic.units)
 
 
-# THE RECORD AFTER EXTRACTION: designs/NAME/pump_extracted.toml
+# THE RECORD AFTER EXTRACTION: designs/NAME/pump/pump_extracted.toml
 
 @dataclass(frozen=True)
 class Loss:
@@ -261,7 +242,7 @@ def _by_corner(path, data: dict, key: str, corners: tuple[str, ...], low: float,
 
 
 def read_loss(path: Path, corners: tuple[str, ...]) -> Loss:
-    """designs/NAME/pump_extracted.toml as a Loss with a ratio and a V_EXE for each of the corners
+    """designs/NAME/pump/pump_extracted.toml as a Loss with a ratio and a V_EXE for each of the corners
     (those of the V_EXE rows); RecordError naming file, key and value for anything else."""
     from ..config import read_toml, refuse
     data = read_toml(path, RecordError)
@@ -336,10 +317,8 @@ def layout_units(path: Path, design: Design, design_path: Path, cfg) -> int:
 
 def without_plate_overlap(path: Path, design: Design, out: Path) -> tuple[Path, tuple[str, ...]]:
     """A copy of the extracted netlist at out without the wiring capacitors that join a pumping
-    capacitor's top and bottom plate nets. Magic's sky130A rules count the met4 top-plate strips over
-    the met3 bottom plate as met4-to-met3 overlap (about 0.31 pF a capacitor of 15 units) besides the
-    MIM device, which already holds that area: kept, C_CP would read about 4 % high. Returns the copy
-    and the lines dropped."""
+    capacitor's top and bottom plate nets, which Magic's sky130A rules count besides the MIM device
+    over the same area. Returns the copy and the lines dropped."""
     plates = {frozenset((d.d, d.s)) for d in design.devices if d.role == "c_cp"}
     kept, dropped = [], []
     for line in Path(path).read_text().splitlines():
@@ -420,7 +399,7 @@ def prediction_table(pred: Prediction, targets: PumpTargets, design: Design, hea
     """The prediction document; with a record after extraction, what it holds and how it sized."""
     if loss is None:
         sizing = (f"Margin: eq. 8 at least {100 * MARGIN:g} % over each V_EXE row. No record after extraction "
-                  f"(designs/NAME/{RECORD}, `dunrake size pump --extracted`): sized by eq. 8 alone.")
+                  f"(designs/NAME/pump/{RECORD}, `dunrake size pump --extracted`): sized by eq. 8 alone.")
     else:
         ratios = ", ".join(f"{ratio:.4f} at {corner}" for corner, ratio in loss.ratios.items())
         sizing = (f"Sized after extraction: {loss.source} records the V_EXE of the load deck on the extracted netlist "
@@ -471,12 +450,32 @@ def extracted_table(rows: tuple[ExtractedRow, ...], units: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+# THE NETLIST, its sections in the order a designer reads it
+PUMP_SECTIONS = (
+    ("clock drivers", ("clock_inverter", "clock_driver")),
+    ("stage 1: vdd to mid", ("stage1_nmos", "stage1_pmos")),
+    ("stage 2: mid to vexe", ("stage2_nmos", "stage2_pmos")),
+    ("wells: the higher of a2 and b2", ("bulk_switch",)),
+    ("pumping capacitors: top plate on the boost node, bottom plate on the phase", ("c_cp",)),
+)
+
+
+def render_pump(design: Design, head: str) -> str:
+    roles = {role for _, rs in PUMP_SECTIONS for role in rs}
+    unknown = [d.name for d in design.devices if d.role not in roles]
+    if unknown:
+        raise ValueError(f"devices with a role no netlist section holds: {unknown}")
+    sections = [(title, [d for d in design.devices if d.role in rs]) for title, rs in PUMP_SECTIONS]
+    return template_env().get_template("pump.spice.j2").render(header=head, sections=sections)
+
+
 def size_command(block, request) -> int:
     """`dunrake size pump`: sizes the pump of request.chip and writes, under build/NAME/, its design,
-    netlist, prediction and load bench; with designs/NAME/pump_extracted.toml, by eq. 8 times its
+    netlist, prediction and load bench; with designs/NAME/pump/pump_extracted.toml, by eq. 8 times its
     ratios with EXTRACTED_MARGIN, never below eq. 8 alone. 0 done, 1 a target no capacitor reaches,
     2 input it can't use (the kit's MIM parameters, the record). --extracted: measure_extracted."""
     from .. import netlist
+    from ..bench.pump_deck import render_pump_load
     from ..design import design_to_json, write_whole
     from ..sources import file_sha, sources_sha
     from ..spec import load_spec
@@ -490,7 +489,7 @@ def size_command(block, request) -> int:
     except MimError as exc:
         print(f"dunrake size pump: {exc}", file=sys.stderr)
         return 2
-    record = Path("designs") / chip.name / RECORD
+    record = Path("designs") / chip.name / "pump" / RECORD
     try:
         targets = targets_of(chip, spec)
         loss = read_loss(record, vexe_corners(targets)) if record.exists() else None
@@ -514,9 +513,9 @@ def size_command(block, request) -> int:
     head = netlist.header(f"dunrake size pump --cfg {request.cfg}", inputs, sources_sha())
     table = prediction_table(pred, targets, design, head, loss, schematic_units)
     write_whole(out / "pump" / "design.json", design_to_json(design))
-    netlist.write(out / "pump" / "pump.spice", netlist.render_pump(design, head))
+    netlist.write(out / "pump" / "pump.spice", render_pump(design, head))
     netlist.write(out / "pump" / "prediction.md", table)
-    netlist.write(out / "benches" / "pump_load.sp", netlist.render_pump_load(design, head, chip))
+    netlist.write(out / "benches" / "pump_load.sp", render_pump_load(design, head, chip))
     print(table)
     return 0
 
@@ -526,12 +525,12 @@ def measure_extracted(block, request) -> int:
     netlist of a fresh `signoff extract` of build/NAME/pump/pump.gds; each row's V_EXE, its ratio to
     eq. 8 with the layout's units and its margin over the limit; the least count whose eq. 8 times
     the ratios meets every row with EXTRACTED_MARGIN, never below eq. 8 alone. Writes the record to
-    build/NAME/pump/pump_extracted.toml and designs/NAME/pump_extracted.toml. 0 done, 1 no count up
+    build/NAME/pump/pump_extracted.toml and designs/NAME/pump/pump_extracted.toml. 0 done, 1 no count up
     to UNITS_MAX meets the rows (or an extraction or run that failed), 2 bad input (no design, deck
     or layout, a layout older than the sizing, the kit's MIM parameters)."""
     from .. import netlist
-    from ..bench import BenchError, extract, plan_runs, run_benches
-    from ..bench_pump import BENCH, deck_period_us, run_label, settled, simulate_load
+    from ..bench.judge import BenchError, extract, plan_runs, run_benches
+    from ..bench.pump_deck import BENCH, deck_period_us, run_label, settled, simulate_load
     from ..design import read_design, write_whole
     from ..sources import file_sha, sources_sha
     from ..spec import load_spec, typical_corner
@@ -612,7 +611,7 @@ def measure_extracted(block, request) -> int:
     command = f"dunrake size pump --extracted --cfg {request.cfg}"
     inputs = {str(path): file_sha(path) for path in (layout, extracted, deck, request.cfg)}
     record_text = loss_text(loss, netlist.header(command, inputs, sources_sha()))
-    built, committed = out / "pump" / RECORD, Path("designs") / chip.name / RECORD
+    built, committed = out / "pump" / RECORD, Path("designs") / chip.name / "pump" / RECORD
     write_whole(built, record_text)
     if replace(read_loss(built, vexe_corners(targets)), source="") != loss:    # what the sizing will read
         built.unlink()

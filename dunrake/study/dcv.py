@@ -1,12 +1,5 @@
-"""`dunrake study dcv`: the four behavioural DCVs in ngspice against VCR paper Table I.
-
-Each scheme (traditional, OSA, CLS, OSA-CLS, after the paper's Figs. 6 to 8) is one deck rendered
-from dunrake/templates/study/, with the chip's capacitors, a VCVS of gain A0 as the amplifier and the
-project's one switch model; one ngspice process a scheme runs the self-test point A0 = 1e9 and then
-each A0 of the sweep, CYCLES conversions each, and prints the gain error of the last conversion and
-of the one before it. The judging (judge) is a pure function of those values and of the chip's listed
-misses in signoff/pending.
-"""
+"""`dunrake study dcv`: the four behavioural DCVs (traditional, OSA, CLS, OSA-CLS; the VCR paper's
+Figs. 6 to 8) in ngspice, a VCVS of gain A0 as the amplifier, against the paper's Table I."""
 from __future__ import annotations
 
 import math
@@ -23,20 +16,17 @@ from dunrake.theory import dcv as theory
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SELF_TEST_A0 = 1e9
 SWEEP_A0 = (100, 300, 1000, 3000, 10000)
-# the simulation's floor: the self-test's worst difference is 5.9e-9 (the traditional deck's reset
-# switch leaks 4.9e-9 of C_D's charge through roff in a phase), so 1e-8 holds it
+# the simulation's floor: what the open switches leak
 SELF_TEST_TOLERANCE = 1e-8
 RELATIVE_TOLERANCE = 0.02       # 2 % of e
 ABSOLUTE_TOLERANCE = 1e-8
 # a point whose tolerance exceeds this share of its e can't tell a factor of 2 from agreement
 UNDECIDED_SHARE = 0.10
 SETTLE_FRACTION = 0.01          # last two conversions agree to a hundredth of the tolerance
-# conversions a point: the traditional and CLS decks reset every capacitor each conversion, so
-# the second equals the first; OSA's error at A0 = 100 (wrist) shrinks by k/(k + A0) = 0.73 a
-# conversion (k = 1 + 1/beta), so 80 conversions leave 1e-11 of it. The judging checks the last two.
+# conversions a point, the last two judged: the traditional and CLS decks reset every capacitor
+# each conversion; the OSA decks' error shrinks by k/(k + A0) a conversion (k = 1 + 1/beta)
 CYCLES = {"traditional": 3, "osa": 80, "cls": 3, "osa_cls": 80}
-# largest time step: edges are breakpoints, plateaus need few points; at 50 us ngspice stepped over
-# switch edges and the OSA-CLS deck printed errors of 60, which the judging fails
+# largest time step: edges are breakpoints, plateaus need few points
 MAX_STEP_US = 10
 EDGE = "10n"                    # rise and fall of every clock and excitation edge
 MISS_PREFIX = "misses:study-dcv:"  # misses:study-dcv:CHIP:SCHEME:A0   e = NUMBER, Table I NUMBER ...
@@ -184,11 +174,10 @@ def _a0_values() -> tuple[float, ...]:
 
 
 def control_lines(period_us: float, vo_ideal: float, cycles: int) -> list[str]:
-    """One transient a gain, each `cycles` conversions long. The gain error is read at the last
-    point (the end of the last output phase) and at the same instant of the conversion before,
-    interpolated between the two points around it: the output drifts within its phase by what the
-    open switches leak, so the nearest point before that instant would read a slightly earlier
-    moment (3e-10 of difference at the self-test). meas is not used, as it keeps 7 digits."""
+    """The .control lines: one transient a gain, each `cycles` conversions long. The gain error is
+    read at the last point and, interpolated, at the same instant of the conversion before: the
+    output drifts within its phase by what the open switches leak, so the nearest point would read
+    an earlier moment. meas is not used, as it keeps 7 digits."""
     stop = cycles * period_us
     lines = ["set numdgt=15"]
     for a0 in _a0_values():

@@ -1,19 +1,12 @@
-"""The layout-matching study: the input pair's systematic offset under a linear threshold gradient.
-
-A linear gradient of the threshold voltage across the die, GRADIENT_MV_PER_UM in x and then in y, is
-applied to each gate finger of the input pair by the position of its centre in the layout plan. The
-pair's threshold is the mean over its fingers (equal fingers in parallel carry equal current to
-first order), so its systematic offset is mean(A) - mean(B), A the device on inp and B on inn. It is
-taken for the plan drawn now (common centroid, ota.layout_design) and for the side-by-side plan of the
-same sizes (each half one device with its own ring), from plan data alone: no layout is written and
-nothing is simulated. A measurement, not a gate."""
+"""The layout-matching study: the input pair's systematic offset under a linear threshold gradient,
+from the layout plan alone (no layout written, nothing simulated). A measurement, not a gate."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from dunrake.design import Design
 from dunrake.layout import tech as T
-from dunrake.layout.ota import Floorplan
+from dunrake.layout.rows import Floorplan
 
 GRADIENT_MV_PER_UM = 0.1        # 1 mV per 10 um
 PAIR_ROLE = "input_pair"
@@ -67,8 +60,9 @@ def fingers(plan: Floorplan, names: tuple[str, str]) -> list[Finger]:
 
 def pair_offset(placement: str, plan: Floorplan, names: tuple[str, str], design: Design,
                 gradient: float = GRADIENT_MV_PER_UM) -> PairOffset:
-    """The offset of A (names[0]) against B under the gradient; each must hold in the plan the m
-    fingers the design gives it, or the centroids would be those of another device."""
+    """The offset of A (names[0]) against B under the gradient, along x and along y: A's mean finger
+    threshold less B's (equal fingers in parallel carry equal current to first order), each finger's
+    set by its centre. Each must hold in the plan the m fingers the design gives it, or ValueError."""
     found = fingers(plan, names)
     a = [f for f in found if f.device == names[0]]
     b = [f for f in found if f.device == names[1]]

@@ -1,15 +1,10 @@
-"""The DCV's normalized transfer functions: VCR paper Table I, by sympy from its Appendix.
-
+"""The DCV's transfer T = V_O / V_O(ideal) and gain error e = 1 - T of each scheme: Table I of
 "Voltage Control Ratiometric Readout Technique with Improved Dynamic Range and Power-efficiency for
-Open-loop MEMS Capacitive Accelerometer" (the VCR paper), Table I and Appendix. Each scheme's
-transfer T = V_O / V_O(ideal) is solved from the Appendix's charge equations, normalized by C_D
-(V_O(ideal) = V_R dC / C_D, and C_in / C_D = 1/beta), and compared with the form printed in Table I;
-the gain error is e = 1 - T. beta = C_D / (C_P + C_S + C_CM) as the Appendix defines it.
+Open-loop MEMS Capacitive Accelerometer" (the VCR paper), solved by sympy from its Appendix, and the
+settled error of each study deck from its own charge equations (as_drawn).
 
-The Appendix writes the charge on C_D as C_D V_O, leaving out C_D V_G, and takes the OSA-CLS
-amplifier's swing in phase 3 from the CLS-only result (eq. 11). The study's circuits hold every
-charge; their exact settled errors are AS_DRAWN, solved here from the charge equations of the decks
-under dunrake/templates/study/, so that a miss of the printed form can be told from a faulty deck.
+The Appendix approximates charges that the study's decks hold exactly, so as_drawn differs from
+Table I; the study's report (doc/studies/dcv.md) gives each difference.
 """
 from __future__ import annotations
 
@@ -51,17 +46,17 @@ def derived() -> dict[str, sympy.Expr]:
     v_i = 1   # normalized: V_R dC / C_D
     vo, vg, v1, v2, v3, dv, vg2 = sympy.symbols("V_O V_G V_O1_phi1 V_O_phi2 V_O_phi3 dV_HE V_G2")
     out = {}
-    # traditional: eq. 6 without OSA, V_R dC - V_G C_in = V_O C_D, V_G = V_O / A0
+    # traditional: eq. 6 without OSA
     out["traditional"] = _solve([sympy.Eq(v_i - vg / BETA, vo), sympy.Eq(vg, vo / A0)], [vo, vg], vo)
-    # OSA: eqs. 1 to 3 give the holding error (eq. 4), eq. 5 the virtual-ground error, eq. 6 V_O
+    # OSA: holding error (eqs. 1 to 4), virtual ground (eq. 5), V_O (eq. 6)
     hold = _solve([sympy.Eq(dv, vg2), sympy.Eq(v1, v2 - dv), sympy.Eq(vg2, v1 / A0)], [dv, vg2, v1], dv)
     vg1 = hold / A0                                              # eq. 5
     out["osa"] = _solve([sympy.Eq(v_i - vg1 / BETA, v2)], [v2], v2)   # eq. 6
-    # CLS: eq. 8 (estimate) and eq. 9 (level shift)
+    # CLS: estimate (eq. 8), level shift (eq. 9)
     est = _solve([sympy.Eq(v2, v_i - v2 / (BETA * A0))], [v2], v2)
     cls = _solve([sympy.Eq(v3, v_i - (v3 - est) / (BETA * A0))], [v3], v3)
     out["cls"] = cls
-    # OSA-CLS: eq. 11 (amplifier swing in phase 3, from eq. 9), eq. 12 (OSA), eq. 13
+    # OSA-CLS: swing in phase 3 (eq. 11), OSA (eq. 12), V_O (eq. 13)
     swing = sympy.simplify(cls - est)
     vg1 = swing / (A0 * (1 + A0))
     out["osa_cls"] = _solve([sympy.Eq(v_i - vg1 / BETA, vo)], [vo], vo)
@@ -75,31 +70,26 @@ def check_printed() -> dict[str, bool]:
 
 @functools.cache
 def as_drawn() -> dict[str, sympy.Expr]:
-    """The settled gain error e of each study deck, from the charge equations of its circuit.
-
-    Symbols A0, beta and lambda_ls = C_D / C_LS; V_O(ideal) = 1; k = (C_in + C_D) / C_D = 1 + 1/beta
-    is the gain from g1's error to the output through C_D, so V_O = 1 + k V_G1 in every scheme.
-    C_OSA and C_H drop out once the conversions have settled.
-    """
-    k = 1 + 1 / BETA
+    """The settled gain error e of each study deck: scheme -> expression in A0, beta and
+    lambda_ls = C_D / C_LS, with V_O(ideal) = 1. C_OSA and C_H drop out once settled."""
+    k = 1 + 1 / BETA                        # g1 to the output through C_D: V_O = 1 + k V_G1
     c_d, c_ls = 1, 1 / LAM                   # in units of C_D
     out2, out3, g1_2, g1_3, g2_1 = sympy.symbols("out2 out3 g1_2 g1_3 g2_1")
     e = {}
-    # traditional: g1 = -out/A0
+    # traditional
     o = _solve([sympy.Eq(out2, 1 + k * (-out2 / A0))], [out2], out2)
     e["traditional"] = sympy.simplify(1 - o)
-    # OSA: phase 1 settles at g2_1 (1 + A0) = -out2 (C_H held out2); phase 2: g1 = g2 - g2_1
+    # OSA: C_H holds out2 in phase 1
     o = _solve([sympy.Eq(g2_1 * (1 + A0), -out2), sympy.Eq(out2, 1 + k * (-out2 / A0 - g2_1))],
                [out2, g2_1], out2)
     e["osa"] = sympy.simplify(1 - o)
-    # CLS: out in phase 3 is a floating node of C_LS (to a = -A0 g1) and C_D (to g1)
+    # CLS: out in phase 3 floats between C_LS and C_D
     o2 = _solve([sympy.Eq(out2, 1 + k * (-out2 / A0))], [out2], out2)
     eqs = [sympy.Eq(out3, 1 + k * g1_3),
            sympy.Eq(c_ls * (out3 + A0 * g1_3) + c_d * (out3 - g1_3), c_ls * o2 + c_d * (o2 + o2 / A0))]
     e["cls"] = sympy.simplify(1 - _solve(eqs, [out3, g1_3], out3))
-    # OSA-CLS: phase 1 settles at g2_1 (1 + A0) = -a3 (C_H held the amplifier's phase-3 output a3);
-    # phase 2: g1_2 = -out2/A0 - g2_1; phase 3: g1_3 = g2_3 - g2_1, a3 = -A0 g2_3, out a floating
-    # node of C_LS (to a3) and C_D (to g1)
+    # OSA-CLS: C_H holds the amplifier's phase-3 output a3 in phase 1; out in phase 3 floats
+    # between C_LS and C_D
     a3 = -A0 * (g1_3 + g2_1)
     eqs = [sympy.Eq(g2_1 * (1 + A0), -a3),
            sympy.Eq(g1_2, -out2 / A0 - g2_1),
@@ -114,7 +104,7 @@ def as_drawn() -> dict[str, sympy.Expr]:
 def _error_function(scheme: str):
     if scheme not in SCHEMES:
         raise ValueError(f"scheme = {scheme!r}: one of {', '.join(SCHEMES)}")
-    # 1 - T simplified, so that a small error keeps its digits (1 - T in floats would not)
+    # 1 - T simplified: in floats a small error would lose its digits
     return sympy.lambdify((A0, BETA), sympy.simplify(1 - PRINTED[scheme]), "math")
 
 

@@ -1,11 +1,6 @@
 """The excitation charge pump's output under its switched load: eq. 8 of "Voltage Control Ratiometric
 Readout Technique with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive
-Accelerometer" (Section III-A), V_EXE(FL) = 3 VDD / (1 + 2 C_L / C_CP), and its inverse for C_CP.
-
-Two stages each add VDD, so the unloaded output is 3 VDD. The load C_L, discharged in one half of the
-clock period and connected in the other, takes C_L V_EXE each period through both stages, which is
-where the factor 2 comes from.
-"""
+Accelerometer" (Section III-A), V_EXE(FL) = 3 VDD / (1 + 2 C_L / C_CP), and its inverse for C_CP."""
 from __future__ import annotations
 
 import math

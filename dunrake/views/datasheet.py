@@ -1,7 +1,8 @@
-"""A block's datasheet (designs/NAME/datasheet_BLOCK.md): written after `signoff run` from its report
+"""A block's datasheet (designs/NAME/BLOCK/datasheet.md): written after `signoff run` from its report
 (the specification table and every value it judged) and from dunrake's own bench runs, each figure
-naming the run that made it. The text is made here from plain records; the runs are made by
-views/cli.py. It names a run and a commit, so it is never among signoff's [[rebuilt]] views."""
+naming the run that made it and printed to the digits of the table of figures (dunrake.bench.figures).
+The text is made here from plain records; the runs are made by views/sheets.py and the block's sheet
+step. It names a run and a commit, so it is never among signoff's [[rebuilt]] views."""
 from __future__ import annotations
 
 import csv
@@ -9,6 +10,10 @@ import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..bench.figures import FIGURES, Figure, figure, shown
+
+SHEET = "datasheet"     # designs/NAME/BLOCK/datasheet.md, its plots in designs/NAME/BLOCK/datasheet/
 
 
 class DatasheetError(Exception):
@@ -111,8 +116,15 @@ def num(value: float | None, digits: int = 4) -> str:
     return "-" if value is None else f"{value:.{digits}g}"
 
 
+def row_figure(row: str, unit: str) -> Figure | None:
+    """The figure the specification's row judges, where the table of figures names one in the row's unit."""
+    found = [f for f in FIGURES if f.row == row and f.unit == unit]
+    return found[0] if len(found) == 1 else None
+
+
 def per_corner(report: SignoffReport, rows: tuple[str, ...], corners: tuple[str, ...]) -> str:
-    """The extracted value of each nominal row at each corner, as signoff judged it."""
+    """The extracted value of each nominal row at each corner, as signoff judged it, to the digits of
+    the row's figure (4 significant digits for a row no figure names)."""
     found = {(row, where): (value, unit) for row, where, value, unit in report.values}
     body = []
     for row in rows:
@@ -120,33 +132,38 @@ def per_corner(report: SignoffReport, rows: tuple[str, ...], corners: tuple[str,
         if all(c is None for c in cells):
             continue
         unit = next(c[1] for c in cells if c is not None)
-        body.append([row, unit] + [num(c[0]) if c else "-" for c in cells])
+        fig = row_figure(row, unit)
+        values = [c[0] if c else None for c in cells]
+        body.append([row, unit] + [shown(v, fig.name, fig.bench) if fig else num(v) for v in values])
     return markdown_table(["row", "unit", *corners], body)
 
 
-def three_way(names: tuple[tuple[str, str, str], ...], corners: tuple[str, ...],
+ABSOLUTE_UNITS = ("dB", "deg")  # told apart by their difference; every other unit by its ratio, in %
+
+
+def three_way(figures: tuple[Figure, ...], corners: tuple[str, ...],
               predicted: dict[str, dict[str, float]], schematic: dict[str, dict[str, float]],
               extracted: dict[str, dict[str, float]]) -> str:
-    """figure x corner: predicted, schematic, extracted, and extracted against predicted."""
+    """figure x corner: predicted, schematic, extracted (each to the figure's digits), and extracted
+    against predicted."""
     body = []
-    for figure, unit, how in names:
+    for f in figures:
         for corner in corners:
-            p = predicted.get(corner, {}).get(figure)
-            s = schematic.get(corner, {}).get(figure)
-            e = extracted.get(corner, {}).get(figure)
-            if how == "dB" or how == "deg":
-                diff = "-" if p is None or e is None else f"{e - p:+.2f} {how}"
+            p = predicted.get(corner, {}).get(f.name)
+            s = schematic.get(corner, {}).get(f.name)
+            e = extracted.get(corner, {}).get(f.name)
+            if f.unit in ABSOLUTE_UNITS:
+                diff = "-" if p is None or e is None else f"{e - p:+.{f.digits}f} {f.unit}"
             else:
                 diff = "-" if p is None or e is None or p == 0 else f"{100 * (e - p) / p:+.2f} %"
-            body.append([figure, corner, unit, num(p), num(s), num(e), diff])
+            body.append([f.name, corner, f.unit] + [shown(v, f.name, f.bench) for v in (p, s, e)] + [diff])
     return markdown_table(["figure", "corner", "unit", "predicted", "schematic", "extracted",
                            "extracted - predicted"], body)
 
 
-# figure, unit, the prediction's sigma key, its losing side (-1: the row holds it from below), digits
-SPREAD_FIGURES = (("ugb_mhz", "MHz", "ugb_sigma_mhz", -1, 3), ("supply_current_ua", "uA", "supply_sigma_ua", +1, 3),
-                  ("phase_margin_deg", "deg", "phase_margin_sigma_deg", -1, 2),
-                  ("dc_gain_db", "dB", "dc_gain_sigma_db", -1, 2))
+# the AC figure, the prediction's sigma of it, its losing side (-1: the row holds it from below)
+SPREAD_FIGURES = (("ugb_mhz", "ugb_sigma_mhz", -1), ("supply_current_ua", "supply_sigma_ua", +1),
+                  ("phase_margin_deg", "phase_margin_sigma_deg", -1), ("dc_gain_db", "dc_gain_sigma_db", -1))
 SIGMA_TOLERANCE = 0.30      # the samples' sigma against the predicted, as `dunrake bench ota` holds it
 
 
@@ -159,23 +176,24 @@ def spread_table(predicted: dict[str, dict[str, float]], figures: dict[tuple[str
     where samples are raises DatasheetError naming the corner and key."""
     import statistics
     body = []
-    for figure, unit, key, side, digits in SPREAD_FIGURES:
+    for name, key, side in SPREAD_FIGURES:
+        unit = figure(name, "ac").unit
         for corner in corners:
-            values = [found[figure] for (c, sample), found in figures.items()
-                      if c == corner and sample != "" and figure in found]
+            values = [found[name] for (c, sample), found in figures.items()
+                      if c == corner and sample != "" and name in found]
             if len(values) < 2:
                 continue
-            if key not in predicted.get(corner, {}) or figure not in predicted.get(corner, {}):
+            if key not in predicted.get(corner, {}) or name not in predicted.get(corner, {}):
                 raise DatasheetError(f"the prediction: corners.{corner}.{key} missing where {len(values)} samples ran")
             mean, sigma = statistics.fmean(values), statistics.stdev(values)
-            p_value, p_sigma = predicted[corner][figure], predicted[corner][key]
+            p_value, p_sigma = predicted[corner][name], predicted[corner][key]
             ratio = sigma / p_sigma - 1 if p_sigma > 0 else math.inf
-            held = figure in ("ugb_mhz", "supply_current_ua")
+            held = name in ("ugb_mhz", "supply_current_ua")
             verdict = ("inside" if abs(ratio) <= SIGMA_TOLERANCE else "outside") if held else "not held"
-            body.append([figure, corner, unit, num(p_value, digits + 2), num(p_sigma, digits),
-                         str(len(values)), num(mean, digits + 2), num(sigma, digits), num(min(values), digits + 2),
-                         num(max(values), digits + 2), num(mean + 3 * side * sigma, digits + 2),
-                         f"{100 * ratio:+.1f} %", verdict])
+            body.append([name, corner, unit, shown(p_value, name, "ac"), shown(p_sigma, key, "sigma"),
+                         str(len(values)), shown(mean, name, "ac"), shown(sigma, key, "sigma"),
+                         shown(min(values), name, "ac"), shown(max(values), name, "ac"),
+                         shown(mean + 3 * side * sigma, name, "ac"), f"{100 * ratio:+.1f} %", verdict])
     return markdown_table(["figure", "corner", "unit", "predicted", "predicted sigma", "samples", "mean",
                            "sigma", "least", "greatest", "mean 3 sigma to the losing side",
                            "sigma against predicted", f"within {100 * SIGMA_TOLERANCE:g} %"], body)
@@ -183,7 +201,8 @@ def spread_table(predicted: dict[str, dict[str, float]], figures: dict[tuple[str
 
 def read_prediction_json(path: Path) -> dict[str, dict[str, float]]:
     """corner -> figure -> value of the OTA sizing's prediction.json."""
-    from ..bench import BenchError, read_prediction
+    from ..bench.judge import BenchError
+    from ..bench.ota import read_prediction
     try:
         return read_prediction(Path(path))
     except BenchError as exc:
@@ -255,7 +274,7 @@ class Datasheet:
 
 
 def datasheet_text(sheet: Datasheet) -> str:
-    folder = f"datasheet_{sheet.block}"
+    folder = SHEET                  # beside the datasheet
     lines = [f"<!-- generated by {sheet.made_by.cite()}; names the runs below, so it is not a rebuilt view -->",
              f"# {sheet.title}: datasheet, chip {sheet.chip}", "",
              f"Sign-off: {sheet.signoff_run.cite()}, signoff {sheet.report.version}: verdict "

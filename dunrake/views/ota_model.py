@@ -1,6 +1,6 @@
 """Verilog-A model of the folded-cascode OTA (module ota_model, ports vdd vss inp inn out ibias, as the
 subcircuit ota), compiled with openvaf and run in ngspice on the OTA's own ac and dcv decks against the
-transistor OTA at tt.
+transistor OTA at tt; ota_model_views is the OTA row's model step of `dunrake views ota`.
 
 THE MODEL (dunrake/templates/views/ota.va.j2). One stage, as the folded cascode is: the differential
 input, less the offset vos, times a0 passes one pole p2 (node x) and drives the output as a current
@@ -47,9 +47,11 @@ from pathlib import Path
 
 import numpy as np
 
+from ..bench import figures as bench_figures
 from ..design import write_whole
 from ..netlist import TEMPLATES, template_env
 from .osdi import ModelError, compile_osdi, load_line, one_line
+from .runs import check_text, model_head, transistor_run
 
 TEMPLATE = "views/ota.va.j2"
 RANGE_DECK = TEMPLATES / "views" / "ota_range.sp"
@@ -64,7 +66,7 @@ RANGE_EXPECTED_S = 10.0     # the range deck on wrist's extracted netlist at tt:
 RANGE_FILE = "range.txt"
 RANGE_COLUMNS = ("time", "vid", "vout")
 CSV_HEADER = ("corner", "sample", "figure", "value")
-AC_NAMES = ("dc_gain_db", "ugb_mhz", "phase_margin_deg", "supply_current_ua")
+AC_NAMES = bench_figures.names("ac")
 RANGE_NAMES = ("v_out_low_v", "v_out_high_v", "v_ibias_v")
 
 
@@ -208,12 +210,12 @@ def output_range(vid, vout, fall: float = GAIN_FALL, where: str = "output range"
 
 def measure_output_range(netlist: Path, corner, folder: Path, added: tuple[str, ...] = (),
                          fall: float = GAIN_FALL) -> OutputRange:
-    """The output range of the OTA in netlist at corner: the deck RANGE_DECK (made whole as bench.py
+    """The output range of the OTA in netlist at corner: the deck RANGE_DECK (made whole as dunrake.bench.judge
     makes its decks, added lines before .endc: an OSDI load line for the model) in folder, out
     against vid, taken by output_range where the gain falls to fall of its greatest (`dunrake bench
     ota --characterise` takes one half, 6 dB)."""
     from .. import spice
-    from ..bench import BenchError, Run, deck_text, read_columns
+    from ..bench.judge import BenchError, Run, deck_text, read_columns
     netlist, folder = Path(netlist), Path(folder)
     if not netlist.is_file():
         raise ModelError(f"{netlist}: no OTA netlist")
@@ -349,18 +351,26 @@ def model_netlist_text(osdi: Path, head: str) -> str:
 @dataclass(frozen=True)
 class Tolerance:
     figure: str
-    unit: str
+    bench: str          # the deck that prints it; its unit and digits are the table of figures'
     amount: float
     relative: bool      # amount is a fraction of the transistor's figure; else in the figure's unit
+
+    @property
+    def unit(self) -> str:
+        return bench_figures.figure(self.figure, self.bench).unit
+
+    @property
+    def digits(self) -> int:
+        return bench_figures.figure(self.figure, self.bench).digits
 
 
 # the issue's: each against the transistor OTA at tt
 TOLERANCES = (
-    Tolerance("dc_gain_db", "dB", 1.0, False),
-    Tolerance("ugb_mhz", "MHz", 0.10, True),
-    Tolerance("phase_margin_deg", "deg", 5.0, False),
-    Tolerance("gain_error_pct", "%", 0.05, False),      # percentage points
-    Tolerance("supply_current_ua", "uA", 0.02, True),
+    Tolerance("dc_gain_db", "ac", 1.0, False),
+    Tolerance("ugb_mhz", "ac", 0.10, True),
+    Tolerance("phase_margin_deg", "ac", 5.0, False),
+    Tolerance("gain_error_pct", "dcv", 0.05, False),    # percentage points
+    Tolerance("supply_current_ua", "ac", 0.02, True),
 )
 
 
@@ -368,6 +378,7 @@ TOLERANCES = (
 class ModelRow:
     figure: str
     unit: str
+    digits: int         # places after the point, as the table of figures prints it
     transistor: float
     model: float
     difference: float   # model - transistor, or model / transistor - 1 for a relative tolerance
@@ -386,8 +397,8 @@ def judge_row(tol: Tolerance, transistor: float, model: float) -> ModelRow:
     if tol.relative and not transistor > 0:
         raise ModelError(f"{tol.figure}: transistor = {transistor!r}: not positive, so no relative difference")
     difference = model / transistor - 1 if tol.relative else model - transistor
-    return ModelRow(tol.figure, tol.unit, transistor, model, difference, tol.amount, abs(difference) <= tol.amount,
-                    tol.relative)
+    return ModelRow(tol.figure, tol.unit, tol.digits, transistor, model, difference, tol.amount,
+                    abs(difference) <= tol.amount, tol.relative)
 
 
 @dataclass(frozen=True)
@@ -403,20 +414,20 @@ class ModelComparison:
         lines = [f"| figure | unit | transistor ({self.corner}) | model | difference | tolerance | met |",
                  "|---|---|---|---|---|---|---|"]
         for r in self.rows:
-            diff = f"{100 * r.difference:+.3f} %" if r.relative else f"{r.difference:+.4g} {r.unit}"
+            diff = f"{100 * r.difference:+.3f} %" if r.relative else f"{r.difference:+.{r.digits}f} {r.unit}"
             tol = f"{100 * r.tolerance:g} %" if r.relative else f"{r.tolerance:g} {r.unit}"
-            lines.append(f"| {r.figure} | {r.unit} | {r.transistor:.6g} | {r.model:.6g} | {diff} | {tol} | "
-                         f"{'yes' if r.met else 'no'} |")
+            lines.append(f"| {r.figure} | {r.unit} | {r.transistor:.{r.digits}f} | {r.model:.{r.digits}f} | "
+                         f"{diff} | {tol} | {'yes' if r.met else 'no'} |")
         return "\n".join(lines) + "\n"
 
 
 def _simulate_model(item) -> dict[str, float]:
     """One model run on the pool: item is (Run, osdi); the deck made whole with the OSDI load line."""
     from .. import spice
-    from ..bench import EXPECTED_S, FIGURES, deck_text
+    from ..bench.judge import EXPECTED_S, deck_text
     run, osdi = item
     job = spice.Job(run.folder.name, deck_text(run, (load_line(osdi),)), run.folder, EXPECTED_S[run.bench],
-                    FIGURES[run.bench])
+                    bench_figures.names(run.bench))
     return spice.run(job).values
 
 
@@ -427,15 +438,15 @@ def model_figures(osdi: Path, decks: dict[str, Path], corner, folder: Path,
     The netlist is written to folder/inputs, the runs to folder/BENCH_model_CORNER. A missing input
     or a run that fails raises ModelError naming it and why."""
     from .. import pool
-    from ..bench import FIGURES, Run
+    from ..bench.judge import Run
     osdi, folder = Path(osdi), Path(folder)
     if not decks:
         raise ModelError(f"{osdi}: no deck to run the model in")
     if not osdi.is_file():
         raise ModelError(f"{osdi}: no OSDI library")
     for bench, deck in decks.items():
-        if bench not in FIGURES:
-            raise ModelError(f"{deck}: bench {bench!r}: not one of {', '.join(FIGURES)}")
+        if bench not in bench_figures.benches():
+            raise ModelError(f"{deck}: bench {bench!r}: not one of {', '.join(bench_figures.benches())}")
         if not Path(deck).is_file():
             raise ModelError(f"{deck}: no {bench} deck")
     netlist = folder / "inputs" / "ota_model.spice"
@@ -460,3 +471,43 @@ def compare_ota_model(osdi: Path, transistor: dict[str, float], ac_deck: Path, d
     model = model_figures(osdi, {"ac": ac_deck, "dcv": dcv_deck}, corner, folder, workers)
     return ModelComparison(tuple(judge_row(tol, transistor[tol.figure], model[tol.figure]) for tol in TOLERANCES),
                            corner.name)
+
+
+# THE VIEW: `dunrake views ota`
+
+def ota_model_views(blk, request, out: Path) -> bool:
+    """The OTA row's model step: the extracted OTA's ac and dcv runs at tt, the model fitted to them,
+    compiled and run in the same decks; ota_model.va, ota_model.osdi and model_check.md under out."""
+    from ..bench.dcv import dcv_command
+    from ..bench.ota import bench_command
+    from ..spec import load_spec, typical_corner
+
+    chip = request.chip.name
+    (ac_csv,) = transistor_run(bench_command, blk, request, out, ("bench.csv",))
+    (dcv_csv,) = transistor_run(dcv_command, blk, request, out, ("bench_dcv.csv",), "dcv")
+    netlist = Path("build") / chip / "extracted" / "ota.spice"      # the extraction the benches just made
+    corner = typical_corner(load_spec(blk.limits))
+    runs = Path("build") / "runs" / chip / "views_ota"
+    design = out / "design.json"
+    head = model_head(blk, request, (design,))
+    found = measure_output_range(netlist, corner, runs / f"range_{corner.name}")
+    range_csv = out / "model" / "range.csv"
+    write_whole(range_csv, range_csv_text(found, corner.name, head))
+    fig = figures_from_bench_csv(ac_csv, corner.name, range_csv, v_rest=corner.vdd / 2)
+    osdi = write_ota_model(fig, out / "ota_model.va", out / "ota_model.osdi", head)
+    transistor = transistor_figures(ac_csv, dcv_csv, corner.name)
+    benches = Path("build") / chip / "benches"
+    result = compare_ota_model(osdi, transistor, benches / "ota_ac.sp", benches / "ota_dcv.sp", corner, runs)
+    p = model_parameters(fig)
+    command = f"dunrake views ota --cfg {request.cfg}"
+    body = (f"The behavioural OTA (ota_model.va, Verilog-A compiled by openvaf, loaded by ngspice as OSDI) in "
+            f"the ac deck and the dcv deck (nine levels) in place of the transistor OTA, at {corner.name}, "
+            f"against the extracted transistor OTA's runs of the same decks (`dunrake bench ota --cfg "
+            f"{request.cfg} --corners {corner.name} --netlist extracted` and `dunrake bench dcv` alike). "
+            f"Model: a0 {p.a0:.6g}, p1 {p.p1_hz:.6g} Hz against {C_LOAD_FIT * 1e12:g} pF, p2 {p.p2_hz:.6g} Hz, "
+            f"output range {p.v_out_low:.4f} to {p.v_out_high:.4f} V (where the transistor OTA's incremental "
+            f"gain falls to a tenth of its greatest, {found.peak_gain:.5g}), supply {p.i_supply * 1e6:.6g} uA.\n\n"
+            + result.table() + ("\nPassed: every tolerance met.\n" if result.passed else "\nFAILED: a tolerance missed.\n"))
+    write_whole(out / "model_check.md", check_text("OTA model against the transistor OTA", command, body))
+    print(result.table())
+    return result.passed

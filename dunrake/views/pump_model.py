@@ -1,5 +1,6 @@
 """Verilog-A model of the excitation charge pump (module pump_model, ports vdd vss clk vexe), compiled
-with openvaf and run in ngspice on the pump's load deck against the transistor pump at tt.
+with openvaf and run in ngspice on the pump's load deck against the transistor pump at tt;
+pump_model_views is the pump row's model step of `dunrake views pump`.
 
 THE MODEL, from eq. 8 of "Voltage Control Ratiometric Readout Technique with Improved Dynamic Range
 and Power-efficiency for Open-loop MEMS Capacitive Accelerometer" (Section III-A),
@@ -29,7 +30,7 @@ exp(-g T / (2 C_CP)) = q, g = 2 f C_CP ln(N / (N - 1)), an equivalent output res
 ratio. The ratio is the load bench's V_EXE of the extracted netlist at tt (pump_bench.csv, the
 bench's own extracted run, Magic's plate-overlap capacitance kept, as signoff runs it) over eq. 8
 with the drawn C_CP at tt (the design's MIM units times the kit's MIM capacitance, as
-dunrake.size.pump predicts it). designs/NAME/pump_extracted.toml holds another ratio, of a netlist
+dunrake.size.pump predicts it). designs/NAME/pump/pump_extracted.toml holds another ratio, of a netlist
 with the plate overlap dropped (4.6536 V at tt), which is not the netlist signoff runs.
 
 The supply current is the charge moved into vexe times N + 1 (the stage input and the N clock
@@ -47,10 +48,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
+from ..bench import figures as bench_figures
 from ..config import MISSING, refuse
 from ..design import write_whole
 from ..netlist import template_env
 from .osdi import ModelError, compile_osdi, load_line, one_line
+from .runs import MODEL_CORNER, check_text, model_head, transistor_run
 
 TEMPLATE = "views/pump.va.j2"
 MODULE = "pump_model"
@@ -60,6 +63,7 @@ VEXE_TOLERANCE = 0.02               # the issue's: V_EXE within 2 % of the trans
 EXPECTED_S = 15.0                   # a model run of the load deck; spice.run kills it at ten times this
 FIGURES = ("vexe_v", "vexe_change_pct", "supply_current_ua", "load_pf", "clock_khz")  # kept from the deck
 NEEDED = ("vexe_v", "vexe_change_pct", "supply_current_ua")
+BENCH = "load"                      # the deck the figures are of, in the table of figures
 
 
 @dataclass(frozen=True)
@@ -335,11 +339,11 @@ class PumpModelComparison:
         return bool(judged) and self.settled and all(row.met for row in judged)
 
     def table(self) -> str:
-        num = lambda x: "-" if x is None else f"{x:.7g}"
         lines = ["| figure | unit | transistor | model | difference | tolerance | met |",
                  "|---|---|---|---|---|---|---|"]
         for r in self.rows:
-            lines.append(f"| {r.figure} | {r.unit} | {num(r.transistor)} | {num(r.model)} | "
+            transistor, model = (bench_figures.shown(x, r.figure, BENCH) for x in (r.transistor, r.model))
+            lines.append(f"| {r.figure} | {r.unit} | {transistor} | {model} | "
                          + ("-" if r.difference is None else f"{100 * r.difference:+.4f} %") + " | "
                          + ("not judged" if r.tolerance is None else f"{100 * r.tolerance:g} %") + " | "
                          + ("-" if r.met is None else ("yes" if r.met else "no")) + " |")
@@ -357,9 +361,8 @@ def compare_pump_model(osdi: Path, vexe_transistor_v: float, load_deck: Path, co
     supply current printed beside it (not judged). With fig, the deck's load and clock must be the
     ones the model was built for. Inputs under folder/inputs, the run in folder/load_model_CORNER."""
     from .. import spice
-    from ..bench import BenchError, Run, deck_text, read_columns
-    from ..bench_pump import CYCLE_COLUMNS, CYCLE_FILE, cycle_lines, deck_period_us
-    from ..netlist import PUMP_CYCLES, PUMP_SETTLED_PCT
+    from ..bench.judge import BenchError, Run, deck_text, read_columns
+    from ..bench.pump_deck import CYCLE_COLUMNS, CYCLE_FILE, PUMP_CYCLES, PUMP_SETTLED_PCT, cycle_lines, deck_period_us
 
     osdi, load_deck, folder = Path(osdi), Path(load_deck), Path(folder)
     if not osdi.is_file():
@@ -392,8 +395,10 @@ def compare_pump_model(osdi: Path, vexe_transistor_v: float, load_deck: Path, co
                              f"the model was built for {model_value:g}")
     if found is not None and len(found[0]) != PUMP_CYCLES:
         raise ModelError(f"{run.folder / CYCLE_FILE}: {len(found[0])} periods, {PUMP_CYCLES} expected")
-    rows = (judge_row("vexe_v", "V", vexe_transistor_v, values["vexe_v"], VEXE_TOLERANCE),
-            judge_row("supply_current_ua", "uA", supply_transistor_ua, values["supply_current_ua"], None))
+    unit = {name: bench_figures.figure(name, BENCH).unit for name in ("vexe_v", "supply_current_ua")}
+    rows = (judge_row("vexe_v", unit["vexe_v"], vexe_transistor_v, values["vexe_v"], VEXE_TOLERANCE),
+            judge_row("supply_current_ua", unit["supply_current_ua"], supply_transistor_ua,
+                      values["supply_current_ua"], None))
     return PumpModelComparison(rows, values["vexe_change_pct"], PUMP_SETTLED_PCT, result.deck,
                                None if found is None else (tuple(found[0]), tuple(found[1])))
 
@@ -406,3 +411,32 @@ def cycles_table(model: tuple[tuple[float, ...], tuple[float, ...]],
         other = "-" if transistor is None or k >= len(transistor[1]) else f"{transistor[1][k]:.4f}"
         lines.append(f"| {period:g} | {other} | {vexe:.4f} |")
     return "\n".join(lines) + "\n"
+
+
+# THE VIEW: `dunrake views pump`
+
+def pump_model_views(blk, request, out: Path) -> bool:
+    """The pump row's model step: the extracted pump's load run at tt, the model built from it,
+    compiled and run in the same deck; pump_model.va, pump_model.osdi and model_check.md under out."""
+    from ..bench.pump import pump_bench_command
+    from ..spec import load_spec
+
+    (bench_csv,) = transistor_run(pump_bench_command, blk, request, out, ("bench.csv",))
+    design = out / "design.json"
+    fig = figures_for(design, request.cfg, bench_csv, Path(blk.limits), MODEL_CORNER)
+    corner = load_spec(blk.limits).corner(MODEL_CORNER)
+    head = model_head(blk, request, (design, Path(request.cfg)))
+    osdi = write_pump_model(fig, out / "pump_model.va", out / "pump_model.osdi", head)
+    vexe = bench_figure(bench_csv, MODEL_CORNER, "vexe_v")
+    supply = bench_figure(bench_csv, MODEL_CORNER, "supply_current_ua")
+    deck = Path("build") / request.chip.name / "benches" / "pump_load.sp"
+    result = compare_pump_model(osdi, vexe, deck, corner, Path("build") / "runs" / request.chip.name / "views_pump",
+                                supply, fig)
+    command = f"dunrake views pump --cfg {request.cfg}"
+    body = (f"The behavioural pump (pump_model.va, Verilog-A compiled by openvaf, loaded by ngspice as OSDI) in "
+            f"the load deck in place of the transistor pump, at {MODEL_CORNER}, against the extracted transistor "
+            f"pump's run of the same deck (`dunrake bench pump --cfg {request.cfg} --corners {MODEL_CORNER} "
+            f"--netlist extracted`). Model figures: {fig.source}.\n\n" + result.table())
+    write_whole(out / "model_check.md", check_text("Pump model against the transistor pump", command, body))
+    print(result.table())
+    return result.passed

@@ -1,85 +1,26 @@
 """`dunrake bench pump`: the pump's load deck (build/NAME/benches/pump_load.sp) on the sized schematic
-or on the extracted netlist of a fresh `signoff extract` of its layout, at the named corners and,
-with --mc N, over N mismatch samples at the typical corner, held to the load rows of
-signoff/pump.limits.toml. The runs, corners, samples, judging, tables and CSV are bench ota's
-(dunrake.bench); the steady-state check and the plot of V_EXE by clock period are the pump's own.
-Not a sign-off."""
+or the extracted netlist, at the named corners and over mismatch samples at the typical corner,
+held to the load rows of signoff/pump.limits.toml. Not a sign-off."""
 from __future__ import annotations
 
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import spice
-from .bench import (EXPECTED_S, BenchError, Judged, Measured, Outcome, Run, _num, _png, csv_text, deck_text,
-                    extract, figure_tables, judge_at_corners, judge_over_samples, not_a_signoff, outcome_of,
-                    plan_runs, read_columns, run_benches, sample_count, setup, spread)
-from .design import read_design, write_whole
-from .netlist import PUMP_CYCLES, PUMP_FIGURES, PUMP_SETTLED_PCT, PUMP_WINDOW
-from .spec import Row, Spec
+from ..design import read_design, write_whole
+from ..spec import Row, Spec
+from .judge import (BenchError, Judged, Measured, Outcome, Run, _num, _png, csv_text, extract, figure_tables, judge_at_corners,
+                    judge_over_samples, not_a_signoff, outcome_of, plan_runs, run_benches, sample_count, setup,
+                    spread)
+from .pump_deck import (BENCH, PUMP_CYCLES, PUMP_FIGURES, PUMP_SETTLED_PCT, PUMP_WINDOW, deck_period_us, run_label,
+                        settled, simulate_load)
 
-BENCH = "load"                          # the deck pump_load.sp and the rows load.FIGURE
+
 OUTPUTS = ("bench.md", "bench.csv", "vexe_cycles.png")
-
-# V_EXE BY CLOCK PERIOD: lines added at the end of a nominal run's .control block, so that the plot
-# reads the waveform the deck measured; the deck file itself stays as built
-CYCLE_FILE = "vexe_cycles.txt"
-CYCLE_COLUMNS = ("clock_period", "vexe_at_end")
-READ_BEFORE_END_US = 1.5                # as the deck's vexe_v: inside the charging half, which ends
-                                        # 1 us before the period does
-
-
-def cycle_lines(period_us: float, cycles: int = PUMP_CYCLES) -> tuple[str, ...]:
-    """The load's voltage at the end of the charging half of each clock period, 1 .. cycles, written
-    by wrdata against the period's number."""
-    lines = ["* V_EXE at the end of each charging half, for the plot", f"let vexe_by_period = vector({cycles})"]
-    for k in range(1, cycles + 1):
-        lines += [f"meas tran vexe_end find v(load) at={k * period_us - READ_BEFORE_END_US:g}u",
-                  f"let vexe_by_period[{k - 1}] = vexe_end"]
-    return tuple(lines) + ("set load_plot = $curplot", "setplot new",
-                           f"let {CYCLE_COLUMNS[0]} = vector({cycles}) + 1",
-                           f"let {CYCLE_COLUMNS[1]} = {{$load_plot}}.vexe_by_period",
-                           f"setscale {CYCLE_COLUMNS[0]}", "set wr_singlescale", "set wr_vecnames",
-                           f"wrdata {CYCLE_FILE} {CYCLE_COLUMNS[1]}")
-
-
-_PERIOD = re.compile(r"^\.param\s+period\s*=\s*([-+0-9.eE]+)u\s*$", re.M | re.I)
-
-
-def deck_period_us(deck: Path) -> float:
-    """The clock period the load deck runs, from its `.param period = Nu` line."""
-    found = _PERIOD.findall(Path(deck).read_text())
-    if len(found) != 1:
-        raise BenchError(f"{deck}: .param period: {len(found)} `.param period = NUMBERu` lines, expected 1")
-    period = float(found[0])
-    if not period > 0:
-        raise BenchError(f"{deck}: .param period = {found[0]}u: not a positive time")
-    return period
-
-
-def simulate_load(run: Run) -> Measured:
-    """One run of the load deck; a nominal run also writes and reads V_EXE by clock period."""
-    plot = run.sample is None
-    added = cycle_lines(deck_period_us(run.deck)) if plot else ()
-    job = spice.Job(run.folder.name, deck_text(run, added), run.folder, EXPECTED_S[run.bench], run.names)
-    result = spice.run(job)
-    cycles = read_columns(run.folder / CYCLE_FILE, result.deck, CYCLE_COLUMNS, "V_EXE by period") if plot else None
-    if cycles is not None and len(cycles[0]) != PUMP_CYCLES:
-        raise BenchError(f"{run.folder / CYCLE_FILE}: {len(cycles[0])} periods, {PUMP_CYCLES} expected")
-    return Measured({name: result.values[name] for name in run.names}, cycles=cycles)
 
 
 # STEADY STATE
-
-def run_label(item: Run) -> str:
-    return item.corner.name + (f", sample {item.sample}" if item.sample is not None else "")
-
-
-def settled(figures: dict[str, float]) -> bool:
-    """Steady state: the last clock period moved V_EXE by less than PUMP_SETTLED_PCT."""
-    return figures["vexe_change_pct"] < PUMP_SETTLED_PCT
 
 
 def unsettled(items: list[Run], measured: list[Measured]) -> list[str]:
@@ -192,9 +133,9 @@ def pump_bench_command(block, request) -> int:
     Exit 0 when every run ran and settled (not a sign-off: a row missed is in the table), 1 an
     extraction or a run failed or did not settle, 2 bad input (with --netlist extracted: no layout,
     or a layout whose pumping capacitors are not the sizing's)."""
-    from . import netlist as netlists
-    from .size.pump import RecordError, layout_units
-    from .sources import file_sha, sources_sha
+    from .. import netlist as netlists
+    from ..size.pump import RecordError, layout_units
+    from ..sources import file_sha, sources_sha
 
     found = setup(block, request, "bench_pump")
     if isinstance(found, str):

@@ -1,20 +1,87 @@
 """`dunrake bench dcv`: the OSA-CLS DCV deck of the OTA block (build/NAME/benches/ota_dcv.sp) on the
 sized schematic or the extracted netlist, at the named corners and over mismatch samples at the
-typical corner, held to the specification's dcv rows. The runs, corners, samples and extraction
-are bench ota's (dunrake.bench); the figures, the level table and the gain-error plot are the DCV's
-own. There is no prediction of the DCV's figures, so none is compared. Not a sign-off."""
+typical corner, held to the specification's dcv rows. Not a sign-off."""
 from __future__ import annotations
 
 import sys
 
 import numpy as np
 
-from .bench import (BenchError, Judged, Outcome, _num, _png, csv_text, figure_tables, judge_at_corners,
-                    judge_over_samples, netlist_of, not_a_signoff, outcome_of, plan_runs, run_benches,
-                    sample_count, setup)
-from .design import write_whole
-from .netlist import DCV_CONVERSIONS, DCV_JUDGED, DCV_LEVEL_ERRORS, DCV_LEVELS, dcv_unit_v
-from .spec import Row, Spec
+from .. import spice
+from ..design import write_whole
+from ..netlist import template_env, whole
+from ..spec import Row, Spec
+from . import figures
+from .judge import (BenchError, Judged, Outcome, _num, _png, csv_text, figure_tables, judge_at_corners,
+                    judge_over_samples, not_a_signoff, outcome_of, plan_runs, run_benches, sample_count, setup)
+from .ota import netlist_of
+
+# THE DECK: levels, conversions and the figures it prints
+DCV_LEVELS = tuple(range(-4, 5))    # level 0 is the rest output V_0; the others are judged against it
+DCV_CONVERSIONS = 8                 # conversions a level from rest; the last one is read
+DCV_OUTER = 1.05                    # the ideal outer levels at 1.05 times half the swing, so that the
+                                    # measured span reaches the swing through the gain error
+
+
+def _level_name(level: int) -> str:
+    return f"m{-level}" if level < 0 else f"p{level}" if level > 0 else "0"
+
+
+DCV_JUDGED = tuple(level for level in DCV_LEVELS if level != 0)
+DCV_LEVEL_ERRORS = tuple(f"error_pct_{_level_name(level)}" for level in DCV_JUDGED)  # signed, a level each
+# the figures of the first print line: the deck's figures in the table, the level errors after them
+DCV_FIGURES = tuple(name for name in figures.names("dcv") if name not in DCV_LEVEL_ERRORS)
+if figures.names("dcv") != DCV_FIGURES + DCV_LEVEL_ERRORS:
+    raise figures.FigureError(f"{figures.TABLE}: bench dcv: the level errors {DCV_LEVEL_ERRORS} do not end it")
+
+
+def dcv_unit_v(dcv) -> float:
+    """The ideal output step of one level over the rest level, V: the outer levels at DCV_OUTER
+    times half the chip's swing."""
+    return DCV_OUTER * dcv.swing / 2 / max(DCV_LEVELS)
+
+
+def dcv_control(period_us: float, v_unit: float) -> list[str]:
+    """The DCV bench's .control lines: one transient a level from rest, DCV_CONVERSIONS conversions
+    long, the output at its end kept in the const plot; then the figures. v_unit is the ideal output
+    step of one level, V_R dc_unit / C_D."""
+    stop = DCV_CONVERSIONS * period_us
+    lines = ["set numdgt=12", "setplot const", f"let dcv_out = vector({len(DCV_LEVELS)})"]
+    for index, level in enumerate(DCV_LEVELS):
+        lines += [f"* level {level}", f"alterparam level = {level}", "reset",
+                  f"tran 1u {stop:g}u 0 10u uic", f"let const.dcv_out[{index}] = v(out)[length(time) - 1]"]
+    rest = DCV_LEVELS.index(0)
+    lines += ["setplot const", f"let rest_v = dcv_out[{rest}]", f"let level_errors = vector({len(DCV_JUDGED)})"]
+    for index, (level, name) in enumerate(zip(DCV_JUDGED, DCV_LEVEL_ERRORS)):
+        lines += [f"let {name} = 100*(1 - (dcv_out[{DCV_LEVELS.index(level)}] - rest_v)/({level}*{v_unit!r}))",
+                  f"let const.level_errors[{index}] = {name}"]
+    lines += ["let gain_error_pct = vecmax(abs(level_errors))",
+              "let nonlinearity_pct = vecmax(level_errors) - vecmin(level_errors)",
+              f"let swing_v = dcv_out[{len(DCV_LEVELS) - 1}] - dcv_out[0]",
+              f"let sample_rate_khz = {1e3 / period_us!r}",
+              "print " + " ".join(DCV_FIGURES),
+              "print " + " ".join(DCV_LEVEL_ERRORS)]
+    return lines
+
+
+def render_ota_dcv(head: str, chip, i_ref_ua: float) -> str:
+    """The OSA-CLS DCV bench of one chip with the transistor OTA, in the signoff deck form."""
+    from ..study.dcv import EDGE, switch_model
+    d = chip.dcv
+    period_us = 1e6 / d.sample_rate
+    v_unit = dcv_unit_v(d)                              # V, one level's ideal step
+    outer = v_unit * max(DCV_LEVELS)
+    dc_unit = v_unit * d.c_d / d.v_r
+    return template_env().get_template("benches/ota_dcv.sp.j2").render(
+        title="OSA-CLS DCV bench with the transistor OTA (gain_error_pct, nonlinearity_pct, swing_v, "
+              "sample_rate_khz; ngspice switches)",
+        header=head, cfg=chip.source or chip.name, c_p=repr(d.c_p), c_cm=repr(d.c_cm), c_s=repr(d.c_s),
+        c_d=repr(d.c_d), c_osa=repr(d.c_osa), c_h=repr(d.c_h), c_ls=repr(d.c_ls), v_r=repr(d.v_r),
+        dc_unit=repr(dc_unit), i_ref_ua=f"{i_ref_ua:g}", switch_model=switch_model(), edge=EDGE,
+        period_us=whole(period_us), half=whole(period_us / 2), quarter=whole(period_us / 4),
+        outer=f"{outer:g}", swing=f"{d.swing:g}", conversions=DCV_CONVERSIONS,
+        control=spice.control(dcv_control(period_us, v_unit)).rstrip("\n"))
+
 
 BENCH = "dcv"                           # the deck ota_dcv.sp and the rows dcv.FIGURE
 OUTPUTS = ("bench_dcv.md", "bench_dcv.csv", "dcv_gain_error.png")
@@ -100,8 +167,8 @@ def dcv_command(block, request) -> int:
     corner, on the schematic or the extracted netlist; tables against the dcv rows in
     build/NAME/ota/bench_dcv.md, every figure in bench_dcv.csv, dcv_gain_error.png. Exit 0 when
     every run ran (not a sign-off), 1 a run failed, 2 bad input."""
-    from . import netlist as netlists
-    from .sources import file_sha, sources_sha
+    from .. import netlist as netlists
+    from ..sources import file_sha, sources_sha
 
     found = setup(block, request, "bench_dcv")
     if isinstance(found, str):

@@ -1,23 +1,6 @@
 """`dunrake bench ota --characterise`: the OTA's figures that the specification does not hold (noise,
 slew rate, settling, output range, common-mode and supply rejection), at the named corners on the
-sized schematic or on the extracted netlist of a fresh `signoff extract`. No row judges them and they
-gate nothing; they are printed for the designer and the datasheet.
-
-The decks, rendered here into build/NAME/benches/ in signoff's form (title line, {vdd}, the cell by
-name):
-  ota_char_noise.sp      the AC bench's rest point; input-referred noise at 1 kHz and 100 kHz, and
-                         integrated from 1 kHz to 20 MHz
-  ota_char_step.sp       a unity-gain follower and a step of its input; slew rate and settling
-  ota_char_rejection.sp  the AC bench's rest point; gain to out from the differential input, the
-                         common mode, vdd and vss, at 10 Hz and 1 MHz
-and the output-range deck of the OTA's behavioural model (dunrake/templates/views/ota_range.sp),
-whose curve dunrake.views.ota_model.output_range reads, here at half the greatest gain (6 dB) where
-the model takes a tenth.
-
-One ngspice process a deck and corner, run folders under build/runs/NAME/characterise/; the table in
-build/NAME/ota/characterise.md and every figure in characterise.csv (corner, figure, value). Exit 0
-done, 1 a run failed or a figure failed its check, 2 bad input.
-"""
+sized schematic or the extracted netlist. No row judges them and they gate nothing."""
 from __future__ import annotations
 
 import csv
@@ -29,11 +12,12 @@ from pathlib import Path
 
 import jinja2
 
-from . import pool, spice
-from .bench import BenchError, Run, deck_text, netlist_of, not_a_signoff, run_benches, setup
-from .design import write_whole
-from .spec import CROSSINGS, Corner, load_corners
-from .views.ota_model import I_REF, RANGE_DECK, measure_output_range
+from .. import pool, spice
+from ..design import write_whole
+from ..spec import CROSSINGS, Corner, load_corners
+from ..views.ota_model import I_REF, RANGE_DECK, measure_output_range
+from .judge import BenchError, Run, deck_text, not_a_signoff, run_benches, setup
+from .ota import netlist_of
 
 CORNERS = "tt,ss_1v62_85"           # --characterise's corners when --corners is not given
 MAX_WORKERS = 4                     # ngspice processes at once: the machine's cores are shared
@@ -56,8 +40,7 @@ STEP_ERROR_MAX = 0.02               # the output step within 2 % of the input's 
 RANGE_FALL = 0.5                    # where the incremental gain is half its greatest: 6 dB down
 # NOISE
 NOISE_POINTS = 40                   # points a decade of the integrated run
-# one run's expected wall time; ngspice is killed at ten times it. The step deck on wrist's
-# extracted netlist at ss_1v62_85 took 18 s; the others 1 to 2 s (the range deck's own guard is
+# expected wall time of a run, s; ngspice is killed at ten times it (the range deck's is
 # RANGE_EXPECTED_S of dunrake.views.ota_model)
 EXPECTED_S = {"noise": 5.0, "step": 30.0, "rejection": 5.0}
 TEMPLATES = {"noise": "benches/ota_char_noise.sp.j2", "step": "benches/ota_char_step.sp.j2",
@@ -110,9 +93,8 @@ def printed(deck: str) -> tuple[str, ...]:
 # THE DECKS
 
 def step_control() -> list[str]:
-    """The step deck's .control lines (without the block's first and last lines): the run, the
-    levels, the slew rates, the settling times, the drifts. They read v(out) alone, so that a deck
-    whose out is a drawn waveform measures it as the follower's."""
+    """The step deck's .control lines, without the block's first and last lines. They read v(out)
+    alone, so that a deck whose out is a drawn waveform measures it as the follower's."""
     rise, fall, stop = T_RISE_US, T_FALL_US, T_STOP_US
     band = f"{BAND_MV:g}m"
     lines = ["save out", f"tran {MAX_STEP_NS:g}n {stop:g}u 0 {MAX_STEP_NS:g}n",
@@ -155,7 +137,7 @@ def step_control() -> list[str]:
 
 def render_decks(head: str, c_load: float) -> dict[str, str]:
     """deck name -> text of the three decks in signoff's form; head is the generated-file header."""
-    from .netlist import template_env
+    from ..netlist import template_env
     env = template_env()
     common = {"header": head, "c_load_pf": f"{c_load * 1e12:g}", "i_ref_ua": f"{I_REF * 1e6:g}"}
     span_ns = round((T_FALL_US - T_RISE_US) * 1000)
@@ -405,8 +387,8 @@ def characterise_command(block, request) -> int:
     """`dunrake bench ota --characterise`: the three decks and the range deck at each corner of
     request.corners on request.netlist; characterise.md and characterise.csv under build/NAME/ota/.
     Exit 0 done, 1 a run failed or a figure failed its check, 2 bad input."""
-    from . import netlist as netlists
-    from .sources import file_sha, sources_sha
+    from .. import netlist as netlists
+    from ..sources import file_sha, sources_sha
 
     name = "dunrake bench ota --characterise"
     if block.name != "ota":

@@ -165,3 +165,60 @@ faults check: 3 of 3 caught on wrist and tilt).
 
 Run time: 8.7 s wall and 11.3 CPU-s (wrist), 10.1 s and 12.4 CPU-s (tilt), four ngspice processes
 each, on 2 workers while other jobs ran.
+
+## Bench and run constants and the runs behind them
+
+Figures and histories that stood in comments and docstrings of the benches, the studies and the
+core modules until issue 23 moved them here, an entry per constant: its value, what it holds, the
+old text quoted as it stood, and the run it names. Where that text named no run, the entry says so;
+the commit given is the one whose sources first held the text (`git log -S`), not a run.
+
+- `EXPECTED_S` (`dunrake/bench/judge.py`) = 10 s for the ac, op and offset decks, 180 s for dcv,
+  15 s for load: a run's expected wall time; ngspice is killed at ten times it (`HANG_FACTOR` of
+  `dunrake/spice.py`). The comment read: "The dcv deck is nine transients of eight conversions:
+  about 20 s on wrist's schematic, 3 min on its extracted netlist at tt. The pump's load deck is one
+  transient of 30 clock periods: 5 to 9 s on wrist's schematic." Run not named in the source
+  comment; the dcv sentence came in with commit aa09f74, the load sentence with commit 22727f7.
+- `EXTRACT_HANG_S` (`dunrake/bench/judge.py`) = 600 s: a `signoff extract` still running after it
+  fails as hung. The comment read: "`signoff extract` takes seconds". Run not named in the source
+  comment; the comment came in with commit fa7df0c.
+- `EXPECTED_S` (`dunrake/bench/characterise.py`) = 5 s for the noise deck, 30 s for step, 5 s for
+  rejection: as above, for `dunrake bench ota --characterise`. The comment read: "The step deck on
+  wrist's extracted netlist at ss_1v62_85 took 18 s; the others 1 to 2 s". Run not named in the
+  source comment; the comment came in with commit b0fce49.
+- `DCV_CONVERSIONS` (`dunrake/bench/dcv.py`) = 8: conversions a level of the OTA's DCV deck, from
+  rest; the last is read. The comment read: "from rest the OTA powers up in the first conversion;
+  the hold capacitor's error then shrinks about 15 times a conversion, so the eighth is within 1e-6 V
+  of the next (wrist, tt)". Run not named in the source comment; the comment came in with commit
+  bca26eb.
+- `PUMP_CYCLES` (`dunrake/bench/pump_deck.py`) = 30: clock periods of the pump's load deck from the
+  supply ramp. The comment read: "V_EXE moves under 1e-5 a period by the twentieth (wrist, tt)". Run
+  not named in the source comment; the comment came in with commit 3de2bf3.
+- `SELF_TEST_TOLERANCE` (`dunrake/study/dcv.py`) = 1e-8: the study's floor at the self-test. The
+  comment read: "the self-test's worst difference is 5.9e-9 (the traditional deck's reset switch
+  leaks 4.9e-9 of C_D's charge through roff in a phase), so 1e-8 holds it". Run not named in the
+  source comment; the same figures stand in "Self-test (A0 = 1e9)" above, from the runs on commit
+  e2b7ac5, the commit the comment came in with.
+- `CYCLES` (`dunrake/study/dcv.py`) = 3 for the traditional and CLS decks, 80 for OSA and OSA-CLS:
+  conversions a point, the last two judged. The comment read: "the traditional and CLS decks reset
+  every capacitor each conversion, so the second equals the first; OSA's error at A0 = 100 (wrist)
+  shrinks by k/(k + A0) = 0.73 a conversion (k = 1 + 1/beta), so 80 conversions leave 1e-11 of it."
+  Run not named in the source comment (0.73 follows from wrist's beta = 0.00377 in "What is
+  compared" above); the comment came in with commit 5382404.
+- `MAX_STEP_US` (`dunrake/study/dcv.py`) = 10: the study decks' largest time step, us. The comment
+  read: "at 50 us ngspice stepped over switch edges and the OSA-CLS deck printed errors of 60, which
+  the judging fails". Run not named in the source comment (the same finding stands in "Simulator
+  settings found necessary" above); the comment came in with commit 5382404.
+- `control_lines` (`dunrake/study/dcv.py`): the previous conversion's gain error is read at the same
+  instant as the last one's, interpolated, not at the nearest time point. Its docstring read: "(3e-10
+  of difference at the self-test)". Run not named in the source text ("What is compared" above gives
+  3.4e-10 for the self-test's last two conversions before commit e2b7ac5); the text came in with
+  commit e2b7ac5.
+- `SPICEINIT` (`dunrake/spice.py`): every run's start-up file, which reads the kit's models in
+  ngspice's HSPICE compatibility mode (`set ngbehavior=hsa`), as signoff does. The comment read:
+  "without it, the OTA's DC gain at ss_1v62_85 came out 0.5 dB higher". Run not named in the source
+  comment; the comment came in with commit ea992ae.
+- `model_lines` (`dunrake/spec.py`): the model cards of a corner's `.lib` section written out with
+  whole paths. Its docstring read: "Written out, they also load in 0.2 s where the .lib line takes
+  about 9 s (one nfet_01v8 deck at ss, same drain current from both)." Run not named in the source
+  text; the text came in with commit e4dd778.

@@ -86,3 +86,33 @@ hold random mismatch alone. The gradient of 1 mV per 10 um is the study's assump
 of the kit. The other groups' threshold differences are not carried into the pair's offset (a
 folding source's or the mirror's current error reaches the input through the ratio of its gm to
 the input pair's); only the pair's figure is the study's.
+
+## Layout constants and the runs behind them
+
+Figures and histories that stood in comments and docstrings of the layout code and the wells check
+until issue 23 moved them here, an entry per constant: its value, what it holds, the old text
+quoted as it stood, and the run it names. Where that text named no run, the entry says so; the
+commit given is the one whose sources first held the text (`git log -S`), not a run.
+
+- `pitch = 17.8` in `mim_shape` (`dunrake/layout/pump.py`), um: the pitch of one unit in the MIM
+  array that `magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1` draws, by which the four arrays
+  are shaped about as wide as the widest transistor row. The comment read: "one unit of 15 um with
+  the generator's spacing, measured". Run not named in the source comment; the comment came in with
+  commit 4a32ce0.
+- `GDS_LAYERS`, `MET2_LABEL`, `MAGIC_PAINT` and `CUT_GRID_NM` (`dunrake/layout/tech.py`): the GDS
+  layer and datatype Magic's cifoutput style gdsii writes for each sky130A layer, the layer of a
+  metal2 label's text, and what Magic's GDS output makes of each Magic layer and contact area (the
+  layers over the area, and the cuts' border, size and space on the 5 nm grid), which the klayout.db
+  writer (`dunrake/layout/klayout_writer.py`) follows. The comment in tech.py read: "measured with
+  Magic 8.3.629 and sky130A; see dunrake/layout/klayout_writer.py"; the writer's module text read:
+  "The table was measured, not read off the rules: Magic 8.3.629 with $PDK_ROOT/sky130A painted each
+  layer and contact area in a scratch cell and wrote it with `gds write`;
+  tests/test_layout_writers.py repeats that (test_contact_rule_matches_magic) and compares the two
+  GDS files." Run not named in the source comment beyond the Magic version and the kit; both texts
+  came in with commit e086e0e.
+- One p-well a stage, the rule of the wells check (`dunrake/check/wells.py`, `p_well_limit`): each
+  stage's 5 V NMOS in an isolated p-well of their own, and no p-well holding more NMOS devices than
+  the largest stage has. The module text read: "R18: with grounded p-wells ff_1v98_m40 puts 5.81 V
+  from the boost node to the bulk of a stage-2 NMOS". The figure is that of design review R18
+  (`doc/design_review.rst`); run not named in the source comment; the text came in with commit
+  4a32ce0.

@@ -71,3 +71,11 @@ on both chips in each `signoff run signoff/pump.toml`.
 
 Run time: 6 ngspice runs (the design's widths at ratio 5 serve the sweep too), about 29 CPU-s and 6 s on
 8 workers, a chip.
+
+## Eq. 8's terms, as dunrake/theory/pump.py computes them
+
+Two stages each add VDD, so the unloaded output is 3 VDD. The load C_L, discharged in one half of the
+clock period and connected in the other, takes C_L V_EXE each period through both stages, which is
+where the factor 2 of the load term comes from. `c_cp_for` inverts eq. 8 for C_CP and refuses a
+level at or above the unloaded 3 VDD. The pump sizing's constants, RATIO_MIN among them, and the
+figures behind them are in doc/studies/sizing.md.

@@ -148,15 +148,15 @@ Passed: every tolerance met.
 
 ## Plots
 
-![Open-loop Bode plot of the extracted OTA at the three corners](datasheet_ota/bode.png)
+![Open-loop Bode plot of the extracted OTA at the three corners](datasheet/bode.png)
 
 Open-loop Bode plot of the extracted OTA at the three corners: `dunrake bench ota --cfg cfg/tilt.toml --corners tt,ss_1v62_85,ff_1v98_m40 --mc 30 --netlist extracted` on commit b0fce49.
 
-![DCV gain error against output level, extracted OTA](datasheet_ota/dcv_gain_error.png)
+![DCV gain error against output level, extracted OTA](datasheet/dcv_gain_error.png)
 
 DCV gain error against output level, extracted OTA: `dunrake bench dcv --cfg cfg/tilt.toml --corners tt,ss_1v62_85,ff_1v98_m40 --netlist extracted` on commit b0fce49.
 
-![Input offset over 30 mismatch samples at tt, extracted OTA](datasheet_ota/offset_hist.png)
+![Input offset over 30 mismatch samples at tt, extracted OTA](datasheet/offset_hist.png)
 
 Input offset over 30 mismatch samples at tt, extracted OTA: `dunrake bench ota --cfg cfg/tilt.toml --corners tt,ss_1v62_85,ff_1v98_m40 --mc 30 --netlist extracted` on commit b0fce49.
 
