@@ -61,17 +61,28 @@ pytest: $(STAMP) lut
 # side (make -j, each job's output printed whole when it ends): the unit tests, and for each chip
 # the transfer-function and pump studies and, for every block, the sized schematic's simulated
 # figures against the prediction and the block sized, laid out and signed off. The chips share no
-# file they write (build/NAME/, build/runs/NAME/, build/signoff/BLOCK-NAME/).
+# file they write (build/NAME/, build/runs/NAME/, build/signoff/BLOCK-NAME/). Each job runs under
+# dunrake.budget, which writes its CPU and wall time to build/cpu/JOB.json; the last line sums them
+# (printed when a job failed too, then the failure's status is kept).
+TEST_JOBS := lut pytest $(addprefix chip-,$(CHIPS))
+BUDGET    := python3 -m dunrake.budget
 test: $(STAMP)
-	$(MAKE) --no-print-directory lut
+	rm -rf build/cpu
+	$(BUDGET) run lut -- $(MAKE) --no-print-directory lut
 	$(MAKE) --no-print-directory -j $(words pytest $(CHIPS)) --output-sync=target test-pytest \
-	  $(addprefix test-chip-,$(CHIPS))
-	$(MAKE) --no-print-directory pending
+	  $(addprefix test-chip-,$(CHIPS)); status=$$?; \
+	  $(MAKE) --no-print-directory pending; $(BUDGET) sum $(TEST_JOBS) && exit $$status
 
+# The unit tests on pytest-xdist workers, beside the chips' jobs: PYTEST_WORKERS of them, tests
+# that share an expensive module fixture held on one worker (--dist loadgroup, tests/conftest.py).
+PYTEST_WORKERS ?= 4
 test-pytest: $(STAMP)
-	python3 -m pytest -q
+	$(BUDGET) run pytest -- python3 -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup --durations=30
 
 test-chip-%: $(STAMP)
+	$(BUDGET) run chip-$* -- $(MAKE) --no-print-directory chip-$*
+
+chip-%: $(STAMP)
 	python3 -m dunrake study dcv --cfg cfg/$*.toml
 	python3 -m dunrake study pump --cfg cfg/$*.toml
 	for block in $(BLOCKS); do \
