@@ -320,11 +320,11 @@ def test_a_failed_run_exits_1_and_writes_no_table(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    """A copy of the project with wrist's OTA sized, run from the copy."""
+def sized(tmp_path_factory, sized_wrist_ota):
+    """A copy of the project with wrist's OTA sized (the session's one `dunrake size ota --cfg
+    cfg/wrist.toml`, conftest's sized_wrist_ota, copied in), run from the copy."""
     project = _project(tmp_path_factory.mktemp("sized"))
-    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], project)
-    assert run.returncode == 0, run.stderr
+    shutil.copytree(sized_wrist_ota, project / "build" / "wrist")
     return project
 
 

@@ -53,9 +53,10 @@ def _plant(fault, project: Path) -> None:
     assert faulty.returncode == 0, faulty.stderr
 
 
-def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
+def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path, sized_wrist_ota):
     fault = FAULTS["input_pair_quarter_width"]
     project = _copy(tmp_path)
+    shutil.copytree(sized_wrist_ota, project / "build" / "wrist")     # the clean sizing, up to date
     clean = _build(fault["build"], "wrist", project)
     assert clean.returncode == 0, clean.stderr
     netlist, mag = project / "build/wrist/ota/ota.spice", project / "build/wrist/ota/ota.mag"
@@ -69,9 +70,10 @@ def test_input_pair_quarter_width_rebuilds_netlist_and_layout(tmp_path):
     assert [width(l) for l in pair] == pytest.approx([width(l) / 4 for l in clean_pair])
 
 
-def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path):
+def test_cascode_gate_short_rebuilds_the_layout_alone(tmp_path, sized_wrist_ota):
     fault = FAULTS["cascode_gate_short"]
     project = _copy(tmp_path)
+    shutil.copytree(sized_wrist_ota, project / "build" / "wrist")     # the clean sizing, up to date
     size = _build("python3 -m dunrake size ota --cfg cfg/$cfg.toml", "wrist", project)
     assert size.returncode == 0, size.stderr
     clean = _build(fault["build"], "wrist", project)

@@ -265,21 +265,14 @@ def project_copy(tmp_path):
     return _project(tmp_path)
 
 
-@pytest.fixture(scope="module")
-def sized_project(tmp_path_factory):
-    """One copy of the project with `dunrake size ota --cfg cfg/wrist.toml` run in it (a search of
-    about a minute), for the tests that read what the command wrote."""
-    root = _project(tmp_path_factory.mktemp("sized"))
-    run = _dunrake(["size", "ota", "--cfg", "cfg/wrist.toml"], root)
-    assert run.returncode == 0, run.stderr
-    return root
-
-
 @pytest.fixture()
-def sized_copy(tmp_path, sized_project):
-    """A copy of the sized project a test may write into; the table folder is the same link."""
-    shutil.copytree(sized_project, tmp_path / "project", symlinks=True)
-    return tmp_path / "project"
+def sized_copy(tmp_path, sized_wrist_ota):
+    """A copy of the project with what `dunrake size ota --cfg cfg/wrist.toml` wrote (the session's
+    one run of it, conftest's sized_wrist_ota), for a test that reads what the command wrote and may
+    write into it; the table folder is the same link."""
+    root = _project(tmp_path / "project")
+    shutil.copytree(sized_wrist_ota, root / "build" / "wrist")
+    return root
 
 
 def test_size_then_bench_prediction_against_simulation(sized_copy):
