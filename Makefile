@@ -77,7 +77,7 @@ test: $(STAMP)
 # that share an expensive module fixture held on one worker (--dist loadgroup, tests/conftest.py).
 PYTEST_WORKERS ?= 4
 test-pytest: $(STAMP)
-	$(BUDGET) run pytest -- python3 -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup --durations=30
+	$(BUDGET) run pytest -- python3 -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup --no-loadscope-reorder --durations=30
 
 test-chip-%: $(STAMP)
 	$(BUDGET) run chip-$* -- $(MAKE) --no-print-directory chip-$*
