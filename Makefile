@@ -57,38 +57,50 @@ signoff: $(STAMP) lut
 pytest: $(STAMP) lut
 	python3 -m pytest -q
 
-# The README's test command: the gm/ID tables (the sizing's tests read them), then three jobs side by
-# side (make -j, each job's output printed whole when it ends): the unit tests, and for each chip
-# the transfer-function and pump studies and, for every block, the sized schematic's simulated
-# figures against the prediction and the block sized, laid out and signed off. The chips share no
-# file they write (build/NAME/, build/runs/NAME/, build/signoff/BLOCK-NAME/). Each job runs under
+# The README's test command: the gm/ID tables (the sizing's tests read them), then every job side by
+# side (make -j, each job's output printed whole when it ends): the unit tests, and for each chip its
+# transfer-function and pump studies and, for every block, the sized schematic's simulated figures
+# against the prediction and the block sized, laid out and signed off. No two jobs write one file:
+# the chips write build/NAME/, build/runs/NAME/ and build/signoff/BLOCK-NAME/, and within a chip a
+# block writes build/NAME/BLOCK/, its own files of build/NAME/benches/ and build/NAME/extracted/,
+# and its own run folders; the studies write build/runs/study_*/NAME/. Each job runs under
 # dunrake.budget, which writes its CPU and wall time to build/cpu/JOB.json; the last line sums them
 # (printed when a job failed too, then the failure's status is kept).
-TEST_JOBS := lut pytest $(addprefix chip-,$(CHIPS))
-BUDGET    := python3 -m dunrake.budget
+BLOCK_JOBS := $(foreach chip,$(CHIPS),$(addsuffix -$(chip),$(BLOCKS)))
+TEST_JOBS  := pytest $(addprefix study-,$(CHIPS)) $(BLOCK_JOBS)
+BUDGET     := python3 -m dunrake.budget
 test: $(STAMP)
 	rm -rf build/cpu
 	$(BUDGET) run lut -- $(MAKE) --no-print-directory lut
-	$(MAKE) --no-print-directory -j $(words pytest $(CHIPS)) --output-sync=target test-pytest \
-	  $(addprefix test-chip-,$(CHIPS)); status=$$?; \
-	  $(MAKE) --no-print-directory pending; $(BUDGET) sum $(TEST_JOBS) && exit $$status
+	$(MAKE) --no-print-directory -j $(words $(TEST_JOBS)) --output-sync=target $(addprefix test-,$(TEST_JOBS)); \
+	  status=$$?; $(MAKE) --no-print-directory pending; $(BUDGET) sum lut $(TEST_JOBS) && exit $$status
 
-# The unit tests on pytest-xdist workers, beside the chips' jobs: PYTEST_WORKERS of them, tests
-# that share an expensive module fixture held on one worker (--dist loadgroup, tests/conftest.py).
+# The unit tests on pytest-xdist workers: PYTEST_WORKERS of them, tests that share an expensive
+# module fixture held on one worker (--dist loadgroup, tests/conftest.py). They run under nice, as
+# the blocks' sign-off chains are the longest jobs and the tests have time to spare.
 PYTEST_WORKERS ?= 4
 test-pytest: $(STAMP)
-	$(BUDGET) run pytest -- python3 -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup --no-loadscope-reorder --durations=30
+	$(BUDGET) run pytest -- nice -n 10 python3 -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup \
+	  --no-loadscope-reorder --durations=30
 
+# One chip's studies (test-study-NAME): the transfer functions of the DCV and the transistor pump.
+test-study-%: $(STAMP)
+	$(BUDGET) run study-$* -- sh -c 'python3 -m dunrake study dcv --cfg cfg/$*.toml && \
+	  python3 -m dunrake study pump --cfg cfg/$*.toml'
+
+# One block of one chip (test-BLOCK-NAME, e.g. test-ota-wrist): sized, its benches against the
+# prediction, then `dunrake signoff` (size, layout, views, `signoff run`).
+block = $(word 1,$(subst -, ,$*))
+chip  = $(word 2,$(subst -, ,$*))
+$(addprefix test-,$(BLOCK_JOBS)): test-%: $(STAMP)
+	$(BUDGET) run $* -- sh -c 'python3 -m dunrake size $(block) --cfg cfg/$(chip).toml >/dev/null && \
+	  python3 -m dunrake bench $(block) --cfg cfg/$(chip).toml && \
+	  python3 -m dunrake signoff $(block) --cfg cfg/$(chip).toml'
+
+# One chip's jobs side by side (make test-chip-NAME), after make lut.
 test-chip-%: $(STAMP)
-	$(BUDGET) run chip-$* -- $(MAKE) --no-print-directory chip-$*
-
-chip-%: $(STAMP)
-	python3 -m dunrake study dcv --cfg cfg/$*.toml
-	python3 -m dunrake study pump --cfg cfg/$*.toml
-	for block in $(BLOCKS); do \
-	  python3 -m dunrake size $$block --cfg cfg/$*.toml >/dev/null && \
-	  python3 -m dunrake bench $$block --cfg cfg/$*.toml && \
-	  python3 -m dunrake signoff $$block --cfg cfg/$*.toml || exit 1; done
+	$(MAKE) --no-print-directory -j $(words study $(BLOCKS)) --output-sync=target test-study-$* \
+	  $(addprefix test-,$(addsuffix -$*,$(BLOCKS)))
 
 pending:
 	@echo "---- signoff/pending: the open items"
