@@ -90,12 +90,12 @@ test-study-%: $(STAMP)
 
 # One block of one chip (test-BLOCK-NAME, e.g. test-ota-wrist): sized, its benches against the
 # prediction, then `dunrake signoff` (size, layout, views, `signoff run`).
-block = $(word 1,$(subst -, ,$*))
-chip  = $(word 2,$(subst -, ,$*))
+JOB_BLOCK = $(word 1,$(subst -, ,$*))
+JOB_CHIP  = $(word 2,$(subst -, ,$*))
 $(addprefix test-,$(BLOCK_JOBS)): test-%: $(STAMP)
-	$(BUDGET) run $* -- sh -c 'python3 -m dunrake size $(block) --cfg cfg/$(chip).toml >/dev/null && \
-	  python3 -m dunrake bench $(block) --cfg cfg/$(chip).toml && \
-	  python3 -m dunrake signoff $(block) --cfg cfg/$(chip).toml'
+	$(BUDGET) run $* -- sh -c 'python3 -m dunrake size $(JOB_BLOCK) --cfg cfg/$(JOB_CHIP).toml >/dev/null && \
+	  python3 -m dunrake bench $(JOB_BLOCK) --cfg cfg/$(JOB_CHIP).toml && \
+	  python3 -m dunrake signoff $(JOB_BLOCK) --cfg cfg/$(JOB_CHIP).toml'
 
 # One chip's jobs side by side (make test-chip-NAME), after make lut.
 test-chip-%: $(STAMP)

@@ -1,5 +1,7 @@
 """Marks each test listed as `misses:TEST` in signoff/pending as a strict expected failure: a listed
-miss that fails does not fail CI, and a listed test that passes fails it, saying that its row must go."""
+miss that fails does not fail CI, and a listed test that passes fails it, saying that its row must go.
+Groups and orders the tests for pytest-xdist's workers, and sizes wrist's OTA once a session for the
+tests that read a sized project."""
 from __future__ import annotations
 
 import fcntl
@@ -152,4 +154,3 @@ def sized_wrist_ota(tmp_path_factory) -> Path:
             assert run.returncode == 0, run.stderr
             os.rename(project / "build" / "wrist", done)
     return done
-
