@@ -1,6 +1,8 @@
 """Sizing of the excitation charge pump: two cross-coupled stages of 5 V devices pumped by four MIM
 capacitors from 1.8 V clock drivers, with the least pumping capacitor that meets each V_EXE row by
-eq. 8, times the pump's loss after extraction once designs/NAME/pump/pump_extracted.toml records it."""
+eq. 8, times the pump's loss after extraction once designs/NAME/pump/pump_extracted.toml records it.
+The output switch takes its gate from the stage-1 boost node of the other phase, and stage 1's PMOS
+sit in an n-well of their own (see the pump study's report, doc/studies/pump.md)."""
 from __future__ import annotations
 
 import math
@@ -21,9 +23,11 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # SWITCHES: (finger width um, length um, fingers); wide enough to pass the load's charge early in
 # the half period, narrow enough that their junctions and gates take little of each boost
-SWITCH_N = (4.0, 0.5, 4)        # 16 um: boost node to stage input
-SWITCH_P = (8.0, 0.5, 4)        # 32 um: boost node to stage output
-BULK_SWITCH = (4.0, 0.5, 2)     # 8 um: the well to the higher stage-2 boost node
+SWITCH_N = (2.0, 0.5, 4)        # 8 um: boost node to stage input
+SWITCH_P = (4.0, 0.5, 4)        # 16 um: boost node to stage output
+BULK_SWITCH = (8.0, 0.5, 2)     # 16 um: the well to the higher stage-2 boost node
+WELL1_SWITCH = (6.0, 0.5, 2)    # 12 um: stage 1's n-well to the higher stage-1 boost node
+WELL1_TIE = (2.0, 0.5, 1)       # 2 um, gate on vdd: stage 1's n-well to mid through the clock edges
 
 # CLOCK DRIVERS: an inverter for the clock's complement, then one driver a phase
 INVERTER_N, INVERTER_P = (1.0, 0.15, 1), (2.0, 0.15, 1)
@@ -365,9 +369,14 @@ def _dev(name, role, model, size, d, g, s, b) -> Device:
 
 def design_of(units: int) -> Design:
     """Stage 1 pumps vdd to mid, stage 2 mid to vexe; each stage's NMOS sit in a p-well at the
-    stage's input; every PMOS n-well and the deep n-well sit on the node well, which the bulk
-    switches hold at the higher of the stage-2 boost nodes. A capacitor's d is its top plate (c0),
-    on a boost node, and its s its bottom plate (c1), on a driven phase."""
+    stage's input. The output switch MP2A passes a2 to vexe in the load's half (pha high) with its
+    gate on b1, which is then at vdd, so it ends the transfer a volt or more over threshold; a
+    switch from b2 would only charge vexe's own capacitance in the unloaded half, and there is none.
+    Stage 2's PMOS n-well and the deep n-well sit on the node well, which the bulk switches hold at
+    the higher of a2 and b2; stage 1's PMOS sit in an n-well of their own, well1, held at the
+    higher of a1 and b1 and tied to mid through the clock edges, so their threshold carries no
+    body effect from stage 2. A capacitor's d is its top plate (c0), on a boost node, and its s its
+    bottom plate (c1), on a driven phase."""
     cap = (MIM_UNIT, MIM_UNIT, units)
     devices = (
         _dev("MD1N", "clock_inverter", NFET, INVERTER_N, "clkb", "clk", "vss", "vss"),
@@ -378,12 +387,14 @@ def design_of(units: int) -> Design:
         _dev("MD3P", "clock_driver", PFET, DRIVER_P, "phb", "pha", "vdd", "vdd"),
         _dev("MN1A", "stage1_nmos", NFET_5V, SWITCH_N, "a1", "b1", "vdd", "vdd"),
         _dev("MN1B", "stage1_nmos", NFET_5V, SWITCH_N, "b1", "a1", "vdd", "vdd"),
-        _dev("MP1A", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "b1", "a1", "well"),
-        _dev("MP1B", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "a1", "b1", "well"),
+        _dev("MP1A", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "b1", "a1", "well1"),
+        _dev("MP1B", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "a1", "b1", "well1"),
+        _dev("MW3", "well1_switch", PFET_5V, WELL1_SWITCH, "well1", "b1", "a1", "well1"),
+        _dev("MW4", "well1_switch", PFET_5V, WELL1_SWITCH, "well1", "a1", "b1", "well1"),
+        _dev("MW5", "well1_switch", PFET_5V, WELL1_TIE, "well1", "vdd", "mid", "well1"),
         _dev("MN2A", "stage2_nmos", NFET_5V, SWITCH_N, "a2", "b2", "mid", "mid"),
         _dev("MN2B", "stage2_nmos", NFET_5V, SWITCH_N, "b2", "a2", "mid", "mid"),
-        _dev("MP2A", "stage2_pmos", PFET_5V, SWITCH_P, "vexe", "b2", "a2", "well"),
-        _dev("MP2B", "stage2_pmos", PFET_5V, SWITCH_P, "vexe", "a2", "b2", "well"),
+        _dev("MP2A", "stage2_pmos", PFET_5V, SWITCH_P, "vexe", "b1", "a2", "well"),
         _dev("MW1", "bulk_switch", PFET_5V, BULK_SWITCH, "well", "b2", "a2", "well"),
         _dev("MW2", "bulk_switch", PFET_5V, BULK_SWITCH, "well", "a2", "b2", "well"),
         Device("C1A", "c_cp", MIM, *cap, d="a1", g="", s="pha", b=""),
@@ -421,11 +432,11 @@ def prediction_table(pred: Prediction, targets: PumpTargets, design: Design, hea
              f"{pred.c_cp_nominal_pf:.3f} pF at the nominal density; four capacitors, {pred.mim_area_um2:.0f} um2 of MIM. "
              f"Load {targets.c_load * 1e12:g} pF at {targets.clock / 1e3:g} kHz, ratio C_CP/C_L "
              f"{pred.c_cp_nominal_pf / (targets.c_load * 1e12):.2f} at tt. {sizing}", "",
-             "Switches: NMOS 16 um / 0.5 um and PMOS 32 um / 0.5 um a stage, bulk switches 8 um / 0.5 um. "
-             f"C_CP is held at {RATIO_MIN:g} C_L or more at tt: below that the load's droop of each boost node "
-             "leaves the cross-coupled switches too little gate drive when slow and cold (3.669 V at 11.5 C_L at "
-             "ss, 1.62 V, -40 C); with the wells switched, `dunrake study pump` finds eq. 8 holding at 20 C_L and "
-             "missing by about 13 % at 5 C_L.", ""]
+             "Switches, L 0.5 um: NMOS 8 um a stage, stage 1's PMOS 16 um, and one output switch of 16 um "
+             "from a2 with its gate on b1; stage 2's n-well on the higher of a2 and b2 through 16 um bulk "
+             "switches, stage 1's own n-well on the higher of a1 and b1 through 12 um switches and tied to mid "
+             f"by 2 um. C_CP is held at {RATIO_MIN:g} C_L or more at tt (the sizing notes, RATIO_MIN); "
+             "`dunrake study pump` holds this pump within 3 % of eq. 8 at 20 C_L and at 5 C_L.", ""]
     if loss is None:
         lines += ["| corner | vdd V | C_CP pF | V_EXE V | row | supply current uA |", "|---|---|---|---|---|---|"]
     else:
@@ -454,8 +465,9 @@ def extracted_table(rows: tuple[ExtractedRow, ...], units: int) -> str:
 PUMP_SECTIONS = (
     ("clock drivers", ("clock_inverter", "clock_driver")),
     ("stage 1: vdd to mid", ("stage1_nmos", "stage1_pmos")),
-    ("stage 2: mid to vexe", ("stage2_nmos", "stage2_pmos")),
-    ("wells: the higher of a2 and b2", ("bulk_switch",)),
+    ("stage 1's n-well well1: the higher of a1 and b1, tied to mid", ("well1_switch",)),
+    ("stage 2: mid to vexe, the output switch gated by b1", ("stage2_nmos", "stage2_pmos")),
+    ("stage 2's n-well and the deep n-well, well: the higher of a2 and b2", ("bulk_switch",)),
     ("pumping capacitors: top plate on the boost node, bottom plate on the phase", ("c_cp",)),
 )
 

@@ -4,8 +4,10 @@
 * Section III-A): two stages of 5 V devices, each adding vdd (3 vdd unloaded), pumped by MIM
 * capacitors from 1.8 V clock drivers.
 * Ports, in order: vdd vss clk vexe. Inner nets a1 b1 (stage 1 boost nodes), mid (stage 1 output,
-* stage 2 input and its NMOS p-well), a2 b2 (stage 2 boost nodes), well (every PMOS n-well and the
-* deep n-well, held at the higher of a2 and b2), pha phb (driven phases).
+* stage 2 input and its NMOS p-well), a2 b2 (stage 2 boost nodes), well1 (stage 1's PMOS n-well,
+* held at the higher of a1 and b1), well (stage 2's PMOS n-well and the deep n-well, held at the
+* higher of a2 and b2), pha phb (driven phases). The load is charged in pha's high half: the one
+* output switch passes a2 to vexe then, gated by b1, which sits at vdd in that half.
 * Sizes in um; W is one finger, m the number of fingers, mult = m. Each stage's NMOS body is its
 * p-well, at the stage's input (vdd, mid); the deep n-well around them is not a device here.
 .subckt pump vdd vss clk vexe
