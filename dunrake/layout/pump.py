@@ -1,5 +1,6 @@
 """Layout of the excitation charge pump (VCR paper, Section III-A): its NMOS "isolated by deep
-N-well", a p-well hole a stage, in rows routed by the shared row router (rows.plan_rows)."""
+N-well", a p-well hole a stage, stage 1's PMOS in an n-well of their own outside it, in rows routed
+by the shared row router (rows.plan_rows)."""
 from __future__ import annotations
 
 import json
@@ -20,17 +21,20 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
 # rows by role, top to bottom:
-#   0  stage PMOS and bulk switches (5 V): n-well over the deep n-well, on the node well
+#   0  output switch and stage-2 bulk switches (5 V): n-well over the deep n-well, on the node well
 #   1  stage-1 NMOS (5 V): p-well hole 1, body vdd
 #   2  stage-2 NMOS (5 V): p-well hole 2, body mid
-#   3  clock inverter and driver PMOS (1.8 V): own n-well on vdd, clear of the deep n-well (nwell.7)
-#   4  clock inverter and driver NMOS (1.8 V): substrate, vss
-#   5  pumping capacitors: MIM arrays, top plate (met4) on the boost node, bottom (met3) on the phase
-ROWS = (("stage1_pmos", "bulk_switch", "stage2_pmos"), ("stage1_nmos",), ("stage2_nmos",),
+#   3  stage-1 PMOS and their well switches (5 V): own n-well on well1 with its n+ ring, clear of
+#      the deep n-well (nwell.7)
+#   4  clock inverter and driver PMOS (1.8 V): own n-well on vdd
+#   5  clock inverter and driver NMOS (1.8 V): substrate, vss
+#   6  pumping capacitors: MIM arrays, top plate (met4) on the boost node, bottom (met3) on the phase
+ROWS = (("bulk_switch", "stage2_pmos"), ("stage1_nmos",), ("stage2_nmos",), ("stage1_pmos", "well1_switch"),
         ("clock_inverter:p", "clock_driver:p"), ("clock_inverter:n", "clock_driver:n"), ("c_cp",))
 DEEP_ROWS = (0, 1, 2)       # rows inside the deep n-well
 HOLE_ROWS = (1, 2)          # rows in their own p-well hole
-PROBED = ("a1", "b1", "mid", "a2", "b2", "well", "clkb", "pha", "phb")   # inner nets the load bench reads
+WELL1_ROW = 3               # the row in stage 1's own n-well
+PROBED = ("a1", "b1", "mid", "a2", "b2", "well", "well1", "clkb", "pha", "phb")   # inner nets the load bench reads
 
 
 @dataclass(frozen=True)
@@ -38,12 +42,15 @@ class PumpWells:
     """The wells and rings round the routed rows, in internal units of the top cell: the deep n-well
     over rows 0 to 2 with its n-well ring and n+ taps (the kit's mvdeep_nwell_draw), n-well fill less
     a p-well hole a stage, and in each hole a closed p+ ring (mvsubconn_guard_draw) round its NMOS,
-    tied by li to their own rings, so each stage's p-well sits at its stage's input."""
+    tied by li to their own rings, so each stage's p-well sits at its stage's input; and round
+    row 3 stage 1's own n-well with its closed n+ ring (mvnwell_draw), tied by li to a PMOS ring."""
     dnwell: Box                  # the deep n-well (mvdeep_nwell_draw's box)
     nwell_fill: Box              # n-well over the deep n-well, less the holes
     holes: tuple[Box, ...]       # p-well holes, one a stage
     stage_rings: tuple[Box, ...]  # centre lines of the stages' p+ rings
-    bridges: tuple[Box, ...]     # li from each stage ring, and from the deep n-well's ring, to a device ring
+    well1_ring: Box              # centre line of stage 1's n+ ring; its n-well reaches WELL1_NWELL past it
+    bridges: tuple[Box, ...]     # li from each stage ring, stage 1's n-well ring and the deep n-well's ring
+                                 # to a device ring
 
 
 @dataclass(frozen=True)
@@ -148,18 +155,21 @@ def pump_rows(design: Design, macros: dict[str, Macro]) -> list[list]:
 
 
 def spacing(mim_names: tuple[str, ...]) -> RowSpacing:
-    """Room round the rows: the deep n-well's edges, the p-well holes, nwell.7 to the clock PMOS,
-    and capm.11 between two MIM arrays (asked before every array; the first one's is spare)."""
+    """Room round the rows: the deep n-well's edges, the p-well holes, stage 1's n-well with its
+    ring and nwell.7 to the deep n-well, nwell.2a to the clock PMOS, and capm.11 between two MIM
+    arrays (asked before every array; the first one's is spare)."""
     u = T.u
     hole = u(T.STAGE_RING_GAP + T.PWELL_HOLE_MARGIN)
     edge = u(T.DNWELL_MARGIN)
+    well1 = u(T.STAGE_RING_GAP + T.WELL1_NWELL)
     return RowSpacing(
         gap_before=tuple((name, u(T.MIM_TO_M3)) for name in mim_names),
         margins=((0, edge + u(T.NWELL_RING_OUT)),              # PMOS: the deep n-well's top edge
                  (hole, hole),                                  # stage 1: its hole
                  (hole + edge, hole),                           # stage 2: its hole, the deep n-well's bottom
-                 (0, u(T.DNWELL_NWELL_SPACE) + u(0.5)),         # clock PMOS: their n-well clear of it
-                 (0, 0), (0, 0)))
+                 (well1 + u(T.NWELL_SPACE),                     # stage-1 PMOS: their n-well and ring, clear
+                  well1 + u(T.DNWELL_NWELL_SPACE) + u(0.5)),    # of the clock PMOS and the deep n-well
+                 (0, 0), (0, 0), (0, 0)))
 
 
 def wells_of(plan: Floorplan) -> PumpWells:
@@ -178,6 +188,13 @@ def wells_of(plan: Floorplan) -> PumpWells:
         first = min(ring_boxes, key=lambda b: b[0])
         y = (first[1] + first[3]) // 2
         bridges.append((ring[0] - half_li, y - half_li, first[0] + u(0.3), y + half_li))
+    # stage 1's n+ ring round its row, li from its left side to the first device's ring
+    ring_boxes = [(d.origin[0] + d.prim.ring[0], d.origin[1] + d.prim.ring[1],
+                   d.origin[0] + d.prim.ring[2], d.origin[1] + d.prim.ring[3]) for d in plan.rows[WELL1_ROW]]
+    well1_ring = _grow(_union(ring_boxes), u(T.STAGE_RING_GAP))
+    first = min(ring_boxes, key=lambda b: b[0])
+    y = (first[1] + first[3]) // 2
+    bridges.append((well1_ring[0] - half_li, y - half_li, first[0] + u(0.3), y + half_li))
     deep = _union([rows[i] for i in DEEP_ROWS[:1]] + holes)
     dnwell = _grow(deep, u(T.DNWELL_MARGIN))
     # li from the deep n-well's top n+ ring down to the first PMOS's ring (both on the node well)
@@ -186,7 +203,7 @@ def wells_of(plan: Floorplan) -> PumpWells:
     x = pmos.origin[0] + ring[0] + u(0.5)
     bridges.append((x - half_li, pmos.origin[1] + ring[3] - u(0.3), x + half_li, dnwell[3] + u(0.03) + half_li))
     return PumpWells(dnwell=dnwell, nwell_fill=dnwell, holes=tuple(holes), stage_rings=tuple(rings),
-                     bridges=tuple(bridges))
+                     well1_ring=well1_ring, bridges=tuple(bridges))
 
 
 def wells_tcl(w: PumpWells) -> str:
@@ -195,6 +212,8 @@ def wells_tcl(w: PumpWells) -> str:
         return f"box values {b[0]} {b[1]} {b[2]} {b[3]}"
     lines = ["# deep n-well with its n-well ring and n+ taps (kit toolkit), n-well fill, p-well holes",
              box(w.dnwell), "sky130::mvdeep_nwell_draw", box(w.nwell_fill), "paint nwell"]
+    lines += ["# stage 1's own n-well with its closed n+ ring, outside the deep n-well", box(w.well1_ring),
+              "sky130::mvnwell_draw"]
     for h in w.holes:
         lines += [box(h), "erase nwell"]
     lines.append("# one closed p+ ring a stage, round its p-well's NMOS")
@@ -211,7 +230,8 @@ def plan_pump(design: Design, prims, macros: dict[str, Macro]) -> PumpPlan:
     rows = order_rows(rows, part_info([d for row in rows for d in row], prims), net_weights(design))
     plan = plan_rows(design, prims, rows, spacing(tuple(macros)))
     wells = wells_of(plan)
-    bbox = _union([plan.bbox, _grow(wells.dnwell, T.u(T.NWELL_RING_OUT))])
+    bbox = _union([plan.bbox, _grow(wells.dnwell, T.u(T.NWELL_RING_OUT)),
+                   _grow(wells.well1_ring, T.u(T.WELL1_NWELL))])
     plan = Floorplan(rows=plan.rows, tracks=plan.tracks, trunks=plan.trunks, nwells=plan.nwells,
                      ports=plan.ports, bbox=bbox)
     mim = sum(d.w * d.l * d.m for d in design.devices if d.model == MIM_MODEL)

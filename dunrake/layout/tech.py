@@ -178,6 +178,7 @@ NWELL_RING_IN = 1.03       # nwell.5a/7: and this far inside it
 DNWELL_MARGIN = 2.5        # deep n-well edge to the nearest device or p-well hole: the ring, then 1 um more
 STAGE_RING_GAP = 1.0       # a device's own ring to its stage's ring centreline (mvpsd spacing 0.27, 0.76 to mvnsd)
 PWELL_HOLE_MARGIN = 0.8    # stage ring centreline to the edge of its p-well hole (mvpsd to n-well 0.13)
+WELL1_NWELL = 0.415        # nwell.5a: mvnwell_draw's n-well reaches this far past its n+ ring's centre line
 L_LI_STRAP = 0.17          # li.1: li bridges from a ring to a ring
 M3_LARGE_SPACE = 0.4       # met3.3d: metal3 wider than 3 um (a MIM bottom plate) to other metal3
 M3_BOT_PLATE_SPACE = 1.2   # capm.2b: a MIM bottom plate to other metal3
