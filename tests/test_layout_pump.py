@@ -48,7 +48,7 @@ def test_the_wells_are_two_holes_inside_the_deep_nwell_each_round_its_ring(drawn
 def test_the_wells_check_reads_0_on_the_drawn_pump(drawn):
     design, _, out = drawn
     result = wells.check_wells(out / "pump.gds", "pump", wells.nmos_stages(design, DESIGN))
-    assert result.unisolated_nmos == 0 and len(result.nmos) == 4
+    assert result.unisolated_nmos == 0 and len(result.nmos) == 6 and result.p_wells == 2
 
 
 @pytest.mark.parametrize("units, width_um, shape", [

@@ -1,7 +1,7 @@
 """The pump's wells check: each 5 V NMOS in its own stage's isolated p-well, read from the GDS
 (`dunrake check wells pump`; the design review, R18; the architecture of the first release,
-section 5.14). The stage-2 NMOS have their body on the stage input, above ground, so each stage's
-NMOS need a p-well of their own, isolated from the substrate by deep n-well."""
+section 5.14). The stage-2 NMOS have their body on the lower stage-2 boost node, above ground, so
+each stage's NMOS need a p-well of their own, isolated from the substrate by deep n-well."""
 from __future__ import annotations
 
 from collections.abc import Mapping, Sequence

@@ -22,19 +22,20 @@ NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
 # rows by role, top to bottom:
 #   0  output switch and stage-2 bulk switches (5 V): n-well over the deep n-well, on the node well
-#   1  stage-1 NMOS (5 V): p-well hole 1, body vdd
-#   2  stage-2 NMOS (5 V): p-well hole 2, body mid
+#   1  stage-1 NMOS (5 V): p-well hole 1, body vss
+#   2  stage-2 NMOS and their p-well switches (5 V): p-well hole 2, body pwell2
 #   3  stage-1 PMOS and their well switches (5 V): own n-well on well1 with its n+ ring, clear of
 #      the deep n-well (nwell.7)
 #   4  clock inverter and driver PMOS (1.8 V): own n-well on vdd
 #   5  clock inverter and driver NMOS (1.8 V): substrate, vss
 #   6  pumping capacitors: MIM arrays, top plate (met4) on the boost node, bottom (met3) on the phase
-ROWS = (("bulk_switch", "stage2_pmos"), ("stage1_nmos",), ("stage2_nmos",), ("stage1_pmos", "well1_switch"),
-        ("clock_inverter:p", "clock_driver:p"), ("clock_inverter:n", "clock_driver:n"), ("c_cp",))
+ROWS = (("bulk_switch", "stage2_pmos"), ("stage1_nmos",), ("stage2_nmos", "pwell2_switch"),
+        ("stage1_pmos", "well1_switch"), ("clock_inverter:p", "clock_driver:p"), ("clock_inverter:n", "clock_driver:n"),
+        ("c_cp",))
 DEEP_ROWS = (0, 1, 2)       # rows inside the deep n-well
 HOLE_ROWS = (1, 2)          # rows in their own p-well hole
 WELL1_ROW = 3               # the row in stage 1's own n-well
-PROBED = ("a1", "b1", "mid", "a2", "b2", "well", "well1", "clkb", "pha", "phb")   # inner nets the load bench reads
+PROBED = ("a1", "b1", "mid", "a2", "b2", "well", "well1", "pwell2", "clkb", "pha", "phb")   # inner nets the bench reads
 
 
 @dataclass(frozen=True)
@@ -42,7 +43,7 @@ class PumpWells:
     """The wells and rings round the routed rows, in internal units of the top cell: the deep n-well
     over rows 0 to 2 with its n-well ring and n+ taps (the kit's mvdeep_nwell_draw), n-well fill less
     a p-well hole a stage, and in each hole a closed p+ ring (mvsubconn_guard_draw) round its NMOS,
-    tied by li to their own rings, so each stage's p-well sits at its stage's input; and round
+    tied by li to their own rings, so each stage's p-well sits on its NMOS' body net; and round
     row 3 stage 1's own n-well with its closed n+ ring (mvnwell_draw), tied by li to a PMOS ring."""
     dnwell: Box                  # the deep n-well (mvdeep_nwell_draw's box)
     nwell_fill: Box              # n-well over the deep n-well, less the holes

@@ -25,7 +25,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # the half period, narrow enough that their junctions and gates take little of each boost
 SWITCH_N = (2.0, 0.5, 4)        # 8 um: boost node to stage input
 SWITCH_P = (4.0, 0.5, 4)        # 16 um: boost node to stage output
-BULK_SWITCH = (8.0, 0.5, 2)     # 16 um: the well to the higher stage-2 boost node
+BULK_SWITCH = (16.0, 0.5, 2)    # 32 um: the well to the higher stage-2 boost node
+PWELL2_SWITCH = (2.0, 0.5, 2)   # 4 um: stage 2's p-well to the lower stage-2 boost node
 WELL1_SWITCH = (6.0, 0.5, 2)    # 12 um: stage 1's n-well to the higher stage-1 boost node
 WELL1_TIE = (2.0, 0.5, 1)       # 2 um, gate on vdd: stage 1's n-well to mid through the clock edges
 
@@ -368,8 +369,11 @@ def _dev(name, role, model, size, d, g, s, b) -> Device:
 
 
 def design_of(units: int) -> Design:
-    """Stage 1 pumps vdd to mid, stage 2 mid to vexe; each stage's NMOS sit in a p-well at the
-    stage's input. The output switch MP2A passes a2 to vexe in the load's half (pha high) with its
+    """Stage 1 pumps vdd to mid, stage 2 mid to vexe; each stage's NMOS sit in an isolated p-well of
+    their own: stage 1's on vss, stage 2's on pwell2, which two NMOS switches hold at the lower of a2
+    and b2, so that no boost node falls below its p-well at the first clock edges, when it starts a
+    volt low (the start-up row; tied to the stage input, the p-well forward-biased its drains by 0.7
+    to 0.96 V after extraction, the pump study's report). The output switch MP2A passes a2 to vexe in the load's half (pha high) with its
     gate on b1, which is then at vdd, so it ends the transfer a volt or more over threshold; a
     switch from b2 would only charge vexe's own capacitance in the unloaded half, and there is none.
     Stage 2's PMOS n-well and the deep n-well sit on the node well, which the bulk switches hold at
@@ -385,15 +389,17 @@ def design_of(units: int) -> Design:
         _dev("MD2P", "clock_driver", PFET, DRIVER_P, "pha", "clkb", "vdd", "vdd"),
         _dev("MD3N", "clock_driver", NFET, DRIVER_N, "phb", "pha", "vss", "vss"),
         _dev("MD3P", "clock_driver", PFET, DRIVER_P, "phb", "pha", "vdd", "vdd"),
-        _dev("MN1A", "stage1_nmos", NFET_5V, SWITCH_N, "a1", "b1", "vdd", "vdd"),
-        _dev("MN1B", "stage1_nmos", NFET_5V, SWITCH_N, "b1", "a1", "vdd", "vdd"),
+        _dev("MN1A", "stage1_nmos", NFET_5V, SWITCH_N, "a1", "b1", "vdd", "vss"),
+        _dev("MN1B", "stage1_nmos", NFET_5V, SWITCH_N, "b1", "a1", "vdd", "vss"),
         _dev("MP1A", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "b1", "a1", "well1"),
         _dev("MP1B", "stage1_pmos", PFET_5V, SWITCH_P, "mid", "a1", "b1", "well1"),
         _dev("MW3", "well1_switch", PFET_5V, WELL1_SWITCH, "well1", "b1", "a1", "well1"),
         _dev("MW4", "well1_switch", PFET_5V, WELL1_SWITCH, "well1", "a1", "b1", "well1"),
         _dev("MW5", "well1_switch", PFET_5V, WELL1_TIE, "well1", "vdd", "mid", "well1"),
-        _dev("MN2A", "stage2_nmos", NFET_5V, SWITCH_N, "a2", "b2", "mid", "mid"),
-        _dev("MN2B", "stage2_nmos", NFET_5V, SWITCH_N, "b2", "a2", "mid", "mid"),
+        _dev("MN2A", "stage2_nmos", NFET_5V, SWITCH_N, "a2", "b2", "mid", "pwell2"),
+        _dev("MN2B", "stage2_nmos", NFET_5V, SWITCH_N, "b2", "a2", "mid", "pwell2"),
+        _dev("MB1", "pwell2_switch", NFET_5V, PWELL2_SWITCH, "pwell2", "b2", "a2", "pwell2"),
+        _dev("MB2", "pwell2_switch", NFET_5V, PWELL2_SWITCH, "pwell2", "a2", "b2", "pwell2"),
         _dev("MP2A", "stage2_pmos", PFET_5V, SWITCH_P, "vexe", "b1", "a2", "well"),
         _dev("MW1", "bulk_switch", PFET_5V, BULK_SWITCH, "well", "b2", "a2", "well"),
         _dev("MW2", "bulk_switch", PFET_5V, BULK_SWITCH, "well", "a2", "b2", "well"),
@@ -433,9 +439,10 @@ def prediction_table(pred: Prediction, targets: PumpTargets, design: Design, hea
              f"Load {targets.c_load * 1e12:g} pF at {targets.clock / 1e3:g} kHz, ratio C_CP/C_L "
              f"{pred.c_cp_nominal_pf / (targets.c_load * 1e12):.2f} at tt. {sizing}", "",
              "Switches, L 0.5 um: NMOS 8 um a stage, stage 1's PMOS 16 um, and one output switch of 16 um "
-             "from a2 with its gate on b1; stage 2's n-well on the higher of a2 and b2 through 16 um bulk "
+             "from a2 with its gate on b1; stage 2's n-well on the higher of a2 and b2 through 32 um bulk "
              "switches, stage 1's own n-well on the higher of a1 and b1 through 12 um switches and tied to mid "
-             f"by 2 um. C_CP is held at {RATIO_MIN:g} C_L or more at tt (the sizing notes, RATIO_MIN); "
+             "by 2 um; stage 1's p-well on vss, stage 2's on the lower of a2 and b2 through 4 um NMOS. "
+             f"C_CP is held at {RATIO_MIN:g} C_L or more at tt (the sizing notes, RATIO_MIN); "
              "`dunrake study pump` holds this pump within 3 % of eq. 8 at 20 C_L and at 5 C_L.", ""]
     if loss is None:
         lines += ["| corner | vdd V | C_CP pF | V_EXE V | row | supply current uA |", "|---|---|---|---|---|---|"]
@@ -467,6 +474,7 @@ PUMP_SECTIONS = (
     ("stage 1: vdd to mid", ("stage1_nmos", "stage1_pmos")),
     ("stage 1's n-well well1: the higher of a1 and b1, tied to mid", ("well1_switch",)),
     ("stage 2: mid to vexe, the output switch gated by b1", ("stage2_nmos", "stage2_pmos")),
+    ("stage 2's p-well pwell2: the lower of a2 and b2", ("pwell2_switch",)),
     ("stage 2's n-well and the deep n-well, well: the higher of a2 and b2", ("bulk_switch",)),
     ("pumping capacitors: top plate on the boost node, bottom plate on the phase", ("c_cp",)),
 )

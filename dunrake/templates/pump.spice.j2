@@ -9,7 +9,8 @@
 * higher of a2 and b2), pha phb (driven phases). The load is charged in pha's high half: the one
 * output switch passes a2 to vexe then, gated by b1, which sits at vdd in that half.
 * Sizes in um; W is one finger, m the number of fingers, mult = m. Each stage's NMOS body is its
-* p-well, at the stage's input (vdd, mid); the deep n-well around them is not a device here.
+* own p-well: stage 1's on vss, stage 2's on pwell2 (the lower of a2 and b2); the deep n-well
+* around them, on well, is not a device here.
 .subckt pump vdd vss clk vexe
 {% for section, devices in sections %}
 * ---- {{ section|upper }}

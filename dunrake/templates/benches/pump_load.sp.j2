@@ -6,7 +6,7 @@
 * charging half; vexe_change_pct is how much the last period moved it (steady state: under 0.1 %).
 * mos_stress_v: the greatest voltage between any two terminals of any pump MOS over the whole run.
 * junction_forward_v: the greatest forward bias of any source or drain junction to its well, and of
-* each p-well (at its stage's input) to the deep n-well (on well), over the last {{ window }} periods;
+* each p-well (on its NMOS' body net) to the deep n-well (on well), over the last {{ window }} periods;
 * junction_forward_startup_v the same over the whole run. The well junctions the schematic lacks
 * are read as node differences, not diodes. supply_current_ua: the supply's average over the last
 * {{ window }} periods, the clock drivers included.
