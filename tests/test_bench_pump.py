@@ -322,3 +322,13 @@ def test_stress_and_junction_figures_equal_a_reading_of_the_raw_waveform(sized, 
     assert stress == pytest.approx(printed["mos_stress_v"], abs=1e-3)
     assert forward == pytest.approx(printed["junction_forward_v"], abs=1e-3)
     assert forward_startup == pytest.approx(printed["junction_forward_startup_v"], abs=1e-3)
+
+
+def test_the_junctions_read_follow_the_redrawn_wells():
+    """Issue 24: stage 1's PMOS on well1, stage 1's p-well on vss, stage 2's on pwell2; each 5 V
+    NMOS p-well to the deep n-well on well; no junction to vdd or mid as a p-well any more."""
+    from dunrake.size import pump as sizing
+    junctions = set(pump_deck.pump_junctions(sizing.design_of(17)))
+    assert {("a1", "well1"), ("mid", "well1"), ("vss", "a1"), ("vss", "well"), ("pwell2", "mid"),
+            ("pwell2", "a2"), ("pwell2", "well"), ("a2", "well"), ("vexe", "well")} <= junctions
+    assert not {(a, c) for a, c in junctions if a in ("vdd", "mid") and c in ("a1", "b1", "a2", "b2")}

@@ -202,3 +202,16 @@ def test_a_line_continued_with_plus_is_one_finger_and_errors_give_its_first_line
     continued.write_text(clean.replace("X5 a2 b2 mid mid ", "X5 a2 b2\n+ mid\n+ "))
     with pytest.raises(wells.WellsError, match=rf"{continued}: line 9: 'X5 a2 b2 mid {wells.NMOS_MODEL}"):
         wells.netlist_fingers(continued)
+
+
+def test_the_redrawn_pump_groups_its_p_well_switches_with_stage_2(tmp_path):
+    """Issue 24: stage 1's NMOS on vss, stage 2's and the two switches of its p-well on pwell2, so a
+    p-well may hold 4 NMOS; the case's merged p-well of 4 reads 0 at that limit and 1 at 3."""
+    from dunrake.size.pump import design_of
+    stages = wells.nmos_stages(design_of(17), "design_of(17)")
+    assert stages == {"vss": ("MN1A", "MN1B"), "pwell2": ("MN2A", "MN2B", "MB1", "MB2")}
+    assert wells.p_well_limit(stages) == 4
+    four = {"vss": ("MN0",), "pwell2": ("MN1", "MN2", "MN3", "MN4")}
+    assert check(tmp_path, "merged_p_wells", four).unisolated_nmos == 0
+    three = {"vss": ("MN0", "MN1"), "pwell2": ("MN2", "MN3", "MN4")}
+    assert check(tmp_path, "merged_p_wells", three).unisolated_nmos == 1

@@ -77,3 +77,31 @@ def test_a_device_with_no_row_is_refused(tmp_path):
     bad = dataclasses.replace(design, devices=(odd,) + design.devices[1:])
     with pytest.raises(LayoutError, match="role level_shifter has no row"):
         build_layout(bad, tmp_path / "pump")
+
+
+def test_stage_1_has_its_own_nwell_and_ring_clear_of_the_deep_nwell(drawn):
+    """Issue 24: stage 1's PMOS and their well switches in row 3, inside an n+ ring (mvnwell_draw) whose
+    n-well keeps nwell.7's 4.5 um from the deep n-well, and in the GDS that n-well is a piece of its own."""
+    import klayout.db as kdb
+    from dunrake.layout import tech as T
+    from dunrake.layout.pump import WELL1_ROW
+    design, plan, out = drawn
+    w, u = plan.wells, T.u
+    row = plan.floorplan.rows[WELL1_ROW]
+    assert {d.device.role for d in row} == {"stage1_pmos", "well1_switch"}
+    ring = w.well1_ring
+    for d in row:
+        r = d.prim.ring
+        assert ring[0] < d.origin[0] + r[0] and ring[2] > d.origin[0] + r[2]
+        assert ring[1] < d.origin[1] + r[1] and ring[3] > d.origin[1] + r[3]
+    nwell_top = ring[3] + u(T.WELL1_NWELL)
+    assert w.dnwell[1] - nwell_top >= u(T.DNWELL_NWELL_SPACE)
+    layout = kdb.Layout()
+    layout.read(str(out / "pump.gds"))
+    top = layout.cell("pump")
+    region = lambda n: kdb.Region(top.begin_shapes_rec(layout.find_layer(*n))).merged()
+    nwell, dnwell = region((64, 20)), region((64, 18))
+    scale = T.UNIT_UM / layout.dbu
+    centre = kdb.Point(round((ring[0] + ring[2]) / 2 * scale), round((ring[1] + ring[3]) / 2 * scale))
+    own = [p for p in nwell.each() if p.inside(centre)]
+    assert len(own) == 1 and kdb.Region(own[0]).separation_check(dnwell, round(4.5 / layout.dbu)).is_empty()

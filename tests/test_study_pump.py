@@ -127,3 +127,70 @@ def test_a_listed_miss_that_names_no_point_is_reported():
     assert unmatched({("cls", 500.0): None}, {("cls", 1000.0)}, "misses:study-dcv:tilt") == [
         "LISTED MISS WITH NO POINT: misses:study-dcv:tilt:cls:500 names no point of this study; remove or mend its row"]
     assert unmatched(listed, {5.0, 7.0}, "misses:study-pump:wrist") == []
+
+
+# THE OTHER CORNERS (issue 24): printed, never judged
+
+@pytest.mark.parametrize("factor, verdict", [(0.0299, "agrees"), (0.0301, "outside 3 %")])
+def test_a_point_at_another_corner_just_inside_or_just_past_3_percent_is_printed_never_counted(factor, verdict):
+    """The ss and ff points (eq. 8 with each corner's supply, 3 x 1.62 / 1.4 = 3.4714 V at ratio 5) are
+    judged with binding False: just past 3 % reads 'outside 3 %' and fails nothing."""
+    predicted = 3 * 1.62 / (1 + 2 / 5)
+    assert predicted == pytest.approx(3.47143, abs=1e-5)
+    p = study.Point(5.0, 8.0, 16.0, predicted, predicted * (1 - factor), 1e-4, None, "ss_1v62_85")
+    v = study.judge(p, False)
+    assert (v.verdict, v.counts) == (verdict, False)
+    assert study.judge(p, True).counts == (verdict != "agrees")
+    row = study.table([v], corners=True).splitlines()[-1]
+    assert row.startswith("ss_1v62_85 ") and verdict in row
+
+
+def test_the_corner_column_is_printed_only_when_asked():
+    v = study.judge(point(), True)
+    assert study.table([v]).splitlines()[0].startswith("C_CP/C_L")
+    assert study.table([v], corners=True).splitlines()[0].startswith("corner")
+
+
+# THE BUDGET (issue 24, item 3): eq. 8 with the output switch's drop, and the threshold loss by hand
+
+def test_eq_8_with_the_switch_drop_against_a_hand_calculation():
+    """Eq. 8's charge flow leaves a2 at 3 VDD - 2 (C_L / C_CP) V_EXE: a drop a2 - V_EXE of 0.9551 V at
+    C_CP = 5 C_L reads (5.4 - 0.9551) / 1.4 = 3.17493 V, and no drop is eq. 8 itself."""
+    from dunrake.study import pump_budget as budget
+    from dunrake.theory import pump as theory
+    assert budget.with_switch_drop(1.8, 0.6e-12, 3e-12, 0.9551) == pytest.approx(4.4449 / 1.4, rel=1e-12)
+    assert budget.with_switch_drop(1.8, 0.6e-12, 3e-12, 0.0) == pytest.approx(theory.vexe_full_load(1.8, 0.6e-12, 3e-12))
+
+
+def test_the_threshold_bound_and_the_subthreshold_allowance_against_a_hand_calculation():
+    """2.7 uA at Vsg = |Vth|, n V_T 44.6 mV, 3 pF for 98 us: 1 + 2.7e-6 x 98e-6 / (3e-12 x 0.0446) =
+    1978.6, ln = 7.590, times 0.0446 = 0.3385 V. With the gate at 3.6 V and |Vth| 0.903 V, a2 ends at
+    4.1645 V and V_EXE = (3 / (2 x 0.6)) (5.4 - 4.1645) = 3.0888 V."""
+    from dunrake.study import pump_budget as budget
+    allowance = budget.subthreshold_allowance(2.7e-6, 0.0446, 3e-12, 98e-6)
+    assert allowance == pytest.approx(0.0446 * math.log(1 + 2.7e-6 * 98e-6 / (3e-12 * 0.0446)), rel=1e-12)
+    assert allowance == pytest.approx(0.3385, abs=1e-4)
+    bound = budget.threshold_bound(1.8, 0.6e-12, 3e-12, 3.6, 0.903, allowance)
+    assert bound == pytest.approx(2.5 * (5.4 - (3.6 + 0.903 - allowance)), rel=1e-12)
+    assert bound == pytest.approx(3.0888, abs=1e-3)
+
+
+def test_the_budget_decks_read_each_switch_and_knock_the_old_gate_back_in():
+    from dunrake.study import pump_budget as budget
+    design = sizing.design_of(1)
+    probes = budget.probes_of(design)
+    assert {p[0] for p in probes} == {d.name for d in design.devices if d.role in budget.PROBED_ROLES}
+    lines = budget.budget_lines(probes, 200.0, 6000.0, "b1")
+    assert "let ifwd = ich * (v(vdd) gt v(xdut.a1))" in lines      # MN1A: vdd to a1
+    assert "meas tran gate_end find v(xdut.b1) at=5998.5u" in lines
+    old = budget.variant_design(design, budget.VARIANTS[1])
+    switches = {d.name: (d.g, d.s) for d in old.devices if d.role == "stage2_pmos"}
+    assert switches == {"MP2A": ("b2", "a2"), "MP2B": ("a2", "b2")}
+    both = budget.variant_design(design, budget.VARIANTS[2])
+    assert {d.b for d in both.devices if d.role == "stage1_pmos"} == {"well"}
+    assert not [d for d in both.devices if d.role == "well1_switch"]
+
+
+def test_budget_is_the_pump_study_only(capsys):
+    assert main(["study", "dcv", "--budget"]) == 2
+    assert capsys.readouterr().err == "dunrake study dcv: --budget: the pump study's only\n"

@@ -203,6 +203,13 @@ def report(budget_list: list[Budget]) -> str:
                   f"({b.q_supply / b.q_load:.2f} Q_load; eq. 8's flow {theory.STAGES + 1} Q_load)"]
         for g, _ in GROUPS:
             lines.append(f"    {g:<36} forward {b.forward[g]:8.4f}   backward {b.backward[g]:8.4f}")
+        stage_in = b.forward[GROUPS[0][0]] + b.backward[GROUPS[0][0]]
+        wrong = sum(b.backward[g] for g, _ in GROUPS[:4])
+        lines += [f"  the supply's {b.q_supply:.4f} pC: {stage_in:.4f} through stage 1's input (net), {b.q_supply - stage_in:.4f} "
+                  f"({(b.q_supply - stage_in) / b.q_load:.2f} Q_load; eq. 8's flow 2 Q_load) into the clock drivers "
+                  "and the junctions",
+                  f"  backward through the four transfer groups, at the edges: {wrong:.4f} pC "
+                  f"({100 * wrong / b.q_load:+.1f} % of Q_load)"]
         lines.append(f"  output switch at the end of the transfer: a2 {b.a2_end:.4f} V, gate {b.gate_end:.4f} V, "
                      f"mid {b.mid_end:.4f} V, |Vth| {b.vth:.4f} V, Vsg - |Vth| = {b.vsg_over_vth:+.4f} V")
         lines.append("")

@@ -107,14 +107,40 @@ impedance found 25 fF in all". Run not named in the source comment. Came in with
 
 ## dunrake/size/pump.py
 
-### SWITCH_N = (4.0, 0.5, 4), SWITCH_P = (8.0, 0.5, 4), BULK_SWITCH = (4.0, 0.5, 2)
+### SWITCH_N = (2.0, 0.5, 4), SWITCH_P = (4.0, 0.5, 4)
 
-What they hold: the stage switches, 16 um NMOS and 32 um PMOS a stage, and the 8 um bulk switches,
-all L 0.5 um. The comment: "probes put eq. 8 within 2.2 % at ratio 5 with 16/32 um, +5.4 % at 2/4
-um and -3.2 % at 32/64 um (wells on vexe); the bulk switches, 8 um, hold the wells within 0.5 V of
-the nodes they cover in steady state." Run not named in the source comment. Came in with commit
-3de2bf3. The probes had the wells on vexe; the pump study (doc/studies/pump.md) sweeps the same
-widths with the wells switched.
+What they hold: the stage switches, 8 um NMOS a stage, 16 um for stage 1's PMOS and for the one
+output switch MP2A, all L 0.5 um (issue 24; 16 um and 32 um before). With the output switch gated
+by b1, which sits at vdd while the load charges, the switches no longer run out of gate drive, and
+what is left of the loss at ratio 5 is the boost nodes' own capacitance, which narrower switches
+lower: `dunrake study pump --cfg cfg/wrist.toml` on the sources of commit 5404c3a (the switches
+still 16/32 um) read at C_CP = 5 C_L -0.78 % at 2/4 um, -1.03 % at 4/8, -1.58 % at 8/16, -2.59 % at
+16/32 and -4.39 % at 32/64 um (NMOS/PMOS a stage). 8/16 um sits inside that window with room on
+both sides; at the design's 17 units a probe deck on the schematic (outside the project, the load
+deck with the design's netlist) read V_EXE 4.636 V at tt, 4.097 V at ss_1v62_85 and 4.104 V at the
+cold crossing corner ss_1v62_m40 against 4.600, 4.068 and 4.082 V at 16/32 um, and the steady
+forward bias under 0.32 V at the three corners. The sweep of the study is printed on every run
+(doc/studies/pump.md).
+
+### BULK_SWITCH = (16.0, 0.5, 2), WELL1_SWITCH = (6.0, 0.5, 2), WELL1_TIE = (2.0, 0.5, 1), PWELL2_SWITCH = (2.0, 0.5, 2)
+
+What they hold (issue 24): stage 2's n-well and the deep n-well, on well, held at the higher of a2
+and b2 by two 32 um bulk switches; stage 1's own n-well, well1, held at the higher of a1 and b1 by
+two 12 um switches and tied to mid by a 2 um PMOS with its gate on vdd; stage 2's p-well, pwell2,
+held at the lower of a2 and b2 by two 4 um NMOS; all L 0.5 um. The runs, probe decks on the
+schematic outside the project at ff_1v98_m40 with 15 units: with well1 held by the two switches
+alone, mid rose over well1 by 0.507 V at the clock's rising edge (the stage-2 NMOS pass charge from
+both boost nodes into mid while both phases are high), and b2 over well by 0.500 V with 8 um bulk
+switches; a 10 x 10 um PMOS capacitor holding well1 made it 0.592 V (well1 must follow mid up, not
+hold), a capacitor on mid 0.517 to 0.530 V, 24 um well1 switches 0.516 V; the 2 um tie to mid
+brought mid - well1 to 0.332 V, and 16 um, then 32 um, bulk switches b2 - well to 0.372 and 0.266 V.
+After extraction the bulk switches went from 16 to 32 um with the switched p-wells: the start-up
+forward bias at ff_1v98_m40 read 0.496 V at 16 um, 0.486 V at 24 um and 0.479 V at 32 um (probe runs
+of the load deck on `signoff extract` netlists of the drawn attempts), and the study at ratio 5 moved
+from -1.87 % to -2.00 % (24 and 32 um). The p-well switches and stage 1's p-well on vss are the
+start-up row's, recorded with their attempts in doc/studies/pump.md. `signoff run signoff/pump.toml
+-D cfg=wrist` on commit 80c7a8e: junction_forward 0.351, 0.327 and 0.367 V at tt, ss_1v62_85 and
+ff_1v98_m40 after extraction.
 
 ### DRIVER_N = (5.0, 0.15, 2), DRIVER_P = (5.0, 0.15, 4)
 
@@ -125,6 +151,12 @@ named in the source comment. Came in with commit 3de2bf3.
 ### RATIO_MIN = 13.0
 
 What it holds: the least C_CP / C_L at tt; `size_units` passes over any count of units below it.
+Its runs below were made on the pump before issue 24, whose output switch lost its gate drive as
+C_CP fell. With the output switch gated by b1 the loss it guards against is gone: a probe deck on
+the schematic (outside the project, 15 units, 11.5 C_L, the switches then 16/32 um) read 3.999 V
+at ss_1v62_m40, against 3.669 V before. RATIO_MIN is kept, and with it the 17 units drawn; 15 or
+16 units would save 900 to 1800 um2 of MIM, after the crossing corners are run again on their
+extraction.
 The comment: "Each transfer droops a boost node by about C_L V_EXE / C_CP, which the cross-coupled
 5 V switches lose from their gate drive (about vdd). Slow and cold (ss, 1.62 V, -40 C, a crossing
 corner) the schematic reads 3.669 V at 11.5 C_L (15 units), 3.883 V at 12.2 and 4.059 V at 13.0 (17
