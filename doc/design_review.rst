@@ -13,7 +13,8 @@ mismatch, the SAR loop's plan), and R44 to R50 came up while the OTA was sized a
 mismatch rows (simulations of its schematic and extracted netlist against the sizing's model, named
 in each row), and R51 to R53 came from an audit of the tests and of bad input (every test read, the
 commands tried with bad input on a clean clone of 864132f, and a seeded draw of one-token mutations
-over the checking, predicting and sizing code). Each row names the
+over the checking, predicting and sizing code), and R54 came from the pump study's miss at
+C_CP = 5 C_L (issue 24: the pump's deck on its schematic and after extraction). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -662,6 +663,31 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        ``tests/test_size_pump.py::test_a_record_ratio_just_past_the_ceiling_or_at_zero_fails_naming_it``,
        ``tests/test_views_ota_model.py::test_output_range_low_side_just_inside_and_just_past``,
        ``tests/test_study_dcv.py::test_a_point_still_moving_at_its_last_conversion_fails``.
+   * - R54
+     - The pump read 13.4 % under eq. 8 at C_CP = 5 C_L (VCR paper, Section III-A), listed as a miss on
+       both chips: its output switch MP2A had its gate on b2, whose low level in the load's half is
+       mid, so it ended each transfer in subthreshold (Vsg - |Vth| -0.39 V, a2 a volt over the load;
+       19.9 % under eq. 8 by hand from the tt table), and stage 1's PMOS sat on stage 2's well, two
+       volts over their sources. Redrawn, stage 1's own n-well let mid rise 0.51 V over it at ff at
+       the clock's rising edge, and with the p-wells at the stage inputs the start-up forward bias
+       read 0.73 to 0.96 V after extraction.
+     - major
+     - MP2A gated by b1 (at vdd in the load's half), MP2B gone; stage 1's PMOS in an n-well of their
+       own outside the deep n-well with its n+ ring (mvnwell_draw), on the higher of a1 and b1 through
+       12 um switches and tied to mid by 2 um; stage-2 bulk switches 32 um; switches 8/16 um; stage
+       1's p-well on vss and stage 2's on the lower of a2 and b2 through 4 um NMOS. At tt the study
+       reads -2.00 % at ratio 5 and -0.82 % at ratio 20; after extraction junction_forward reads at
+       most 0.367 V and the start-up 0.479 V (ff_1v98_m40), SIGNOFF PASS on both chips (80c7a8e); the
+       misses, study:pump-prediction and the start-up stretch row left signoff/pending.
+     - ``dunrake study pump`` and ``dunrake study pump --budget`` (doc/studies/pump.md),
+       ``signoff run signoff/pump.toml -D cfg=wrist`` and ``-D cfg=tilt``,
+       ``tests/test_study_pump.py::test_a_point_at_another_corner_just_inside_or_just_past_3_percent_is_printed_never_counted``,
+       ``tests/test_study_pump.py::test_eq_8_with_the_switch_drop_against_a_hand_calculation``,
+       ``tests/test_study_pump.py::test_the_threshold_bound_and_the_subthreshold_allowance_against_a_hand_calculation``,
+       ``tests/test_bench_pump.py::test_the_junctions_read_follow_the_redrawn_wells``,
+       ``tests/test_layout_pump.py::test_stage_1_has_its_own_nwell_and_ring_clear_of_the_deep_nwell``,
+       ``tests/test_check_wells.py::test_the_redrawn_pump_groups_its_p_well_switches_with_stage_2``,
+       ``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench``.
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

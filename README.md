@@ -84,7 +84,7 @@ Makefile's `CHIPS`. A command not built yet answers "not built yet" and the
 | command | what it does | what it writes |
 |---|---|---|
 | `make lut`: `dunrake lut --devices nfet_01v8,pfet_01v8,nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff` | gm/ID tables of the kit's four MOS devices at tt, ss and ff; a table whose key is unchanged is kept (`--force` rebuilds it) | build/lut/, a run folder a job under build/runs/lut/ |
-| `make study`: `dunrake study dcv`, `dunrake study pump` | the behavioural DCVs in ngspice against the sympy forms of Table I (VCR paper, Section III-C and Appendix); the transistor pump at C_CP = 20 C_L and 5 C_L against eq. 8 (Section III-A), its switch widths swept | build/NAME/study_dcv.txt, build/NAME/study_pump.txt; reports in doc/studies/dcv.md and doc/studies/pump.md |
+| `make study`: `dunrake study dcv`, `dunrake study pump` | the behavioural DCVs in ngspice against the sympy forms of Table I (VCR paper, Section III-C and Appendix); the transistor pump at C_CP = 20 C_L and 5 C_L against eq. 8 (Section III-A), its switch widths swept, the two points printed at ss and ff; `dunrake study pump --budget`: the charge a clock period through each switch and the output switch's gate drive | build/NAME/study_dcv.txt, build/NAME/study_pump.txt, build/NAME/study_pump_budget.txt; reports in doc/studies/dcv.md and doc/studies/pump.md |
 | `dunrake study matching` | the OTA input pair's offset under a linear threshold gradient, common centroid against side by side, and the inputs' routed lengths; needs `dunrake layout ota` first | build/NAME/study_matching.txt; report in doc/studies/layout_matching.md |
 | `make size`: `dunrake size ota` | sizes the OTA from the tables for the least supply current that meets every AC row at every corner with a stated margin, and holds each row under its predicted 3-sigma mismatch spread, the drawn layout's wiring in its estimate; derives beta and the A0 the DCV needs from the VCR paper's Table I; a second run on the same configuration, tables and sources keeps its outputs | build/NAME/ota/ (ota.spice, design.json, prediction.md: the spread and its greatest shares a corner), build/NAME/benches/ |
 | `make size`: `dunrake size pump` | C_CP by eq. 8 at each corner's MIM density; `--extracted` runs the load deck on a fresh extraction of the drawn pump and records C_CP's loss, which the plain sizing then reads | build/NAME/pump/ (pump.spice, design.json, plan.json, prediction.md), build/NAME/benches/pump_load.sp; with `--extracted` a committed record, designs/NAME/pump/pump_extracted.toml |
@@ -92,7 +92,7 @@ Makefile's `CHIPS`. A command not built yet answers "not built yet" and the
 | `dunrake bench dcv` (same options) | the OTA's OSA-CLS DCV deck against the dcv rows; the signed gain error of each output level plotted as the VCR paper's Fig. 9; not a sign-off | build/NAME/ota/bench_dcv.md, bench_dcv.csv, dcv_gain_error.png |
 | `dunrake bench ota --characterise` | noise, slew rate, settling, output range, CMRR and PSRR at its corners, beyond the specification; gates nothing; printed in the datasheet | build/NAME/ota/characterise.md, characterise.csv |
 | `dunrake bench pump` | the load deck from a supply ramp to steady state, V_EXE plotted by clock period; not a sign-off | build/NAME/pump/bench.md, bench.csv, vexe_cycles.png |
-| `make layout`: `dunrake layout ota\|pump [--writer magic\|klayout]` | draws from Magic's device generators through laygo2: the OTA's input pair and every other matched group in common centroid between dummy fingers, each row under one shared guard ring, inp and inn on tracks of one length; the pump's stage NMOS in two isolated p-wells of a deep n-well, each with its own closed p+ ring, C_CP as MIM unit arrays | build/NAME/BLOCK/BLOCK.gds, BLOCK.mag, BLOCK.lef |
+| `make layout`: `dunrake layout ota\|pump [--writer magic\|klayout]` | draws from Magic's device generators through laygo2: the OTA's input pair and every other matched group in common centroid between dummy fingers, each row under one shared guard ring, inp and inn on tracks of one length; the pump's stage NMOS in two isolated p-wells of a deep n-well, each with its own closed p+ ring, stage 1's PMOS in an n-well of their own with its closed n+ ring, C_CP as MIM unit arrays | build/NAME/BLOCK/BLOCK.gds, BLOCK.mag, BLOCK.lef |
 | `dunrake check wells pump` | the project's wells check: each 5 V NMOS in an isolated p-well of its stage inside deep n-well, with closed rings; prints `unisolated_nmos = N`, which signoff judges | nothing |
 | `dunrake views ota\|pump` | the xschem symbol (pins in the subcircuit's order); checks the LEF; fills the extracted netlist's figures at tt (a fresh `dunrake bench ... --netlist extracted --corners tt`) into a Verilog-A model, compiled by openvaf and run by ngspice as OSDI in the block's own benches in place of the transistors; exits 1 when the model misses (OTA: DC gain within 1 dB, UGB within 10 %, phase margin within 5 deg, DCV gain error within 0.05 %; pump: V_EXE within 2 %) | build/NAME/BLOCK/BLOCK.sym, BLOCK_model.va, model_check.md |
 | `make signoff`: `dunrake signoff ota\|pump` | sizes, draws, runs `dunrake views`, then `signoff run signoff/BLOCK.toml -D cfg=NAME`; the rebuilt check compares the netlist, benches, prediction, symbol, LEF and model with the committed copies under designs/NAME/BLOCK/ | build/signoff/BLOCK-NAME/: report.json (verdict, figures, checks) and each tool's script, command line and log |

@@ -116,8 +116,8 @@ what is left of the loss at ratio 5 is the boost nodes' own capacitance, which n
 lower: `dunrake study pump --cfg cfg/wrist.toml` on the sources of commit 5404c3a (the switches
 still 16/32 um) read at C_CP = 5 C_L -0.78 % at 2/4 um, -1.03 % at 4/8, -1.58 % at 8/16, -2.59 % at
 16/32 and -4.39 % at 32/64 um (NMOS/PMOS a stage). 8/16 um sits inside that window with room on
-both sides; at the design's 17 units a probe deck on the schematic (outside the project, the load
-deck with the design's netlist) read V_EXE 4.636 V at tt, 4.097 V at ss_1v62_85 and 4.104 V at the
+both sides; at the design's 17 units a probe deck on the schematic (outside the project: the pump's
+load deck as the sources of commit 4bc87e2 render it, on a netlist varied by hand) read V_EXE 4.636 V at tt, 4.097 V at ss_1v62_85 and 4.104 V at the
 cold crossing corner ss_1v62_m40 against 4.600, 4.068 and 4.082 V at 16/32 um, and the steady
 forward bias under 0.32 V at the three corners. The sweep of the study is printed on every run
 (doc/studies/pump.md).
@@ -128,7 +128,8 @@ What they hold (issue 24): stage 2's n-well and the deep n-well, on well, held a
 and b2 by two 32 um bulk switches; stage 1's own n-well, well1, held at the higher of a1 and b1 by
 two 12 um switches and tied to mid by a 2 um PMOS with its gate on vdd; stage 2's p-well, pwell2,
 held at the lower of a2 and b2 by two 4 um NMOS; all L 0.5 um. The runs, probe decks on the
-schematic outside the project at ff_1v98_m40 with 15 units: with well1 held by the two switches
+schematic outside the project (the pump's load deck as the sources of commit 4bc87e2 render it, on
+netlists varied by hand, the switches then 16/32 um) at ff_1v98_m40 with 15 units: with well1 held by the two switches
 alone, mid rose over well1 by 0.507 V at the clock's rising edge (the stage-2 NMOS pass charge from
 both boost nodes into mid while both phases are high), and b2 over well by 0.500 V with 8 um bulk
 switches; a 10 x 10 um PMOS capacitor holding well1 made it 0.592 V (well1 must follow mid up, not
@@ -153,8 +154,8 @@ named in the source comment. Came in with commit 3de2bf3.
 What it holds: the least C_CP / C_L at tt; `size_units` passes over any count of units below it.
 Its runs below were made on the pump before issue 24, whose output switch lost its gate drive as
 C_CP fell. With the output switch gated by b1 the loss it guards against is gone: a probe deck on
-the schematic (outside the project, 15 units, 11.5 C_L, the switches then 16/32 um) read 3.999 V
-at ss_1v62_m40, against 3.669 V before. RATIO_MIN is kept, and with it the 17 units drawn; 15 or
+the schematic (outside the project, as above: 15 units, 11.5 C_L, the switches then 16/32 um) read
+3.999 V at ss_1v62_m40, against 3.669 V before. RATIO_MIN is kept, and with it the 17 units drawn; 15 or
 16 units would save 900 to 1800 um2 of MIM, after the crossing corners are run again on their
 extraction.
 The comment: "Each transfer droops a boost node by about C_L V_EXE / C_CP, which the cross-coupled
