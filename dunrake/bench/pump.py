@@ -214,7 +214,7 @@ def pump_bench_command(block, request) -> int:
              + ("" if extracted else "the extracted netlist (`--netlist extracted`) and ")
              + f"the wells check (`dunrake check wells pump --cfg {request.cfg}`).", "",
              f"The sizing predicts V_EXE by eq. 8 ({out / 'pump' / 'prediction.md'}); this bench does not compare "
-             "with it (study:pump-prediction in signoff/pending).", "",
+             "with it; `dunrake study pump` holds the pump to eq. 8 at C_CP = 20 C_L and 5 C_L.", "",
              "## Steady state", "", steady_table(items, measured)]
     if restless:
         lines += [f"Not settled: {', '.join(restless)}; their figures are not steady state.", ""]
