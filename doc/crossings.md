@@ -119,3 +119,26 @@ Every row is met at the crossings but the stretch row junction_forward_startup, 
 corner as at the specification's (listed as `stretch:pump:junction_forward_startup`). The closest to
 its limit is V_EXE at ss_1v62_m40, 6.5 % over 3.9 V (about 5.8 % without the plate-overlap
 capacitance).
+
+### The pump redrawn (issue 24), wrist and tilt, extracted netlist
+
+The pump of issue 24 (the output switch gated by b1, stage 1's PMOS in their own n-well, stage 1's
+p-well on vss and stage 2's switched to the lower of a2 and b2; 17 units, as drawn by commit
+6f2222b), its netlist from a fresh `signoff extract`: `dunrake bench pump --cfg cfg/wrist.toml
+--netlist extracted --corners ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl` on commit
+af62445 and the same with `--cfg cfg/tilt.toml` on af62445 with the bench report's sentence on eq. 8
+changed (committed as 60c8f25, no figure moved), exit 0 both, each run under `taskset -c 0-1`. The
+two chips read the same to the last digit. The extracted netlist keeps the plate overlap, as above.
+
+| corner | vexe_v V | mos_stress_v V | junction_forward_v V | junction_forward_startup_v V (stretch) | supply_current_ua uA |
+|---|---|---|---|---|---|
+| limit | >= 3.9 (1.62 V), >= 4.3 (1.98 V) | <= 5.5 | <= 0.5 | <= 0.5 | <= 5 (stretch) |
+| ss_1v62_m40 | 4.138 | 3.337 | 0.343 | 0.531 | 0.045 |
+| ff_1v62_85 | 4.247 | 3.208 | 0.298 | 0.449 | 0.385 |
+| ss_1v62_85_rlch | 4.258 | 3.246 | 0.312 | 0.445 | 0.051 |
+| ff_1v98_m40_rhcl | 5.028 | 3.911 | 0.371 | 0.479 | 0.059 |
+
+Every locked row is met at the crossings. The miss: the stretch row junction_forward_startup at
+ss_1v62_m40, 0.531 V, 31 mV past its 0.5 V, where the specification's three corners read 0.429 to
+0.479 V (doc/studies/pump.md); it gates nothing, and signoff/pending takes no row for a crossing
+corner. V_EXE at ss_1v62_m40 is now 6.1 % over 3.9 V (4.155 V before the redraw).
