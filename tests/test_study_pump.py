@@ -159,7 +159,8 @@ def test_eq_8_with_the_switch_drop_against_a_hand_calculation():
     from dunrake.study import pump_budget as budget
     from dunrake.theory import pump as theory
     assert budget.with_switch_drop(1.8, 0.6e-12, 3e-12, 0.9551) == pytest.approx(4.4449 / 1.4, rel=1e-12)
-    assert budget.with_switch_drop(1.8, 0.6e-12, 3e-12, 0.0) == pytest.approx(theory.vexe_full_load(1.8, 0.6e-12, 3e-12))
+    eq8 = theory.vexe_full_load(1.8, 0.6e-12, 3e-12)
+    assert budget.with_switch_drop(1.8, 0.6e-12, 3e-12, 0.0) == pytest.approx(eq8)
 
 
 def test_the_threshold_bound_and_the_subthreshold_allowance_against_a_hand_calculation():

@@ -373,9 +373,10 @@ def design_of(units: int) -> Design:
     their own: stage 1's on vss, stage 2's on pwell2, which two NMOS switches hold at the lower of a2
     and b2, so that no boost node falls below its p-well at the first clock edges, when it starts a
     volt low (the start-up row; tied to the stage input, the p-well forward-biased its drains by 0.7
-    to 0.96 V after extraction, the pump study's report). The output switch MP2A passes a2 to vexe in the load's half (pha high) with its
-    gate on b1, which is then at vdd, so it ends the transfer a volt or more over threshold; a
-    switch from b2 would only charge vexe's own capacitance in the unloaded half, and there is none.
+    to 0.96 V after extraction, the pump study's report). The output switch MP2A passes a2 to vexe
+    in the load's half (pha high) with its gate on b1, which is then at vdd, so it ends the transfer
+    a volt or more over threshold; a switch from b2 would only charge vexe's own capacitance in the
+    unloaded half, and there is none.
     Stage 2's PMOS n-well and the deep n-well sit on the node well, which the bulk switches hold at
     the higher of a2 and b2; stage 1's PMOS sit in an n-well of their own, well1, held at the
     higher of a1 and b1 and tied to mid through the clock edges, so their threshold carries no

@@ -177,16 +177,17 @@ def run_pump_budget(args) -> int:
     except SpiceError as exc:
         print(f"dunrake study pump --budget: {exc}", file=sys.stderr)
         return 1
-    lines = ["", f"study pump --budget, chip {chip.name}: charge a clock period at tt through each switch of the study's "
-             "deck (ngspice's channel current @m...[id]; forward while the switch's source node is the higher), "
+    lines = ["", f"study pump --budget, chip {chip.name}: charge a clock period at tt through each switch of the "
+             "study's deck (ngspice's channel current @m...[id]; forward while the switch's source node is "
+             "the higher), "
              "the last of "
              f"{budget.PUMP_CYCLES} periods", "", budget.report(found)]
     width = sizing.SWITCH_P[0] * sizing.SWITCH_P[2]
     for b in found:
         drop = b.a2_end - b.vexe_v
+        dropped = budget.with_switch_drop(chip.pump.vdd, chip.pump.c_load, b.ratio * chip.pump.c_load, drop)
         lines.append(f"C_CP = {b.ratio:g} C_L, {b.variant.name}: eq. 8 with the output switch's drop a2 - V_EXE = "
-                     f"{drop:.4f} V gives {budget.with_switch_drop(chip.pump.vdd, chip.pump.c_load, b.ratio * chip.pump.c_load, drop):.4f} V "
-                     f"against the deck's {b.vexe_v:.4f} V")
+                     f"{drop:.4f} V gives {dropped:.4f} V against the deck's {b.vexe_v:.4f} V")
     for b in (b for b in found if b.variant.old_gate):
         hand = budget.hand_bound(table, chip, b.ratio, width, b.gate_end, b.vth)
         lines.append(f"threshold loss by hand, C_CP = {b.ratio:g} C_L, {b.variant.name}: {table_path} at L "

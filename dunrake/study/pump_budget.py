@@ -1,7 +1,8 @@
 """`dunrake study pump --budget`: the pump's charge a clock period on the study's deck, from each
-switch's channel current (ngspice's @m...[id], its direction from the nodes on either side), and the output switch's gate drive at the
-end of the transfer; then the same deck with the switch's gate moved back to b2 (the pump before
-issue 24) and with stage 1's PMOS moved back onto stage 2's well, one knock-in at a time."""
+switch's channel current (ngspice's @m...[id], its direction from the nodes on either side), and
+the output switch's gate drive at the end of the transfer; then the same deck with the switch's
+gate moved back to b2 (the pump before issue 24) and with stage 1's PMOS moved back onto stage 2's
+well, one knock-in at a time."""
 from __future__ import annotations
 
 import math
@@ -41,12 +42,13 @@ class Variant:
 VARIANTS = (
     Variant("design", "the pump as drawn (issue 24)"),
     Variant("old gate", "the output switch gated by b2, as before issue 24, with MP2B", old_gate=True),
-    Variant("old gate and wells", "and stage 1's PMOS on stage 2's well (the pump before issue 24, its "
-            "switch widths and bulk switches as now)", old_gate=True, shared_well=True),
+    Variant("old gate and wells", "and stage 1's PMOS on stage 2's well: the pump before issue 24 but for "
+            "its switch widths, bulk switches and p-wells", old_gate=True, shared_well=True),
 )
 
 
 def variant_design(design: Design, variant: Variant) -> Design:
+    """The design with the variant's old parts knocked back in."""
     devices = list(design.devices)
     if variant.old_gate:
         devices = [e for d in devices for e in ((replace(d, g="b2"), replace(d, name="MP2B", g="a2", s="b2"))
@@ -79,7 +81,8 @@ def budget_lines(probes, period_us: float, stop_us: float, gate: str) -> list[st
         lines += [f"let ich = {device_current(name, model)}",
                   f"let ifwd = ich * ({_probe(source)} gt {_probe(drain)})",
                   f"let irev = ich * ({_probe(drain)} gt {_probe(source)})",
-                  f"meas tran qf integ ifwd from={t0:g}u to={t1:g}u", f"meas tran qr integ irev from={t0:g}u to={t1:g}u",
+                  f"meas tran qf integ ifwd from={t0:g}u to={t1:g}u",
+                  f"meas tran qr integ irev from={t0:g}u to={t1:g}u",
                   f"let q_{name.lower()}_fwd = qf*1e12", f"let q_{name.lower()}_rev = -qr*1e12"]
     lines += [f"meas tran qvdd integ i(Vdd) from={t0:g}u to={t1:g}u", "let q_supply = -qvdd*1e12",
               "* ---- the output switch at the end of the transfer",
@@ -199,15 +202,16 @@ def report(budget_list: list[Budget]) -> str:
         lines += [f"budget: C_CP = {b.ratio:g} C_L, {b.variant.name} ({b.variant.about})",
                   f"  V_EXE = {b.vexe_v:.4f} V, eq. 8 {b.eq8_v:.4f} V ({dev:+.2f} %); the last period moved it "
                   f"{b.settled:.3g} %",
-                  f"  charge a period, pC: into the load (C_L V_EXE) {b.q_load:.4f}; from the supply {b.q_supply:.4f} "
+                  f"  charge a period, pC: into the load (C_L V_EXE) {b.q_load:.4f}; "
+                  f"from the supply {b.q_supply:.4f} "
                   f"({b.q_supply / b.q_load:.2f} Q_load; eq. 8's flow {theory.STAGES + 1} Q_load)"]
         for g, _ in GROUPS:
             lines.append(f"    {g:<36} forward {b.forward[g]:8.4f}   backward {b.backward[g]:8.4f}")
         stage_in = b.forward[GROUPS[0][0]] + b.backward[GROUPS[0][0]]
         wrong = sum(b.backward[g] for g, _ in GROUPS[:4])
-        lines += [f"  the supply's {b.q_supply:.4f} pC: {stage_in:.4f} through stage 1's input (net), {b.q_supply - stage_in:.4f} "
-                  f"({(b.q_supply - stage_in) / b.q_load:.2f} Q_load; eq. 8's flow 2 Q_load) into the clock drivers "
-                  "and the junctions",
+        drivers = b.q_supply - stage_in
+        lines += [f"  the supply's {b.q_supply:.4f} pC: {stage_in:.4f} through stage 1's input (net), {drivers:.4f} "
+                  f"({drivers / b.q_load:.2f} Q_load; eq. 8's flow 2 Q_load) into the clock drivers and the junctions",
                   f"  backward through the four transfer groups, at the edges: {wrong:.4f} pC "
                   f"({100 * wrong / b.q_load:+.1f} % of Q_load)"]
         lines.append(f"  output switch at the end of the transfer: a2 {b.a2_end:.4f} V, gate {b.gate_end:.4f} V, "

@@ -71,7 +71,7 @@ below that it runs in subthreshold, and at the end of the transfer a2 stood a vo
 Stage 1's PMOS shared the stage-2 well, on the higher of a2 and b2, two volts over their sources,
 so their threshold carried body effect too. The redraw takes MP2A's gate from b1 and gives stage 1
 its own n-well. `dunrake study pump --budget` knocks the old gate and then the old wells back into
-the design, one at a time, at ratio 5 (its switch widths and bulk switches as now):
+the design, one at a time, at ratio 5 (its switch widths, bulk switches and p-wells as now):
 
 | deck at C_CP = 5 C_L, tt | V_EXE V | deviation | a2 at the end V | gate V | \|Vth\| V | Vsg - \|Vth\| V |
 |---|---|---|---|---|---|---|
