@@ -90,8 +90,9 @@ def _wells(project: Path) -> str:
 
 
 def test_pump_guard_ring_removed_leaves_the_stage_2_nmos_unisolated(tmp_path):
-    """The clean layout reads 0; with the stage-2 p-well's ring left out, its two NMOS keep only
-    the generator's ring round each, which the wells check does not take for the p-well's: 2."""
+    """The clean layout reads 0; with the stage-2 p-well's ring left out, its four NMOS (the stage's
+    two and, since issue 24, the two switches of its p-well) keep only the generator's ring round
+    each, which the wells check does not take for the p-well's: 4."""
     fault = FAULTS["pump_guard_ring_removed"]
     project = _copy(tmp_path)
     size = _build("python3 -m dunrake size pump --cfg cfg/$cfg.toml", "wrist", project)
@@ -103,7 +104,7 @@ def test_pump_guard_ring_removed_leaves_the_stage_2_nmos_unisolated(tmp_path):
     assert _wells(project) == "unisolated_nmos = 0"
     _plant(fault, project)
     assert _layout_sha(mag) != before
-    assert _wells(project) == "unisolated_nmos = 2"
+    assert _wells(project) == "unisolated_nmos = 4"
 
 
 def test_pump_capacitor_two_loads_halves_the_units_in_netlist_and_layout(tmp_path):
