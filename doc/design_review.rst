@@ -677,7 +677,7 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        12 um switches and tied to mid by 2 um; stage-2 bulk switches 32 um; switches 8/16 um; stage
        1's p-well on vss and stage 2's on the lower of a2 and b2 through 4 um NMOS. At tt the study
        reads -2.00 % at ratio 5 and -0.82 % at ratio 20; after extraction junction_forward reads at
-       most 0.367 V and the start-up 0.479 V (ff_1v98_m40), SIGNOFF PASS on both chips (80c7a8e); the
+       most 0.367 V and the start-up 0.479 V (ff_1v98_m40), SIGNOFF PASS on both chips (a6a54f1); the
        misses, study:pump-prediction and the start-up stretch row left signoff/pending.
      - ``dunrake study pump`` and ``dunrake study pump --budget`` (doc/studies/pump.md),
        ``signoff run signoff/pump.toml -D cfg=wrist`` and ``-D cfg=tilt``,

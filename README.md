@@ -18,7 +18,9 @@ locked specification in `signoff/BLOCK.limits.toml`.
 
 Verdicts: `.ci/run` on a clean clone of 7af0ea3 (8 cores, empty HOME), exit 0 in 20 min, SIGNOFF
 PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt. signoff's lock check was N/A in that run: no
-`../shared` beside the clone. Everything not built yet is a row of `signoff/pending`.
+`../shared` beside the clone. The pump redrawn by issue 24: SIGNOFF PASS for pump-wrist and
+pump-tilt with `signoff run signoff/pump.toml -D cfg=NAME` on a6a54f1 (doc/studies/pump.md); `.ci/run`
+was not run on it. Everything not built yet is a row of `signoff/pending`.
 
 ## The two commands
 

@@ -9,7 +9,8 @@ Runs: `dunrake study pump --cfg cfg/wrist.toml` and `--cfg cfg/tilt.toml`, and t
 draws it); their tables are written to `build/NAME/study_pump.txt` and
 `build/NAME/study_pump_budget.txt`. Both chips have the same pump configuration (C_L 0.6 pF, VDD
 1.8 V, 5 kHz), and their figures are the same to the last digit printed. Sign-off figures are from
-`signoff run signoff/pump.toml -D cfg=wrist` and `-D cfg=tilt` on commit 80c7a8e. Issue 24 redrew
+`signoff run signoff/pump.toml -D cfg=wrist` and `-D cfg=tilt` on commit 80c7a8e, and again on
+a6a54f1 (the final sources, the views rebuilt), which read every figure the same. Issue 24 redrew
 the pump; the figures of the pump before it (commit 4bc87e2) are quoted where they are compared.
 
 ## What is compared
@@ -179,8 +180,8 @@ left.
 
 ## The pump as signed off
 
-`signoff run signoff/pump.toml -D cfg=wrist` and `-D cfg=tilt` on commit 80c7a8e: SIGNOFF PASS on
-both, with rebuilt, lef, pex, lvs (24 devices and 4 ports match), spec, drc and faults passing. 17
+`signoff run signoff/pump.toml -D cfg=wrist` and `-D cfg=tilt` on commits 80c7a8e and a6a54f1:
+SIGNOFF PASS on both, each time, with rebuilt, lef, pex, lvs (24 devices and 4 ports match), spec, drc and faults passing. 17
 units of 15 um a pumping capacitor (C_CP 7.804 pF at tt, 13.0 C_L), 15300 um2 of MIM; the
 extracted record reads 0.9892 of eq. 8 at tt and 0.9908 at ss_1v62_85 (`dunrake size pump
 --extracted`). After extraction, each chip:
@@ -199,7 +200,7 @@ extracted record reads 0.9892 of eq. 8 at tt and 0.9908 at ss_1v62_85 (`dunrake 
 
 ## The planted faults
 
-On commit 80c7a8e signoff's faults check caught all three on both chips: pump_capacitor_two_loads
+On commits 80c7a8e and a6a54f1 signoff's faults check caught all three on both chips: pump_capacitor_two_loads
 by vexe_typical (4.1018 V at tt), pump_guard_ring_removed by nmos_isolated (4 devices: stage 2's
 p-well now holds its two switches besides its two NMOS), and pump_equation_drops_two by the study,
 which exits 1 with PUMP PREDICTION OFF: eq. 8 without its factor 2 reads 5.1429 V at ratio 20 and
