@@ -16,11 +16,9 @@ locked specification in `signoff/BLOCK.limits.toml`.
 | `cmcv` (next release) | wrist, tilt | common-mode converter with its feedthrough-cancelling C_FTC bank, VCR paper Sections II and III-B | not built yet (issues 27 to 29) | none yet |
 | SAR loop (next release) | — | 10-bit SAR ADC referenced to the CMCV output, VCR paper Section IV | planned, not locked | none yet |
 
-Verdicts: `.ci/run` on a clean clone of 7af0ea3 (8 cores, empty HOME), exit 0 in 20 min, SIGNOFF
-PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt. signoff's lock check was N/A in that run: no
-`../shared` beside the clone. The pump redrawn by issue 24: SIGNOFF PASS for pump-wrist and
-pump-tilt with `signoff run signoff/pump.toml -D cfg=NAME` on a6a54f1 (doc/studies/pump.md); `.ci/run`
-was not run on it. Everything not built yet is a row of `signoff/pending`.
+Verdicts: `.ci/run` on a clean clone of 80499c3 (8 cores, empty HOME), exit 0 in 11 min 2 s, 692
+tests passed, SIGNOFF PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt (the pump as redrawn by
+issue 24). signoff's lock check was N/A in that run: no `../shared` beside the clone. Everything not built yet is a row of `signoff/pending`.
 
 ## The two commands
 
@@ -67,12 +65,11 @@ line are in doc/budget.md.
 
 | run | commit | cores | wall time | CPU (user + sys) | budget |
 |---|---|---|---|---|---|
-| `bash .ci/run`, `CI=true`, clean clone with no `../shared` beside it: all of `make test`, with 60 samples of the `*_mismatch_corners` rows in each OTA `signoff run` | 8dbc0da | 8 | 18 min 49 s, pytest alone 17 min 12 s of it | 4050 s + 204 s | 30 min on 8 cores; 200 CPU-minutes for `make test` |
+| `bash .ci/run`, `CI=true`, clean clone with no `../shared` beside it, the machine otherwise idle: all of `make test`, each block of each chip a job of its own, pytest on four xdist workers | 80499c3 | 8 | 11 min 2 s (`make test` 9 min 57 s: `make test: cpu = 66.5 CPU-minutes summed over 8 jobs`) | 3867 s + 196 s | 30 min on 8 cores (the architecture), 10 min (issue 23, not met); 200 CPU-minutes for `make test` |
 | `make lut` in `.ci/run`'s clean clone, VDS of the 1.8 V tables in 25 mV steps | 8dbc0da | 8 workers | 50.1 s | 330.5 s, summed over the jobs | 5 min on 8 cores |
 
 The `make lut` run above left 578 MB of tables in build/lut/ (28.2 MB a 1.8 V table, 68.2 MB a 5 V
-table) against build/'s 2 GB. The CI run behind the verdicts above, on 7af0ea3, took 20 min; only its
-wall time is given, so it has no line here.
+table) against build/'s 2 GB.
 
 ## Commands
 

@@ -27,8 +27,9 @@ A figure in a document names the run that made it (command and commit).
 The pump's MIM area: four capacitors of 17 units of 15 um, 15,300 um2 in all, against about 11,000
 um2. C_CP is 7.80 pF at tt (7.8038 pF, `dunrake views pump --cfg cfg/wrist.toml` on 151af86, in the
 pump's datasheet), held at 13 C_L or more so that V_EXE holds slow and cold (the design review, R23).
-The pump's layout is 78.67 x 358.18 um (`dunrake layout pump --cfg cfg/wrist.toml`, commit 4a32ce0;
-tilt the same).
+The redrawn pump's layout is 78.67 x 376.68 um, signoff's area figure 29,632 um2 (`signoff run
+signoff/pump.toml -D cfg=wrist` in `.ci/run` on 80499c3; tilt the same). The sizing notes say what
+RATIO_MIN would save with the redrawn switches; it was not lowered.
 
 ## Measured run times
 
@@ -44,6 +45,8 @@ of 67074e8.
 
 | run | commit | cores | wall time | CPU (user + sys) |
 |---|---|---|---|---|
+| `.ci/run`: each block of each chip and each chip's studies a job of its own; pytest on four xdist workers under nice; the pump redrawn (issue 24); `make test: cpu = 66.5 CPU-minutes summed over 8 jobs (lut 6.8, pytest 10.9, study-tilt 1.4, study-wrist 1.5, ota-tilt 17.4, pump-tilt 5.7, ota-wrist 17.1, pump-wrist 5.7), wall = 9 min 57 s` | 80499c3 | 8 (the machine otherwise idle) | 11 min 2 s | 3867 s + 196 s |
+| the same | 80499c3 | 8 (another `.ci/run` of a branch beside it, load up to 33) | 20 min 13 s | 4619 s + 217 s |
 | `.ci/run`: the OTA sized for its spread at every corner (a search of about 30 to 50 s a sizing), the 60 samples of the `*_mismatch_corners` rows in each OTA `signoff run`, the 1.8 V tables at 25 mV of VDS; pytest alone took 17 min 12 s of it | 8dbc0da | 8 | 18 min 49 s | 4050 s + 204 s |
 | `.ci/run`: `dunrake views` (symbol, model and its runs against the extracted transistors) before each `signoff run` | 133d30c | 8 | 10 min 52 s | 2655 s + 173 s |
 | `.ci/run`: every OTA group interdigitated, one ring a row | d031290 | 8 (other ngspice and openvaf runs beside it, about 2 cores) | 8 min 53 s | 2001 s + 143 s |
@@ -56,8 +59,8 @@ of 67074e8.
 | `.ci/run`: pytest, size, layout and `signoff run` of the OTA for tilt and wrist | 3b32982 | 2 (`taskset -c 0,1`) | 2 min 48 s | 158 s + 28 s |
 | the same | 3b32982 | 8 | 2 min 53 s | 169 s + 44 s |
 
-`.ci/run` on a clean clone of 7af0ea3 (8 cores, empty HOME), the run behind the README's verdicts,
-ended with exit 0 in 20 min; only its wall time is given, so it has no line above.
+`.ci/run` on a clean clone of 7af0ea3 (8 cores, empty HOME) ended with exit 0 in 20 min; only its
+wall time was taken, so it has no line above.
 
 ### gm/ID tables
 
