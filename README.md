@@ -18,7 +18,8 @@ locked specification in `signoff/BLOCK.limits.toml`.
 
 Verdicts: `.ci/run` on a clean clone of 80499c3 (8 cores, empty HOME), exit 0 in 11 min 2 s, 692
 tests passed, SIGNOFF PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt (the pump as redrawn by
-issue 24). signoff's lock check was N/A in that run: no `../shared` beside the clone. Everything not built yet is a row of `signoff/pending`.
+issue 24). signoff's lock check was N/A in that run: no `../shared` beside the clone. Everything
+not built yet is a row of `signoff/pending`.
 
 ## The two commands
 
