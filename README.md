@@ -51,7 +51,7 @@ Used where they lie on the machine, none copied into the repository:
 
 - Python 3.11, and the virtual environment `.venv` with the packages of `pyproject.toml` (numpy,
   scipy, Jinja2, sympy, laygo2 with the PyYAML and matplotlib it imports, klayout for the wells
-  check, rich, pytest), made by `make run`, `make test` and `.ci/run`;
+  check, rich, pytest, pytest-xdist), made by `make run`, `make test` and `.ci/run`;
 - ngspice 45, Magic 8.3, netgen 1.5, KLayout 0.30 and its Python module, xschem 3.4 (the symbols'
   test netlists, with the kit's `xschemrc`), openvaf (the Verilog-A models, loaded by ngspice as OSDI);
 - the sky130A process kit under `$PDK_ROOT` (models from `libs.tech/combined/sky130.lib.spice`);
