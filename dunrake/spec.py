@@ -1,4 +1,5 @@
-"""Corners and limits, read from signoff/*.limits.toml and nowhere else.
+"""Corners and limits, read from signoff/*.limits.toml, and the rows a block's sign-off
+configuration adds to them.
 
 dunrake's benches judge what `signoff run` judges: the same corners, the same rows, and the same
 model lines, with a corner's res and cap swapped into its process section as signoff swaps them.
@@ -155,6 +156,24 @@ def load_spec(path) -> Spec:
     rows = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
                  for index, entry in enumerate(_tables(path, data, "spec"), 1))
     return Spec(path.name.split(".")[0], corners, rows, str(path), kit)
+
+
+def with_own_rows(spec: Spec, config) -> Spec:
+    """The specification with the [[spec]] rows a block's sign-off configuration adds to the locked
+    file it includes (signoff adds them up); SpecError naming the file for an unreadable one or a
+    row whose name the locked file already has."""
+    path = Path(config)
+    data = read_toml(path, SpecError)
+    names = tuple(corner.name for corner in spec.corners)
+    typical = [c.name for c in spec.corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
+    entries = _tables(path, data, "spec") if "spec" in data else []
+    own = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
+                for index, entry in enumerate(entries, 1))
+    taken = {row.name for row in spec.rows}
+    for row in own:
+        if row.name in taken:
+            raise refuse(SpecError, path, f"spec.{row.name}", row.name, f"a row of {spec.source} already")
+    return Spec(spec.block, spec.corners, spec.rows + own, spec.source, spec.kit)
 
 
 def typical_corner(spec: Spec) -> Corner:

@@ -29,9 +29,11 @@ def listed_misses(path: Path = PENDING) -> dict[str, str]:
 
 
 def _listed(item, misses: dict[str, str]) -> str | None:
-    """The row's key that names this test, by its name or its whole node id."""
+    """The row's key that names this test, by its name, its whole node id, or the key of its
+    pending_row marker (a row of the locked open-items list, named there before the test was)."""
     name = item.nodeid.split("::")[-1]
-    for key in (name, item.nodeid):
+    marked = [mark.args[0] for mark in item.iter_markers("pending_row") if mark.args]
+    for key in (name, item.nodeid, *marked):
         if key in misses:
             return key
     return None

@@ -35,7 +35,17 @@ def test_every_project_row_has_a_reason():
 pytest_plugins = ["pytester"]
 
 LISTED_TESTS = '''
+import pytest
+
 def test_listed_and_failing():
+    assert 1 == 2
+
+@pytest.mark.pending_row("inner-row")
+def test_listed_by_its_marker_and_failing():
+    assert 1 == 2
+
+@pytest.mark.pending_row("other-row")
+def test_marked_with_a_key_not_listed():
     assert 1 == 2
 
 def test_listed_and_passing():
@@ -55,13 +65,16 @@ def run_listed(pytester) -> "pytest.RunResult":
     (pytester.path / "signoff").mkdir()
     (pytester.path / "signoff" / "pending").write_text(
         "misses:test_listed_and_failing   a case that fails as listed\n"
-        "misses:test_listed_and_passing   a case that passes though listed\n")
+        "misses:test_listed_and_passing   a case that passes though listed\n"
+        "misses:inner-row   a case the locked list named before its test\n")
     return pytester.runpytest_subprocess("-p", "no:cacheprovider", "tests")
 
 
 def test_a_listed_miss_is_an_expected_failure_and_a_listed_pass_fails(pytester):
+    """By its name or by its pending_row marker's key; a marker whose key is not listed marks nothing."""
     result = run_listed(pytester)
-    result.assert_outcomes(passed=1, xfailed=1, failed=1)
+    result.assert_outcomes(passed=1, xfailed=2, failed=2)
+    result.stdout.fnmatch_lines(["*FAILED tests/test_inner.py::test_marked_with_a_key_not_listed*"])
     result.stdout.fnmatch_lines(["*tests/test_inner.py::test_listed_and_passing passes, yet signoff/pending "
                                  "lists it as misses:test_listed_and_passing: its row must go*"])
     assert result.ret == 1

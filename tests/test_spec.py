@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from dunrake.spec import SpecError, load_spec, lut_corner, model_lines
+from dunrake.spec import SpecError, load_spec, lut_corner, model_lines, with_own_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -269,3 +269,27 @@ def test_a_garbled_corners_file_is_refused(tmp_path):
     path.write_text('[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = "1.98"\ntemp = 85\n')
     with pytest.raises(SpecError, match=r'corner.hot.vdd = "1.98": not a finite number'):
         load_corners(path)
+
+
+# ---- the rows a sign-off configuration adds to the locked ones
+
+def test_the_ota_configuration_adds_its_start_up_rows_after_the_locked_ones():
+    spec = with_own_rows(load_spec(OTA), ROOT / "signoff" / "ota.toml")
+    locked = load_spec(OTA)
+    assert spec.rows[:len(locked.rows)] == locked.rows
+    added = spec.rows[len(locked.rows):]
+    assert [(row.name, row.figure, row.max, row.unit) for row in added] == [
+        ("startup_ramp", "startup.startup_ramp_us", 20, "us"), ("startup_release", "startup.startup_release_us", 20, "us")]
+    assert all(row.corners == ("tt", "ss_1v62_85", "ff_1v98_m40") and row.samples is None for row in added)
+
+
+def test_a_configuration_without_rows_adds_none():
+    assert with_own_rows(load_spec(PUMP), ROOT / "signoff" / "pump.toml").rows == load_spec(PUMP).rows
+
+
+@pytest.mark.parametrize("case, says", [
+    ("config_own_row_taken.toml", "spec.ugb"), ("config_own_row_no_limit.toml", "neither min nor max"),
+    ("config_garbled.toml", "config_garbled.toml"), ("absent.toml", "absent.toml")])
+def test_a_bad_configuration_row_is_refused_naming_it(case, says):
+    with pytest.raises(SpecError, match=re.escape(says)):
+        with_own_rows(load_spec(OTA), CASES / case)

@@ -23,7 +23,7 @@ SAMPLE_BENCHES = ("ac", "offset")       # over the mismatch samples at the corne
 
 
 # expected wall time of a run, s; ngspice is killed at ten times it
-EXPECTED_S = {"ac": 10.0, "op": 10.0, "offset": 10.0, "dcv": 180.0, "load": 15.0}
+EXPECTED_S = {"ac": 10.0, "op": 10.0, "offset": 10.0, "startup": 30.0, "dcv": 180.0, "load": 15.0}
 EXTRACT_HANG_S = 600.0                  # a hung `signoff extract` fails at this, s
 PNG_MAX_BYTES = 100_000
 
@@ -395,8 +395,8 @@ class Setup:
 
 def setup(block, request, label: str) -> Setup | str:
     """The bench's Setup, or the one line that says what is wrong with the request."""
-    from ..spec import load_spec
-    spec = load_spec(block.limits)
+    from ..spec import load_spec, with_own_rows
+    spec = with_own_rows(load_spec(block.limits), block.config)
     bad = bad_request(spec, block.limits, request)
     if bad:
         return bad

@@ -1,5 +1,5 @@
-"""`dunrake bench ota`: the OTA's ac, op and offset decks on the sized schematic or on the extracted
-netlist, at the named corners and over mismatch samples at the corners their rows name, held to the
+"""`dunrake bench ota`: the OTA's ac, op, offset and start-up decks on the sized schematic or on the
+extracted netlist, at the named corners and over mismatch samples at the corners their rows name, held to the
 specification's rows and to the sizing's prediction. Not a sign-off: signoff judges the extracted
 netlist in its own runs."""
 from __future__ import annotations
@@ -24,7 +24,8 @@ from .judge import (SAMPLE_BENCHES, NOMINAL_BENCHES, BenchError, Judged, Outcome
 AC_FIGURES = figure_names("ac")
 OP_FIGURES = figure_names("op")
 OFFSET_FIGURES = figure_names("offset")
-OTA_BENCHES = ("ac", "op", "offset")    # the decks of `dunrake bench ota`; dcv is `dunrake bench dcv`
+OTA_BENCHES = ("ac", "op", "offset", "startup")   # the decks of `dunrake bench ota`; dcv is `dunrake bench dcv`
+OTA_NOMINAL = NOMINAL_BENCHES + ("startup",)      # run at each named corner
 OFFSET_SIGMA = "offset_sigma_mv"        # sigma of offset_mv over the samples
 # sigma of a figure over a corner's samples, held to the sizing's predicted sigma
 SAMPLE_SIGMAS = {"offset_mv": OFFSET_SIGMA, "ugb_mhz": "ugb_sigma_mhz", "supply_current_ua": "supply_sigma_ua"}
@@ -48,6 +49,43 @@ def render_ota_offset(head: str, c_load: float, i_ref_ua: float) -> str:
     return template_env().get_template("benches/ota_offset.sp.j2").render(
         title="OTA offset bench, unity-gain follower at vdd/2 (offset_mv)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}")
+
+
+# START-UP: a reference from vdd through a PMOS mirror, a supply ramp and a release
+STARTUP_MIRROR = (2.0, 2.0)     # the reference's mirror, W and L um
+STARTUP_RAMP_US = 1.0           # supply and reference from zero
+STARTUP_STOP_US = 101.0         # the run: the ramp and 100 us
+STARTUP_STEP_NS = 20.0          # greatest time step: the figures' resolution
+STARTUP_BAND_MV = 5.0           # up: out within this of inp to the end of the run
+STARTUP_COPIES = (("ramp", "out_ramp", "inp_ramp"), ("release", "out", "inp"))
+
+
+def startup_control() -> list[str]:
+    """One transient of both copies; each copy's figure is the last time its out was outside the
+    band, or, when it is still outside at the end, an error line and no figure."""
+    band = STARTUP_BAND_MV * 1e-3
+    lines = [f"tran 10n {STARTUP_STOP_US:g}u 0 {STARTUP_STEP_NS:g}n"]
+    for copy, out, inp in STARTUP_COPIES:
+        lines += [f"* {copy}",
+                  f"let err_{copy} = abs(v({out}) - v({inp}))",
+                  f"let end_{copy} = err_{copy}[length(err_{copy}) - 1]",
+                  f"if end_{copy} lt {band!r}",
+                  f"  let startup_{copy}_us = vecmax((err_{copy} ge {band!r}) * time) * 1e6",
+                  f"  print startup_{copy}_us",
+                  "else",
+                  f"  echo error: startup_{copy}_us: out still $&end_{copy} V from inp at the end of the run",
+                  "end"]
+    return lines
+
+
+def render_ota_startup(head: str, c_load: float, i_ref_ua: float) -> str:
+    from .. import spice
+    return template_env().get_template("benches/ota_startup.sp.j2").render(
+        title="OTA start-up bench, reference from vdd (startup_ramp_us, startup_release_us)",
+        header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}",
+        mirror_w=f"{STARTUP_MIRROR[0]:g}", mirror_l=f"{STARTUP_MIRROR[1]:g}", t_ramp_us=f"{STARTUP_RAMP_US:g}",
+        stop_us=f"{STARTUP_STOP_US:g}", band_mv=f"{STARTUP_BAND_MV:g}",
+        control=spice.control(startup_control()).rstrip("\n"))
 
 
 # TOLERANCES of the extracted netlist's figures against the sizing's prediction
@@ -123,7 +161,7 @@ def judge_rows(spec: Spec, outcome: Outcome) -> tuple[list[Judged], list[str]]:
     count = sample_count(outcome)
     for row in spec.rows:
         if row.samples is None:
-            if row.bench not in NOMINAL_BENCHES:
+            if row.bench not in OTA_NOMINAL:
                 left.append(f"{row.name} ({row.figure}): no {row.bench} bench in `dunrake bench ota`"
                             + ("; `dunrake bench dcv` judges it" if row.bench == "dcv" else ""))
                 continue
@@ -274,7 +312,7 @@ OUTPUTS = ("bench.md", "bench.csv", "bode.png", "offset_hist.png")
 
 
 def bench_command(block, request) -> int:
-    """`dunrake bench ota`: the ac and op decks at the named corners and the ac and offset decks over
+    """`dunrake bench ota`: the ac, op and startup decks at the named corners and the ac and offset decks over
     --mc samples at the typical corner, on the schematic or the extracted netlist; tables against
     the specification's rows and the prediction in build/NAME/ota/bench.md, every figure in
     bench.csv, bode.png and offset_hist.png. Exit 0 done, 1 a run failed or (extracted) a figure
@@ -310,7 +348,7 @@ def bench_command(block, request) -> int:
         netlist = netlist_of(block, request, out, runs)
         # the op deck probes XM1 by its schematic name, which the extracted netlist renumbers
         items = plan_runs(netlist, decks, corners, typical, request.mc, runs, op=not extracted,
-                          sample_corners=sample_corners)
+                          nominal=OTA_NOMINAL, sample_corners=sample_corners)
         measured = run_benches(items)
     except BenchError as exc:
         print(f"dunrake bench ota: {exc}", file=sys.stderr)
@@ -335,7 +373,8 @@ def bench_command(block, request) -> int:
 
     command = (f"dunrake bench ota --cfg {request.cfg} --corners {request.corners} --mc {request.mc} "
                f"--netlist {request.netlist}")
-    inputs = {str(path): file_sha(path) for path in (netlist, decks["ac"], decks["offset"], prediction_path)}
+    inputs = {str(path): file_sha(path) for path in (netlist, decks["ac"], decks["offset"], decks["startup"],
+                                                      prediction_path)}
     if not extracted:
         inputs[str(decks["op"])] = file_sha(decks["op"])
     head = netlists.header(command, inputs, sources_sha())
@@ -344,7 +383,7 @@ def bench_command(block, request) -> int:
              f"# OTA benches on the {request.netlist} netlist: {', '.join(names)}; "
              f"{request.mc} mismatch samples at {typical.name}", "",
              not_a_signoff(request, chip), "",
-             f"Run: netlist {netlist}; the ac deck" + (" and the op deck" if not extracted else "")
+             f"Run: netlist {netlist}; the ac deck" + (", the op deck" if not extracted else "") + " and the startup deck"
              + f" at each corner ({', '.join(names)})"
              + (f"; over samples 1 to {request.mc}, sample k with .option seed = k on the corner's _mm models, "
                 + "; ".join(f"the {bench} deck at {', '.join(c.name for c in at)}"

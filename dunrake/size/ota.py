@@ -1101,7 +1101,7 @@ def size_command(block, request) -> int:
 
     from .. import netlist
     from ..bench.dcv import render_ota_dcv
-    from ..bench.ota import render_ota_ac, render_ota_offset, render_ota_op
+    from ..bench.ota import render_ota_ac, render_ota_offset, render_ota_op, render_ota_startup
     from ..design import design_to_json
     from ..lut.table import TableError
     from ..sources import file_sha, sources_sha
@@ -1126,7 +1126,7 @@ def size_command(block, request) -> int:
         return 2
     command = f"dunrake size ota --cfg {request.cfg}" + (" --extracted" if request.extracted else "")
     outputs = [out / "ota" / name for name in ("design.json", "ota.spice", "prediction.md", "prediction.json")]
-    outputs += [out / "benches" / f"ota_{bench}.sp" for bench in ("ac", "op", "offset", "dcv")]
+    outputs += [out / "benches" / f"ota_{bench}.sp" for bench in ("ac", "op", "offset", "startup", "dcv")]
     key = stage_key(command, inputs, corners)
     stamp = out / "ota" / KEY_FILE
     if stamp.is_file() and stamp.read_text().strip() == key and all(path.is_file() for path in outputs):
@@ -1152,6 +1152,7 @@ def size_command(block, request) -> int:
     netlist.write(out / "benches" / "ota_ac.sp", render_ota_ac(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_op.sp", render_ota_op(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_offset.sp", render_ota_offset(head, chip.ota.c_load, i_ref_ua))
+    netlist.write(out / "benches" / "ota_startup.sp", render_ota_startup(head, chip.ota.c_load, i_ref_ua))
     netlist.write(out / "benches" / "ota_dcv.sp", render_ota_dcv(head, chip, i_ref_ua))
     write_prediction_json(out / "ota" / "prediction.json", pred, head)
     write_whole(stamp, key + "\n")         # last: a run stopped before here leaves no key

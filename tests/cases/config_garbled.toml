@@ -1,0 +1,4 @@
+# A sign-off configuration that is not TOML (an unclosed table header): refused.
+include = "signoff/ota.limits.toml"
+[[spec]
+name = "x"
