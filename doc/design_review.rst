@@ -14,7 +14,9 @@ mismatch rows (simulations of its schematic and extracted netlist against the si
 in each row), and R51 to R53 came from an audit of the tests and of bad input (every test read, the
 commands tried with bad input on a clean clone of 864132f, and a seeded draw of one-token mutations
 over the checking, predicting and sizing code), and R54 came from the pump study's miss at
-C_CP = 5 C_L (issue 24: the pump's deck on its schematic and after extraction). Each row names the
+C_CP = 5 C_L (issue 24: the pump's deck on its schematic and after extraction), and R55 and R56 from
+reports on the OTA's start-up with a reference from vdd and on its reference current (issues 35 and
+36). Each row names the
 test or run that covers the finding now, and says "not built yet", with the issue part that builds
 it, for what is still open. The reference paper is "Voltage Control Ratiometric Readout Technique
 with Improved Dynamic Range and Power-efficiency for Open-loop MEMS Capacitive Accelerometer", cited
@@ -688,6 +690,16 @@ supply_current_mismatch, each listed in ``signoff/pending`` with its worst sampl
        ``tests/test_layout_pump.py::test_stage_1_has_its_own_nwell_and_ring_clear_of_the_deep_nwell``,
        ``tests/test_check_wells.py::test_the_redrawn_pump_groups_its_p_well_switches_with_stage_2``,
        ``tests/test_size_pump.py::test_size_pump_writes_the_schematic_and_its_bench``.
+   * - R55
+     - A reference from vdd left the bias loop off: MB1C and MB2C take vbnc, made only from vbp.
+     - blocking
+     - MS1, vdd into vbnc gated by ibias; off at rest (VGS -0.13 to -0.18 V).
+     - ``tests/test_ota_startup.py``; rows startup_ramp, startup_release.
+   * - R56
+     - Datasheets gave 1 uA into ibias without saying every figure holds only at exactly 1 uA.
+     - minor
+     - Operating conditions say so; no tolerance of the reference current is covered.
+     - ``tests/test_views_datasheet.py::test_the_ota_conditions_say_the_figures_hold_at_exactly_1_ua_and_no_tolerance``.
 
 Smaller points of the first round, without an id: laygo2 imports PyYAML and matplotlib without
 declaring them, so ``pyproject.toml`` declares both; laygo2's Magic export names the top cell

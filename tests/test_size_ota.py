@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from dunrake.config import load_chip
+from dunrake import spice
 from dunrake.size import ota as sizing
 from dunrake.spec import load_spec
 from dunrake.theory import dcv as theory
@@ -155,7 +156,7 @@ def _corner_prediction(**changes) -> sizing.CornerPrediction:
         corner="tt", dc_gain_db=70.0, ugb_mhz=25.0, phase_margin_deg=70.0, supply_current_ua=20.0,
         split_ua=(), gm_input_us=150.0, gm_over_id_input=20.0, vgs_input=0.6, f_fold_mhz=90,
         f_mirror_mhz=70, out_low=0.2, out_high=1.4, offset_sigma_mv=2.0,
-        sat_margin=(("tail_source", 0.2), ("mirror", 0.2)), nodes=())
+        sat_margin=(("tail_source", 0.2), ("mirror", 0.2)), nodes=(), start_up_vgs=-0.15)
     return replace(base, **changes)
 
 
@@ -238,6 +239,35 @@ def test_saturation_margin_just_inside_and_just_past_in_both_orders():
         misses = sizing.shortfalls(_corner_prediction(sat_margin=sat), t)
         worst = [role for role, m in sat if m < sizing.SAT_MARGIN][0]
         assert [m[0] for m in misses] == [f"saturation of {worst}"]
+
+
+@pytest.mark.parametrize("vgs, off", [(-1e-6, True), (0.0, False), (1e-6, False), (math.nan, False)])
+def test_the_start_up_device_off_at_rest_just_under_zero_and_not_at_or_past_it(vgs, off):
+    misses = sizing.shortfalls(_corner_prediction(start_up_vgs=vgs), wrist_targets())
+    assert [m[0] for m in misses] == ([] if off else ["start-up MS1 off at rest (VGS)"])
+
+
+def test_the_start_up_device_sits_between_vdd_and_vbnc_gated_by_ibias(sized):
+    design, _ = sized
+    ms1 = [d for d in design.devices if d.role == "start_up"]
+    assert [(d.name, d.d, d.g, d.s, d.b) for d in ms1] == [("MS1", "vdd", "ibias", "vbnc", "vss")]
+
+
+def test_the_start_up_devices_vgs_at_rest_against_ngspice(sized, tmp_path):
+    """The predicted VGS of MS1 (ibias less vbnc) at tt against the operating point of the sized
+    schematic: within 15 mV, where a swapped sense would be off by 0.3 V."""
+    design, pred = sized
+    tt = [p for p in pred.corners if p.corner == "tt"][0]
+    corner = load_spec(ROOT / "signoff" / "ota.limits.toml").corner("tt")
+    netlist = sizing.render_ota(design, "test netlist", 1.0)
+    deck = (spice.header("MS1 at rest", corner, {"vdd": corner.vdd}) + netlist
+            + "Vdd vdd 0 {vdd}\nVss vss 0 0\nIref vdd ibias 1u\nVin inp 0 dc {vdd/2}\nVfb out inn 0\n"
+              "Xdut vdd vss inp inn out ibias ota\n"
+            + spice.control(["op", "let start_up_vgs_v = v(ibias) - v(xdut.vbnc)", "print start_up_vgs_v"])
+            + ".end\n")
+    result = spice.run(spice.Job("ms1_at_rest", deck, tmp_path / "op", 10.0, ("start_up_vgs_v",)))
+    assert result.values["start_up_vgs_v"] == pytest.approx(tt.start_up_vgs, abs=0.015)
+    assert tt.start_up_vgs < 0
 
 
 def test_gain_target_follows_a0_needed_when_it_is_the_larger():

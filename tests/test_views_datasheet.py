@@ -226,3 +226,39 @@ def test_each_figure_is_printed_to_the_digits_of_the_table_of_figures():
     assert (gain.digits, ugb.digits) == (2, 3) and "| 66.33 | 66.00 |" in lines["dc_gain_db"]
     per_corner = ds.per_corner(ds.read_signoff(FIXTURE), ("ugb",), ("ss_1v62_85",))
     assert f"| ugb | MHz | {20.44851:.{ugb.digits}f} |" in per_corner
+
+
+# ---- the OTA's start-up sentence in its operating conditions
+
+CORNERS = ("tt", "ss_1v62_85", "ff_1v98_m40")
+
+
+def _startup_report(ramp: tuple, release: tuple) -> ds.SignoffReport:
+    values = tuple((row, corner, value, "us") for row, figures in (("startup_ramp", ramp), ("startup_release", release))
+                   for corner, value in zip(CORNERS, figures) if value is not None)
+    return ds.SignoffReport(Path("."), "ota-wrist", "1.6c", "PASS", "| Row |\n", values)
+
+
+@pytest.mark.parametrize("ramp, release, says", [
+    ((6.11, 5.89, 6.62), (0.21, 0.33, 0.15), ("from 6.62 us after the start", "from 0.33 us after a release")),
+    ((6.62, 6.11, 5.89), (0.33, 0.15, 0.21), ("from 6.62 us after the start", "from 0.33 us after a release"))])
+def test_the_start_up_sentence_takes_the_greatest_over_the_corners_in_either_order(ramp, release, says):
+    from dunrake.views.ota_sheet import start_up_sentence
+    text = start_up_sentence(_startup_report(ramp, release), CORNERS)
+    assert all(part in text for part in says), text
+    assert "reference from vdd" in text and "5 mV" in text and "1 us supply ramp" in text
+
+
+def test_the_start_up_sentence_fails_without_a_row_at_a_corner():
+    from dunrake.views.ota_sheet import start_up_sentence
+    with pytest.raises(ds.DatasheetError, match="row startup_release not at every corner"):
+        start_up_sentence(_startup_report((6.1, 5.9, 6.6), (0.2, None, 0.1)), CORNERS)
+
+
+def test_the_ota_conditions_say_the_figures_hold_at_exactly_1_ua_and_no_tolerance():
+    from dunrake.config import load_chip
+    from dunrake.views.ota_sheet import ota_conditions
+    chip = load_chip(Path(__file__).resolve().parent.parent / "cfg" / "wrist.toml")
+    text = ota_conditions(chip, _startup_report((6.1, 5.9, 6.6), (0.2, 0.3, 0.1)), CORNERS)
+    assert "Every figure is taken with exactly 1 uA into ibias; no tolerance of the reference current is covered." in text
+    assert "from 6.60 us after the start of a 1 us supply ramp" in text

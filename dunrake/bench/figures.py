@@ -18,7 +18,7 @@ class FigureError(Exception):
 @dataclass(frozen=True)
 class Figure:
     name: str       # as the deck prints it
-    bench: str      # the deck that prints it (ac, op, offset, dcv, load, noise, step, rejection, range), or sigma
+    bench: str      # the deck that prints it (ac, op, offset, startup, dcv, load, noise, step, rejection, range), or sigma
     unit: str
     digits: int     # places after the point where a document prints it
     what: str

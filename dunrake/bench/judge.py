@@ -102,7 +102,7 @@ def judge(row: Row, where: str, values) -> Judged:
 
 @dataclass(frozen=True)
 class Run:
-    bench: str          # ac, op, offset or dcv: the deck build/NAME/benches/ota_BENCH.sp
+    bench: str          # ac, op, offset, startup or dcv: the deck build/NAME/benches/ota_BENCH.sp
     corner: Corner
     deck: Path          # bench deck in the signoff form (title line, {vdd}, the cell by name)
     netlist: Path

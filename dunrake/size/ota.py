@@ -23,6 +23,7 @@ UGB_MARGIN = 0.05               # UGB at least 1.05 x the row at every corner
 PM_MARGIN_DEG = 3.0             # deg over the phase margin row
 GAIN_MARGIN_DB = 3.0            # dB over the DC gain row
 SAT_MARGIN = 0.05               # V: every device's VDS at least its Vdsat plus this, every corner
+START_UP_VGS_MAX = 0.0          # V: MS1's VGS (ibias less vbnc) under this at rest, every corner, so it is off
 SUPPLY_MARGIN = 0.0             # the supply row is what the search minimises
 # and over mismatch, each figure SIGMAS sigma on its losing side at every corner
 UGB_MISMATCH_MARGIN = 0.01      # UGB - 3 sigma at least 1.01 x the row; the model reads the UGB low
@@ -53,6 +54,7 @@ BIAS_PC_DIODE = (1.0, 4.0)      # MB5 over MB5B, in series: vbpc low enough that
                                 # keep their VDS over Vdsat
 BIAS_NC_DIODE = (1.0, 4.0)      # MB7 over MB7B over MB7C, in series: vbnc high enough, at MB6's small
                                 # current, that the mirror and the reference keep their VDS
+START_UP = (1.0, 4.0, 1)        # MS1, vdd into vbnc, gate on ibias: on only while ibias sits above vbnc
 CASCODE_P = (2.0, 0.25, 4)      # with its finger count: short, so the folding pole sits far out
 MIRROR = (2.0, 1.0, 2)
 
@@ -159,6 +161,7 @@ class CornerPrediction:
     tail_ua: float = 0.0
     cascode_ua: float = 0.0                     # each cascode branch at rest
     fold_share: float = 1.0                     # of the pair's signal current, what the cascode takes
+    start_up_vgs: float = math.nan              # MS1's VGS at rest, V: ibias less vbnc
     spread: "Spread | None" = None              # predicted sigma over mismatch (mismatch_spread)
 
     def sigma(self, figure: str) -> float:
@@ -563,7 +566,7 @@ def solve(choice: Choice, ct: CornerTables, wiring: dict[str, float], c_load: fl
         gm_over_id_input=input_pair.gm / input_pair.i, vgs_input=vgs_input, f_fold_mhz=w_fold / 2 / math.pi / 1e6,
         f_mirror_mhz=w_mirror / 2 / math.pi / 1e6, out_low=out_low, out_high=out_high,
         offset_sigma_mv=offset * 1e3, sat_margin=sat, nodes=nodes, tail_ua=i_tail * 1e6,
-        cascode_ua=i_cascode * 1e6, fold_share=gm_eff / input_pair.gm)
+        cascode_ua=i_cascode * 1e6, fold_share=gm_eff / input_pair.gm, start_up_vgs=vgs_reference - vbnc)
 
 
 def _crossing(gm: float, r_out: float, c_out: float, w_fold: float, w_mirror: tuple[float, float],
@@ -692,6 +695,8 @@ def shortfalls(pred: CornerPrediction, targets: OtaTargets) -> list[tuple[str, f
     for role, margin in pred.sat_margin:
         if margin < SAT_MARGIN:
             misses.append((f"saturation of {role}", margin, SAT_MARGIN))
+    if not pred.start_up_vgs < START_UP_VGS_MAX:
+        misses.append(("start-up MS1 off at rest (VGS)", pred.start_up_vgs, START_UP_VGS_MAX))
     if pred.spread is not None:
         for row, sign, bound in (
                 ("ugb_mhz", -1, targets.ugb_min * (1 + UGB_MISMATCH_MARGIN) / 1e6),
@@ -946,6 +951,7 @@ def design_of(choice: Choice) -> Design:
         _dev("MB7", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "vbnc", "vbnc", "nc_mid", "vss"),
         _dev("MB7B", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_mid", "vbnc", "nc_low", "vss"),
         _dev("MB7C", "bias_nc_diode", NFET, *BIAS_NC_DIODE, 1, "nc_low", "vbnc", "vss", "vss"),
+        _dev("MS1", "start_up", NFET, *START_UP, "vdd", "ibias", "vbnc", "vss"),
     )
     return Design(cell="ota", ports=("vdd", "vss", "inp", "inn", "out", "ibias"), devices=devices)
 
@@ -1053,6 +1059,8 @@ def prediction_table(pred: Prediction, design: Design, head: str) -> str:
               "|---|" + "---|" * len(pred.corners)]
     for k, (node, _) in enumerate(pred.corners[0].nodes):
         lines.append(f"| {node} | " + " | ".join(f"{p.nodes[k][1]:.3f}" for p in pred.corners) + " |")
+    lines.append(f"| start-up MS1 VGS (ibias less vbnc), under {START_UP_VGS_MAX:g} V | "
+                 + " | ".join(f"{p.start_up_vgs:.3f}" for p in pred.corners) + " |")
     lines += ["", "| device | role | W um (finger) | L um | m |", "|---|---|---|---|---|"]
     lines += [f"| {d.name} | {d.role} | {d.w:g} | {d.l:g} | {d.m} |" for d in design.devices]
     return "\n".join(lines) + "\n"
@@ -1080,6 +1088,7 @@ OTA_SECTIONS = (
                                          "bias_p_sink_cascode", "bias_p_diode",
                                          "bias_pc_sink", "bias_pc_diode", "bias_nc_source",
                                          "bias_nc_diode")),
+    ("start-up path", ("start_up",)),
 )
 
 

@@ -25,6 +25,35 @@ def characterisation_section(csv_path: Path, run: RunNote, c_load: float) -> str
             + "\nHow each figure is taken:\n\n" + "\n".join(method_lines(c_load)) + "\n")
 
 
+def start_up_sentence(report, corners: tuple[str, ...]) -> str:
+    """How the OTA starts, with the greatest start time of each start-up row over the corners, as
+    signoff judged it in the report; DatasheetError naming a row the report lacks at a corner."""
+    from ..bench.ota import STARTUP_BAND_MV, STARTUP_RAMP_US
+    startup = tuple(figure(name, "startup") for name in names("startup"))
+    found = signoff_nominal(report, corners, startup)
+    greatest = {}
+    for f in startup:
+        values = [found.get(corner, {}).get(f.name) for corner in corners]
+        if any(value is None for value in values):
+            raise DatasheetError(f"signoff's report: row {f.row} not at every corner ({', '.join(corners)})")
+        greatest[f.name] = max(values)
+    return (f"The OTA starts with its reference from vdd, one that cannot rise above vdd (the start-up deck's PMOS "
+            f"mirror): out stays within {STARTUP_BAND_MV:g} mV of vdd/2 from "
+            f"{greatest['startup_ramp_us']:.2f} us after the start of a {STARTUP_RAMP_US:g} us supply ramp, and "
+            f"from {greatest['startup_release_us']:.2f} us after a release from the bias loop's zero-current "
+            f"state, the greatest over the three corners (rows startup_ramp and startup_release below).")
+
+
+def ota_conditions(chip, report, corners: tuple[str, ...]) -> str:
+    """The OTA's own operating conditions, after the corners' table: load, reference, input, start-up
+    and the DCV rows' converter."""
+    return (f"\nLoad {chip.ota.c_load * 1e12:g} pF at out; 1 uA into ibias from vdd (the reference); input common "
+            f"mode vdd/2. Every figure is taken with exactly 1 uA into ibias; no tolerance of the reference "
+            f"current is covered. {start_up_sentence(report, corners)} The DCV rows: the OSA-CLS converter of "
+            f"the VCR paper (Section III-C) with chip {chip.name}'s capacitors, ngspice switches, at "
+            f"{chip.dcv.sample_rate / 1e3:g} kHz.\n")
+
+
 def ota_sheet(blk, request, signed: Signed) -> Datasheet:
     from ..bench.characterise import CORNERS as CHARACTERISE_CORNERS, characterise_command
     from ..bench.dcv import dcv_command
@@ -44,16 +73,13 @@ def ota_sheet(blk, request, signed: Signed) -> Datasheet:
     schematic = nominal(read_bench_csv(keep / "schematic" / "bench.csv"))
     ac = tuple(figure(name, "ac") for name in names("ac"))
     extracted = signoff_nominal(signed.report, corners, ac)
-    condition_text = conditions(
-        blk, f"\nLoad {chip.ota.c_load * 1e12:g} pF at out; 1 uA into ibias from vdd (the reference); input common "
-        f"mode vdd/2. The DCV rows: the OSA-CLS converter of the VCR paper (Section III-C) with chip "
-        f"{chip.name}'s capacitors, ngspice switches, at {chip.dcv.sample_rate / 1e3:g} kHz.\n")
+    condition_text = conditions(blk, ota_conditions(chip, signed.report, corners))
     return Datasheet(
         block="ota", chip=chip.name, title="Folded-cascode OTA of the OSA-CLS DCV", made_by=signed.this,
         signoff_run=signed.signoff, report=signed.report, pins=signed.pins, conditions=condition_text,
         corners=corners,
         nominal_rows=("dc_gain", "ugb", "phase_margin", "supply_current", "dcv_gain_error", "dcv_swing",
-                      "dcv_sample_rate", "dcv_nonlinearity"),
+                      "dcv_sample_rate", "dcv_nonlinearity", "startup_ramp", "startup_release"),
         comparison=three_way(ac, corners, predicted, schematic, extracted),
         comparison_runs=(RunNote(f"dunrake size ota --cfg {request.cfg}", commit), sch_run),
         extracted_from=f"{signed.signoff.cite()}, the same run as the specification's table above",
