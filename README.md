@@ -13,7 +13,7 @@ locked specification in `signoff/BLOCK.limits.toml`.
 | `pump` | wrist | 5 V excitation charge pump, VCR paper Section III-A | SIGNOFF PASS | designs/wrist/pump/datasheet.md |
 | `ota` | tilt | the same OTA, sized for tilt | SIGNOFF PASS | designs/tilt/ota/datasheet.md |
 | `pump` | tilt | the same pump, sized for tilt | SIGNOFF PASS | designs/tilt/pump/datasheet.md |
-| `cmcv` (next release) | wrist, tilt | common-mode converter with its feedthrough-cancelling C_FTC bank, VCR paper Sections II and III-B | not built yet (issues 27 to 29) | none yet |
+| `cmcv` (next release) | wrist, tilt | common-mode converter with its feedthrough-cancelling C_FTC bank, VCR paper Sections II and III-B | not built yet | none yet |
 | SAR loop (next release) | — | 10-bit SAR ADC referenced to the CMCV output, VCR paper Section IV | planned, not locked | none yet |
 
 Verdicts: `.ci/run` on a clean clone of 80499c3 (8 cores, empty HOME), exit 0 in 11 min 2 s, 692

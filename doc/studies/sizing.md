@@ -5,7 +5,8 @@ and `dunrake/lut/sweep.py` carried until commit cb76084, moved here so that the 
 labels. Each entry gives the constant's value as the code holds it, what it holds, and the figures
 in the words of the old comment, each with the run the comment named; where it named none, the
 entry says so. "Came in with" names the commit that first holds the figure (`git log -S`); it is
-where the comment was written, not a run. Nothing below was run again for these notes.
+where the comment was written, not a run. Nothing below was run again for these notes; the START_UP
+entry, written with the device it holds, names its own runs.
 
 The reference paper is "Voltage Control Ratiometric Readout Technique with Improved Dynamic Range
 and Power-efficiency for Open-loop MEMS Capacitive Accelerometer" (the VCR paper); eq. 8 is in its
@@ -59,6 +60,19 @@ What it holds: MB2C, the cascode that holds MB2's drain where MB1C holds MB1's, 
 sources' reference does not move with vdd. The comment: "without it MB2 sat at 1.2 to 1.4 V of VDS
 against MB1's 0.15 V: 4 % more current at ff". Run not named in the source comment. Came in with
 commit b0fce49.
+
+### START_UP = (1.0, 4.0, 1) and START_UP_VGS_MAX = 0.0
+
+What they hold: MS1, the start-up path, an nfet of one 1 um by 4 um finger from vdd into vbnc with
+its gate on ibias, and the bound the sizing holds its VGS (ibias less vbnc) under at rest, at every
+corner. While the bias loop carries no current a reference from vdd holds ibias at vdd and vbnc sits
+at 0 V, so MS1 lifts vbnc until MB1C passes the reference; at rest vbnc sits over ibias and MS1 is
+off. Predicted VGS at rest -0.160, -0.182 and -0.135 V at tt, ss_1v62_85 and ff_1v98_m40
+(`dunrake size ota --cfg cfg/wrist.toml` on commit b479e70, prediction.md);
+`tests/test_size_ota.py::test_the_start_up_devices_vgs_at_rest_against_ngspice` holds tt within
+15 mV of ngspice's operating point of the sized schematic. The start times are the start-up rows'
+(signoff/ota.toml); the runs behind them are named in commit b479e70's message. Came in with commit
+b479e70.
 
 ### JUNCTION: nfet (0.442 fF, 0.7 V, 0.545), pfet (0.368 fF, 0.7 V, 0.509)
 
