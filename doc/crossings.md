@@ -15,6 +15,41 @@ crossing corner is mended or listed in signoff/pending as `crossing:BLOCK:CORNER
 | ss_1v62_85_rlch | ss | 1.62 | 85 | low, high |
 | ff_1v98_m40_rhcl | ff | 1.98 | -40 | high, low |
 
+## OTA with its start-up path MS1 (issue 35), wrist and tilt, extracted netlist
+
+Runs on a clean clone of commit f4d4642 (the OTA of issue 21 with MS1 from vdd into vbnc, gated by
+ibias, drawn again by the row placer), the netlist extracted by `signoff extract`, the two chips
+side by side on eight cores:
+
+- AC and start-up rows: `dunrake bench ota --cfg cfg/CHIP.toml --netlist extracted --corners
+  tt,ss_1v62_85,ff_1v98_m40,ss_1v62_m40,ff_1v62_85,ss_1v62_85_rlch,ff_1v98_m40_rhcl --mc 0`, exit 0
+  for wrist and tilt (20 s each), all 28 judgements met.
+- DCV rows: `dunrake bench dcv --cfg cfg/CHIP.toml --netlist extracted --corners` the same seven,
+  `--mc 0`, exit 0 for wrist and tilt (109 s and 98 s).
+
+The OTA is the same design on both chips, so the AC and start-up figures are the same; the DCV's
+differ with the chip's capacitors. The start-up rows are the sign-off configuration's own
+(signoff/ota.toml): ramp, from the start of a 1 us supply ramp with the reference from vdd rising
+with it; release, from the bias loop's zero-current state.
+
+| corner | dc_gain dB | ugb MHz | phase_margin deg | supply_current uA | startup_ramp us | startup_release us | dcv_gain_error % wrist | dcv_gain_error % tilt | dcv_nonlinearity % wrist | dcv_nonlinearity % tilt | dcv_swing V | dcv_sample_rate kHz |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | >= 60 | >= 20 | >= 60 | <= 25 | <= 20 | <= 20 | <= 0.5 | <= 0.5 | <= 0.2 (stretch) | <= 0.2 (stretch) | >= 1.0 | >= 5 |
+| tt | 65.84 | 25.47 | 65.43 | 23.03 | 6.11 | 0.21 | 0.0016 | 0.00052 | 0.00058 | 0.00030 | 1.05 | 5 |
+| ss_1v62_85 | 65.67 | 21.74 | 66.32 | 22.94 | 5.89 | 0.33 | 0.0036 | 0.0013 | 0.0026 | 0.0011 | 1.05 | 5 |
+| ff_1v98_m40 | 65.50 | 31.12 | 64.55 | 23.29 | 6.62 | 0.15 | 0.0014 | 0.00039 | 0.00027 | 0.00011 | 1.05 | 5 |
+| ss_1v62_m40 | 66.82 | 30.11 | 64.38 | 23.10 | 7.01 | 0.65 | 0.0012 | 0.00041 | 0.00048 | 0.00030 | 1.05 | 5 |
+| ff_1v62_85 | 62.90 | 21.81 | 67.30 | 23.05 | 5.51 | 0.27 | 0.0084 | 0.0029 | 0.0058 | 0.0022 | 1.05 | 5 |
+| ss_1v62_85_rlch | 65.67 | 21.74 | 66.32 | 22.94 | 5.89 | 0.33 | 0.0036 | 0.0013 | 0.0026 | 0.0011 | 1.05 | 5 |
+| ff_1v98_m40_rhcl | 65.50 | 31.12 | 64.55 | 23.29 | 6.62 | 0.15 | 0.0014 | 0.00039 | 0.00027 | 0.00011 | 1.05 | 5 |
+
+Every row is met at every crossing corner on both chips; no `crossing:ota:*` row is listed. The
+slow-and-cold crossing ss_1v62_m40 starts last: 7.01 us from the ramp, 0.65 us from the release.
+The closest to its limit is still the UGB, at ss_1v62_85 (21.74 MHz, against 21.81 MHz before MS1
+and the new placement) and ff_1v62_85 (21.81 MHz, against 21.89). Not run: the crossing corners
+over mismatch samples (ten samples of the start-up deck at ss_1v62_m40, a scratch run named in
+commit b479e70's message, read 6.28 to 7.43 us and 0.59 to 0.89 us).
+
 ## OTA of issue 21 (sized for its spread at every corner), wrist and tilt, extracted netlist
 
 Runs on commit decc108 (the OTA of commit b0fce49, sized again so that every AC row holds at every
