@@ -85,3 +85,15 @@ def test_the_sized_ota_starts_from_a_reference_from_vdd(tmp_path, sized_wrist_ot
         missed += [f"{corner}: {name} = {value:g} us, over {rows[name].max:g}" for name, value in found.items()
                    if not value <= rows[name].max]
     assert not missed, "; ".join(missed)
+
+
+def test_the_sized_ota_without_its_start_up_path_stays_off(tmp_path, sized_wrist_ota):
+    """The same deck on a copy of the sized netlist with MS1 left out: the bias loop keeps its
+    zero-current state and the deck prints no figure (the fault the start-up path mends)."""
+    lines = (sized_wrist_ota / "ota" / "ota.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("XMS1 ")]
+    assert len(kept) == len(lines) - 1
+    netlist = tmp_path / "ota_without_ms1.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    with pytest.raises(spice.SpiceError, match="startup_ramp_us: out still"):
+        _run(tmp_path, netlist, "tt")
