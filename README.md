@@ -16,10 +16,10 @@ locked specification in `signoff/BLOCK.limits.toml`.
 | `cmcv` (next release) | wrist, tilt | common-mode converter with its feedthrough-cancelling C_FTC bank, VCR paper Sections II and III-B | not built yet | none yet |
 | SAR loop (next release) | — | 10-bit SAR ADC referenced to the CMCV output, VCR paper Section IV | planned, not locked | none yet |
 
-Verdicts: `.ci/run` on a clean clone of 80499c3 (8 cores, empty HOME), exit 0 in 11 min 2 s, 692
-tests passed, SIGNOFF PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt (the pump as redrawn by
-issue 24). signoff's lock check was N/A in that run: no `../shared` beside the clone. Everything
-not built yet is a row of `signoff/pending`.
+Verdicts: `.ci/run` on a clean clone of 2acc3a6 (8 cores, empty HOME), exit 0 in 5 min 16 s, 717
+tests passed, SIGNOFF PASS for ota-wrist, pump-wrist, ota-tilt and pump-tilt (the OTA with its
+start-up path and the project's two start-up rows). signoff's lock check was N/A in that run: no
+`../shared` beside the clone. Everything not built yet is a row of `signoff/pending`.
 
 ## The two commands
 
@@ -66,7 +66,7 @@ line are in doc/budget.md.
 
 | run | commit | cores | wall time | CPU (user + sys) | budget |
 |---|---|---|---|---|---|
-| `bash .ci/run`, `CI=true`, clean clone with no `../shared` beside it, the machine otherwise idle: all of `make test`, each block of each chip a job of its own, pytest on four xdist workers | 80499c3 | 8 | 11 min 2 s (`make test` 9 min 57 s: `make test: cpu = 66.5 CPU-minutes summed over 8 jobs`) | 3867 s + 196 s | 30 min on 8 cores (the architecture), 10 min (issue 23, not met); 200 CPU-minutes for `make test` |
+| `bash .ci/run`, `CI=true`, clean clone with no `../shared` beside it, the machine otherwise idle: all of `make test`, each block of each chip a job of its own, pytest on four xdist workers | 2acc3a6 | 8 (AMD EPYC) | 5 min 16 s (`make test` 4 min 44 s: `make test: cpu = 32.8 CPU-minutes summed over 8 jobs`) | 1858 s + 144 s | 30 min on 8 cores (the architecture), 10 min (issue 23's target); 200 CPU-minutes for `make test` |
 | `make lut` in `.ci/run`'s clean clone, VDS of the 1.8 V tables in 25 mV steps | 8dbc0da | 8 workers | 50.1 s | 330.5 s, summed over the jobs | 5 min on 8 cores |
 
 The `make lut` run above left 578 MB of tables in build/lut/ (28.2 MB a 1.8 V table, 68.2 MB a 5 V

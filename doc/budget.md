@@ -45,6 +45,8 @@ of 67074e8.
 
 | run | commit | cores | wall time | CPU (user + sys) |
 |---|---|---|---|---|
+| `.ci/run`: the OTA with its start-up path and the start-up deck in `dunrake bench ota` and `signoff run`; `make test: cpu = 32.8 CPU-minutes summed over 8 jobs (lut 3.4, pytest 6.4, study-tilt 0.5, study-wrist 0.5, ota-tilt 8.7, pump-tilt 2.4, ota-wrist 8.6, pump-wrist 2.3), wall = 4 min 44 s`; half the CPU-minutes of 80499c3's run, the cause not looked into (this machine's processor is an AMD EPYC; the earlier run's was not recorded) | 2acc3a6 | 8 (the machine otherwise idle) | 5 min 16 s | 1858 s + 144 s |
+| the same but for the start-up test without MS1; `make test: cpu = 38.4 CPU-minutes summed over 8 jobs`, wall = 5 min 36 s; only wall time taken | 13caf2c | 8 | 6 min 6 s | not taken |
 | `.ci/run`: each block of each chip and each chip's studies a job of its own; pytest on four xdist workers under nice; the pump redrawn (issue 24); `make test: cpu = 66.5 CPU-minutes summed over 8 jobs (lut 6.8, pytest 10.9, study-tilt 1.4, study-wrist 1.5, ota-tilt 17.4, pump-tilt 5.7, ota-wrist 17.1, pump-wrist 5.7), wall = 9 min 57 s` | 80499c3 | 8 (the machine otherwise idle) | 11 min 2 s | 3867 s + 196 s |
 | the same | 80499c3 | 8 (another `.ci/run` of a branch beside it, load up to 33) | 20 min 13 s | 4619 s + 217 s |
 | `.ci/run`: the OTA sized for its spread at every corner (a search of about 30 to 50 s a sizing), the 60 samples of the `*_mismatch_corners` rows in each OTA `signoff run`, the 1.8 V tables at 25 mV of VDS; pytest alone took 17 min 12 s of it | 8dbc0da | 8 | 18 min 49 s | 4050 s + 204 s |
