@@ -151,11 +151,16 @@ def load_spec(path) -> Spec:
         raise refuse(SpecError, path, "kit", kit, f"not a kit whose models dunrake runs ({', '.join(KITS)})")
     corners = tuple(_corner(path, _where("corner", index, entry), entry)
                     for index, entry in enumerate(_tables(path, data, "corner"), 1))
+    rows = _rows(path, _tables(path, data, "spec"), corners)
+    return Spec(path.name.split(".")[0], corners, rows, str(path), kit)
+
+
+def _rows(path, entries: list[dict], corners: tuple[Corner, ...]) -> tuple[Row, ...]:
+    """The [[spec]] entries of a file as rows judged at its corners (a sampled row at the typical one)."""
     names = tuple(corner.name for corner in corners)
     typical = [c.name for c in corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
-    rows = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
-                 for index, entry in enumerate(_tables(path, data, "spec"), 1))
-    return Spec(path.name.split(".")[0], corners, rows, str(path), kit)
+    return tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
+                 for index, entry in enumerate(entries, 1))
 
 
 def with_own_rows(spec: Spec, config) -> Spec:
@@ -164,11 +169,7 @@ def with_own_rows(spec: Spec, config) -> Spec:
     row whose name the locked file already has."""
     path = Path(config)
     data = read_toml(path, SpecError)
-    names = tuple(corner.name for corner in spec.corners)
-    typical = [c.name for c in spec.corners if (c.process, c.res, c.cap) == ("tt", "typical", "typical")]
-    entries = _tables(path, data, "spec") if "spec" in data else []
-    own = tuple(_row(path, _where("spec", index, entry), entry, names, typical[0] if typical else None)
-                for index, entry in enumerate(entries, 1))
+    own = _rows(path, _tables(path, data, "spec") if "spec" in data else [], spec.corners)
     taken = {row.name for row in spec.rows}
     for row in own:
         if row.name in taken:

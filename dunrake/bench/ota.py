@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import spice
 from ..design import write_whole
 from ..netlist import template_env
 from ..spec import Row, Spec
@@ -79,7 +80,6 @@ def startup_control() -> list[str]:
 
 
 def render_ota_startup(head: str, c_load: float, i_ref_ua: float) -> str:
-    from .. import spice
     return template_env().get_template("benches/ota_startup.sp.j2").render(
         title="OTA start-up bench, reference from vdd (startup_ramp_us, startup_release_us)",
         header=head, c_load_pf=f"{c_load * 1e12:g}", i_ref_ua=f"{i_ref_ua:g}",
